@@ -1,0 +1,47 @@
+# grove-edge: a 1.0 GHz injection-locked transmit clock multiplier on SKY130
+
+PYTHON := .venv/bin/python
+RTL := rtl/tracking_filter.sv rtl/lock_detect.sv rtl/loop_logic.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv models tables rtl loop behavioural test clean
+
+all: loop
+
+venv: .venv/installed
+
+.venv/installed: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+models: venv
+	$(PYTHON) -m grove_edge.spice build/models
+
+tables: models
+	$(PYTHON) -m grove_edge.tables
+
+rtl: build/rtl/loop_logic.vvp
+
+build/rtl/loop_logic.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s loop_logic $(RTL)
+
+# the transistor loop at tt, with its lock plot
+loop: models
+	$(PYTHON) -m grove_edge.loop --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
+
+# the development deck with behavioural ring, divider, window and sampler
+behavioural: models
+	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural
+
+test: models rtl
+	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf build

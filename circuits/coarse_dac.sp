@@ -1,0 +1,44 @@
+* coarse_dac: I = (8 + code) x Ilsb into diode copies of the ring's starve devices
+
+.subckt coarse_dac VDD VSS NBIAS PBIAS B5 B4 B3 B2 B1 B0 VSN VSP
+
+* Diode copies, one finger of the ring's 32-finger starve devices. The DAC sinks I
+* from the VSP diode and XMP mirrors it into the VSN diode.
+XDP VSP VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XMP VSN VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XDN VSN VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+
+* Branches are built of 1/2 fingers, the finger of bias XN1, so Ilsb is one seventh
+* of the bias current (Ilsb = 0.45 uA at tt). The model bins by finger width, and
+* single devices of 0.5 to 16 um differ by up to 28 % in current per um, which gave
+* the 15-to-16 step twice its weight. Switches grow with their branch current.
+
+* I0, 8 units, switch always on to match the bits
+XSI0 VSP VDD n0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XCI0 n0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=8
+
+* B5, 32 units
+XSB5 VSP B5 nb5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XCB5 nb5 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=32
+
+* B4, 16 units
+XSB4 VSP B4 nb4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XCB4 nb4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=16
+
+* B3, 8 units
+XSB3 VSP B3 nb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XCB3 nb3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=8
+
+* B2, 4 units
+XSB2 VSP B2 nb2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XCB2 nb2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=4
+
+* B1, 2 units
+XSB1 VSP B1 nb1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XCB1 nb1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
+
+* B0, 1 units
+XSB0 VSP B0 nb0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XCB0 nb0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+.ends coarse_dac

@@ -1,0 +1,79 @@
+* ring: three-stage current-starved ring, stage 1 is the injection gate
+
+* starved NAND2 for stages 2 and 3, EN next to the rail
+.subckt ring_stage A EN Y VDD VSS VSN VSP
+* 32 fingers of the coarse_dac VSP diode; 22 uA/um at the top band (1.05 mA).
+* 0.35 is the shortest lvt pfet.
+XPS top VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=32
+* 143 uA/um at full drive, 1.6x the top-band starve current (tables/pfet_01v8_l0.15.csv).
+* Logic stays at 0.15 because the ring's top band is speed limited.
+XPA Y A top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* holds Y high while stopped only, so minimum to keep Y light
+XPE Y EN top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* 485 uA/um at full drive, 3.7x the top-band starve current (tables/nfet_01v8_lvt_l0.15.csv)
+XNA Y A mid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* static input, twice XNA to halve its drop at no cost to the ring nodes
+XNE mid EN bot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* 32 fingers of the coarse_dac VSN diode; 28 uA/um at VGS 0.81 V for 1.0 GHz
+* (tables/nfet_01v8_lvt_l0.3.csv)
+XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=32
+.ends ring_stage
+
+* starved AOI22 for stage 1, Y = NOT(A*SEL + INJ*SELB)
+.subckt ring_gate A SEL INJ SELB Y VDD VSS VSN VSP
+* starve pair as in ring_stage
+XPS top VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=32
+XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=32
+
+* pull-up: the select pair sits at the top so that XPB's drain stays off Y
+* With INJ's pfet as wide as the data pfet, the pull-up was stronger while INJ was low,
+* and the free-running ring ran 15 % slower whenever the reference was high. INJ's pfet
+* is therefore minimum: it only holds P1 high while the window parks the ring.
+XPB up SELB top VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XPI up INJ top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XPA Y A up VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+* holds P1 high in the window only, as XPE in ring_stage
+XPS1 Y SEL up VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* pull-down, two NAND branches as in ring_stage
+XNA Y A ma VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNS1 ma SEL bot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+XNI Y INJ mb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNB mb SELB bot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+.ends ring_gate
+
+* dummy input, the devices of a kit inv_1 input
+.subckt ring_dummy N VDD VSS
+XN VSS N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1
+XP VDD N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+.ends ring_dummy
+
+* dummy drain, what ring_gate has on Y beyond ring_stage (XNI)
+.subckt ring_drain N VDD VSS
+XN N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+.ends ring_drain
+
+.subckt ring VDD VSS VSN VSP SEL SELB INJ EN P1 P2 P3
+
+* stages
+XG P3 SEL INJ SELB P1 VDD VSS VSN VSP ring_gate
+XS2 P1 EN P2 VDD VSS VSN VSP ring_stage
+XS3 P2 EN P3 VDD VSS VSN VSP ring_stage
+
+* wire, 100 um a node
+cw_p1 P1 VSS 10f
+cw_p2 P2 VSS 10f
+cw_p3 P3 VSS 10f
+
+* balance the taps outside the ring (three on P1, one on P3)
+XD2A P2 VDD VSS ring_dummy
+XD2B P2 VDD VSS ring_dummy
+XD2C P2 VDD VSS ring_dummy
+XD3A P3 VDD VSS ring_dummy
+XD3B P3 VDD VSS ring_dummy
+
+* balance the gate's extra drains on P1
+XJ2 P2 VDD VSS ring_drain
+XJ3 P3 VDD VSS ring_drain
+
+.ends ring

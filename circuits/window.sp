@@ -1,0 +1,180 @@
+* window: injection window latch, waiting window, guard, close replica, timeouts and loss detector
+
+* gates, regular threshold unless named fast
+.subckt window_inv A Y VDD VSS wn=0.42 wp=0.84
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_inv
+
+.subckt window_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA Y A m VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB m B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_nand2
+
+.subckt window_fast_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA Y A m VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB m B VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_fast_nand2
+
+.subckt window_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XNA Y A m1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB m1 B m2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNC m2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_nand3
+
+.subckt window_nand4 A B C D Y VDD VSS wn=1.68 wp=0.84
+XNA Y A m1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB m1 B m2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNC m2 C m3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XND m3 D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_nand4
+
+.subckt window_fast_nor2 A B Y VDD VSS wn=0.84 wp=2.52
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA m A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B m VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_fast_nor2
+
+* window set: lvt pull-down trips low on P1's rising ramp, weak pfets
+.subckt window_set P1 GO SB VDD VSS
+XN1 SB P1 m VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XN2 m GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XP1 SB P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XP2 SB GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends window_set
+
+.subckt window_fast_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
+XNA Y A m1 VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB m1 B m2 VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNC m2 C VSS VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends window_fast_nand3
+
+* transmission gate
+.subckt window_pass A Y ON OFF VDD VSS
+XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XP A OFF Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends window_pass
+
+* flop on the falling edge of CK, Q cleared while RN is low (RS = not RN)
+.subckt window_flop D CK CKB RN RS Q VDD VSS
+XT1 D m CK CKB VDD VSS window_pass
+XM m RN mb VDD VSS window_nand2 wn=0.42 wp=0.42
+XMF mb mf VDD VSS window_inv
+XT2 mf m CKB CK VDD VSS window_pass
+XT3 mb s CKB CK VDD VSS window_pass
+XS s RS Q VDD VSS window_fast_nor2 wn=0.42 wp=0.84
+XSF Q sf VDD VSS window_inv
+XT4 sf s CK CKB VDD VSS window_pass
+.ends window_flop
+
+* starved inverter, an eighth of a ring stage with an eighth of its node load
+.subckt window_stage A Y VDD VSS VSN VSP
+XPS top VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+XPA Y A top VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XNA Y A bot VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* node load: two stages gave 1.29, 1.76 and 2.35 d with 0.42, 0.84 and 1.65 um of this gate at tt
+XC VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+.ends window_stage
+
+.subckt window VDD VSS VSN VSP TC P1 INJ INJ_EN LOSS_CLR SEL SELB RELOAD REF_LOST
+
+* P1 clock of the arming flops, minimum to keep the ring node light
+XP1 P1 ckb VDD VSS window_inv wn=0.42 wp=0.42
+XP1B ckb ck VDD VSS window_inv wn=0.42 wp=0.84
+cw_ckb ckb VSS 1f $ wire
+
+* INJ and its delays
+XIB INJ injb VDD VSS window_inv wn=0.84 wp=1.68
+XID1 injb injd1 VDD VSS window_inv
+XID2 injd1 injd2 VDD VSS window_inv
+XID3 injd2 injd3 VDD VSS window_inv
+
+* opening: P1 rising while go, in the cycle of the terminal count or after arming
+XSEL0 w sync2 mw0 VDD VSS window_nand2
+XSEL1 wb TC mw1 VDD VSS window_nand2
+XM mw0 mw1 m VDD VSS window_nand2
+XGO injb INJ_EN lostb m gob VDD VSS window_nand4
+XGOI gob go VDD VSS window_inv wn=0.84 wp=1.68
+XS P1 go setb VDD VSS window_set
+
+* window latch, whose two gates drive the selects: SELB rises before SEL falls,
+* and SEL rises before SELB falls, so both are high at every change
+XQ setb SEL SELB VDD VSS window_fast_nand2 wn=4 wp=6
+XQB SELB closeb lostb SEL VDD VSS window_fast_nand3 wn=6 wp=3
+cw_sel SEL VSS 5f $ wire
+cw_selb SELB VSS 5f $ wire
+
+* close replica: two ring stages from INJ
+XR1 INJ rep1 VDD VSS VSN VSP window_stage
+XR2 rep1 rep2 VDD VSS VSN VSP window_stage
+XR3 rep2 closeb VDD VSS window_inv wn=0.84 wp=1.68
+
+* timeout: open for about 4 d with no reference edge
+XT1 SELB to1 VDD VSS VSN VSP window_stage
+XT2 to1 to2 VDD VSS VSN VSP window_stage
+XT3 to2 to3 VDD VSS VSN VSP window_stage
+XT4 to3 to4 VDD VSS VSN VSP window_stage
+XTO to4 SELB injb wb tob VDD VSS window_nand4
+
+* waiting timeout, about 8 ns of kit resistor and MOS gate
+XWO w SELB wopenb VDD VSS window_nand2
+XWOI wopenb wopen VDD VSS window_inv
+XWR wopen wrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+XWC VSS wrc VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+XWT wrc wrcb VDD VSS window_inv
+XWTI wrcb wlate VDD VSS window_inv
+XWTO wlate injb w wtob VDD VSS window_nand3
+
+* guard: terminal count arriving while INJ is already high
+XTC1 TC tcd1 VDD VSS window_inv
+XTC2 tcd1 tcd2 VDD VSS window_inv
+XTC3 tcd2 tcd3 VDD VSS window_inv
+XGD TC tcd3 injd1 wb gdb VDD VSS window_nand4
+
+* REF_LOST latch, set only while injection is enabled, cleared by LOSS_CLR
+XANY tob wtob gdb any VDD VSS window_nand3
+XLS INJ_EN any lsetb VDD VSS window_nand2
+XCLR LOSS_CLR clrb VDD VSS window_inv
+XL lsetb lostb lost VDD VSS window_nand2
+XLB lost clrb lostb VDD VSS window_nand2
+XLO lostb REF_LOST VDD VSS window_inv wn=0.84 wp=1.68
+
+* waiting mode: set while injection is off and by LOSS_CLR, cleared by the hand-over
+XWS INJ_EN clrb wset VDD VSS window_nand2
+XWSI wset wsetb VDD VSS window_inv
+XW wsetb wb w VDD VSS window_nand2
+XWB w reloadb wb VDD VSS window_nand2
+
+* arming on a falling INJ edge once injection is enabled, then two flops on P1
+XWE w INJ_EN waitb VDD VSS window_nand2
+XWEI waitb wait VDD VSS window_inv
+XAS injb injd3 wait armsb VDD VSS window_nand3
+XA armsb armb arm VDD VSS window_nand2
+XAB arm wait armb VDD VSS window_nand2
+XF1 arm ck ckb wait waitb sync1 VDD VSS window_flop
+XF2 sync1 ck ckb wait waitb sync2 VDD VSS window_flop
+
+* RELOAD from the INJ edge of the waiting window until the close
+XRS w SELB injd1 rlsb VDD VSS window_nand3
+XRL rlsb rlb rl VDD VSS window_nand2
+XRLB rl closeb rlb VDD VSS window_nand2
+XRLI rl reloadb VDD VSS window_inv
+XRLO reloadb RELOAD VDD VSS window_inv wn=0.84 wp=1.68
+cw_reload RELOAD VSS 3f $ wire
+.ends window

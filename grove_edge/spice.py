@@ -1,0 +1,78 @@
+"""Kit headers and batch ngspice runs for the project's own decks."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# process, supply, temperature, resistor and capacitor corner
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "typical", "typical"),
+    "ss_hot": ("ss", 1.71, 125, "high", "high"),
+    "ff_cold": ("ff", 1.89, -40, "low", "low"),
+}
+
+
+def header(corner):
+    process, vdd, temp, res, cap = CORNERS[corner]
+    nominal = {"typical": "nom"}
+    lines = [
+        f"* {corner}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    continuous = KIT / "continuous"
+    for name in (
+        f"parameters_fet_{process}",
+        f"parameters_res_{nominal.get(res, res)}",
+        f"parameters_cap_{nominal.get(cap, cap)}",
+        "models_global",
+        "models_fet",
+        "models_bjt",
+        "models_diodes",
+        "models_resistors",
+        "models_capacitors",
+    ):
+        lines.append(f".include {continuous / name}.spice")
+    lines.append(f".include {KIT / 'corners' / process}.spice")
+    lines.append(f".include {KIT / 'corners' / process / 'specialized_cells.spice'}")
+    lines.append(f".include {KIT / 'rescap' / f'res_{res}__cap_{cap}.spice'}")
+    lines.append(f".include {KIT / 'rescap' / f'res_{res}__cap_{cap}__lin.spice'}")
+    lines.append(f".temp {temp}")
+    lines.append(f".param vdd={vdd}")
+    return "\n".join(lines) + "\n"
+
+
+def write_headers(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in CORNERS:
+        (folder / f"{corner}.spice").write_text(header(corner))
+
+
+def run(deck, folder, timeout=3600):
+    """Run one deck in batch mode in its own folder; raise on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", str(Path(deck).resolve())],
+            cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=timeout,
+        )
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if result.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck}: {bad[:3]} (log {log})")
+    return text
+
+
+if __name__ == "__main__":
+    write_headers(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "models")

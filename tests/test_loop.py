@@ -1,0 +1,45 @@
+"""Band search, fine interpolation and the reference source of the loop bench."""
+import numpy as np
+import pytest
+
+from grove_edge import loop
+
+
+def ring_model(band, fine):
+    """A ring whose period is linear in the fine code, 3 % a band, 0.1 % a fine LSB."""
+    period = 1 / (0.8e9 * 1.03 ** band)
+    return 1 / (period * (1 + 0.001 * fine))
+
+
+@pytest.fixture
+def stub_ring(monkeypatch):
+    monkeypatch.setattr(loop, "free_frequency", lambda setup, band, fine: ring_model(band, fine))
+
+
+def test_codes_found_for_target(stub_ring):
+    band, fine, _ = loop.find_codes(None, lambda line: None)
+    assert ring_model(band, 64) == pytest.approx(1e9, rel=0.02)
+    assert abs(ring_model(band, fine) / 1e9 - 1) < 0.0006
+    # a slower fine code than found would land below the target, a faster one above
+    assert ring_model(band, fine + 1) < 1e9 < ring_model(band, fine - 1)
+
+
+def test_band_outside_fine_range_fails(monkeypatch):
+    monkeypatch.setattr(loop, "free_frequency", lambda setup, band, fine: 0.5e9 * (1 - 0.001 * fine))
+    with pytest.raises(RuntimeError):
+        loop.find_codes(None, lambda line: None)
+
+
+def test_bits_most_significant_first():
+    assert loop.bits(6, 3) == [1, 1, 0]
+    assert loop.bits(1, 7) == [0, 0, 0, 0, 0, 0, 1]
+
+
+def test_reference_phase_error():
+    points = loop.reference_pwl(1.8, 60e-9, step_edge=3).split()
+    times = np.array([float(t) for t in points[0::2]])
+    levels = np.array([float(v) for v in points[1::2]])
+    rises = times[1:][(levels[:-1] == 0) & (levels[1:] == 1.8)] - loop.REF_EDGE
+    assert np.allclose(np.diff(rises)[:2], 10e-9)
+    assert rises[3] - rises[2] == pytest.approx(10e-9 + loop.PHASE_ERROR, abs=1e-15)
+    assert rises[4] - rises[3] == pytest.approx(10e-9, abs=1e-15)
