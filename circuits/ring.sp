@@ -25,21 +25,17 @@ XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32
 XPS top VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=32
 XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=32
 
-* pull-up: the select pair sits at the top so that XPB's drain stays off Y
-* With INJ's pfet as wide as the data pfet, the pull-up was stronger while INJ was low,
-* and the free-running ring ran 15 % slower whenever the reference was high. INJ's pfet
-* is therefore minimum: it only holds P1 high while the window parks the ring.
-XPB up SELB top VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-XPI up INJ top VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XPA Y A up VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-* holds P1 high in the window only, as XPE in ring_stage
-XPS1 Y SEL up VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-
-* pull-down, two NAND branches as in ring_stage
-XNA Y A ma VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XNS1 ma SEL bot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-XNI Y INJ mb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XNB mb SELB bot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* One branch per input, its select device next to Y, so that the idle branch adds no
+* node to Y whatever its input does. A shared AOI22 pull-up made the free-running frequency
+* follow the reference level, and data devices next to Y still moved it by 7 %.
+XPA ua A top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XPSA Y SELB ua VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XPI ui INJ top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XPSI Y SEL ui VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNS1 Y SEL ma VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNA ma A bot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNB Y SELB mb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNI mb INJ bot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 .ends ring_gate
 
 * dummy input, the devices of a kit inv_1 input
@@ -48,8 +44,10 @@ XN VSS N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.
 XP VDD N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends ring_dummy
 
-* dummy drain, what ring_gate has on Y beyond ring_stage (XNI)
+* dummy drains, what ring_gate has on Y beyond ring_stage (two select pfets less XPA and
+* XPE, two select nfets less XNA)
 .subckt ring_drain N VDD VSS
+XP N VDD VDD VDD sky130_fd_pr__pfet_01v8 w=3.58 l=0.15 ad=1.038 as=1.038 pd=7.74 ps=7.74 nf=1
 XN N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 .ends ring_drain
 

@@ -4,9 +4,9 @@
 
 * threshold copy of the P3 branch of ring_gate, input tied to output
 XMT1 TU INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ A pfet copy, 1/14 of 12 um
-XMT2 INN VSS TU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ SELB pfet copy, on
-XMT3 INN INN TM VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 $ 1/7 of 8 um, narrow pfets need it for 0.735 V vs the gate's 0.732 V at tt
-XMT4 TM VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 $ SEL nfet copy, on, 18 uA in the stack
+XMT2 INN VSS TU VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ SELB pfet copy, on, 1/14 of 12 um
+XMT4 INN VDD TM VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ SEL nfet copy, on, 2/14 of 12 um
+XMT3 TM INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 $ 1/7 of 8 um, narrow pfets need it
 XMTC VSS INN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 300 fF holds INN against kickback
 
 * sampling switches, P3 is held when SCLK rises; the INN side has the same switch so that

@@ -82,14 +82,15 @@ XSF Q sf VDD VSS window_inv
 XT4 sf s CK CKB VDD VSS window_pass
 .ends window_flop
 
-* starved inverter, an eighth of a ring stage with an eighth of its node load
+* starved inverter, an eighth of a ring stage
 .subckt window_stage A Y VDD VSS VSN VSP
 XPS top VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XPA Y A top VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XNA Y A bot VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* node load: two stages gave 1.29, 1.76 and 2.35 d with 0.42, 0.84 and 1.65 um of this gate at tt
-XC VSS Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* No load device: with 9 fF of MOS gate on each node the two close stages took 4.3 d in the
+* whole deck at the 1.0 GHz band, so the node carries only the next gate and its wire.
+cw_y Y VSS 1f $ wire
 .ends window_stage
 
 .subckt window VDD VSS VSN VSP TC P1 INJ INJ_EN LOSS_CLR SEL SELB RELOAD REF_LOST
@@ -124,6 +125,7 @@ cw_selb SELB VSS 5f $ wire
 XR1 INJ rep1 VDD VSS VSN VSP window_stage
 XR2 rep1 rep2 VDD VSS VSN VSP window_stage
 XR3 rep2 closeb VDD VSS window_inv wn=0.84 wp=1.68
+XR4 closeb close VDD VSS window_inv
 
 * timeout: open for about 4 d with no reference edge
 XT1 SELB to1 VDD VSS VSN VSP window_stage
@@ -135,17 +137,19 @@ XTO to4 SELB injb wb tob VDD VSS window_nand4
 * waiting timeout, about 8 ns of kit resistor and MOS gate
 XWO w SELB wopenb VDD VSS window_nand2
 XWOI wopenb wopen VDD VSS window_inv
-XWR wopen wrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=26
+XWR wopen wrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=52
 XWC VSS wrc VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 XWT wrc wrcb VDD VSS window_inv
 XWTI wrcb wlate VDD VSS window_inv
 XWTO wlate injb w wtob VDD VSS window_nand3
 
-* guard: terminal count arriving while INJ is already high
-XTC1 TC tcd1 VDD VSS window_inv
-XTC2 tcd1 tcd2 VDD VSS window_inv
-XTC3 tcd2 tcd3 VDD VSS window_inv
-XGD TC tcd3 injd1 wb gdb VDD VSS window_nand4
+* guard: a P1 edge that would open the window at terminal count while INJ is already high
+XCK1 ck ckd1 VDD VSS window_inv
+XCK2 ckd1 ckd2 VDD VSS window_inv
+XCK3 ckd2 ckd3 VDD VSS window_inv
+XGC TC injd1 wb tcinjb VDD VSS window_nand3
+XGCI tcinjb tcinj VDD VSS window_inv
+XGD ck ckd3 tcinj gdb VDD VSS window_nand3
 
 * REF_LOST latch, set only while injection is enabled, cleared by LOSS_CLR
 XANY tob wtob gdb any VDD VSS window_nand3
@@ -155,11 +159,13 @@ XL lsetb lostb lost VDD VSS window_nand2
 XLB lost clrb lostb VDD VSS window_nand2
 XLO lostb REF_LOST VDD VSS window_inv wn=0.84 wp=1.68
 
-* waiting mode: set while injection is off and by LOSS_CLR, cleared by the hand-over
+* waiting mode: set while injection is off and by LOSS_CLR, cleared when the close replica
+* fires in the waiting window, before SELB falls
 XWS INJ_EN clrb wset VDD VSS window_nand2
 XWSI wset wsetb VDD VSS window_inv
 XW wsetb wb w VDD VSS window_nand2
-XWB w reloadb wb VDD VSS window_nand2
+XWB w wclrb wb VDD VSS window_nand2
+XWCL w SELB close wclrb VDD VSS window_nand3
 
 * arming on a falling INJ edge once injection is enabled, then two flops on P1
 XWE w INJ_EN waitb VDD VSS window_nand2
@@ -170,11 +176,10 @@ XAB arm wait armb VDD VSS window_nand2
 XF1 arm ck ckb wait waitb sync1 VDD VSS window_flop
 XF2 sync1 ck ckb wait waitb sync2 VDD VSS window_flop
 
-* RELOAD from the INJ edge of the waiting window until the close
-XRS w SELB injd1 rlsb VDD VSS window_nand3
-XRL rlsb rlb rl VDD VSS window_nand2
-XRLB rl closeb rlb VDD VSS window_nand2
-XRLI rl reloadb VDD VSS window_inv
-XRLO reloadb RELOAD VDD VSS window_inv wn=0.84 wp=1.68
+* RELOAD while the waiting window is open
+* It starts at the opening, because the divider takes the reload state on the P1 fall
+* that the INJ edge causes, and INJ itself arrives too late to catch that fall.
+XRW w SELB wselb VDD VSS window_nand2
+XRLO wselb RELOAD VDD VSS window_inv wn=0.84 wp=1.68
 cw_reload RELOAD VSS 3f $ wire
 .ends window

@@ -204,13 +204,16 @@ vrst RST_N 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 100e-12:g} {vdd})
 .model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
 alogic [d_clk50 d_rst_n d_early d_init6 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
 + [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_inj_en d_lock d_loss_clr] loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p
+.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p
 alogic_out [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_inj_en d_lock d_loss_clr]
 + [F6 F5 F4 F3 F2 F1 F0 INJ_EN LOCK LOSS_CLR] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p
 
 .control
 set num_threads=1
+* XSPICE cuts trtol from 7 to 1 for the whole circuit, which doubles the run. The step is
+* held to MAX_STEP anyway, so the analog default is kept.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:g} 0 {MAX_STEP:g}
@@ -221,14 +224,17 @@ wrdata loop.txt v(xge.p1) v(xge.p3) v(xge.inj) v(xge.sel) v(CLK_OUT) v(LOCK) v(E
 """
 
 
-def ngspice(deck_text, folder, name):
+def ngspice(deck_text, folder, name, may_fail=()):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    return spice.run(deck, folder)
+    return spice.run(deck, folder, may_fail=may_fail)
 
 
 def free_frequency(setup, band, fine):
-    log = ngspice(free_run_deck(setup, band, fine), setup.folder, f"free_b{band}_f{fine}")
+    """Mean frequency of the free-running ring block, 0 where the ring has stopped."""
+    log = ngspice(free_run_deck(setup, band, fine), setup.folder, f"free_b{band}_f{fine}", may_fail=["period"])
+    if re.search(r"measure\s+period\s+trig.*out of interval", log):
+        return 0.0
     found = re.findall(r"^period = ([-+0-9.eE]+)\s*$", log, re.M)
     if not found or float(found[-1]) <= 0:
         raise RuntimeError(f"no ring period at band {band}, fine {fine}")
@@ -254,6 +260,8 @@ def find_codes(setup, report):
         band += 1
 
     # the period is nearly linear in the fine code
+    if min(frequency(band, 127), frequency(band, 0)) <= 0:
+        raise RuntimeError(f"the ring stops at band {band} within the fine range")
     slow, fast = 1 / frequency(band, 127), 1 / frequency(band, 0)
     fine = int(round(127 * (1 / F_TARGET - fast) / (slow - fast)))
     fine = min(max(fine, 0), 127)

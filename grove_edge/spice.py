@@ -55,8 +55,16 @@ def write_headers(folder):
         (folder / f"{corner}.spice").write_text(header(corner))
 
 
-def run(deck, folder, timeout=3600):
-    """Run one deck in batch mode in its own folder; raise on any ngspice error."""
+# lines that void a run although ngspice goes on; the d_cosim ones mean the logic never loaded
+FAILURES = ("simulation(s) aborted", "Unable to open input file", "mismatched XSPICE/co-simulator",
+            "Timestep too small")
+
+
+def run(deck, folder, timeout=3600, may_fail=()):
+    """Run one deck in batch mode in its own folder; raise on any ngspice error.
+
+    may_fail names measures whose failure the caller handles itself.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -68,7 +76,9 @@ def run(deck, folder, timeout=3600):
         )
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+           if line.lower().startswith(("error", "fatal")) or any(sign in line for sign in FAILURES)]
+    bad = [line for line in bad
+           if not any(f"measure  {name} " in line or f"&{name}: no such variable" in line for name in may_fail)]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck}: {bad[:3]} (log {log})")
     return text

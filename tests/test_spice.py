@@ -1,0 +1,69 @@
+"""Batch ngspice runs fail loudly."""
+import pytest
+
+from grove_edge import spice
+
+MISSING_LOGIC = """missing logic
+vclk clk 0 pulse(0 1.8 0 100p 100p 5n 10n)
+ain [clk] [d_clk] bridge
+.model bridge adc_bridge in_low=0.9 in_high=0.9
+alogic [d_clk] [d_out] logic
+.model logic d_cosim simulation="ivlng" sim_args=["no_such_logic.vvp"] delay=100p
+r1 clk 0 1k
+.control
+op
+.endc
+.end
+"""
+
+GOOD = """resistor
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+print i(v1)
+.endc
+.end
+"""
+
+
+def test_missing_logic_fails(tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text(MISSING_LOGIC)
+    with pytest.raises(RuntimeError):
+        spice.run(deck, tmp_path / "run")
+
+
+def test_plain_run_passes(tmp_path):
+    deck = tmp_path / "good.sp"
+    deck.write_text(GOOD)
+    assert "i(v1) = -1.00000e-03" in spice.run(deck, tmp_path / "run")
+
+
+def test_headers_name_every_corner():
+    for corner, (process, vdd, temp, res, cap) in spice.CORNERS.items():
+        text = spice.header(corner)
+        assert f"parameters_fet_{process}.spice" in text
+        assert f".temp {temp}" in text and f".param vdd={vdd}" in text
+    with pytest.raises(KeyError):
+        spice.header("nokit_corner")
+
+
+DEAD = """stopped ring
+v1 a 0 0
+r1 a 0 1k
+.control
+tran 10p 2n
+meas tran period trig v(a) val=0.9 rise=1 targ v(a) val=0.9 rise=3
+echo "period = $&period"
+.endc
+.end
+"""
+
+
+def test_failed_measure_only_where_allowed(tmp_path):
+    deck = tmp_path / "dead.sp"
+    deck.write_text(DEAD)
+    with pytest.raises(RuntimeError):
+        spice.run(deck, tmp_path / "strict")
+    assert "out of interval" in spice.run(deck, tmp_path / "lenient", may_fail=["period"])

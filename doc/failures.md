@@ -51,3 +51,37 @@ The arming and its two flops are now held clear until both the waiting mode and 
 **Model bins.** Some multi-finger widths (for example nf = 10 to 12 with 0.5 um fingers) fell in
 a kit bin with negative mobility unless ngspice runs with `ngbehavior=hsa`. The fine loads are
 built of parallel unit devices (m) and every run folder gets a .spiceinit with hsa.
+
+**Gate thresholds differed by input.** With a minimum INJ pfet the gate switched for INJ at
+0.59 V and for P3 at 0.75 V (DC, window shut), so at the sampler's zero every injection still
+advanced the ring by about 40 ps. Each input now has its own pull-up branch, enabled by the
+other input's select, with the select devices next to P1. With the data devices next to P1 the
+idle branch still hung its inner node on P1 whenever its input was high, and the free-running
+ring moved 7 % with the reference level. It moves 1.3 % now, through the shared starve nodes.
+
+**Divider missed its reload.** The first RELOAD started from the INJ edge, 430 ps after INJ
+crossed mid-supply, while the divider takes the reload state on the P1 fall that comes about
+180 ps after INJ. The terminal count then fell at an arbitrary ring cycle and no normal window
+opened after the hand-over. RELOAD now covers the whole waiting window, from its opening to the
+close.
+
+**Waiting mode never cleared.** The hand-over latch was set by INJ and reset by the close
+replica, which by then fired only 100 ps later, so the latch pulsed without clearing the
+waiting mode and every window stayed a waiting window. The waiting mode is now cleared directly
+by the close replica while SELB is still high.
+
+**Guard looked at the wrong edge.** The first guard compared INJ with the rising edge of TC,
+about half a ring cycle before the P1 edge that opens the window, so a reference edge that came
+between the two went unflagged. The guard now samples TC and INJ at that P1 edge.
+
+**Close replica and timeout too slow.** With a MOS load on each replica node the close came
+4.3 d after INJ in the whole deck, after P3 had already fallen from the injected edge. The load
+device was removed.
+
+**Logic never loaded.** ngspice folds the d_cosim file name to lower case, so a run folder with
+capitals lost the logic with only a warning, and the loop ran with the window shut. The deck
+now names the logic file relative to the run folder, and every run fails on that warning.
+
+**XSPICE halved the simulation speed.** Any XSPICE instance makes ngspice cut trtol from 7 to 1
+for the whole circuit, which rejected about one time point in five and shortened the rest. The
+loop deck sets xtrtol back to 7, because its step is held to 20 ps in any case.
