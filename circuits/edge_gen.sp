@@ -36,16 +36,18 @@ cw_injc INJC VSS 5f $ wire, as the INJ route
 
 * threshold detector, four copies of the sampler's threshold branch in parallel
 * The detector's input load stands in for part of the INJ route on INJC.
-XDP1 DU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 $ as XMT2 of the sampler
-XDP2 DS INJC DU VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=4 $ as XMT1 of the sampler
-XDN1 DS INJC DM VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 m=4 $ as XMT3 of the sampler
-XDN2 DM VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 m=4 $ as XMT4 of the sampler
+XDP1 DU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 m=4 $ select pfet, on
+XDP2 DS INJC DU VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 m=4 $ input pfet
+XDN1 DS INJC DM VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 m=4 $ input nfet
+XDN2 DM VDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 m=4 $ select nfet, on
 XSN SCLK DS VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ 8 fF sampler clock
 XSP SCLK DS VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 nf=1 $ 2:1 for equal edges
 cw_sclk SCLK VSS 3f $ wire, 30 um to the sampler
 
 * INJ path, two inverters later than the SCLK path
-* XC4 and XC5 set where the sampler holds P3 against the INJ crossing (zero within 0.5 ps at tt).
+* XC4 and XC5 set where the sampler holds P3 against the INJ crossing. With the present gate the
+* zero is at +1.8 ps at tt (benches/edge_sampler.sp through grove_edge.sampler_sweep). The detector
+* switches at 0.711 V against the sampler copy's 0.736 V, which this trim absorbs at tt only.
 XC4N D1 RB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ delay trim
 XC4P D1 RB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ delay trim
 XC5N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ delay trim

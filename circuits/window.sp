@@ -49,8 +49,8 @@ XPB Y B m VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd
 
 * window set: lvt pull-down trips low on P1's rising ramp, weak pfets
 .subckt window_set P1 GO SB VDD VSS
-XN1 SB P1 m VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XN2 m GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XN1 SB P1 m VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XN2 m GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XP1 SB P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XP2 SB GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 .ends window_set
@@ -115,8 +115,13 @@ XGOI gob go VDD VSS window_inv wn=0.84 wp=1.68
 XS P1 go setb VDD VSS window_set
 
 * window latch, whose two gates drive the selects: SELB rises before SEL falls,
-* and SEL rises before SELB falls, so both are high at every change
-XQ setb SEL SELB VDD VSS window_fast_nand2 wn=4 wp=6
+* and SEL rises before SELB falls, so both are high at every change. The opening path is
+* skewed for speed (wide pfet on setb, narrow nfets that only matter at the close),
+* because SEL must be low before P3 rises, about 2 d after P1.
+XQP SELB setb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XQPS SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XQN SELB setb qm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XQNS qm SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XQB SELB closeb lostb SEL VDD VSS window_fast_nand3 wn=6 wp=3
 cw_sel SEL VSS 5f $ wire
 cw_selb SELB VSS 5f $ wire

@@ -22,8 +22,9 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - serious
      - The sampler compares P3 with a self-biased copy of the gate's input threshold and is
        clocked by SCLK, matched to INJ's arrival at the gate.
-     - loop bench at tt prints residual_ps and spur_dbc (row ref_spur). The model bench's
-       sampler_offset_ps is pending (``bench-model``).
+     - benches/edge_sampler.sp at tt (schematic) puts the sampler's zero at +1.8 ps of skew
+       between P3 and INJ. The loop bench prints residual_ps and spur_dbc (row ref_spur). The
+       model bench's sampler_offset_ps is pending (``bench-model``).
    * - R2
      - The first window after enable opened at an arbitrary ring phase. With the reference edge
        within 0.5 d of the opening, P1 fell after 22 to 25 % of a period and the early close
@@ -74,7 +75,9 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
        27 to 39 ps between its inputs.
      - moderate
      - INJ reaches the gate through a starved stage that copies stage 3 and its load.
-     - edge_gen circuit. loop bench residual_ps and spur_dbc at every corner.
+     - edge_gen circuit. In benches/edge_sampler.sp at tt INJ rises in 292 ps and a P3-like
+       ring node in 288 ps (20 to 80 %). The gate now switches at 0.739 V for both inputs.
+       loop bench residual_ps and spur_dbc at every corner.
    * - R9
      - A close at INJ + 1.5 d left a late-side capture of 1.0 d against a first correction of
        1.32 d.

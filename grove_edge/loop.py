@@ -19,7 +19,7 @@ from grove_edge import measure, spice, waves
 ROOT = spice.ROOT
 CELLS = ["bias", "coarse_dac", "ring", "fine_loads", "edge_gen", "window", "divider", "sampler", "out_buffer"]
 RTL = ["tracking_filter.sv", "lock_detect.sv", "loop_logic.sv"]
-KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1",
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1",
              "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__mux2_1"]
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -147,46 +147,18 @@ cw_out CLK_OUT 0 30f
 
 
 def free_run_deck(setup, band, fine):
-    """Bias, coarse DAC, ring, fine loads and output buffer, free running with the window shut.
-
-    The taps of divider, window and sampler are kit inverters of the same input size.
-    """
+    """The whole deck free running with injection off and the codes held."""
     vdd = setup.vdd
-    levels = "".join(f"v{name} {name}_in 0 {level * vdd:g}\n"
-                     for name, level in zip(["b5", "b4", "b3", "b2", "b1", "b0"], bits(band, 6)))
-    levels += "".join(f"v{name} {name}_in 0 {level * vdd:g}\n"
-                      for name, level in zip(["f6", "f5", "f4", "f3", "f2", "f1", "f0"], bits(fine, 7)))
-    levels += f"vsel sel_in 0 {vdd:g}\nvselb selb_in 0 0\nvinj inj_in 0 0\nvenable enable_in 0 {vdd:g}\n"
-    buffers = "".join(f"xbuf_{name} {name}_in 0 0 vddd vddd {name} sky130_fd_sc_hd__buf_1\n"
-                      for name in ["b5", "b4", "b3", "b2", "b1", "b0", "f6", "f5", "f4", "f3", "f2", "f1",
-                                   "f0", "sel", "selb", "inj", "enable"])
-    return f"""grove-edge ring block, free running
-.include {setup.header}
-.include {setup.cells}
-.include {setup.kit}
-.option method=trap
-
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-
-* codes and controls through kit buffers
-{levels}{buffers}
-xbias vdda 0 enable nbias pbias bias
-xdac vdda 0 nbias pbias b5 b4 b3 b2 b1 b0 vsn vsp coarse_dac
-xring vdda 0 vsn vsp sel selb inj enable p1 p2 p3 ring
-xfine vdda 0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 fine_loads
-xbuffer vdda 0 p1 clk_out out_buffer
-cw_out clk_out 0 60f
-
-* taps of divider and window on P1, sampler on P3
-xtap_divider p1 0 0 vddd vddd tap1 sky130_fd_sc_hd__inv_1
-xtap_window p1 0 0 vddd vddd tap2 sky130_fd_sc_hd__inv_1
-xtap_sampler p3 0 0 vddd vddd tap3 sky130_fd_sc_hd__inv_1
+    fine_levels = "".join(f"vf{6 - i} F{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(fine, 7)))
+    return deck_common(setup, band, N - 8, FREE_RUN_STOP, None) + f"""
+* codes held, injection off
+{fine_levels}vinj_en INJ_EN 0 0
+vloss_clr LOSS_CLR 0 0
 
 .control
 set num_threads=1
 tran 5p {FREE_RUN_STOP:g} 0 {MAX_STEP:g}
-meas tran period trig v(p1) val={vdd / 2:g} td={FREE_RUN_SETTLE:g} rise=1 targ v(p1) val={vdd / 2:g} td={FREE_RUN_SETTLE:g} rise={FREE_RUN_PERIODS + 1}
+meas tran period trig v(xge.p1) val={vdd / 2:g} td={FREE_RUN_SETTLE:g} rise=1 targ v(xge.p1) val={vdd / 2:g} td={FREE_RUN_SETTLE:g} rise={FREE_RUN_PERIODS + 1}
 echo "period = $&period"
 .endc
 .end
@@ -279,6 +251,10 @@ def compile_logic(folder):
     return vvp
 
 
+WAVES = ["v(xge.p1)", "v(xge.p3)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(lock)", "v(early)",
+         "v(inj_en)", "v(ref_lost)", "i(vdda)"] + [f"v(f{bit})" for bit in range(7)]
+
+
 def fine_code(w, vdd):
     return sum((w[f"v(f{bit})"] > vdd / 2).astype(int) << bit for bit in range(7))
 
@@ -332,7 +308,7 @@ def main(argv=None):
 
     vvp = compile_logic(folder)
     ngspice(loop_deck(setup, band, preset, N - 8, vvp, args.stop), folder, "loop")
-    w = waves.read_wrdata(folder / "loop.txt")
+    w = waves.read_wrdata(folder / "loop.txt", WAVES)
     result, corrections = figures(w, vdd)
 
     if args.plot:
