@@ -145,8 +145,9 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - serious
      - The guard that refuses a window at terminal count because INJ is high also sets
        REF_LOST.
-     - window circuit. The refloss bench with the reference stopping high and returning is
-       pending (``bench-refloss``).
+     - window circuit: the guard samples TC and INJ at the P1 edge that would open the
+       window. Not simulated yet with the reference stopping high; the refloss bench with the
+       reference stopping high and returning is pending (``bench-refloss``).
    * - C5
      - A reference gap during a FINE count goes unseen because the detector is armed only while
        injection is on, so the fine code lands about 3 % off and the first windows cut P1.

@@ -4,6 +4,7 @@ Run by signoff as bench loop (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOF
 or by `make loop` at one corner with the kit's models and the project's circuits.
 """
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -260,23 +261,38 @@ def fine_code(w, vdd):
 
 
 def figures(w, vdd):
+    """Loop figures; a loop that never reached 20 windows is not locked and has no residual."""
     t = w["time"]
     result = {}
-    corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p3)"], w["v(xge.sel)"], vdd)
+    try:
+        corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p3)"], w["v(xge.sel)"], vdd)
+    except ValueError as error:
+        print(f"# no corrections: {error}")
+        corrections = measure.Corrections(np.array([]), np.array([]))
     valid = corrections.ps[np.isfinite(corrections.ps)]
     freq = measure.mean_frequency(t, w["v(clk_out)"], HOLD)
     ppm = measure.frequency_error_ppm(freq, N, F_REF)
-    residual = measure.residual_ps(corrections.ps)
     result["locked"] = measure.locked(t, w["v(lock)"], corrections.ps, ppm, vdd, hold=HOLD)
-    result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=F_TARGET, fref=F_REF)
-    result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
-    result["residual_ps"] = residual.mean_ps
-    result["advanced"] = residual.advanced
-    result["retarded"] = residual.retarded
+    # A reference spur and a power in lock mean nothing for a loop that is not locked.
+    if result["locked"]:
+        result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=F_TARGET, fref=F_REF)
+        result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
+    else:
+        print("# not locked, so no spur_dbc and no power_mw in lock")
+    if corrections.ps.size >= 20:
+        residual = measure.residual_ps(corrections.ps)
+        result["residual_ps"] = residual.mean_ps
+        result["advanced"] = residual.advanced
+        result["retarded"] = residual.retarded
+    else:
+        print(f"# {corrections.ps.size} windows in the run, 20 needed for the residual")
     result["advanced_all"] = int(np.sum(valid < 0))
     result["retarded_all"] = int(np.sum(valid > 0))
+    result["windows"] = int(corrections.ps.size)
     result["freq_error_ppm"] = ppm
-    result["lock_us"] = measure.lock_time(t, w["v(lock)"], vdd) * 1e6
+    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
+    if np.isfinite(lock_rise):
+        result["lock_us"] = lock_rise * 1e6
     return result, corrections
 
 
@@ -286,6 +302,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--plot", help="PNG of the fine code and corrections")
     parser.add_argument("--stop", type=float, default=LOOP_STOP, help="loop run length in s")
+    parser.add_argument("--fast-lsb", type=int, default=PRESET_FAST_LSB,
+                        help="preset this many fine LSB fast of the 1.0 GHz code (the bench's own is 8)")
     args = parser.parse_args(argv)
 
     if args.corner:
@@ -301,9 +319,9 @@ def main(argv=None):
         print(f"# {line}", flush=True)
 
     band, fine, _ = find_codes(setup, report)
-    preset = fine - PRESET_FAST_LSB
+    preset = fine - args.fast_lsb
     if preset < 0:
-        raise RuntimeError(f"fine code {fine} leaves no room for a preset {PRESET_FAST_LSB} LSB fast")
+        raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
     report(f"band {band}, fine {fine} for {F_TARGET / 1e9:g} GHz; preset {preset}")
 
     vvp = compile_logic(folder)
@@ -314,7 +332,7 @@ def main(argv=None):
     if args.plot:
         from grove_edge import plots
         code = fine_code(w, vdd)[np.searchsorted(w["time"], corrections.time) - 1]
-        plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result["lock_us"], args.plot)
+        plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), args.plot)
 
     print(f"band_code = {band}")
     print(f"fine_code = {fine}")

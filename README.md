@@ -22,7 +22,23 @@ the logic running in Icarus through d_cosim.
 
 ## Results
 
+Every row of the specification, as signoff/grove_edge.limits.toml carries it. Figures come from
+the schematic (there is no layout yet) and from the run named in the row.
+
 RESULTS_TABLE
+
+The transistor loop at tt runs in about 40 CPU minutes (the band search on the whole deck, then
+2.5 us of the loop), so it misses its own 20-minute target. The spec's stand-in for runs over
+30 minutes, the behavioural settling run plus ten transistor cycles, is not built yet.
+
+Other figures from block runs at tt (schematic), outside signoff:
+
+| Quantity | Figure | Run |
+|---|---|---|
+| Sampler zero, P3 against INJ | +1.8 ps | `python -m grove_edge.sampler_sweep` on benches/edge_sampler.sp |
+| INJ and P3 rise, 20 to 80 % | 292 ps and 288 ps | the same run |
+| Out buffer duty, edge, power | 50.1 %, 44.7 ps, 0.24 mW | benches/out_buffer.sp |
+| Free-running ring at a held code, -40 and 125 C | 0.81 and 1.24 GHz against 1.01 GHz at 27 C | ring block at band 7, fine 72, before the last gate change |
 
 ## Set-up
 

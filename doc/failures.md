@@ -85,3 +85,16 @@ now names the logic file relative to the run folder, and every run fails on that
 **XSPICE halved the simulation speed.** Any XSPICE instance makes ngspice cut trtol from 7 to 1
 for the whole circuit, which rejected about one time point in five and shortened the rest. The
 loop deck sets xtrtol back to 7, because its step is held to 20 ps in any case.
+
+**First window after the hand-over comes too late (open).** The waiting window parks the ring
+for 2 to 3 ns, long enough for P1 and P3 to settle at the rails, while in oscillation they peak
+near 1.5 V. The first transitions after the release start further away, so the first ring
+cycle after the INJ edge is about 180 ps longer than the others (INJ to the first P1 rise
+0.85 ns instead of 0.67 ns, window tests at tt with the codes held). At the preset of 8 LSB fast
+the ring gains only about 80 ps in the ten cycles to the next window, so P1 rises about 200 ps
+before INJ instead of 2 d, the injected edge pulls P1 down at 1.16 V, the divider misses that
+runt and the terminal count moves one cycle late. Every later window is then refused. A faster
+window opening (130 ps from P1 to SEL) did not cure it, because the reference edge itself
+arrives while P1 is still rising. Candidate fixes: hold the parked ring at its running levels
+(a pull-up that stops near 1.5 V), or park it for less than a stage time by opening the waiting
+window only at the last P1 edge before the reference edge.
