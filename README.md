@@ -25,11 +25,49 @@ the logic running in Icarus through d_cosim.
 Every row of the specification, as signoff/grove_edge.limits.toml carries it. Figures come from
 the schematic (there is no layout yet) and from the run named in the row.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | Run | Status |
+|---|---|---|---|---|---|
+| band_low | ≤ 0.76 GHz | – | – | – | bands bench not built |
+| band_high | ≥ 1.05 GHz | – | – | – | bands bench not built |
+| band_overlap | ≥ 10 % of band | – | – | – | bands bench not built |
+| lock_typical | ≥ 1 | 0 | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | missed: one normal window after the hand-over, then none (pending) |
+| lock_corners | ≥ 1 | 0 at tt | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt; ss_hot and ff_cold were not run to the end | missed (pending) |
+| ref_spur | ≤ -30 dBc | not printed, the loop is not locked | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | missed (pending) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | not printed | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | stretch, not met |
+| power | ≤ 14 mW | not printed, the loop is not locked | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | missed (pending) |
+| model_agreement | ≤ 20 % of step | – | – | – | model not built |
+| model_agreement_frequency | ≤ 20 % of settling time | – | – | – | model not built |
+| handover_pulse | ≥ 45 % of period | – | – | – | handover bench not built |
+| refloss_stop | ≤ 2 reference cycles | – | – | – | refloss bench not built |
+| refloss_pulse | ≥ 45 % of period | – | – | – | refloss bench not built |
+| refloss_frequency | ≤ 2 % | – | – | – | refloss bench not built |
+| duty_cycle | 45 to 55 % | – | – | – | duty bench not built |
+| duty_cycle_mismatch | 45 to 55 % | – | – | – | duty bench not built |
+| jitter | ≤ 6 ps rms | – | – | – | model not built |
+| jitter_stretch | ≤ 4 ps rms (stretch) | – | – | – | model not built |
+| lock_time | ≤ 20 us | – | – | – | model not built |
+| track_bandwidth | ≤ 1.0 MHz | – | – | – | model not built |
+| logic_bench | ≤ 0 failed cases | – | – | – | logic bench not built |
+| logic_cases | ≥ 6 cases | – | – | – | logic bench not built |
+| logic_reset | ≤ 0 outputs | – | – | – | logic bench not built |
+| flow_routing | ≤ 0 violations | – | – | – | flow script not built |
+| flow_slack_slow | ≥ 0 ns | – | – | – | flow script not built |
+| flow_slack_fast | ≥ 0 ns | – | – | – | flow script not built |
+| logic_power | ≤ 14 mW (stretch) | – | – | – | flow script not built |
 
-The transistor loop at tt runs in about 40 CPU minutes (the band search on the whole deck, then
-2.5 us of the loop), so it misses its own 20-minute target. The spec's stand-in for runs over
-30 minutes, the behavioural settling run plus ten transistor cycles, is not built yet.
+The transistor loop does not lock yet. At tt the band search found band 22 and fine code 64 for
+1.0 GHz, the logic raised INJ_EN at 171 ns, the waiting window handed over at 176 ns, and the
+first normal window at 186 ns corrected -90 ps (the ring late). From then on the windows were
+refused or timed out, so the fine code only drifted with the sampler's signs and LOCK rose from
+sign reversals without injection, a fault of the first lock detector. The cause is in
+doc/failures.md: a parked ring restarts from rail levels and its first cycle runs about 180 ps
+long. doc/plots/lock_tt.png shows the fine code and the corrections of this run. The behavioural
+development deck (`make behavioural`) locks.
+
+The loop run at tt took about 40 CPU minutes (the band search on the whole deck, then 2.5 us of
+the loop), over its own 20-minute target and over the 30 minutes a corner after which the
+specification lets the behavioural settling run and ten transistor cycles serve instead. Neither
+is built yet.
 
 Other figures from block runs at tt (schematic), outside signoff:
 
