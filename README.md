@@ -61,8 +61,11 @@ first normal window at 186 ns corrected -90 ps (the ring late). From then on the
 refused or timed out, so the fine code only drifted with the sampler's signs and LOCK rose from
 sign reversals without injection, a fault of the first lock detector. The cause is in
 doc/failures.md: a parked ring restarts from rail levels and its first cycle runs about 180 ps
-long. doc/plots/lock_tt.png shows the fine code and the corrections of this run. The behavioural
-development deck (`make behavioural`) locks.
+long. doc/plots/lock_tt.png shows the fine code and the corrections of this run. A run with
+the preset 24 LSB fast (`python -m grove_edge.loop --fast-lsb 24`, tt, outside CI) captured and
+brought the correction from +36 ps to +1 ps in 0.6 us, then lost the windows again as the
+correction crossed zero, so the window has almost no capture range on the late side. The
+behavioural development deck (`make behavioural`) locks.
 
 The loop run at tt took about 40 CPU minutes (the band search on the whole deck, then 2.5 us of
 the loop), over its own 20-minute target and over the 30 minutes a corner after which the

@@ -98,3 +98,12 @@ window opening (130 ps from P1 to SEL) did not cure it, because the reference ed
 arrives while P1 is still rising. Candidate fixes: hold the parked ring at its running levels
 (a pull-up that stops near 1.5 V), or park it for less than a stage time by opening the waiting
 window only at the last P1 edge before the reference edge.
+
+**No late-side capture (open).** A loop run at tt with the preset 24 LSB fast instead of 8
+(`python -m grove_edge.loop --fast-lsb 24`, outside CI) did capture: a window opened in every
+cycle and the corrections fell from +36 ps to +1 ps while the fine code rose from 40 to 45 in
+0.6 us. As the correction crossed zero the windows failed again, as in the run from 8 LSB fast,
+so at the balance point the window still opens too close to the reference edge. The late-side
+capture range is near zero, against the 1.2 d of the plan. The zero-correction code (about 45)
+is also about 19 LSB faster than the free-running 1.0 GHz code (64), so the injected ring runs
+about 2 % slower than the free-running one even in lock.
