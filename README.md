@@ -67,7 +67,7 @@ brought the correction from +36 ps to +1 ps in 0.6 us, then lost the windows aga
 correction crossed zero, so the window has almost no capture range on the late side. The
 behavioural development deck (`make behavioural`) locks.
 
-The loop run at tt took about 40 CPU minutes (the band search on the whole deck, then 2.5 us of
+The loop run at tt took 2830 CPU seconds, about 47 minutes (the band search on the whole deck, then 2.5 us of
 the loop), over its own 20-minute target and over the 30 minutes a corner after which the
 specification lets the behavioural settling run and ten transistor cycles serve instead. Neither
 is built yet.
