@@ -204,7 +204,7 @@ def ngspice(deck_text, folder, name, may_fail=()):
 
 
 def free_frequency(setup, band, fine):
-    """Mean frequency of the free-running ring block, 0 where the ring has stopped."""
+    """Mean frequency of the whole deck running free, 0 where the ring has stopped."""
     log = ngspice(free_run_deck(setup, band, fine), setup.folder, f"free_b{band}_f{fine}", may_fail=["period"])
     if re.search(r"measure\s+period\s+trig.*out of interval", log):
         return 0.0
