@@ -1,5 +1,6 @@
 """Kit headers and batch ngspice runs for the project's own decks."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -67,13 +68,20 @@ def run(deck, folder, timeout=3600, may_fail=()):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # A d_cosim instance without its logic file can leave ngspice waiting for the co-simulator.
+    for name in re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', Path(deck).read_text(errors="replace")):
+        if not (folder / name).is_file():
+            raise RuntimeError(f"logic file {name} of {deck} is not in {folder}")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     log = folder / (Path(deck).stem + ".log")
     with open(log, "w") as out:
-        result = subprocess.run(
-            ["ngspice", "-b", str(Path(deck).resolve())],
-            cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=timeout,
-        )
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", str(Path(deck).resolve())], stdin=subprocess.DEVNULL,
+                cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=timeout,
+            )
+        except subprocess.TimeoutExpired as error:
+            raise RuntimeError(f"ngspice did not finish {deck} in {timeout} s (log {log})") from error
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or any(sign in line for sign in FAILURES)]
