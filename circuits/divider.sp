@@ -21,10 +21,12 @@ XND PRE D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 .subckt divider VDD VSS CLK NSEL1 NSEL0 RELOAD DIV TC
 
 * clock
-* One inverter only, so the counter moves on the falling edge of P1 and TC settles
-* half a period before the rising edges that the window samples.
-XCKN ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, count edge is the rising one
-XCKP ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ under 2 fF on P1 with XCKN, 0.96 fF/um, tables/pfet_01v8_l0.15.csv
+* One inverter, so the counter moves on the falling edge of P1 and TC settles half a period
+* before the rising edges that the window samples, and falls early enough for the short cycle
+* that follows a late ring's injection. A minimum inverter left the clock net at 0.7 V when an
+* advancing correction cut P1 to 1.3 V, and the count slipped; three inverters took 200 ps.
+XCKN ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pulls 12 fF of clock net low from a 1.3 V P1
+XCKP ckb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ rise is the count edge; 3 fF on P1 with XCKN
 cw_ckb ckb VSS 2f $ wire, 20 um
 
 * ratio select
@@ -84,8 +86,8 @@ cw_div DIV VSS 10f $ wire, 100 um to the logic
 * terminal count on bit0 = bit1 = 1, the state before the reload state in every ratio
 XTCN1 tcb bit0 t1 VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ stack of two, 2x
 XTCN2 t1 bit1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ stack of two, 2x
-XTCP1 tcb bit0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x, light load on bit0
-XTCP2 tcb bit1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x, light load on bit1
+XTCP1 tcb bit0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ fast TC fall, the window guard samples it
+XTCP2 tcb bit1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ same as XTCP1
 XTCON TC tcb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ window gates and 100 um of wire
 XTCOP TC tcb VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 2x n, rise sets the window setup
 cw_tc TC VSS 10f $ wire, 100 um to the window

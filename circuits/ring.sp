@@ -34,8 +34,11 @@ XPI ui INJ top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 
 XPSI Y SEL ui VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XNS1 Y SEL ma VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XNA ma A bot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* The injected edge is pulled down unstarved, so P1 falls about as fast from any level and the
+* correction does not carry over: through the starve device the fall took 85 to 150 ps from
+* the level P1 had reached, and the corrections alternated in sign from cycle to cycle.
 XNB Y SELB mb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XNI mb INJ bot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNI mb INJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 .ends ring_gate
 
 * dummy input, the devices of a kit inv_1 input

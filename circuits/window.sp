@@ -114,29 +114,33 @@ XGO injb INJ_EN lostb m gob VDD VSS window_nand4
 XGOI gob go VDD VSS window_inv wn=0.84 wp=1.68
 XS P1 go setb VDD VSS window_set
 
-* window latch, whose two gates drive the selects: SELB rises before SEL falls,
-* and SEL rises before SELB falls, so both are high at every change. The opening path is
-* skewed for speed (wide pfet on setb, narrow nfets that only matter at the close),
-* because SEL must be low before P3 rises, about 2 d after P1.
-XQP SELB setb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XQPS SELB SEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XQN SELB setb qm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XQNS qm SEL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XQB SELB closeb lostb SEL VDD VSS window_fast_nand3 wn=6 wp=3
+* window latch; SEL moves first and SELB follows through an inverter, so at the opening,
+* while P1 rises from P3 and INJ both low, both pull-up branches of the gate conduct for a
+* moment, and at the close, with both inputs high, both pull-down branches do. With SELB
+* leading at the opening the gate lost its pull-up and P1 stalled mid-rise.
+XQ setb SEL q VDD VSS window_nand2 wn=1 wp=4 $ wide pfet, q rises as soon as setb falls
+XQB q closeb lostb SEL VDD VSS window_fast_nand3 wn=6 wp=6 $ 30 fF: ring selects, SELB inverter, wire
+XQI SEL SELB VDD VSS window_inv wn=3 wp=6 $ 25 fF of ring selects and wire, about 40 ps behind SEL
 cw_sel SEL VSS 5f $ wire
 cw_selb SELB VSS 5f $ wire
 
-* close replica: two ring stages from INJ
+* close: one starved stage from INJ and a buffer, SELB low about 2 d after INJ.
+* With two stages SELB fell 2.7 d after INJ, after P3 had already fallen.
 XR1 INJ rep1 VDD VSS VSN VSP window_stage
-XR2 rep1 rep2 VDD VSS VSN VSP window_stage
-XR3 rep2 closeb VDD VSS window_inv wn=0.84 wp=1.68
+XR2 rep1 rep2 VDD VSS window_inv wn=0.84 wp=1.68
+XR3 rep2 closeb VDD VSS window_inv wn=2 wp=4 $ 14 fF: XQB and XR4
 XR4 closeb close VDD VSS window_inv
 
-* timeout: open for about 4 d with no reference edge
+* timeout: open for about 4 d with no reference edge. A light stage takes about 0.45 d, so
+* eight; with four the timeout fired 400 ps after the opening and cut off an early ring.
 XT1 SELB to1 VDD VSS VSN VSP window_stage
 XT2 to1 to2 VDD VSS VSN VSP window_stage
 XT3 to2 to3 VDD VSS VSN VSP window_stage
-XT4 to3 to4 VDD VSS VSN VSP window_stage
+XT4 to3 to4a VDD VSS VSN VSP window_stage
+XT5 to4a to5 VDD VSS VSN VSP window_stage
+XT6 to5 to6 VDD VSS VSN VSP window_stage
+XT7 to6 to7 VDD VSS VSN VSP window_stage
+XT8 to7 to4 VDD VSS VSN VSP window_stage
 XTO to4 SELB injb wb tob VDD VSS window_nand4
 
 * waiting timeout, about 8 ns of kit resistor and MOS gate
@@ -148,13 +152,14 @@ XWT wrc wrcb VDD VSS window_inv
 XWTI wrcb wlate VDD VSS window_inv
 XWTO wlate injb w wtob VDD VSS window_nand3
 
-* guard: a P1 edge that would open the window at terminal count while INJ is already high
-XCK1 ck ckd1 VDD VSS window_inv
-XCK2 ckd1 ckd2 VDD VSS window_inv
-XCK3 ckd2 ckd3 VDD VSS window_inv
+* guard: a flop takes TC and INJ at the P1 edge that would open the window. A pulse of P1
+* and its delayed copy, three gate delays long, was too short to set the flag with the
+* reference held high, and a longer one would reach the INJ edge of a late ring, which can
+* rise 130 ps after P1.
 XGC TC injd1 wb tcinjb VDD VSS window_nand3
 XGCI tcinjb tcinj VDD VSS window_inv
-XGD ck ckd3 tcinj gdb VDD VSS window_nand3
+XGF tcinj ckb ck VDD VSS guard VDD VSS window_flop $ clocked by the rising edge of P1
+XGDI guard gdb VDD VSS window_inv
 
 * REF_LOST latch, set only while injection is enabled, cleared by LOSS_CLR
 XANY tob wtob gdb any VDD VSS window_nand3
@@ -165,12 +170,14 @@ XLB lost clrb lostb VDD VSS window_nand2
 XLO lostb REF_LOST VDD VSS window_inv wn=0.84 wp=1.68
 
 * waiting mode: set while injection is off and by LOSS_CLR, cleared when the close replica
-* fires in the waiting window, before SELB falls
+* fires in the waiting window
 XWS INJ_EN clrb wset VDD VSS window_nand2
 XWSI wset wsetb VDD VSS window_inv
 XW wsetb wb w VDD VSS window_nand2
 XWB w wclrb wb VDD VSS window_nand2
-XWCL w SELB close wclrb VDD VSS window_nand3
+XSD1 SELB selbdb VDD VSS window_inv $ SELB falls one gate after the close, so the clear
+XSD2 selbdb selbd VDD VSS window_inv $ takes it two gates late for a full pulse
+XWCL w selbd close wclrb VDD VSS window_nand3
 
 * arming on a falling INJ edge once injection is enabled, then two flops on P1
 XWE w INJ_EN waitb VDD VSS window_nand2

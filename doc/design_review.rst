@@ -82,16 +82,32 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - A close at INJ + 1.5 d left a late-side capture of 1.0 d against a first correction of
        1.32 d.
      - moderate
-     - Close replica of two loaded ring stages, 1.7 to 2.5 d after INJ. The loop run starts
-       8 LSB fast with a 60 ps phase error.
-     - loop bench at every corner (rows lock_typical and lock_corners).
+     - Close from INJ through one starved stage biased from the coarse DAC and a buffer: SEL
+       rises 1.6 d and SELB falls 2.0 d after INJ (window runs at tt, codes held, outside CI).
+       Two replica stages put SELB low 2.7 d after INJ, after P3 had fallen, which slowed the
+       injected ring by 2 % (doc/failures.md). The gate's INJ pull-down is unstarved, so P3
+       falls before the close and the ring restarts from the close whatever its phase was. In
+       the window runs one window opened in every reference cycle and the corrections settled
+       within two cycles from +362 ps (band 23, fine 24) to -77 ps (band 22, fine 64); at fine 76
+       the ring was so late that its own P3 edge never formed before the injected one, and it
+       still took a window at the same phase every cycle. The loop run starts 8 LSB fast with a
+       60 ps phase error.
+     - loop bench at every corner (rows lock_typical and lock_corners); the late-side range at
+       ss_hot and ff_cold is not run.
    * - R10
      - SEL and SELB from one inverter left a 30 to 50 ps gap with neither input selected, which
        bumped P1 by about 0.3 V every cycle.
      - moderate
-     - Make-before-break selects, both high for 20 to 40 ps.
-     - window circuit and its block bench. The print at ss_hot and ff_cold is pending
-       (``bench-handover``).
+     - Make-before-break on the branches that carry the change. The gate has one pull-up and
+       one pull-down branch per input, each with its own select device, so a deselected input
+       has no path to P1. SEL moves first at every change and SELB follows through an
+       inverter about 40 ps later: at the opening P1 is rising from P3 and INJ both low, and
+       both pull-up branches conduct for a moment (both selects low); at the close both
+       inputs are high and both pull-down branches conduct (both selects high). With both
+       selects high at the opening as first built, P1 lost its pull-up mid-rise and the
+       divider slipped a count (doc/failures.md).
+     - window runs at tt with the codes held, outside CI. The print at ss_hot and ff_cold is
+       pending (``bench-handover``).
    * - R11
      - A register write of N or a band while locked moved the ring 1.75 d a cycle.
      - moderate
@@ -145,9 +161,10 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - serious
      - The guard that refuses a window at terminal count because INJ is high also sets
        REF_LOST.
-     - window circuit: the guard samples TC and INJ at the P1 edge that would open the
-       window. Not simulated yet with the reference stopping high; the refloss bench with the
-       reference stopping high and returning is pending (``bench-refloss``).
+     - window run at tt with the codes held and the reference stopping high (outside CI): the
+       first guard, a pulse on the P1 edge, never set the flag; the flop that replaced it set
+       REF_LOST 0.3 ns after the first missing edge was due. The refloss bench with the
+       reference returning at several phases is pending (``bench-refloss``).
    * - C5
      - A reference gap during a FINE count goes unseen because the detector is armed only while
        injection is on, so the fine code lands about 3 % off and the first windows cut P1.

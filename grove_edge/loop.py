@@ -35,7 +35,7 @@ REF_START = 5e-9
 REF_EDGE = 100e-12
 RESET_RELEASE = 60e-9
 STEP_EDGE = 20  # first reference edge with the phase error, after the hand-over
-LOOP_STOP = 2.5e-6
+LOOP_STOP = 3.0e-6
 HOLD = 1e-6
 FREE_RUN_SETTLE = 40e-9
 FREE_RUN_PERIODS = 20
@@ -116,7 +116,9 @@ def deck_common(setup, band, nsel, stop, step_edge):
 .include {setup.cells}
 .include {ROOT / 'circuits' / 'grove_edge.sp'}
 .include {setup.kit}
-.option method=trap
+* noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
+* xhigh_po resistor model (an error line, though gmin stepping then converged)
+.option method=trap klu noopiter
 
 * supplies: analog blocks, and the kit cells of the logic interface
 vdda vdda 0 {vdd}
@@ -215,7 +217,12 @@ def free_frequency(setup, band, fine):
 
 
 def find_codes(setup, report):
-    """Band by successive approximation at mid fine code, then the fine code for F_TARGET."""
+    """Band for F_TARGET at mid fine code, then the fine code, with as few runs as the ring allows.
+
+    The band is interpolated between bands 16 and 32 and then walked to the highest band at or
+    below F_TARGET, or the one above it where that is closer. The fine code is interpolated
+    between mid code and the end on the target's side and refined once with a secant.
+    """
     measured = {}
 
     def frequency(band, fine):
@@ -224,24 +231,32 @@ def find_codes(setup, report):
             report(f"free-running ring at band {band}, fine {fine}: {measured[band, fine] / 1e9:.4f} GHz")
         return measured[band, fine]
 
-    band = 0
-    for bit in reversed(range(6)):
-        trial = band | (1 << bit)
-        if frequency(trial, 64) <= F_TARGET:
-            band = trial
+    low, high = frequency(16, 64), frequency(32, 64)
+    if high <= low:
+        raise RuntimeError(f"band 32 runs at {high / 1e9:.4f} GHz, not above band 16 at {low / 1e9:.4f} GHz")
+    band = min(max(int(round(16 + 16 * (F_TARGET - low) / (high - low))), 0), 63)
+    while band > 0 and frequency(band, 64) > F_TARGET:
+        band -= 1
+    while band < 63 and frequency(band + 1, 64) <= F_TARGET:
+        band += 1
     if band < 63 and abs(frequency(band + 1, 64) - F_TARGET) < abs(frequency(band, 64) - F_TARGET):
         band += 1
 
-    # the period is nearly linear in the fine code
-    if min(frequency(band, 127), frequency(band, 0)) <= 0:
-        raise RuntimeError(f"the ring stops at band {band} within the fine range")
-    slow, fast = 1 / frequency(band, 127), 1 / frequency(band, 0)
-    fine = int(round(127 * (1 / F_TARGET - fast) / (slow - fast)))
-    fine = min(max(fine, 0), 127)
-    lsb = (slow - fast) / 127
-    fine = int(round(fine + (1 / F_TARGET - 1 / frequency(band, fine)) / lsb))
+    # The period is nearly linear in the fine code; a higher code slows the ring.
+    end = 127 if frequency(band, 64) > F_TARGET else 0
+    if frequency(band, end) <= 0:
+        raise RuntimeError(f"the ring stops at band {band}, fine {end}")
+
+    def secant(a, b):
+        pa, pb = 1 / frequency(band, a), 1 / frequency(band, b)
+        return int(round(a + (b - a) * (1 / F_TARGET - pa) / (pb - pa)))
+
+    fine = secant(64, end)
     if not 0 <= fine <= 127:
         raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz within the fine range")
+    if fine not in (64, end):
+        near = 64 if abs(fine - 64) < abs(fine - end) else end
+        fine = min(max(secant(near, fine), 0), 127)
     return band, fine, measured
 
 

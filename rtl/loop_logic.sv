@@ -7,7 +7,11 @@
 // held high during reset.
 module loop_logic #(
     parameter int INJECTION_DELAY = 4,
-    parameter int TRACK_DELAY = 4
+    parameter int TRACK_DELAY = 4,
+    // 1/2 LSB an update brings the 8 LSB preset in within 16 updates; blocks of 16 signs
+    // for LOCK keep the transistor run short
+    parameter int INTEGRAL_SHIFT = 1,
+    parameter int LOCK_WINDOW = 16
 ) (
     input  logic       clk50,
     input  logic       rst_n,
@@ -55,7 +59,7 @@ module loop_logic #(
     // Tracking filter
     logic early_synced;
 
-    tracking_filter filter (
+    tracking_filter #(.INTEGRAL_SHIFT(INTEGRAL_SHIFT)) filter (
         .clk(clk50),
         .reset_n(reset_n),
         .enable(track_enable),
@@ -66,7 +70,7 @@ module loop_logic #(
     );
 
     // Lock detector
-    lock_detect detector (
+    lock_detect #(.WINDOW(LOCK_WINDOW)) detector (
         .clk(clk50),
         .reset_n(reset_n),
         .enable(track_enable),

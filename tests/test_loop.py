@@ -43,3 +43,26 @@ def test_reference_phase_error():
     assert np.allclose(np.diff(rises)[:2], 10e-9)
     assert rises[3] - rises[2] == pytest.approx(10e-9 + loop.PHASE_ERROR, abs=1e-15)
     assert rises[4] - rises[3] == pytest.approx(10e-9, abs=1e-15)
+
+
+def test_band_walk_with_few_runs(monkeypatch):
+    runs = []
+
+    def ring(setup, band, fine):
+        runs.append((band, fine))
+        return 0.0 if band < 4 else ring_model(band, fine)
+
+    monkeypatch.setattr(loop, "free_frequency", ring)
+    band, fine, measured = loop.find_codes(None, lambda line: None)
+    # band 9 is the highest at or below 1 GHz at mid code, band 10 is the closer one
+    assert ring_model(9, 64) < 1e9 < ring_model(10, 64)
+    assert 1e9 - ring_model(9, 64) > ring_model(10, 64) - 1e9
+    assert band == 10
+    assert len(runs) == len(set(runs)) <= 9
+
+
+def test_band_above_target_side(monkeypatch):
+    """A target between mid code and the slow end is found from the slow end."""
+    monkeypatch.setattr(loop, "free_frequency", lambda setup, band, fine: ring_model(band, fine) * 1.01)
+    band, fine, _ = loop.find_codes(None, lambda line: None)
+    assert abs(ring_model(band, fine) * 1.01 / 1e9 - 1) < 0.0006

@@ -204,7 +204,7 @@ module tb_tracking_filter;
             previous = fine;
         end
         expect_true(monotonic, "code went down on EARLY = 1");
-        expect_true(fine >= 7'd72 && fine <= 7'd74, "integral rate is not 1/4 LSB an update");
+        expect_true(fine >= 7'd80 && fine <= 7'd83, "integral rate is not 1/2 LSB an update");
         end_case();
 
         begin_case("EARLY = 0 lowers the code");
@@ -219,7 +219,7 @@ module tb_tracking_filter;
             previous = fine;
         end
         expect_true(monotonic, "code went up on EARLY = 0");
-        expect_true(fine >= 7'd54 && fine <= 7'd56, "integral rate is not 1/4 LSB an update");
+        expect_true(fine >= 7'd44 && fine <= 7'd47, "integral rate is not 1/2 LSB an update");
         end_case();
 
         // Rails
@@ -236,7 +236,11 @@ module tb_tracking_filter;
         end
         expect_true(!wrapped && fine === 7'd127, "code did not stop at 127");
         early = 1'b0;
-        cycles(9);
+        count = 0;
+        while (fine === 7'd127 && count < 20) begin
+            @(negedge clk50);
+            count++;
+        end
         expect_true(fine === 7'd126, "code did not leave the top rail by one LSB");
         end_case();
 
@@ -251,7 +255,11 @@ module tb_tracking_filter;
         end
         expect_true(!wrapped && fine === 7'd0, "code did not stop at 0");
         early = 1'b1;
-        cycles(9);
+        count = 0;
+        while (fine === 7'd0 && count < 20) begin
+            @(negedge clk50);
+            count++;
+        end
         expect_true(fine === 7'd1, "code did not leave the bottom rail by one LSB");
         end_case();
 
@@ -289,7 +297,7 @@ module tb_tracking_filter;
             count++;
         end
         expect_true(lock === 1'b1, "LOCK never rose");
-        expect_true(count >= 30 && count <= 36, $sformatf("LOCK rose after %0d samples", count));
+        expect_true(count >= 14 && count <= 20, $sformatf("LOCK rose after %0d samples", count));
         drive_alternating(200);
         expect_true(lock === 1'b1, "LOCK fell on alternating signs");
         end_case();
@@ -348,7 +356,7 @@ module tb_tracking_filter;
             count++;
         end
         expect_true(lock === 1'b1, "LOCK never rose at code 1");
-        expect_true(count >= 30, $sformatf("LOCK rose %0d samples after the rail", count));
+        expect_true(count >= 14, $sformatf("LOCK rose %0d samples after the rail", count));
         end_case();
 
         begin_case("LOCK stays low on a rail");

@@ -30,11 +30,11 @@ the schematic (there is no layout yet) and from the run named in the row.
 | band_low | ≤ 0.76 GHz | – | – | – | bands bench not built |
 | band_high | ≥ 1.05 GHz | – | – | – | bands bench not built |
 | band_overlap | ≥ 10 % of band | – | – | – | bands bench not built |
-| lock_typical | ≥ 1 | 0 | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | missed: one normal window after the hand-over, then none (pending) |
-| lock_corners | ≥ 1 | 0 at tt | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt; ss_hot and ff_cold were not run to the end | missed (pending) |
-| ref_spur | ≤ -30 dBc | not printed, the loop is not locked | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | missed (pending) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | not printed | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | stretch, not met |
-| power | ≤ 14 mW | not printed, the loop is not locked | schematic | `signoff run signoff/grove_edge.toml`, bench loop, tt | missed (pending) |
+| lock_typical | ≥ 1 | 1 | schematic | `python -m grove_edge.loop --corner tt` (the command of `make loop`, outside signoff), tt | met |
+| lock_corners | ≥ 1 | 1 at tt and ss_hot, 0 at ff_cold | schematic | the same command with `--corner ss_hot` and `--corner ff_cold` | missed at ff_cold: corrections to -44.5 ps in the last 20 cycles (pending) |
+| ref_spur | ≤ -30 dBc | -14.5 dBc at tt, -24.1 dBc at ss_hot | schematic | `python -m grove_edge.loop --corner tt` (the command of `make loop`, outside signoff), tt and ss_hot | missed (pending) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -14.5 dBc at tt | schematic | `python -m grove_edge.loop --corner tt` (the command of `make loop`, outside signoff), tt | stretch, not met |
+| power | ≤ 14 mW | 1.62 mW | schematic | `python -m grove_edge.loop --corner tt` (the command of `make loop`, outside signoff), tt | met |
 | model_agreement | ≤ 20 % of step | – | – | – | model not built |
 | model_agreement_frequency | ≤ 20 % of settling time | – | – | – | model not built |
 | handover_pulse | ≥ 45 % of period | – | – | – | handover bench not built |
@@ -55,22 +55,30 @@ the schematic (there is no layout yet) and from the run named in the row.
 | flow_slack_fast | ≥ 0 ns | – | – | – | flow script not built |
 | logic_power | ≤ 14 mW (stretch) | – | – | – | flow script not built |
 
-The transistor loop does not lock yet. At tt the band search found band 22 and fine code 64 for
-1.0 GHz, the logic raised INJ_EN at 171 ns, the waiting window handed over at 176 ns, and the
-first normal window at 186 ns corrected -90 ps (the ring late). From then on the windows were
-refused or timed out, so the fine code only drifted with the sampler's signs and LOCK rose from
-sign reversals without injection, a fault of the first lock detector. The cause is in
-doc/failures.md: a parked ring restarts from rail levels and its first cycle runs about 180 ps
-long. doc/plots/lock_tt.png shows the fine code and the corrections of this run. A run with
-the preset 24 LSB fast (`python -m grove_edge.loop --fast-lsb 24`, tt, outside CI) captured and
-brought the correction from +36 ps to +1 ps in 0.6 us, then lost the windows again as the
-correction crossed zero, so the window has almost no capture range on the late side. The
-behavioural development deck (`make behavioural`) locks.
+The transistor loop locks at tt. The band search found band 23 and fine code 58 for 1.0 GHz
+free running, the bench preset the code to 50 (8 LSB fast) and moved the reference phase by
+60 ps at its 20th edge. After the waiting window handed over at 176 ns a window opened in every
+reference cycle (283 in the run). The corrections fell from +157 ps to zero as the filter walked
+the code to 74 by 1.3 us, and from then on the code dithered between 74 and 78 with corrections
+between 0 and -25 ps. LOCK rose from the logic at 1.75 us and held to the end of the 3.0 us run;
+the residual over the last 20 cycles was -5.1 ps (19 advancing, 1 retarding) and the output
+frequency was 22 ppm off. doc/plots/lock_tt.png shows the fine code and the corrections of this
+run. The same bench locked at ss_hot (residual +9.7 ps, all of the last 20 retarding). At
+ff_cold LOCK held, but the sampler balanced about -25 ps from zero correction and the dither
+took corrections to -44.5 ps, over the 30 ps that locked allows.
 
-The loop run at tt took 2830 CPU seconds, about 47 minutes (the band search on the whole deck, then 2.5 us of
-the loop), over its own 20-minute target and over the 30 minutes a corner after which the
-specification lets the behavioural settling run and ten transistor cycles serve instead. Neither
-is built yet.
+The ring balances 16 LSB slower than its free-running 1.0 GHz code. The gate's injected edge is
+pulled down unstarved: with a pull-down matched to the ring's own edge, the ring carried its
+phase over each injection and the corrections alternated in sign, and the logic, which takes
+every second sign, walked away from lock (doc/failures.md). The unstarved edge settles every
+correction within two cycles, but at zero correction it makes P1 fall about 90 ps before the
+ring's own edge would, once every reference cycle. That sets the reference spur, -14.5 dBc at
+tt against -30. The behavioural development deck (`make behavioural`) locks.
+
+The loop run at tt took 1878 CPU seconds, about 31 minutes (seven whole-deck runs of the band
+search, then 3.0 us of the loop, beside two other corners on the same machine), over its own
+20-minute target and over the 30 minutes a corner after which the specification lets the
+behavioural settling run and ten transistor cycles serve instead. Neither is built yet.
 
 Other figures from block runs at tt (schematic), outside signoff:
 

@@ -86,24 +86,69 @@ now names the logic file relative to the run folder, and every run fails on that
 for the whole circuit, which rejected about one time point in five and shortened the rest. The
 loop deck sets xtrtol back to 7, because its step is held to 20 ps in any case.
 
-**First window after the hand-over comes too late (open).** The waiting window parks the ring
-for 2 to 3 ns, long enough for P1 and P3 to settle at the rails, while in oscillation they peak
-near 1.5 V. The first transitions after the release start further away, so the first ring
-cycle after the INJ edge is about 180 ps longer than the others (INJ to the first P1 rise
-0.85 ns instead of 0.67 ns, window tests at tt with the codes held). At the preset of 8 LSB fast
-the ring gains only about 80 ps in the ten cycles to the next window, so P1 rises about 200 ps
-before INJ instead of 2 d, the injected edge pulls P1 down at 1.16 V, the divider misses that
-runt and the terminal count moves one cycle late. Every later window is then refused. A faster
-window opening (130 ps from P1 to SEL) did not cure it, because the reference edge itself
-arrives while P1 is still rising. Candidate fixes: hold the parked ring at its running levels
-(a pull-up that stops near 1.5 V), or park it for less than a stage time by opening the waiting
-window only at the last P1 edge before the reference edge.
+**Advancing corrections slipped the divider.** An injection that advances the ring cuts the
+P1 pulse of the window cycle short. With a correction of only -12 ps P1 peaked at 1.32 V, and
+the divider's single minimum clock inverter then pulled its clock net down to 0.7 V only, so
+the TSPC stages missed that count and the terminal count fell one cycle late. The next window
+was then refused, and the loop fell out each time a correction crossed zero. The select order
+made it worse: SELB rose before SEL fell at the opening, so for 30 to 60 ps neither pull-up
+branch of the gate conducted, while P1 was still rising, and P1 stalled and dipped by 0.1 V.
+The divider's clock inverter is now 2.4 times wider (and one inverter, see the guard below),
+and SEL moves first at every change with SELB following through an inverter: at the opening, with both
+inputs low, both pull-up branches conduct for a moment, and at the close, with both inputs
+high, both pull-down branches do. Window runs at tt with the codes held (whole deck, outside
+CI) then opened a window in every reference cycle from +115 ps to -165 ps of correction.
 
-**No late-side capture (open).** A loop run at tt with the preset 24 LSB fast instead of 8
-(`python -m grove_edge.loop --fast-lsb 24`, outside CI) did capture: a window opened in every
-cycle and the corrections fell from +36 ps to +1 ps while the fine code rose from 40 to 45 in
-0.6 us. As the correction crossed zero the windows failed again, as in the run from 8 LSB fast,
-so at the balance point the window still opens too close to the reference edge. The late-side
-capture range is near zero, against the 1.2 d of the plan. The zero-correction code (about 45)
-is also about 19 LSB faster than the free-running 1.0 GHz code (64), so the injected ring runs
-about 2 % slower than the free-running one even in lock.
+**Injected ring ran 2 % slow.** The close replica of two starved stages and the latch put
+SELB low 2.7 d after INJ, after P3 had already fallen, so P1 stayed low until the close and
+every cycle after an injection was 140 to 230 ps long. The balance code was about 19 LSB
+faster than the free-running 1.0 GHz code, so the preset of 8 LSB fast was in fact slow and
+the first corrections advanced the ring. This, and not the parked ring restarting from rail
+levels as first thought, made the first window after the hand-over late. The close is now one
+starved stage and a buffer, with SEL high 1.6 d and SELB low about 2 d after INJ, and the
+window runs at tt then showed +50 ps of correction at the preset code 56 and about zero near
+64 (before the injected pull-down was made unstarved, below).
+
+**Guard never flagged a reference held high.** The first guard ANDed TC and INJ with a pulse of
+P1 and its copy three gate delays later. With the reference held high (window run at tt, codes
+held) the pulse reached the flag latch for only 50 ps and REF_LOST stayed low. A flop clocked by
+the rising edge of P1 now takes TC and INJ, and the flag rose 0.3 ns after the first missing
+edge was due. In the same runs a late ring shortened the cycle after its injection so much that
+TC, 390 ps behind the P1 fall, was still high at the next P1 edge and the flop flagged a loss
+that was not there. The divider's clock is now one inverter sized to pull its net low from a
+1.3 V P1, with wider pull-ups in the TC gate, and TC falls 330 ps after P1 instead of 390.
+
+**Operating point overflowed at ss_hot.** At ss_hot, band 29, the first plain Newton step of the
+operating point drove the kit's xhigh_po resistor model (the waiting timeout's resistor) out of
+range, and ngspice printed an error line before gmin stepping converged. The loop bench counts
+any error line as a failed run, so the band search stopped. The bench's decks now start the
+operating point with gmin stepping (`noopiter`), and the same deck then ran clean.
+
+**Soft injection kept the ring's memory.** With the INJ pull-down of the gate starved like the
+ring's own, P1 fell after INJ at the starve current from whatever level it had reached, and P2
+turned round from wherever its own fall had got to. In window runs at tt (codes held, outside
+CI) the ring's phase after an injection followed its phase before it with a slope of 0.45 to
+0.9, and near zero correction the corrections alternated in sign from cycle to cycle, for
+example +123 and -57 ps at fine code 56. The logic takes every second sign at CLK50, so it saw
+only one of the pair and walked the code away. Two loop runs at tt (outside CI) captured from
+the preset to about zero correction and then fell into such an alternation. The INJ branch of
+the gate now pulls P1 down straight to VSS: P1 falls 35 to 65 ps after INJ from any level, P3
+falls before the close, the restart follows the close, which is timed from INJ, and in window
+runs the corrections settle within two cycles at every code tried, from +362 ps (fine 24) to
+-77 ps (fine 64). A pull-down a quarter as wide was slower than the starved one and alternated at
+every code. The cost is that at zero correction P1 falls about 90 ps before the ring's own edge
+would have pulled it down, so P1 is high for about 300 ps in the injected cycle against 430 ps
+in the others; the duty and spur benches will show what that does to CLK_OUT.
+
+**Timeout cut off an early ring.** With light starved stages (0.45 d each) the timeout's four
+stages fired 400 ps after the window opened. A ring 220 ps early, after the loop bench's 60 ps
+phase step, opened its window 520 ps before INJ, the timeout set REF_LOST and the loop run at tt
+stopped injecting. The timeout now has eight stages, and window runs at tt take windows with
+corrections up to +362 ps.
+
+**Loop run too short for the hold.** With the unstarved injected edge the ring balances 16 LSB
+slower than the free-running 1.0 GHz code (fine 74 against 58 at tt), because each injection
+now moves P1's fall about 90 ps early. From the bench's preset, 8 LSB fast of the free-running
+code, the filter walks 24 LSB at 1/2 LSB an update and reaches zero correction at 1.28 us; LOCK
+rose at 1.75 us in a 2.0 us run at tt (outside CI), too late for the 1 us hold. The run now
+lasts 3.0 us.
