@@ -76,7 +76,8 @@ ring's own edge would, once every reference cycle. That sets the reference spur,
 tt against -30. The behavioural development deck (`make behavioural`) locks.
 
 The loop run at tt took 1878 CPU seconds, about 31 minutes (seven whole-deck runs of the band
-search, then 3.0 us of the loop, beside two other corners on the same machine), over its own
+search, then 3.0 us of the loop, beside two other corners on the same machine), and 1739 CPU
+seconds in the signoff run of .ci/run on a clean clone, with the same figures; both are over its own
 20-minute target and over the 30 minutes a corner after which the specification lets the
 behavioural settling run and ten transistor cycles serve instead. Neither is built yet.
 

@@ -152,3 +152,14 @@ now moves P1's fall about 90 ps early. From the bench's preset, 8 LSB fast of th
 code, the filter walks 24 LSB at 1/2 LSB an update and reaches zero correction at 1.28 us; LOCK
 rose at 1.75 us in a 2.0 us run at tt (outside CI), too late for the 1 us hold. The run now
 lasts 3.0 us.
+
+**Loop run over its CPU time (open).** The loop bench at tt is held to 20 CPU minutes. Three
+attempts, each measured on the whole deck at tt outside CI: KLU in place of Sparse 1.3 (a
+free-running deck took 42 s instead of 50 s, with the same period to five digits); the band
+search in seven runs instead of ten (interpolation between bands 16 and 32, a walk to the
+neighbour, one secant step on the fine code); and the loop cut from 2.5 to 2.0 us with a faster
+filter (1/2 LSB an update) and 16-sign LOCK blocks, which had to go back to 3.0 us because the
+injected ring balances 24 LSB from the preset and LOCK rose only at 1.75 us. Looser abstol,
+vntol or reltol saved nothing, and device bypass moved the period by 0.3 %. Each time point of
+the 900-transistor deck takes about 4.3 Newton iterations at the 20 ps step that the frequency
+figures need. Best so far: 1739 CPU seconds at tt, in the signoff run on a clean clone.
