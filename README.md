@@ -73,7 +73,8 @@ phase over each injection and the corrections alternated in sign, and the logic,
 every second sign, walked away from lock (doc/failures.md). The unstarved edge settles every
 correction within two cycles, but at zero correction it makes P1 fall about 90 ps before the
 ring's own edge would, once every reference cycle. That sets the reference spur, -14.5 dBc at
-tt against -30. The behavioural development deck (`make behavioural`) locks.
+tt against -30. The behavioural development deck (`make behavioural`) locks with the same logic:
+LOCK at 1.47 us, residual -5.3 ps over the last 20 cycles.
 
 The loop run at tt took 1878 CPU seconds, about 31 minutes (seven whole-deck runs of the band
 search, then 3.0 us of the loop, beside two other corners on the same machine), and 1739 CPU
