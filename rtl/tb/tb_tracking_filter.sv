@@ -98,6 +98,14 @@ module tb_tracking_filter;
         while (!dut.track_enable) @(negedge clk50);
     endtask
 
+    // Waits, at most 20 cycles, for the code to leave a rail.
+    task automatic wait_off_rail(input logic [6:0] rail);
+        repeat (20) begin
+            if (fine !== rail) break;
+            @(negedge clk50);
+        end
+    endtask
+
     task automatic drive_alternating(input int count);
         repeat (count) begin
             early = ~early;
@@ -236,11 +244,7 @@ module tb_tracking_filter;
         end
         expect_true(!wrapped && fine === 7'd127, "code did not stop at 127");
         early = 1'b0;
-        count = 0;
-        while (fine === 7'd127 && count < 20) begin
-            @(negedge clk50);
-            count++;
-        end
+        wait_off_rail(7'd127);
         expect_true(fine === 7'd126, "code did not leave the top rail by one LSB");
         end_case();
 
@@ -255,11 +259,7 @@ module tb_tracking_filter;
         end
         expect_true(!wrapped && fine === 7'd0, "code did not stop at 0");
         early = 1'b1;
-        count = 0;
-        while (fine === 7'd0 && count < 20) begin
-            @(negedge clk50);
-            count++;
-        end
+        wait_off_rail(7'd0);
         expect_true(fine === 7'd1, "code did not leave the bottom rail by one LSB");
         end_case();
 
@@ -297,7 +297,8 @@ module tb_tracking_filter;
             count++;
         end
         expect_true(lock === 1'b1, "LOCK never rose");
-        expect_true(count >= 14 && count <= 20, $sformatf("LOCK rose after %0d samples", count));
+        expect_true(count >= dut.LOCK_WINDOW - 2 && count <= dut.LOCK_WINDOW + 4,
+                    $sformatf("LOCK rose after %0d samples", count));
         drive_alternating(200);
         expect_true(lock === 1'b1, "LOCK fell on alternating signs");
         end_case();
@@ -356,7 +357,7 @@ module tb_tracking_filter;
             count++;
         end
         expect_true(lock === 1'b1, "LOCK never rose at code 1");
-        expect_true(count >= 14, $sformatf("LOCK rose %0d samples after the rail", count));
+        expect_true(count >= dut.LOCK_WINDOW - 2, $sformatf("LOCK rose %0d samples after the rail", count));
         end_case();
 
         begin_case("LOCK stays low on a rail");
