@@ -55,7 +55,9 @@ the schematic (there is no layout yet) and from the run named in the row.
 | flow_slack_fast | ≥ 0 ns | – | – | – | flow script not built |
 | logic_power | ≤ 14 mW (stretch) | – | – | – | flow script not built |
 
-The transistor loop locks at tt. The band search found band 23 and fine code 58 for 1.0 GHz
+The transistor loop locks at tt (`python -m grove_edge.loop --corner tt`, the command of `make
+loop`, outside signoff; the signoff run of .ci/run on a clean clone printed the same figures).
+The band search found band 23 and fine code 58 for 1.0 GHz
 free running, the bench preset the code to 50 (8 LSB fast) and moved the reference phase by
 60 ps at its 20th edge. After the waiting window handed over at 176 ns a window opened in every
 reference cycle (283 in the run). The corrections fell from +157 ps to zero as the filter walked
@@ -63,16 +65,18 @@ the code to 74 by 1.3 us, and from then on the code dithered between 74 and 78 w
 between 0 and -25 ps. LOCK rose from the logic at 1.75 us and held to the end of the 3.0 us run;
 the residual over the last 20 cycles was -5.1 ps (19 advancing, 1 retarding) and the output
 frequency was 22 ppm off. doc/plots/lock_tt.png shows the fine code and the corrections of this
-run. The same bench locked at ss_hot (residual +9.7 ps, all of the last 20 retarding). At
+run. The same bench with `--corner ss_hot` and `--corner ff_cold` (outside signoff, and the same
+verdicts in the signoff run) locked at ss_hot (residual +9.7 ps, all of the last 20 retarding). At
 ff_cold LOCK held, but the sampler balanced about -25 ps from zero correction and the dither
 took corrections to -44.5 ps, over the 30 ps that locked allows.
 
-The ring balances 16 LSB slower than its free-running 1.0 GHz code. The gate's injected edge is
+In that tt run the ring balanced 16 LSB slower than its free-running 1.0 GHz code (74 against 58). The gate's injected edge is
 pulled down unstarved: with a pull-down matched to the ring's own edge, the ring carried its
 phase over each injection and the corrections alternated in sign, and the logic, which takes
 every second sign, walked away from lock (doc/failures.md). The unstarved edge settles every
 correction within two cycles, but at zero correction it makes P1 fall about 90 ps before the
-ring's own edge would, once every reference cycle. That sets the reference spur, -14.5 dBc at
+ring's own edge would, once every reference cycle (window runs at tt with the codes held,
+outside CI). That sets the reference spur, -14.5 dBc at
 tt against -30. The behavioural development deck (`make behavioural`) locks with the same logic:
 LOCK at 1.47 us, residual -5.3 ps over the last 20 cycles.
 
