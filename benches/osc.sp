@@ -54,7 +54,7 @@ XBEN enin 0 0 VDIG VDIG EN sky130_fd_sc_hd__buf_2
 
 * oscillator
 XBIAS VDD 0 ENB NBIAS PBIAS bias
-XDAC VDD 0 NBIAS PBIAS B5 B4 B3 B2 B1 B0 VSN VSP coarse_dac
+XDAC VDD 0 NBIAS PBIAS B5 B4 B3 B2 B1 B0 VSN VSP VSNE VSPE coarse_dac
 XRING VDD 0 VSN VSP SEL SELB INJ EN P1 P2 P3 ring
 XFINE VDD 0 F6 F5 F4 F3 F2 F1 F0 P1 P2 P3 fine_loads
 

@@ -1,12 +1,19 @@
 * coarse_dac: I = (8 + code) x Ilsb into diode copies of the ring's starve devices
 
-.subckt coarse_dac VDD VSS NBIAS PBIAS B5 B4 B3 B2 B1 B0 VSN VSP
+.subckt coarse_dac VDD VSS NBIAS PBIAS B5 B4 B3 B2 B1 B0 VSN VSP VSNE VSPE
 
 * Diode copies, one finger of the ring's 32-finger starve devices. The DAC sinks I
 * from the VSP diode and XMP mirrors it into the VSN diode.
 XDP VSP VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XMP VSN VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XDN VSN VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+
+* Second diode pair at the same current for edge_gen's matched stages. Their switching
+* currents kicked the shared VSN and VSP and moved the ring's period with the reference level.
+XMPE VSNE VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XDNE VSNE VSNE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XMNE VSPE VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XDPE VSPE VSPE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * Branches are built of 1/2 fingers, the finger of bias XN1, so Ilsb is one seventh
 * of the bias current (Ilsb = 0.45 uA at tt). The model bins by finger width, and
