@@ -28,7 +28,7 @@ def main(argv=None):
 
     w = waves.read_wrdata(folder / "loop.txt")
     t = w["time"]
-    corrections = measure.corrections(t, w["v(inj)"], w["v(p3)"], w["v(sel)"], VDD)
+    corrections = measure.corrections(t, w["v(inj)"], w["v(p1)"], w["v(sel)"], VDD, 10, 10e-9)
     residual = measure.residual_ps(corrections.ps)
     freq = measure.mean_frequency(t, w["v(p1)"], 1e-6)
     print(f"lock_us = {measure.lock_time(t, w['v(lock)'], VDD) * 1e6:.3f}")

@@ -8,8 +8,8 @@ from grove_edge.waves import crossings
 
 
 class Corrections(NamedTuple):
-    time: np.ndarray  # s, reference edge (window close if none came)
-    ps: np.ndarray  # INJ edge minus P3 edge
+    time: np.ndarray  # s, the injection that ends the reference cycle
+    ps: np.ndarray  # reference period less N free ring periods, positive when the ring ran fast
 
 
 class Residual(NamedTuple):
@@ -35,47 +35,70 @@ def windows(t, sel, vdd):
     return [(start, closes[index]) for start, index in zip(opens, after) if index < closes.size]
 
 
-def corrections(t, inj, p3, sel, vdd, reach=1e-9):
-    """Correction of each injection window in ps, INJ rising minus the nearest P3 rising.
-
-    Positive means P3 came first, so the injection retarded an early ring.
-    NaN marks a window that timed out without a reference edge, and a waiting
-    window that held the ring parked (P3 high since its last rise, before reach).
-    """
-    t = np.asarray(t, dtype=float)
-    mid = vdd / 2
-    inj_rises = crossings(t, inj, mid, "rise")
-    p3_rises = crossings(t, p3, mid, "rise")
-    p3_falls = crossings(t, p3, mid, "fall")
-
+def injections(t, inj, sel, vdd):
+    """Times of the INJ rises that came while a window was open (SEL low)."""
+    rises = crossings(t, inj, vdd / 2, "rise")
     spans = windows(t, sel, vdd)
     if not spans:
         raise ValueError("no injection window: SEL never goes low and back")
+    return np.array([edge for start, stop in spans for edge in rises[(rises >= start) & (rises <= stop)][:1]])
 
-    times, values = [], []
-    for start, stop in spans:
-        edges = inj_rises[(inj_rises >= start) & (inj_rises <= stop)]
-        if edges.size == 0:
-            times.append(stop)
+
+def cycle_corrections(p1_falls, injected, n, t_ref, skip=2):
+    """Correction of each reference cycle between two injections, in ps.
+
+    The correction is the reference period less n times the mean period of the ring's free P1
+    falls in that cycle, all but the first skip falls after the injection, which the injected
+    edge disturbs. It is positive when the ring ran fast and the next injection retarded it.
+    A cycle that is not one reference period long (a window that did not open) is NaN.
+    """
+    falls = np.asarray(p1_falls, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    if injected.size < 2:
+        raise ValueError(f"{injected.size} injections, at least 2 needed")
+    if np.any(np.diff(falls) <= 0) or np.any(np.diff(injected) <= 0):
+        raise ValueError("edge times must rise")
+
+    values = []
+    for start, stop in zip(injected[:-1], injected[1:]):
+        period = stop - start
+        if abs(period - t_ref) > t_ref / 4:
             values.append(math.nan)
             continue
-        edge = edges[0]
-        times.append(edge)
+        free = falls[(falls > start) & (falls < stop)][skip:]
+        if free.size < 3:
+            raise ValueError(f"{free.size} free P1 falls in the cycle from {start * 1e9:.3f} ns, 3 needed")
+        ring = (free[-1] - free[0]) / (free.size - 1)
+        values.append((period - n * ring) * 1e12)
+    return Corrections(injected[1:], np.array(values))
 
-        near = p3_rises[np.abs(p3_rises - edge) <= reach]
-        if near.size:
-            ring = near[np.argmin(np.abs(near - edge))]
-            values.append((edge - ring) * 1e12)
-            continue
 
-        # A waiting window parks the ring with P3 high for up to 8 ns before INJ, so it has no correction.
-        before = p3_rises[p3_rises < edge]
-        if before.size and before[-1] >= start and not np.any((p3_falls > before[-1]) & (p3_falls < edge)):
-            values.append(math.nan)
-            continue
+def corrections(t, inj, p1, sel, vdd, n, t_ref):
+    """Cycle corrections of a run from its INJ, P1 and SEL waveforms."""
+    return cycle_corrections(crossings(t, p1, vdd / 2, "fall"), injections(t, inj, sel, vdd), n, t_ref)
 
-        raise ValueError(f"no P3 rising edge within {reach * 1e9:g} ns of the INJ edge at {edge * 1e9:.3f} ns")
-    return Corrections(np.array(times), np.array(values))
+
+def min_pulse_pct(t, clk, level, start=None, stop=None):
+    """Shortest high or low time of any whole cycle between start and stop, in percent of the mean period.
+
+    The mean period is that of the same span, so a cycle that is short as a whole counts too.
+    """
+    t = np.asarray(t, dtype=float)
+    start = t[0] if start is None else start
+    stop = t[-1] if stop is None else stop
+    rises = crossings(t, clk, level, "rise")
+    falls = crossings(t, clk, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if rises.size < 3 or falls.size < 3:
+        raise ValueError(f"{rises.size} rises and {falls.size} falls between {start:g} and {stop:g} s, 3 of each needed")
+    edges = np.sort(np.concatenate((rises, falls)))
+    kinds = np.isin(edges, rises)
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise ValueError("rises and falls do not alternate")
+    pulses = np.diff(edges)
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    return float(100 * np.min(pulses) / period)
 
 
 def residual_ps(corrections, last=20):

@@ -17,45 +17,102 @@ def logic(t, rises, falls, edge=40e-12, start=0.0):
     return VDD * (start + ramps(rises) - ramps(falls))
 
 
-def loop_waves(shifts_ps):
-    """INJ, P3 and SEL around reference edges every 10 ns, P3 leading INJ by shifts_ps."""
-    t = np.arange(0, 10 * NS * (len(shifts_ps) + 1), 1e-12)
-    refs = 10 * NS * np.arange(1, len(shifts_ps) + 1)
-    inj = logic(t, refs, refs + 5 * NS)
-    sel = logic(t, refs + 0.35 * NS, refs - 0.4 * NS, start=1)
-    p3_rises = [r - s * 1e-12 + k * NS for r, s in zip(refs, shifts_ps) for k in range(-3, 4)]
-    p3 = logic(t, p3_rises, np.array(p3_rises) + 0.5 * NS)
-    return t, inj, p3, sel
+def ring_falls(periods, n=10, t_ref=10 * NS, injected_ps=90.0):
+    """P1 falls of a ring realigned at every reference edge, free period periods[k] in cycle k.
+
+    The injected cycle (first two falls) is disturbed by injected_ps, which the measure must drop.
+    """
+    falls = []
+    for k, period in enumerate(periods):
+        start = (k + 1) * t_ref
+        for m in range(n):
+            disturbed = injected_ps * 1e-12 if m < 2 else 0.0
+            falls.append(start + 0.2 * NS + m * period - disturbed)
+    injected = t_ref * np.arange(1, len(periods) + 2)
+    return np.array(falls), injected
 
 
-def test_corrections_of_both_signs():
-    shifts = [12.0, -7.0, 25.0, -30.0, 3.0]
-    t, inj, p3, sel = loop_waves(shifts)
-    result = measure.corrections(t, inj, p3, sel, VDD)
-    assert result.ps == pytest.approx(shifts, abs=0.01)
-    assert result.time == pytest.approx(10 * NS * np.arange(1, 6), abs=1e-13)
+def test_cycle_corrections_of_both_signs():
+    # 1000.5 ps free period: the ring is slow, the injection advances it by 5 ps
+    # 998 ps: fast, retarded by 20 ps
+    periods = [1000.5e-12, 998e-12, 1001e-12, 999.7e-12]
+    falls, injected = ring_falls(periods)
+    result = measure.cycle_corrections(falls, injected, 10, 10 * NS)
+    assert result.ps == pytest.approx([-5.0, 20.0, -10.0, 3.0], abs=1e-6)
+    assert result.time == pytest.approx(injected[1:], abs=1e-15)
 
 
-def test_waiting_and_timed_out_windows_are_nan():
+def test_cycle_corrections_follow_n():
+    falls, injected = ring_falls([1250e-12, 1249e-12], n=8)
+    result = measure.cycle_corrections(falls, injected, 8, 10 * NS)
+    assert result.ps == pytest.approx([0.0, 8.0], abs=1e-6)
+
+
+def test_missed_window_is_nan():
+    falls, injected = ring_falls([1000e-12, 999e-12, 999e-12])
+    result = measure.cycle_corrections(falls, np.delete(injected, 2), 10, 10 * NS)
+    assert result.ps[0] == pytest.approx(0.0, abs=1e-6)
+    assert np.isnan(result.ps[1])
+
+
+def test_corrections_from_waveforms():
     t = np.arange(0, 40 * NS, 1e-12)
-    inj = logic(t, [10 * NS], [15 * NS])
-    sel = logic(t, [10.35 * NS, 24 * NS], [7.2 * NS, 20 * NS], start=1)
-    p3 = logic(t, [7.5 * NS], [10.5 * NS])
-    result = measure.corrections(t, inj, p3, sel, VDD)
-    assert np.isnan(result.ps).all()
-    assert result.time == pytest.approx([10 * NS, 24 * NS], abs=1e-13)
+    falls, injected = ring_falls([999e-12, 1001e-12], injected_ps=0.0)
+    p1 = logic(t, falls - 0.5 * NS, falls)
+    inj = logic(t, injected - 0.15 * NS, injected + 5 * NS)
+    sel = logic(t, injected + 0.3 * NS, injected - 0.5 * NS, start=1)
+    result = measure.corrections(t, inj, p1, sel, VDD, 10, 10 * NS)
+    assert result.ps == pytest.approx([10.0, -10.0], abs=0.05)
 
 
 def test_corrections_without_window_raise():
-    t, inj, p3, _ = loop_waves([5.0])
+    t = np.arange(0, 30 * NS, 1e-12)
     with pytest.raises(ValueError, match="window"):
-        measure.corrections(t, inj, p3, np.full_like(t, VDD), VDD)
+        measure.corrections(t, np.zeros_like(t), np.zeros_like(t), np.full_like(t, VDD), VDD, 10, 10 * NS)
 
 
-def test_corrections_without_ring_edge_raise():
-    t, inj, _, sel = loop_waves([5.0])
-    with pytest.raises(ValueError, match="P3"):
-        measure.corrections(t, inj, np.zeros_like(t), sel, VDD)
+def test_corrections_without_ring_edges_raise():
+    _, injected = ring_falls([1000e-12, 1000e-12])
+    with pytest.raises(ValueError, match="free P1 falls"):
+        measure.cycle_corrections(np.array([1e-9, 2e-9]), injected, 10, 10 * NS)
+
+
+def test_garbled_edge_lists_raise():
+    falls, injected = ring_falls([1000e-12, 1000e-12])
+    with pytest.raises(ValueError, match="rise"):
+        measure.cycle_corrections(falls[::-1], injected, 10, 10 * NS)
+    with pytest.raises(ValueError, match="injections"):
+        measure.cycle_corrections(falls, injected[:1], 10, 10 * NS)
+
+
+def clock_pulses(highs_ps, lows_ps):
+    """Clock of alternating high and low times, starting low."""
+    t = np.arange(0, (sum(highs_ps) + sum(lows_ps) + 2000) * 1e-12, 0.5e-12)
+    edge = 1000e-12
+    rises, falls = [], []
+    for high, low in zip(highs_ps, lows_ps):
+        rises.append(edge)
+        falls.append(edge + high * 1e-12)
+        edge += (high + low) * 1e-12
+    return t, logic(t, rises, falls, edge=20e-12)
+
+
+def test_min_pulse_picks_the_shortest_in_either_order():
+    t, clk = clock_pulses([500, 500, 300, 500, 500], [500, 500, 700, 500, 500])
+    assert measure.min_pulse_pct(t, clk, VDD / 2) == pytest.approx(30.0, abs=0.2)
+    t, clk = clock_pulses([500, 500, 700, 500, 500], [500, 500, 300, 500, 500])
+    assert measure.min_pulse_pct(t, clk, VDD / 2) == pytest.approx(30.0, abs=0.2)
+
+
+def test_min_pulse_of_a_square_wave():
+    t, clk = clock_pulses([450] * 6, [550] * 6)
+    assert measure.min_pulse_pct(t, clk, VDD / 2) == pytest.approx(45.0, abs=0.2)
+
+
+def test_min_pulse_needs_cycles():
+    t = np.arange(0, 10 * NS, 1e-12)
+    with pytest.raises(ValueError, match="needed"):
+        measure.min_pulse_pct(t, np.zeros_like(t), VDD / 2)
 
 
 def test_residual_of_last_twenty():
