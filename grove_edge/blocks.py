@@ -75,9 +75,9 @@ def kit_cells(folder):
 
 
 def setup(folder=None):
-    """Run folder, netlists and supply at the corner that signoff (or SIGNOFF_CORNER) names."""
+    """Run folder (signoff's own where it runs the bench), netlists and supply at the corner."""
     corner, vdd = corner_settings()
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / corner).resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or folder or ROOT / "build" / "blocks" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = netlists(folder, corner)
     return Setup(folder, header, cells, kit_cells(folder), vdd, corner)

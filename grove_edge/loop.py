@@ -11,18 +11,14 @@ import subprocess
 import sys
 import time
 from pathlib import Path
-from typing import NamedTuple
 
 import numpy as np
 
-from grove_edge import measure, spice, waves
+from grove_edge import blocks, measure, spice, waves
+from grove_edge.blocks import bits
 
 ROOT = spice.ROOT
-CELLS = ["bias", "coarse_dac", "ring", "fine_loads", "edge_gen", "window", "divider", "sampler", "out_buffer"]
 RTL = ["tracking_filter.sv", "lock_detect.sv", "loop_logic.sv"]
-KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfxtp_1",
-             "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__mux2_1"]
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 N = 10
 F_REF = 100e6
@@ -30,84 +26,45 @@ F_TARGET = N * F_REF
 PRESET_FAST_LSB = 8
 PHASE_ERROR = 60e-12
 
-# reference and run timing
+# reference and run timing; the steps come after lock, and the last HOLD has LOCK held through both
 REF_START = 5e-9
 REF_EDGE = 100e-12
 RESET_RELEASE = 60e-9
 STEP_EDGE = 20  # first reference edge with the phase error, after the hand-over
-LOOP_STOP = 3.0e-6
+PHASE_STEP_EDGE = 100
+PHASE_STEP = 100e-12
+FREQUENCY_STEP_EDGE = 120
+FREQUENCY_STEP = 0.005
+LOOP_STOP = 2.2e-6
 HOLD = 1e-6
-FREE_RUN_SETTLE = 40e-9
-FREE_RUN_PERIODS = 20
-FREE_RUN_STOP = FREE_RUN_SETTLE + (FREE_RUN_PERIODS + 2) / 0.66e9
 MAX_STEP = 20e-12
 
 
-def corner_settings():
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS.get(corner, spice.CORNERS["tt"])[1]))
-    return corner, vdd
-
-
-def netlists(folder, corner):
-    """The header and leaf cells that signoff gives, or the project's own at this corner."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if header and cells:
-        return Path(header), Path(cells)
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
-    return header, cells
-
-
-def kit_cells(folder):
-    """The few kit cells that the decks use, copied out of the kit's library at run time.
-
-    Parsing the whole library costs several seconds in every run.
-    """
-    text = STANDARD_CELLS.read_text()
-    chosen = []
-    for name in KIT_CELLS:
-        found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
-        if not found:
-            raise RuntimeError(f"{STANDARD_CELLS} has no cell {name}")
-        chosen.append(found.group(0))
-    path = folder / "kit_cells.spice"
-    path.write_text("\n\n".join(chosen) + "\n")
-    return path
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
-def reference_pwl(vdd, stop, step_edge=None):
-    """100 MHz reference with 100 ps edges, late by PHASE_ERROR from edge step_edge on."""
-    points = [(0.0, 0.0)]
+def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
+    """Rising reference edges up to stop: the phase error from STEP_EDGE, the phase step from
+    PHASE_STEP_EDGE, and the frequency step from FREQUENCY_STEP_EDGE on."""
+    edges = []
+    time_now = REF_START
     edge = 0
-    while True:
-        start = REF_START + edge / F_REF
-        if step_edge is not None and edge >= step_edge:
-            start += PHASE_ERROR
-        if start > stop:
-            break
-        fall = start + 0.5 / F_REF
-        points += [(start, 0.0), (start + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    while time_now <= stop:
+        offset = (phase_error if edge >= STEP_EDGE else 0.0) + (phase_step if edge >= PHASE_STEP_EDGE else 0.0)
+        edges.append(time_now + offset)
+        period = 1 / F_REF / (1 + frequency_step) if edge >= FREQUENCY_STEP_EDGE else 1 / F_REF
+        time_now += period
         edge += 1
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return np.array(edges)
 
 
-class Setup(NamedTuple):
-    folder: Path
-    header: Path
-    cells: Path
-    kit: Path
-    vdd: float
+def reference_pwl(vdd, edges):
+    """Reference with 100 ps edges, high for half of each period."""
+    points = [(0.0, 0.0)]
+    for rise, next_rise in zip(edges[:-1], edges[1:]):
+        fall = rise + (next_rise - rise) / 2
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    return " ".join(f"{t:.10e} {v:g}" for t, v in points)
 
 
-def deck_common(setup, band, nsel, stop, step_edge):
+def deck_common(setup, band, nsel, edges):
     vdd = setup.vdd
     band_levels = " ".join(f"vb{5 - i} B{5 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(band, 6)))
     nsel1, nsel0 = bits(nsel, 2)
@@ -125,7 +82,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * reference from a kit buffer
-vref ref_source 0 pwl({reference_pwl(vdd, stop, step_edge)})
+vref ref_source 0 pwl({reference_pwl(vdd, edges)})
 xref ref_source 0 0 vddd vddd REF_IN sky130_fd_sc_hd__buf_4
 cw_ref REF_IN 0 20f
 
@@ -149,29 +106,10 @@ cw_out CLK_OUT 0 30f
 """
 
 
-def free_run_deck(setup, band, fine):
-    """The whole deck free running with injection off and the codes held."""
-    vdd = setup.vdd
-    fine_levels = "".join(f"vf{6 - i} F{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(fine, 7)))
-    return deck_common(setup, band, N - 8, FREE_RUN_STOP, None) + f"""
-* codes held, injection off
-{fine_levels}vinj_en INJ_EN 0 0
-vloss_clr LOSS_CLR 0 0
-
-.control
-set num_threads=1
-tran 5p {FREE_RUN_STOP:g} 0 {MAX_STEP:g}
-meas tran period trig v(xge.p1) val={vdd / 2:g} td={FREE_RUN_SETTLE:g} rise=1 targ v(xge.p1) val={vdd / 2:g} td={FREE_RUN_SETTLE:g} rise={FREE_RUN_PERIODS + 1}
-echo "period = $&period"
-.endc
-.end
-"""
-
-
-def loop_deck(setup, band, fine_init, nsel, vvp, stop):
+def loop_deck(setup, band, fine_init, nsel, vvp, edges, stop):
     vdd = setup.vdd
     init_levels = "".join(f"vfi{6 - i} FI{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(fine_init, 7)))
-    return deck_common(setup, band, nsel, stop, STEP_EDGE) + f"""
+    return deck_common(setup, band, nsel, edges) + f"""
 * logic in d_cosim: reset, fine preset, tracking filter and lock detector
 vrst RST_N 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 100e-12:g} {vdd})
 {init_levels}alogic_in [CLK50 RST_N EARLY FI6 FI5 FI4 FI3 FI2 FI1 FI0]
@@ -205,61 +143,6 @@ def ngspice(deck_text, folder, name, may_fail=()):
     return spice.run(deck, folder, may_fail=may_fail)
 
 
-def free_frequency(setup, band, fine):
-    """Mean frequency of the whole deck running free, 0 where the ring has stopped."""
-    log = ngspice(free_run_deck(setup, band, fine), setup.folder, f"free_b{band}_f{fine}", may_fail=["period"])
-    if re.search(r"measure\s+period\s+trig.*out of interval", log):
-        return 0.0
-    found = re.findall(r"^period = ([-+0-9.eE]+)\s*$", log, re.M)
-    if not found or float(found[-1]) <= 0:
-        raise RuntimeError(f"no ring period at band {band}, fine {fine}")
-    return FREE_RUN_PERIODS / float(found[-1])
-
-
-def find_codes(setup, report):
-    """Band for F_TARGET at mid fine code, then the fine code, with as few runs as the ring allows.
-
-    The band is interpolated between bands 16 and 32 and then walked to the highest band at or
-    below F_TARGET, or the one above it where that is closer. The fine code is interpolated
-    between mid code and the end on the target's side and refined once with a secant.
-    """
-    measured = {}
-
-    def frequency(band, fine):
-        if (band, fine) not in measured:
-            measured[band, fine] = free_frequency(setup, band, fine)
-            report(f"free-running ring at band {band}, fine {fine}: {measured[band, fine] / 1e9:.4f} GHz")
-        return measured[band, fine]
-
-    low, high = frequency(16, 64), frequency(32, 64)
-    if high <= low:
-        raise RuntimeError(f"band 32 runs at {high / 1e9:.4f} GHz, not above band 16 at {low / 1e9:.4f} GHz")
-    band = min(max(int(round(16 + 16 * (F_TARGET - low) / (high - low))), 0), 63)
-    while band > 0 and frequency(band, 64) > F_TARGET:
-        band -= 1
-    while band < 63 and frequency(band + 1, 64) <= F_TARGET:
-        band += 1
-    if band < 63 and abs(frequency(band + 1, 64) - F_TARGET) < abs(frequency(band, 64) - F_TARGET):
-        band += 1
-
-    # The period is nearly linear in the fine code; a higher code slows the ring.
-    end = 127 if frequency(band, 64) > F_TARGET else 0
-    if frequency(band, end) <= 0:
-        raise RuntimeError(f"the ring stops at band {band}, fine {end}")
-
-    def secant(a, b):
-        pa, pb = 1 / frequency(band, a), 1 / frequency(band, b)
-        return int(round(a + (b - a) * (1 / F_TARGET - pa) / (pb - pa)))
-
-    fine = secant(64, end)
-    if not 0 <= fine <= 127:
-        raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz within the fine range")
-    if fine not in (64, end):
-        near = 64 if abs(fine - 64) < abs(fine - end) else end
-        fine = min(max(secant(near, fine), 0), 127)
-    return band, fine, measured
-
-
 def compile_logic(folder):
     vvp = folder / "loop_logic.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_logic"]
@@ -275,25 +158,31 @@ def fine_code(w, vdd):
     return sum((w[f"v(f{bit})"] > vdd / 2).astype(int) << bit for bit in range(7))
 
 
-def figures(w, vdd):
-    """Loop figures; a loop that never reached 20 windows is not locked and has no residual."""
+def figures(w, vdd, edges):
+    """Loop figures over the last HOLD, which has the phase and frequency steps in it.
+
+    A loop that never reached 20 windows is not locked and has no residual.
+    """
     t = w["time"]
     result = {}
+    f_ref = 1 / np.mean(np.diff(edges[-20:]))
     try:
-        corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p3)"], w["v(xge.sel)"], vdd)
+        corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
     except ValueError as error:
         print(f"# no corrections: {error}")
         corrections = measure.Corrections(np.array([]), np.array([]))
     valid = corrections.ps[np.isfinite(corrections.ps)]
-    freq = measure.mean_frequency(t, w["v(clk_out)"], HOLD)
-    ppm = measure.frequency_error_ppm(freq, N, F_REF)
+    freq = measure.mean_frequency(t, w["v(clk_out)"], 200e-9)
+    ppm = measure.frequency_error_ppm(freq, N, f_ref)
     result["locked"] = measure.locked(t, w["v(lock)"], corrections.ps, ppm, vdd, hold=HOLD)
-    # A reference spur and a power in lock mean nothing for a loop that is not locked.
+    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
+    # A reference spur, a power and pulses in lock mean nothing for a loop that is not locked.
     if result["locked"]:
-        result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=F_TARGET, fref=F_REF)
+        result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=N * f_ref, fref=f_ref)
         result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
+        result["min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start=lock_rise)
     else:
-        print("# not locked, so no spur_dbc and no power_mw in lock")
+        print("# not locked, so no spur_dbc, power_mw or min_pulse_pct in lock")
     if corrections.ps.size >= 20:
         residual = measure.residual_ps(corrections.ps)
         result["residual_ps"] = residual.mean_ps
@@ -305,7 +194,6 @@ def figures(w, vdd):
     result["retarded_all"] = int(np.sum(valid > 0))
     result["windows"] = int(corrections.ps.size)
     result["freq_error_ppm"] = ppm
-    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
     return result, corrections
@@ -323,30 +211,27 @@ def main(argv=None):
 
     if args.corner:
         os.environ.setdefault("SIGNOFF_CORNER", args.corner)
-    corner, vdd = corner_settings()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir or ROOT / "build" / "loop" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, cells = netlists(folder, corner)
-    setup = Setup(folder, header, cells, kit_cells(folder), vdd)
+    setup = blocks.setup(args.dir or ROOT / "build" / "loop" / os.environ.get("SIGNOFF_CORNER", "tt"))
     started = time.process_time()
 
     def report(line):
         print(f"# {line}", flush=True)
 
-    band, fine, _ = find_codes(setup, report)
+    band, fine, _ = blocks.find_codes(setup, F_TARGET, report)
     preset = fine - args.fast_lsb
     if preset < 0:
         raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
     report(f"band {band}, fine {fine} for {F_TARGET / 1e9:g} GHz; preset {preset}")
 
-    vvp = compile_logic(folder)
-    ngspice(loop_deck(setup, band, preset, N - 8, vvp, args.stop), folder, "loop")
-    w = waves.read_wrdata(folder / "loop.txt", WAVES)
-    result, corrections = figures(w, vdd)
+    vvp = compile_logic(setup.folder)
+    edges = reference_edges(args.stop)
+    ngspice(loop_deck(setup, band, preset, N - 8, vvp, edges, args.stop), setup.folder, "loop")
+    w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
+    result, corrections = figures(w, setup.vdd, edges)
 
     if args.plot:
         from grove_edge import plots
-        code = fine_code(w, vdd)[np.searchsorted(w["time"], corrections.time) - 1]
+        code = fine_code(w, setup.vdd)[np.searchsorted(w["time"], corrections.time) - 1]
         plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), args.plot)
 
     print(f"band_code = {band}")

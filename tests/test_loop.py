@@ -1,68 +1,34 @@
-"""Band search, fine interpolation and the reference source of the loop bench."""
+"""Reference edges of the loop bench."""
 import numpy as np
 import pytest
 
 from grove_edge import loop
 
 
-def ring_model(band, fine):
-    """A ring whose period is linear in the fine code, 3 % a band, 0.1 % a fine LSB."""
-    period = 1 / (0.8e9 * 1.03 ** band)
-    return 1 / (period * (1 + 0.001 * fine))
-
-
-@pytest.fixture
-def stub_ring(monkeypatch):
-    monkeypatch.setattr(loop, "free_frequency", lambda setup, band, fine: ring_model(band, fine))
-
-
-def test_codes_found_for_target(stub_ring):
-    band, fine, _ = loop.find_codes(None, lambda line: None)
-    assert ring_model(band, 64) == pytest.approx(1e9, rel=0.02)
-    assert abs(ring_model(band, fine) / 1e9 - 1) < 0.0006
-    # a slower fine code than found would land below the target, a faster one above
-    assert ring_model(band, fine + 1) < 1e9 < ring_model(band, fine - 1)
-
-
-def test_band_outside_fine_range_fails(monkeypatch):
-    monkeypatch.setattr(loop, "free_frequency", lambda setup, band, fine: 0.5e9 * (1 - 0.001 * fine))
-    with pytest.raises(RuntimeError):
-        loop.find_codes(None, lambda line: None)
-
-
-def test_bits_most_significant_first():
-    assert loop.bits(6, 3) == [1, 1, 0]
-    assert loop.bits(1, 7) == [0, 0, 0, 0, 0, 0, 1]
-
-
-def test_reference_phase_error():
-    points = loop.reference_pwl(1.8, 60e-9, step_edge=3).split()
+def rises_of(pwl, vdd=1.8):
+    points = pwl.split()
     times = np.array([float(t) for t in points[0::2]])
     levels = np.array([float(v) for v in points[1::2]])
-    rises = times[1:][(levels[:-1] == 0) & (levels[1:] == 1.8)] - loop.REF_EDGE
-    assert np.allclose(np.diff(rises)[:2], 10e-9)
-    assert rises[3] - rises[2] == pytest.approx(10e-9 + loop.PHASE_ERROR, abs=1e-15)
-    assert rises[4] - rises[3] == pytest.approx(10e-9, abs=1e-15)
+    return times[1:][(levels[:-1] == 0) & (levels[1:] == vdd)] - loop.REF_EDGE
 
 
-def test_band_walk_with_few_runs(monkeypatch):
-    runs = []
-
-    def ring(setup, band, fine):
-        runs.append((band, fine))
-        return 0.0 if band < 4 else ring_model(band, fine)
-
-    monkeypatch.setattr(loop, "free_frequency", ring)
-    band, fine, measured = loop.find_codes(None, lambda line: None)
-    # band 9 is the highest at or below 1 GHz at mid code, band 10 is the closer one
-    assert ring_model(9, 64) < 1e9 < ring_model(10, 64)
-    assert 1e9 - ring_model(9, 64) > ring_model(10, 64) - 1e9
-    assert band == 10
-    assert len(runs) == len(set(runs)) <= 9
+def test_phase_error_phase_step_and_frequency_step():
+    edges = loop.reference_edges(1.5e-6)
+    rises = rises_of(loop.reference_pwl(1.8, edges))
+    periods = np.diff(rises)
+    assert periods[: loop.STEP_EDGE - 1] == pytest.approx(10e-9, abs=1e-15)
+    assert periods[loop.STEP_EDGE - 1] == pytest.approx(10e-9 + loop.PHASE_ERROR, abs=1e-15)
+    assert periods[loop.PHASE_STEP_EDGE - 1] == pytest.approx(10e-9 + loop.PHASE_STEP, abs=1e-15)
+    assert periods[loop.PHASE_STEP_EDGE] == pytest.approx(10e-9, abs=1e-15)
+    # 0.5 % faster reference from the frequency step on
+    assert periods[loop.FREQUENCY_STEP_EDGE] == pytest.approx(10e-9 / 1.005, abs=1e-15)
+    assert periods[-1] == pytest.approx(10e-9 / 1.005, abs=1e-15)
 
 
-def test_band_above_target_side(monkeypatch):
-    """A target between mid code and the slow end is found from the slow end."""
-    monkeypatch.setattr(loop, "free_frequency", lambda setup, band, fine: ring_model(band, fine) * 1.01)
-    band, fine, _ = loop.find_codes(None, lambda line: None)
-    assert abs(ring_model(band, fine) * 1.01 / 1e9 - 1) < 0.0006
+def test_reference_is_high_half_a_period():
+    edges = loop.reference_edges(200e-9)
+    points = loop.reference_pwl(1.8, edges).split()
+    times = np.array([float(t) for t in points[0::2]])
+    levels = np.array([float(v) for v in points[1::2]])
+    falls = times[1:][(levels[:-1] == 1.8) & (levels[1:] == 0)]
+    assert falls[0] - edges[0] == pytest.approx(5e-9 + loop.REF_EDGE, abs=1e-15)
