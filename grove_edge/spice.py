@@ -15,6 +15,15 @@ CORNERS = {
     "ff_cold": ("ff", 1.89, -40, "low", "low"),
 }
 
+# crossings of the specification's ranges, for runs outside signoff
+CROSSINGS = {
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_hot_low": ("ff", 1.71, 125, "low", "low"),
+    "ss_fast_passives": ("ss", 1.71, 125, "low", "low"),
+    "ff_slow_passives": ("ff", 1.89, -40, "high", "high"),
+}
+CORNERS.update(CROSSINGS)
+
 
 def header(corner):
     process, vdd, temp, res, cap = CORNERS[corner]
