@@ -41,6 +41,7 @@ test: models rtl
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	echo "sign-off CPU time (user, system) of the runs and their simulations:"; times | tail -1; \
 	exit $$status
 
 clean:
