@@ -1,0 +1,295 @@
+"""Self-checking logic bench: the RTL in cocotb closed around the reference-cycle model."""
+import argparse
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+
+from grove_edge import model
+
+F_REF = 100e6
+
+# Bands follow the plan's coarse DAC law, I = I0 + k Ilsb with I0 = 24 Ilsb and the top band at
+# 1.37 GHz (the schematic's floor at ss_hot); no band table of the new ring has been measured yet.
+BAND_HZ = 1.37e9 * (24 + np.arange(64)) / (24 + 63)
+
+# Fine LSB of the plan's fine loads, a span of 12 % over 128 codes.
+FINE_GAIN = -0.12 / 128
+
+# Held-code temperature sensitivity of the first ring (ring block at band 7, fine 72, before the
+# last gate change: 0.81 and 1.24 GHz at -40 and 125 C against 1.01 GHz at 27 C), as a straight
+# line through both ends.
+TEMP_COEFF = (1.24e9 - 0.81e9) / 1.01e9 / 165.0
+
+# Sampler zero of P3 against INJ from the sampler sweep at tt (+1.8 ps).
+SAMPLER_OFFSET_PS = 1.8
+
+# The first loop's unstarved injected edge settled each correction within two cycles; 0.8 leaves
+# a share of the error in the ring so that the bench also sees the carried phase.
+INJECTION_STRENGTH = 0.8
+
+LOCK_LIMIT_S = 20e-6
+CONTROL, COMMAND, STATUS = 0, 7, 8
+BIAS, TRACK, LOCKED = 1, 4, 5
+
+
+def params(n=10, band_scale=1.0, temp_coeff=TEMP_COEFF):
+    return model.Params(f_ref=F_REF, n=n, band_hz=BAND_HZ * band_scale, fine_gain=FINE_GAIN,
+                        injection_strength=INJECTION_STRENGTH, sampler_offset_ps=SAMPLER_OFFSET_PS,
+                        temp_coeff=temp_coeff, supply_coeff=0.0)
+
+
+def control_word(n, enable=True, override=False):
+    return (n & 0xF) | (int(enable) << 4) | (int(override) << 5)
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.misses = []
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+        return condition
+
+
+def lock_index(trace):
+    high = np.flatnonzero(trace.lock == 1)
+    return int(high[0]) if high.size else None
+
+
+def check_lock(case, trace, after=0, limit_s=LOCK_LIMIT_S, origin_s=0.0):
+    """LOCK rises within `limit_s` of `origin_s`, after cycle `after`, and holds to the end."""
+    high = np.flatnonzero(trace.lock[after:] == 1)
+    if not case.check(high.size > 0, "LOCK never rose"):
+        return None
+    first = after + int(high[0])
+    rise_s = trace.time_s[first] - origin_s
+    case.check(rise_s <= limit_s, f"LOCK after {rise_s * 1e6:.2f} us")
+    case.check(np.all(trace.lock[first:] == 1), "LOCK fell after it rose")
+    case.check(not np.any(trace.cal_fail), "CAL_FAIL raised")
+    return first
+
+
+def check_limit_cycle(case, trace):
+    try:
+        swing = model.limit_cycle_lsb(trace)
+    except ValueError as error:
+        case.check(False, f"no limit cycle: {error}")
+        return None
+    case.check(swing <= 1.0, f"limit cycle of +-{swing:g} LSB")
+    return swing
+
+
+def restarts_after(trace, cycle):
+    """Cycles after `cycle` in which the sequencer entered BIAS."""
+    state = trace.state
+    return [k for k in range(max(cycle, 1), state.size) if state[k] == BIAS and state[k - 1] != BIAS]
+
+
+# Cases
+
+def lock_at(n):
+    def run(case, folder):
+        trace = model.simulate(params(n), model.Scenario(n=n, cycles=2400), folder)
+        first = check_lock(case, trace)
+        case.check(np.all(trace.nsel == n - 8), "nsel is not N - 8")
+        if first is not None:
+            check_limit_cycle(case, trace)
+            tail = trace.correction_ps[-100:]
+            case.check(np.max(np.abs(tail)) < 30.0, f"corrections up to {np.max(np.abs(tail)):.1f} ps in lock")
+        return f"LOCK at {trace.time_s[first] * 1e6:.2f} us" if first is not None else ""
+    return run
+
+
+def calibration_fails(scale):
+    def run(case, folder):
+        trace = model.simulate(params(10, band_scale=scale), model.Scenario(n=10, cycles=1600), folder)
+        case.check(trace.cal_fail[-1] == 1, "CAL_FAIL not raised")
+        case.check(not np.any(trace.inj_en), "injection enabled")
+        case.check(not np.any(trace.lock), "LOCK raised")
+        raised = np.flatnonzero(trace.cal_fail == 1)
+        return f"CAL_FAIL at {trace.time_s[raised[0]] * 1e6:.2f} us" if raised.size else ""
+    return run
+
+
+def reference_loss(gap):
+    def run(case, folder):
+        start = 1700
+        trace = model.simulate(params(), model.Scenario(n=10, cycles=start + gap + 1700,
+                                                         missing_edges=tuple(range(start, start + gap))), folder)
+        case.check(np.all(trace.lock[1500:start] == 1), "not locked before the reference stopped")
+        lost = trace.ref_lost == 1
+        case.check(np.any(lost[start:start + gap + 2]), "REF_LOST never rose")
+        case.check(not np.any(trace.lock[lost]), "LOCK high while REF_LOST was high")
+        case.check(not np.any(trace.window[start:start + gap]), "a window opened while the reference was gone")
+        restarts = restarts_after(trace, start)
+        case.check(len(restarts) == 1, f"{len(restarts)} restarts after the return")
+        case.check(np.any(trace.loss_clr[start + gap:start + gap + 20]), "no loss_clr pulse after the return")
+        first = check_lock(case, trace, after=start + gap, origin_s=trace.time_s[start + gap])
+        if not restarts or first is None:
+            return ""
+        return f"restart at cycle {restarts[0]}, LOCK {(trace.time_s[first] - trace.time_s[start + gap]) * 1e6:.2f} us after the return"
+    return run
+
+
+def gap_in_calibration(case, folder):
+    gap = tuple(range(400, 460))
+    trace = model.simulate(params(), model.Scenario(n=10, cycles=2600, missing_edges=gap), folder)
+    case.check(np.all(trace.state[380:400] == 2), "not in BAND when the reference stopped")
+    restarts = restarts_after(trace, 400)
+    case.check(len(restarts) == 1, f"{len(restarts)} restarts after the gap")
+    check_lock(case, trace, after=460, origin_s=trace.time_s[460])
+    clean = model.simulate(params(), model.Scenario(n=10, cycles=1400), Path(folder) / "clean")
+    case.check(trace.band[-1] == clean.band[-1], f"band {trace.band[-1]} against {clean.band[-1]} without the gap")
+    return f"band {trace.band[-1]}"
+
+
+def write_n_locked(case, folder):
+    # a frame takes 3.6 us (360 reference cycles) at 5 MHz
+    write_at, restart_at = 1700, 2100
+    scenario = model.Scenario(n=10, cycles=restart_at + 2000, writes=((write_at, CONTROL, control_word(9)),
+                                                                      (restart_at, COMMAND, 1)))
+    trace = model.simulate(params(), scenario, folder)
+    restarts = restarts_after(trace, write_at)
+    if not case.check(len(restarts) == 1, f"{len(restarts)} restarts after the writes"):
+        return ""
+    applied = restarts[0]
+    case.check(np.all(trace.lock[1500:applied] == 1), "LOCK fell before the restart")
+    case.check(np.all(trace.nsel[:applied] == 2), "N changed before the restart")
+    case.check(trace.nsel[-1] == 1, "N did not change through the restart")
+    changed = np.flatnonzero(np.diff(trace.nsel) != 0)
+    case.check(changed.size == 1, f"nsel changed {changed.size} times")
+    if changed.size:
+        case.check(not np.any(trace.inj_en[changed[0]:changed[0] + 2]), "nsel changed with injection on")
+    case.check(trace.select_changes_in_window == 0, "nsel changed with a window armed")
+    check_lock(case, trace, after=applied + 20, origin_s=trace.time_s[applied])
+    return ""
+
+
+def write_n_refused(case, folder):
+    restart_at = 2900
+    scenario = model.Scenario(n=10, cycles=restart_at + 2000,
+                              writes=((1700, CONTROL, control_word(11)), (restart_at, COMMAND, 1)),
+                              reads=((2100, CONTROL), (2500, STATUS)))
+    trace = model.simulate(params(), scenario, folder)
+    restarts = restarts_after(trace, 1700)
+    if not case.check(len(restarts) == 1, f"{len(restarts)} restarts after the writes"):
+        return ""
+    applied = restarts[0]
+    reads = {address: value for _, address, value in trace.reads}
+    case.check(reads.get(CONTROL, 0) & 0xF == 10, f"CONTROL reads {reads.get(CONTROL)} after the refused write")
+    case.check(reads.get(STATUS, 0) & 0x40, f"error bit not set (STATUS {reads.get(STATUS)})")
+    case.check(np.all(trace.nsel == 2), "N changed")
+    case.check(np.all(trace.lock[1500:applied] == 1), "LOCK fell before the restart")
+    check_lock(case, trace, after=applied + 20, origin_s=trace.time_s[applied])
+    return f"CONTROL {reads.get(CONTROL)}, STATUS {reads.get(STATUS)}, restart at cycle {applied}"
+
+
+def reference_late(case, folder):
+    trace = model.simulate(params(), model.Scenario(n=10, cycles=2000, reference_from=300), folder)
+    case.check(trace.unknown_at_reset == 0, f"{trace.unknown_at_reset} unknown outputs in reset")
+    case.check(not np.any(trace.bias_en[:300]), "bias on before the reference arrived")
+    case.check(not np.any(trace.inj_en[:300]), "injection on before the reference arrived")
+    check_lock(case, trace, after=300, origin_s=trace.time_s[300])
+    return ""
+
+
+def alternating_signs(case, folder):
+    start = 400
+    scenario = model.Scenario(n=10, start="track", band=40, fine=72, cycles=1200, sign_pattern="10",
+                              sign_from=start)
+    trace = model.simulate(params(), scenario, folder)
+    held = trace.fine[start + 10:]
+    case.check(int(held.max()) - int(held.min()) <= 1, f"code moved from {held.min()} to {held.max()}")
+    return f"code {held.min()} to {held.max()}"
+
+
+def injection_off(case, folder):
+    trace = model.simulate(params(), model.Scenario(n=10, cycles=2400, injection=False), folder)
+    case.check(np.any(trace.inj_en), "the sequencer never reached TRACK")
+    case.check(not np.any(trace.lock), "LOCK rose with no window")
+    case.check(not np.any(trace.window), "a window opened")
+    return ""
+
+
+def temperature_ramp(case, folder):
+    # 165 K in 240 us: a drift of a third of the filter's slew, far faster than any die heats
+    scenario = model.Scenario(n=10, cycles=26000, temperature=(-40.0, 125.0, 2000, 26000))
+    trace = model.simulate(params(), scenario, folder)
+    first = lock_index(trace)
+    case.check(first is not None and first < 2000, "not locked before the ramp")
+    if first is not None:
+        dropped = np.flatnonzero(trace.lock[first:] == 0)
+        if dropped.size:
+            k = first + int(dropped[0])
+            temp_c = model.ramp(scenario.temperature, k, 27.0)
+            case.check(False, f"LOCK fell at {temp_c:.0f} C with fine at {trace.fine[k]}")
+    return f"fine {trace.fine.min()} to {trace.fine.max()}"
+
+
+def frequency_step(case, folder):
+    bandwidth = model.track_bandwidth_mhz(params(), folder)
+    case.check(bandwidth <= 1.0, f"tracking bandwidth {bandwidth:.2f} MHz")
+    return f"bandwidth {bandwidth:.2f} MHz"
+
+
+CASES = [
+    ("lock_n8", lock_at(8)),
+    ("lock_n9", lock_at(9)),
+    ("lock_n10", lock_at(10)),
+    ("cal_fail_too_fast", calibration_fails(3.0)),
+    ("cal_fail_too_slow", calibration_fails(0.5)),
+    ("reference_loss_and_return", reference_loss(300)),
+    ("single_missing_edge", reference_loss(1)),
+    ("gap_during_calibration", gap_in_calibration),
+    ("write_n_while_locked", write_n_locked),
+    ("write_n_out_of_range", write_n_refused),
+    ("reference_absent_at_reset", reference_late),
+    ("alternating_signs", alternating_signs),
+    ("injection_off", injection_off),
+    ("temperature_ramp", temperature_ramp),
+    ("frequency_step", frequency_step),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
+    parser.add_argument("--only", nargs="*", help="case names")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir).resolve()
+
+    failures = 0
+    cases = 0
+    unknown = 0
+    crashed = False
+    for name, run in CASES:
+        if args.only and name not in args.only:
+            continue
+        case = Case(name)
+        cases += 1
+        try:
+            note = run(case, folder / name)
+        except Exception:
+            traceback.print_exc()
+            crashed = True
+            case.misses.append("simulation failed")
+            note = ""
+        for trace_file in (folder / name).rglob("trace.json"):
+            unknown += model.read_trace(trace_file).unknown_outputs
+        verdict = "MISS" if case.misses else "pass"
+        failures += bool(case.misses)
+        print(f"{verdict} {name}: {'; '.join(case.misses) or note}", flush=True)
+
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"unknown_outputs = {unknown}")
+    return 1 if crashed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

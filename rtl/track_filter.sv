@@ -1,0 +1,101 @@
+`timescale 1ns / 1ps
+
+// Tracking filter for the fine code. Both CLK50 edges fall on falling reference
+// edges, so EARLY is captured on each and every update sums the two signs of the
+// last two reference cycles; the first three signs after inj_en rises (the stale
+// one, the waiting window's and the one after it) carry no weight. The sum goes
+// through a dead zone into a proportional-integral path (gains in 1/8 LSB), and
+// EARLY = 1, a ring that ran fast, raises the code, which slows the ring.
+module track_filter #(
+    parameter int FRACTION = 3,
+    parameter int RESET_FINE = 64
+) (
+    input  logic       clk,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic       load,
+    input  logic [6:0] preset,
+    input  logic       early,
+    input  logic       ref_lost,
+    input  logic [3:0] integral_gain,
+    input  logic [3:0] proportional_gain,
+    input  logic [1:0] dead_zone,
+    output logic [6:0] fine,
+    output logic       first_valid,
+    output logic       first_sign,
+    output logic       second_valid,
+    output logic       second_sign
+);
+
+    localparam int WIDTH = 7 + FRACTION;
+    localparam int TOP = (128 << FRACTION) - 1;
+
+    // Sign capture on the falling edge
+    logic early_falling;
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) early_falling <= 1'b0;
+        else early_falling <= early;
+    end
+
+    // Discard count after enable
+    logic [1:0] updates;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) updates <= '0;
+        else if (!enable) updates <= '0;
+        else if (updates != 2'd3) updates <= updates + 1'b1;
+    end
+
+    always_comb begin
+        first_valid = enable && !ref_lost && (updates >= 2'd2);
+        second_valid = enable && !ref_lost && (updates >= 2'd1);
+        first_sign = early_falling;
+        second_sign = early;
+    end
+
+    // Sign sum and dead zone
+    logic signed [2:0] sum;
+    logic signed [2:0] error;
+
+    always_comb begin
+        sum = 3'sd0;
+        if (first_valid) sum = first_sign ? sum + 3'sd1 : sum - 3'sd1;
+        if (second_valid) sum = second_sign ? sum + 3'sd1 : sum - 3'sd1;
+
+        if (sum > $signed({1'b0, dead_zone})) error = sum - $signed({1'b0, dead_zone});
+        else if (sum < -$signed({1'b0, dead_zone})) error = sum + $signed({1'b0, dead_zone});
+        else error = 3'sd0;
+    end
+
+    // Integral and proportional paths
+    logic [WIDTH-1:0] integral;
+    int integral_next;
+    int code_next;
+
+    always_comb begin
+        integral_next = int'(integral) + int'(error) * int'(integral_gain);
+        if (integral_next < 0) integral_next = 0;
+        if (integral_next > TOP) integral_next = TOP;
+
+        code_next = (integral_next + int'(error) * int'(proportional_gain)) >>> FRACTION;
+        if (code_next < 0) code_next = 0;
+        if (code_next > 127) code_next = 127;
+    end
+
+    // The preset loads on a clock edge because an asynchronous load of a variable
+    // value does not map to library flops.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            integral <= WIDTH'(RESET_FINE) << FRACTION;
+            fine <= 7'(RESET_FINE);
+        end else if (load) begin
+            integral <= (WIDTH'(preset) << FRACTION) | WIDTH'((1 << (FRACTION - 1)));
+            fine <= preset;
+        end else if (enable) begin
+            integral <= WIDTH'(integral_next);
+            fine <= 7'(code_next);
+        end
+    end
+
+endmodule
