@@ -1,7 +1,7 @@
 # grove-edge: a 1.0 GHz injection-locked transmit clock multiplier on SKY130
 
 PYTHON := .venv/bin/python
-RTL := rtl/tracking_filter.sv rtl/lock_detect.sv rtl/loop_logic.sv
+RTL := rtl/grove_edge_logic.sv rtl/sequencer.sv rtl/track_filter.sv rtl/lock_monitor.sv rtl/register_port.sv rtl/div_monitor.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv models tables rtl loop behavioural test clean
@@ -21,11 +21,11 @@ models: venv
 tables: models
 	$(PYTHON) -m grove_edge.tables
 
-rtl: build/rtl/loop_logic.vvp
+rtl: build/rtl/grove_edge_logic.vvp
 
-build/rtl/loop_logic.vvp: $(RTL)
+build/rtl/grove_edge_logic.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s loop_logic $(RTL)
+	iverilog -g2012 -o $@ -s grove_edge_logic $(RTL)
 
 # the transistor loop at tt, with its lock plot
 loop: models

@@ -216,7 +216,7 @@ def simulate(params, scenario, folder=None):
         sys.path.insert(0, str(ROOT))
     environment = {RUN_FILE: str(folder / "run.json")}
     results = runner.test(test_module="grove_edge.model", hdl_toplevel=TOP, build_dir=build_dir,
-                          test_dir=folder, extra_env=environment, results_xml="results.xml",
+                          test_dir=folder, extra_env=environment, results_xml=str(folder / "results.xml"),
                           log_file=folder / "sim.log")
     tests, failed = get_results(results)
     if tests != 1 or failed != 0:

@@ -98,9 +98,8 @@ module grove_edge_logic #(
 
     assign gap_event = gap_sync[1] && !gap_ack;
 
-    always_comb begin
-        div_count[COUNT_WIDTH-1] = gray_sync[COUNT_WIDTH-1];
-        for (int i = COUNT_WIDTH - 2; i >= 0; i--) div_count[i] = div_count[i+1] ^ gray_sync[i];
+    for (genvar i = 0; i < COUNT_WIDTH; i++) begin : gray_to_binary
+        assign div_count[i] = ^gray_sync[COUNT_WIDTH-1:i];
     end
 
     // Registers
