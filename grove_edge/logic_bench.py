@@ -97,11 +97,13 @@ def lock_at(n):
         trace = model.simulate(params(n), model.Scenario(n=n, cycles=2400), folder)
         first = check_lock(case, trace)
         case.check(np.all(trace.nsel == n - 8), "nsel is not N - 8")
-        if first is not None:
-            check_limit_cycle(case, trace)
-            tail = trace.correction_ps[-100:]
-            case.check(np.max(np.abs(tail)) < 30.0, f"corrections up to {np.max(np.abs(tail)):.1f} ps in lock")
-        return f"LOCK at {trace.time_s[first] * 1e6:.2f} us" if first is not None else ""
+        if first is None:
+            return ""
+        swing = check_limit_cycle(case, trace)
+        worst = np.max(np.abs(trace.correction_ps[-100:]))
+        case.check(worst < 30.0, f"corrections up to {worst:.1f} ps in lock")
+        return (f"LOCK at {trace.time_s[first] * 1e6:.2f} us, band {trace.band[-1]}, fine {trace.fine[-1]}, "
+                f"limit cycle +-{swing:g} LSB, corrections within {worst:.1f} ps")
     return run
 
 

@@ -345,7 +345,11 @@ if cocotb is not None:
         theta = 0.0
         divider_base = 0.0
         divider_half = 0
+        rate = 0.0
+        divide_by = 10
         reference_time = period_ps
+        nominal_period_ps = period_ps
+        previous_rise_ps = period_ps / 2
         select_changes = 0
         last_nsel = None
         pattern = run["sign_pattern"]
@@ -357,12 +361,11 @@ if cocotb is not None:
                 await Timer(step, "ps")
             now = time_ps
 
-        async def run_ring(until_ps, f_hz, n):
-            """Free ring phase up to `until_ps`, with DIV edges on the way."""
+        async def advance(until_ps):
+            """Time and free ring phase up to `until_ps`, with DIV edges on the way."""
             nonlocal theta, divider_half
-            rate = f_hz * 1e-12
-            while True:
-                edge_theta = divider_base + (divider_half + 1) * n / 2.0
+            while rate > 0:
+                edge_theta = divider_base + (divider_half + 1) * divide_by / 2.0
                 edge_ps = now + max(edge_theta - theta, 0.0) / rate
                 if edge_ps >= until_ps:
                     break
@@ -377,19 +380,20 @@ if cocotb is not None:
             present = cycle not in missing
             if cycle == run["freq_step_cycle"]:
                 period_ps = 1e12 / (params.f_ref * (1.0 + run["freq_step"]))
-            this_period = period_ps
             if cycle == run["phase_step_cycle"]:
-                this_period += run["phase_step_ps"]
+                reference_time += run["phase_step_ps"]
             fall_ps = reference_time
             rise_ps = fall_ps + period_ps / 2
-            reference_time = fall_ps + this_period
+            reference_time = fall_ps + period_ps
+            this_period = rise_ps - previous_rise_ps
+            previous_rise_ps = rise_ps
 
             # Falling reference edge: CLK50 and the codes
-            await wait_until(fall_ps - 1)
+            await advance(fall_ps - 1)
             if present:
                 clk50 ^= 1
                 dut.clk50.value = clk50
-            await wait_until(fall_ps)
+            await advance(fall_ps)
             outputs = {name: sample(getattr(dut, name)) for name in OUTPUTS}
             ref_lost_pin = window.ref_lost
             if any(value is None for value in outputs.values()):
@@ -410,12 +414,11 @@ if cocotb is not None:
             temp_c = ramp(run["temperature"], cycle, params.temp_c)
             vdd = ramp(run["supply"], cycle, params.vdd)
             f_ring = ring_frequency(params, values["band"], values["fine"], temp_c, vdd) if values["bias_en"] else 0.0
+            rate = f_ring * 1e-12
+            divide_by = n
 
             # Rising reference edge: window, injection and sampler
-            if f_ring > 0:
-                await run_ring(rise_ps, f_ring, n)
-            else:
-                await wait_until(rise_ps)
+            await advance(rise_ps)
             error = phase_error(theta)
             injected = False
             if window.mode == "waiting":
@@ -443,7 +446,9 @@ if cocotb is not None:
             trace["band"].append(values["band"])
             trace["fine"].append(values["fine"])
             trace["correction_ps"].append(correction_ps(this_period * 1e-12, n, f_ring) if f_ring else 0.0)
-            trace["phase_ps"].append(phase_error(theta) / f_ring * 1e12 if f_ring else 0.0)
+            # output phase against the undisturbed reference, positive when the ring's fall is late
+            lead_ps = phase_error(theta) / f_ring * 1e12 if f_ring else 0.0
+            trace["phase_ps"].append(rise_ps - (cycle + 1.5) * nominal_period_ps - lead_ps)
             trace["early"].append(early)
             trace["lock"].append(values["lock"])
             trace["ref_lost"].append(ref_lost_pin)
@@ -456,15 +461,9 @@ if cocotb is not None:
             trace["window"].append(int(injected))
 
             # Sampler decision and timeout land a gate delay after the edge
-            decision_ps = rise_ps + 1000
-            if f_ring > 0:
-                await run_ring(decision_ps, f_ring, n)
-            else:
-                await wait_until(decision_ps)
+            await advance(rise_ps + 1000)
             dut.early.value = early
             dut.ref_lost.value = window.ref_lost
-            if f_ring > 0:
-                await run_ring(reference_time - 1, f_ring, n)
 
         trace.update(unknown_outputs=unknown + unknown_at_reset, unknown_at_reset=unknown_at_reset,
                      select_changes_in_window=select_changes, reads=reads)
