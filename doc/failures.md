@@ -163,3 +163,50 @@ injected ring balances 24 LSB from the preset and LOCK rose only at 1.75 us. Loo
 vntol or reltol saved nothing, and device bypass moved the period by 0.3 %. Each time point of
 the 900-transistor deck takes about 4.3 Newton iterations at the 20 ps step that the frequency
 figures need. Best so far: 1739 CPU seconds at tt, in the signoff run on a clean clone.
+
+## Logic and model
+
+**Model hung on a DIV edge.** The first model placed DIV edges by rounding the ring's phase,
+divided by N, down to the next half cycle. After an edge had moved the phase to exactly that point,
+rounding error sometimes gave the same edge again at zero delay, and vvp spun at full CPU without
+advancing time. The model now counts DIV half cycles as an integer and takes the next edge from
+that count.
+
+**Model dropped ring phase.** The waits to each CLK50 edge moved simulated time without moving
+the ring's phase, which lost 1 ps a reference cycle (a 0.01 % frequency error) and let a reference
+phase step land half a cycle late. Every wait now advances the ring as well. With the fix a 100 ps
+step gives output phases of 79, 95 and 100 ps at the first three edges with an injection
+strength of 0.8 (model run outside the bench).
+
+**Temperature ramp lost lock (open, listed miss).** The logic bench ramps the die from -40 to
+125 °C with the first ring's held-code sensitivity (0.81 and 1.24 GHz at -40 and 125 °C against
+1.01 GHz at 27 °C, ring block at band 7, fine 72, before the last gate change), 2.6e-3 per kelvin.
+The loop calibrates at -40 °C, and the fine code reaches its top rail near -21 °C, so LOCK falls
+and the sequencer restarts. The fine span of 12 % covers only about 23 K of that drift. The
+bias current's temperature coefficient (or an eighth fine bit) must take out most of the ring's
+own before this case can pass. It stays in the bench, so logic_bench prints one failure.
+
+**Temperature ramp faster than the filter.** A first ramp of 165 K in 60 µs moved the ring by
+about 0.09 LSB a reference cycle, faster than the filter's 1/16 LSB a cycle, and LOCK fell after 32
+equal signs at the start of the ramp. The ramp now takes 240 µs, a drift of a third of the
+filter's slew. That is still far faster than any die heats, and it is the slowest the bench's
+CPU time allows.
+
+**Fault not judged by signoff while a case misses.** Signoff counts a planted fault as caught
+only if the row passes without it. While the temperature ramp misses, logic_bench fails on the
+clean copy too. By hand, in a copy of the worktree with tests/faults/deadzone_sign.patch applied,
+the bench printed failures = 2 (the temperature ramp and frequency_step, with a tracking
+bandwidth of 1.30 MHz against 0.47 MHz without the patch), and the clean bench printed
+failures = 1. The testbench rtl/tb/tb_grove_edge_logic.sv also catches it (the code moves
+3/8 LSB an update instead of 1/8).
+
+**cocotb runner and PYTHONPATH.** The cocotb runner sets the simulator's PYTHONPATH from the
+calling process's sys.path and drops any PYTHONPATH given in its environment, so the simulator
+could not import grove_edge.model. simulate() now puts the project's root in sys.path before it
+starts the run. Under pytest the runner also refuses a relative results file, so the path is
+absolute.
+
+**Reset test needs an edge.** In the Icarus testbench a variable initialised low makes no edge,
+so the asynchronous resets never fired and the outputs stayed unknown until the first clock. The
+testbench starts RST_N high and drives it low at 1 ns. The cocotb model drives RST_N from unknown
+to low at time zero, which is an edge.
