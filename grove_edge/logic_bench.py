@@ -12,22 +12,24 @@ from grove_edge import model
 F_REF = 100e6
 
 # Bands follow the plan's coarse DAC law, I = I0 + k Ilsb with I0 = 24 Ilsb and the top band at
-# 1.37 GHz (the schematic's floor at ss_hot); no band table of the new ring has been measured yet.
+# 1.37 GHz (the schematic's floor at ss_hot). No band table of the present ring has been measured,
+# so these are the plan's figures, not a run's.
 BAND_HZ = 1.37e9 * (24 + np.arange(64)) / (24 + 63)
 
-# Fine LSB of the plan's fine loads, a span of 12 % over 128 codes.
+# Fine LSB of the plan, a span of 12 % over 128 codes (also not a run's figure).
 FINE_GAIN = -0.12 / 128
 
-# Held-code temperature sensitivity of the first ring (ring block at band 7, fine 72, before the
-# last gate change: 0.81 and 1.24 GHz at -40 and 125 C against 1.01 GHz at 27 C), as a straight
-# line through both ends.
+# Held-code temperature sensitivity of the first ring, the only one measured so far: 0.81 and
+# 1.24 GHz at -40 and 125 C against 1.01 GHz at 27 C, from the ring block at tt, band 7, fine 72,
+# before the last gate change (README, block figures; doc/failures.md). A straight line through
+# both ends.
 TEMP_COEFF = (1.24e9 - 0.81e9) / 1.01e9 / 165.0
 
-# Sampler zero of P3 against INJ from the sampler sweep at tt (+1.8 ps).
+# Sampler zero of P3 against INJ, +1.8 ps, from the sampler sweep at tt on benches/edge_sampler.sp.
 SAMPLER_OFFSET_PS = 1.8
 
-# The first loop's unstarved injected edge settled each correction within two cycles; 0.8 leaves
-# a share of the error in the ring so that the bench also sees the carried phase.
+# Not measured: the first loop's unstarved injected edge settled each correction within two
+# cycles, and 0.8 leaves a share of the error in the ring so that the bench sees carried phase.
 INJECTION_STRENGTH = 0.8
 
 LOCK_LIMIT_S = 20e-6
@@ -168,8 +170,11 @@ def write_n_locked(case, folder):
     if changed.size:
         case.check(not np.any(trace.inj_en[changed[0]:changed[0] + 2]), "nsel changed with injection on")
     case.check(trace.select_changes_in_window == 0, "nsel changed with a window armed")
-    check_lock(case, trace, after=applied + 20, origin_s=trace.time_s[applied])
-    return ""
+    first = check_lock(case, trace, after=applied + 20, origin_s=trace.time_s[applied])
+    if first is None:
+        return ""
+    return (f"N 10 to 9 at the restart in cycle {applied}, "
+            f"LOCK {(trace.time_s[first] - trace.time_s[applied]) * 1e6:.2f} us later")
 
 
 def write_n_refused(case, folder):
@@ -196,8 +201,10 @@ def reference_late(case, folder):
     case.check(trace.unknown_at_reset == 0, f"{trace.unknown_at_reset} unknown outputs in reset")
     case.check(not np.any(trace.bias_en[:300]), "bias on before the reference arrived")
     case.check(not np.any(trace.inj_en[:300]), "injection on before the reference arrived")
-    check_lock(case, trace, after=300, origin_s=trace.time_s[300])
-    return ""
+    first = check_lock(case, trace, after=300, origin_s=trace.time_s[300])
+    if first is None:
+        return ""
+    return f"LOCK {(trace.time_s[first] - trace.time_s[300]) * 1e6:.2f} us after the reference arrived"
 
 
 def alternating_signs(case, folder):
@@ -215,7 +222,7 @@ def injection_off(case, folder):
     case.check(np.any(trace.inj_en), "the sequencer never reached TRACK")
     case.check(not np.any(trace.lock), "LOCK rose with no window")
     case.check(not np.any(trace.window), "a window opened")
-    return ""
+    return f"inj_en high for {int(np.sum(trace.inj_en))} cycles without a window"
 
 
 def temperature_ramp(case, folder):
