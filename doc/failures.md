@@ -196,7 +196,7 @@ CPU time allows.
 only if the row passes without it. While the temperature ramp misses, logic_bench fails on the
 clean copy too. By hand, in a copy of the worktree with tests/faults/deadzone_sign.patch applied,
 the bench printed failures = 2 (the temperature ramp and frequency_step, with a tracking
-bandwidth of 1.30 MHz against 0.47 MHz without the patch), and the clean bench printed
+bandwidth of 1.26 MHz against 0.47 MHz without the patch), and the clean bench printed
 failures = 1. The testbench rtl/tb/tb_grove_edge_logic.sv also catches it (the code moves
 3/8 LSB an update instead of 1/8).
 
