@@ -130,6 +130,9 @@ def reference_loss(gap):
         case.check(np.any(lost[start:start + gap + 2]), "REF_LOST never rose")
         case.check(not np.any(trace.lock[lost]), "LOCK high while REF_LOST was high")
         case.check(not np.any(trace.window[start:start + gap]), "a window opened while the reference was gone")
+        held = slice(start, start + gap)
+        case.check(np.all(trace.band[held] == trace.band[start]) and np.all(trace.fine[held] == trace.fine[start]),
+                   "codes moved while the reference was gone")
         restarts = restarts_after(trace, start)
         case.check(len(restarts) == 1, f"{len(restarts)} restarts after the return")
         case.check(np.any(trace.loss_clr[start + gap:start + gap + 20]), "no loss_clr pulse after the return")

@@ -210,3 +210,10 @@ absolute.
 so the asynchronous resets never fired and the outputs stayed unknown until the first clock. The
 testbench starts RST_N high and drives it low at 1 ns. The cocotb model drives RST_N from unknown
 to low at time zero, which is an edge.
+
+**Stale sign after the reference returns.** The filter judges REF_LOST through its two-flop
+synchroniser, so at the first one or two CLK50 edges after the reference comes back it still
+counts the held EARLY as a sign, and in the logic bench the fine code moved by one LSB there
+before the restart (model, reference loss of 300 cycles). The codes hold for the whole gap, and
+the restart that follows calibrates again, so we left it. Taking REF_LOST unsynchronised into
+the filter would let a late edge of that flag corrupt the integral.
