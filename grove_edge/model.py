@@ -296,7 +296,7 @@ async def serial_frame(dut, write, address, data):
 async def serial_traffic(dut, run, period_ps, reads_out):
     events = [(cycle, True, address, data) for cycle, address, data in run["writes"]]
     events += [(cycle, False, address, 0) for cycle, address in run["reads"]]
-    now_ps = 0
+    now_ps = int(get_sim_time("ps"))
     for cycle, write, address, data in sorted(events):
         start_ps = int(cycle * period_ps)
         if start_ps > now_ps:
