@@ -51,6 +51,11 @@ RESET_OVERRIDE, RESET_BAND, RESET_FINE, RESET_INTEGRAL_GAIN, RESET_PROPORTIONAL_
 RESET_DEAD_ZONE, RESET_LOCK_REVERSALS, RESET_LOSS_RUN), so a simulation can start in TRACK at
 preset codes without serial traffic. The table gives the values that the design uses.
 
+The logic has no window signal of its own. It counts a reference cycle as having had a window
+when inj_en is high, the first three signs after inj_en rose are past (the held one, the waiting
+window's and the one after it) and the synchronised REF_LOST is low. Only those signs reach the
+filter and the lock judgement.
+
 The tracking filter sums the two signs of each CLK50 cycle (+1 for EARLY, −1 otherwise), takes the
 dead zone off the sum, and adds INTEGRAL/8 LSB times the result to its integral. With the reset
 values the code moves 1/8 LSB in an update where both signs agree and holds otherwise. In the
