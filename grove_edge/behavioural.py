@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from grove_edge import measure, spice, waves
+from grove_edge import loop, measure, spice, waves
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "behavioural" / "loop.sp"
-SOURCES = [ROOT / "benches" / "behavioural" / "top.sv", ROOT / "benches" / "behavioural" / "blocks.sv",
-           ROOT / "rtl" / "tracking_filter.sv", ROOT / "rtl" / "lock_detect.sv", ROOT / "rtl" / "loop_logic.sv"]
+SOURCES = [ROOT / "benches" / "behavioural" / "top.sv", ROOT / "benches" / "behavioural" / "blocks.sv"] + [
+    ROOT / name for name in loop.RTL]
 VDD = 1.8
 
 

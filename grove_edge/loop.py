@@ -18,7 +18,8 @@ from grove_edge import blocks, measure, spice, waves
 from grove_edge.blocks import bits
 
 ROOT = spice.ROOT
-RTL = ["tracking_filter.sv", "lock_detect.sv", "loop_logic.sv"]
+RTL = ["rtl/grove_edge_logic.sv", "rtl/sequencer.sv", "rtl/track_filter.sv", "rtl/lock_monitor.sv",
+       "rtl/register_port.sv", "rtl/div_monitor.sv"]
 
 N = 10
 F_REF = 100e6
@@ -29,11 +30,12 @@ PHASE_ERROR = 60e-12
 # reference and run timing; the steps come after lock, and the last HOLD has LOCK held through both
 REF_START = 5e-9
 REF_EDGE = 100e-12
-RESET_RELEASE = 60e-9
-STEP_EDGE = 20  # first reference edge with the phase error, after the hand-over
-PHASE_STEP_EDGE = 60
+RESET_RELEASE = 20e-9
+BIAS_CYCLES = 6  # the logic's least; the bias starts from zero during BIAS and the first windows
+STEP_EDGE = 30  # first reference edge with the phase error, after the hand-over
+PHASE_STEP_EDGE = 80
 PHASE_STEP = 100e-12
-FREQUENCY_STEP_EDGE = 80
+FREQUENCY_STEP_EDGE = 100
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
@@ -64,15 +66,14 @@ def reference_pwl(vdd, edges):
     return " ".join(f"{t:.10e} {v:g}" for t, v in points)
 
 
-def deck_common(setup, band, nsel, edges):
+def deck_common(setup, edges):
     vdd = setup.vdd
-    band_levels = " ".join(f"vb{5 - i} B{5 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(band, 6)))
-    nsel1, nsel0 = bits(nsel, 2)
     return f"""grove-edge loop bench
 .include {setup.header}
 .include {setup.cells}
 .include {ROOT / 'circuits' / 'grove_edge.sp'}
 .include {setup.kit}
+.param vdd={vdd}
 * noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
 * xhigh_po resistor model (an error line, though gmin stepping then converged)
 .option method=trap klu noopiter
@@ -86,40 +87,35 @@ vref ref_source 0 pwl({reference_pwl(vdd, edges)})
 xref ref_source 0 0 vddd vddd REF_IN sky130_fd_sc_hd__buf_4
 cw_ref REF_IN 0 20f
 
-* band, divide ratio and enable
-{band_levels}vnsel1 NSEL1 0 {nsel1 * vdd:g}
-vnsel0 NSEL0 0 {nsel0 * vdd:g}
-vbias_en BIAS_EN 0 {vdd}
-
 xge vdda vddd 0 REF_IN CLK_OUT B5 B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 NSEL1 NSEL0
 + INJ_EN LOSS_CLR BIAS_EN EARLY DIV CLK50 REF_LOST grove_edge
 
-* serializer load: clock pins of two flops, two latches and a mux select, and 30 fF of wire
-xs_flop1 CLK_OUT s_d1 0 0 vddd vddd s_q1 sky130_fd_sc_hd__dfxtp_1
-xs_flop2 CLK_OUT s_d2 0 0 vddd vddd s_q2 sky130_fd_sc_hd__dfxtp_1
-xs_latch1 s_d1 CLK_OUT 0 0 vddd vddd s_l1 sky130_fd_sc_hd__dlxtp_1
-xs_latch2 s_d2 CLK_OUT 0 0 vddd vddd s_l2 sky130_fd_sc_hd__dlxtp_1
-xs_mux s_l1 s_l2 CLK_OUT 0 0 vddd vddd s_out sky130_fd_sc_hd__mux2_1
-vs_d1 s_d1 0 0
-vs_d2 s_d2 0 {vdd}
-cw_out CLK_OUT 0 30f
-"""
+{blocks.serializer_load('CLK_OUT')}"""
 
 
-def loop_deck(setup, band, fine_init, nsel, vvp, edges, stop):
+LOGIC_INPUTS = ["CLK50", "RST_N", "EARLY", "DIV", "REF_LOST", "SCK", "CS_N", "SDI"]
+LOGIC_OUTPUTS = (["B5", "B4", "B3", "B2", "B1", "B0", "F6", "F5", "F4", "F3", "F2", "F1", "F0", "NSEL1", "NSEL0",
+                  "INJ_EN", "LOSS_CLR", "BIAS_EN", "LOCK", "CAL_FAIL", "SDO"])
+
+
+def loop_deck(setup, vvp, edges, stop):
     vdd = setup.vdd
-    init_levels = "".join(f"vfi{6 - i} FI{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(fine_init, 7)))
-    return deck_common(setup, band, nsel, edges) + f"""
-* logic in d_cosim: reset, fine preset, tracking filter and lock detector
+    digital_in = " ".join(f"d_{name.lower()}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name.lower()}" for name in LOGIC_OUTPUTS)
+    return deck_common(setup, edges) + f"""
+* logic in d_cosim, started in TRACK on the preset codes; the register port is idle
 vrst RST_N 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 100e-12:g} {vdd})
-{init_levels}alogic_in [CLK50 RST_N EARLY FI6 FI5 FI4 FI3 FI2 FI1 FI0]
-+ [d_clk50 d_rst_n d_early d_init6 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0] logic_in
+vsck SCK 0 0
+vcs_n CS_N 0 {vdd}
+vsdi SDI 0 0
+alogic_in [{' '.join(LOGIC_INPUTS)}]
++ [{digital_in}] logic_in
 .model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
-alogic [d_clk50 d_rst_n d_early d_init6 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
-+ [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_inj_en d_lock d_loss_clr] loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p
-alogic_out [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_inj_en d_lock d_loss_clr]
-+ [F6 F5 F4 F3 F2 F1 F0 INJ_EN LOCK LOSS_CLR] logic_out
+alogic [{digital_in}]
++ [{digital_out}] grove_edge_logic
+.model grove_edge_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p
+alogic_out [{digital_out}]
++ [{' '.join(LOGIC_OUTPUTS)}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p
 
 .control
@@ -131,7 +127,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5p {stop:g} 0 {MAX_STEP:g}
 wrdata loop.txt v(xge.p1) v(xge.p3) v(xge.inj) v(xge.sel) v(CLK_OUT) v(LOCK) v(EARLY) v(INJ_EN) v(REF_LOST)
-+ v(F6) v(F5) v(F4) v(F3) v(F2) v(F1) v(F0) i(vdda)
++ v(CLK50) v(F6) v(F5) v(F4) v(F3) v(F2) v(F1) v(F0) i(vdda)
 .endc
 .end
 """
@@ -143,15 +139,19 @@ def ngspice(deck_text, folder, name, may_fail=()):
     return spice.run(deck, folder, may_fail=may_fail)
 
 
-def compile_logic(folder):
-    vvp = folder / "loop_logic.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_logic"]
-                   + [str(ROOT / "rtl" / name) for name in RTL], check=True)
+def compile_logic(folder, band, fine, nsel):
+    """The logic for d_cosim, its registers reset to the preset codes so that it starts in TRACK."""
+    vvp = folder / "grove_edge_logic.vvp"
+    settings = {"RESET_OVERRIDE": 1, "RESET_BAND": band, "RESET_FINE": fine, "RESET_N_SEL": nsel,
+                "BIAS_CYCLES": BIAS_CYCLES}
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "grove_edge_logic"]
+                   + [f"-Pgrove_edge_logic.{name}={value}" for name, value in settings.items()]
+                   + [str(ROOT / name) for name in RTL], check=True)
     return vvp
 
 
 WAVES = ["v(xge.p1)", "v(xge.p3)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(lock)", "v(early)",
-         "v(inj_en)", "v(ref_lost)", "i(vdda)"] + [f"v(f{bit})" for bit in range(7)]
+         "v(inj_en)", "v(ref_lost)", "v(clk50)", "i(vdda)"] + [f"v(f{bit})" for bit in range(7)]
 
 
 def fine_code(w, vdd):
@@ -223,9 +223,9 @@ def main(argv=None):
         raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
     report(f"band {band}, fine {fine} for {F_TARGET / 1e9:g} GHz; preset {preset}")
 
-    vvp = compile_logic(setup.folder)
+    vvp = compile_logic(setup.folder, band, preset, N - 8)
     edges = reference_edges(args.stop)
-    ngspice(loop_deck(setup, band, preset, N - 8, vvp, edges, args.stop), setup.folder, "loop")
+    ngspice(loop_deck(setup, vvp, edges, args.stop), setup.folder, "loop")
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
     result, corrections = figures(w, setup.vdd, edges)
 

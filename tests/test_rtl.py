@@ -11,7 +11,6 @@ RTL = ROOT / "rtl"
 SOURCES = [RTL / name for name in ("grove_edge_logic.sv", "sequencer.sv", "track_filter.sv", "lock_monitor.sv",
                                    "register_port.sv", "div_monitor.sv")]
 # the first loop's logic, which the loop deck still compiles
-LOOP_SOURCES = [RTL / name for name in ("tracking_filter.sv", "lock_detect.sv", "loop_logic.sv")]
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
@@ -41,10 +40,6 @@ def test_logic_testbench(tmp_path):
     run_testbench(tmp_path, "tb_grove_edge_logic", SOURCES + [RTL / "tb" / "tb_grove_edge_logic.sv"])
 
 
-def test_loop_logic_testbench(tmp_path):
-    run_testbench(tmp_path, "tb_tracking_filter", LOOP_SOURCES + [RTL / "tb" / "tb_tracking_filter.sv"])
-
-
 def test_icarus_compiles_without_warnings(tmp_path):
     run = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-o", str(tmp_path / "top.vvp"),
                           "-s", "grove_edge_logic", *map(str, SOURCES)], capture_output=True, text=True, timeout=120)
@@ -72,9 +67,11 @@ def test_yosys_reads_rtl(tmp_path):
 def test_cosim_smoke(tmp_path):
     iverilog = tool("iverilog")
     ngspice = tool("ngspice")
-    image = ROOT / "build" / "rtl" / "loop_logic.vvp"
+    image = ROOT / "build" / "rtl" / "cosim_smoke.vvp"
     image.parent.mkdir(parents=True, exist_ok=True)
-    subprocess.run([iverilog, "-g2012", "-o", str(image), "-s", "loop_logic", *map(str, LOOP_SOURCES)],
+    options = [f"-Pgrove_edge_logic.{name}={value}" for name, value in
+               (("RESET_OVERRIDE", 1), ("RESET_FINE", 64), ("BIAS_CYCLES", 6))]
+    subprocess.run([iverilog, "-g2012", *options, "-o", str(image), "-s", "grove_edge_logic", *map(str, SOURCES)],
                    check=True, timeout=120)
 
     deck = ROOT / "benches" / "cosim_smoke.sp"

@@ -1,6 +1,6 @@
 `timescale 1ps/1ps
 // Behavioural window, divider and sampler for the development deck. The divider counts P1
-// rising edges, the window opens on the N-th of them and closes a fixed replica delay after
+// rising edges (DIV high for half of them), the window opens on the N-th of them and closes a fixed replica delay after
 // INJ, and the sampler takes P3's level at INJ's rising edge. The first window after INJ_EN
 // is a waiting window armed by a falling INJ edge.
 module behavioural_blocks #(
@@ -16,7 +16,8 @@ module behavioural_blocks #(
     input  logic inj_en,
     output logic sel,
     output logic early,
-    output logic ref_lost
+    output logic ref_lost,
+    output logic div
 );
     int count = 1;
     logic waiting = 1'b1;
@@ -28,6 +29,7 @@ module behavioural_blocks #(
         sel = 1'b1;
         early = 1'b0;
         ref_lost = 1'b0;
+        div = 1'b0;
     end
 
     // waiting mode until the first hand-over
@@ -44,6 +46,7 @@ module behavioural_blocks #(
     // divider and window opening
     always @(posedge p1) begin
         count <= (count >= N) ? 1 : count + 1;
+        div <= (count < N / 2);
         if (inj_en && !ref_lost && !open_window) begin
             if (waiting ? armed : (count + 1 == N || (count >= N && N == 1))) begin
                 if (inj) begin
