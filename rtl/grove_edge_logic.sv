@@ -156,6 +156,9 @@ module grove_edge_logic #(
     );
 
     // Tracking filter and lock judgement
+    // The integral steps eight times larger while LOCK is low (TRACK, also after a
+    // loss of lock), so that acquisition takes a few updates and the limit cycle in
+    // lock stays at the tracking gain's.
     logic fine_load;
     logic [6:0] fine_preset;
     logic first_valid;
@@ -170,6 +173,7 @@ module grove_edge_logic #(
         .clk(clk50),
         .reset_n(reset_n),
         .enable(inj_en),
+        .acquire(!lock_state),
         .load(fine_load),
         .preset(fine_preset),
         .early(early),

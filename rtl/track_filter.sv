@@ -1,18 +1,21 @@
 `timescale 1ns / 1ps
 
 // Tracking filter for the fine code. Both CLK50 edges fall on falling reference
-// edges, so EARLY is captured on each and every update sums the two signs of the
-// last two reference cycles; the first three signs after inj_en rises (the stale
-// one, the waiting window's and the one after it) carry no weight. The sum goes
-// through a dead zone into a proportional-integral path (gains in 1/8 LSB), and
-// EARLY = 1, a ring that ran fast, raises the code, which slows the ring.
+// edges, so EARLY is captured on each and every update sums the signs of the last
+// two reference cycles, less the first three after inj_en rises (the stale one, the
+// waiting window's and the one after it). The sum goes through a dead zone into a
+// proportional-integral path in 1/8 LSB, whose integral steps 2^ACQUISITION_SHIFT
+// times larger while `acquire` is high. EARLY = 1, a ring that ran fast, raises the
+// code, which slows the ring.
 module track_filter #(
     parameter int FRACTION = 3,
+    parameter int ACQUISITION_SHIFT = 3,
     parameter int RESET_FINE = 64
 ) (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       enable,
+    input  logic       acquire,
     input  logic       load,
     input  logic [6:0] preset,
     input  logic       early,
@@ -70,11 +73,14 @@ module track_filter #(
 
     // Integral and proportional paths
     logic [WIDTH-1:0] integral;
+    int integral_step;
     int integral_next;
     int code_next;
 
     always_comb begin
-        integral_next = int'(integral) + int'(error) * int'(integral_gain);
+        integral_step = int'(error) * int'(integral_gain);
+        if (acquire) integral_step = integral_step * (1 << ACQUISITION_SHIFT);
+        integral_next = int'(integral) + integral_step;
         if (integral_next < 0) integral_next = 0;
         if (integral_next > TOP) integral_next = TOP;
 

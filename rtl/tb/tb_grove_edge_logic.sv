@@ -178,6 +178,8 @@ module tb_grove_edge_logic;
 
     initial begin
         logic [6:0] previous;
+        logic [6:0] locked_from;
+        logic [6:0] locked_to;
         logic [7:0] value;
         bit monotonic;
         bit moved;
@@ -209,33 +211,33 @@ module tb_grove_edge_logic;
         end_case();
 
         // Filter direction and rate
-        begin_case("EARLY = 1 raises the code by 1/8 LSB an update");
+        begin_case("EARLY = 1 raises the code by 1 LSB an update in TRACK");
         sign_mode = SIGNS_HIGH;
         restart_from_reset();
         expect_true(fine === 7'd64, "code moved on the discarded signs");
         monotonic = 1'b1;
         previous = fine;
-        repeat (80) begin
+        repeat (20) begin
             @(negedge clk50);
             if (fine < previous) monotonic = 1'b0;
             previous = fine;
         end
         expect_true(monotonic, "code went down on EARLY = 1");
-        expect_true(fine >= 7'd73 && fine <= 7'd75, $sformatf("code %0d after 80 updates", fine));
+        expect_true(fine >= 7'd82 && fine <= 7'd84, $sformatf("code %0d after 20 updates", fine));
         end_case();
 
-        begin_case("EARLY = 0 lowers the code by 1/8 LSB an update");
+        begin_case("EARLY = 0 lowers the code by 1 LSB an update in TRACK");
         sign_mode = SIGNS_LOW;
         restart_from_reset();
         monotonic = 1'b1;
         previous = fine;
-        repeat (80) begin
+        repeat (20) begin
             @(negedge clk50);
             if (fine > previous) monotonic = 1'b0;
             previous = fine;
         end
         expect_true(monotonic, "code went up on EARLY = 0");
-        expect_true(fine >= 7'd53 && fine <= 7'd55, $sformatf("code %0d after 80 updates", fine));
+        expect_true(fine >= 7'd44 && fine <= 7'd46, $sformatf("code %0d after 20 updates", fine));
         end_case();
 
         begin_case("signs alternating every reference cycle hold the code");
@@ -252,15 +254,26 @@ module tb_grove_edge_logic;
         // Lock judgement
         begin_case("LOCK rises on reversals and falls after 32 equal signs");
         expect_true(lock === 1'b1, "LOCK did not rise on alternating signs");
+        locked_from = fine;
         sign_mode = SIGNS_HIGH;
         count = 0;
         while (lock === 1'b1 && count < 40) begin
             @(posedge clk50);
             count++;
         end
+        locked_to = fine;
         expect_true(lock === 1'b0, "LOCK held through equal signs");
         expect_true(count >= 15 && count <= 19, $sformatf("LOCK fell %0d updates into equal signs", count));
         expect_true(inj_en === 1'b1, "injection stopped on a run of equal signs");
+        end_case();
+
+        // Gears: 1/8 LSB an update in LOCKED, 8 times that in TRACK
+        begin_case("the code moves 1/8 LSB an update in LOCKED and 1 LSB in TRACK");
+        expect_true(locked_to >= locked_from + 7'd1 && locked_to <= locked_from + 7'd3,
+                    $sformatf("code went from %0d to %0d while LOCK was high", locked_from, locked_to));
+        cycles(8);
+        expect_true(fine >= locked_to + 7'd7 && fine <= locked_to + 7'd9,
+                    $sformatf("code went from %0d to %0d in 8 updates after LOCK fell", locked_to, fine));
         end_case();
 
         begin_case("LOCK is gated by REF_LOST with the clock stopped");
