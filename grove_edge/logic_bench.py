@@ -244,9 +244,60 @@ def temperature_ramp(case, folder):
 
 
 def frequency_step(case, folder):
-    bandwidth = model.track_bandwidth_mhz(params(), folder)
-    case.check(bandwidth <= 1.0, f"tracking bandwidth {bandwidth:.2f} MHz")
-    return f"bandwidth {bandwidth:.2f} MHz"
+    try:
+        bandwidth = model.track_bandwidth_mhz(params(), folder)
+    except ValueError as error:
+        case.check(False, f"no bandwidth in lock: {error}")
+        return ""
+    case.check(bandwidth <= 1.0, f"tracking bandwidth {bandwidth:.2f} MHz in lock")
+    return f"bandwidth {bandwidth:.2f} MHz in lock"
+
+
+def acquisition_from_preset(case, folder):
+    # the loop bench's start: TRACK from a fine code 8 LSB fast of balance
+    balance = 72
+    trace = model.simulate(params(), model.Scenario(n=10, start="track", band=40, fine=balance - 8, cycles=600), folder)
+    on = np.flatnonzero(trace.inj_en == 1)
+    if not case.check(on.size > 0, "injection never enabled"):
+        return ""
+    start = int(on[0])
+    near = np.flatnonzero(np.abs(trace.fine[start:].astype(int) - balance) <= 1)
+    if not case.check(near.size > 0, "code never came within 1 LSB of balance"):
+        return ""
+    updates = int(near[0]) // 2
+    case.check(updates <= 12, f"{updates} updates to come within 1 LSB of balance")
+    # the acquisition gear steps 1 LSB an update with the reset gains
+    largest = int(np.max(np.abs(np.diff(trace.fine[start:].astype(int)))))
+    case.check(largest <= 1, f"code stepped {largest} LSB in one update")
+    first = check_lock(case, trace, after=start, limit_s=1e-6, origin_s=trace.time_s[start])
+    if first is None:
+        return ""
+    return (f"within 1 LSB of balance after {updates} updates, "
+            f"LOCK {(trace.time_s[first] - trace.time_s[start]) * 1e6:.2f} us after injection began")
+
+
+def relock_after_frequency_step(step):
+    # the loop bench's 0.5 % step: a run of equal signs drops LOCK and the acquisition gear
+    # must bring it back well inside the bench's 2.2 us
+    def run(case, folder):
+        at = 700
+        scenario = model.Scenario(n=10, start="track", band=40, fine=72, cycles=at + 700, freq_step=step,
+                                  freq_step_cycle=at)
+        trace = model.simulate(params(), scenario, folder)
+        case.check(np.all(trace.lock[at - 100:at] == 1), "not locked before the step")
+        low = np.flatnonzero(trace.lock[at:] == 0)
+        fell = at + int(low[0]) if low.size else at
+        first = check_lock(case, trace, after=fell, limit_s=1e-6, origin_s=trace.time_s[at])
+        if first is None:
+            return ""
+        swing = check_limit_cycle(case, trace)
+        if low.size:
+            lock = (f"LOCK fell {fell - at} cycles after the step and rose "
+                    f"{(trace.time_s[first] - trace.time_s[at]) * 1e6:.2f} us after it")
+        else:
+            lock = "LOCK held through the step"
+        return f"fine {trace.fine[at]} to {trace.fine[-1]}, {lock}, limit cycle +-{swing:g} LSB"
+    return run
 
 
 CASES = [
@@ -265,6 +316,9 @@ CASES = [
     ("injection_off", injection_off),
     ("temperature_ramp", temperature_ramp),
     ("frequency_step", frequency_step),
+    ("acquisition_from_preset", acquisition_from_preset),
+    ("relock_after_step_up", relock_after_frequency_step(0.005)),
+    ("relock_after_step_down", relock_after_frequency_step(-0.005)),
 ]
 
 

@@ -244,8 +244,26 @@ def lock_time_us(params, n, folder=None):
     return math.inf if lock is None else lock * 1e6
 
 
-def track_bandwidth_mhz(params, folder=None, step=0.005):
-    """0.35 over the 10-90 % rise time of the averaged fine code after a frequency step."""
+def check_lock_held(trace, first):
+    """Raises ValueError unless LOCK is high from cycle `first` to the end of the trace."""
+    lock = np.asarray(trace.lock)
+    if not 0 <= first < lock.size:
+        raise ValueError("trace ends before the cycle to check from")
+    low = np.flatnonzero(lock[first:] != 1)
+    if low.size:
+        raise ValueError(f"LOCK fell at cycle {first + int(low[0])}")
+
+
+def track_bandwidth_mhz(params, folder=None, step=0.001):
+    """Bandwidth of the fine tracking loop in lock, in MHz.
+
+    The run starts in TRACK at the code that puts the ring on N f_ref, locks, and at cycle 700
+    steps the reference frequency by `step`. The figure is 0.35 over the 10-90 % rise time of the
+    fine code averaged over 20 reference cycles. The step must be small enough that LOCK stays
+    high throughout, so that the tracking gear alone answers it: 0.1 % is about one fine LSB of
+    the plan, and a 0.5 % step ends in a run of equal signs, LOCK falls and the acquisition gear
+    takes over. A ValueError is raised if LOCK is low anywhere from 100 cycles before the step.
+    """
     f_ring = params.n * params.f_ref
     band = int(np.argmin(np.abs(np.asarray(params.band_hz) - f_ring)))
     fine = int(round(64 + (f_ring / params.band_hz[band] - 1.0) / params.fine_gain))
@@ -253,6 +271,7 @@ def track_bandwidth_mhz(params, folder=None, step=0.005):
     scenario = Scenario(n=params.n, start="track", band=band, fine=fine, cycles=1400,
                         freq_step=step, freq_step_cycle=700)
     trace = simulate(params, scenario, folder)
+    check_lock_held(trace, 600)
     step_time = trace.time_s[700]
     smooth = moving_average(trace.fine)
     return 0.35 / rise_time_s(trace.time_s, smooth, step_time, step_time + 5e-6) / 1e6

@@ -76,6 +76,19 @@ def test_limit_cycle_needs_lock_over_its_window():
         model.limit_cycle_lsb(trace(np.full(100, 72), np.ones(100)))
 
 
+def test_lock_held_from_a_cycle():
+    lock = np.ones(100)
+    lock[:10] = 0
+    model.check_lock_held(trace(np.full(100, 72), lock), 10)
+    with pytest.raises(ValueError, match="cycle 5"):
+        model.check_lock_held(trace(np.full(100, 72), lock), 5)
+    lock[99] = 0
+    with pytest.raises(ValueError, match="cycle 99"):
+        model.check_lock_held(trace(np.full(100, 72), lock), 10)
+    with pytest.raises(ValueError):
+        model.check_lock_held(trace(np.full(100, 72), np.ones(100)), 100)
+
+
 def test_first_lock():
     assert model.first_lock_s(trace(np.full(10, 64), [0] * 5 + [1] * 5)) == pytest.approx(5e-8)
     assert model.first_lock_s(trace(np.full(10, 64), [0] * 10)) is None
