@@ -217,3 +217,49 @@ counts the held EARLY as a sign, and in the logic bench the fine code moved by o
 before the restart (model, reference loss of 300 cycles). The codes hold for the whole gap, and
 the restart that follows calibrates again, so we left it. Taking REF_LOST unsynchronised into
 the filter would let a late edge of that flag corrupt the integral.
+
+## Gear shifting
+
+**Acquisition too slow at one gain.** With a single integral step of 1/8 LSB an update the code
+needed 64 updates (1.3 µs) to cross the 8 LSB by which TRACK starts fast, before LOCK could even be
+judged. The development deck (`python -m grove_edge.behavioural`, 3 µs) showed no LOCK with that
+logic, and its last 20 corrections were still all retarding (+12.8 ps on average). A 0.5 % reference
+step (about 5 LSB) gave 32 equal signs in lock, LOCK fell and the code then crawled back at the same
+rate. The filter now steps 8 times the register's integral gain while LOCK is low (1 LSB an update
+at the reset value) and the register's own gain in LOCKED. In the logic bench (model, `signoff sim
+signoff/grove_edge.toml logic --corner tt`) the code came within one LSB of balance 9 updates after
+injection began 8 LSB fast, LOCK rose 0.38 µs after injection began, and LOCK from reset came at
+12.97, 12.65 and 12.65 µs for N = 8, 9 and 10 (14.58, 13.93 and 13.61 µs with one gain). A 0.5 %
+step still drops LOCK after 32 equal signs, and the fast gear brought it back 0.58 µs after the
+step, with a limit cycle of ±0.5 LSB in lock. The limit cycle in TRACK reached ±1 LSB (N = 8). In
+the development deck (`python -m grove_edge.behavioural`, behavioural ring and blocks, 3 µs) the
+code walked from 56 to 74 at 1 LSB an update, LOCK rose at 0.97 µs and held, and the last 20
+corrections averaged -7.1 ps, all of them advancing, the largest 13.1 ps, with the code at 74 and
+75. The behavioural sampler takes P3's level at the rising INJ edge instead of comparing with a
+shadow, and that offset was not traced further.
+
+**Tracking bandwidth in lock over 1 MHz (open, listed miss).** The bandwidth is now measured with
+a reference step of 0.1 %, which LOCK holds through (0.15 and 0.2 % dropped LOCK in model runs
+outside the bench), so that the figure belongs to the tracking gear alone. It came out at
+1.40 MHz. A sign detector with a fixed integral step slews the code at a fixed rate (1/8 LSB an
+update, 6.25 LSB/µs) whatever the size of the step, and the loss criterion bounds how long that
+slew may last: a step that LOCK survives is crossed in at most 16 updates (0.32 µs), which puts
+0.35 over the rise time near 1.1 MHz or above for any tracking gain. Model runs outside the bench
+bear this out: 1/8 LSB with a loss run of 64 signs gave 1.06 MHz at 0.2 % and lost LOCK at 0.3 %,
+1/16 LSB (a fourth fraction bit) with a loss run of 64 gave 0.81 MHz at 0.1 % but lost LOCK at
+0.15 %, and 1/16 LSB with the loss run of 32 lost LOCK even at 0.05 %. Meeting the row in lock
+needs a longer loss criterion with a finer tracking step, or a bandwidth measure for the sign loop
+that does not measure its slew rate. Both change the plan, so the case stays in the bench as a
+miss.
+
+**Injection off reaches the rail sooner.** With injection never opening a window the held EARLY
+sign drives the fast gear to the rail in about 70 updates, and the rail restarts the sequencer, so
+inj_en was high for 138 cycles in that case instead of 1056. LOCK stayed low and no window opened,
+as before.
+
+**Planted fault and the bandwidth case.** With tests/faults/deadzone_sign.patch applied to a copy,
+frequency_step gave 2.19 MHz against 1.40 MHz, but that case misses on the clean bench as well, so
+it no longer tells the two apart. The new case acquisition_from_preset checks that the
+acquisition gear steps 1 LSB an update, and the patched filter steps 3 LSB, so the patched copy
+failed one more case than the clean one. The testbench rtl/tb/tb_grove_edge_logic.sv catches it
+in its rate cases too.

@@ -32,7 +32,7 @@ ERROR bit in STATUS is set until a write of 1 to CLEAR_ERROR.
 | | | 5 OVERRIDE | shadow | 0 | 1 skips BAND and FINE and starts TRACK from BAND_OVERRIDE and FINE_OVERRIDE |
 | 1 | BAND_OVERRIDE | 5:0 | shadow | 32 | band code used with OVERRIDE |
 | 2 | FINE_OVERRIDE | 6:0 | shadow | 64 | fine code used with OVERRIDE |
-| 3 | GAINS | 3:0 INTEGRAL | shadow | 1 | integral step in 1/8 LSB for each unit of the filter's error |
+| 3 | GAINS | 3:0 INTEGRAL | shadow | 1 | integral step in LOCKED, in 1/8 LSB for each unit of the filter's error (TRACK uses 8 times this) |
 | | | 7:4 PROPORTIONAL | shadow | 0 | proportional step in 1/8 LSB for each unit of the filter's error |
 | 4 | DEAD_ZONE | 1:0 | shadow | 1 | the sum of two signs must exceed this before the filter moves |
 | 5 | LOCK_REVERSALS | 5:0 | shadow | 4 | sign reversals needed in a block of 32 valid signs to raise LOCK |
@@ -56,8 +56,21 @@ when inj_en is high, the first three signs after inj_en rose are past (the held 
 window's and the one after it) and the synchronised REF_LOST is low. Only those signs reach the
 filter and the lock judgement.
 
-The tracking filter sums the two signs of each CLK50 cycle (+1 for EARLY, −1 otherwise), takes the
-dead zone off the sum, and adds INTEGRAL/8 LSB times the result to its integral. With the reset
-values the code moves 1/8 LSB in an update where both signs agree and holds otherwise. In the
-logic bench (model, `python -m grove_edge.logic_bench`) this gave a tracking bandwidth of 0.47 MHz
-for a 0.5 % reference step and a limit cycle of ±0.5 LSB in lock.
+The tracking filter sums the two signs of each CLK50 cycle (+1 for EARLY, −1 otherwise) and takes
+the dead zone off the sum. It has two gears. While LOCK is high, the integral moves by INTEGRAL/8
+LSB times the result. While LOCK is low in TRACK, both before LOCK first rises and after a loss of
+lock, it moves by 8 times that. With the reset values the code therefore moves 1 LSB in an update
+where both signs agree in TRACK and 1/8 LSB in LOCKED, and holds when they differ. The fast gear
+crosses the calibration's offset of about 8 LSB in about 10 updates, and the slow gear keeps the
+limit cycle in lock small. The factor of 8 is fixed rather than a field of its own, so one write of
+GAINS sets both gears, and at the reset value the acquisition step is exactly one LSB, the finest
+step that the code itself can show. The limit cycle in TRACK is larger (±1 LSB in the runs below),
+which does no harm because LOCK judges sign reversals, not the code.
+
+In the logic bench (model, `signoff sim signoff/grove_edge.toml logic --corner tt`), starting in
+TRACK 8 LSB fast of balance, the code came within one LSB of balance 9 updates after injection
+began, and LOCK rose 0.38 µs after it began. From reset LOCK rose at 12.97, 12.65 and 12.65 µs for
+N = 8, 9 and 10. In lock the limit cycle was ±0.5 LSB. A reference step of 0.5 % gave a run of 32
+equal signs, so LOCK fell and the fast gear brought it back 0.58 µs after the step. A step of
+0.1 %, which LOCK holds through, gave a tracking bandwidth of 1.40 MHz in lock, over the
+specification's 1 MHz (see Design failures, Gear shifting).
