@@ -176,3 +176,64 @@ def lock_time(t, lock, vdd):
     """Time of the last rise of LOCK, NaN if it never rose."""
     rises = crossings(t, lock, vdd / 2, "rise")
     return float(rises[-1]) if rises.size else math.nan
+
+
+def output_phase_ps(p1_falls, injected, grid, n, skip=2):
+    """Output phase of each reference cycle against the undisturbed reference grid, in ps.
+
+    For the cycle that starts at injection k, the mean over its free P1 falls (all but the first
+    skip) of the fall's offset from the grid edge k plus its own share of the grid period. A late
+    ring is positive. Cycles are those of cycle_corrections, stamped with their first injection.
+    """
+    falls = np.asarray(p1_falls, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if injected.size < 2 or grid.size < 2:
+        raise ValueError("at least two injections and two grid edges needed")
+    times, values = [], []
+    for start, stop in zip(injected[:-1], injected[1:]):
+        index = int(np.argmin(np.abs(grid - start)))
+        if index + 1 >= grid.size:
+            break
+        period = grid[index + 1] - grid[index]
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size < skip + 1:
+            raise ValueError(f"{inside.size} P1 falls in the cycle from {start * 1e9:.3f} ns")
+        count = np.arange(inside.size)[skip:]
+        times.append(start)
+        values.append(float(np.mean(inside[skip:] - grid[index] - count * period / n)) * 1e12)
+    return np.array(times), np.array(values)
+
+
+def step_agreement_pct(transistor_phase, transistor_correction, model_phase, model_correction, step_ps):
+    """Largest difference of output phase and of correction over the edges given, in percent of the step.
+
+    Phases are taken against their own level before the step, so each side brings its arrays
+    already aligned edge by edge, starting with the first edge after the step.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in
+              (transistor_phase, transistor_correction, model_phase, model_correction)]
+    if len({array.shape for array in arrays}) != 1 or arrays[0].size == 0:
+        raise ValueError("the four responses must have the same number of edges")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise ValueError("a response holds NaN")
+    phase = np.max(np.abs(arrays[0] - arrays[2]))
+    correction = np.max(np.abs(arrays[1] - arrays[3]))
+    return float(100 * max(phase, correction) / abs(step_ps))
+
+
+def settling_time_s(times, codes, start, average=20, tail=40, tolerance=1.0):
+    """Time from start until the code, averaged over `average` updates, stays within `tolerance`
+    LSB of its mean over the last `tail` updates."""
+    times = np.asarray(times, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if times.shape != codes.shape or not np.all(np.isfinite(codes)) or np.any(np.diff(times) <= 0):
+        raise ValueError("garbled code record")
+    smooth = np.convolve(codes, np.ones(average) / average, mode="valid")
+    smooth_times = times[average - 1:]
+    if smooth.size < tail or smooth_times[-tail] <= start:
+        raise ValueError(f"fewer than {tail} averaged updates after the step")
+    final = np.mean(smooth[-tail:])
+    outside = np.flatnonzero((np.abs(smooth - final) > tolerance) & (smooth_times >= start))
+    settled = smooth_times[outside[-1] + 1] if outside.size else smooth_times[smooth_times >= start][0]
+    return float(settled - start)

@@ -202,3 +202,54 @@ def test_lock_time_is_last_rise():
     assert measure.lock_time(t, wave, VDD) == pytest.approx(5e-6)
     t, wave = lock_wave([], [])
     assert math.isnan(measure.lock_time(t, wave, VDD))
+
+
+def test_output_phase_follows_a_late_reference():
+    # ring realigned to edges that move 100 ps late from the third edge on
+    grid = 10 * NS * np.arange(1, 7)
+    moved = grid + np.where(np.arange(6) >= 2, 100e-12, 0.0)
+    falls = np.concatenate([edge + 0.2 * NS + np.arange(10) * 1 * NS for edge in moved[:-1]])
+    times, phase = measure.output_phase_ps(falls, moved, grid, 10)
+    assert phase - phase[0] == pytest.approx([0, 0, 100, 100, 100], abs=1e-6)
+    assert times == pytest.approx(moved[:-1], abs=1e-15)
+
+
+def test_output_phase_of_a_slow_ring_is_late():
+    grid = 10 * NS * np.arange(1, 4)
+    falls = np.concatenate([edge + 50e-12 + np.arange(10) * 1.001 * NS for edge in grid[:-1]])
+    _, phase = measure.output_phase_ps(falls, grid, grid, 10)
+    # free falls 2 to 9 are late by 2 to 9 ps on top of the 50 ps after the injection
+    assert phase == pytest.approx([55.5, 55.5], abs=1e-6)
+
+
+def test_step_agreement_in_both_orders():
+    model = ([100.0, 100.0, 100.0], [100.0, 0.0, 0.0])
+    transistor = ([100.0, 95.0, 100.0], [88.0, 3.0, 0.0])
+    assert measure.step_agreement_pct(*transistor, *model, 100.0) == pytest.approx(12.0)
+    assert measure.step_agreement_pct(*model, *transistor, 100.0) == pytest.approx(12.0)
+    assert measure.step_agreement_pct(*transistor, *model, 50.0) == pytest.approx(24.0)
+
+
+def test_step_agreement_rejects_garbled_responses():
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct([1.0, 2.0], [1.0], [1.0, 2.0], [1.0, 2.0], 100.0)
+    with pytest.raises(ValueError):
+        measure.step_agreement_pct([math.nan], [1.0], [1.0], [1.0], 100.0)
+
+
+def test_settling_time_of_a_ramp():
+    # the code ramps by 5 LSB over 20 updates after the step at update 50, then holds
+    times = 20e-9 * np.arange(200)
+    codes = np.concatenate([np.full(50, 60.0), 60 + np.arange(1, 21) * 0.25, np.full(130, 65.0)])
+    settled = measure.settling_time_s(times, codes, times[50])
+    # the 20-update average first stays within 1 LSB of 65 at update 76: its 13 ramp updates
+    # still lack 19.5 LSB in all
+    assert settled == pytest.approx(20e-9 * 26, abs=1e-12)
+    slower = np.concatenate([np.full(50, 60.0), 60 + np.arange(1, 41) * 0.125, np.full(110, 65.0)])
+    assert measure.settling_time_s(times, slower, times[50]) > settled
+
+
+def test_settling_time_needs_a_tail():
+    times = 20e-9 * np.arange(50)
+    with pytest.raises(ValueError, match="averaged updates"):
+        measure.settling_time_s(times, np.zeros(50), times[30])
