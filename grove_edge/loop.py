@@ -27,19 +27,21 @@ F_TARGET = N * F_REF
 PRESET_FAST_LSB = 8
 PHASE_ERROR = 60e-12
 
-# reference and run timing; the steps come after lock, and the last HOLD has LOCK held through both
+# reference and run timing: lock held for HOLD with the phase step in it, then the frequency step
 REF_START = 5e-9
 REF_EDGE = 100e-12
 RESET_RELEASE = 20e-9
 BIAS_CYCLES = 6  # the logic's least; the bias starts from zero during BIAS and the first windows
 STEP_EDGE = 30  # first reference edge with the phase error, after the hand-over
-PHASE_STEP_EDGE = 80
+PHASE_STEP_EDGE = 90
 PHASE_STEP = 100e-12
-FREQUENCY_STEP_EDGE = 100
+FREQUENCY_STEP_EDGE = 160
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
 MAX_STEP = 20e-12
+COMPARED_EDGES = 8
+UPDATE_SETTLE = 3e-9  # the logic's outputs settle within this after CLK50 rises
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
@@ -158,45 +160,145 @@ def fine_code(w, vdd):
     return sum((w[f"v(f{bit})"] > vdd / 2).astype(int) << bit for bit in range(7))
 
 
+def lock_spans(t, lock, vdd):
+    """(start, stop) of every stretch with LOCK high."""
+    high = np.asarray(lock) > vdd / 2
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    starts = list(t[edges[~high[edges]] + 1]) if edges.size else []
+    stops = list(t[edges[high[edges]] + 1]) if edges.size else []
+    if high[0]:
+        starts.insert(0, t[0])
+    if high[-1]:
+        stops.append(t[-1])
+    return list(zip(starts, stops))
+
+
 def figures(w, vdd, edges):
-    """Loop figures over the last HOLD, which has the phase and frequency steps in it.
+    """Loop figures. Lock is judged over the HOLD before the frequency step, which follows the
+    phase step; the shortest pulse over every cycle with LOCK high, steps included.
 
     A loop that never reached 20 windows is not locked and has no residual.
     """
     t = w["time"]
+    hold_end = edges[FREQUENCY_STEP_EDGE]
+    held = t <= hold_end
+    held_waves = {name: values[held] for name, values in w.items()}
+    th = held_waves["time"]
     result = {}
-    f_ref = 1 / np.mean(np.diff(edges[-20:]))
     try:
         corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
     except ValueError as error:
         print(f"# no corrections: {error}")
         corrections = measure.Corrections(np.array([]), np.array([]))
-    valid = corrections.ps[np.isfinite(corrections.ps)]
-    freq = measure.mean_frequency(t, w["v(clk_out)"], 200e-9)
-    ppm = measure.frequency_error_ppm(freq, N, f_ref)
-    result["locked"] = measure.locked(t, w["v(lock)"], corrections.ps, ppm, vdd, hold=HOLD)
-    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
+    before = corrections.ps[corrections.time <= hold_end]
+    valid = before[np.isfinite(before)]
+    freq = measure.mean_frequency(th, held_waves["v(clk_out)"], 200e-9)
+    ppm = measure.frequency_error_ppm(freq, N, F_REF)
+    result["locked"] = measure.locked(th, held_waves["v(lock)"], before, ppm, vdd, hold=HOLD)
+    lock_rise = measure.lock_time(th, held_waves["v(lock)"], vdd)
     # A reference spur, a power and pulses in lock mean nothing for a loop that is not locked.
     if result["locked"]:
-        result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=N * f_ref, fref=f_ref)
-        result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
-        result["min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start=lock_rise)
+        result["spur_dbc"] = measure.spur_dbc(th, held_waves["v(clk_out)"], f0=F_TARGET, fref=F_REF)
+        result["power_mw"] = measure.power_mw(th, held_waves["i(vdda)"], vdd, hold_end - HOLD, hold_end)
+        result["min_pulse_pct"] = min(measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start, stop)
+                                      for start, stop in lock_spans(t, w["v(lock)"], vdd)
+                                      if stop - start > 5 / F_TARGET)
     else:
         print("# not locked, so no spur_dbc, power_mw or min_pulse_pct in lock")
-    if corrections.ps.size >= 20:
-        residual = measure.residual_ps(corrections.ps)
+    if before.size >= 20:
+        residual = measure.residual_ps(before)
         result["residual_ps"] = residual.mean_ps
         result["advanced"] = residual.advanced
         result["retarded"] = residual.retarded
     else:
-        print(f"# {corrections.ps.size} windows in the run, 20 needed for the residual")
+        print(f"# {before.size} windows before the frequency step, 20 needed for the residual")
     result["advanced_all"] = int(np.sum(valid < 0))
     result["retarded_all"] = int(np.sum(valid > 0))
-    result["windows"] = int(corrections.ps.size)
+    result["windows"] = int(before.size)
     result["freq_error_ppm"] = ppm
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
     return result, corrections
+
+
+def model_params(setup, measured, band, strength, offset_ps):
+    """Model parameters from this bench's own ring core runs at its corner.
+
+    The loop runs at one temperature and supply, so their coefficients do not enter.
+    """
+    from grove_edge import model
+
+    at_mid = sorted((b, hz) for (b, fine), hz in measured.items() if fine == blocks.FINE_MID and hz > 0)
+    bands, hz = zip(*at_mid)
+    band_hz = np.interp(np.arange(64), bands, hz)
+    ends = [(fine, hz) for (b, fine), hz in measured.items() if b == band and fine != blocks.FINE_MID and hz > 0]
+    if not ends:
+        raise RuntimeError(f"no second fine code measured at band {band}")
+    fine, hz = max(ends, key=lambda item: abs(item[0] - blocks.FINE_MID))
+    fine_gain = (hz / measured[band, blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
+    corner = spice.CORNERS[setup.corner]
+    return model.Params(f_ref=F_REF, n=N, band_hz=band_hz, fine_gain=fine_gain, injection_strength=strength,
+                        sampler_offset_ps=offset_ps, temp_coeff=0.0, supply_coeff=0.0, temp_c=corner[2],
+                        vdd=setup.vdd)
+
+
+def transistor_responses(w, vdd, edges, grid):
+    """Per reference edge: correction (cycle ending there) and output phase (cycle starting there)."""
+    t = w["time"]
+    falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
+    injected = measure.injections(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
+    correction = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
+    phase_times, phase = measure.output_phase_ps(falls, injected, grid, N)
+
+    def by_edge(times, values):
+        index = np.argmin(np.abs(edges[:, None] - times[None, :]), axis=0)
+        table = np.full(edges.size, np.nan)
+        table[index] = values
+        return table
+
+    return by_edge(correction.time, correction.ps), by_edge(phase_times, phase)
+
+
+def updates(w, vdd):
+    """Fine code just after each rising edge of CLK50, when the filter updates."""
+    t = w["time"]
+    rises = waves.crossings(t, w["v(clk50)"], vdd / 2, "rise")
+    code = fine_code(w, vdd)
+    index = np.searchsorted(t, rises + UPDATE_SETTLE)
+    keep = index < t.size
+    return rises[keep], code[index[keep]].astype(float)
+
+
+def compare_with_model(w, vdd, edges, params, band, preset, folder):
+    """step_agreement_pct and fstep_agreement_pct of the transistor run against the model."""
+    from grove_edge import model
+
+    grid = reference_edges(edges[-1] + 1e-12, phase_step=0.0, frequency_step=0.0)
+    correction, phase = transistor_responses(w, vdd, edges, grid)
+    scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
+                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
+                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE)
+    trace = model.simulate(params, scenario, folder)
+
+    before = slice(PHASE_STEP_EDGE - COMPARED_EDGES, PHASE_STEP_EDGE)
+    after = slice(PHASE_STEP_EDGE, PHASE_STEP_EDGE + COMPARED_EDGES)
+    model_phase = np.asarray(trace.phase_ps, dtype=float)
+    step = measure.step_agreement_pct(phase[after] - np.mean(phase[before]), correction[after],
+                                      model_phase[after] - np.mean(model_phase[before]),
+                                      np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
+
+    update_times, codes = updates(w, vdd)
+    transistor_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
+    model_times = np.asarray(trace.time_s)[FREQUENCY_STEP_EDGE % 2::2]
+    model_codes = np.asarray(trace.fine, dtype=float)[FREQUENCY_STEP_EDGE % 2::2]
+    model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[FREQUENCY_STEP_EDGE])
+    report_line(f"fine code settled {transistor_settling * 1e9:.0f} ns after the frequency step on transistors, "
+                f"{model_settling * 1e9:.0f} ns in the model")
+    return step, 100 * abs(transistor_settling - model_settling) / model_settling
+
+
+def report_line(line):
+    print(f"# {line}", flush=True)
 
 
 def main(argv=None):
@@ -217,7 +319,7 @@ def main(argv=None):
     def report(line):
         print(f"# {line}", flush=True)
 
-    band, fine, _ = blocks.find_codes(setup, F_TARGET, report)
+    band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
     preset = fine - args.fast_lsb
     if preset < 0:
         raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
@@ -228,6 +330,13 @@ def main(argv=None):
     ngspice(loop_deck(setup, vvp, edges, args.stop), setup.folder, "loop")
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
     result, corrections = figures(w, setup.vdd, edges)
+    if result["locked"]:
+        from grove_edge import model_bench
+        params = model_params(setup, measured, band, model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS)
+        result["step_agreement_pct"], result["fstep_agreement_pct"] = compare_with_model(
+            w, setup.vdd, edges, params, band, preset, setup.folder / "model")
+    else:
+        print("# not locked, so no comparison with the model")
 
     if args.plot:
         from grove_edge import plots

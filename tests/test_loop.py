@@ -13,7 +13,7 @@ def rises_of(pwl, vdd=1.8):
 
 
 def test_phase_error_phase_step_and_frequency_step():
-    edges = loop.reference_edges(1.5e-6)
+    edges = loop.reference_edges(2.0e-6)
     rises = rises_of(loop.reference_pwl(1.8, edges))
     periods = np.diff(rises)
     assert periods[: loop.STEP_EDGE - 1] == pytest.approx(10e-9, abs=1e-15)
@@ -32,3 +32,10 @@ def test_reference_is_high_half_a_period():
     levels = np.array([float(v) for v in points[1::2]])
     falls = times[1:][(levels[:-1] == 1.8) & (levels[1:] == 0)]
     assert falls[0] - edges[0] == pytest.approx(5e-9 + loop.REF_EDGE, abs=1e-15)
+
+
+def test_lock_spans():
+    t = np.arange(0, 10, 1.0)
+    lock = np.array([0, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 1.8])
+    assert loop.lock_spans(t, lock, 1.8) == [(1.0, 3.0), (5.0, 8.0), (9.0, 9.0)]
+    assert loop.lock_spans(t, 1.8 - lock, 1.8) == [(0.0, 1.0), (3.0, 5.0), (8.0, 9.0)]
