@@ -27,15 +27,16 @@ F_TARGET = N * F_REF
 PRESET_FAST_LSB = 8
 PHASE_ERROR = 60e-12
 
-# reference and run timing: lock held for HOLD with the phase step in it, then the frequency step
+# reference and run timing: the frequency step once lock is first reached, then lock held for the
+# last HOLD with the phase step in it
 REF_START = 5e-9
 REF_EDGE = 100e-12
 RESET_RELEASE = 20e-9
 BIAS_CYCLES = 6  # the logic's least; the bias starts from zero during BIAS and the first windows
 STEP_EDGE = 30  # first reference edge with the phase error, after the hand-over
-PHASE_STEP_EDGE = 90
+PHASE_STEP_EDGE = 170
 PHASE_STEP = 100e-12
-FREQUENCY_STEP_EDGE = 160
+FREQUENCY_STEP_EDGE = 60
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
@@ -174,13 +175,13 @@ def lock_spans(t, lock, vdd):
 
 
 def figures(w, vdd, edges):
-    """Loop figures. Lock is judged over the HOLD before the frequency step, which follows the
-    phase step; the shortest pulse over every cycle with LOCK high, steps included.
+    """Loop figures. Lock is judged over the last HOLD, which follows the frequency step and holds
+    the phase step; the shortest pulse over every cycle with LOCK high, both steps included.
 
     A loop that never reached 20 windows is not locked and has no residual.
     """
     t = w["time"]
-    hold_end = edges[FREQUENCY_STEP_EDGE]
+    hold_end = t[-1]
     held = t <= hold_end
     held_waves = {name: values[held] for name, values in w.items()}
     th = held_waves["time"]
@@ -193,12 +194,13 @@ def figures(w, vdd, edges):
     before = corrections.ps[corrections.time <= hold_end]
     valid = before[np.isfinite(before)]
     freq = measure.mean_frequency(th, held_waves["v(clk_out)"], 200e-9)
-    ppm = measure.frequency_error_ppm(freq, N, F_REF)
+    f_ref = 1 / np.mean(np.diff(edges[-20:]))
+    ppm = measure.frequency_error_ppm(freq, N, f_ref)
     result["locked"] = measure.locked(th, held_waves["v(lock)"], before, ppm, vdd, hold=HOLD)
     lock_rise = measure.lock_time(th, held_waves["v(lock)"], vdd)
     # A reference spur, a power and pulses in lock mean nothing for a loop that is not locked.
     if result["locked"]:
-        result["spur_dbc"] = measure.spur_dbc(th, held_waves["v(clk_out)"], f0=F_TARGET, fref=F_REF)
+        result["spur_dbc"] = measure.spur_dbc(th, held_waves["v(clk_out)"], f0=N * f_ref, fref=f_ref)
         result["power_mw"] = measure.power_mw(th, held_waves["i(vdda)"], vdd, hold_end - HOLD, hold_end)
         result["min_pulse_pct"] = min(measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start, stop)
                                       for start, stop in lock_spans(t, w["v(lock)"], vdd)
@@ -211,7 +213,7 @@ def figures(w, vdd, edges):
         result["advanced"] = residual.advanced
         result["retarded"] = residual.retarded
     else:
-        print(f"# {before.size} windows before the frequency step, 20 needed for the residual")
+        print(f"# {before.size} windows in the run, 20 needed for the residual")
     result["advanced_all"] = int(np.sum(valid < 0))
     result["retarded_all"] = int(np.sum(valid > 0))
     result["windows"] = int(before.size)
@@ -242,13 +244,14 @@ def model_params(setup, measured, band, strength, offset_ps):
                         vdd=setup.vdd)
 
 
-def transistor_responses(w, vdd, edges, grid):
-    """Per reference edge: correction (cycle ending there) and output phase (cycle starting there)."""
+def transistor_responses(w, vdd, edges):
+    """Per reference edge: correction (cycle ending there) and output phase against that edge
+    (cycle starting there)."""
     t = w["time"]
     falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
     injected = measure.injections(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
     correction = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
-    phase_times, phase = measure.output_phase_ps(falls, injected, grid, N)
+    phase_times, phase = measure.output_phase_ps(falls, injected, edges, N)
 
     def by_edge(times, values):
         index = np.argmin(np.abs(edges[:, None] - times[None, :]), axis=0)
@@ -273,16 +276,24 @@ def compare_with_model(w, vdd, edges, params, band, preset, folder):
     """step_agreement_pct and fstep_agreement_pct of the transistor run against the model."""
     from grove_edge import model
 
-    grid = reference_edges(edges[-1] + 1e-12, phase_step=0.0, frequency_step=0.0)
-    correction, phase = transistor_responses(w, vdd, edges, grid)
+    correction, phase = transistor_responses(w, vdd, edges)
     scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
                               phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
                               freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE)
     trace = model.simulate(params, scenario, folder)
 
+    # Output phases against the reference without the phase step: the model's phase_ps is taken
+    # against the nominal period, which the frequency step has left, so both sides are first
+    # taken against their own reference edges.
     before = slice(PHASE_STEP_EDGE - COMPARED_EDGES, PHASE_STEP_EDGE)
     after = slice(PHASE_STEP_EDGE, PHASE_STEP_EDGE + COMPARED_EDGES)
-    model_phase = np.asarray(trace.phase_ps, dtype=float)
+    cycle = np.arange(len(trace.phase_ps))
+    nominal_ps = 1e12 / F_REF
+    model_phase = (np.asarray(trace.phase_ps, dtype=float)
+                   - (np.asarray(trace.time_s) * 1e12 - (cycle + 1.5) * nominal_ps))
+    stepped = PHASE_STEP * 1e12 * (np.arange(edges.size) >= PHASE_STEP_EDGE)
+    phase = phase + stepped
+    model_phase = model_phase + stepped[:model_phase.size]
     step = measure.step_agreement_pct(phase[after] - np.mean(phase[before]), correction[after],
                                       model_phase[after] - np.mean(model_phase[before]),
                                       np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)

@@ -16,10 +16,12 @@ def test_phase_error_phase_step_and_frequency_step():
     edges = loop.reference_edges(2.0e-6)
     rises = rises_of(loop.reference_pwl(1.8, edges))
     periods = np.diff(rises)
+    assert loop.STEP_EDGE < loop.FREQUENCY_STEP_EDGE < loop.PHASE_STEP_EDGE
     assert periods[: loop.STEP_EDGE - 1] == pytest.approx(10e-9, abs=1e-15)
     assert periods[loop.STEP_EDGE - 1] == pytest.approx(10e-9 + loop.PHASE_ERROR, abs=1e-15)
-    assert periods[loop.PHASE_STEP_EDGE - 1] == pytest.approx(10e-9 + loop.PHASE_STEP, abs=1e-15)
-    assert periods[loop.PHASE_STEP_EDGE] == pytest.approx(10e-9, abs=1e-15)
+    fast = 10e-9 / 1.005
+    assert periods[loop.PHASE_STEP_EDGE - 1] == pytest.approx(fast + loop.PHASE_STEP, abs=1e-15)
+    assert periods[loop.PHASE_STEP_EDGE] == pytest.approx(fast, abs=1e-15)
     # 0.5 % faster reference from the frequency step on
     assert periods[loop.FREQUENCY_STEP_EDGE] == pytest.approx(10e-9 / 1.005, abs=1e-15)
     assert periods[-1] == pytest.approx(10e-9 / 1.005, abs=1e-15)
