@@ -298,11 +298,16 @@ def compare_with_model(w, vdd, edges, params, band, preset, folder):
                                       model_phase[after] - np.mean(model_phase[before]),
                                       np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
 
+    # A settling time that can't be found leaves fstep_agreement_pct unprinted, so its row fails.
     update_times, codes = updates(w, vdd)
-    transistor_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
     model_times = np.asarray(trace.time_s)[FREQUENCY_STEP_EDGE % 2::2]
     model_codes = np.asarray(trace.fine, dtype=float)[FREQUENCY_STEP_EDGE % 2::2]
-    model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[FREQUENCY_STEP_EDGE])
+    try:
+        transistor_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
+        model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[FREQUENCY_STEP_EDGE])
+    except ValueError as error:
+        report_line(f"no settling time after the frequency step: {error}")
+        return step, None
     report_line(f"fine code settled {transistor_settling * 1e9:.0f} ns after the frequency step on transistors, "
                 f"{model_settling * 1e9:.0f} ns in the model")
     return step, 100 * abs(transistor_settling - model_settling) / model_settling
@@ -344,8 +349,10 @@ def main(argv=None):
     if result["locked"]:
         from grove_edge import model_bench
         params = model_params(setup, measured, band, model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS)
-        result["step_agreement_pct"], result["fstep_agreement_pct"] = compare_with_model(
-            w, setup.vdd, edges, params, band, preset, setup.folder / "model")
+        step, fstep = compare_with_model(w, setup.vdd, edges, params, band, preset, setup.folder / "model")
+        result["step_agreement_pct"] = step
+        if fstep is not None:
+            result["fstep_agreement_pct"] = fstep
     else:
         print("# not locked, so no comparison with the model")
 
