@@ -244,13 +244,30 @@ def temperature_ramp(case, folder):
 
 
 def frequency_step(case, folder):
+    # the -3 dB frequency of the code's answer to a 1 LSB peak reference modulation in lock
     try:
-        bandwidth = model.track_bandwidth_mhz(params(), folder)
+        response = model.tracking_response(params(), folder)
+        bandwidth = model.corner_frequency_hz(*zip(*response)) / 1e6
     except ValueError as error:
         case.check(False, f"no bandwidth in lock: {error}")
         return ""
     case.check(bandwidth <= 1.0, f"tracking bandwidth {bandwidth:.2f} MHz in lock")
-    return f"bandwidth {bandwidth:.2f} MHz in lock"
+    points = ", ".join(f"{20 * np.log10(abs(gain)):.1f} dB at {rate / 1e6:g}" for rate, gain in response)
+    return f"bandwidth {bandwidth:.2f} MHz in lock ({points} MHz)"
+
+
+def small_step_held(case, folder):
+    # a reference step of one fine LSB must not drop LOCK, and the code must follow it
+    at = 700
+    p = params()
+    scenario = model.Scenario(n=10, start="track", band=40, fine=72, cycles=at + 700,
+                              freq_step=abs(p.fine_gain), freq_step_cycle=at)
+    trace = model.simulate(p, scenario, folder)
+    case.check(np.all(trace.lock[at - 100:] == 1), "LOCK fell")
+    before = trace.fine[at - 200:at].mean()
+    after = trace.fine[-200:].mean()
+    case.check(-1.5 <= after - before <= -0.5, f"code moved {after - before:+.2f} LSB on average")
+    return f"LOCK held, code moved {after - before:+.2f} LSB on average"
 
 
 def acquisition_from_preset(case, folder):
@@ -316,6 +333,7 @@ CASES = [
     ("injection_off", injection_off),
     ("temperature_ramp", temperature_ramp),
     ("frequency_step", frequency_step),
+    ("small_step_held", small_step_held),
     ("acquisition_from_preset", acquisition_from_preset),
     ("relock_after_step_up", relock_after_frequency_step(0.005)),
     ("relock_after_step_down", relock_after_frequency_step(-0.005)),

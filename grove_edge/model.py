@@ -51,6 +51,7 @@ class Scenario:
     phase_step_cycle: int = -1
     freq_step: float = 0.0
     freq_step_cycle: int = -1
+    freq_modulation: tuple = ()
     temperature: tuple = ()
     supply: tuple = ()
     missing_edges: tuple = ()
@@ -114,6 +115,16 @@ def correction_ps(reference_period_s, n, f_ring):
     return (reference_period_s - n / f_ring) * 1e12
 
 
+def modulation(spec, cycle, f_ref):
+    """Fractional reference frequency offset of a sinusoidal modulation (deviation, rate, first cycle)."""
+    if not spec:
+        return 0.0
+    deviation, rate_hz, first = spec
+    if cycle < first:
+        return 0.0
+    return deviation * math.sin(2 * math.pi * rate_hz * (cycle - first) / f_ref)
+
+
 def ramp(spec, cycle, default):
     if not spec:
         return default
@@ -145,34 +156,48 @@ def limit_cycle_lsb(trace, window=200):
     return (float(tail.max()) - float(tail.min())) / 2.0
 
 
-def rise_time_s(time_s, values, start, stop):
-    """10 to 90 % rise time of `values` from its level at `start` to its level at `stop`."""
-    time_s = np.asarray(time_s, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time_s.shape != values.shape or not np.all(np.isfinite(values)):
-        raise ValueError("garbled step response")
-    before = values[time_s < start]
-    after = values[time_s >= stop]
-    if before.size == 0 or after.size == 0:
-        raise ValueError("step response does not cover both levels")
-    low, high = before.mean(), after.mean()
-    if abs(high - low) < 1.0:
-        raise ValueError("step response moved less than one LSB")
-    share = (values - low) / (high - low)
-    moving = time_s >= start
-    t10 = time_s[moving & (share >= 0.1)]
-    t90 = time_s[moving & (share >= 0.9)]
-    if t10.size == 0 or t90.size == 0:
-        raise ValueError("step response never reached 90 %")
-    return float(t90[0] - t10[0])
+def modulation_gain(fine, offset, rate_hz, f_ref, follow_lsb):
+    """Complex gain of the fine code's fundamental at `rate_hz`.
+
+    `fine` holds the code of each reference cycle from `offset` cycles after the modulation
+    began, and `follow_lsb` is the signed amplitude of a code that would track the modulation
+    exactly. Only whole periods are used, and the code's mean is taken out first.
+    """
+    fine = np.asarray(fine, dtype=float)
+    period = f_ref / rate_hz
+    if fine.ndim != 1 or not np.all(np.isfinite(fine)):
+        raise ValueError("garbled modulation response")
+    if fine.size < period or follow_lsb == 0:
+        raise ValueError("modulation response shorter than one period")
+    count = int(round(int(fine.size // period) * period))
+    fine = fine[:count] - fine[:count].mean()
+    phase = 2 * math.pi * rate_hz * (offset + np.arange(count)) / f_ref
+    fundamental = 2 * np.mean(fine * np.exp(-1j * phase))
+    # a sine has the complex amplitude -j
+    return complex(fundamental / (-1j * follow_lsb))
 
 
-def moving_average(values, length=20):
-    values = np.asarray(values, dtype=float)
-    kernel = np.ones(length) / length
-    smooth = np.convolve(values, kernel, mode="full")[:values.size]
-    smooth[:length - 1] = values[:length - 1]
-    return smooth
+def corner_frequency_hz(rates_hz, gains):
+    """-3 dB frequency of a swept response, interpolated on log scales.
+
+    The lowest rate must be followed (gain within 3 dB of one and phase within 45 degrees),
+    and the gain must fall below -3 dB within the sweep.
+    """
+    rates_hz = np.asarray(rates_hz, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if rates_hz.shape != gains.shape or rates_hz.size < 2 or not np.all(np.isfinite(gains)):
+        raise ValueError("garbled frequency response")
+    if np.any(np.diff(rates_hz) <= 0) or rates_hz[0] <= 0:
+        raise ValueError("rates must rise")
+    level_db = 20 * np.log10(np.maximum(np.abs(gains), 1e-9))
+    if abs(level_db[0]) > 3.0 or abs(np.angle(gains[0], deg=True)) > 45.0:
+        raise ValueError(f"the lowest rate is not followed (gain {gains[0]:.2f})")
+    below = np.flatnonzero(level_db < -3.0)
+    if below.size == 0:
+        raise ValueError("the response stays above -3 dB over the sweep")
+    k = int(below[0])
+    share = (-3.0 - level_db[k - 1]) / (level_db[k] - level_db[k - 1])
+    return float(np.exp(np.log(rates_hz[k - 1]) + share * np.log(rates_hz[k] / rates_hz[k - 1])))
 
 
 # Runs
@@ -254,27 +279,60 @@ def check_lock_held(trace, first):
         raise ValueError(f"LOCK fell at cycle {first + int(low[0])}")
 
 
-def track_bandwidth_mhz(params, folder=None, step=0.001):
-    """Bandwidth of the fine tracking loop in lock, in MHz.
+# Modulation rates with a whole number of reference cycles a period at 100 MHz
+BANDWIDTH_RATES_HZ = (0.1e6, 0.2e6, 0.4e6, 0.5e6, 0.625e6, 0.8e6, 1.0e6, 1.25e6, 2.0e6)
 
-    The run starts in TRACK at the code that puts the ring on N f_ref, locks, and at cycle 700
-    steps the reference frequency by `step`. The figure is 0.35 over the 10-90 % rise time of the
-    fine code averaged over 20 reference cycles. The step must be small enough that LOCK stays
-    high throughout, so that the tracking gear alone answers it: 0.1 % is about one fine LSB of
-    the plan, and a 0.5 % step ends in a run of equal signs, LOCK falls and the acquisition gear
-    takes over. A ValueError is raised if LOCK is low anywhere from 100 cycles before the step.
-    """
+
+def balance_codes(params):
+    """Band nearest N f_ref and the fine code that puts the ring there."""
     f_ring = params.n * params.f_ref
     band = int(np.argmin(np.abs(np.asarray(params.band_hz) - f_ring)))
     fine = int(round(64 + (f_ring / params.band_hz[band] - 1.0) / params.fine_gain))
-    fine = min(max(fine, 8), 119)
-    scenario = Scenario(n=params.n, start="track", band=band, fine=fine, cycles=1400,
-                        freq_step=step, freq_step_cycle=700)
-    trace = simulate(params, scenario, folder)
-    check_lock_held(trace, 600)
-    step_time = trace.time_s[700]
-    smooth = moving_average(trace.fine)
-    return 0.35 / rise_time_s(trace.time_s, smooth, step_time, step_time + 5e-6) / 1e6
+    return band, min(max(fine, 8), 119)
+
+
+def tracking_response(params, folder=None, deviation_lsb=1.0, rates_hz=BANDWIDTH_RATES_HZ):
+    """Gain of the fine code in lock against a sinusoidal reference frequency modulation.
+
+    Each rate is one run from TRACK at the balance code. LOCK rises, and from cycle 800 the
+    reference frequency swings by `deviation_lsb` fine LSB peak. After one period (at least
+    200 cycles) the code's fundamental is taken over whole periods, at least 1000 cycles.
+    A ValueError is raised if LOCK is low anywhere from 100 cycles before the modulation.
+    """
+    folder = Path(folder or ROOT / "build" / "model")
+    band, fine = balance_codes(params)
+    deviation = deviation_lsb * abs(params.fine_gain)
+    follow_lsb = deviation_lsb * math.copysign(1.0, params.fine_gain)
+    start = 800
+    gains = []
+    for index, rate_hz in enumerate(rates_hz):
+        period = params.f_ref / rate_hz
+        settle = int(math.ceil(max(period, 200)))
+        count = int(math.ceil(max(1000, period) / period) * period)
+        # The run-length test is off so that the tracking gear answers at every rate. Near the
+        # corner a 1 LSB swing slews the code for up to half a period, which at some balance
+        # points passes LOSS_RUN and would hand the answer to the acquisition gear.
+        scenario = Scenario(n=params.n, start="track", band=band, fine=fine, cycles=start + settle + count + 1,
+                            freq_modulation=(deviation, rate_hz, start), logic_parameters={"RESET_LOSS_RUN": 0})
+        trace = simulate(params, scenario, folder / f"rate_{index}")
+        try:
+            check_lock_held(trace, start - 100)
+        except ValueError as error:
+            raise ValueError(f"at {rate_hz / 1e6:g} MHz: {error}") from None
+        first = start + settle
+        gains.append(modulation_gain(trace.fine[first:first + count], settle, rate_hz, params.f_ref, follow_lsb))
+    return list(zip(rates_hz, gains))
+
+
+def track_bandwidth_mhz(params, folder=None, deviation_lsb=1.0):
+    """-3 dB bandwidth of the fine tracking loop in lock, in MHz, from tracking_response.
+
+    A sign loop's bandwidth falls as the swing grows, because the code then slews at its
+    fixed step. Below one LSB peak only the duty of a two-code dither can answer, so the
+    figure is taken at one LSB, the smallest swing that the code itself resolves.
+    """
+    rates, gains = zip(*tracking_response(params, folder, deviation_lsb))
+    return corner_frequency_hz(rates, gains) / 1e6
 
 
 # cocotb side
@@ -372,6 +430,7 @@ if cocotb is not None:
         select_changes = 0
         last_nsel = None
         pattern = run["sign_pattern"]
+        offset = 0.0
 
         async def wait_until(time_ps):
             nonlocal now
@@ -398,7 +457,9 @@ if cocotb is not None:
         for cycle in range(cycles):
             present = cycle not in missing
             if cycle == run["freq_step_cycle"]:
-                period_ps = 1e12 / (params.f_ref * (1.0 + run["freq_step"]))
+                offset = run["freq_step"]
+            swing = modulation(run["freq_modulation"], cycle, params.f_ref)
+            period_ps = 1e12 / (params.f_ref * (1.0 + offset + swing))
             if cycle == run["phase_step_cycle"]:
                 reference_time += run["phase_step_ps"]
             fall_ps = reference_time

@@ -15,7 +15,7 @@ module grove_edge_logic #(
     parameter int RESET_PROPORTIONAL_GAIN = 0,
     parameter int RESET_DEAD_ZONE = 1,
     parameter int RESET_LOCK_REVERSALS = 4,
-    parameter int RESET_LOSS_RUN = 32,
+    parameter int RESET_LOSS_RUN = 64,
     parameter int BIAS_CYCLES = 50,
     parameter int LOCK_BLOCK = 32,
     parameter int GAP_LIMIT = 8
@@ -156,7 +156,7 @@ module grove_edge_logic #(
     );
 
     // Tracking filter and lock judgement
-    // The integral steps eight times larger while LOCK is low (TRACK, also after a
+    // The integral steps sixteen times larger while LOCK is low (TRACK, also after a
     // loss of lock), so that acquisition takes a few updates and the limit cycle in
     // lock stays at the tracking gain's.
     logic fine_load;

@@ -15,7 +15,7 @@ module register_port #(
     parameter int RESET_PROPORTIONAL_GAIN = 0,
     parameter int RESET_DEAD_ZONE = 1,
     parameter int RESET_LOCK_REVERSALS = 4,
-    parameter int RESET_LOSS_RUN = 32
+    parameter int RESET_LOSS_RUN = 64
 ) (
     input  logic       clk,
     input  logic       reset_n,

@@ -4,12 +4,12 @@
 // edges, so EARLY is captured on each and every update sums the signs of the last
 // two reference cycles, less the first three after inj_en rises (the stale one, the
 // waiting window's and the one after it). The sum goes through a dead zone into a
-// proportional-integral path in 1/8 LSB, whose integral steps 2^ACQUISITION_SHIFT
+// proportional-integral path in 1/16 LSB, whose integral steps 2^ACQUISITION_SHIFT
 // times larger while `acquire` is high. EARLY = 1, a ring that ran fast, raises the
 // code, which slows the ring.
 module track_filter #(
-    parameter int FRACTION = 3,
-    parameter int ACQUISITION_SHIFT = 3,
+    parameter int FRACTION = 4,
+    parameter int ACQUISITION_SHIFT = 4,
     parameter int RESET_FINE = 64
 ) (
     input  logic       clk,

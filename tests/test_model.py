@@ -94,25 +94,87 @@ def test_first_lock():
     assert model.first_lock_s(trace(np.full(10, 64), [0] * 10)) is None
 
 
-def test_rise_time_of_a_ramp_in_both_directions():
-    time_s = np.arange(1000) * 1e-8
-    rising = np.clip((time_s - 2e-6) / 4e-6, 0.0, 1.0) * 10.0 + 64.0
-    assert model.rise_time_s(time_s, rising, 2e-6, 7e-6) == pytest.approx(3.2e-6, abs=2e-8)
-    falling = 128.0 - rising
-    assert model.rise_time_s(time_s, falling, 2e-6, 7e-6) == pytest.approx(3.2e-6, abs=2e-8)
+def test_modulation_starts_at_its_cycle():
+    spec = (1e-3, 1e6, 10)
+    assert model.modulation((), 50, 100e6) == 0.0
+    assert model.modulation(spec, 9, 100e6) == 0.0
+    assert model.modulation(spec, 35, 100e6) == pytest.approx(1e-3)
+    assert model.modulation(spec, 85, 100e6) == pytest.approx(-1e-3)
+    assert model.modulation(spec, 60, 100e6) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_rise_time_rejects_garbled_responses():
-    time_s = np.arange(1000) * 1e-8
-    flat = np.full(1000, 64.0)
+def sine_code(gain, rate_hz, follow_lsb=-1.0, count=1000, offset=200):
+    cycle = offset + np.arange(count)
+    phase = 2 * np.pi * rate_hz * cycle / 100e6
+    return 72.0 + abs(gain) * follow_lsb * np.sin(phase + np.angle(gain))
+
+
+@pytest.mark.parametrize("rate_hz", [0.5e6, 0.3e6])
+def test_modulation_gain_of_a_known_response(rate_hz):
+    gain = 0.5 * np.exp(-1j * np.radians(30))
+    found = model.modulation_gain(sine_code(gain, rate_hz), 200, rate_hz, 100e6, -1.0)
+    assert abs(found) == pytest.approx(0.5, rel=0.02)
+    assert np.degrees(np.angle(found)) == pytest.approx(-30.0, abs=2.0)
+
+
+def test_modulation_gain_sees_a_code_that_moves_the_wrong_way():
+    found = model.modulation_gain(sine_code(1.0, 0.5e6, follow_lsb=1.0), 200, 0.5e6, 100e6, -1.0)
+    assert found.real == pytest.approx(-1.0, abs=0.02)
+    found = model.modulation_gain(sine_code(1.0, 0.5e6, follow_lsb=1.0), 200, 0.5e6, 100e6, 1.0)
+    assert found.real == pytest.approx(1.0, abs=0.02)
+
+
+def test_modulation_gain_rejects_garbled_or_short_codes():
+    code = sine_code(1.0, 0.5e6)
+    code[10] = np.nan
     with pytest.raises(ValueError):
-        model.rise_time_s(time_s, flat, 2e-6, 7e-6)
-    broken = flat.copy()
-    broken[500] = np.nan
+        model.modulation_gain(code, 200, 0.5e6, 100e6, -1.0)
     with pytest.raises(ValueError):
-        model.rise_time_s(time_s, broken, 2e-6, 7e-6)
+        model.modulation_gain(sine_code(1.0, 0.1e6)[:500], 200, 0.1e6, 100e6, -1.0)
     with pytest.raises(ValueError):
-        model.rise_time_s(time_s, flat[:10], 2e-6, 7e-6)
+        model.modulation_gain(sine_code(1.0, 0.5e6), 200, 0.5e6, 100e6, 0.0)
+
+
+def first_order(corner_hz, rates_hz=model.BANDWIDTH_RATES_HZ):
+    rates_hz = np.asarray(rates_hz)
+    return rates_hz, 1.0 / (1.0 + 1j * rates_hz / corner_hz)
+
+
+@pytest.mark.parametrize("corner_hz", [0.6e6, 1.2e6])
+def test_corner_of_a_first_order_response(corner_hz):
+    assert model.corner_frequency_hz(*first_order(corner_hz)) == pytest.approx(corner_hz, rel=0.05)
+
+
+def test_corner_takes_the_first_crossing():
+    rates, gains = first_order(0.6e6)
+    late = gains.copy()
+    late[:7] = 1.0
+    assert model.corner_frequency_hz(rates, late) > 1.0e6
+    early = gains.copy()
+    early[6:] = 1.0
+    assert model.corner_frequency_hz(rates, early) == pytest.approx(0.6e6, rel=0.05)
+
+
+def test_corner_rejects_bad_sweeps():
+    rates, gains = first_order(0.6e6)
+    with pytest.raises(ValueError, match="not followed"):
+        model.corner_frequency_hz(rates, -gains)
+    with pytest.raises(ValueError, match="above -3 dB"):
+        model.corner_frequency_hz(*first_order(5e6))
+    with pytest.raises(ValueError):
+        model.corner_frequency_hz(rates[::-1], gains[::-1])
+    with pytest.raises(ValueError):
+        model.corner_frequency_hz(rates[:-1], gains)
+    broken = gains.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        model.corner_frequency_hz(rates, broken)
+
+
+def test_balance_codes_put_the_ring_on_n_f_ref():
+    p = params(band_hz=np.linspace(0.8e9, 1.2e9, 64))
+    band, fine = model.balance_codes(p)
+    assert abs(model.ring_frequency(p, band, fine) - 1.0e9) <= 0.5e-3 * 1.0e9
 
 
 def test_garbled_trace_fails():

@@ -210,6 +210,18 @@ module tb_grove_edge_logic;
         expect_true(ref_lost === 1'b0, "REF_LOST was not cleared");
         end_case();
 
+        begin_case("loop settings read back their reset values");
+        sign_mode = SIGNS_ALTERNATE;
+        read_register(4'd3, value);
+        expect_true(value === 8'h01, $sformatf("GAINS reads %h", value));
+        read_register(4'd4, value);
+        expect_true(value === 8'd1, $sformatf("DEAD_ZONE reads %0d", value));
+        read_register(4'd5, value);
+        expect_true(value === 8'd4, $sformatf("LOCK_REVERSALS reads %0d", value));
+        read_register(4'd6, value);
+        expect_true(value === 8'd64, $sformatf("LOSS_RUN reads %0d", value));
+        end_case();
+
         // Filter direction and rate
         begin_case("EARLY = 1 raises the code by 1 LSB an update in TRACK");
         sign_mode = SIGNS_HIGH;
@@ -252,23 +264,23 @@ module tb_grove_edge_logic;
         end_case();
 
         // Lock judgement
-        begin_case("LOCK rises on reversals and falls after 32 equal signs");
+        begin_case("LOCK rises on reversals and falls after 64 equal signs");
         expect_true(lock === 1'b1, "LOCK did not rise on alternating signs");
         locked_from = fine;
         sign_mode = SIGNS_HIGH;
         count = 0;
-        while (lock === 1'b1 && count < 40) begin
+        while (lock === 1'b1 && count < 80) begin
             @(posedge clk50);
             count++;
         end
         locked_to = fine;
         expect_true(lock === 1'b0, "LOCK held through equal signs");
-        expect_true(count >= 15 && count <= 19, $sformatf("LOCK fell %0d updates into equal signs", count));
+        expect_true(count >= 31 && count <= 35, $sformatf("LOCK fell %0d updates into equal signs", count));
         expect_true(inj_en === 1'b1, "injection stopped on a run of equal signs");
         end_case();
 
-        // Gears: 1/8 LSB an update in LOCKED, 8 times that in TRACK
-        begin_case("the code moves 1/8 LSB an update in LOCKED and 1 LSB in TRACK");
+        // Gears: 1/16 LSB an update in LOCKED, 16 times that in TRACK
+        begin_case("the code moves 1/16 LSB an update in LOCKED and 1 LSB in TRACK");
         expect_true(locked_to >= locked_from + 7'd1 && locked_to <= locked_from + 7'd3,
                     $sformatf("code went from %0d to %0d while LOCK was high", locked_from, locked_to));
         cycles(8);
