@@ -263,3 +263,41 @@ it no longer tells the two apart. The new case acquisition_from_preset checks th
 acquisition gear steps 1 LSB an update, and the patched filter steps 3 LSB, so the patched copy
 failed one more case than the clean one. The testbench rtl/tb/tb_grove_edge_logic.sv catches it
 in its rate cases too.
+
+## Tracking bandwidth
+
+**Bandwidth of a sign loop.** The step measure (0.35 over the rise time after a 0.1 % step) gave
+1.40 MHz with 1/8 LSB in LOCKED and a loss run of 32, and it measures the slew rate, which any step
+that LOCK survives crosses fast. It also needs the code to move more than one LSB, which a 0.1 %
+step does not do once the LSB reaches 0.1 % of f. Three further attempts followed, each with the
+integral in 1/16 LSB (a fourth fraction bit, TRACK at 16 times that, so still 1 LSB an update) and a
+loss run of 64, and with the bandwidth taken as the −3 dB rate of the fine code's fundamental
+against a sinusoidal reference frequency modulation in lock, swept from 0.1 to 2 MHz. To see how the
+result depends on where N f_ref falls between two codes, each was run at four balance points (band
+frequencies moved by 0, 1/4, 1/2 and 3/4 LSB) in model runs outside the bench.
+
+1. One LSB peak with the run-length test on gave 0.72 MHz at the bench's own balance point, but at
+   two of the four LOCK fell at 0.5 MHz, where the modulation's slope (3.1 LSB/µs) matches the
+   slow gear's slew (3.125 LSB/µs) and the signs stay equal for most of a half period. At 0.75 LSB
+   peak LOCK still fell at one balance point (0.625 MHz). A step of 1/32 LSB lost LOCK even at
+   0.5 LSB and 0.2 MHz, because crossing one code then takes 64 signs.
+2. Half an LSB peak gave 0.84 to 0.89 MHz at the plan's LSB, but with an LSB of 0.1 % of f the
+   gain stayed above −3 dB up to 2 MHz at three of the four balance points. Below one LSB the code
+   can only dither between two values, and the duty of that dither answers at the update rate,
+   so a sub-LSB swing measures the quantiser, not the loop.
+3. One LSB peak with the run-length test off during the sweep (LOSS_RUN = 0, so that only the
+   tracking gear answers and LOCK stays high) gave 0.71 to 0.80 MHz over the four balance points
+   and LSBs of 0.047, 0.094 and 0.1 % of f. This is the measure now used, and the logic bench
+   (model, `signoff sim signoff/grove_edge.toml logic --corner tt`) printed 0.72 MHz.
+
+The loss run of 64 keeps a one-LSB step in lock (the new case small_step_held) and the 0.5 % step
+case passes, but LOCK now returns 0.90 µs after that step instead of 0.58 µs, against the case's
+1 µs. A one-LSB modulation near 0.5 MHz can still drop LOCK in operation at some balance points,
+as attempt 1 showed. The limit cycle in lock stayed at ±0.5 LSB and the lock times from reset at
+12.97, 12.65 and 12.65 µs for N = 8, 9 and 10.
+
+**Planted fault with the new measure.** By hand, in a copy of the worktree with
+tests/faults/deadzone_sign.patch applied, the logic bench printed failures = 3 against 1 on the
+clean copy (the temperature ramp misses in both): frequency_step found no −3 dB point up to 2 MHz,
+and acquisition_from_preset saw the code step 3 LSB in one update.
+
