@@ -238,7 +238,7 @@ corrections averaged -7.1 ps, all of them advancing, the largest 13.1 ps, with t
 75. The behavioural sampler takes P3's level at the rising INJ edge instead of comparing with a
 shadow, and that offset was not traced further.
 
-**Tracking bandwidth in lock over 1 MHz (open, listed miss).** The bandwidth is now measured with
+**Tracking bandwidth in lock over 1 MHz (closed, see Tracking bandwidth).** The bandwidth is now measured with
 a reference step of 0.1 %, which LOCK holds through (0.15 and 0.2 % dropped LOCK in model runs
 outside the bench), so that the figure belongs to the tracking gear alone. It came out at
 1.40 MHz. A sign detector with a fixed integral step slews the code at a fixed rate (1/8 LSB an
