@@ -27,16 +27,16 @@ F_TARGET = N * F_REF
 PRESET_FAST_LSB = 8
 PHASE_ERROR = 60e-12
 
-# reference and run timing: the frequency step once lock is first reached, then lock held for the
+# reference and run timing: the frequency step while the code is still acquiring, then lock held for the
 # last HOLD with the phase step in it
 REF_START = 5e-9
 REF_EDGE = 100e-12
 RESET_RELEASE = 20e-9
 BIAS_CYCLES = 6  # the logic's least; the bias starts from zero during BIAS and the first windows
-STEP_EDGE = 30  # first reference edge with the phase error, after the hand-over
+STEP_EDGE = 25  # first reference edge with the phase error, after the hand-over
 PHASE_STEP_EDGE = 170
 PHASE_STEP = 100e-12
-FREQUENCY_STEP_EDGE = 60
+FREQUENCY_STEP_EDGE = 35
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
