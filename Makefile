@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 RTL := rtl/grove_edge_logic.sv rtl/sequencer.sv rtl/track_filter.sv rtl/lock_monitor.sv rtl/register_port.sv rtl/div_monitor.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv models tables rtl loop behavioural test clean
+.PHONY: all venv models tables rtl loop behavioural crossings test clean
 
 all: loop
 
@@ -30,6 +30,10 @@ build/rtl/grove_edge_logic.vvp: $(RTL)
 # the transistor loop at tt, with its lock plot
 loop: models
 	$(PYTHON) -m grove_edge.loop --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
+
+# each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md
+crossings: models
+	$(PYTHON) -m grove_edge.crossings
 
 # the development deck with behavioural ring, divider, window and sampler
 behavioural: models
