@@ -22,9 +22,12 @@ FINE_BITS = 7
 BAND_BITS = 6
 FINE_MID = 64
 
-# free-running run: the ring is released at RELEASE and timed over PERIODS after SETTLE
+# free-running run: the ring is released at RELEASE and timed over PERIODS after a settling time.
+# The decoupled starve nodes take about 60 ns to settle once the ring runs, which moves its
+# frequency by about 2 %; band steps are chosen from short runs, the fine code from settled ones.
 RELEASE = 2e-9
-SETTLE = 3e-9
+SETTLE_SHORT = 3e-9
+SETTLE_LONG = 60e-9
 PERIODS = 8
 MAX_STEP = 20e-12
 
@@ -179,26 +182,26 @@ def sampler_nets():
             "F6": "f6", "F5": "f5", "F4": "f4", "F3": "f3", "F2": "f2", "F1": "f1", "F0": "f0"}
 
 
-def free_run_deck(setup, band, fine):
-    stop = RELEASE + SETTLE + (PERIODS + 2) / 0.5e9
+def free_run_deck(setup, band, fine, settle):
+    stop = RELEASE + settle + (PERIODS + 2) / 0.5e9
     half = setup.vdd / 2
     return f"""grove-edge ring core free running at band {band}, fine {fine}
 {core(setup, band, fine)}
 .control
 set num_threads=1
 tran 5p {stop:g} 0 {MAX_STEP:g}
-meas tran first when v(p1)={half:g} fall=1 td={RELEASE + SETTLE:g}
-meas tran last when v(p1)={half:g} fall={PERIODS + 1} td={RELEASE + SETTLE:g}
+meas tran first when v(p1)={half:g} fall=1 td={RELEASE + settle:g}
+meas tran last when v(p1)={half:g} fall={PERIODS + 1} td={RELEASE + settle:g}
 echo "period = $&last $&first"
 .endc
 .end
 """
 
 
-def free_frequency(setup, band, fine):
+def free_frequency(setup, band, fine, settle=SETTLE_LONG):
     """Free-running frequency in Hz at held codes, 0 where the ring does not oscillate."""
-    deck = setup.folder / f"core_b{band}_f{fine}.sp"
-    deck.write_text(free_run_deck(setup, band, fine))
+    deck = setup.folder / f"core_b{band}_f{fine}_s{settle * 1e9:.0f}.sp"
+    deck.write_text(free_run_deck(setup, band, fine, settle))
     log = spice.run(deck, setup.folder, may_fail=["first", "last"])
     if re.search(r"measure\s+(first|last)\s+when.*(out of interval|failed)", log, re.I) or \
             re.search(r"^period = \$&", log, re.M):
@@ -216,18 +219,21 @@ def find_codes(setup, f_target, report=print):
     """Band and fine code whose free-running frequency is nearest f_target, in few core runs.
 
     The band is interpolated between bands 16 and 48 at mid fine code and walked to the highest
-    band at or below the target, or the one above where that is closer. The period is nearly
-    linear in the fine code (a higher code slows the ring), so the fine code comes from a secant
-    between mid code and the end on the target's side, refined once.
-    Returns band, fine and the frequencies measured {(band, fine): Hz}.
+    band at or below the target, or the one above where that is closer, on short runs. The
+    period is nearly linear in the fine code (a higher code slows the ring), so the fine code
+    comes from a secant between mid code and the end on the target's side, refined once, on
+    settled runs.
+    Returns band, fine and the frequencies measured {(band, fine): Hz}, settled ones at the band
+    chosen and short ones elsewhere.
     """
-    measured = {}
+    short, settled = {}, {}
 
-    def frequency(band, fine):
-        if (band, fine) not in measured:
-            measured[band, fine] = free_frequency(setup, band, fine)
-            report(f"ring core at band {band}, fine {fine}: {measured[band, fine] / 1e9:.4f} GHz")
-        return measured[band, fine]
+    def frequency(band, fine, runs=short, settle=SETTLE_SHORT):
+        if (band, fine) not in runs:
+            runs[band, fine] = free_frequency(setup, band, fine, settle)
+            report(f"ring core at band {band}, fine {fine}, {settle * 1e9:.0f} ns settled: "
+                   f"{runs[band, fine] / 1e9:.4f} GHz")
+        return runs[band, fine]
 
     low, high = frequency(16, FINE_MID), frequency(48, FINE_MID)
     if high <= low:
@@ -240,12 +246,15 @@ def find_codes(setup, f_target, report=print):
     if band < 63 and abs(frequency(band + 1, FINE_MID) - f_target) < abs(frequency(band, FINE_MID) - f_target):
         band += 1
 
-    end = 127 if frequency(band, FINE_MID) > f_target else 0
-    if frequency(band, end) <= 0:
+    def steady(fine):
+        return frequency(band, fine, settled, SETTLE_LONG)
+
+    end = 127 if steady(FINE_MID) > f_target else 0
+    if steady(end) <= 0:
         raise RuntimeError(f"the ring stops at band {band}, fine {end}")
 
     def secant(a, b):
-        pa, pb = 1 / frequency(band, a), 1 / frequency(band, b)
+        pa, pb = 1 / steady(a), 1 / steady(b)
         return int(round(a + (b - a) * (1 / f_target - pa) / (pb - pa)))
 
     fine = secant(FINE_MID, end)
@@ -254,4 +263,6 @@ def find_codes(setup, f_target, report=print):
     if fine not in (FINE_MID, end):
         near = FINE_MID if abs(fine - FINE_MID) < abs(fine - end) else end
         fine = min(max(secant(near, fine), 0), 127)
+    measured = dict(short)
+    measured.update({(band, code): hz for (_, code), hz in settled.items()})
     return band, fine, measured

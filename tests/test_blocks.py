@@ -13,7 +13,7 @@ def ring_model(band, fine):
 
 @pytest.fixture
 def stub_ring(monkeypatch):
-    monkeypatch.setattr(blocks, "free_frequency", lambda setup, band, fine: ring_model(band, fine))
+    monkeypatch.setattr(blocks, "free_frequency", lambda setup, band, fine, settle: ring_model(band, fine))
 
 
 def test_codes_found_for_target(stub_ring):
@@ -25,7 +25,7 @@ def test_codes_found_for_target(stub_ring):
 
 
 def test_band_outside_fine_range_fails(monkeypatch):
-    monkeypatch.setattr(blocks, "free_frequency", lambda setup, band, fine: 0.5e9 * (1 - 0.001 * fine))
+    monkeypatch.setattr(blocks, "free_frequency", lambda setup, band, fine, settle: 0.5e9 * (1 - 0.001 * fine))
     with pytest.raises(RuntimeError):
         blocks.find_codes(None, 1e9, lambda line: None)
 
@@ -43,8 +43,8 @@ def test_bits_out_of_range_fail():
 def test_band_walk_with_few_runs(monkeypatch):
     runs = []
 
-    def ring(setup, band, fine):
-        runs.append((band, fine))
+    def ring(setup, band, fine, settle):
+        runs.append((band, fine, settle))
         return 0.0 if band < 4 else ring_model(band, fine)
 
     monkeypatch.setattr(blocks, "free_frequency", ring)
@@ -53,11 +53,23 @@ def test_band_walk_with_few_runs(monkeypatch):
     assert ring_model(9, 64) < 1e9 < ring_model(10, 64)
     assert 1e9 - ring_model(9, 64) > ring_model(10, 64) - 1e9
     assert band == 10
-    assert len(runs) == len(set(runs)) <= 9
+    # short runs for the band, settled ones at the band chosen for the fine code
+    assert len(runs) == len(set(runs)) <= 10
 
 
 def test_band_above_target_side(monkeypatch):
     """A target between mid code and the slow end is found from the slow end."""
-    monkeypatch.setattr(blocks, "free_frequency", lambda setup, band, fine: ring_model(band, fine) * 1.01)
+    monkeypatch.setattr(blocks, "free_frequency", lambda setup, band, fine, settle: ring_model(band, fine) * 1.01)
     band, fine, _ = blocks.find_codes(None, 1e9, lambda line: None)
     assert abs(ring_model(band, fine) * 1.01 / 1e9 - 1) < 0.0006
+
+
+def test_fine_code_from_settled_runs(monkeypatch):
+    """Settled runs are 2 % slower than short ones; the fine code must follow the settled ring."""
+    def ring(setup, band, fine, settle):
+        return ring_model(band, fine) * (0.98 if settle == blocks.SETTLE_LONG else 1.0)
+
+    monkeypatch.setattr(blocks, "free_frequency", ring)
+    band, fine, measured = blocks.find_codes(None, 1e9, lambda line: None)
+    assert abs(ring_model(band, fine) * 0.98 / 1e9 - 1) < 0.0006
+    assert measured[band, 64] == pytest.approx(ring_model(band, 64) * 0.98)
