@@ -1,0 +1,450 @@
+"""Model bench: the ring core measured at the corner, its noise, then the reference-cycle model.
+
+Run by signoff as bench model (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set), or
+at one corner with the kit's models and the project's circuits:
+    .venv/bin/python -m grove_edge.model_bench --corner ss_hot
+"""
+import argparse
+import dataclasses
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from grove_edge import blocks, noise, spice, waves
+
+F_REF = 100e6
+N_NOMINAL = 10
+F_TARGET = N_NOMINAL * F_REF
+
+# free-running runs, each fitted for the period it settles to
+RUN = 14e-9
+LOW_BAND_RUN = 20e-9
+FREQUENCY_STEP = 20e-12
+BAND_POINTS = (0, 31, 63)
+TEMP_STEP = 10.0
+SUPPLY_STEP = 0.05
+
+# ISF run: kicks of KICK_CHARGE, KICKS_PER_NODE on each ring node, KICK_SPACING cycles apart
+KICK_CHARGE = 3e-15
+KICKS_PER_NODE = 7
+KICK_SPACING = 2
+LEAD_CYCLES = 2
+JITTER_STEP_CYCLES = 200
+
+# noise at BIAS_POINTS instants of one cycle, at offsets a decade apart
+BIAS_POINTS = 16
+NOISE_FREQUENCIES = (1e5, 1e8)
+
+# Not measured by this bench: the injected edge resets the ring's phase (the gate's injected
+# pull-down is unstarved, and window runs settled within two cycles at every code), and the
+# sampler's offset is the plan's budget for it. Both are printed as assumed.
+INJECTION_STRENGTH = 1.0
+SAMPLER_OFFSET_PS = 5.0
+# edge_gen, the gate's injection branch and out_buffer are not estimated from device noise here;
+# the plan's allowance for them is carried instead
+EDGE_PATH_JITTER = 0.6e-12
+
+MODEL_CYCLES_TRACK = 1500
+
+
+def report(line):
+    print(f"# {line}", flush=True)
+
+
+def core_deck(setup, band, fine, enabled=False):
+    """Ring core at held codes, with the window latch started closed.
+
+    The window latch and its REF_LOST latch are bistable with injection off, and the operating
+    point left SEL low (the gate passing INJ, the ring stopped) in the core runs at tt, so the
+    nodeset starts SEL high and SELB low. enabled holds the ring's EN high from the start, for
+    .noise at a bias point.
+    """
+    text = blocks.core(setup, band, fine)
+    if enabled:
+        found = re.search(r"^ven_in en_in 0 pwl\(.*\)$", text, re.M)
+        if not found:
+            raise RuntimeError("ring core deck has no ven_in source to hold the ring enabled")
+        text = text.replace(found.group(0), f"ven_in en_in 0 {setup.vdd:g}")
+    return text + f".nodeset v(sel)={setup.vdd:g} v(selb)=0\n"
+
+
+def run_deck(setup, name, text, may_fail=()):
+    deck = setup.folder / f"{name}.sp"
+    deck.write_text(text)
+    return spice.run(deck, setup.folder, timeout=3 * 3600, may_fail=may_fail)
+
+
+# free-running frequencies
+
+def frequency_session(setup, name, points):
+    """Settled free-running frequency of each point, in one ngspice session.
+
+    points: dicts with band, fine, run (s after the release) and optionally vdd or temp.
+    Returns the frequencies in Hz, 0 where the ring did not run.
+    """
+    vdd = setup.vdd
+    first = points[0]
+    lines = [f"grove-edge model bench: {name}", core_deck(setup, first["band"], first["fine"]),
+             ".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, point in enumerate(points):
+        for prefix, value, width in (("b", point["band"], blocks.BAND_BITS), ("f", point["fine"], blocks.FINE_BITS)):
+            for bit, level in zip(reversed(range(width)), blocks.bits(value, width)):
+                lines.append(f"alter v{prefix}{bit}_in dc={level * vdd:g}")
+        supply = point.get("vdd", vdd)
+        lines.append(f"alter vdda dc={supply:g}")
+        lines.append(f"alter vddd dc={supply:g}")
+        if "temp" in point:
+            lines.append(f"option temp={point['temp']:g}")
+        lines += [f"tran 5p {blocks.RELEASE + point['run']:g} 0 {FREQUENCY_STEP:g}",
+                  f"wrdata {name}{index}.txt v(p1)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    run_deck(setup, name, "\n".join(lines))
+
+    result = []
+    for index, point in enumerate(points):
+        supply = point.get("vdd", vdd)
+        w = waves.read_wrdata(setup.folder / f"{name}{index}.txt", ["p1"])
+        falls = waves.crossings(w["time"], w["p1"], supply / 2, "fall")
+        falls = falls[falls > blocks.RELEASE]
+        if falls.size < 8:
+            report(f"ring did not run at band {point['band']}, fine {point['fine']} ({name}, {falls.size} falls)")
+            result.append(0.0)
+            continue
+        result.append(1 / noise.settled_period(falls))
+    return result
+
+
+def fit_bands(bands, hz):
+    """Frequency of all 64 bands at fine 64, a monotone cubic through the measured bands."""
+    from scipy.interpolate import PchipInterpolator
+
+    bands = np.asarray(bands, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    keep = hz > 0
+    if keep.sum() < 3:
+        raise RuntimeError(f"only {keep.sum()} bands ran, 3 needed for the band curve")
+    if np.any(np.diff(hz[keep]) <= 0):
+        raise RuntimeError("measured bands do not rise with the code")
+    fitted = PchipInterpolator(bands[keep], hz[keep], extrapolate=True)(np.arange(64))
+    if np.any(np.diff(fitted) <= 0):
+        raise RuntimeError("band curve is not monotonic")
+    return fitted
+
+
+def measure_blocks(setup):
+    """Band frequencies at mid fine code, the fine gain and the codes for 1.0 GHz."""
+    vdd = setup.vdd
+    corner_temp = spice.CORNERS.get(setup.corner, spice.CORNERS["tt"])[2]
+    temp = float(os.environ.get("SIGNOFF_TEMP", corner_temp))
+
+    measured = frequency_session(setup, "bands", [
+        {"band": band, "fine": blocks.FINE_MID, "run": LOW_BAND_RUN if band < 16 else RUN} for band in BAND_POINTS])
+    for band, hz in zip(BAND_POINTS, measured):
+        report(f"band {band}, fine {blocks.FINE_MID}: {hz / 1e9:.4f} GHz")
+    band_fit = fit_bands(BAND_POINTS, measured)
+    band = int(np.argmin(np.abs(band_fit - F_TARGET)))
+
+    f_mid, f_zero, f_top = frequency_session(setup, "fine", [
+        {"band": band, "fine": fine, "run": RUN} for fine in (blocks.FINE_MID, 0, 127)])
+    report(f"band {band}: fine 0 {f_zero / 1e9:.4f}, fine 64 {f_mid / 1e9:.4f}, fine 127 {f_top / 1e9:.4f} GHz")
+    if min(f_mid, f_zero, f_top) <= 0:
+        raise RuntimeError(f"the ring stops at band {band} within the fine range")
+    # the period is close to linear in the fine code
+    end, f_end = (127, f_top) if f_mid > F_TARGET else (0, f_zero)
+    fine = int(round(blocks.FINE_MID + (end - blocks.FINE_MID) * (1 / F_TARGET - 1 / f_mid) / (1 / f_end - 1 / f_mid)))
+    if not 0 <= fine <= 127:
+        raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz within the fine range")
+    fine_gain = (f_top / f_zero - 1) / 127
+    points = sorted(set(BAND_POINTS) | {band})
+    hz = [f_mid if b == band else measured[BAND_POINTS.index(b)] for b in points]
+    band_hz = fit_bands(points, hz)
+
+    return dict(band=band, fine=fine, f_mid=f_mid, band_hz=band_hz, fine_gain=fine_gain, temp=temp)
+
+
+def held_steps(setup, temp):
+    """Supply and temperature steps for the held-code coefficients, towards the middle of the range."""
+    return (SUPPLY_STEP if setup.vdd < 1.8 else -SUPPLY_STEP), (TEMP_STEP if temp < 27 else -TEMP_STEP)
+
+
+def held_lines(setup, temp):
+    """Control lines for the free runs at a supply step and at a temperature step."""
+    supply_step, temp_step = held_steps(setup, temp)
+    stop = blocks.RELEASE + RUN
+    return [f"alter vdda dc={setup.vdd + supply_step:g}", f"alter vddd dc={setup.vdd + supply_step:g}",
+            f"tran 5p {stop:g} 0 {FREQUENCY_STEP:g}", "wrdata held_supply.txt v(p1)", "destroy all",
+            f"alter vdda dc={setup.vdd:g}", f"alter vddd dc={setup.vdd:g}", f"option temp={temp + temp_step:g}",
+            f"tran 5p {stop:g} 0 {FREQUENCY_STEP:g}", "wrdata held_temp.txt v(p1)"]
+
+
+def held_coefficients(setup, temp, reference_falls):
+    """Fractional frequency per volt and per kelvin at the held code.
+
+    Each run is fitted over the same span after the release, so that the fits share their bias.
+    """
+    supply_step, temp_step = held_steps(setup, temp)
+    span = blocks.RELEASE + RUN
+    f_code = 1 / noise.settled_period(reference_falls[reference_falls < span])
+    found = []
+    for name, supply in (("held_supply", setup.vdd + supply_step), ("held_temp", setup.vdd)):
+        w = waves.read_wrdata(setup.folder / f"{name}.txt", ["p1"])
+        falls = waves.crossings(w["time"], w["p1"], supply / 2, "fall")
+        found.append(1 / noise.settled_period(falls[falls > blocks.RELEASE]))
+    f_supply, f_temp = found
+    report(f"held code: {f_code / 1e9:.4f} GHz; {f_supply / 1e9:.4f} GHz at {setup.vdd + supply_step:g} V, "
+           f"{f_temp / 1e9:.4f} GHz at {temp + temp_step:g} C")
+    return (f_supply / f_code - 1) / supply_step, (f_temp / f_code - 1) / temp_step
+
+
+# ISF
+
+def isf_run(setup, band, fine, period, temp):
+    """Kicks on the ring nodes in one transient and the same transient without them.
+
+    The same session then runs the held code at a supply and a temperature step. Returns the
+    ISF, the settled period, the ring nodes' levels and each node's phase at BIAS_POINTS
+    instants of the last cycle of the reference run, and the P1 falls of the reference run.
+    """
+    vdd = setup.vdd
+    start = blocks.RELEASE + LEAD_CYCLES * period
+    kicks = noise.kick_schedule(start, period, KICKS_PER_NODE, KICK_SPACING)
+    stop = kicks[-1].time + (KICK_SPACING + 1) * period
+    step = period / JITTER_STEP_CYCLES
+    gains_off = "\n".join(f"alter gkick_{node} gain=0" for node in noise.NODES)
+    text = f"""grove-edge model bench: ISF kicks
+{core_deck(setup, band, fine)}
+.options klu
+* charge kicks of {KICK_CHARGE:g} C
+{noise.kick_sources(kicks, KICK_CHARGE)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step / 4:g} {stop:g} 0 {step:g}
+wrdata isf_kicked.txt v(p1) v(p2) v(p3)
+destroy all
+{gains_off}
+tran {step / 4:g} {stop:g} 0 {step:g}
+wrdata isf_reference.txt v(p1) v(p2) v(p3)
+destroy all
+{chr(10).join(held_lines(setup, temp))}
+.endc
+.end
+"""
+    run_deck(setup, "isf", text)
+    half = vdd / 2
+    runs = []
+    for name in ("isf_kicked", "isf_reference"):
+        w = waves.read_wrdata(setup.folder / f"{name}.txt", list(noise.NODES))
+        edges = {}
+        for node in noise.NODES:
+            for direction in ("fall", "rise"):
+                found = waves.crossings(w["time"], w[node], half, direction)
+                edges[node, direction] = found[found > blocks.RELEASE]
+        runs.append((w, edges))
+    (_, kicked), (reference_wave, reference) = runs
+    keys = sorted(kicked)
+    falls = {node: kicked[node, "fall"] for node in noise.NODES}
+
+    settled = noise.settled_period(reference["p1", "fall"])
+    isf = noise.isf_from_crossings([kicked[key] for key in keys], [reference[key] for key in keys],
+                                   falls, kicks, KICK_CHARGE, settled)
+
+    # bias points over the last whole cycle of the reference run, from a P1 fall
+    t = reference_wave["time"]
+    origin = reference["p1", "fall"][-2]
+    instants = origin + settled * np.arange(BIAS_POINTS) / BIAS_POINTS
+    levels = {node: np.interp(instants, t, reference_wave[node]) for node in noise.NODES}
+    phases = {}
+    for node in noise.NODES:
+        own = reference[node, "fall"]
+        phases[node] = ((instants - own[np.searchsorted(own, instants) - 1]) / settled) % 1.0
+    return isf, settled, levels, phases, reference["p1", "fall"]
+
+
+# noise at bias points
+
+def noise_run(setup, band, fine, levels, gains):
+    """.noise of the ring core with P1 to P3 held at each bias point, weighted by the ISF.
+
+    Each ring node is held by a source whose current, times the node's ISF at that instant,
+    sums into v(ox), so v(ox) is the ring's time-deviation rate (s/s) from every device.
+    """
+    lines = [f"grove-edge model bench: noise at {BIAS_POINTS} bias points of one cycle",
+             core_deck(setup, band, fine, enabled=True),
+             ".options sparse"]
+    for index, node in enumerate(noise.NODES, start=1):
+        lines.append(f"vhold{index} {node} 0 dc {levels[node][0]:.6g} ac {1 if index == 1 else 0}")
+        lines.append(f"fisf{index} 0 ox vhold{index} {gains[node][0]:.6g}")
+    lines += ["rox ox 0 1 noisy=0", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for point in range(BIAS_POINTS):
+        for index, node in enumerate(noise.NODES, start=1):
+            lines.append(f"alter vhold{index} dc={levels[node][point]:.6g}")
+            lines.append(f"alter fisf{index} gain={gains[node][point]:.6g}")
+        lines += [f"noise v(ox) vhold1 dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g} 1",
+                  "setplot noise1", f"wrdata noise{point}.txt all", "destroy all"]
+    lines += [".endc", ".end", ""]
+    log = run_deck(setup, "noise", "\n".join(lines))
+
+    per_point = []
+    frequency = None
+    for point in range(BIAS_POINTS):
+        frequency, table = noise.read_noise_table(setup.folder / f"noise{point}.txt")
+        per_point.append(noise.device_noise(table))
+    return per_point, frequency
+
+
+def phase_noise(per_point, frequency, f0, n):
+    """L(f) by source at the output, and the integrated jitter of each, all estimates."""
+    f = noise.frequencies()
+    blocks_spectrum = noise.cycle_spectrum(per_point, frequency)
+    shaping = noise.injection_shaping(f, n)
+    sources = {}
+    for block, spectrum in sorted(blocks_spectrum.items()):
+        sources[f"ring: {block}"] = noise.free_running_dbc(spectrum, f, f0) * shaping
+    sources["reference"] = noise.reference_dbc(f, n)
+    sources["edge_gen, gate, buffer (budget, not estimated)"] = noise.allowance_dbc(f, EDGE_PATH_JITTER, f0)
+    free = sum(noise.free_running_dbc(s, f, f0) for s in blocks_spectrum.values())
+    jitter = {name: noise.integrated_jitter(f, dbc, f0) for name, dbc in sources.items()}
+    return f, free, sources, jitter
+
+
+def model_figures(measured, folder):
+    """lock_us, track_bw_mhz and the limit cycle from the reference-cycle model with the RTL."""
+    from grove_edge import model
+
+    fields = {field.name for field in dataclasses.fields(model.Params)}
+    values = dict(f_ref=F_REF, n=N_NOMINAL, band_hz=np.asarray(measured["band_hz"]),
+                  fine_gain=measured["fine_gain"], injection_strength=INJECTION_STRENGTH,
+                  sampler_offset_ps=SAMPLER_OFFSET_PS, temp_coeff=measured["temp_coeff"],
+                  supply_coeff=measured["supply_coeff"])
+    if "temp_c" in fields:
+        values["temp_c"] = measured["temp"]
+    if "vdd" in fields:
+        values["vdd"] = measured["vdd"]
+    params = model.Params(**values)
+
+    lock = {}
+    for n in (8, 9, 10):
+        lock[n] = model.lock_time_us(dataclasses.replace(params, n=n), n)
+        report(f"model: LOCK {lock[n]:.3f} us after reset at N = {n}")
+    bandwidth = model.track_bandwidth_mhz(params)
+    trace = model.simulate(params, model.Scenario(n=N_NOMINAL, start="track", band=measured["band"],
+                                                  fine=measured["fine"], cycles=MODEL_CYCLES_TRACK))
+    limit_cycle = model.limit_cycle_lsb(trace)
+    phase = np.asarray(trace.phase_ps, dtype=float)[-200:]
+    dither = float(np.std(phase - phase.mean())) * 1e-12
+    return max(lock.values()), bandwidth, limit_cycle, dither
+
+
+def phase_noise_plot(f, free, sources, jitter, corner, path):
+    """L(f) of the free ring and of each source at the locked output, with the integration band."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    axes.semilogx(f, 10 * np.log10(free), color="grey", linestyle="--", label="free-running ring")
+    total = sum(sources.values())
+    for name, dbc in sources.items():
+        axes.semilogx(f, 10 * np.log10(dbc), label=f"{name}: {jitter[name] * 1e12:.2f} ps")
+    axes.semilogx(f, 10 * np.log10(total), color="black", linewidth=2,
+                  label=f"locked output: {math.sqrt(sum(v ** 2 for v in jitter.values())) * 1e12:.2f} ps")
+    axes.axvspan(*noise.BAND, color="tab:green", alpha=0.07)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-170, -40)
+    axes.set_title(f"Estimate from device noise, schematic, {corner}, 1.0 GHz (jitter 100 kHz to 50 MHz)",
+                   fontsize="medium")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize="x-small", loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    parser.add_argument("--dir", help="run folder when run outside signoff")
+    parser.add_argument("--plot", help="PNG of the phase noise by source")
+    parser.add_argument("--no-model", action="store_true",
+                        help="measurement and noise only, for development (signoff always runs the model)")
+    args = parser.parse_args(argv)
+    if args.no_model and os.environ.get("SIGNOFF_DIR"):
+        raise SystemExit("--no-model is for development runs only")
+    if args.corner:
+        os.environ.setdefault("SIGNOFF_CORNER", args.corner)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.dir
+                  or spice.ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", "tt")).resolve()
+    setup = blocks.setup(folder)
+    started = time.process_time()
+
+    measured = measure_blocks(setup)
+    measured["vdd"] = setup.vdd
+
+    report(f"block runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
+    isf, period, levels, phases, reference_falls = isf_run(setup, measured["band"], measured["fine"],
+                                                           1 / F_TARGET, measured["temp"])
+    measured["supply_coeff"], measured["temp_coeff"] = held_coefficients(setup, measured["temp"], reference_falls)
+    f0 = 1 / period
+    report(f"fine gain {measured['fine_gain'] * 100:.4f} % a LSB, temperature {measured['temp_coeff'] * 1e6:.1f} ppm/K, "
+           f"supply {measured['supply_coeff'] * 100:.2f} %/V")
+    report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; settled period {period * 1e12:.2f} ps")
+    for node in noise.NODES:
+        mine = isf.node == node
+        report(f"ISF {node}: " + " ".join(f"{p:.2f}:{h:.0f}" for p, h in
+                                          sorted(zip(isf.phase[mine], isf.delay_per_charge[mine]))) + " (cycle:s/C)")
+    gains = {node: noise.periodic_interp(isf.phase, isf.delay_per_charge, phases[node]) for node in noise.NODES}
+    per_point, frequency = noise_run(setup, measured["band"], measured["fine"], levels, gains)
+    report(f"noise runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
+
+    f, free, sources, jitter = phase_noise(per_point, frequency, 1 / period, N_NOMINAL)
+    for offset in (1e5, 1e6, 1e7):
+        value = np.interp(math.log(offset), np.log(f), 10 * np.log10(free))
+        report(f"free-running ring at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz (estimate from device noise)")
+    for name, value in jitter.items():
+        report(f"jitter from {name}: {value * 1e12:.3f} ps rms, 100 kHz to 50 MHz (estimate from device noise)")
+    device = math.sqrt(sum(value ** 2 for value in jitter.values()))
+
+    if args.plot:
+        phase_noise_plot(f, free, sources, jitter, setup.corner, args.plot)
+
+    print(f"band_code = {measured['band']}")
+    print(f"fine_code = {measured['fine']}")
+    print(f"f_code_ghz = {f0 / 1e9:.6g}")
+    print(f"fine_gain_pct = {measured['fine_gain'] * 100:.6g}")
+    print(f"temp_coeff_ppm = {measured['temp_coeff'] * 1e6:.6g}")
+    print(f"supply_coeff_pct = {measured['supply_coeff'] * 100:.6g}")
+    print(f"ring_jitter_ps = {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ring'))) * 1e12:.4g}")
+    report(f"sampler_offset_ps and injection strength are assumed ({SAMPLER_OFFSET_PS:g} ps, {INJECTION_STRENGTH:g}), "
+           "not measured by this bench")
+
+    if args.no_model:
+        print(f"jitter_device_ps = {device * 1e12:.4g}")
+        report("model not run (--no-model): no jitter_ps, lock_us, track_bw_mhz or limit cycle")
+    else:
+        lock_us, bandwidth, limit_cycle, dither = model_figures(measured, folder)
+        total = math.sqrt(device ** 2 + dither ** 2)
+        report(f"in-band dither from the model's locked trace: {dither * 1e12:.3f} ps rms")
+        print(f"jitter_ps = {total * 1e12:.4g}")
+        print(f"lock_us = {lock_us:.4g}")
+        print(f"track_bw_mhz = {bandwidth:.4g}")
+        print(f"limit_cycle_lsb = {limit_cycle:.4g}")
+    print(f"sampler_offset_ps = {SAMPLER_OFFSET_PS:g}")
+    print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
+    return 0
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    sys.exit(main())
