@@ -50,6 +50,7 @@ SAMPLER_OFFSET_PS = 5.0
 EDGE_PATH_JITTER = 0.6e-12
 
 MODEL_CYCLES_TRACK = 1500
+LIMIT_CYCLE_WINDOW = 200
 
 
 def report(line):
@@ -307,7 +308,7 @@ def phase_noise(per_point, frequency, f0, n):
     sources = {}
     for block, spectrum in sorted(blocks_spectrum.items()):
         sources[f"ring: {block}"] = noise.free_running_dbc(spectrum, f, f0) * shaping
-    sources["reference"] = noise.reference_dbc(f, n)
+    sources["reference (-150 dBc/Hz floor)"] = noise.reference_dbc(f, n)
     sources["edge_gen, gate, buffer (budget, not estimated)"] = noise.allowance_dbc(f, EDGE_PATH_JITTER, f0)
     free = sum(noise.free_running_dbc(s, f, f0) for s in blocks_spectrum.values())
     jitter = {name: noise.integrated_jitter(f, dbc, f0) for name, dbc in sources.items()}
@@ -331,14 +332,18 @@ def model_figures(measured, folder):
 
     lock = {}
     for n in (8, 9, 10):
-        lock[n] = model.lock_time_us(dataclasses.replace(params, n=n), n)
+        lock[n] = model.lock_time_us(dataclasses.replace(params, n=n), n, folder=folder)
         report(f"model: LOCK {lock[n]:.3f} us after reset at N = {n}")
-    bandwidth = model.track_bandwidth_mhz(params)
+    bandwidth = model.track_bandwidth_mhz(params, folder=folder)
     trace = model.simulate(params, model.Scenario(n=N_NOMINAL, start="track", band=measured["band"],
-                                                  fine=measured["fine"], cycles=MODEL_CYCLES_TRACK))
+                                                  fine=measured["fine"], cycles=MODEL_CYCLES_TRACK), folder=folder)
     limit_cycle = model.limit_cycle_lsb(trace)
-    phase = np.asarray(trace.phase_ps, dtype=float)[-200:]
-    dither = float(np.std(phase - phase.mean())) * 1e-12
+    # Each correction is the end of a ramp of the ring's phase over its reference cycle, so the
+    # cycle's mean error is half of it; its spread over the locked cycles is the dither.
+    corrections = np.asarray(trace.correction_ps, dtype=float)[-LIMIT_CYCLE_WINDOW:]
+    if corrections.size < LIMIT_CYCLE_WINDOW or not np.all(np.isfinite(corrections)):
+        raise RuntimeError("the model's locked trace has too few or garbled corrections")
+    dither = float(np.std(corrections / 2)) * 1e-12
     return max(lock.values()), bandwidth, limit_cycle, dither
 
 
@@ -349,20 +354,21 @@ def phase_noise_plot(f, free, sources, jitter, corner, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
-    axes.semilogx(f, 10 * np.log10(free), color="grey", linestyle="--", label="free-running ring")
     total = sum(sources.values())
+    axes.semilogx(f, 10 * np.log10(total), color="black", linewidth=4, alpha=0.3,
+                  label=f"locked output without the fine-code dither: "
+                        f"{math.sqrt(sum(v ** 2 for v in jitter.values())) * 1e12:.2f} ps")
+    axes.semilogx(f, 10 * np.log10(free), color="grey", linestyle="--", label="free-running ring")
     for name, dbc in sources.items():
         axes.semilogx(f, 10 * np.log10(dbc), label=f"{name}: {jitter[name] * 1e12:.2f} ps")
-    axes.semilogx(f, 10 * np.log10(total), color="black", linewidth=2,
-                  label=f"locked output: {math.sqrt(sum(v ** 2 for v in jitter.values())) * 1e12:.2f} ps")
     axes.axvspan(*noise.BAND, color="tab:green", alpha=0.07)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -40)
-    axes.set_title(f"Estimate from device noise, schematic, {corner}, 1.0 GHz (jitter 100 kHz to 50 MHz)",
-                   fontsize="medium")
+    axes.set_title(f"Model bench at {corner}, schematic: ring terms are estimates from device noise\n"
+                   "locked output at 1.0 GHz, N = 10, jitter integrated from 100 kHz to 50 MHz", fontsize="medium")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize="x-small", loc="lower left")
+    axes.legend(fontsize="x-small", loc="upper right")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -372,7 +378,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--dir", help="run folder when run outside signoff")
-    parser.add_argument("--plot", help="PNG of the phase noise by source")
+    parser.add_argument("--plot", help="PNG of the phase noise by source (default phase_noise.png in the run folder)")
     parser.add_argument("--no-model", action="store_true",
                         help="measurement and noise only, for development (signoff always runs the model)")
     args = parser.parse_args(argv)
@@ -409,11 +415,11 @@ def main(argv=None):
         value = np.interp(math.log(offset), np.log(f), 10 * np.log10(free))
         report(f"free-running ring at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz (estimate from device noise)")
     for name, value in jitter.items():
-        report(f"jitter from {name}: {value * 1e12:.3f} ps rms, 100 kHz to 50 MHz (estimate from device noise)")
+        basis = "estimate from device noise" if name.startswith("ring") else "stated, not simulated"
+        report(f"jitter from {name}: {value * 1e12:.3f} ps rms, 100 kHz to 50 MHz ({basis})")
     device = math.sqrt(sum(value ** 2 for value in jitter.values()))
 
-    if args.plot:
-        phase_noise_plot(f, free, sources, jitter, setup.corner, args.plot)
+    phase_noise_plot(f, free, sources, jitter, setup.corner, args.plot or setup.folder / "phase_noise.png")
 
     print(f"band_code = {measured['band']}")
     print(f"fine_code = {measured['fine']}")
@@ -429,7 +435,7 @@ def main(argv=None):
         print(f"jitter_device_ps = {device * 1e12:.4g}")
         report("model not run (--no-model): no jitter_ps, lock_us, track_bw_mhz or limit cycle")
     else:
-        lock_us, bandwidth, limit_cycle, dither = model_figures(measured, folder)
+        lock_us, bandwidth, limit_cycle, dither = model_figures(measured, setup.folder / "model")
         total = math.sqrt(device ** 2 + dither ** 2)
         report(f"in-band dither from the model's locked trace: {dither * 1e12:.3f} ps rms")
         print(f"jitter_ps = {total * 1e12:.4g}")

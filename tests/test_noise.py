@@ -3,10 +3,10 @@ import sys
 import types
 from dataclasses import dataclass, field
 
+from pathlib import Path
+
 import numpy as np
 import pytest
-
-from pathlib import Path
 
 from grove_edge import model_bench, noise
 
@@ -255,13 +255,13 @@ def stand_in_model(lock_by_n):
 
     @dataclass
     class Trace:
-        phase_ps: np.ndarray = field(default_factory=lambda: np.tile([2.0, -2.0], 200))
+        correction_ps: np.ndarray = field(default_factory=lambda: np.tile([12.0, 8.0], 200))
         fine: np.ndarray = field(default_factory=lambda: np.tile([63, 64], 200))
 
     module.Params, module.Scenario = Params, Scenario
-    module.lock_time_us = lambda params, n: lock_by_n[n]
-    module.track_bandwidth_mhz = lambda params: 0.5
-    module.simulate = lambda params, scenario: Trace()
+    module.lock_time_us = lambda params, n, folder=None: lock_by_n[n]
+    module.track_bandwidth_mhz = lambda params, folder=None: 0.5
+    module.simulate = lambda params, scenario, folder=None: Trace()
     module.limit_cycle_lsb = lambda trace: 0.5
     return module
 
@@ -277,7 +277,8 @@ def test_model_figures_take_the_worst_lock(monkeypatch, lock_by_n):
     lock_us, bandwidth, limit_cycle, dither = model_bench.model_figures(MEASURED, None)
     assert lock_us == 15.5
     assert bandwidth == 0.5 and limit_cycle == 0.5
-    assert dither == pytest.approx(2e-12)
+    # corrections of 12 and 8 ps: cycle means of 6 and 4 ps, 1 ps rms about their mean
+    assert dither == pytest.approx(1e-12)
 
 
 def test_model_figures_fail_without_the_model(monkeypatch):
