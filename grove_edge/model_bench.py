@@ -307,7 +307,7 @@ def phase_noise(per_point, frequency, f0, n):
     shaping = noise.injection_shaping(f, n)
     sources = {}
     for block, spectrum in sorted(blocks_spectrum.items()):
-        sources[f"ring: {block}"] = noise.free_running_dbc(spectrum, f, f0) * shaping
+        sources[f"ring, {block}"] = noise.free_running_dbc(spectrum, f, f0) * shaping
     sources["reference (-150 dBc/Hz floor)"] = noise.reference_dbc(f, n)
     sources["edge_gen, gate, buffer (budget, not estimated)"] = noise.allowance_dbc(f, EDGE_PATH_JITTER, f0)
     free = sum(noise.free_running_dbc(s, f, f0) for s in blocks_spectrum.values())
@@ -417,7 +417,7 @@ def main(argv=None):
     for name, value in jitter.items():
         basis = "estimate from device noise" if name.startswith("ring") else "stated, not simulated"
         report(f"jitter from {name}: {value * 1e12:.3f} ps rms, 100 kHz to 50 MHz ({basis})")
-    device = math.sqrt(sum(value ** 2 for value in jitter.values()))
+    noise_total = math.sqrt(sum(value ** 2 for value in jitter.values()))
 
     phase_noise_plot(f, free, sources, jitter, setup.corner, args.plot or setup.folder / "phase_noise.png")
 
@@ -432,11 +432,11 @@ def main(argv=None):
            "not measured by this bench")
 
     if args.no_model:
-        print(f"jitter_device_ps = {device * 1e12:.4g}")
+        print(f"jitter_noise_ps = {noise_total * 1e12:.4g}")
         report("model not run (--no-model): no jitter_ps, lock_us, track_bw_mhz or limit cycle")
     else:
         lock_us, bandwidth, limit_cycle, dither = model_figures(measured, setup.folder / "model")
-        total = math.sqrt(device ** 2 + dither ** 2)
+        total = math.sqrt(noise_total ** 2 + dither ** 2)
         report(f"in-band dither from the model's locked trace: {dither * 1e12:.3f} ps rms")
         print(f"jitter_ps = {total * 1e12:.4g}")
         print(f"lock_us = {lock_us:.4g}")

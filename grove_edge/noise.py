@@ -218,10 +218,10 @@ def device_noise(table):
 
 
 def block_of(device):
-    """Block of a device from its instance path (m.xring.xs2.xna.m... is in ring)."""
+    """Source group of a device from its instance path (m.xring.xs2.xna.m... is the ring's own)."""
     parts = device.split(".")
     top = parts[1] if parts[0] in ("m", "r", "c", "d", "q") and len(parts) > 1 else parts[0]
-    groups = {"xring": "ring", "xfine": "fine_loads", "xbias": "bias and DAC", "xdac": "bias and DAC"}
+    groups = {"xring": "own devices", "xfine": "fine_loads", "xbias": "bias and DAC", "xdac": "bias and DAC"}
     return groups.get(top, "next stages")
 
 

@@ -189,8 +189,8 @@ def test_cycle_spectrum_adds_white_in_power_flicker_in_amplitude():
     points = [{ring: (np.array([1e-20]), np.array([1e-14])), dac: (np.array([3e-20]), np.zeros(1))},
               {ring: (np.array([3e-20]), np.array([4e-14])), dac: (np.array([1e-20]), np.zeros(1))}]
     spectrum = noise.cycle_spectrum(points, frequency)
-    assert spectrum["ring"].white[0] == pytest.approx(2e-20)
-    assert spectrum["ring"].flicker[0] == pytest.approx(((1e-7 + 2e-7) / 2) ** 2)
+    assert spectrum["own devices"].white[0] == pytest.approx(2e-20)
+    assert spectrum["own devices"].flicker[0] == pytest.approx(((1e-7 + 2e-7) / 2) ** 2)
     assert spectrum["bias and DAC"].white[0] == pytest.approx(2e-20)
     with pytest.raises(ValueError):
         noise.cycle_spectrum([], frequency)
@@ -205,7 +205,7 @@ def test_noise_table():
     np.testing.assert_allclose(white, [4e-20, 3e-20], rtol=1e-6)
     np.testing.assert_allclose(flicker, [12e-20, 1e-20], rtol=1e-6)
     np.testing.assert_allclose(devices["m.xbias.xn1.msky130_fd_pr__nfet_01v8"][0], [9e-20, 9e-20], rtol=1e-6)
-    assert noise.block_of("m.xring.xs2.xna.msky130_fd_pr__nfet_01v8_lvt") == "ring"
+    assert noise.block_of("m.xring.xs2.xna.msky130_fd_pr__nfet_01v8_lvt") == "own devices"
     assert noise.block_of("m.xbias.xn1.msky130_fd_pr__nfet_01v8") == "bias and DAC"
     assert noise.block_of("m.xwindow.xp1.xp.msky130_fd_pr__pfet_01v8") == "next stages"
 
