@@ -36,9 +36,9 @@ KICK_SPACING = 2
 LEAD_CYCLES = 2
 JITTER_STEP_CYCLES = 200
 
-# noise at BIAS_POINTS instants of one cycle, at offsets a decade apart
+# noise at BIAS_POINTS instants of one cycle, a decade apart from 100 kHz to the ring frequency
 BIAS_POINTS = 16
-NOISE_FREQUENCIES = (1e5, 1e8)
+NOISE_FREQUENCIES = (1e5, 1e9)
 
 # Not measured by this bench: the injected edge resets the ring's phase (the gate's injected
 # pull-down is unstarved, and window runs settled within two cycles at every code), and the
@@ -303,7 +303,7 @@ def noise_run(setup, band, fine, levels, gains):
 def phase_noise(per_point, frequency, f0, n):
     """L(f) by source at the output, and the integrated jitter of each, all estimates."""
     f = noise.frequencies()
-    blocks_spectrum = noise.cycle_spectrum(per_point, frequency)
+    blocks_spectrum = noise.cycle_spectrum(per_point, frequency, f0)
     shaping = noise.injection_shaping(f, n)
     sources = {}
     for block, spectrum in sorted(blocks_spectrum.items()):

@@ -37,9 +37,9 @@ class Isf(NamedTuple):
 
 
 class Spectrum(NamedTuple):
-    frequency: np.ndarray  # Hz
-    white: np.ndarray  # (s/s)^2/Hz, one-sided, of the ring's time-deviation rate
-    flicker: np.ndarray  # the same, from the devices' 1/f generators
+    frequency: np.ndarray  # offset, Hz
+    coherent: np.ndarray  # (s/s)^2/Hz, one-sided, of the ring's time-deviation rate
+    folded: np.ndarray  # the same, folded down from near the ring frequency
 
 
 # kicks
@@ -225,29 +225,40 @@ def block_of(device):
     return groups.get(top, "next stages")
 
 
-def cycle_spectrum(per_point, frequency):
-    """Ring time-deviation rate spectrum by block from noise at bias points spread over a cycle.
+def cycle_spectrum(per_point, frequency, f0):
+    """Ring time-deviation rate spectrum by source group, from noise at bias points over a cycle.
 
     per_point is a list (one entry a bias point, evenly spaced in time) of {device: (white,
-    flicker)} densities with the ISF already applied. White noise adds in power over the cycle
-    (the mean of the densities). A device's flicker noise is slower than the cycle, so its gain
-    over the cycle adds in amplitude: the square of the mean of the root densities. That treats
-    each device's effect as one sign over the cycle, which holds for a device that conducts on
-    one edge only, and bounds the rest from above.
+    flicker)} densities with the ISF already applied, at the given frequencies, one of which must
+    be near the ring frequency f0. A device's noise at an offset f well below f0 reaches the phase
+    through the mean of its gain over the cycle, so it adds in amplitude over the bias points: the
+    square of the mean of the root densities. That takes each device's effect as one sign over
+    the cycle, which holds for a device that conducts on one edge only and bounds the rest from
+    above. Its noise near f0 and its harmonics folds down through the rest of the gain, the mean
+    of the densities less that square, taken at f0 and as flat in f. Thermal noise of the ring's
+    own devices is flat up to f0, so it adds in power, while noise behind the filtering of the
+    bias nodes adds only through the mean gain.
     """
     if not per_point:
         raise ValueError("no bias points")
     frequency = np.asarray(frequency, dtype=float)
+    high = int(np.argmin(np.abs(np.log(frequency / f0))))
+    if abs(math.log(frequency[high] / f0)) > math.log(2):
+        raise ValueError(f"noise table does not reach the ring frequency {f0:g} Hz")
+    low = frequency < f0 / 2
+    if not np.any(low):
+        raise ValueError("noise table has no offsets below half the ring frequency")
     zero = (np.zeros_like(frequency), np.zeros_like(frequency))
     devices = set().union(*per_point)
-    blocks = {}
+    groups = {}
     for device in devices:
-        white = np.mean([point.get(device, zero)[0] for point in per_point], axis=0)
-        root = np.mean([np.sqrt(point.get(device, zero)[1]) for point in per_point], axis=0)
-        block = block_of(device)
-        total = blocks.get(block, Spectrum(frequency, np.zeros_like(frequency), np.zeros_like(frequency)))
-        blocks[block] = Spectrum(frequency, total.white + white, total.flicker + root ** 2)
-    return blocks
+        density = np.array([sum(point.get(device, zero)) for point in per_point])
+        coherent = np.mean(np.sqrt(density), axis=0) ** 2
+        folded = max(float(np.mean(density[:, high]) - coherent[high]), 0.0)
+        group = block_of(device)
+        total = groups.get(group, Spectrum(frequency[low], np.zeros(low.sum()), np.zeros(low.sum())))
+        groups[group] = Spectrum(frequency[low], total.coherent + coherent[low], total.folded + folded)
+    return groups
 
 
 def loglog_interp(x, xp, fp):
@@ -268,7 +279,7 @@ def free_running_dbc(spectrum, f, f0):
     The time deviation x has S_x = S_xdot / (2 pi f)^2, the phase 2 pi f0 x, and L = S_phi / 2.
     """
     f = np.asarray(f, dtype=float)
-    rate = loglog_interp(f, spectrum.frequency, spectrum.white + spectrum.flicker)
+    rate = loglog_interp(f, spectrum.frequency, spectrum.coherent + spectrum.folded)
     return (2 * math.pi * f0) ** 2 * rate / (2 * math.pi * f) ** 2 / 2
 
 

@@ -183,17 +183,25 @@ def test_free_running_from_rate():
     assert noise.free_running_dbc(spectrum, 1e4, 1e9) == pytest.approx(5e-15 * 1e6, rel=1e-6)
 
 
-def test_cycle_spectrum_adds_white_in_power_flicker_in_amplitude():
-    frequency = np.array([1e6])
+def test_cycle_spectrum_coherent_offsets_folded_ring_frequency():
+    frequency = np.array([1e6, 1e9])
     ring, dac = "m.xring.a.m1", "m.xdac.b.m2"
-    points = [{ring: (np.array([1e-20]), np.array([1e-14])), dac: (np.array([3e-20]), np.zeros(1))},
-              {ring: (np.array([3e-20]), np.array([4e-14])), dac: (np.array([1e-20]), np.zeros(1))}]
-    spectrum = noise.cycle_spectrum(points, frequency)
-    assert spectrum["own devices"].white[0] == pytest.approx(2e-20)
-    assert spectrum["own devices"].flicker[0] == pytest.approx(((1e-7 + 2e-7) / 2) ** 2)
-    assert spectrum["bias and DAC"].white[0] == pytest.approx(2e-20)
+    # the ring device is as noisy at 1 GHz as at 1 MHz, the DAC device only at 1 MHz
+    points = [{ring: (np.array([1e-20, 1e-20]), np.zeros(2)), dac: (np.array([1e-20, 0.0]), np.zeros(2))},
+              {ring: (np.array([5e-20, 9e-20]), np.array([4e-20, 0.0])), dac: (np.array([9e-20, 0.0]), np.zeros(2))}]
+    spectrum = noise.cycle_spectrum(points, frequency, 1e9)
+    own = spectrum["own devices"]
+    np.testing.assert_allclose(own.frequency, [1e6])
+    # flat source: the mean of the densities, 5e-20, at every offset
+    assert own.coherent[0] + own.folded[0] == pytest.approx(5e-20)
+    assert own.folded[0] == pytest.approx(5e-20 - 4e-20)
+    # filtered source: the square of the mean root, ((1 + 3) / 2)^2 1e-20
+    bias = spectrum["bias and DAC"]
+    assert bias.coherent[0] == pytest.approx(4e-20) and bias.folded[0] == pytest.approx(0.0)
     with pytest.raises(ValueError):
-        noise.cycle_spectrum([], frequency)
+        noise.cycle_spectrum([], frequency, 1e9)
+    with pytest.raises(ValueError, match="ring frequency"):
+        noise.cycle_spectrum(points, np.array([1e6, 1e8]), 1e9)
 
 
 def test_noise_table():
