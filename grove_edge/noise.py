@@ -82,7 +82,8 @@ def settled_period(falls, skip=1):
 
     The starve nodes move when the ring starts and settle with a time constant of several
     nanoseconds, so the period is fitted as P_inf - A exp(-t / tau) over the falls after the
-    first skip and P_inf returned.
+    first skip and P_inf returned. A ring that has already settled within 0.1 % gives the mean of
+    its later periods.
     """
     from scipy.optimize import curve_fit
 
@@ -92,6 +93,8 @@ def settled_period(falls, skip=1):
     periods = np.diff(falls)[skip:]
     if np.any(periods <= 0):
         raise ValueError("falls must rise")
+    if abs(periods[-1] / periods[0] - 1) < 1e-3:
+        return float(np.mean(periods[periods.size // 2:]))
     middle = 0.5 * (falls[skip:-1] + falls[skip + 1:]) - falls[skip]
     span = middle[-1]
 

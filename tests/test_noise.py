@@ -99,6 +99,8 @@ def test_isf_needs_settled_kicks_and_covering_record():
 def test_settled_period():
     falls = np.cumsum(1.034 * NS - 0.05 * NS * np.exp(-np.arange(14) * NS / (7 * NS)))
     assert noise.settled_period(falls) == pytest.approx(1.034 * NS, rel=1e-4)
+    settled = np.cumsum(np.full(14, 1.034 * NS))
+    assert noise.settled_period(settled) == pytest.approx(1.034 * NS, rel=1e-9)
     with pytest.raises(ValueError):
         noise.settled_period(falls[:5])
     with pytest.raises(ValueError):
