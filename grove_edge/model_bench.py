@@ -399,9 +399,10 @@ def main(argv=None):
                                                            1 / F_TARGET, measured["temp"])
     measured["supply_coeff"], measured["temp_coeff"] = held_coefficients(setup, measured["temp"], reference_falls)
     f0 = 1 / period
-    report(f"fine gain {measured['fine_gain'] * 100:.4f} % a LSB, temperature {measured['temp_coeff'] * 1e6:.1f} ppm/K, "
-           f"supply {measured['supply_coeff'] * 100:.2f} %/V")
-    report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; settled period {period * 1e12:.2f} ps")
+    report(f"fine gain {measured['fine_gain'] * 100:.4f} % a LSB, "
+           f"temperature {measured['temp_coeff'] * 1e6:.1f} ppm/K, supply {measured['supply_coeff'] * 100:.2f} %/V")
+    report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; "
+           f"settled period {period * 1e12:.2f} ps")
     for node in noise.NODES:
         mine = isf.node == node
         report(f"ISF {node}: " + " ".join(f"{p:.2f}:{h:.0f}" for p, h in

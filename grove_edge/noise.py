@@ -2,7 +2,8 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate: the ring's impulse sensitivity function (ISF) comes from small charge kicks
-in one transient, the noise currents from .noise at bias points taken from the same cycle, and
+in one transient, set against the same transient without them, the noise currents from .noise
+at bias points taken from one cycle of it, and
 the realignment by the reference from the discrete-time edge-injection expression and injection
 bandwidth in "A Fully Synthesizable All-Digital PLL With Interpolative Phase Coupled Oscillator,
 Current-Output DAC, and Fine-Resolution Digital Varactor Using Gated Edge Injection Technique",
@@ -298,7 +299,8 @@ def injection_bandwidth(n, f_ref=F_REF):
 def injection_shaping(f, n, f_ref=F_REF):
     """Equation (1): output phase noise over the free ring's, at offset f.
 
-    At high offsets this tends to (2N - 1) / N, equation (3).
+    At high offsets this tends to (2N - 1) / N, equation (3). The expression is derived for white
+    ring noise; we apply it to the ring's flicker noise as well.
     """
     f = np.asarray(f, dtype=float)
     f_inj = injection_bandwidth(n, f_ref)
@@ -307,7 +309,11 @@ def injection_shaping(f, n, f_ref=F_REF):
 
 
 def reference_dbc(f, n, floor_dbc=REFERENCE_FLOOR_DBC, f_ref=F_REF):
-    """The reference's white floor at the output: up by N squared, within the injection bandwidth."""
+    """The reference's white floor at the output, up by N squared.
+
+    The first-order roll-off at the injection bandwidth is our assumption; the paper gives only
+    the rise by 20 log N.
+    """
     f = np.asarray(f, dtype=float)
     return 10 ** (floor_dbc / 10) * n ** 2 / (1 + (f / injection_bandwidth(n, f_ref)) ** 2)
 

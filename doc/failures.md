@@ -217,3 +217,59 @@ counts the held EARLY as a sign, and in the logic bench the fine code moved by o
 before the restart (model, reference loss of 300 cycles). The codes hold for the whole gap, and
 the restart that follows calibrates again, so we left it. Taking REF_LOST unsynchronised into
 the filter would let a late edge of that flag corrupt the integral.
+
+## Model bench
+
+**Window latch stopped the ring core.** With injection off the window's select latch can settle
+either way in the operating point, and in the first ring core runs at tt (band 32, fine 64) it
+left SEL low, so the gate passed the idle INJ and no P1 fall came in 24 ns. The model bench
+starts its own decks with `.nodeset v(sel)=vdd v(selb)=0`. The ring core on main now also pulses
+INJ before the release, which closes the latch in every deck that uses it.
+
+**Period drifts for 30 ns after the release.** When the ring starts, its switching lifts VSN by
+about 11 mV at tt, and the diode nodes settle back with a time constant of about 7 ns. At band
+22, fine 82 (tt, 40 ns run at a 20 ps step) the period grew from 985 ps in the first cycle to
+1034 ps, so a period taken 3 to 12 ns after the release reads about 2.5 % fast, some 30 fine
+LSB. The bench fits P_inf - A exp(-t / tau) to the P1 periods of a 14 ns run (20 ns for the low
+bands), which came within 0.2 % of the 40 ns value there. Band 0 at tt read 0.4739 GHz before the
+fit and 0.4486 GHz after it. The ring core's free-running frequency in grove_edge/blocks.py still
+times its periods 3 ns after the release, so the codes that it finds for 1.0 GHz are fast by
+about that much.
+
+**First ISF read the drift as delay.** The first kick run took its period from the five cycles
+before the kicks, while the period was still growing, and every kick seemed to delay the ring by
+about 60 ps (20000 s/C at every phase). The bench now runs the same transient twice in one
+session, with the kicks and with their gains set to zero, and takes each kick's shift from the
+difference of the two, which carries no drift. The ISF then came out as expected for a ring
+node: up to +2600 s/C late in the cycle before the node's fall and down to -3300 s/C before its
+rise, with the three nodes on one curve (tt, 3 fC kicks).
+
+**Bias noise sets the jitter.** The ring's own devices add about 0.5 ps, but the noise of the
+bias and DAC, which reaches all three stages through VSN and VSP, adds 5.3 ps at ss_hot and
+6.9 ps at tt (estimates from device noise, schematic, `signoff sim signoff/grove_edge.toml model`
+at each corner). At tt a .noise of the DAC's VSP diode alone showed 24.7 pA/sqrt(Hz) at 100 kHz
+on 14.4 uA, 71 % of it from the beta multiplier's NBIAS device (XN1), about two thirds of that
+flicker noise and the rest white noise raised by the multiplier's own loop. The free-running
+ring is then at about -43 dBc/Hz at 100 kHz and -97 dBc/Hz at 10 MHz at tt, and the injection
+removes the low offsets but not those near and above its 41 MHz bandwidth. Filtering NBIAS and
+PBIAS into the DAC well below 1 MHz, or a quieter bias, is not built, so the jitter row is met
+at ss_hot (5.71 ps) but missed at tt (7.21 ps).
+
+**White bias noise first added in power.** The first estimate averaged every device's white
+noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
+noise is filtered by the bias nodes long before 1 GHz, so at low offsets it reaches the phase
+only through the ring's mean gain over the cycle, which adds in amplitude. The bench now runs
+.noise up to the ring frequency at each bias point and folds down only what is there. At ss_hot
+the jitter went from 6.12 to 5.71 ps with the same block runs.
+
+**Terms not measured by the bench.** The injection strength (1.0, the injected edge resets the
+ring's phase) and the sampler offset (5 ps, its budget) are stated values that go into the
+model, and the bench prints sampler_offset_ps as that stated value. edge_gen, the gate's
+injection branch and out_buffer are carried at their budget of 0.6 ps, and the reference at its
+-150 dBc/Hz floor. The fine-code dither is taken from the model's locked run: half of each
+correction is the mean error over its reference cycle, and its spread was 1.9 to 2.0 ps rms.
+
+**CPU time.** The bench took 273 CPU s at tt and 337 at ss_hot on a machine shared with seven
+other simulations, against 300 s in the plan. The two ISF transients at a 5 ps step take about
+155 s of it and the .noise at 16 bias points 60 to 110 s. Its `minutes` of 30 allow a machine
+three times slower.
