@@ -244,16 +244,17 @@ difference of the two, which carries no drift. The ISF then came out as expected
 node: up to +2600 s/C late in the cycle before the node's fall and down to -3300 s/C before its
 rise, with the three nodes on one curve (tt, 3 fC kicks).
 
-**Bias noise sets the jitter.** The ring's own devices add about 0.5 ps, but the noise of the
-bias and DAC, which reaches all three stages through VSN and VSP, adds 5.3 ps at ss_hot and
-6.9 ps at tt (estimates from device noise, schematic, `signoff sim signoff/grove_edge.toml model`
-at each corner). At tt a .noise of the DAC's VSP diode alone showed 24.7 pA/sqrt(Hz) at 100 kHz
-on 14.4 uA, 71 % of it from the beta multiplier's NBIAS device (XN1), about two thirds of that
-flicker noise and the rest white noise raised by the multiplier's own loop. The free-running
-ring is then at about -43 dBc/Hz at 100 kHz and -97 dBc/Hz at 10 MHz at tt, and the injection
-removes the low offsets but not those near and above its 41 MHz bandwidth. Filtering NBIAS and
-PBIAS into the DAC well below 1 MHz, or a quieter bias, is not built, so the jitter row is met
-at ss_hot (5.71 ps) but missed at tt (7.21 ps).
+**Bias noise sets the jitter.** The ring's own devices add 0.5 to 0.7 ps, but the noise of the
+bias and DAC, which reaches all three stages through VSN and VSP, adds 5.3 ps at ss_hot, 6.9 ps
+at tt and 10.7 ps at ff_cold (estimates from device noise, schematic, `signoff sim
+signoff/grove_edge.toml model` at each corner). At tt a .noise of the DAC's VSP diode alone
+showed 24.7 pA/sqrt(Hz) at 100 kHz on 14.4 uA, 71 % of it from the beta multiplier's NBIAS
+device (XN1), about two thirds of that flicker noise and the rest white noise raised by the
+multiplier's own loop. The free-running ring is then at about -43 dBc/Hz at 100 kHz and
+-97 dBc/Hz at 10 MHz at tt, and the injection removes the low offsets but not those near and
+above its 41 MHz bandwidth. Filtering NBIAS and PBIAS into the DAC well below 1 MHz, or a
+quieter bias, is not built, so the jitter row is met at ss_hot (5.71 ps) and missed at tt
+(7.21 ps) and ff_cold (10.9 ps).
 
 **White bias noise first added in power.** The first estimate averaged every device's white
 noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
@@ -269,7 +270,7 @@ injection branch and out_buffer are carried at their budget of 0.6 ps, and the r
 -150 dBc/Hz floor. The fine-code dither is taken from the model's locked run: half of each
 correction is the mean error over its reference cycle, and its spread was 1.9 to 2.0 ps rms.
 
-**CPU time.** The bench took 273 CPU s at tt and 337 at ss_hot on a machine shared with seven
-other simulations, against 300 s in the plan. The two ISF transients at a 5 ps step take about
-155 s of it and the .noise at 16 bias points 60 to 110 s. Its `minutes` of 30 allow a machine
-three times slower.
+**CPU time.** The bench took 273 CPU s at tt, 337 at ss_hot and 366 at ff_cold on a machine
+shared with seven other simulations, against 300 s in the plan. The two ISF transients at a 5 ps
+step take 155 to 235 s of it and the .noise at 16 bias points 45 to 110 s. Its `minutes` of 30
+allow a machine three times slower than the slowest of these.
