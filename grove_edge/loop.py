@@ -18,7 +18,8 @@ from grove_edge import blocks, measure, spice, waves
 from grove_edge.blocks import bits
 
 ROOT = spice.ROOT
-RTL = ["tracking_filter.sv", "lock_detect.sv", "loop_logic.sv"]
+RTL = ["rtl/grove_edge_logic.sv", "rtl/sequencer.sv", "rtl/track_filter.sv", "rtl/lock_monitor.sv",
+       "rtl/register_port.sv", "rtl/div_monitor.sv"]
 
 N = 10
 F_REF = 100e6
@@ -26,18 +27,22 @@ F_TARGET = N * F_REF
 PRESET_FAST_LSB = 8
 PHASE_ERROR = 60e-12
 
-# reference and run timing; the steps come after lock, and the last HOLD has LOCK held through both
+# reference and run timing: the frequency step while the code is still acquiring, then lock held for the
+# last HOLD with the phase step in it
 REF_START = 5e-9
 REF_EDGE = 100e-12
-RESET_RELEASE = 60e-9
-STEP_EDGE = 20  # first reference edge with the phase error, after the hand-over
-PHASE_STEP_EDGE = 60
+RESET_RELEASE = 20e-9
+BIAS_CYCLES = 6  # the logic's least; the bias starts from zero during BIAS and the first windows
+STEP_EDGE = 25  # first reference edge with the phase error, after the hand-over
+PHASE_STEP_EDGE = 170
 PHASE_STEP = 100e-12
-FREQUENCY_STEP_EDGE = 80
+FREQUENCY_STEP_EDGE = 35
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
 MAX_STEP = 20e-12
+COMPARED_EDGES = 8
+UPDATE_SETTLE = 3e-9  # the logic's outputs settle within this after CLK50 rises
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
@@ -64,15 +69,14 @@ def reference_pwl(vdd, edges):
     return " ".join(f"{t:.10e} {v:g}" for t, v in points)
 
 
-def deck_common(setup, band, nsel, edges):
+def deck_common(setup, edges):
     vdd = setup.vdd
-    band_levels = " ".join(f"vb{5 - i} B{5 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(band, 6)))
-    nsel1, nsel0 = bits(nsel, 2)
     return f"""grove-edge loop bench
 .include {setup.header}
 .include {setup.cells}
 .include {ROOT / 'circuits' / 'grove_edge.sp'}
 .include {setup.kit}
+.param vdd={vdd}
 * noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
 * xhigh_po resistor model (an error line, though gmin stepping then converged)
 .option method=trap klu noopiter
@@ -86,40 +90,35 @@ vref ref_source 0 pwl({reference_pwl(vdd, edges)})
 xref ref_source 0 0 vddd vddd REF_IN sky130_fd_sc_hd__buf_4
 cw_ref REF_IN 0 20f
 
-* band, divide ratio and enable
-{band_levels}vnsel1 NSEL1 0 {nsel1 * vdd:g}
-vnsel0 NSEL0 0 {nsel0 * vdd:g}
-vbias_en BIAS_EN 0 {vdd}
-
 xge vdda vddd 0 REF_IN CLK_OUT B5 B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 NSEL1 NSEL0
 + INJ_EN LOSS_CLR BIAS_EN EARLY DIV CLK50 REF_LOST grove_edge
 
-* serializer load: clock pins of two flops, two latches and a mux select, and 30 fF of wire
-xs_flop1 CLK_OUT s_d1 0 0 vddd vddd s_q1 sky130_fd_sc_hd__dfxtp_1
-xs_flop2 CLK_OUT s_d2 0 0 vddd vddd s_q2 sky130_fd_sc_hd__dfxtp_1
-xs_latch1 s_d1 CLK_OUT 0 0 vddd vddd s_l1 sky130_fd_sc_hd__dlxtp_1
-xs_latch2 s_d2 CLK_OUT 0 0 vddd vddd s_l2 sky130_fd_sc_hd__dlxtp_1
-xs_mux s_l1 s_l2 CLK_OUT 0 0 vddd vddd s_out sky130_fd_sc_hd__mux2_1
-vs_d1 s_d1 0 0
-vs_d2 s_d2 0 {vdd}
-cw_out CLK_OUT 0 30f
-"""
+{blocks.serializer_load('CLK_OUT')}"""
 
 
-def loop_deck(setup, band, fine_init, nsel, vvp, edges, stop):
+LOGIC_INPUTS = ["CLK50", "RST_N", "EARLY", "DIV", "REF_LOST", "SCK", "CS_N", "SDI"]
+LOGIC_OUTPUTS = (["B5", "B4", "B3", "B2", "B1", "B0", "F6", "F5", "F4", "F3", "F2", "F1", "F0", "NSEL1", "NSEL0",
+                  "INJ_EN", "LOSS_CLR", "BIAS_EN", "LOCK", "CAL_FAIL", "SDO"])
+
+
+def loop_deck(setup, vvp, edges, stop):
     vdd = setup.vdd
-    init_levels = "".join(f"vfi{6 - i} FI{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(bits(fine_init, 7)))
-    return deck_common(setup, band, nsel, edges) + f"""
-* logic in d_cosim: reset, fine preset, tracking filter and lock detector
+    digital_in = " ".join(f"d_{name.lower()}" for name in LOGIC_INPUTS)
+    digital_out = " ".join(f"d_{name.lower()}" for name in LOGIC_OUTPUTS)
+    return deck_common(setup, edges) + f"""
+* logic in d_cosim, started in TRACK on the preset codes; the register port is idle
 vrst RST_N 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 100e-12:g} {vdd})
-{init_levels}alogic_in [CLK50 RST_N EARLY FI6 FI5 FI4 FI3 FI2 FI1 FI0]
-+ [d_clk50 d_rst_n d_early d_init6 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0] logic_in
+vsck SCK 0 0
+vcs_n CS_N 0 {vdd}
+vsdi SDI 0 0
+alogic_in [{' '.join(LOGIC_INPUTS)}]
++ [{digital_in}] logic_in
 .model logic_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p
-alogic [d_clk50 d_rst_n d_early d_init6 d_init5 d_init4 d_init3 d_init2 d_init1 d_init0]
-+ [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_inj_en d_lock d_loss_clr] loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p
-alogic_out [d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_inj_en d_lock d_loss_clr]
-+ [F6 F5 F4 F3 F2 F1 F0 INJ_EN LOCK LOSS_CLR] logic_out
+alogic [{digital_in}]
++ [{digital_out}] grove_edge_logic
+.model grove_edge_logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=100p
+alogic_out [{digital_out}]
++ [{' '.join(LOGIC_OUTPUTS)}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p
 
 .control
@@ -131,7 +130,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5p {stop:g} 0 {MAX_STEP:g}
 wrdata loop.txt v(xge.p1) v(xge.p3) v(xge.inj) v(xge.sel) v(CLK_OUT) v(LOCK) v(EARLY) v(INJ_EN) v(REF_LOST)
-+ v(F6) v(F5) v(F4) v(F3) v(F2) v(F1) v(F0) i(vdda)
++ v(CLK50) v(F6) v(F5) v(F4) v(F3) v(F2) v(F1) v(F0) i(vdda)
 .endc
 .end
 """
@@ -143,60 +142,179 @@ def ngspice(deck_text, folder, name, may_fail=()):
     return spice.run(deck, folder, may_fail=may_fail)
 
 
-def compile_logic(folder):
-    vvp = folder / "loop_logic.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_logic"]
-                   + [str(ROOT / "rtl" / name) for name in RTL], check=True)
+def compile_logic(folder, band, fine, nsel):
+    """The logic for d_cosim, its registers reset to the preset codes so that it starts in TRACK."""
+    vvp = folder / "grove_edge_logic.vvp"
+    settings = {"RESET_OVERRIDE": 1, "RESET_BAND": band, "RESET_FINE": fine, "RESET_N_SEL": nsel,
+                "BIAS_CYCLES": BIAS_CYCLES}
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "grove_edge_logic"]
+                   + [f"-Pgrove_edge_logic.{name}={value}" for name, value in settings.items()]
+                   + [str(ROOT / name) for name in RTL], check=True)
     return vvp
 
 
 WAVES = ["v(xge.p1)", "v(xge.p3)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(lock)", "v(early)",
-         "v(inj_en)", "v(ref_lost)", "i(vdda)"] + [f"v(f{bit})" for bit in range(7)]
+         "v(inj_en)", "v(ref_lost)", "v(clk50)", "i(vdda)"] + [f"v(f{bit})" for bit in range(7)]
 
 
 def fine_code(w, vdd):
     return sum((w[f"v(f{bit})"] > vdd / 2).astype(int) << bit for bit in range(7))
 
 
+def lock_spans(t, lock, vdd):
+    """(start, stop) of every stretch with LOCK high."""
+    high = np.asarray(lock) > vdd / 2
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    starts = list(t[edges[~high[edges]] + 1]) if edges.size else []
+    stops = list(t[edges[high[edges]] + 1]) if edges.size else []
+    if high[0]:
+        starts.insert(0, t[0])
+    if high[-1]:
+        stops.append(t[-1])
+    return list(zip(starts, stops))
+
+
 def figures(w, vdd, edges):
-    """Loop figures over the last HOLD, which has the phase and frequency steps in it.
+    """Loop figures. Lock is judged over the last HOLD, which follows the frequency step and holds
+    the phase step; the shortest pulse over every cycle with LOCK high, both steps included.
 
     A loop that never reached 20 windows is not locked and has no residual.
     """
     t = w["time"]
+    hold_end = t[-1]
+    held = t <= hold_end
+    held_waves = {name: values[held] for name, values in w.items()}
+    th = held_waves["time"]
     result = {}
-    f_ref = 1 / np.mean(np.diff(edges[-20:]))
     try:
         corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
     except ValueError as error:
         print(f"# no corrections: {error}")
         corrections = measure.Corrections(np.array([]), np.array([]))
-    valid = corrections.ps[np.isfinite(corrections.ps)]
-    freq = measure.mean_frequency(t, w["v(clk_out)"], 200e-9)
+    before = corrections.ps[corrections.time <= hold_end]
+    valid = before[np.isfinite(before)]
+    freq = measure.mean_frequency(th, held_waves["v(clk_out)"], 200e-9)
+    f_ref = 1 / np.mean(np.diff(edges[-20:]))
     ppm = measure.frequency_error_ppm(freq, N, f_ref)
-    result["locked"] = measure.locked(t, w["v(lock)"], corrections.ps, ppm, vdd, hold=HOLD)
-    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
+    result["locked"] = measure.locked(th, held_waves["v(lock)"], before, ppm, vdd, hold=HOLD)
+    lock_rise = measure.lock_time(th, held_waves["v(lock)"], vdd)
     # A reference spur, a power and pulses in lock mean nothing for a loop that is not locked.
     if result["locked"]:
-        result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=N * f_ref, fref=f_ref)
-        result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
-        result["min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start=lock_rise)
+        result["spur_dbc"] = measure.spur_dbc(th, held_waves["v(clk_out)"], f0=N * f_ref, fref=f_ref)
+        result["power_mw"] = measure.power_mw(th, held_waves["i(vdda)"], vdd, hold_end - HOLD, hold_end)
+        result["min_pulse_pct"] = min(measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start, stop)
+                                      for start, stop in lock_spans(t, w["v(lock)"], vdd)
+                                      if stop - start > 5 / F_TARGET)
     else:
         print("# not locked, so no spur_dbc, power_mw or min_pulse_pct in lock")
-    if corrections.ps.size >= 20:
-        residual = measure.residual_ps(corrections.ps)
+    if before.size >= 20:
+        residual = measure.residual_ps(before)
         result["residual_ps"] = residual.mean_ps
         result["advanced"] = residual.advanced
         result["retarded"] = residual.retarded
     else:
-        print(f"# {corrections.ps.size} windows in the run, 20 needed for the residual")
+        print(f"# {before.size} windows in the run, 20 needed for the residual")
     result["advanced_all"] = int(np.sum(valid < 0))
     result["retarded_all"] = int(np.sum(valid > 0))
-    result["windows"] = int(corrections.ps.size)
+    result["windows"] = int(before.size)
     result["freq_error_ppm"] = ppm
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
     return result, corrections
+
+
+def model_params(setup, measured, band, strength, offset_ps):
+    """Model parameters from this bench's own ring core runs at its corner.
+
+    The loop runs at one temperature and supply, so their coefficients do not enter.
+    """
+    from grove_edge import model
+
+    at_mid = sorted((b, hz) for (b, fine), hz in measured.items() if fine == blocks.FINE_MID and hz > 0)
+    bands, hz = zip(*at_mid)
+    band_hz = np.interp(np.arange(64), bands, hz)
+    ends = [(fine, hz) for (b, fine), hz in measured.items() if b == band and fine != blocks.FINE_MID and hz > 0]
+    if not ends:
+        raise RuntimeError(f"no second fine code measured at band {band}")
+    fine, hz = max(ends, key=lambda item: abs(item[0] - blocks.FINE_MID))
+    fine_gain = (hz / measured[band, blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
+    corner = spice.CORNERS[setup.corner]
+    return model.Params(f_ref=F_REF, n=N, band_hz=band_hz, fine_gain=fine_gain, injection_strength=strength,
+                        sampler_offset_ps=offset_ps, temp_coeff=0.0, supply_coeff=0.0, temp_c=corner[2],
+                        vdd=setup.vdd)
+
+
+def transistor_responses(w, vdd, edges):
+    """Per reference edge: correction (cycle ending there) and output phase against that edge
+    (cycle starting there)."""
+    t = w["time"]
+    falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
+    injected = measure.injections(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
+    correction = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
+    phase_times, phase = measure.output_phase_ps(falls, injected, edges, N)
+
+    def by_edge(times, values):
+        index = np.argmin(np.abs(edges[:, None] - times[None, :]), axis=0)
+        table = np.full(edges.size, np.nan)
+        table[index] = values
+        return table
+
+    return by_edge(correction.time, correction.ps), by_edge(phase_times, phase)
+
+
+def updates(w, vdd):
+    """Fine code just after each rising edge of CLK50, when the filter updates."""
+    t = w["time"]
+    rises = waves.crossings(t, w["v(clk50)"], vdd / 2, "rise")
+    code = fine_code(w, vdd)
+    index = np.searchsorted(t, rises + UPDATE_SETTLE)
+    keep = index < t.size
+    return rises[keep], code[index[keep]].astype(float)
+
+
+def compare_with_model(w, vdd, edges, params, band, preset, folder):
+    """step_agreement_pct and fstep_agreement_pct of the transistor run against the model."""
+    from grove_edge import model
+
+    correction, phase = transistor_responses(w, vdd, edges)
+    scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
+                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
+                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE)
+    trace = model.simulate(params, scenario, folder)
+
+    # Output phases against the reference without the phase step: the model's phase_ps is taken
+    # against the nominal period, which the frequency step has left, so both sides are first
+    # taken against their own reference edges.
+    before = slice(PHASE_STEP_EDGE - COMPARED_EDGES, PHASE_STEP_EDGE)
+    after = slice(PHASE_STEP_EDGE, PHASE_STEP_EDGE + COMPARED_EDGES)
+    cycle = np.arange(len(trace.phase_ps))
+    nominal_ps = 1e12 / F_REF
+    model_phase = (np.asarray(trace.phase_ps, dtype=float)
+                   - (np.asarray(trace.time_s) * 1e12 - (cycle + 1.5) * nominal_ps))
+    stepped = PHASE_STEP * 1e12 * (np.arange(edges.size) >= PHASE_STEP_EDGE)
+    phase = phase + stepped
+    model_phase = model_phase + stepped[:model_phase.size]
+    step = measure.step_agreement_pct(phase[after] - np.mean(phase[before]), correction[after],
+                                      model_phase[after] - np.mean(model_phase[before]),
+                                      np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
+
+    # A settling time that can't be found leaves fstep_agreement_pct unprinted, so its row fails.
+    update_times, codes = updates(w, vdd)
+    model_times = np.asarray(trace.time_s)[FREQUENCY_STEP_EDGE % 2::2]
+    model_codes = np.asarray(trace.fine, dtype=float)[FREQUENCY_STEP_EDGE % 2::2]
+    try:
+        transistor_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
+        model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[FREQUENCY_STEP_EDGE])
+    except ValueError as error:
+        report_line(f"no settling time after the frequency step: {error}")
+        return step, None
+    report_line(f"fine code settled {transistor_settling * 1e9:.0f} ns after the frequency step on transistors, "
+                f"{model_settling * 1e9:.0f} ns in the model")
+    return step, 100 * abs(transistor_settling - model_settling) / model_settling
+
+
+def report_line(line):
+    print(f"# {line}", flush=True)
 
 
 def main(argv=None):
@@ -217,17 +335,26 @@ def main(argv=None):
     def report(line):
         print(f"# {line}", flush=True)
 
-    band, fine, _ = blocks.find_codes(setup, F_TARGET, report)
+    band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
     preset = fine - args.fast_lsb
     if preset < 0:
         raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
     report(f"band {band}, fine {fine} for {F_TARGET / 1e9:g} GHz; preset {preset}")
 
-    vvp = compile_logic(setup.folder)
+    vvp = compile_logic(setup.folder, band, preset, N - 8)
     edges = reference_edges(args.stop)
-    ngspice(loop_deck(setup, band, preset, N - 8, vvp, edges, args.stop), setup.folder, "loop")
+    ngspice(loop_deck(setup, vvp, edges, args.stop), setup.folder, "loop")
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
     result, corrections = figures(w, setup.vdd, edges)
+    if result["locked"]:
+        from grove_edge import model_bench
+        params = model_params(setup, measured, band, model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS)
+        step, fstep = compare_with_model(w, setup.vdd, edges, params, band, preset, setup.folder / "model")
+        result["step_agreement_pct"] = step
+        if fstep is not None:
+            result["fstep_agreement_pct"] = fstep
+    else:
+        print("# not locked, so no comparison with the model")
 
     if args.plot:
         from grove_edge import plots
