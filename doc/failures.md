@@ -353,7 +353,8 @@ injection branch and out_buffer are carried at their budget of 0.6 ps, and the r
 -150 dBc/Hz floor. The fine-code dither is taken from the model's locked run: half of each
 correction is the mean error over its reference cycle, and its spread was 1.9 to 2.0 ps rms.
 
-**CPU time.** The bench took 273 CPU s at tt, 337 at ss_hot and 366 at ff_cold on a machine
-shared with seven other simulations, against 300 s in the plan. The two ISF transients at a 5 ps
-step take 155 to 235 s of it and the .noise at 16 bias points 45 to 110 s. Its `minutes` of 30
-allow a machine three times slower than the slowest of these.
+**CPU time.** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold in the last
+runs, on a machine shared with seven other simulations, against 300 s in the plan (273 to 366 s
+in earlier runs under less load). The two ISF transients at a 5 ps step take 155 to 235 s of it,
+the .noise at 16 bias points 45 to 150 s and the model about 25 s. Its `minutes` of 30 allow a
+machine three times slower than the slowest of these.
