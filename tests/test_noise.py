@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import grove_edge
+
 from grove_edge import model_bench, noise
 
 CASES = Path(__file__).parent / "cases"
@@ -283,7 +285,10 @@ MEASURED = dict(band=21, fine=60, band_hz=np.linspace(0.5e9, 1.5e9, 64), fine_ga
 @pytest.mark.parametrize("lock_by_n", [{8: 12.0, 9: 15.5, 10: 13.0}, {8: 15.5, 9: 12.0, 10: 13.0},
                                        {8: 12.0, 9: 13.0, 10: 15.5}])
 def test_model_figures_take_the_worst_lock(monkeypatch, lock_by_n):
-    monkeypatch.setitem(sys.modules, "grove_edge.model", stand_in_model(lock_by_n))
+    stand_in = stand_in_model(lock_by_n)
+    monkeypatch.setitem(sys.modules, "grove_edge.model", stand_in)
+    # an earlier test may have imported the real model as an attribute of the package
+    monkeypatch.setattr(grove_edge, "model", stand_in, raising=False)
     lock_us, bandwidth, limit_cycle, dither = model_bench.model_figures(MEASURED, None)
     assert lock_us == 15.5
     assert bandwidth == 0.5 and limit_cycle == 0.5
@@ -293,5 +298,6 @@ def test_model_figures_take_the_worst_lock(monkeypatch, lock_by_n):
 
 def test_model_figures_fail_without_the_model(monkeypatch):
     monkeypatch.setitem(sys.modules, "grove_edge.model", None)
+    monkeypatch.delattr(grove_edge, "model", raising=False)
     with pytest.raises(ImportError):
         model_bench.model_figures(MEASURED, None)
