@@ -31,6 +31,11 @@ build/rtl/loop_logic.vvp: $(RTL)
 loop: models
 	$(PYTHON) -m grove_edge.loop --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
 
+# the whole analog deck with the codes held around balance, outside CI (CORNER=tt by default)
+.PHONY: window-run
+window-run: models
+	$(PYTHON) -m grove_edge.window_run --corner $(or $(CORNER),tt) --dir build/window_run/$(or $(CORNER),tt)
+
 # the development deck with behavioural ring, divider, window and sampler
 behavioural: models
 	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural

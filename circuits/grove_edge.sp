@@ -52,9 +52,9 @@ xdac VDDA VSS nbias pbias b5 b4 b3 b2 b1 b0 vsn vsp vsne vspe coarse_dac
 * ring, fine loads and injection
 xring VDDA VSS vsn vsp sel selb inj bias_en p1 p2 p3 ring
 xfine VDDA VSS f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 fine_loads
-xedge VDDA VSS vsne vspe REF_IN inj sclk CLK50 edge_gen
+xedge VDDA VSS vsne vspe REF_IN inj CLK50 edge_gen
 xwindow VDDA VSS vsn vsp tc p1 inj inj_en loss_clr sel selb reload REF_LOST window
 xdivider VDDA VSS p1 nsel1 nsel0 reload DIV tc divider
-xsampler VDDA VSS sclk p3 vth EARLY sampler
+xsampler VDDA VSS vsn vsp p1 p2 p3 sel f6 f5 f4 f3 f2 f1 f0 EARLY sampler
 xbuffer VDDA VSS p1 CLK_OUT out_buffer
 .ends grove_edge

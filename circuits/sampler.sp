@@ -1,60 +1,145 @@
-* sampler: track and hold, StrongARM latch and NOR SR latch, with the gate threshold copy
+* sampler: shadow of the ring's own edge, StrongARM latch and SR latch
 
-.subckt sampler VDD VSS SCLK INP INN EARLY
+* static inverter, near minimum
+.subckt sampler_inv A Y VDD VSS wn=0.42 wp=0.84
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends sampler_inv
 
-* threshold copy of the P3 branch of ring_gate, input tied to output
-XMT1 TU INN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ A pfet copy, 1/14 of 12 um
-XMT2 INN VSS TU VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ SELB pfet copy, on, 1/14 of 12 um
-XMT4 INN VDD TM VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ SEL nfet copy, on, 2/14 of 12 um
-XMT3 TM INN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 $ 1/7 of 8 um, narrow pfets need it
-XMTC VSS INN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 300 fF holds INN against kickback
+.subckt sampler_nand2 A B Y VDD VSS wn=0.84 wp=0.84
+XNA Y A m VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB m B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends sampler_nand2
 
-* sampling switches, P3 is held when SCLK rises; the INN side has the same switch so that
-* charge injection and kickback cancel at balance
-XK1N SB SCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ sharp fall on two switch gates
-XK1P SB SCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ 2:1 for equal edges
-XSWP HP SB INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum lvt, 10 ps track lag into HP
-XSWN HN SB INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ matches XSWP
+.subckt sampler_nor2 A B Y VDD VSS wn=0.42 wp=1.68
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+XPA m A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+XPB Y B m VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends sampler_nor2
 
-* hold caps
-XCHP VSS HP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ 1.3 fF against kickback
-XCHN VSS HN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ matches XCHP
+* transmission gate
+.subckt sampler_pass A Y ON OFF VDD VSS
+XN A ON Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XP A OFF Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+.ends sampler_pass
 
-* latch clock, low to evaluate, after the hold
-XK2N CKI SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ delay
-XK2P CKI SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ delay
-XK3N CKB CKI VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nf=1 $ tail and four resets
-XK3P CKB CKI VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nf=1 $ 2:1
+* flop on the falling edge of CK
+.subckt sampler_flop D CK CKB Q VDD VSS
+XT1 D m CK CKB VDD VSS sampler_pass
+XM m mb VDD VSS sampler_inv
+XMF mb mf VDD VSS sampler_inv
+XT2 mf m CKB CK VDD VSS sampler_pass
+XT3 mb s CKB CK VDD VSS sampler_pass
+XS s Q VDD VSS sampler_inv
+XSF Q sf VDD VSS sampler_inv
+XT4 sf s CK CKB VDD VSS sampler_pass
+.ends sampler_flop
 
-* pfet input pair, for the low common mode of the held nodes
-XMT TAIL CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 2x the pair
-XM1 DP HP TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 44 uA/um at 1.2 V (tables/pfet_01v8_l0.15.csv), 1.9 fF
-XM2 DN HN TAIL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches XM1
+* load that the sampler puts on each ring node: the shadow gate's input (an eighth of the
+* ring gate's P3 input)
+.subckt sampler_tap N VDD VSS
+XP VDD N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XN VSS N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+.ends sampler_tap
 
-* cross-coupled latch
-XM3 OP ON DP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ regeneration, as the pair
-XM4 ON OP DN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches XM3
-XM5 OP ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ holds the low side
-XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ matches XM5
+* fine-code unit, as in fine_loads: varactor on the node, channel ends on the inverted bit
+.subckt sampler_unit F N VDD VSS
+XP fb F VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XN fb F VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XC fb N fb VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.15 ad=0.1464 as=0.1464 pd=1.59 ps=1.59 nf=1
+.ends sampler_unit
 
-* reset low while the clock is high
-XM7 OP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 5 ns to reset
-XM8 ON CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 5 ns to reset
-XM9 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 5 ns to reset
-XM10 DN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 5 ns to reset
+.subckt sampler VDD VSS VSN VSP P1 P2 P3 SEL F6 F5 F4 F3 F2 F1 F0 EARLY
 
-* NOR SR latch, set by ON high (P3 held above INN)
-XS1 EARLY OP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, slow path
-XS2 EARLY LATEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, slow path
-XS3 EARLY OP S1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x, two in series
-XS4 S1 LATEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x, two in series
-XS5 LATEB ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, slow path
-XS6 LATEB EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, slow path
-XS7 LATEB ON S2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x, two in series
-XS8 S2 EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ 2x, two in series
+* Shadow at an eighth of the ring: the gate's ring branch, selected, drives S1 and a stage 2
+* copy drives S2, so S2 rises when P2 would have risen without the injection. At a quarter
+* the shadow's input and its copies on P1 and P2 slowed the ring by 9 %.
+XSPS gtop VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=4
+XSPA gua P3 gtop VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XSPSA S1 VSS gua VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XSPSI S1 VDD gtop VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ idle injection branch, drain only
+XSNS1 S1 VDD gma VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XSNA gma P3 gbot VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XSNB S1 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ idle injection branch, drain only
+XSNS gbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=4
 
-* wires
-cw_op OP VSS 0.5f $ wire, 5 um
-cw_on ON VSS 0.5f $ wire, 5 um
-cw_inn INN VSS 1f $ wire, 10 um
+XTPS stop VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=4
+XTPA S2 S1 stop VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XTNA S2 S1 smid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XTNE smid VDD sbot VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XTNS sbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=4
+
+* S1 load, an eighth of P1's taps beyond stage 2 (window, divider, out_buffer, sampler) and wire
+cw_s1 S1 VSS 0.5f
+
+* S2 load, an eighth of P2's beyond the sampler's own inverter: stage 3's input, three dummies
+* and the sampler's tap as gates, ring_drain, wire
+cw_s2 S2 VSS 1.25f
+XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nf=1
+XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XS2J S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nf=1
+XS2K S2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* Fine loads at an eighth, one unit for each eight that fine_loads puts on P1 and P2 together.
+* The rounding costs up to three units a bit at full scale, about 1.5 ps of the compared edge.
+XU6A F6 S1 VDD VSS sampler_unit m=3
+XU6B F6 S2 VDD VSS sampler_unit m=2
+XU5A F5 S1 VDD VSS sampler_unit
+XU5B F5 S2 VDD VSS sampler_unit m=2
+XU4A F4 S1 VDD VSS sampler_unit
+XU3B F3 S2 VDD VSS sampler_unit
+
+* equal load on P1 to P3: the shadow gate's input sits on P3, so P1 and P2 get its copy
+XP1T P1 VDD VSS sampler_tap
+XP1D P1 p1d VDD VSS sampler_inv
+XP2T P2 VDD VSS sampler_tap
+XP3D P3 p3d VDD VSS sampler_inv
+
+* compared edges, the same two inverters from P2 and from S2; every gate on cb and C is
+* copied on db and D
+XD1 P2 db VDD VSS sampler_inv
+XD2 db D VDD VSS sampler_inv
+XC1 S2 cb VDD VSS sampler_inv
+XC2 cb C VDD VSS sampler_inv
+XDK db gb dk VDD VSS sampler_nor2 wn=1 wp=4
+XDS SEL D ds VDD VSS sampler_nor2
+XDF VSS D db dq VDD VSS sampler_flop
+
+* Arming: G is set while the window is open and C is low, so the latch fires on C's next rise
+* and compares D and C while both still move. A flop on C's fall clears G after the decision,
+* before the next cycle. Clearing G on the next rise of P1 failed, because P1 overlaps C high
+* by only a gate delay, and a latch loop through the clock kept the operating point from
+* converging.
+XAS SEL C arm VDD VSS sampler_nor2
+XG done gb g VDD VSS sampler_nor2
+XGB arm g gb VDD VSS sampler_nor2
+XF g C cb done VDD VSS sampler_flop
+
+* latch clock, high from C's rise while armed until C falls
+XK cb gb CK VDD VSS sampler_nor2 wn=1 wp=4 $ tail and four precharge devices
+
+* StrongARM latch; OUTN falls when C leads D, that is when the shadow's edge came first
+XMT tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM1 xp D tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM2 xn C tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM3 OUTP OUTN xp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM4 OUTN OUTP xn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM5 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XM6 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XR1 OUTP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XR2 OUTN CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XR3 xp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XR4 xn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* SR latch, holds the sign until the next decision
+XQ OUTN qb q VDD VSS sampler_nand2 wn=0.84 wp=0.42
+XQB OUTP q qb VDD VSS sampler_nand2 wn=0.84 wp=0.42
+XO qb EARLY VDD VSS sampler_inv wn=0.84 wp=1.68 $ logic input and 10 fF of wire
+
+cw_c C VSS 1f
+cw_d D VSS 1f
+cw_early EARLY VSS 5f
 .ends sampler

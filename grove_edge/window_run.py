@@ -1,0 +1,311 @@
+"""Window runs: the whole analog deck with the codes held at fine codes around balance.
+
+For each fine code we print the sampler's decisions, the mean correction and the reference
+spur of CLK_OUT, and check that EARLY flips within one fine LSB of the code of least spur.
+A reference-level run with injection off prints the ring's period with REF_IN held high
+and held low. Outside CI: `make window-run CORNER=tt`.
+"""
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from grove_edge import loop, measure, spice, waves
+from grove_edge.waves import crossings
+
+WINDOW_STOP = 0.25e-6
+SPUR_SPAN = 200e-9
+LAST_CYCLES = 10
+LOSS_CLR_PULSE = (1e-9, 3e-9)
+LEVEL_HOLD = 60e-9
+LEVEL_SETTLE = 20e-9
+MAX_RUNS = 11
+
+WAVES = ["v(xge.p1)", "v(xge.p2)", "v(xge.inj)", "v(xge.sel)", "v(xge.xsampler.s1)",
+         "v(xge.xsampler.s2)", "v(clk_out)", "v(early)", "v(ref_lost)"]
+
+
+class CodeResult(NamedTuple):
+    fine: int
+    early: list  # EARLY read at each of the last window openings, 0 or 1
+    correction_ps: float  # mean over the last reference cycles
+    spur_dbc: float
+    injected_fall_ps: float  # P1's injected fall less the shadow's, net of the free-cycle skew
+    window_skew_ps: float  # P2 less S2 at the compared edge, net of the free-cycle skew
+
+
+def cycle_corrections(t, p1, inj, vdd, n, skip=2):
+    """Correction of each complete reference cycle in ps, with the time of its injection.
+
+    The reference period (INJ rise to INJ rise) less n times the mean period of the free P1
+    falls in that cycle, leaving out the first skip falls after the INJ edge. Positive
+    when the ring ran fast and the injection retarded it.
+    """
+    t = np.asarray(t, dtype=float)
+    mid = vdd / 2
+    injections = crossings(t, inj, mid, "rise")
+    falls = crossings(t, p1, mid, "fall")
+    if injections.size < 2:
+        raise ValueError(f"{injections.size} INJ edges, two needed for a reference cycle")
+    times, values = [], []
+    for start, stop in zip(injections[:-1], injections[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        free = inside[skip:]
+        if free.size < 2:
+            raise ValueError(f"{inside.size} P1 falls between the INJ edges at {start * 1e9:.3f} "
+                             f"and {stop * 1e9:.3f} ns, at least {skip + 2} needed")
+        period = np.mean(np.diff(free))
+        times.append(start)
+        values.append(((stop - start) - n * period) * 1e12)
+    return np.array(times), np.array(values)
+
+
+def early_at_openings(t, early, sel, vdd):
+    """EARLY (0 or 1) just before each window opens, that is the previous window's decision."""
+    opens = crossings(t, sel, vdd / 2, "fall")
+    if opens.size == 0:
+        raise ValueError("no window opened: SEL never falls")
+    index = np.searchsorted(np.asarray(t, dtype=float), opens) - 1
+    return (np.asarray(early, dtype=float)[np.maximum(index, 0)] > vdd / 2).astype(int)
+
+
+def edge_skew_ps(t, ring, shadow, inj, vdd, direction):
+    """(first edge of ring after each INJ rise less the shadow's, mean of the same skew elsewhere).
+
+    The free-cycle mean is the skew of the two paths without an injection, which is
+    taken off the injected one.
+    """
+    t = np.asarray(t, dtype=float)
+    mid = vdd / 2
+    ring_edges = crossings(t, ring, mid, direction)
+    shadow_edges = crossings(t, shadow, mid, direction)
+    injections = crossings(t, inj, mid, "rise")
+    if ring_edges.size < 4 or shadow_edges.size < 4 or injections.size == 0:
+        raise ValueError("too few edges to compare the ring with its shadow")
+    injected, free = [], []
+    for edge in ring_edges:
+        nearest = shadow_edges[np.argmin(np.abs(shadow_edges - edge))]
+        before = injections[injections <= edge]
+        # the injected edge is the first after an INJ rise; the next two are left alone
+        after = ring_edges[(ring_edges > before[-1]) & (ring_edges <= edge)].size if before.size else 99
+        if after == 1:
+            injected.append((edge - nearest) * 1e12)
+        elif after > 3:
+            free.append((edge - nearest) * 1e12)
+    if not injected or not free:
+        raise ValueError("no injected or no free edge to compare")
+    return np.array(injected), float(np.mean(free))
+
+
+def flip_code(results):
+    """(last code with EARLY mostly 1, first code above it with EARLY mostly 0), or None."""
+    ordered = sorted(results, key=lambda result: result.fine)
+    for low, high in zip(ordered[:-1], ordered[1:]):
+        if np.mean(low.early) > 0.5 and np.mean(high.early) <= 0.5:
+            return low.fine, high.fine
+    return None
+
+
+def least_spur_code(results):
+    if not results:
+        raise ValueError("no window runs")
+    return min(results, key=lambda result: result.spur_dbc).fine
+
+
+def flips_near_least_spur(results):
+    """True when EARLY flips between adjacent codes tried and one of them is within one LSB of least spur."""
+    flip = flip_code(results)
+    if flip is None or flip[1] - flip[0] > 1:
+        return False
+    least = least_spur_code(results)
+    return min(abs(least - flip[0]), abs(least - flip[1])) <= 1
+
+
+def window_deck(setup, band, fine, stop):
+    vdd = setup.vdd
+    fine_levels = "".join(f"vf{6 - i} F{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(loop.bits(fine, 7)))
+    clear_on, clear_off = LOSS_CLR_PULSE
+    return loop.deck_common(setup, band, loop.N - 8, stop, None) + f"""
+* codes held, injection on, waiting mode set by a LOSS_CLR pulse
+{fine_levels}vinj_en INJ_EN 0 {vdd}
+vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:g} 0 {loop.MAX_STEP:g}
+wrdata window.txt {' '.join(WAVES)}
+.endc
+.end
+"""
+
+
+def level_deck(setup, band, fine):
+    """Injection off, REF_IN held high and then held low, through the same kit buffer."""
+    vdd = setup.vdd
+    stop = 2 * LEVEL_HOLD
+    fine_levels = "".join(f"vf{6 - i} F{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(loop.bits(fine, 7)))
+    deck = loop.deck_common(setup, band, loop.N - 8, stop, None)
+    held = f"vref ref_source 0 pwl(0 {vdd} {LEVEL_HOLD:g} {vdd} {LEVEL_HOLD + loop.REF_EDGE:g} 0)"
+    deck = "\n".join(held if line.startswith("vref ref_source") else line for line in deck.splitlines()) + "\n"
+    return deck + f"""
+{fine_levels}vinj_en INJ_EN 0 0
+vloss_clr LOSS_CLR 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:g} 0 {loop.MAX_STEP:g}
+wrdata level.txt v(xge.p1)
+.endc
+.end
+"""
+
+
+def mean_period(t, p1, vdd, start, stop):
+    t = np.asarray(t, dtype=float)
+    keep = (t >= start) & (t <= stop)
+    falls = crossings(t[keep], np.asarray(p1)[keep], vdd / 2, "fall")
+    if falls.size < 3:
+        raise ValueError(f"{falls.size} P1 falls between {start * 1e9:g} and {stop * 1e9:g} ns")
+    return (falls[-1] - falls[0]) / (falls.size - 1)
+
+
+def reference_level(setup, band, fine, report):
+    folder = setup.folder / "level"
+    folder.mkdir(exist_ok=True)
+    loop.ngspice(level_deck(setup._replace(folder=folder), band, fine), folder, "level")
+    w = waves.read_wrdata(folder / "level.txt", ["v(xge.p1)"])
+    high = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_SETTLE, LEVEL_HOLD)
+    low = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_HOLD + LEVEL_SETTLE, 2 * LEVEL_HOLD)
+    change = (low - high) / high * 100
+    report(f"reference held high: period {high * 1e12:.2f} ps; held low: {low * 1e12:.2f} ps; "
+           f"change {change:+.4f} %")
+    return high, low, change
+
+
+def run_code(setup, band, fine, stop):
+    folder = setup.folder / f"fine{fine}"
+    folder.mkdir(exist_ok=True)
+    loop.ngspice(window_deck(setup._replace(folder=folder), band, fine, stop), folder, "window")
+    w = waves.read_wrdata(folder / "window.txt", WAVES)
+    vdd = setup.vdd
+    t = w["time"]
+    _, corrections = cycle_corrections(t, w["v(xge.p1)"], w["v(xge.inj)"], vdd, loop.N)
+    early = early_at_openings(t, w["v(early)"], w["v(xge.sel)"], vdd)
+    fall, fall_free = edge_skew_ps(t, w["v(xge.p1)"], w["v(xge.xsampler.s1)"], w["v(xge.inj)"], vdd, "fall")
+    rise, rise_free = edge_skew_ps(t, w["v(xge.p2)"], w["v(xge.xsampler.s2)"], w["v(xge.inj)"], vdd, "rise")
+    if np.any(w["v(ref_lost)"][t > LOSS_CLR_PULSE[1] + 1e-9] > vdd / 2):
+        raise RuntimeError(f"REF_LOST rose in the window run at fine {fine}")
+    last = min(LAST_CYCLES, corrections.size, early.size)
+    if last < LAST_CYCLES:
+        raise RuntimeError(f"only {last} reference cycles at fine {fine}, {LAST_CYCLES} needed")
+    return CodeResult(
+        fine=fine,
+        early=[int(value) for value in early[-last:]],
+        correction_ps=float(np.mean(corrections[-last:])),
+        spur_dbc=measure.spur_dbc(t, w["v(clk_out)"], f0=loop.F_TARGET, fref=loop.F_REF, span=SPUR_SPAN),
+        injected_fall_ps=float(np.mean(fall[-last:]) - fall_free),
+        window_skew_ps=float(np.mean(rise[-last:]) - rise_free),
+    )
+
+
+def next_code(results, low=0, high=127):
+    """The next fine code to try: close the gap at the flip, then the neighbours of least spur."""
+    tried = {result.fine for result in results}
+    flip = flip_code(results)
+    if flip is not None and flip[1] - flip[0] > 1:
+        return (flip[0] + flip[1]) // 2
+    if flip is None:
+        ordered = sorted(results, key=lambda result: result.fine)
+        if all(np.mean(result.early) > 0.5 for result in ordered):
+            step = ordered[-1].fine + 4
+        else:
+            step = ordered[0].fine - 4
+        return step if low <= step <= high and step not in tried else None
+    least = least_spur_code(results)
+    for code in (least - 1, least + 1):
+        if low <= code <= high and code not in tried:
+            return code
+    return None
+
+
+def find_codes(setup, report):
+    """Band and fine code for 1.0 GHz from block runs where grove_edge.blocks has them."""
+    try:
+        from grove_edge import blocks
+    except ImportError:
+        band, fine, _ = loop.find_codes(setup, report)
+        report("codes from whole-deck free runs (grove_edge.loop.find_codes)")
+        return band, fine
+    band, fine = blocks.find_codes(setup, loop.F_TARGET)[:2]
+    report("codes from block runs (grove_edge.blocks.find_codes)")
+    return band, fine
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", help="run folder (default build/window_run/CORNER)")
+    parser.add_argument("--band", type=int, help="band code; found by block runs when left out")
+    parser.add_argument("--fine", type=int, help="free-running 1.0 GHz fine code; found when left out")
+    parser.add_argument("--codes", help="fine codes to run first, comma separated (default fine-3,fine,fine+3)")
+    parser.add_argument("--stop", type=float, default=WINDOW_STOP, help="length of each window run in s")
+    parser.add_argument("--runs", type=int, default=MAX_RUNS, help="most window runs in all")
+    parser.add_argument("--no-level", action="store_true", help="skip the reference-level run")
+    args = parser.parse_args(argv)
+
+    os.environ["SIGNOFF_CORNER"] = args.corner
+    corner, vdd = loop.corner_settings()
+    folder = Path(args.dir or spice.ROOT / "build" / "window_run" / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = loop.netlists(folder, corner)
+    setup = loop.Setup(folder, header, cells, loop.kit_cells(folder), vdd)
+    started = time.process_time()
+
+    def report(line):
+        print(f"# {line}", flush=True)
+
+    if args.band is None or args.fine is None:
+        band, fine = find_codes(setup, report)
+    else:
+        band, fine = args.band, args.fine
+    report(f"corner {corner}, band {band}, free-running 1.0 GHz fine code {fine}")
+
+    if not args.no_level:
+        reference_level(setup, band, fine, report)
+
+    codes = [int(code) for code in args.codes.split(",")] if args.codes else [fine - 3, fine, fine + 3]
+    results = []
+    print(f"{'fine':>5} {'early (last windows)':>22} {'correction_ps':>14} {'spur_dbc':>9} "
+          f"{'p1_fall_ps':>11} {'p2_skew_ps':>11}", flush=True)
+    while len(results) < args.runs:
+        code = codes.pop(0) if codes else next_code(results)
+        if code is None:
+            break
+        if any(result.fine == code for result in results) or not 0 <= code <= 127:
+            continue
+        result = run_code(setup, band, code, args.stop)
+        results.append(result)
+        print(f"{code:5d} {''.join(map(str, result.early)):>22} {result.correction_ps:14.2f} "
+              f"{result.spur_dbc:9.2f} {result.injected_fall_ps:11.2f} {result.window_skew_ps:11.2f}", flush=True)
+
+    flip = flip_code(results)
+    least = least_spur_code(results)
+    print(f"least_spur_code = {least}")
+    print(f"flip = {flip[0]}..{flip[1]}" if flip else "flip = none")
+    ok = flips_near_least_spur(results)
+    print(f"flips_near_least_spur = {int(ok)}")
+    print(f"cpu_s = {time.process_time() - started + loop.child_cpu():.1f}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
