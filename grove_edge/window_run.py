@@ -1,21 +1,20 @@
 """Window runs: the whole analog deck with the codes held at fine codes around balance.
 
-For each fine code we print the sampler's decisions, the mean correction and the reference
-spur of CLK_OUT, and check that EARLY flips within one fine LSB of the code of least spur.
-A reference-level run with injection off prints the ring's period with REF_IN held high
-and held low. Outside CI: `make window-run CORNER=tt`.
+For each fine code we print the sampler's decisions, the mean correction, the reference spur of
+CLK_OUT, the injected P1 fall against the shadow's and the latch's decision time, and check that
+EARLY flips within one fine LSB of the code of least spur. A reference-level run with injection
+off prints the ring's period with REF_IN held high and held low. The band and the free-running
+1.0 GHz fine code come from block runs. Outside CI: `make window-run CORNER=tt`.
 """
 import argparse
-import math
 import os
 import sys
 import time
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from grove_edge import loop, measure, spice, waves
+from grove_edge import blocks, loop, measure, spice, waves
 from grove_edge.waves import crossings
 
 WINDOW_STOP = 0.25e-6
@@ -27,7 +26,8 @@ LEVEL_SETTLE = 20e-9
 MAX_RUNS = 11
 
 WAVES = ["v(xge.p1)", "v(xge.p2)", "v(xge.inj)", "v(xge.sel)", "v(xge.xsampler.s1)",
-         "v(xge.xsampler.s2)", "v(clk_out)", "v(early)", "v(ref_lost)"]
+         "v(xge.xsampler.s2)", "v(xge.xsampler.c)", "v(xge.xsampler.d)", "v(xge.xsampler.ck)",
+         "v(xge.xsampler.outp)", "v(xge.xsampler.outn)", "v(clk_out)", "v(early)", "v(ref_lost)"]
 
 
 class CodeResult(NamedTuple):
@@ -37,32 +37,8 @@ class CodeResult(NamedTuple):
     spur_dbc: float
     injected_fall_ps: float  # P1's injected fall less the shadow's, net of the free-cycle skew
     window_skew_ps: float  # P2 less S2 at the compared edge, net of the free-cycle skew
-
-
-def cycle_corrections(t, p1, inj, vdd, n, skip=2):
-    """Correction of each complete reference cycle in ps, with the time of its injection.
-
-    The reference period (INJ rise to INJ rise) less n times the mean period of the free P1
-    falls in that cycle, leaving out the first skip falls after the INJ edge. Positive
-    when the ring ran fast and the injection retarded it.
-    """
-    t = np.asarray(t, dtype=float)
-    mid = vdd / 2
-    injections = crossings(t, inj, mid, "rise")
-    falls = crossings(t, p1, mid, "fall")
-    if injections.size < 2:
-        raise ValueError(f"{injections.size} INJ edges, two needed for a reference cycle")
-    times, values = [], []
-    for start, stop in zip(injections[:-1], injections[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        free = inside[skip:]
-        if free.size < 2:
-            raise ValueError(f"{inside.size} P1 falls between the INJ edges at {start * 1e9:.3f} "
-                             f"and {stop * 1e9:.3f} ns, at least {skip + 2} needed")
-        period = np.mean(np.diff(free))
-        times.append(start)
-        values.append(((stop - start) - n * period) * 1e12)
-    return np.array(times), np.array(values)
+    least_input_ps: float  # smallest |D - C| that the latch saw in the run
+    decide_ps: float  # latch clock to decision at that input
 
 
 def early_at_openings(t, early, sel, vdd):
@@ -102,6 +78,38 @@ def edge_skew_ps(t, ring, shadow, inj, vdd, direction):
     return np.array(injected), float(np.mean(free))
 
 
+def decisions(t, ck, c, d, outp, outn, vdd, start=0.0):
+    """Input skew (D less C at mid-swing, ps) and decision time (ps) of each latch clock after start.
+
+    The decision time runs from the clock's rise to the first point where the two outputs
+    are VDD/2 apart; a latch that never decides before its clock falls raises.
+    """
+    t = np.asarray(t, dtype=float)
+    mid = vdd / 2
+    rises = crossings(t, ck, mid, "rise")
+    rises = rises[rises > start]
+    falls = crossings(t, ck, mid, "fall")
+    c_rises = crossings(t, c, mid, "rise")
+    d_rises = crossings(t, d, mid, "rise")
+    if rises.size == 0:
+        raise ValueError("the latch clock never rose")
+    split = np.abs(np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)) > mid
+    skews, times = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        end = later[0] if later.size else t[-1]
+        inside = np.flatnonzero(split & (t > rise) & (t < end))
+        if inside.size == 0:
+            raise ValueError(f"no decision after the latch clock at {rise * 1e9:.3f} ns")
+        if c_rises.size == 0 or d_rises.size == 0:
+            raise ValueError("C or D never rose")
+        near_c = c_rises[np.argmin(np.abs(c_rises - rise))]
+        near_d = d_rises[np.argmin(np.abs(d_rises - rise))]
+        skews.append((near_d - near_c) * 1e12)
+        times.append((t[inside[0]] - rise) * 1e12)
+    return np.array(skews), np.array(times)
+
+
 def flip_code(results):
     """(last code with EARLY mostly 1, first code above it with EARLY mostly 0), or None."""
     ordered = sorted(results, key=lambda result: result.fine)
@@ -126,13 +134,18 @@ def flips_near_least_spur(results):
     return min(abs(least - flip[0]), abs(least - flip[1])) <= 1
 
 
+def fine_levels(fine, vdd):
+    return "".join(f"vf{bit} F{bit} 0 {level * vdd:g}\n"
+                   for bit, level in zip(reversed(range(blocks.FINE_BITS)), blocks.bits(fine, blocks.FINE_BITS)))
+
+
 def window_deck(setup, band, fine, stop):
     vdd = setup.vdd
-    fine_levels = "".join(f"vf{6 - i} F{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(loop.bits(fine, 7)))
     clear_on, clear_off = LOSS_CLR_PULSE
-    return loop.deck_common(setup, band, loop.N - 8, stop, None) + f"""
+    edges = loop.reference_edges(stop, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
+    return loop.deck_common(setup, band, loop.N - 8, edges) + f"""
 * codes held, injection on, waiting mode set by a LOSS_CLR pulse
-{fine_levels}vinj_en INJ_EN 0 {vdd}
+{fine_levels(fine, vdd)}vinj_en INJ_EN 0 {vdd}
 vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
 
 .control
@@ -150,12 +163,11 @@ def level_deck(setup, band, fine):
     """Injection off, REF_IN held high and then held low, through the same kit buffer."""
     vdd = setup.vdd
     stop = 2 * LEVEL_HOLD
-    fine_levels = "".join(f"vf{6 - i} F{6 - i} 0 {level * vdd:g}\n" for i, level in enumerate(loop.bits(fine, 7)))
-    deck = loop.deck_common(setup, band, loop.N - 8, stop, None)
+    deck = loop.deck_common(setup, band, loop.N - 8, loop.reference_edges(stop))
     held = f"vref ref_source 0 pwl(0 {vdd} {LEVEL_HOLD:g} {vdd} {LEVEL_HOLD + loop.REF_EDGE:g} 0)"
     deck = "\n".join(held if line.startswith("vref ref_source") else line for line in deck.splitlines()) + "\n"
     return deck + f"""
-{fine_levels}vinj_en INJ_EN 0 0
+{fine_levels(fine, vdd)}vinj_en INJ_EN 0 0
 vloss_clr LOSS_CLR 0 0
 
 .control
@@ -198,10 +210,14 @@ def run_code(setup, band, fine, stop):
     w = waves.read_wrdata(folder / "window.txt", WAVES)
     vdd = setup.vdd
     t = w["time"]
-    _, corrections = cycle_corrections(t, w["v(xge.p1)"], w["v(xge.inj)"], vdd, loop.N)
+    corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, loop.N, 1 / loop.F_REF).ps
     early = early_at_openings(t, w["v(early)"], w["v(xge.sel)"], vdd)
     fall, fall_free = edge_skew_ps(t, w["v(xge.p1)"], w["v(xge.xsampler.s1)"], w["v(xge.inj)"], vdd, "fall")
     rise, rise_free = edge_skew_ps(t, w["v(xge.p2)"], w["v(xge.xsampler.s2)"], w["v(xge.inj)"], vdd, "rise")
+    skews, decide = decisions(t, w["v(xge.xsampler.ck)"], w["v(xge.xsampler.c)"], w["v(xge.xsampler.d)"],
+                              w["v(xge.xsampler.outp)"], w["v(xge.xsampler.outn)"], vdd,
+                              start=crossings(t, w["v(xge.sel)"], vdd / 2, "fall")[0])
+    closest = int(np.argmin(np.abs(skews)))
     if np.any(w["v(ref_lost)"][t > LOSS_CLR_PULSE[1] + 1e-9] > vdd / 2):
         raise RuntimeError(f"REF_LOST rose in the window run at fine {fine}")
     last = min(LAST_CYCLES, corrections.size, early.size)
@@ -214,6 +230,8 @@ def run_code(setup, band, fine, stop):
         spur_dbc=measure.spur_dbc(t, w["v(clk_out)"], f0=loop.F_TARGET, fref=loop.F_REF, span=SPUR_SPAN),
         injected_fall_ps=float(np.mean(fall[-last:]) - fall_free),
         window_skew_ps=float(np.mean(rise[-last:]) - rise_free),
+        least_input_ps=float(skews[closest]),
+        decide_ps=float(decide[closest]),
     )
 
 
@@ -237,19 +255,6 @@ def next_code(results, low=0, high=127):
     return None
 
 
-def find_codes(setup, report):
-    """Band and fine code for 1.0 GHz from block runs where grove_edge.blocks has them."""
-    try:
-        from grove_edge import blocks
-    except ImportError:
-        band, fine, _ = loop.find_codes(setup, report)
-        report("codes from whole-deck free runs (grove_edge.loop.find_codes)")
-        return band, fine
-    band, fine = blocks.find_codes(setup, loop.F_TARGET)[:2]
-    report("codes from block runs (grove_edge.blocks.find_codes)")
-    return band, fine
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -263,18 +268,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     os.environ["SIGNOFF_CORNER"] = args.corner
-    corner, vdd = loop.corner_settings()
-    folder = Path(args.dir or spice.ROOT / "build" / "window_run" / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header, cells = loop.netlists(folder, corner)
-    setup = loop.Setup(folder, header, cells, loop.kit_cells(folder), vdd)
+    setup = blocks.setup(args.dir or spice.ROOT / "build" / "window_run" / args.corner)
+    corner = setup.corner
     started = time.process_time()
 
     def report(line):
         print(f"# {line}", flush=True)
 
     if args.band is None or args.fine is None:
-        band, fine = find_codes(setup, report)
+        band, fine, _ = blocks.find_codes(setup, loop.F_TARGET, report)
     else:
         band, fine = args.band, args.fine
     report(f"corner {corner}, band {band}, free-running 1.0 GHz fine code {fine}")
@@ -285,7 +287,7 @@ def main(argv=None):
     codes = [int(code) for code in args.codes.split(",")] if args.codes else [fine - 3, fine, fine + 3]
     results = []
     print(f"{'fine':>5} {'early (last windows)':>22} {'correction_ps':>14} {'spur_dbc':>9} "
-          f"{'p1_fall_ps':>11} {'p2_skew_ps':>11}", flush=True)
+          f"{'p1_fall_ps':>11} {'p2_skew_ps':>11} {'input_ps':>9} {'decide_ps':>10}", flush=True)
     while len(results) < args.runs:
         code = codes.pop(0) if codes else next_code(results)
         if code is None:
@@ -295,7 +297,8 @@ def main(argv=None):
         result = run_code(setup, band, code, args.stop)
         results.append(result)
         print(f"{code:5d} {''.join(map(str, result.early)):>22} {result.correction_ps:14.2f} "
-              f"{result.spur_dbc:9.2f} {result.injected_fall_ps:11.2f} {result.window_skew_ps:11.2f}", flush=True)
+              f"{result.spur_dbc:9.2f} {result.injected_fall_ps:11.2f} {result.window_skew_ps:11.2f} "
+              f"{result.least_input_ps:9.2f} {result.decide_ps:10.1f}", flush=True)
 
     flip = flip_code(results)
     least = least_spur_code(results)

@@ -31,33 +31,6 @@ def ring_waves(periods, n=10, delay=50 * PS, shadow_skew=0.0, injected_skew=0.0)
     return t, p1, s1, inj
 
 
-def test_corrections_of_both_signs():
-    t, p1, _, inj = ring_waves([990 * PS, 1005 * PS, 1000 * PS])
-    times, values = window_run.cycle_corrections(t, p1, inj, VDD, 10)
-    assert values == pytest.approx([100.0, -50.0], abs=0.05)
-    assert times == pytest.approx([10 * NS, 20 * NS], abs=1e-13)
-
-
-def test_corrections_scale_with_n():
-    t, p1, _, inj = ring_waves([990 * PS, 990 * PS])
-    _, values = window_run.cycle_corrections(t, p1, inj, VDD, 10)
-    assert values[0] == pytest.approx(100.0, abs=0.05)
-    _, nine = window_run.cycle_corrections(t, p1, inj, VDD, 9)
-    assert nine[0] == pytest.approx(10000 - 9 * 990, abs=0.05)
-
-
-def test_corrections_need_two_injections():
-    t, p1, _, inj = ring_waves([1000 * PS])
-    with pytest.raises(ValueError, match="INJ edges"):
-        window_run.cycle_corrections(t, p1, inj, VDD, 10)
-
-
-def test_corrections_need_free_falls():
-    t, _, _, inj = ring_waves([1000 * PS, 1000 * PS])
-    with pytest.raises(ValueError, match="P1 falls"):
-        window_run.cycle_corrections(t, np.zeros_like(t), inj, VDD, 10)
-
-
 def test_injected_edge_skew_net_of_free_skew():
     t, p1, s1, inj = ring_waves([1000 * PS] * 3, shadow_skew=4 * PS, injected_skew=-15 * PS)
     injected, free = window_run.edge_skew_ps(t, p1, s1, inj, VDD, "fall")
@@ -93,7 +66,7 @@ def test_early_without_windows_fails():
 
 
 def result(fine, early, spur):
-    return CodeResult(fine, [early] * 10, 0.0, spur, 0.0, 0.0)
+    return CodeResult(fine, [early] * 10, 0.0, spur, 0.0, 0.0, 0.0, 0.0)
 
 
 def test_flip_found_between_adjacent_codes():
@@ -147,3 +120,34 @@ def test_mean_period():
     assert window_run.mean_period(t, p1, VDD, 2 * NS, 18 * NS) == pytest.approx(1.013 * NS, rel=1e-5)
     with pytest.raises(ValueError):
         window_run.mean_period(t, np.zeros_like(t), VDD, 2 * NS, 18 * NS)
+
+
+def latch_waves(skews_ps, delays_ps):
+    """Clock every 10 ns, C rising at the clock, D skewed, outputs splitting after a delay."""
+    t = np.arange(0, 10 * NS * (len(skews_ps) + 1), 1e-12)
+    clocks = 10 * NS * np.arange(1, len(skews_ps) + 1)
+    ck = logic(t, clocks, clocks + 0.5 * NS, edge=10e-12)
+    c = logic(t, clocks, clocks + 0.5 * NS)
+    d = logic(t, clocks + np.array(skews_ps) * PS, clocks + 0.5 * NS)
+    decided = clocks + np.array(delays_ps) * PS
+    outp = VDD - logic(t, decided, clocks + 0.5 * NS, edge=2e-12)
+    return t, ck, c, d, outp, np.full_like(t, VDD)
+
+
+def test_decisions_give_skew_and_time():
+    t, ck, c, d, outp, outn = latch_waves([3.0, -1.5], [120.0, 250.0])
+    skews, times = window_run.decisions(t, ck, c, d, outp, outn, VDD)
+    assert skews == pytest.approx([3.0, -1.5], abs=0.05)
+    assert times == pytest.approx([120.0, 250.0], abs=2.0)
+
+
+def test_undecided_latch_fails():
+    t, ck, c, d, outp, outn = latch_waves([1.0], [120.0])
+    with pytest.raises(ValueError, match="no decision"):
+        window_run.decisions(t, ck, c, d, np.full_like(t, VDD), outn, VDD)
+
+
+def test_decisions_without_clock_fail():
+    t, _, c, d, outp, outn = latch_waves([1.0], [120.0])
+    with pytest.raises(ValueError, match="never rose"):
+        window_run.decisions(t, np.zeros_like(t), c, d, outp, outn, VDD)
