@@ -21,8 +21,12 @@ WINDOW_STOP = 0.25e-6
 SPUR_SPAN = 200e-9
 LAST_CYCLES = 10
 LOSS_CLR_PULSE = (1e-9, 3e-9)
-LEVEL_HOLD = 60e-9
-LEVEL_SETTLE = 20e-9
+# reference held high from the start, then low; each period is timed over LEVEL_SPAN before the
+# change and after LEVEL_SETTLE past it, because the decoupled starve nodes settle for about 60 ns
+LEVEL_HIGH = 100e-9
+LEVEL_LOW = 40e-9
+LEVEL_SETTLE = 10e-9
+LEVEL_SPAN = 30e-9
 MAX_RUNS = 11
 
 WAVES = ["v(xge.p1)", "v(xge.p2)", "v(xge.inj)", "v(xge.sel)", "v(xge.xsampler.s1)",
@@ -162,9 +166,9 @@ wrdata window.txt {' '.join(WAVES)}
 def level_deck(setup, band, fine):
     """Injection off, REF_IN held high and then held low, through the same kit buffer."""
     vdd = setup.vdd
-    stop = 2 * LEVEL_HOLD
+    stop = LEVEL_HIGH + LEVEL_LOW
     deck = loop.deck_common(setup, band, loop.N - 8, loop.reference_edges(stop))
-    held = f"vref ref_source 0 pwl(0 {vdd} {LEVEL_HOLD:g} {vdd} {LEVEL_HOLD + loop.REF_EDGE:g} 0)"
+    held = f"vref ref_source 0 pwl(0 {vdd} {LEVEL_HIGH:g} {vdd} {LEVEL_HIGH + loop.REF_EDGE:g} 0)"
     deck = "\n".join(held if line.startswith("vref ref_source") else line for line in deck.splitlines()) + "\n"
     return deck + f"""
 {fine_levels(fine, vdd)}vinj_en INJ_EN 0 0
@@ -195,8 +199,9 @@ def reference_level(setup, band, fine, report):
     folder.mkdir(exist_ok=True)
     loop.ngspice(level_deck(setup._replace(folder=folder), band, fine), folder, "level")
     w = waves.read_wrdata(folder / "level.txt", ["v(xge.p1)"])
-    high = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_SETTLE, LEVEL_HOLD)
-    low = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_HOLD + LEVEL_SETTLE, 2 * LEVEL_HOLD)
+    high = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_HIGH - LEVEL_SPAN, LEVEL_HIGH)
+    low = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_HIGH + LEVEL_SETTLE,
+                      LEVEL_HIGH + LEVEL_SETTLE + LEVEL_SPAN)
     change = (low - high) / high * 100
     report(f"reference held high: period {high * 1e12:.2f} ps; held low: {low * 1e12:.2f} ps; "
            f"change {change:+.4f} %")
