@@ -16,7 +16,7 @@ XMNE VSPE VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 
 XDPE VSPE VSPE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * decoupling, MOS gates in inversion, about 1 pF a node
-* Each starve node is a diode of about 6 kohm, so the ring's and edge_gen's switching kicks
+* Each starve node is a diode of several kilohm, so the ring's and edge_gen's switching kicks
 * would otherwise move it within a reference cycle.
 XCN VSS VSN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=5
 XCP VDD VSP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=5

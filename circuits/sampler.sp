@@ -72,19 +72,20 @@ XTNA S2 S1 smid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XTNE smid VDD sbot VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XTNS sbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=4
 
-* S1 load, an eighth of P1's taps beyond stage 2 (window, divider, out_buffer, sampler) and wire
-cw_s1 S1 VSS 0.5f
+* S1 and S2 loads, first drawn as an eighth of the ring nodes' taps, dummies and wire, then
+* trimmed so that S2 rises with P2 in free cycles at tt; small devices carry more perimeter
+* and overlap for their width, so the scaled loads ran slow
+cw_s1 S1 VSS 0.5f $ wire, all that is left of P1's taps
 
-* S2 load, an eighth of P2's beyond the sampler's own inverter: stage 3's input, three dummies
-* and the sampler's tap as gates, ring_drain, wire
-cw_s2 S2 VSS 1.25f
-XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nf=1
-XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XS2J S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nf=1
-XS2K S2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+cw_s2 S2 VSS 1.25f $ wire
+XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nf=1 $ stage 3 input and dummies, trimmed
+XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ stage 3 input and dummies, trimmed
+XS2J S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nf=1 $ ring_drain pfet, an eighth
+XS2K S2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ ring_drain nfet, an eighth
 
 * Fine loads at an eighth, one unit for each eight that fine_loads puts on P1 and P2 together.
 * The rounding costs up to three units a bit at full scale, about 1.5 ps of the compared edge.
+* F2 to F0 put under half a unit on S1 and S2 together and are left out.
 XU6A F6 S1 VDD VSS sampler_unit m=3
 XU6B F6 S2 VDD VSS sampler_unit m=2
 XU5A F5 S1 VDD VSS sampler_unit
@@ -122,17 +123,17 @@ XF g C cb done VDD VSS sampler_flop
 XK cb gb CK VDD VSS sampler_nor2 wn=1 wp=4 $ tail and four precharge devices
 
 * StrongARM latch; OUTN falls when C leads D, that is when the shadow's edge came first
-XMT tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM1 xp D tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM2 xn C tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM3 OUTP OUTN xp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM4 OUTN OUTP xn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM5 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XM6 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XR1 OUTP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XR2 OUTN CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XR3 xp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XR4 xn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMT tail CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ twice the pair
+XM1 xp D tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ 3 fF on D, as XM2 on C
+XM2 xn C tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matches XM1
+XM3 OUTP OUTN xp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half the pair, light outputs
+XM4 OUTN OUTP xn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches XM3
+XM5 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ holds the winning side high
+XM6 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches XM5
+XR1 OUTP CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ precharge within a ring cycle
+XR2 OUTN CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as XR1
+XR3 xp CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as XR1
+XR4 xn CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ as XR1
 
 * SR latch, holds the sign until the next decision
 XQ OUTN qb q VDD VSS sampler_nand2 wn=0.84 wp=0.42

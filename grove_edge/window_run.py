@@ -146,7 +146,8 @@ def fine_levels(fine, vdd):
 def window_deck(setup, band, fine, stop):
     vdd = setup.vdd
     clear_on, clear_off = LOSS_CLR_PULSE
-    edges = loop.reference_edges(stop, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
+    # edges past the stop, because the reference's last edge is drawn only with one after it
+    edges = loop.reference_edges(stop + 2 / loop.F_REF, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
     return loop.deck_common(setup, band, loop.N - 8, edges) + f"""
 * codes held, injection on, waiting mode set by a LOSS_CLR pulse
 {fine_levels(fine, vdd)}vinj_en INJ_EN 0 {vdd}

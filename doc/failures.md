@@ -217,3 +217,44 @@ counts the held EARLY as a sign, and in the logic bench the fine code moved by o
 before the restart (model, reference loss of 300 cycles). The codes hold for the whole gap, and
 the restart that follows calibrates again, so we left it. Taking REF_LOST unsynchronised into
 the filter would let a late edge of that flag corrupt the integral.
+
+## Sampler, injection branch and edge_gen
+
+**Shadow at a quarter scale slowed the ring.** The shadow's input sits on P3, and the sampler
+puts a copy of it on P1 and P2 to keep the three loads equal. At a quarter of the ring's widths
+that was about 9 fF a node, and the whole deck's free-running ring at band 16, fine 64 fell from
+0.866 to 0.791 GHz (tt, before and after, whole-deck free runs). The shadow is now an eighth
+scale, and the same run gave 0.819 GHz. The cost is coarser fine loads in the shadow: one unit
+stands for eight, so the rounding is up to three ring units a bit.
+
+**Scaled loads did not scale.** The shadow's loads were first drawn as an eighth of each ring
+node's devices and wire. In a window run at tt (band 26, fine 56) S1 fell 16 ps and S2 rose
+47 ps after P1 and P2 in free cycles, because small devices carry more junction perimeter and
+overlap for their width. The lumped loads on S1 and S2 were trimmed by hand until S2 rose
+within 5 ps of P2 at tt; S1 still lags P1 by about 10 ps, and the injected-fall figure of the
+window runs is taken net of that free-cycle skew.
+
+**Arming cleared on the next rise of P1 never cleared.** The first arming latch was cleared by
+P1 high while the compared edge C was still high. P1 rises slowly to about 1.5 V and C falls one
+gate after it, so the clear pulse reached 0.16 V and the latch clocked in every ring cycle. A
+second latch that closed the arming after the decision then made an odd loop of five gates
+through the clock, and the operating point of the whole deck failed gmin and source stepping and
+ran for over ten minutes in transient stepping. The arming is now cleared by a flop on C's
+falling edge, with no loop through the clock, and the operating point converges by source
+stepping in about 25 s.
+
+**A weaker injected pull-down did not move the injected fall enough.** At balance the injected
+P1 fall lands about 35 ps after the shadow's own fall (tt window runs), because the sharp edge
+turns stage 2 on faster than the ring's starved edge and P2 then rises sooner. With the INJ
+pull-down at 4 µm instead of 8 µm the offset fell only to about 30 ps (window run at tt, fine 56,
+80 ns), and the compared skew at P2 alternated by ±12 ps from cycle to cycle, which is the memory
+that the unstarved pull-down removed. The pull-down stays at 8 µm, and the 20 ps target for the
+injected fall is missed.
+
+**Ring period followed INJ through the gate's top node.** With edge_gen on its own starve pair,
+the whole deck still ran 1011.3 ps with the reference held high and 991.7 ps with it held low
+(tt, injection off, codes held), a 1.9 % change. The injection pull-up had its INJ device on the
+starve node top, so INJ low joined that device's channel and the idle select device's source to
+top, and top then dumped more charge into P1 at each rise. A select device now sits between top
+and the INJ device as well as between the INJ device and P1, and the change fell to -0.080 %
+(tt, band 26, fine 56, settled periods). The new device adds 12 µm of pfet gate to SEL.

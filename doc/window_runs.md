@@ -1,0 +1,85 @@
+# Window runs
+
+A window run checks the sampler against the quantity it is meant to null. We hold the band and
+the fine code, enable injection and let the ring take one reference edge every 10 ns, and then
+read three things from the same transient: the sampler's sign, the mean correction and the
+reference spur of CLK_OUT. Over a handful of fine codes around balance, EARLY must change from 1
+to 0 within one fine LSB of the code where the spur is least.
+
+## Deck
+
+The run uses the whole analog deck: circuits/grove_edge.sp with every block, the reference
+through a kit buffer and the serializer load on CLK_OUT, all built by grove_edge/loop.py's deck
+pieces. The logic is replaced by held levels: the band, N = 10, INJ_EN high and the fine code
+under test. LOSS_CLR is pulsed at 1 ns, so the first window is a waiting window and the ring
+hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, about 4 CPU
+minutes at tt on the shared machine).
+
+```
+make window-run CORNER=tt
+.venv/bin/python -m grove_edge.window_run --corner ss_hot --codes 40,43,46
+```
+
+The band and the free-running 1.0 GHz fine code come from grove_edge/blocks.py's short ring-core
+runs, unless `--band` and `--fine` are given. The first codes are that fine code and 3 LSB either
+side (or `--codes`). The script then bisects towards the flip of EARLY and adds the two
+neighbours of the code of least spur, up to 11 runs. It exits non-zero when the flip is not
+within one LSB of the least spur.
+
+## Figures
+
+| Column | Meaning |
+|---|---|
+| early | EARLY just before each of the last 10 windows opened, that is the decision of the window before |
+| correction_ps | mean of `measure.corrections` over the last 10 reference cycles, positive when the ring ran fast and was retarded |
+| spur_dbc | larger reference sideband of CLK_OUT over the last 200 ns (`measure.spur_dbc`) |
+| p1_fall_ps | P1's injected fall less the shadow's S1 fall, less the same skew in free cycles, mean of the last 10 windows |
+| p2_skew_ps | P2's first rise after the injection less the shadow's S2 rise, less the same skew in free cycles |
+| input_ps | D less C at the latch in the window with the smallest difference |
+| decide_ps | latch clock to a split of VDD/2 between its outputs in that window |
+
+The shadow (S1, S2) is the sampler's eighth-scale copy of the gate's ring branch and of stage 2,
+so S1 falls where P1 would have fallen without the injection. p1_fall_ps is therefore how far the
+injected edge lands from the ring's own edge, which sets the high time of the injected cycle.
+
+## Results
+
+All figures are from the schematic.
+
+### tt
+
+Run: `python -m grove_edge.window_run --corner tt --no-level --band 26 --fine 57 --codes 42,45,48`.
+The band and fine code came from blocks.find_codes at tt (band 26, fine 57). Balance is about
+14 LSB faster than that code in the whole deck (see the note on block runs below), so the codes
+were set by hand after a first run at fine 53 gave -75 ps of correction.
+
+| Fine | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P2 skew (ps) | Latch input (ps) | Decision (ps) |
+|---|---|---|---|---|---|---|---|
+| 42 | 1111111111 | +9.20 | -41.73 | +43.97 | -3.59 | +14.22 | 79.0 |
+| 43 | 1111111111 | +2.36 | -56.13 | +37.70 | -10.54 | +7.75 | 93.0 |
+| 44 | 1111111111 | -4.04 | -44.90 | +31.13 | -17.09 | -0.01 | 121.7 |
+| 45 | 0000000000 | -11.18 | -37.70 | +25.09 | -24.27 | -2.54 | 140.9 |
+| 48 | 0000000000 | -36.00 | -27.67 | +1.71 | -49.41 | -2.85 | 119.5 |
+
+EARLY flips between fine 44 and 45 and the spur is least at fine 43, so the flip is within one
+LSB of the least spur, at the edge of that margin. Zero correction falls near fine 43.4, so the
+sampler balances about 7 ps of correction (0.8 LSB) on the slow side. At the flip the injected
+P1 fall lands 31 ps after the ring's own, against 20 ps wanted. The run took 893 CPU seconds.
+
+## Reference level
+
+With injection off and the codes held, REF_IN is held high for 100 ns and then low for 40 ns.
+The period is timed over the last 30 ns before the change and over 30 ns starting 10 ns after it,
+because the decoupled starve nodes take about 60 ns to settle from the operating point.
+
+| Corner | Codes | Held high (ps) | Held low (ps) | Change | Run |
+|---|---|---|---|---|---|
+| tt | band 26, fine 56 | 1010.63 | 1009.82 | -0.080 % | `window_run --corner tt --band 26 --fine 56` |
+
+## Block runs and the balance code
+
+blocks.find_codes times the ring core over 8 periods, 3 ns after the ring is released. The starve
+nodes now carry about 1 pF of decoupling each and settle over some 60 ns once the ring
+oscillates, so that early count reads the ring about 1 % fast. At tt the whole deck ran at
+1010.6 ps at fine 56 while the core runs put 1.0 GHz at fine 57, and the window runs balance
+near fine 43.
