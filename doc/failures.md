@@ -243,8 +243,8 @@ ran for over ten minutes in transient stepping. The arming is now cleared by a f
 falling edge, with no loop through the clock, and the operating point converges by source
 stepping in about 25 s.
 
-**A weaker injected pull-down did not move the injected fall enough.** At balance the injected
-P1 fall lands about 35 ps after the shadow's own fall (tt window runs), because the sharp edge
+**A weaker injected pull-down did not move the injected fall enough.** Near balance the injected
+P1 fall lands 31 to 38 ps after the shadow's own fall (tt window runs, fine 43 and 44), because the sharp edge
 turns stage 2 on faster than the ring's starved edge and P2 then rises sooner. With the INJ
 pull-down at 4 µm instead of 8 µm the offset fell only to about 30 ps (window run at tt, fine 56,
 80 ns), and the compared skew at P2 alternated by ±12 ps from cycle to cycle, which is the memory
@@ -258,3 +258,10 @@ starve node top, so INJ low joined that device's channel and the idle select dev
 top, and top then dumped more charge into P1 at each rise. A select device now sits between top
 and the INJ device as well as between the INJ device and P1, and the change fell to -0.080 %
 (tt, band 26, fine 56, settled periods). The new device adds 12 µm of pfet gate to SEL.
+
+**Block runs land about 14 LSB off balance.** At tt blocks.find_codes gave band 26, fine 57 for
+1.0 GHz, and the first window run at fine 53 corrected by -75 ps in every reference cycle. The
+window runs then balanced near fine 43.4, so the codes of the later runs were set by hand
+(doc/window_runs.md). With injection off the whole deck ran 1 % slower than the core runs at the
+same code. The core runs time the ring 3 ns after its release, while the decoupled starve nodes
+take tens of nanoseconds to settle; that cause is not yet confirmed.

@@ -78,8 +78,9 @@ because the decoupled starve nodes take about 60 ns to settle from the operating
 
 ## Block runs and the balance code
 
-blocks.find_codes times the ring core over 8 periods, 3 ns after the ring is released. The starve
-nodes now carry about 1 pF of decoupling each and settle over some 60 ns once the ring
-oscillates, so that early count reads the ring about 1 % fast. At tt the whole deck ran at
-1010.6 ps at fine 56 while the core runs put 1.0 GHz at fine 57, and the window runs balance
-near fine 43.
+At tt the ring-core runs of blocks.find_codes put 1.0 GHz at band 26, fine 57, while the whole
+deck with injection off ran at 1010.6 ps at fine 56, about 1 % slow, and the window runs balance
+near fine 43.4. The core runs time the ring over 8 periods from 3 ns after it is released, and
+the starve nodes now carry about 1 pF of decoupling each. In the reference-level run the period
+still drifted by 2 ps between 12 and 56 ns. We suspect the early count, but a longer core run
+has not been made to confirm it.
