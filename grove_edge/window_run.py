@@ -138,9 +138,14 @@ def flips_near_least_spur(results):
     return min(abs(least - flip[0]), abs(least - flip[1])) <= 1
 
 
-def fine_levels(fine, vdd):
-    return "".join(f"vf{bit} F{bit} 0 {level * vdd:g}\n"
-                   for bit, level in zip(reversed(range(blocks.FINE_BITS)), blocks.bits(fine, blocks.FINE_BITS)))
+def held_codes(band, fine, vdd, inj_en):
+    """Band, fine code, N = 10, bias and injection enable held where the logic would drive them."""
+    lines = [f"v{name} {name} 0 {level * vdd:g}"
+             for prefix, value, width in (("B", band, blocks.BAND_BITS), ("F", fine, blocks.FINE_BITS),
+                                          ("NSEL", loop.N - 8, 2))
+             for name, level in zip((f"{prefix}{bit}" for bit in reversed(range(width))), blocks.bits(value, width))]
+    lines += [f"vbias_en BIAS_EN 0 {vdd}", f"vinj_en INJ_EN 0 {inj_en * vdd:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def window_deck(setup, band, fine, stop):
@@ -148,10 +153,9 @@ def window_deck(setup, band, fine, stop):
     clear_on, clear_off = LOSS_CLR_PULSE
     # edges past the stop, because the reference's last edge is drawn only with one after it
     edges = loop.reference_edges(stop + 2 / loop.F_REF, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
-    return loop.deck_common(setup, band, loop.N - 8, edges) + f"""
+    return loop.deck_common(setup, edges) + f"""
 * codes held, injection on, waiting mode set by a LOSS_CLR pulse
-{fine_levels(fine, vdd)}vinj_en INJ_EN 0 {vdd}
-vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+{held_codes(band, fine, vdd, 1)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
 
 .control
 set num_threads=1
@@ -168,12 +172,11 @@ def level_deck(setup, band, fine):
     """Injection off, REF_IN held high and then held low, through the same kit buffer."""
     vdd = setup.vdd
     stop = LEVEL_HIGH + LEVEL_LOW
-    deck = loop.deck_common(setup, band, loop.N - 8, loop.reference_edges(stop))
+    deck = loop.deck_common(setup, loop.reference_edges(stop))
     held = f"vref ref_source 0 pwl(0 {vdd} {LEVEL_HIGH:g} {vdd} {LEVEL_HIGH + loop.REF_EDGE:g} 0)"
     deck = "\n".join(held if line.startswith("vref ref_source") else line for line in deck.splitlines()) + "\n"
     return deck + f"""
-{fine_levels(fine, vdd)}vinj_en INJ_EN 0 0
-vloss_clr LOSS_CLR 0 0
+{held_codes(band, fine, vdd, 0)}vloss_clr LOSS_CLR 0 0
 
 .control
 set num_threads=1

@@ -151,3 +151,13 @@ def test_decisions_without_clock_fail():
     t, _, c, d, outp, outn = latch_waves([1.0], [120.0])
     with pytest.raises(ValueError, match="never rose"):
         window_run.decisions(t, np.zeros_like(t), c, d, outp, outn, VDD)
+
+
+def test_held_codes_name_every_bit_once():
+    lines = window_run.held_codes(26, 43, VDD, 1).splitlines()
+    levels = {line.split()[1]: float(line.split()[3]) for line in lines}
+    assert [levels[f"B{bit}"] for bit in reversed(range(6))] == [0, VDD, VDD, 0, VDD, 0]
+    assert [levels[f"F{bit}"] for bit in reversed(range(7))] == [0, VDD, 0, VDD, 0, VDD, VDD]
+    assert (levels["NSEL1"], levels["NSEL0"]) == (VDD, 0)
+    assert levels["INJ_EN"] == VDD and levels["BIAS_EN"] == VDD
+    assert len(levels) == len(lines) == 17
