@@ -21,10 +21,12 @@ WINDOW_STOP = 0.25e-6
 SPUR_SPAN = 200e-9
 LAST_CYCLES = 10
 LOSS_CLR_PULSE = (1e-9, 3e-9)
-# reference held high from the start, then low; each period is timed over LEVEL_SPAN before the
-# change and after LEVEL_SETTLE past it, because the decoupled starve nodes settle for about 60 ns
-LEVEL_HIGH = 100e-9
-LEVEL_LOW = 40e-9
+# Reference held at one level from the start, then at the other; each period is timed over
+# LEVEL_SPAN before the change and from LEVEL_SETTLE after it, because the decoupled starve
+# nodes settle for about 60 ns. At ss_hot the operating point with the reference high and
+# injection off did not converge in 11 minutes, so the run starts low by default.
+LEVEL_FIRST = 100e-9
+LEVEL_SECOND = 40e-9
 LEVEL_SETTLE = 10e-9
 LEVEL_SPAN = 30e-9
 MAX_RUNS = 11
@@ -168,12 +170,14 @@ wrdata window.txt {' '.join(WAVES)}
 """
 
 
-def level_deck(setup, band, fine):
-    """Injection off, REF_IN held high and then held low, through the same kit buffer."""
+def level_deck(setup, band, fine, first_high=False):
+    """Injection off, REF_IN held at one level and then at the other, through the same kit buffer."""
     vdd = setup.vdd
-    stop = LEVEL_HIGH + LEVEL_LOW
+    stop = LEVEL_FIRST + LEVEL_SECOND
     deck = loop.deck_common(setup, loop.reference_edges(stop))
-    held = f"vref ref_source 0 pwl(0 {vdd} {LEVEL_HIGH:g} {vdd} {LEVEL_HIGH + loop.REF_EDGE:g} 0)"
+    first, second = (vdd, 0) if first_high else (0, vdd)
+    held = (f"vref ref_source 0 pwl(0 {first:g} {LEVEL_FIRST:g} {first:g} "
+            f"{LEVEL_FIRST + loop.REF_EDGE:g} {second:g})")
     deck = "\n".join(held if line.startswith("vref ref_source") else line for line in deck.splitlines()) + "\n"
     return deck + f"""
 {held_codes(band, fine, vdd, 0)}vloss_clr LOSS_CLR 0 0
@@ -198,14 +202,15 @@ def mean_period(t, p1, vdd, start, stop):
     return (falls[-1] - falls[0]) / (falls.size - 1)
 
 
-def reference_level(setup, band, fine, report):
+def reference_level(setup, band, fine, report, first_high=False):
     folder = setup.folder / "level"
     folder.mkdir(exist_ok=True)
-    loop.ngspice(level_deck(setup._replace(folder=folder), band, fine), folder, "level")
+    loop.ngspice(level_deck(setup._replace(folder=folder), band, fine, first_high), folder, "level")
     w = waves.read_wrdata(folder / "level.txt", ["v(xge.p1)"])
-    high = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_HIGH - LEVEL_SPAN, LEVEL_HIGH)
-    low = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_HIGH + LEVEL_SETTLE,
-                      LEVEL_HIGH + LEVEL_SETTLE + LEVEL_SPAN)
+    first = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_FIRST - LEVEL_SPAN, LEVEL_FIRST)
+    second = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_FIRST + LEVEL_SETTLE,
+                         LEVEL_FIRST + LEVEL_SETTLE + LEVEL_SPAN)
+    high, low = (first, second) if first_high else (second, first)
     change = (low - high) / high * 100
     report(f"reference held high: period {high * 1e12:.2f} ps; held low: {low * 1e12:.2f} ps; "
            f"change {change:+.4f} %")
@@ -274,6 +279,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=WINDOW_STOP, help="length of each window run in s")
     parser.add_argument("--runs", type=int, default=MAX_RUNS, help="most window runs in all")
     parser.add_argument("--no-level", action="store_true", help="skip the reference-level run")
+    parser.add_argument("--high-first", action="store_true", help="reference-level run starts high")
     args = parser.parse_args(argv)
 
     os.environ["SIGNOFF_CORNER"] = args.corner
@@ -291,7 +297,7 @@ def main(argv=None):
     report(f"corner {corner}, band {band}, free-running 1.0 GHz fine code {fine}")
 
     if not args.no_level:
-        reference_level(setup, band, fine, report)
+        reference_level(setup, band, fine, report, args.high_first)
 
     codes = [int(code) for code in args.codes.split(",")] if args.codes else [fine - 3, fine, fine + 3]
     results = []

@@ -12,7 +12,7 @@ The run uses the whole analog deck: circuits/grove_edge.sp with every block, the
 through a kit buffer and the serializer load on CLK_OUT, all built by grove_edge/loop.py's deck
 pieces. The logic is replaced by held levels: the band, N = 10, INJ_EN high and the fine code
 under test. LOSS_CLR is pulsed at 1 ns, so the first window is a waiting window and the ring
-hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, about 4 CPU
+hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, about 3 CPU
 minutes at tt on the shared machine).
 
 ```
@@ -68,13 +68,15 @@ P1 fall lands 31 ps after the ring's own, against 20 ps wanted. The run took 893
 
 ## Reference level
 
-With injection off and the codes held, REF_IN is held high for 100 ns and then low for 40 ns.
-The period is timed over the last 30 ns before the change and over 30 ns starting 10 ns after it,
-because the decoupled starve nodes take about 60 ns to settle from the operating point.
+With injection off and the codes held, REF_IN is held at one level for 100 ns and then at the
+other for 40 ns. The period is timed over the last 30 ns before the change and over 30 ns
+starting 10 ns after it, because the decoupled starve nodes take about 60 ns to settle from the
+operating point. The run starts with the reference low, because at ss_hot the operating point
+with the reference high did not converge in 11 minutes (`--high-first` starts it high).
 
 | Corner | Codes | Held high (ps) | Held low (ps) | Change | Run |
 |---|---|---|---|---|---|
-| tt | band 26, fine 56 | 1010.63 | 1009.82 | -0.080 % | `window_run --corner tt --band 26 --fine 56` |
+| tt | band 26, fine 56 | 1010.63 | 1009.82 | -0.080 % | `window_run --corner tt --band 26 --fine 56`, reference high first |
 
 ## Block runs and the balance code
 
