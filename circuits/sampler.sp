@@ -78,8 +78,8 @@ XTNS sbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4
 cw_s1 S1 VSS 0.5f $ wire, all that is left of P1's taps
 
 cw_s2 S2 VSS 1.25f $ wire
-XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nf=1 $ stage 3 input and dummies, trimmed
-XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ stage 3 input and dummies, trimmed
+XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ stage 3 input and dummies, trimmed
+XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1 $ stage 3 input and dummies, trimmed
 XS2J S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nf=1 $ ring_drain pfet, an eighth
 XS2K S2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ ring_drain nfet, an eighth
 
