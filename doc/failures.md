@@ -348,3 +348,11 @@ window runs then balanced near fine 43.4, so the codes of the later runs were se
 (doc/window_runs.md). With injection off the whole deck ran 1 % slower than the core runs at the
 same code. The core runs time the ring 3 ns after its release, while the decoupled starve nodes
 take tens of nanoseconds to settle; that cause is not yet confirmed.
+
+**Shadow trim lost with the new injection pull-up.** The shadow was trimmed before the select
+device next to top was added. After that change D rose 18.5 ps after C in free cycles at tt and
+at ss_hot, so the sampler balanced on the fast side of zero correction: by about 7 ps at tt and
+by about 38 ps at ss_hot, where EARLY flipped between fine 48 and 49 (corrections +42.7 and
++35.3 ps) while the spur was still falling at fine 51 (-32.3 dBc), a miss of the one-LSB rule
+(window runs with the first trim, doc/window_runs.md). S2's lumped load was trimmed again, and
+D and C then rose within 1 ps of each other in free cycles at tt (window run at fine 44, 50 ns).

@@ -17,7 +17,7 @@ minutes at tt on the shared machine).
 
 ```
 make window-run CORNER=tt
-.venv/bin/python -m grove_edge.window_run --corner ss_hot --codes 40,43,46
+.venv/bin/python -m grove_edge.window_run --corner ss_hot --band 34 --fine 62 --codes 50,53
 ```
 
 The band and the free-running 1.0 GHz fine code come from grove_edge/blocks.py's short ring-core
@@ -44,14 +44,27 @@ injected edge lands from the ring's own edge, which sets the high time of the in
 
 ## Results
 
-All figures are from the schematic.
+All figures are from the schematic. The input and decision columns are taken in the window with
+the smallest latch input of the whole run, which can be one of the first windows after the
+hand-over rather than a settled one.
 
-### tt
+### tt, shadow as retrimmed
 
-Run: `python -m grove_edge.window_run --corner tt --no-level --band 26 --fine 57 --codes 42,45,48`.
+Run: `python -m grove_edge.window_run --corner tt --no-level --band 26 --fine 57 --codes 43,45 --runs 5`.
+
+TT_FINAL
+
+### Shadow as first trimmed
+
+These runs were made before S2's load was trimmed again (doc/failures.md, "Shadow trim lost with
+the new injection pull-up"). In free cycles D then rose 18.5 ps after C.
+
+At tt: `python -m grove_edge.window_run --corner tt --no-level --band 26 --fine 57 --codes 42,45,48`.
 The band and fine code came from blocks.find_codes at tt (band 26, fine 57). Balance is about
 14 LSB faster than that code in the whole deck (see the note on block runs below), so the codes
-were set by hand after a first run at fine 53 gave -75 ps of correction.
+were set by hand after a first run at fine 53 gave -75 ps of correction (that run stopped when
+the window opened after the last reference edge and REF_LOST rose, since fixed by drawing the
+reference two cycles past the stop).
 
 | Fine | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P2 skew (ps) | Latch input (ps) | Decision (ps) |
 |---|---|---|---|---|---|---|---|
@@ -61,10 +74,26 @@ were set by hand after a first run at fine 53 gave -75 ps of correction.
 | 45 | 0000000000 | -11.18 | -37.70 | +25.09 | -24.27 | -2.54 | 140.9 |
 | 48 | 0000000000 | -36.00 | -27.67 | +1.71 | -49.41 | -2.85 | 119.5 |
 
-EARLY flips between fine 44 and 45 and the spur is least at fine 43, so the flip is within one
-LSB of the least spur, at the edge of that margin. Zero correction falls near fine 43.4, so the
-sampler balances about 7 ps of correction (0.8 LSB) on the slow side. At the flip the injected
-P1 fall lands 31 ps after the ring's own, against 20 ps wanted. The run took 893 CPU seconds.
+EARLY flipped between fine 44 and 45 and the spur was least at fine 43, within one LSB. Zero
+correction falls near fine 43.4, so the sampler balanced about 7 ps of correction on the fast
+side. The run took 893 CPU seconds.
+
+At ss_hot: `python -m grove_edge.window_run --corner ss_hot --no-level --band 34 --fine 62 --codes 45,48,51`,
+stopped by hand during fine 50. blocks.find_codes gave band 34, fine 62.
+
+| Fine | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P2 skew (ps) | Latch input (ps) | Decision (ps) |
+|---|---|---|---|---|---|---|---|
+| 45 | 1111111111 | +67.38 | -23.13 | +41.53 | +9.00 | +19.04 | 114.2 |
+| 48 | 1111111111 | +42.71 | -26.73 | +22.89 | -14.86 | +2.47 | 157.1 |
+| 49 | 0000000000 | +35.26 | -28.12 | +12.08 | -22.29 | +0.43 | 175.3 |
+| 51 | 0000000000 | +17.77 | -32.33 | +3.79 | -35.49 | -14.52 | 120.1 |
+
+EARLY flipped between fine 48 and 49, at about +38 ps of correction, while the spur was still
+falling at fine 51. That misses the one-LSB rule. The latch decided a 0.43 ps input in 175 ps.
+
+The P2 skew column does not cross zero where the correction does, so the shadow's free-cycle
+skew is not a clean offset at P2 itself; the latch input (D less C, after the two inverters) is
+what the sampler decides on.
 
 ## Reference level
 
@@ -76,7 +105,7 @@ with the reference high did not converge in 11 minutes (`--high-first` starts it
 
 | Corner | Codes | Held high (ps) | Held low (ps) | Change | Run |
 |---|---|---|---|---|---|
-| tt | band 26, fine 56 | 1010.63 | 1009.82 | -0.080 % | `window_run --corner tt --band 26 --fine 56`, reference high first |
+| tt | band 26, fine 56 | 1010.63 | 1009.82 | -0.080 % | `window_run --corner tt --band 26 --fine 56 --high-first` (its window part stopped at fine 53, see below) |
 
 ## Block runs and the balance code
 
