@@ -35,6 +35,11 @@ loop: models
 crossings: models
 	$(PYTHON) -m grove_edge.crossings
 
+# the whole analog deck with the codes held around balance, outside CI (CORNER=tt by default)
+.PHONY: window-run
+window-run: models
+	$(PYTHON) -m grove_edge.window_run --corner $(or $(CORNER),tt) --dir build/window_run/$(or $(CORNER),tt)
+
 # the development deck with behavioural ring, divider, window and sampler
 behavioural: models
 	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural

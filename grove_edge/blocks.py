@@ -178,8 +178,7 @@ xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 
 def sampler_nets():
     """The sampler's inputs as the top cell joins them."""
-    return {"VDD": "vdda", "VSS": "0", "INP": "p3", "INN": "sampler_threshold", "SCLK": "ctl0",
-            "F6": "f6", "F5": "f5", "F4": "f4", "F3": "f3", "F2": "f2", "F1": "f1", "F0": "f0"}
+    return {"VDD": "vdda", "VSS": "0"}
 
 
 def free_run_deck(setup, band, fine, settle):

@@ -358,3 +358,59 @@ runs, on a machine shared with seven other simulations, against 300 s in the pla
 in earlier runs under less load). The two ISF transients at a 5 ps step take 155 to 235 s of it,
 the .noise at 16 bias points 45 to 150 s and the model about 25 s. Its `minutes` of 30 allow a
 machine three times slower than the slowest of these.
+
+## Sampler, injection branch and edge_gen
+
+**Shadow at a quarter scale slowed the ring.** The shadow's input sits on P3, and the sampler
+puts a copy of it on P1 and P2 to keep the three loads equal. At a quarter of the ring's widths
+that was about 9 fF a node, and the whole deck's free-running ring at band 16, fine 64 fell from
+0.866 to 0.791 GHz (tt, before and after, whole-deck free runs). The shadow is now an eighth
+scale, and the same run gave 0.819 GHz. The cost is coarser fine loads in the shadow: one unit
+stands for eight, so the rounding is up to three ring units a bit.
+
+**Scaled loads did not scale.** The shadow's loads were first drawn as an eighth of each ring
+node's devices and wire. In a window run at tt (band 26, fine 56) S1 fell 16 ps and S2 rose
+47 ps after P1 and P2 in free cycles, because small devices carry more junction perimeter and
+overlap for their width. The lumped loads on S1 and S2 were trimmed by hand until S2 rose
+within 5 ps of P2 at tt; S1 still lags P1 by about 10 ps, and the injected-fall figure of the
+window runs is taken net of that free-cycle skew.
+
+**Arming cleared on the next rise of P1 never cleared.** The first arming latch was cleared by
+P1 high while the compared edge C was still high. P1 rises slowly to about 1.5 V and C falls one
+gate after it, so the clear pulse reached 0.16 V and the latch clocked in every ring cycle. A
+second latch that closed the arming after the decision then made an odd loop of five gates
+through the clock, and the operating point of the whole deck failed gmin and source stepping and
+ran for over ten minutes in transient stepping. The arming is now cleared by a flop on C's
+falling edge, with no loop through the clock, and the operating point converges by source
+stepping in about 25 s.
+
+**A weaker injected pull-down did not move the injected fall enough.** Near balance the injected
+P1 fall lands 31 to 38 ps after the shadow's own fall (tt window runs, fine 43 and 44), because the sharp edge
+turns stage 2 on faster than the ring's starved edge and P2 then rises sooner. With the INJ
+pull-down at 4 µm instead of 8 µm the offset fell only to about 30 ps (window run at tt, fine 56,
+80 ns), and the compared skew at P2 alternated by ±12 ps from cycle to cycle, which is the memory
+that the unstarved pull-down removed. The pull-down stays at 8 µm, and the 20 ps target for the
+injected fall is missed.
+
+**Ring period followed INJ through the gate's top node.** With edge_gen on its own starve pair,
+the whole deck still ran 1011.3 ps with the reference held high and 991.7 ps with it held low
+(tt, injection off, codes held), a 1.9 % change. The injection pull-up had its INJ device on the
+starve node top, so INJ low joined that device's channel and the idle select device's source to
+top, and top then dumped more charge into P1 at each rise. A select device now sits between top
+and the INJ device as well as between the INJ device and P1, and the change fell to -0.080 %
+(tt, band 26, fine 56, settled periods). The new device adds 12 µm of pfet gate to SEL.
+
+**Block runs land about 14 LSB off balance.** At tt blocks.find_codes gave band 26, fine 57 for
+1.0 GHz, and the first window run at fine 53 corrected by -75 ps in every reference cycle. The
+window runs then balanced near fine 43.4, so the codes of the later runs were set by hand
+(doc/window_runs.md). With injection off the whole deck ran 1 % slower than the core runs at the
+same code. The core runs time the ring 3 ns after its release, while the decoupled starve nodes
+take tens of nanoseconds to settle; that cause is not yet confirmed.
+
+**Shadow trim lost with the new injection pull-up.** The shadow was trimmed before the select
+device next to top was added. After that change D rose 18.5 ps after C in free cycles at tt and
+at ss_hot, so the sampler balanced on the fast side of zero correction: by about 7 ps at tt and
+by about 38 ps at ss_hot, where EARLY flipped between fine 48 and 49 (corrections +42.7 and
++35.3 ps) while the spur was still falling at fine 51 (-32.3 dBc), a miss of the one-LSB rule
+(window runs with the first trim, doc/window_runs.md). S2's lumped load was trimmed again, and
+D and C then rose within 1 ps of each other in free cycles at tt (window run at fine 44, 50 ns).
