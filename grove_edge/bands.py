@@ -1,0 +1,549 @@
+"""Band plan of the ring on transistors: band ends, overlap, fine steps and held-code drift.
+
+Every figure comes from ngspice runs of the schematic at the corner that signoff names (or
+--corner), nothing from a model. The coarse DAC's current is found at all 64 codes from one
+operating point of 64 DAC copies on one bias. The ring core (bias, coarse_dac, ring, fine_loads,
+with edge_gen, window, divider, sampler and out_buffer into the serializer load on its nodes) is
+run in transient at four knot bands with fine codes 0 and 127, and the band ends in between are
+interpolated against the DAC's current (monotone cubic in log-log). Further transient runs
+measure the band ends of the neighbouring pair with the least predicted overlap, the fine steps
+at the 1.0 GHz band, the ring's period at the 1.0 GHz code with the reference held high and held
+low, and the drift of that code over -40 to 125 C and 1.71 to 1.89 V. A failed run, a ring that
+does not oscillate or an interpolation that misses a measured band by over 1 % stops the bench.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from grove_edge import blocks, spice, waves
+
+F_TARGET = 1.0e9
+FINE_TOP = (1 << blocks.FINE_BITS) - 1
+FINE_MID = 1 << (blocks.FINE_BITS - 1)
+BANDS = 1 << blocks.BAND_BITS
+KNOTS = (63, 0, 31)
+FIRST_GUESS = 1.6e9
+DRIFT_TEMPS = (-40, 125)
+DRIFT_SUPPLIES = (1.71, 1.89)
+INTERPOLATION_LIMIT_PCT = 1.0
+MARGIN_PCT = 1.0
+
+# transient timing: the ring settles for FIRST_SETTLE after it starts, and for SETTLE_PERIODS
+# after each change of the fine code, then WINDOW_PERIODS are measured
+REFERENCE_FALL = 0.2e-9
+KICK = 0.4e-9
+FIRST_SETTLE = 6e-9
+SETTLE_PERIODS = 2
+WINDOW_PERIODS = 4
+STEPS_A_PERIOD = 50
+GUESS_SPREAD = 1.3
+FIRST_SPREAD = 1.4
+GOOD_SPREAD = 1.12
+DRIFT_SPREAD = 1.5
+MIN_PERIODS = 3
+RUN_TIMEOUT = 1800  # s; the bench's own minutes in the signoff configuration are longer
+
+class Segment(NamedTuple):
+    fine: int
+    reference: str
+    start: float
+    stop: float
+
+
+class FineSteps(NamedTuple):
+    lsb_pct: float
+    span_pct: float
+    dnl_lsb: float
+
+
+# measurement
+
+def schedule(codes, period):
+    """Segments of a run that holds each fine code (or fine code and reference level) in turn.
+
+    The ring starts at KICK. period is the longest period expected, which sets the settling and
+    measuring times. The reference is held low unless a code says otherwise.
+    """
+    segments = []
+    start = 0.0
+    for index, code in enumerate(codes):
+        fine, reference = (code, "low") if isinstance(code, (int, np.integer)) else code
+        if not 0 <= fine <= FINE_TOP:
+            raise ValueError(f"fine code {fine} out of range")
+        if reference not in ("high", "low"):
+            raise ValueError(f"reference level must be 'high' or 'low', not {reference!r}")
+        settle = KICK + FIRST_SETTLE if index == 0 else SETTLE_PERIODS * period
+        length = settle + (WINDOW_PERIODS + 0.5) * period
+        segments.append(Segment(int(fine), reference, start, start + length))
+        start += length
+    return segments
+
+
+def segment_periods(t, v, level, segments, window):
+    """Mean period of the falls of v through level in the last window of each segment."""
+    falls = waves.crossings(t, v, level, "fall")
+    periods = []
+    for segment in segments:
+        inside = falls[(falls >= segment.stop - window) & (falls <= segment.stop)]
+        if inside.size < MIN_PERIODS + 1:
+            raise RuntimeError(f"{inside.size} falls at fine code {segment.fine} in {window * 1e9:.2f} ns: "
+                               "the ring does not oscillate, or far slower than expected")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+    return periods
+
+
+def _bands(f_hi, f_lo):
+    f_hi = np.asarray(f_hi, dtype=float)
+    f_lo = np.asarray(f_lo, dtype=float)
+    if f_hi.ndim != 1 or f_hi.shape != f_lo.shape or f_hi.size < 2:
+        raise ValueError(f"band ends must be two equal lists of at least two bands, not {f_hi.shape} and {f_lo.shape}")
+    if not (np.all(np.isfinite(f_hi)) and np.all(np.isfinite(f_lo)) and np.all(f_lo > 0)):
+        raise ValueError("band ends must be finite and positive")
+    if np.any(f_hi <= f_lo):
+        raise ValueError(f"fine code 0 is not faster than 127 at band {int(np.argmax(f_hi <= f_lo))}")
+    return f_hi, f_lo
+
+
+def overlaps(f_hi, f_lo):
+    """(f_hi(k) - f_lo(k+1)) / (f_hi(k) - f_lo(k)) for each neighbouring pair k, k+1."""
+    f_hi, f_lo = _bands(f_hi, f_lo)
+    return (f_hi[:-1] - f_lo[1:]) / (f_hi[:-1] - f_lo[:-1])
+
+
+def least_overlap(f_hi, f_lo):
+    """Least overlap in percent of the lower band, and the lower band of that pair."""
+    values = overlaps(f_hi, f_lo)
+    band = int(np.argmin(values))
+    return 100 * float(values[band]), band
+
+
+def fine_steps(t0, t127, t63, t64):
+    """LSB and span in percent of f at code 64, and the step from 63 to 64 less one LSB.
+
+    Arguments are periods. The fine loads add capacitance, so the period is close to linear
+    in the code and the LSB is taken as a period step.
+    """
+    periods = np.array([t0, t127, t63, t64], dtype=float)
+    if not (np.all(np.isfinite(periods)) and np.all(periods > 0)):
+        raise ValueError("fine periods must be finite and positive")
+    if t127 <= t0:
+        raise ValueError("fine code 127 is not slower than code 0")
+    lsb = (t127 - t0) / FINE_TOP
+    return FineSteps(100 * lsb / t64, 100 * (1 / t0 - 1 / t127) * t64, (t64 - t63) / lsb - 1)
+
+
+def drift_pct(frequencies, nominal):
+    """Peak-to-peak spread of a held code's frequencies in percent of the nominal one."""
+    values = np.asarray(list(frequencies), dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or not nominal > 0:
+        raise ValueError("drift needs at least two finite frequencies and a positive nominal")
+    return 100 * float(values.max() - values.min()) / nominal
+
+
+def interpolate_bands(currents, known):
+    """Frequency at every code from the frequencies known at a few codes, against the current.
+
+    A monotone cubic (PCHIP) through the known points in log current and log frequency.
+    known is {code: Hz}; currents holds every code's current.
+    """
+    from scipy.interpolate import PchipInterpolator
+
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise ValueError("currents must be finite and positive")
+    codes = sorted(known)
+    if len(codes) < 2:
+        raise ValueError("two known codes at least")
+    x = np.log(currents[codes])
+    y = np.log([known[code] for code in codes])
+    order = np.argsort(x)
+    if np.any(np.diff(x[order]) <= 0):
+        raise ValueError("known codes must have distinct currents")
+    curve = PchipInterpolator(x[order], y[order], extrapolate=True)
+    return np.exp(curve(np.log(currents)))
+
+
+def code_for(f_hi, f_lo, target):
+    """Band whose fine range holds target nearest its middle, in period terms, and its fine code."""
+    f_hi, f_lo = _bands(f_hi, f_lo)
+    best = None
+    for band in range(f_hi.size):
+        if not f_lo[band] <= target <= f_hi[band]:
+            continue
+        fine = FINE_TOP * (1 / target - 1 / f_hi[band]) / (1 / f_lo[band] - 1 / f_hi[band])
+        if best is None or abs(fine - FINE_MID) < abs(best[1] - FINE_MID):
+            best = (band, fine)
+    if best is None:
+        raise RuntimeError(f"no band reaches {target / 1e9:g} GHz")
+    return best[0], int(round(best[1]))
+
+
+def read_currents(log, count=BANDS):
+    """Supply current of each DAC copy from the operating point's printout, in A."""
+    found = dict(re.findall(r"^i\(vdac(\d+)\)\s*=\s*(\S+)\s*$", log, re.M | re.I))
+    currents = []
+    for code in range(count):
+        if str(code) not in found:
+            raise RuntimeError(f"no current for DAC code {code}")
+        value = -float(found[str(code)])
+        if not value > 0:
+            raise RuntimeError(f"DAC code {code} draws {value:g} A")
+        currents.append(value)
+    return np.array(currents)
+
+
+# decks
+
+def fine_sources(segments, vdd, edge=50e-12):
+    """Fine bits from stepped sources through kit buffers, one level per segment."""
+    lines = []
+    for bit in reversed(range(blocks.FINE_BITS)):
+        points = []
+        level = None
+        for segment in segments:
+            value = (segment.fine >> bit) & 1
+            if level is None:
+                points.append(f"0 {value * vdd:g}")
+            elif value != level:
+                points.append(f"{segment.start:g} {level * vdd:g} {segment.start + edge:g} {value * vdd:g}")
+            level = value
+        lines.append(f"vf{bit}_in f{bit}_in 0 pwl({' '.join(points)})")
+        lines.append(f"xf{bit} f{bit}_in 0 0 vddd vddd f{bit} sky130_fd_sc_hd__buf_1")
+        lines.append(f"cw_f{bit} f{bit} 0 5f")
+    return "\n".join(lines) + "\n"
+
+
+def reference_source(segments, vdd, edge=100e-12):
+    """REF_IN from a kit buffer, high at the operating point so that INJ closes the window.
+
+    It then follows the level of each segment, the first one's from REFERENCE_FALL.
+    """
+    points = [f"0 {vdd:g}"]
+    level = 1
+    for segment in segments:
+        value = int(segment.reference == "high")
+        if value != level:
+            at = max(segment.start, REFERENCE_FALL)
+            points.append(f"{at:g} {level * vdd:g} {at + edge:g} {value * vdd:g}")
+            level = value
+    return f"""vref_in ref_source 0 pwl({' '.join(points)})
+xref ref_source 0 0 vddd vddd ref_in sky130_fd_sc_hd__buf_4
+cw_ref ref_in 0 20f
+"""
+
+
+def temperature(temp):
+    return "" if temp is None else f".temp {temp:g}\n"
+
+
+def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None):
+    """Ring core with edge_gen and every next stage at a held band, holding each fine code in turn.
+
+    The operating point holds the ring's nodes at mid-supply, so that its starve devices already
+    carry about their running current, and EN pulses low once to start it. Released from a stopped
+    ring, the starve nodes took over 20 ns to settle to 0.1 % of the period. Without the held
+    nodes the operating point of the running ring did not converge in 10 minutes.
+    """
+    vdd = setup.vdd if vdd is None else vdd
+    cells = setup.cells
+    segments = schedule(codes, spread / frequency)
+    step = 1 / (spread * frequency * STEPS_A_PERIOD)
+    inst = blocks.instance
+    return f"""grove-edge ring core at band {band}, fine codes {' '.join(str(segment.fine) for segment in segments)}
+.include {setup.header}
+.include {cells}
+.include {setup.kit}
+{temperature(temp)}.param vdd={vdd:g}
+.option method=trap noopiter
+.ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}
+
+* supplies
+vdda vdda 0 {vdd:g}
+vddd vddd 0 {vdd:g}
+
+* codes and controls through kit buffers
+{blocks.held_levels('b', band, blocks.BAND_BITS, vdd)}{fine_sources(segments, vdd)}{blocks.held_levels('nsel', 2, 2, vdd)}{blocks.held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd:g}
+ven_in en_in 0 pwl(0 {vdd:g} {KICK:g} {vdd:g} {KICK + 50e-12:g} 0 {KICK + 200e-12:g} 0 {KICK + 250e-12:g} {vdd:g})
+xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
+{reference_source(segments, vdd)}
+* ring core, and edge_gen on the DAC's second starve pair
+{inst(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
+{inst(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0'})}
+{inst(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'})}
+{inst(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
+{inst(cells, 'xedge', 'edge_gen', {'VDD': 'vdda', 'VSS': '0', 'VSN': 'vsne', 'VSP': 'vspe'})}
+
+* next stages: window with injection off, divider, sampler and out_buffer into the serializer
+{inst(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0'})}
+{inst(cells, 'xdivider', 'divider', {'VDD': 'vdda', 'VSS': '0', 'CLK': 'p1'})}
+{inst(cells, 'xsampler', 'sampler', {'VDD': 'vdda', 'VSS': '0', 'INP': 'p3', 'INN': 'vth'})}
+{inst(cells, 'xbuffer', 'out_buffer', {'VDD': 'vdda', 'VSS': '0', 'IN': 'p1', 'OUT': 'clk_out'})}
+{blocks.serializer_load('clk_out')}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {segments[-1].stop:g} 0 {step:g}
+wrdata {name}.txt v(p1)
+.endc
+.end
+"""
+
+
+def dac_deck(setup, temp=None, vdd=None):
+    """One bias and 64 DAC copies, each at its own code and on its own supply source."""
+    vdd = setup.vdd if vdd is None else vdd
+    cells = setup.cells
+    copies = []
+    for code in range(BANDS):
+        nets = {"VDD": f"vdac{code}_net", "VSS": "0", "VSN": f"vsn{code}", "VSP": f"vsp{code}",
+                "VSNE": f"vsne{code}", "VSPE": f"vspe{code}"}
+        for bit, level in zip(reversed(range(blocks.BAND_BITS)), blocks.bits(code, blocks.BAND_BITS)):
+            nets[f"B{bit}"] = "code_high" if level else "code_low"
+        copies.append(f"vdac{code} vdac{code}_net 0 {vdd:g}")
+        copies.append(blocks.instance(cells, f"xdac{code}", "coarse_dac", nets))
+    prints = "\n".join(f"print i(vdac{code})" for code in range(BANDS))
+    return f"""grove-edge coarse DAC current at every code
+.include {setup.header}
+.include {cells}
+.include {setup.kit}
+{temperature(temp)}.param vdd={vdd:g}
+.option noopiter
+
+vdda vdda 0 {vdd:g}
+vddd vddd 0 {vdd:g}
+vbias_en bias_en 0 {vdd:g}
+
+* code levels from kit buffers; no current flows at the operating point
+vcode_high code_high_in 0 {vdd:g}
+xcode_high code_high_in 0 0 vddd vddd code_high sky130_fd_sc_hd__buf_1
+vcode_low code_low_in 0 0
+xcode_low code_low_in 0 0 vddd vddd code_low sky130_fd_sc_hd__buf_1
+
+{blocks.instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
+{chr(10).join(copies)}
+
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+
+
+# runs
+
+class Bench:
+    def __init__(self, setup, report=print):
+        self.setup = setup
+        self.report = report
+        self.runs = 0
+
+    def ngspice(self, name, text):
+        deck = self.setup.folder / f"{name}.sp"
+        deck.write_text(text)
+        self.runs += 1
+        return spice.run(deck, self.setup.folder, timeout=RUN_TIMEOUT)
+
+    def currents(self):
+        return read_currents(self.ngspice("dac_currents", dac_deck(self.setup)))
+
+    def periods(self, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None):
+        """Period at each code of schedule() in turn, in s, for a ring expected within spread of frequency.
+
+        A run whose ring comes out beyond that spread, which its step or its settling time would
+        not suit, is run once more with the frequency found.
+        """
+        level = (self.setup.vdd if vdd is None else vdd) / 2
+        for attempt in range(2):
+            self.ngspice(name, ring_deck(self.setup, name, band, codes, frequency, spread, temp, vdd))
+            wave = waves.read_wrdata(self.setup.folder / f"{name}.txt", ["v(p1)"])
+            period = spread / frequency
+            try:
+                found = segment_periods(wave["time"], wave["v(p1)"], level, schedule(codes, period),
+                                        WINDOW_PERIODS * period)
+            except RuntimeError as error:
+                if attempt:
+                    raise
+                self.report(f"{name}: {error}; run again with twice the spread")
+                spread *= 2
+                continue
+            fastest, slowest = 1 / min(found), 1 / max(found)
+            if fastest <= spread * frequency and slowest >= frequency / spread:
+                return found
+            if attempt:
+                break
+            self.report(f"{name}: {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz against "
+                        f"{frequency / 1e9:.3f} GHz expected; run again")
+            frequency, spread = math.sqrt(fastest * slowest), GUESS_SPREAD
+        raise RuntimeError(f"{name}: the ring ran at {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz, "
+                           f"beyond the expected {frequency / 1e9:.3f} GHz")
+
+    def band_ends(self, band, frequency, spread=GUESS_SPREAD):
+        t0, t127 = self.periods(f"band{band}", band, [0, FINE_TOP], frequency, spread)
+        self.report(f"band {band}: {1e-9 / t0:.4f} GHz at fine 0, {1e-9 / t127:.4f} GHz at fine {FINE_TOP}")
+        return 1 / t0, 1 / t127
+
+
+def measure(bench):
+    """Every figure of the bench at the setup's corner, as {name: value}, and the band tables."""
+    report = bench.report
+    currents = bench.currents()
+    report("DAC supply current, uA: " + " ".join(f"{value * 1e6:.2f}" for value in currents))
+    steps = np.diff(currents) / currents[:-1]
+    figures = {"dac_i0_lsb": currents[0] / float(np.mean(np.diff(currents))),
+               "dac_step_min_pct": 100 * float(steps.min()), "dac_step_max_pct": 100 * float(steps.max())}
+    if np.any(steps <= 0):
+        report(f"coarse DAC not monotonic at code {int(np.argmin(steps))}")
+
+    hi, lo = {}, {}
+
+    def table():
+        return interpolate_bands(currents, hi), interpolate_bands(currents, lo)
+
+    # knot bands: a blind guess for the top one, then a power law, then the interpolation
+    hi[KNOTS[0]], lo[KNOTS[0]] = bench.band_ends(KNOTS[0], FIRST_GUESS, FIRST_SPREAD)
+    hi[KNOTS[1]], lo[KNOTS[1]] = bench.band_ends(KNOTS[1], hi[KNOTS[0]] * (currents[KNOTS[1]] / currents[KNOTS[0]]) ** 0.7)
+    for band in KNOTS[2:]:
+        hi[band], lo[band] = bench.band_ends(band, float(np.sqrt(table()[0][band] * table()[1][band])))
+
+    # the pair with the least predicted overlap, measured
+    f_hi, f_lo = table()
+    _, pair = least_overlap(f_hi, f_lo)
+    errors = []
+    for band in (pair, pair + 1):
+        if band in hi:
+            continue
+        predicted = f_hi[band], f_lo[band]
+        hi[band], lo[band] = bench.band_ends(band, math.sqrt(predicted[0] * predicted[1]), GOOD_SPREAD)
+        errors += [100 * (predicted[0] / hi[band] - 1), 100 * (predicted[1] / lo[band] - 1)]
+
+    # 1.0 GHz band: fine steps, then the predicted 1.0 GHz code with the reference held low and high
+    f_hi, f_lo = table()
+    band, held = code_for(f_hi, f_lo, F_TARGET)
+    predicted = f_hi[band], f_lo[band]
+    t0, t127, t63, t64, low, high = bench.periods(
+        f"fine{band}", band, [0, FINE_TOP, FINE_MID - 1, FINE_MID, (held, "low"), (held, "high")],
+        math.sqrt(predicted[0] * predicted[1]), GOOD_SPREAD)
+    report(f"band {band}: periods {t0 * 1e12:.2f}, {t127 * 1e12:.2f}, {t63 * 1e12:.2f}, {t64 * 1e12:.2f} ps "
+           f"at fine 0, {FINE_TOP}, {FINE_MID - 1}, {FINE_MID}")
+    if band not in hi:
+        errors += [100 * (predicted[0] * t0 - 1), 100 * (predicted[1] * t127 - 1)]
+    hi[band], lo[band] = 1 / t0, 1 / t127
+    fine = fine_steps(t0, t127, t63, t64)
+    figures.update(fine_lsb_pct=fine.lsb_pct, fine_span_pct=fine.span_pct, fine_dnl_lsb=fine.dnl_lsb)
+
+    if errors:
+        figures["interpolation_error_pct"] = max(errors, key=abs)
+        if max(abs(error) for error in errors) > INTERPOLATION_LIMIT_PCT:
+            raise RuntimeError(f"band ends interpolated {figures['interpolation_error_pct']:+.2f} % off the "
+                               f"measured ones, over {INTERPOLATION_LIMIT_PCT} %")
+
+    # band table with every measured band as a knot
+    f_hi, f_lo = table()
+    figures["fmin_ghz"] = lo[0] / 1e9
+    figures["fmax_ghz"] = hi[BANDS - 1] / 1e9
+    figures["overlap_pct"], figures["overlap_band"] = least_overlap(f_hi, f_lo)
+    figures["frequency_ratio"] = hi[BANDS - 1] / lo[0]
+
+    # 1.0 GHz code: period quadratic in the fine code through 0, 64 and 127
+    fit = np.polyfit([0, FINE_MID, FINE_TOP], [t0, t64, t127], 2)
+    codes = np.arange(FINE_TOP + 1)
+    figures["band_code"] = band
+    figures["fine_code"] = int(codes[np.argmin(np.abs(np.polyval(fit, codes) - 1 / F_TARGET))])
+    figures["held_fine_code"] = held
+
+    # reference held low and high at the held code
+    figures["period_ref_low_ps"], figures["period_ref_high_ps"] = low * 1e12, high * 1e12
+    figures["reference_shift_pct"] = 100 * abs(high - low) / ((high + low) / 2)
+
+    # held code over temperature and supply
+    nominal = 1 / low
+    frequencies = [nominal]
+    for temp in DRIFT_TEMPS:
+        for vdd in DRIFT_SUPPLIES:
+            period, = bench.periods(f"held_{temp:+d}C_{vdd:g}V", band, [held], nominal, DRIFT_SPREAD, temp, vdd)
+            frequencies.append(1 / period)
+            report(f"band {band}, fine {held} at {temp} C, {vdd:g} V: {1e-9 / period:.4f} GHz")
+    neighbour = band + 1 if band + 1 < BANDS else band - 1
+    step = 100 * abs(f_hi[neighbour] / f_hi[band] - 1)
+    room = 100 * min(1 / t0 - nominal, nominal - 1 / t127) / nominal
+    figures["held_ghz_min"], figures["held_ghz_max"] = min(frequencies) / 1e9, max(frequencies) / 1e9
+    figures["held_drift_pct"] = drift_pct(frequencies, nominal)
+    figures["half_band_step_pct"] = step / 2
+    figures["fine_room_pct"] = room
+    figures["drift_margin_pct"] = room - figures["held_drift_pct"] - step / 2 - MARGIN_PCT
+    return figures, (f_hi, f_lo, hi, lo)
+
+
+def tuning_plot(f_hi, f_lo, hi, lo, corner, path):
+    """Band ends against the band code, measured bands marked."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = np.arange(len(f_hi))
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.fill_between(codes, np.asarray(f_lo) / 1e9, np.asarray(f_hi) / 1e9, step=None, color="tab:blue",
+                      alpha=0.25, label="fine code 127 to 0")
+    axes.plot(codes, np.asarray(f_hi) / 1e9, color="tab:blue", linewidth=1)
+    axes.plot(codes, np.asarray(f_lo) / 1e9, color="tab:blue", linewidth=1, linestyle="--")
+    measured = sorted(hi)
+    axes.plot(measured, [hi[band] / 1e9 for band in measured], "o", color="tab:red", markersize=4,
+              label="transient runs")
+    axes.plot(measured, [lo[band] / 1e9 for band in measured], "o", color="tab:red", markersize=4)
+    axes.axhline(F_TARGET / 1e9, color="grey", linewidth=0.5)
+    axes.set_xlabel("band code")
+    axes.set_ylabel("free-running frequency (GHz)")
+    axes.set_title(f"ring bands, schematic, {corner}")
+    axes.legend(loc="upper left", fontsize="small")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
+    parser.add_argument("--dir", help="run folder when run outside signoff")
+    parser.add_argument("--plot", help="PNG of the tuning curves")
+    args = parser.parse_args(argv)
+
+    if args.corner:
+        os.environ.setdefault("SIGNOFF_CORNER", args.corner)
+    folder = os.environ.get("SIGNOFF_DIR") or args.dir
+    if folder is None:
+        folder = spice.ROOT / "build" / "bands" / (args.corner or os.environ.get("SIGNOFF_CORNER", "tt"))
+    setup = blocks.setup(Path(folder))
+    started = time.process_time()
+
+    def report(line):
+        print(f"# {line}", flush=True)
+
+    bench = Bench(setup, report)
+    figures, (f_hi, f_lo, hi, lo) = measure(bench)
+    if args.plot:
+        tuning_plot(f_hi, f_lo, hi, lo, setup.corner, args.plot)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"runs = {bench.runs}")
+    print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from grove_edge import bands
+
+GHZ = 1e9
+
+
+def test_overlap_with_a_gap_and_an_overlap():
+    # band 0 spans 0.90..1.00, band 1 0.95..1.05 (half overlaps), band 2 1.10..1.20 (gap of 0.05)
+    f_hi = np.array([1.00, 1.05, 1.20]) * GHZ
+    f_lo = np.array([0.90, 0.95, 1.10]) * GHZ
+    assert bands.overlaps(f_hi, f_lo) == pytest.approx([0.5, -0.5])
+    assert bands.least_overlap(f_hi, f_lo) == pytest.approx((-50.0, 1))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_overlap_picks_the_worst_pair_in_either_order(order):
+    # overlaps of 40 % and 20 %, in both orders along the band code
+    pairs = [(1.00, 0.90, 0.96), (1.00, 0.90, 0.98)][::order]
+    f_hi, f_lo = [], []
+    base = 1.0
+    for top, bottom, next_bottom in pairs:
+        f_hi.append(base * top)
+        f_lo.append(base * bottom)
+        base *= next_bottom / bottom
+    f_hi.append(base * 1.00)
+    f_lo.append(base * 0.90)
+    f_hi, f_lo = np.array(f_hi) * GHZ, np.array(f_lo) * GHZ
+    values = bands.overlaps(f_hi, f_lo)
+    assert sorted(values) == pytest.approx([0.2, 0.4])
+    least, band = bands.least_overlap(f_hi, f_lo)
+    assert least == pytest.approx(20.0)
+    assert band == (0 if order == -1 else 1)
+
+
+@pytest.mark.parametrize("f_hi, f_lo", [
+    ([1.0], [0.9]),                      # a single band has no neighbour
+    ([1.0, 1.1], [0.9]),                 # lists of unequal length
+    ([1.0, float("nan")], [0.9, 1.0]),   # a failed measure
+    ([1.0, 1.1], [0.9, -1.0]),           # a negative frequency
+    ([0.9, 1.1], [1.0, 1.0]),            # fine ends swapped
+])
+def test_garbled_band_ends_fail(f_hi, f_lo):
+    with pytest.raises(ValueError):
+        bands.overlaps(np.array(f_hi) * GHZ, np.array(f_lo) * GHZ)
+
+
+def periods_of(codes, t0=900e-12, lsb=0.8e-12, extra=None):
+    """Periods of a linear fine array, with an extra step in ps at one code."""
+    extra = extra or {}
+    return [t0 + lsb * code + sum(value for where, value in extra.items() if code >= where) for code in codes]
+
+
+def test_fine_lsb_span_and_dnl_of_a_linear_array():
+    t0, t127, t63, t64 = periods_of([0, 127, 63, 64])
+    steps = bands.fine_steps(t0, t127, t63, t64)
+    assert steps.lsb_pct == pytest.approx(100 * 0.8 / 951.2, rel=1e-6)
+    assert steps.span_pct == pytest.approx(100 * (1 / 900 - 1 / 1001.6) * 951.2, rel=1e-6)
+    assert steps.dnl_lsb == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("extra, dnl", [(0.4e-12, 0.5), (-0.4e-12, -0.5)])
+def test_fine_dnl_sign_at_the_major_carry(extra, dnl):
+    t0, t127, t63, t64 = periods_of([0, 127, 63, 64], extra={64: extra})
+    steps = bands.fine_steps(t0, t127, t63, t64)
+    lsb = (t127 - t0) / 127
+    assert steps.dnl_lsb == pytest.approx((0.8e-12 + extra) / lsb - 1, rel=1e-9)
+    assert steps.dnl_lsb == pytest.approx(dnl, abs=0.02)
+
+
+def test_fine_lsb_doubles_with_the_step():
+    single = bands.fine_steps(*periods_of([0, 127, 63, 64], lsb=0.8e-12))
+    double = bands.fine_steps(*periods_of([0, 127, 63, 64], lsb=1.6e-12))
+    assert double.lsb_pct / single.lsb_pct == pytest.approx(2 * 951.2 / 1002.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("periods", [
+    (1000e-12, 900e-12, 950e-12, 951e-12),           # code 127 faster than code 0
+    (900e-12, float("nan"), 950e-12, 951e-12),       # a failed measure
+    (900e-12, 1000e-12, 0.0, 951e-12),               # a zero period
+])
+def test_garbled_fine_periods_fail(periods):
+    with pytest.raises(ValueError):
+        bands.fine_steps(*periods)
+
+
+def test_segment_periods_of_a_known_clock():
+    period = 1e-9
+    t = np.arange(0, 40e-9, 2e-12)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * t / period)
+    segments = [bands.Segment(0, "low", 0.0, 20e-9), bands.Segment(127, "low", 20e-9, 40e-9)]
+    fast = 0.9 + 0.9 * np.sin(2 * np.pi * t / (period / 2))
+    wave = np.where(t < 20e-9, fast, clock)
+    found = bands.segment_periods(t, wave, 0.9, segments, 6e-9)
+    assert found == pytest.approx([0.5e-9, 1e-9], rel=1e-4)
+
+
+def test_segment_periods_fail_on_a_stopped_ring():
+    t = np.arange(0, 20e-9, 2e-12)
+    wave = np.where(t < 10e-9, 0.9 + 0.9 * np.sin(2 * np.pi * t / 1e-9), 1.8)
+    with pytest.raises(RuntimeError):
+        bands.segment_periods(t, wave, 0.9, [bands.Segment(0, "low", 0.0, 20e-9)], 6e-9)
+
+
+def test_code_for_picks_the_band_nearest_mid_code():
+    f_hi = np.array([0.95, 1.02, 1.08]) * GHZ
+    f_lo = np.array([0.85, 0.91, 0.97]) * GHZ
+    band, fine = bands.code_for(f_hi, f_lo, 1.0 * GHZ)
+    # band 1 holds 1.0 GHz near code 28, band 2 near code 92; band 2 is nearer the middle
+    assert band == 2
+    expected = 127 * (1 / 1.0 - 1 / 1.08) / (1 / 0.97 - 1 / 1.08)
+    assert fine == round(expected)
+    with pytest.raises(RuntimeError):
+        bands.code_for(f_hi, f_lo, 1.2 * GHZ)
+
+
+def test_drift_is_peak_to_peak_of_the_nominal():
+    assert bands.drift_pct([1.02e9, 0.99e9, 1.0e9], 1.0e9) == pytest.approx(3.0)
+    assert bands.drift_pct([0.99e9, 1.02e9], 1.0e9) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        bands.drift_pct([1.0e9], 1.0e9)
+    with pytest.raises(ValueError):
+        bands.drift_pct([1.0e9, float("nan")], 1.0e9)
+
+
+def test_interpolation_passes_through_its_knots_and_follows_a_power_law():
+    currents = np.linspace(50e-6, 150e-6, 64)
+    truth = 1e9 * (currents / 50e-6) ** 0.6
+    known = {code: truth[code] for code in (0, 21, 42, 63)}
+    table = bands.interpolate_bands(currents, known)
+    assert table[[0, 21, 42, 63]] == pytest.approx(truth[[0, 21, 42, 63]], rel=1e-12)
+    assert table == pytest.approx(truth, rel=2e-3)
+    with pytest.raises(ValueError):
+        bands.interpolate_bands(currents, {0: 1e9})
+
+
+def test_read_currents_of_every_code_and_a_missing_one():
+    log = "\n".join(f"i(vdac{code}) = {-(50 + code) * 1e-6:e}" for code in range(64))
+    currents = bands.read_currents(log)
+    assert currents[0] == pytest.approx(50e-6)
+    assert currents[63] == pytest.approx(113e-6)
+    with pytest.raises(RuntimeError):
+        bands.read_currents(log.replace("i(vdac17) =", "i(vdac17) :"))
+    with pytest.raises(RuntimeError):
+        bands.read_currents(log.replace(f"i(vdac5) = {-55e-6:e}", f"i(vdac5) = {55e-6:e}"))
