@@ -504,11 +504,27 @@ def tuning_plot(f_hi, f_lo, hi, lo, corner, path):
     axes.axhline(F_TARGET / 1e9, color="grey", linewidth=0.5)
     axes.set_xlabel("band code")
     axes.set_ylabel("free-running frequency (GHz)")
-    axes.set_title(f"ring bands, schematic, {corner}")
+    axes.set_title(f"ring bands, schematic, {corner}, bands bench")
     axes.legend(loc="upper left", fontsize="small")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def tables_from_log(text):
+    """DAC currents and measured band ends printed by a bench run, and the band tables they give."""
+    found = re.search(r"^# DAC supply current, uA: (.*)$", text, re.M)
+    if not found:
+        raise ValueError("no DAC currents in the log")
+    currents = np.array([float(value) for value in found.group(1).split()]) * 1e-6
+    hi, lo = {}, {}
+    for band, fast, slow in re.findall(r"^# band (\d+): ([0-9.]+) GHz at fine 0, ([0-9.]+) GHz at fine", text, re.M):
+        hi[int(band)], lo[int(band)] = float(fast) * 1e9, float(slow) * 1e9
+    for band, fast, slow in re.findall(r"^# band (\d+): periods ([0-9.]+), ([0-9.]+),", text, re.M):
+        hi[int(band)], lo[int(band)] = 1e12 / float(fast), 1e12 / float(slow)
+    if currents.size != BANDS or len(hi) < 2:
+        raise ValueError(f"{currents.size} DAC currents and {len(hi)} measured bands in the log")
+    return interpolate_bands(currents, hi), interpolate_bands(currents, lo), hi, lo
 
 
 def child_cpu():
@@ -521,7 +537,14 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--plot", help="PNG of the tuning curves")
+    parser.add_argument("--from-log", help="only plot the tables printed in this log of a bench run")
     args = parser.parse_args(argv)
+
+    if args.from_log:
+        if not args.plot:
+            parser.error("--from-log needs --plot")
+        tuning_plot(*tables_from_log(Path(args.from_log).read_text()), args.corner or "tt", args.plot)
+        return 0
 
     if args.corner:
         os.environ.setdefault("SIGNOFF_CORNER", args.corner)

@@ -144,3 +144,18 @@ def test_read_currents_of_every_code_and_a_missing_one():
         bands.read_currents(log.replace("i(vdac17) =", "i(vdac17) :"))
     with pytest.raises(RuntimeError):
         bands.read_currents(log.replace(f"i(vdac5) = {-55e-6:e}", f"i(vdac5) = {55e-6:e}"))
+
+
+def test_tables_from_a_bench_log_and_a_log_without_currents():
+    currents = " ".join(f"{50 + code:.2f}" for code in range(64))
+    log = (f"# DAC supply current, uA: {currents}\n"
+           "# band 63: 1.6000 GHz at fine 0, 1.4200 GHz at fine 127\n"
+           "# band 0: 0.7000 GHz at fine 0, 0.6200 GHz at fine 127\n"
+           "# band 10: periods 1000.00, 1120.00, 1059.00, 1060.00 ps at fine 0, 127, 63, 64\n")
+    f_hi, f_lo, hi, lo = bands.tables_from_log(log)
+    assert f_hi[63] == pytest.approx(1.6e9)
+    assert f_lo[0] == pytest.approx(0.62e9)
+    assert hi[10] == pytest.approx(1e9)
+    assert lo[10] == pytest.approx(1e12 / 1120)
+    with pytest.raises(ValueError):
+        bands.tables_from_log(log.replace("# DAC supply current", "# DAC current"))

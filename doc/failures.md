@@ -163,3 +163,54 @@ injected ring balances 24 LSB from the preset and LOCK rose only at 1.75 us. Loo
 vntol or reltol saved nothing, and device bypass moved the period by 0.3 %. Each time point of
 the 900-transistor deck takes about 4.3 Newton iterations at the 20 ps step that the frequency
 figures need. Best so far: 1739 CPU seconds at tt, in the signoff run on a clean clone.
+
+## Band plan
+
+**Ring core runs found no oscillation.** With REF_IN absent and INJ held low, the window's select
+latch can power up with SEL low, and the gate then holds P1 high through its INJ branch. The
+free-running core runs of grove_edge.blocks, which hold INJ low, found no oscillation at tt for
+this reason. The bands bench keeps edge_gen in its decks and holds REF_IN high at the operating
+point, so INJ is high and the close replica sets SEL, before the reference is taken low.
+
+**Starve nodes settled slowly.** Released from a stopped ring, the ring ran 2.8 % fast at first
+and took about 20 ns to come within 0.1 % of its period (band 32, tt, outside CI), because the
+starve devices' gate charge changes as they leave the triode region, and the DAC's diodes carry a
+32nd of the ring's current. The operating point of a running ring (EN high) did not converge in
+10 minutes. The bench now holds the three ring nodes at mid-supply for the operating point
+(.ic), so the starve devices start near their running current, and pulses EN once to start the
+ring. It then starts within 0.5 % and settles in about 6 ns.
+
+**Band range 2:1 with I0 of 24 units.** With I0 = 24 Ilsb the bands bench at tt (outside CI)
+gave 0.821 GHz at band 0, fine 127, and 1.644 GHz at band 63, fine 0, because the ring's
+frequency goes as the 0.6 power of the DAC's current at band 0 and the 0.36 power at band 63,
+not in proportion. I0 is now 12 units and the bias resistor is 2.1 µm long instead of 2.5 µm
+for a larger Ilsb. At ff_cold the bench (outside CI) then gave 0.636 GHz at band 0, fine 127,
+and 2.080 GHz at band 63, fine 0, with a least overlap of 56 % at band 0 (frequency steps of 3 %
+at the bottom).
+
+**Fine span 11.6 %.** With 0.505 µm varactors the fine span at the 1.0 GHz band was 11.6 % at tt
+(LSB 0.090 %). The unit is now 0.54 µm wide, which gave 12.3 % and an LSB of 0.096 % at ff_cold.
+Because the LSB may not exceed 0.1 % of f and the span is 7 bits, the span can only sit between
+about 12.0 and 12.7 %.
+
+**Held code drifts far beyond the fine span (open).** In the bands bench at tt (signoff sim, schematic) the 1.0 GHz
+code (band 14, fine 62) ran from 0.789 GHz at -40 °C and 1.71 V to 1.230 GHz at 125 °C and
+1.89 V, a drift of 44 % against the 3 to 4 % that half the fine span leaves after half a band
+step and 1 % of margin. Runs at tt outside CI split it as follows. The coarse DAC's current rises
+by a factor of 1.51 from -40 to 125 °C and by 9 % from 1.71 to 1.89 V. At a fixed current the
+ring itself runs about 6 % slower at -40 °C and 3 % faster at 125 °C than at 27 °C, and 7 %
+faster at 1.89 V than at 1.71 V. To hold the frequency, the DAC's current would have to fall by
+about 14 % from -40 to 125 °C and by about 11 % from 1.71 to 1.89 V. The beta multiplier cannot
+give that. Its current follows its resistor only weakly (a high_po resistor in place of the
+xhigh_po one, 0.3 %/K apart in temperature coefficient, moved the -40 to 125 °C ratio only from
+1.52 to 1.40), and it rises with temperature with every kit resistor. A current set by a gate
+voltage over a resistor (a mix of xhigh_po and high_po for the temperature coefficient) with a
+resistor from VDD into its resistor node for the negative supply coefficient is the candidate; it
+is not built. The fine code stays 7 bits.
+
+**Period follows the reference level (open).** With REF_IN held high and held low by a kit buffer
+and edge_gen on its own starve pair, the ring's period at the 1.0 GHz code differed by 1.27 % at
+tt (1015.0 against 1002.3 ps) and 2.70 % at ff_cold, against 0.1 %. The ring is slower with the
+reference high. edge_gen's stages no longer share the ring's starve nodes, so the likely path is
+the gate's idle INJ branch, whose pfet joins its node to the shared starved top node while INJ is
+low. This was not isolated by a run.
