@@ -10,8 +10,8 @@ XN2 PBIAS NBIAS src VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.5
 * long for low CLM and matching
 XP1 NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XP2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* 15 kOhm, sets about 3.8 uA
-XR src VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.1
+* 10 kOhm, sets Ilsb for the top band at ss_hot
+XR src VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.5
 
 * enable, minimum devices (static)
 XIP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

@@ -1,4 +1,4 @@
-* coarse_dac: I = (12 + code) x Ilsb into diode copies of the ring's starve devices
+* coarse_dac: I = (8 + code) x Ilsb into diode copies of the ring's starve devices
 
 .subckt coarse_dac VDD VSS NBIAS PBIAS B5 B4 B3 B2 B1 B0 VSN VSP VSNE VSPE
 
@@ -20,11 +20,12 @@ XDPE VSPE VSPE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.43
 * single devices of 0.5 to 16 um differ by up to 28 % in current per um, which gave
 * the 15-to-16 step twice its weight. Switches grow with their branch current.
 
-* I0, 12 units, switch always on to match the bits. The ring's frequency goes about as the
-* square root of its current (0.6 power at band 0, 0.36 at band 63), so I0 of 12 units gives
-* frequency steps of 1 to 5 % and the 3.5:1 range that 24 units could not.
-XSI0 VSP VDD n0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XCI0 n0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=12
+* I0, 8 units, switch always on to match the bits. The ring's frequency goes about as the
+* 0.65 power of its current at band 0 and the 0.36 power at band 63, so 8 units give frequency
+* steps of about 8 % at the bottom and the range of the band rows at ff_cold and ss_hot; 24
+* units gave 2:1.
+XSI0 VSP VDD n0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
+XCI0 n0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=8
 
 * B5, 32 units
 XSB5 VSP B5 nb5 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

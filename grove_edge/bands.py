@@ -28,8 +28,8 @@ F_TARGET = 1.0e9
 FINE_TOP = (1 << blocks.FINE_BITS) - 1
 FINE_MID = 1 << (blocks.FINE_BITS - 1)
 BANDS = 1 << blocks.BAND_BITS
-KNOTS = (63, 0, 31)
-FIRST_GUESS = 1.6e9
+KNOTS = (63, 0, 31, 12)
+FIRST_GUESS = 1.7e9
 DRIFT_TEMPS = (-40, 125)
 DRIFT_SUPPLIES = (1.71, 1.89)
 INTERPOLATION_LIMIT_PCT = 1.0
@@ -44,7 +44,7 @@ SETTLE_PERIODS = 2
 WINDOW_PERIODS = 4
 STEPS_A_PERIOD = 50
 GUESS_SPREAD = 1.3
-FIRST_SPREAD = 1.4
+FIRST_SPREAD = 1.45
 GOOD_SPREAD = 1.12
 DRIFT_SPREAD = 1.5
 MIN_PERIODS = 3
@@ -411,7 +411,8 @@ def measure(bench):
 
     # knot bands: a blind guess for the top one, then a power law, then the interpolation
     hi[KNOTS[0]], lo[KNOTS[0]] = bench.band_ends(KNOTS[0], FIRST_GUESS, FIRST_SPREAD)
-    hi[KNOTS[1]], lo[KNOTS[1]] = bench.band_ends(KNOTS[1], hi[KNOTS[0]] * (currents[KNOTS[1]] / currents[KNOTS[0]]) ** 0.7)
+    hi[KNOTS[1]], lo[KNOTS[1]] = bench.band_ends(KNOTS[1], 0.94 * hi[KNOTS[0]] * (currents[KNOTS[1]] / currents[KNOTS[0]]) ** 0.5,
+                                                FIRST_SPREAD)
     for band in KNOTS[2:]:
         hi[band], lo[band] = bench.band_ends(band, float(np.sqrt(table()[0][band] * table()[1][band])))
 
