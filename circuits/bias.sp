@@ -2,7 +2,7 @@
 
 .subckt bias VDD VSS EN NBIAS PBIAS
 
-* core, 3.2 uA a branch at tt
+* core, about 6 uA a branch at tt
 * seven 1/2 fingers, the coarse_dac unit; long for matching and low CLM
 XN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=7
 * K = 4

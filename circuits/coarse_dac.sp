@@ -16,7 +16,7 @@ XMNE VSPE VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 
 XDPE VSPE VSPE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 
 * Branches are built of 1/2 fingers, the finger of bias XN1, so Ilsb is one seventh
-* of the bias current (Ilsb = 0.45 uA at tt). The model bins by finger width, and
+* of the bias current (Ilsb about 0.85 uA at tt). The model bins by finger width, and
 * single devices of 0.5 to 16 um differ by up to 28 % in current per um, which gave
 * the 15-to-16 step twice its weight. Switches grow with their branch current.
 

@@ -23,7 +23,7 @@ BAND_BITS = 6
 FINE_MID = 64
 
 # free-running run: the ring is released at RELEASE and timed over PERIODS after SETTLE
-RELEASE = 1e-9
+RELEASE = 2e-9
 SETTLE = 3e-9
 PERIODS = 8
 MAX_STEP = 20e-12
@@ -75,9 +75,9 @@ def kit_cells(folder):
 
 
 def setup(folder=None):
-    """Run folder, netlists and supply at the corner that signoff (or SIGNOFF_CORNER) names."""
+    """Run folder (signoff's own where it runs the bench), netlists and supply at the corner."""
     corner, vdd = corner_settings()
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / corner).resolve()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or folder or ROOT / "build" / "blocks" / corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header, cells = netlists(folder, corner)
     return Setup(folder, header, cells, kit_cells(folder), vdd, corner)
@@ -149,18 +149,24 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * codes, divide ratio and controls through kit buffers
-{held_levels('b', band, BAND_BITS, vdd)}{held_levels('f', fine, FINE_BITS, vdd)}{held_levels('nsel', nsel, 2, vdd)}{held_levels('ctl', 0, 3, vdd)}vbias_en bias_en 0 {vdd}
+{held_levels('b', band, BAND_BITS, vdd)}{held_levels('f', fine, FINE_BITS, vdd)}{held_levels('nsel', nsel, 2, vdd)}{held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd}
+
+* One INJ pulse before the release closes the window latch, which can settle either way in
+* the operating point.
+vinj_in inj_in 0 pwl(0 0 {RELEASE / 10:g} 0 {RELEASE / 10 + 100e-12:g} {vdd} {RELEASE / 2:g} {vdd} {RELEASE / 2 + 100e-12:g} 0)
+xinj inj_in 0 0 vddd vddd inj sky130_fd_sc_hd__buf_4
+cw_inj inj 0 5f
 ven_in en_in 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd})
 xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 
 * ring core
 {instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
 {instance(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0', 'B5': 'b5', 'B4': 'b4', 'B3': 'b3', 'B2': 'b2', 'B1': 'b1', 'B0': 'b0'})}
-{instance(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en', 'INJ': 'ctl0'})}
+{instance(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'})}
 {instance(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
 
 * next stages: window with injection off, divider, sampler and out_buffer into the serializer
-{instance(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ': 'ctl0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl2', 'REF_LOST': 'ref_lost'})}
+{instance(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0', 'REF_LOST': 'ref_lost'})}
 {instance(cells, 'xdivider', 'divider', {'VDD': 'vdda', 'VSS': '0', 'CLK': 'p1', 'NSEL1': 'nsel1', 'NSEL0': 'nsel0'})}
 {instance(cells, 'xsampler', 'sampler', sampler_nets())}
 {instance(cells, 'xbuffer', 'out_buffer', {'VDD': 'vdda', 'VSS': '0', 'IN': 'p1', 'OUT': 'clk_out'})}

@@ -181,22 +181,25 @@ starve devices' gate charge changes as they leave the triode region, and the DAC
 ring. It then starts within 0.5 % and settles in about 6 ns.
 
 **Band range 2:1 with I0 of 24 units.** With I0 = 24 Ilsb the bands bench at tt (outside CI)
-gave 0.821 GHz at band 0, fine 127, and 1.644 GHz at band 63, fine 0, because the ring's
-frequency goes as the 0.6 power of the DAC's current at band 0 and the 0.36 power at band 63,
-not in proportion. I0 is now 12 units and the bias resistor is 2.1 µm long instead of 2.5 µm
-for a larger Ilsb. At ff_cold the bench (outside CI) then gave 0.636 GHz at band 0, fine 127,
-and 2.080 GHz at band 63, fine 0, with a least overlap of 56 % at band 0 (frequency steps of 3 %
-at the bottom).
+gave 0.821 GHz at band 0, fine 127, and 1.644 GHz at band 63, fine 0. The ring's frequency goes
+as the 0.6 power of the DAC's current at band 0 and the 0.36 power at band 63, not in proportion,
+so 24 units give frequency steps of 2 % down to 0.4 % but only 2:1 in range. With 12 units the
+top band reached only 1.333 GHz at ss_hot, and with 10 units and more current the bottom band
+came to 0.661 GHz at ff_cold (signoff sim runs). I0 is now 8 units and the bias resistor is
+1.5 µm long instead of 2.5 µm, for a larger Ilsb. The bottom frequency step is then about 8 %,
+which the fine span of 12 % still overlaps by 38 % at ff_cold.
 
 **Fine span 11.6 %.** With 0.505 µm varactors the fine span at the 1.0 GHz band was 11.6 % at tt
-(LSB 0.090 %). The unit is now 0.54 µm wide, which gave 12.3 % and an LSB of 0.096 % at ff_cold.
-Because the LSB may not exceed 0.1 % of f and the span is 7 bits, the span can only sit between
-about 12.0 and 12.7 %.
+(LSB 0.090 %), and with 0.54 µm it was 11.8 % at ss_hot. With 0.555 µm the LSB at ff_cold came
+to 0.1003 % of f at band 6, over 0.1 %. The unit is now 0.55 µm wide. Because the LSB may not
+exceed 0.1 % of f and the code has 7 bits, the span can only sit between 12.0 and about 12.7 %,
+and it grows towards the lower bands, where ff_cold finds its 1.0 GHz code.
 
-**Held code drifts far beyond the fine span (open).** In the bands bench at tt (signoff sim, schematic) the 1.0 GHz
-code (band 14, fine 62) ran from 0.789 GHz at -40 °C and 1.71 V to 1.230 GHz at 125 °C and
-1.89 V, a drift of 44 % against the 3 to 4 % that half the fine span leaves after half a band
-step and 1 % of margin. Runs at tt outside CI split it as follows. The coarse DAC's current rises
+**Held code drifts far beyond the fine span (open).** In the bands bench at tt (signoff sim,
+schematic) the 1.0 GHz code (band 9, fine 56) ran from 0.780 GHz at -40 °C and 1.71 V to
+1.230 GHz at 125 °C and 1.89 V, a drift of 45 % against the 3.5 % that half the fine span leaves
+after half a band step and 1 % of margin. At ss_hot it was 40 % and at ff_cold 49 %. Runs at tt
+outside CI, with I0 of 24 units at band 7, split it as follows. The coarse DAC's current rises
 by a factor of 1.51 from -40 to 125 °C and by 9 % from 1.71 to 1.89 V. At a fixed current the
 ring itself runs about 6 % slower at -40 °C and 3 % faster at 125 °C than at 27 °C, and 7 %
 faster at 1.89 V than at 1.71 V. To hold the frequency, the DAC's current would have to fall by
@@ -204,13 +207,21 @@ about 14 % from -40 to 125 °C and by about 11 % from 1.71 to 1.89 V. The beta m
 give that. Its current follows its resistor only weakly (a high_po resistor in place of the
 xhigh_po one, 0.3 %/K apart in temperature coefficient, moved the -40 to 125 °C ratio only from
 1.52 to 1.40), and it rises with temperature with every kit resistor. A current set by a gate
-voltage over a resistor (a mix of xhigh_po and high_po for the temperature coefficient) with a
-resistor from VDD into its resistor node for the negative supply coefficient is the candidate; it
-is not built. The fine code stays 7 bits.
+voltage over a resistor (a mix of xhigh_po and high_po for the temperature coefficient), with a
+resistor from VDD into its resistor node for the negative supply coefficient, is the candidate.
+It is not built, and the fine code stays 7 bits.
 
 **Period follows the reference level (open).** With REF_IN held high and held low by a kit buffer
-and edge_gen on its own starve pair, the ring's period at the 1.0 GHz code differed by 1.27 % at
-tt (1015.0 against 1002.3 ps) and 2.70 % at ff_cold, against 0.1 %. The ring is slower with the
-reference high. edge_gen's stages no longer share the ring's starve nodes, so the likely path is
-the gate's idle INJ branch, whose pfet joins its node to the shared starved top node while INJ is
-low. This was not isolated by a run.
+and edge_gen on its own starve pair, the ring's period at the 1.0 GHz code differed by 1.28 % at
+tt (1018.5 against 1005.5 ps), 0.51 % at ss_hot and 2.87 % at ff_cold, against 0.1 %. The ring
+is slower with the reference high. edge_gen's stages no longer share the ring's starve nodes, so
+the likely path is the gate's idle INJ branch, whose pfet joins its node to the shared starved
+top node while INJ is low.
+
+**Bench over its CPU time (open).** The bands bench took 236, 402 and 287 CPU seconds at tt,
+ss_hot and ff_cold in the signoff sim runs, on a machine shared by eight simulations, against 3
+minutes a corner. Each transient run of the ring core costs about 1.5 CPU seconds a simulated
+nanosecond here, and the bench makes 11 or 12 of them (four knot bands, the neighbouring pair,
+the fine run with the reference levels, four drift corners). A run whose ring falls outside the
+frequency it expects is run again, which cost one run at ss_hot. Its minutes in the signoff
+configuration are 20.
