@@ -24,11 +24,14 @@ XCNE VSS VSNE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 p
 XCPE VDD VSPE VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=5
 
 * Branches are built of 1/2 fingers, the finger of bias XN1, so Ilsb is one seventh
-* of the bias current (Ilsb = 0.45 uA at tt). The model bins by finger width, and
+* of the bias current (Ilsb about 0.85 uA at tt). The model bins by finger width, and
 * single devices of 0.5 to 16 um differ by up to 28 % in current per um, which gave
 * the 15-to-16 step twice its weight. Switches grow with their branch current.
 
-* I0, 8 units, switch always on to match the bits
+* I0, 8 units, switch always on to match the bits. The ring's frequency goes about as the
+* 0.65 power of its current at band 0 and the 0.36 power at band 63, so 8 units give frequency
+* steps of about 8 % at the bottom and the range of the band rows at ff_cold and ss_hot; 24
+* units gave 2:1.
 XSI0 VSP VDD n0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XCI0 n0 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=8
 
