@@ -3,10 +3,13 @@
 .subckt out_buffer VDD VSS IN OUT
 
 * input stage
-* pfet 11.6 uA/um and nfet 32.9 uA/um at |VGS| = |VDS| = 0.9 V, so a 2.86:1 width ratio puts
-* the threshold at VDD/2 (tables/pfet_01v8_l0.15.csv, tables/nfet_01v8_l0.15.csv)
-XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum width, 0.76 fF/um Cgg, tables/nfet_01v8_l0.15.csv
-XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1 $ threshold at VDD/2, 0.96 fF/um Cgg, tables/pfet_01v8_l0.15.csv
+* The starved ring swings P1 from about 0.02 to 1.5 V at every corner, nearly a triangle, so
+* P1 is high only 39 to 45 % of a cycle at VDD/2 but 50 % at its own mid-swing of 0.76 V.
+* The trip point sits there: 0.84 x 4.9 uA/um at VGS 0.77 V against 1.6 x 4.1 uA/um at
+* VSG 1.03 V (tables/nfet_01v8_l0.3.csv, tables/pfet_01v8_l0.3.csv). P1 moves 100 mV in
+* 5 % of a cycle, so L is 0.3 for matching: minimum devices spread the duty by 2.6 % rms.
+XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ trip point at P1's mid-swing
+XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ 1.9:1 to the nfet, trip point 0.77 V
 cw_n1 N1 VSS 0.5f $ wire, 5 um
 
 * taper
