@@ -17,10 +17,10 @@ F_TARGET = 1.0e9
 BAND_LOW, BAND_HIGH = 16, 48
 
 # duty run: the ring is released at blocks.RELEASE, CLK_OUT is timed from SETTLE on
-SETTLE = 6e-9
-CYCLES = 12
+SETTLE = 4e-9
+CYCLES = 10
 STOP = blocks.RELEASE + SETTLE + (CYCLES + 2) / F_TARGET
-MAX_STEP = 5e-12
+MAX_STEP = 10e-12
 TIMEOUT = 30 * 60
 
 
@@ -93,19 +93,35 @@ def edges(t, v, low, high, start=None):
 
 
 def mismatch_codes(setup, report):
-    """Band for the target from bands 16 and 48 at mid fine code, two core runs in all.
+    """Band nearest the target at mid fine code from three core runs, for a mismatch sample.
 
-    A mismatch sample takes its codes this way instead of the full search, which costs about
-    a minute of core runs, because the duty barely moves with the exact code. The duty run
-    prints the frequency that these codes give.
+    A sample takes its codes this way instead of the full search, which costs about a minute of
+    core runs, because the duty barely moves with the exact code. Bands 16 and 48 give a first
+    guess, and one run there narrows it to the band between the guess and the end on the
+    target's side. The duty run prints the frequency that these codes give.
     """
-    low = blocks.free_frequency(setup, BAND_LOW, blocks.FINE_MID)
-    high = blocks.free_frequency(setup, BAND_HIGH, blocks.FINE_MID)
-    report(f"ring core at band {BAND_LOW}: {low / 1e9:.4f} GHz, band {BAND_HIGH}: {high / 1e9:.4f} GHz")
-    if not 0 < low < high:
-        raise RuntimeError(f"band {BAND_HIGH} runs at {high / 1e9:.4f} GHz, not above band {BAND_LOW} at {low / 1e9:.4f} GHz")
-    band = BAND_LOW + (BAND_HIGH - BAND_LOW) * (F_TARGET - low) / (high - low)
-    return min(max(int(round(band)), 0), 63), blocks.FINE_MID
+    fine = blocks.FINE_MID
+    measured = {band: blocks.free_frequency(setup, band, fine) for band in (BAND_LOW, BAND_HIGH)}
+    if not 0 < measured[BAND_LOW] < measured[BAND_HIGH]:
+        raise RuntimeError(f"band {BAND_HIGH} runs at {measured[BAND_HIGH] / 1e9:.4f} GHz, "
+                           f"not above band {BAND_LOW} at {measured[BAND_LOW] / 1e9:.4f} GHz")
+
+    def between(low, high):
+        share = (F_TARGET - measured[low]) / (measured[high] - measured[low])
+        return min(max(int(round(low + (high - low) * share)), 0), 63)
+
+    guess = between(BAND_LOW, BAND_HIGH)
+    if guess not in measured:
+        measured[guess] = blocks.free_frequency(setup, guess, fine)
+        if measured[guess] <= 0:
+            raise RuntimeError(f"the ring stops at band {guess}, fine {fine}")
+        if measured[guess] > F_TARGET and guess > BAND_LOW:
+            guess = between(BAND_LOW, guess)
+        elif measured[guess] < F_TARGET and guess < BAND_HIGH:
+            guess = between(guess, BAND_HIGH)
+    for band in sorted(measured):
+        report(f"ring core at band {band}, fine {fine}: {measured[band] / 1e9:.4f} GHz")
+    return guess, fine
 
 
 def duty_deck(setup, band, fine):
@@ -176,7 +192,7 @@ def main():
     else:
         band, fine, _ = blocks.find_codes(setup, F_TARGET, report)
     report(f"codes for {F_TARGET / 1e9:g} GHz at {setup.corner}: band {band}, fine {fine}"
-           + (" (mismatch sample: band from two core runs, mid fine code)" if mismatch else ""))
+           + (" (mismatch sample: band from three core runs at mid fine code)" if mismatch else ""))
 
     deck = setup.folder / "duty.sp"
     deck.write_text(duty_deck(setup, band, fine))
