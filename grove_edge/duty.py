@@ -186,6 +186,7 @@ def main():
         print(f"# {line}", flush=True)
 
     setup = blocks.setup()
+    # signoff sets a seed only for a mismatch sample
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     if mismatch:
         band, fine = mismatch_codes(setup, report)

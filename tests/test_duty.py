@@ -128,3 +128,22 @@ def test_bench_fails_on_a_missing_wave(tmp_path):
     np.savetxt(path, np.zeros((4, 3)), header="time v(clk_out) i(vbuffer)", comments="")
     with pytest.raises(KeyError):
         duty.measure(path, VDD)
+
+
+def concave_bands(setup, band, fine):
+    """Free-running frequency that flattens towards the top bands, as the ring's does."""
+    return 0.6e9 + 0.02e9 * band - 0.00015e9 * band ** 2
+
+
+def test_mismatch_codes_land_near_the_target(monkeypatch):
+    monkeypatch.setattr(duty.blocks, "free_frequency", concave_bands)
+    band, fine = duty.mismatch_codes(None, lambda line: None)
+    nearest = min(range(64), key=lambda b: abs(concave_bands(None, b, 64) - duty.F_TARGET))
+    assert abs(band - nearest) <= 1
+    assert fine == 64
+
+
+def test_mismatch_codes_fail_on_a_stopped_ring(monkeypatch):
+    monkeypatch.setattr(duty.blocks, "free_frequency", lambda setup, band, fine: 0.0)
+    with pytest.raises(RuntimeError, match="not above"):
+        duty.mismatch_codes(None, lambda line: None)
