@@ -217,3 +217,46 @@ counts the held EARLY as a sign, and in the logic bench the fine code moved by o
 before the restart (model, reference loss of 300 cycles). The codes hold for the whole gap, and
 the restart that follows calibrates again, so we left it. Taking REF_LOST unsynchronised into
 the filter would let a late edge of that flag corrupt the integral.
+
+## Output buffer and duty bench
+
+**CLK_OUT high 40 % of a cycle.** The starved ring swings P1 from about 0.02 to 1.5 V at every
+corner in a near triangle, so P1 is high for only 39 % (ff_cold) to 45 % (ss_hot) of a cycle at
+VDD/2. The old buffer tripped at VDD/2 and passed this on: 40.1 % at tt, with P1 recorded from a
+ring core run at 1.0 GHz (band 22, fine 71, schematic) and played into the buffer and the
+serializer load. A triangle is high for half its period at its own mid-swing whatever its two
+slopes, and P1 crossed 50 % at about 0.74 V at all three corners. The first stage now trips at
+0.77 V (nfet 0.84/0.3 µm, pfet 1.6/0.3 µm), and the same recorded waves gave 50.2 % at tt and
+ff_cold and 50.3 % at ss_hot. The ring's own rise and fall are unchanged, so the trip point
+must follow P1's swing if the ring is resized.
+
+**First stage mismatch.** P1 moves 100 mV in 5 % of a cycle, so the trip point has to match to
+about 20 mV. With minimum devices at the same ratio, 8 mismatch samples of the buffer alone on
+the recorded P1 spread the duty by 2.6 % rms (46.4 to 54.0 %). At L = 0.3 µm and four times the
+area, 10 such samples gave 0.8 % rms. Mismatch in every block of the duty bench's deck widens
+that to about 1.2 % rms (below).
+
+**Ring parked in the core runs.** The window latch can settle open in the operating point, and
+the first ring core deck held INJ low, so the window never closed and the ring stayed parked
+with P1 high at every corner. The core deck now closes it with one INJ pulse before the
+release.
+
+**Ring period still moving.** In the tt duty run the free period grew from 977 ps at 2 ns after
+the release to 1019 ps at 18 ns, still about 1 ps a cycle at the end. The code search times 8
+periods from 3 ns after the release, so its codes come out about 1 % fast (it found 0.9998 GHz
+where the duty run measured 0.990 GHz later). The duty moved only from 49.7 to 50.0 % over the
+same cycles, and the bench prints the frequency of its own run.
+
+The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER --samples 0 -j 1`,
+schematic, codes from the full search) printed:
+
+| Corner | duty_pct | Cycles, least and most | P1 at VDD/2 | Frequency | Rise, fall (10 to 90 %) | Buffer power |
+|---|---|---|---|---|---|---|
+| tt | 49.95 % | 49.82 to 50.03 % | 41.5 % | 0.990 GHz | 69, 56 ps | 0.25 mW |
+| ss_hot | 50.01 % | 49.94 to 50.06 % | 44.4 % | 0.998 GHz | 84, 77 ps | 0.23 mW |
+| ff_cold | 49.87 % | 49.73 to 49.96 % | 38.9 % | 0.992 GHz | 59, 45 ps | 0.27 mW |
+
+The tt row comes from a run with 12 cycles from 6 ns after the release and a 5 ps step; ss_hot
+and ff_cold from the present 10 cycles from 4 ns and a 10 ps step. In the same tt run the 20
+mismatch samples gave 47.0 to 51.5 % (σ 1.2 %), each at the band that a short search found for
+it (bands 14 to 34 at mid fine code, 0.98 to 1.03 GHz).
