@@ -4,10 +4,11 @@
 
 * input stage
 * The starved ring swings P1 from about 0.02 to 1.5 V at every corner, nearly a triangle, so
-* P1 is high only 39 to 45 % of a cycle at VDD/2 but 50 % at its own mid-swing of 0.76 V.
-* The trip point sits there: 0.84 x 4.9 uA/um at VGS 0.77 V against 1.6 x 4.1 uA/um at
-* VSG 1.03 V (tables/nfet_01v8_l0.3.csv, tables/pfet_01v8_l0.3.csv). P1 moves 100 mV in
-* 5 % of a cycle, so L is 0.3 for matching: minimum devices spread the duty by 2.6 % rms.
+* P1 is above VDD/2 for only 39 to 45 % of a cycle but above its own mid-swing (about 0.75 V)
+* for half of it, whatever its two slopes. The trip point sits there: 0.84 x 6.6 uA/um at
+* VGS 0.77 V equals 1.6 x 3.4 uA/um at VSG 1.03 V (tables/nfet_01v8_l0.3.csv,
+* tables/pfet_01v8_l0.3.csv). P1 moves 100 mV in 5 % of a cycle, so L is 0.3 for matching.
+* Minimum devices at this ratio spread the duty by 2.6 % rms over mismatch.
 XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ trip point at P1's mid-swing
 XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ 1.9:1 to the nfet, trip point 0.77 V
 cw_n1 N1 VSS 0.5f $ wire, 5 um
