@@ -8,7 +8,7 @@
 * for half of it, whatever its two slopes. The trip point sits there: 0.84 x 6.6 uA/um at
 * VGS 0.77 V equals 1.6 x 3.4 uA/um at VSG 1.03 V (tables/nfet_01v8_l0.3.csv,
 * tables/pfet_01v8_l0.3.csv). P1 moves 100 mV in 5 % of a cycle, so L is 0.3 for matching.
-* Minimum devices at this ratio spread the duty by 2.6 % rms over mismatch.
+* Minimum devices with the same trip point spread the duty by 2.6 % rms over mismatch.
 XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ trip point at P1's mid-swing
 XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ 1.9:1 to the nfet, trip point 0.77 V
 cw_n1 N1 VSS 0.5f $ wire, 5 um
