@@ -231,10 +231,10 @@ ff_cold and 50.3 % at ss_hot. The ring's own rise and fall are unchanged, so the
 must follow P1's swing if the ring is resized.
 
 **First stage mismatch.** P1 moves 100 mV in 5 % of a cycle, so the trip point has to match to
-about 20 mV. With minimum devices (0.42/0.15 µm each) and the same trip point, 8 mismatch samples of the buffer alone on
-the recorded P1 spread the duty by 2.6 % rms (46.4 to 54.0 %). At L = 0.3 µm and four times the
-area, 10 such samples gave 0.8 % rms. Mismatch in every block of the duty bench's deck widens
-that to about 1.2 % rms (below).
+about 20 mV. With minimum devices (0.42/0.15 µm each) and the same trip point, 8 mismatch
+samples of the buffer alone on the recorded P1 spread the duty by 2.6 % rms (46.4 to 54.0 %).
+With the present first stage (four and eight times those areas), 10 such samples gave 0.8 % rms.
+Mismatch in every block of the duty bench's deck widens that to about 1.2 % rms (below).
 
 **Ring parked in the core runs.** The window latch can settle open in the operating point, and
 the first ring core deck held INJ low, so the window never closed and the ring stayed parked
