@@ -247,16 +247,17 @@ periods from 3 ns after the release, so its codes come out about 1 % fast (it fo
 where the duty run measured 0.990 GHz later). The duty moved only from 49.7 to 50.0 % over the
 same cycles, and the bench prints the frequency of its own run.
 
-The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER --samples 0 -j 1`,
-schematic, codes from the full search) printed:
+The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER -j 1`, schematic,
+codes from the full search, 10 cycles from 4 ns after the release, 10 ps step) printed:
 
 | Corner | duty_pct | Cycles, least and most | P1 at VDD/2 | Frequency | Rise, fall (10 to 90 %) | Buffer power |
 |---|---|---|---|---|---|---|
-| tt | 49.95 % | 49.82 to 50.03 % | 41.5 % | 0.990 GHz | 69, 56 ps | 0.25 mW |
+| tt | 49.88 % | 49.71 to 49.98 % | 41.5 % | 0.997 GHz | 70, 56 ps | 0.25 mW |
 | ss_hot | 50.01 % | 49.94 to 50.06 % | 44.4 % | 0.998 GHz | 84, 77 ps | 0.23 mW |
 | ff_cold | 49.87 % | 49.73 to 49.96 % | 38.9 % | 0.992 GHz | 59, 45 ps | 0.27 mW |
 
-The tt row comes from a run with 12 cycles from 6 ns after the release and a 5 ps step; ss_hot
-and ff_cold from the present 10 cycles from 4 ns and a 10 ps step. In the same tt run the 20
-mismatch samples gave 47.0 to 51.5 % (σ 1.2 %), each at the band that a short search found for
-it (bands 14 to 34 at mid fine code, 0.98 to 1.03 GHz).
+The tt run also ran 4 mismatch samples (`--samples 4`), which gave 47.02 to 51.15 %, each at the
+band that its own short search found (bands 15 to 24 at mid fine code, 0.994 to 1.009 GHz). An
+earlier tt run with 12 cycles from 6 ns and a 5 ps step printed 49.95 % and ran the 20 samples
+of row duty_cycle_mismatch, on several cores at once and with the band of the first ten taken
+from two core runs instead of three. They gave 47.0 to 51.5 % (σ 1.2 %) at bands 14 to 34.
