@@ -241,11 +241,11 @@ the first ring core deck held INJ low, so the window never closed and the ring s
 with P1 high at every corner. The core deck now closes it with one INJ pulse before the
 release.
 
-**Ring period still moving.** In the tt duty run the free period grew from 977 ps at 2 ns after
-the release to 1019 ps at 18 ns, still about 1 ps a cycle at the end. The code search times 8
-periods from 3 ns after the release, so its codes come out about 1 % fast (it found 0.9998 GHz
-where the duty run measured 0.990 GHz later). The duty moved only from 49.7 to 50.0 % over the
-same cycles, and the bench prints the frequency of its own run.
+**Ring period still moving.** In the first tt duty run (to 20 ns) the free period grew from 977
+ps at 2 ns after the release to 1019 ps at 18 ns, still about 1 ps a cycle at the end. The code
+search times 8 periods from 3 ns after the release, so its codes come out about 1 % fast (it
+found 0.9998 GHz where the duty run measured 0.990 GHz later). The duty moved only from 49.7 to
+50.0 % over the same cycles, and the bench prints the frequency of its own run.
 
 The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER -j 1`, schematic,
 codes from the full search, 10 cycles from 4 ns after the release, 10 ps step) printed:
