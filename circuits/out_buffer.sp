@@ -9,8 +9,8 @@
 * VGS 0.76 V equals 1.4 x 3.6 uA/um at VSG 1.04 V (tables/nfet_01v8_l0.3.csv,
 * tables/pfet_01v8_l0.3.csv). P1 moves 100 mV in 5 % of a cycle, so L is 0.3 for matching.
 * Minimum devices with the same trip point spread the duty by 2.6 % rms over mismatch.
-* The pfet is a little narrower than the tables' balance at 0.75 V because slow and cold
-* (band 62) P1 crosses 50 % lower, at 0.63 V.
+* A 1.6 um pfet put tt at 49.9 % but slow and cold at 45.7 %, where P1 crosses 50 % at 0.63 V,
+* so the pfet is 1.4 um and every corner moves up about 1 %.
 XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ trip point at P1's mid-swing
 XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ 1.7:1 to the nfet, trip point 0.76 V
 cw_n1 N1 VSS 0.5f $ wire, 5 um
