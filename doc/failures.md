@@ -225,9 +225,9 @@ corner in a near triangle, so P1 is high for only 39 % (ff_cold) to 45 % (ss_hot
 VDD/2. The old buffer tripped at VDD/2 and passed this on: 40.1 % at tt, with P1 recorded from a
 ring core run at 1.0 GHz (band 22, fine 71, schematic) and played into the buffer and the
 serializer load. A triangle is high for half its period at its own mid-swing whatever its two
-slopes, and P1 crossed 50 % at about 0.74 V at all three corners. The first stage now trips at
-0.77 V (nfet 0.84/0.3 µm, pfet 1.6/0.3 µm), and the same recorded waves gave 50.2 % at tt and
-ff_cold and 50.3 % at ss_hot. The ring's own rise and fall are unchanged, so the trip point
+slopes, and P1 crossed 50 % at about 0.74 V at all three corners. A first stage that trips at
+0.77 V (nfet 0.84/0.3 µm, pfet 1.6/0.3 µm) gave 50.2 % at tt and ff_cold and 50.3 % at ss_hot
+with the same recorded waves. The ring's own rise and fall are unchanged, so the trip point
 must follow P1's swing if the ring is resized.
 
 **First stage mismatch.** P1 moves 100 mV in 5 % of a cycle, so the trip point has to match to
@@ -248,16 +248,19 @@ found 0.9998 GHz where the duty run measured 0.990 GHz later). The duty moved on
 50.0 % over the same cycles, and the bench prints the frequency of its own run.
 
 The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER -j 1`, schematic,
-codes from the full search, 10 cycles from 4 ns after the release, 10 ps step) printed:
+codes from the full search, 10 cycles from 4 ns after the release, 10 ps step) printed with the
+present buffer:
 
 | Corner | duty_pct | Cycles, least and most | P1 at VDD/2 | Frequency | Rise, fall (10 to 90 %) | Buffer power |
 |---|---|---|---|---|---|---|
-| tt | 49.88 % | 49.71 to 49.98 % | 41.5 % | 0.997 GHz | 70, 56 ps | 0.25 mW |
-| ss_hot | 50.01 % | 49.94 to 50.06 % | 44.4 % | 0.998 GHz | 84, 77 ps | 0.23 mW |
-| ff_cold | 49.87 % | 49.73 to 49.96 % | 38.9 % | 0.992 GHz | 59, 45 ps | 0.27 mW |
+| tt | 50.99 % | 50.84 to 51.08 % | 41.6 % | 0.997 GHz | 70, 57 ps | 0.25 mW |
+| ss_hot | 51.40 % | 51.34 to 51.45 % | 44.4 % | 0.998 GHz | 84, 77 ps | 0.23 mW |
+| ff_cold | 50.77 % | 50.62 to 50.87 % | 38.9 % | 0.992 GHz | 58, 45 ps | 0.27 mW |
 
-The tt run also ran 4 mismatch samples (`--samples 4`), which gave 47.02 to 51.15 %, each at the
-band that its own short search found (bands 15 to 24 at mid fine code, 0.994 to 1.009 GHz). An
-earlier tt run with 12 cycles from 6 ns and a 5 ps step printed 49.95 % and ran the 20 samples
-of row duty_cycle_mismatch, on several cores at once and with the band of the first ten taken
-from two core runs instead of three. They gave 47.0 to 51.5 % (σ 1.2 %) at bands 14 to 34.
+The tt run also ran 4 mismatch samples (`--samples 4`), which gave 48.14 to 52.31 %, each at the
+band that its own short search found (bands 15 to 23 at mid fine code, 0.997 to 1.010 GHz). The
+20 samples of row duty_cycle_mismatch were run once, with the earlier 1.6 µm pfet, on several
+cores at once because the run was not held to one, and with the band of the first ten taken from
+two core runs instead of three. They gave 47.0 to 51.5 % (σ 1.2 %) at bands 14 to 34. The same
+four seeds moved from 47.02 to 51.15 % with that pfet to 48.14 to 52.31 % with the present one,
+so the 20 should now lie about 1 % higher, but they were not run again.
