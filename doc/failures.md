@@ -247,6 +247,14 @@ search times 8 periods from 3 ns after the release, so its codes come out about 
 found 0.9998 GHz where the duty run measured 0.990 GHz later). The duty moved only from 49.7 to
 50.0 % over the same cycles, and the bench prints the frequency of its own run.
 
+**Slow and cold.** At the crossings of the specification's ranges the first stage at 1.6 µm gave
+45.67 % slow and cold (ss process, 1.71 V, -40 °C, `--corner ss_hot --at temp=-40`) and 51.85 %
+fast and hot at low supply (ff, 1.71 V, 125 °C, `--corner ff_cold --at temp=125 --at vdd=1.71`).
+Slow and cold the ring needs band 62 for 1.0 GHz and P1 crosses 50 % at 0.63 V instead of about
+0.74 V, so the triangle no longer holds there. The pfet went to 1.4 µm, which lifts every case
+by about 1 %, and the same two runs then printed 46.88 % and 53.02 %. These crossings are not
+rows of the configuration.
+
 The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER -j 1`, schematic,
 codes from the full search, 10 cycles from 4 ns after the release, 10 ps step) printed with the
 present buffer:
