@@ -101,7 +101,7 @@ def mismatch_codes(setup, report):
     target's side. The duty run prints the frequency that these codes give.
     """
     fine = blocks.FINE_MID
-    measured = {band: blocks.free_frequency(setup, band, fine) for band in (BAND_LOW, BAND_HIGH)}
+    measured = {band: blocks.free_frequency(setup, band, fine, blocks.SETTLE_SHORT) for band in (BAND_LOW, BAND_HIGH)}
     if not 0 < measured[BAND_LOW] < measured[BAND_HIGH]:
         raise RuntimeError(f"band {BAND_HIGH} runs at {measured[BAND_HIGH] / 1e9:.4f} GHz, "
                            f"not above band {BAND_LOW} at {measured[BAND_LOW] / 1e9:.4f} GHz")
@@ -112,7 +112,7 @@ def mismatch_codes(setup, report):
 
     guess = between(BAND_LOW, BAND_HIGH)
     if guess not in measured:
-        measured[guess] = blocks.free_frequency(setup, guess, fine)
+        measured[guess] = blocks.free_frequency(setup, guess, fine, blocks.SETTLE_SHORT)
         if measured[guess] <= 0:
             raise RuntimeError(f"the ring stops at band {guess}, fine {fine}")
         if measured[guess] > F_TARGET and guess > BAND_LOW:

@@ -130,7 +130,7 @@ def test_bench_fails_on_a_missing_wave(tmp_path):
         duty.measure(path, VDD)
 
 
-def concave_bands(setup, band, fine):
+def concave_bands(setup, band, fine, settle=None):
     """Free-running frequency that flattens towards the top bands, as the ring's does."""
     return 0.6e9 + 0.02e9 * band - 0.00015e9 * band ** 2
 
@@ -144,6 +144,6 @@ def test_mismatch_codes_land_near_the_target(monkeypatch):
 
 
 def test_mismatch_codes_fail_on_a_stopped_ring(monkeypatch):
-    monkeypatch.setattr(duty.blocks, "free_frequency", lambda setup, band, fine: 0.0)
+    monkeypatch.setattr(duty.blocks, "free_frequency", lambda setup, band, fine, settle=None: 0.0)
     with pytest.raises(RuntimeError, match="not above"):
         duty.mismatch_codes(None, lambda line: None)
