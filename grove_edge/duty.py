@@ -98,10 +98,12 @@ def mismatch_codes(setup, report):
     A sample takes its codes this way instead of the full search, which costs about a minute of
     core runs, because the duty barely moves with the exact code. Bands 16 and 48 give a first
     guess, and one run there narrows it to the band between the guess and the end on the
-    target's side. The duty run prints the frequency that these codes give.
+    target's side. All three are short runs, as find_codes uses for the band, and the duty run
+    prints the frequency that these codes give.
     """
     fine = blocks.FINE_MID
-    measured = {band: blocks.free_frequency(setup, band, fine, blocks.SETTLE_SHORT) for band in (BAND_LOW, BAND_HIGH)}
+    measured = {band: blocks.free_frequency(setup, band, fine, blocks.SETTLE_SHORT)
+                for band in (BAND_LOW, BAND_HIGH)}
     if not 0 < measured[BAND_LOW] < measured[BAND_HIGH]:
         raise RuntimeError(f"band {BAND_HIGH} runs at {measured[BAND_HIGH] / 1e9:.4f} GHz, "
                            f"not above band {BAND_LOW} at {measured[BAND_LOW] / 1e9:.4f} GHz")
