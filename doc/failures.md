@@ -164,7 +164,6 @@ vntol or reltol saved nothing, and device bypass moved the period by 0.3 %. Each
 the 900-transistor deck takes about 4.3 Newton iterations at the 20 ps step that the frequency
 figures need. Best so far: 1739 CPU seconds at tt, in the signoff run on a clean clone.
 
-<<<<<<< HEAD
 ## Logic and model
 
 **Model hung on a DIV edge.** The first model placed DIV edges by rounding the ring's phase,
@@ -415,7 +414,7 @@ by about 38 ps at ss_hot, where EARLY flipped between fine 48 and 49 (correction
 +35.3 ps) while the spur was still falling at fine 51 (-32.3 dBc), a miss of the one-LSB rule
 (window runs with the first trim, doc/window_runs.md). S2's lumped load was trimmed again, and
 D and C then rose within 1 ps of each other in free cycles at tt (window run at fine 44, 50 ns).
-=======
+
 ## Band plan
 
 **Ring core runs found no oscillation.** With REF_IN absent and INJ held low, the window's select
@@ -477,4 +476,58 @@ nanosecond here, and the bench makes 11 or 12 of them (four knot bands, the neig
 the fine run with the reference levels, four drift corners). A run whose ring falls outside the
 frequency it expects is run again, which cost one run at ss_hot. Its minutes in the signoff
 configuration are 20.
->>>>>>> bands
+
+## Output buffer and duty bench
+
+**CLK_OUT high 40 % of a cycle.** The starved ring swings P1 from about 0.02 to 1.5 V at every
+corner in a near triangle, so P1 is high for only 39 % (ff_cold) to 45 % (ss_hot) of a cycle at
+VDD/2. The old buffer tripped at VDD/2 and passed this on: 40.1 % at tt, with P1 recorded from a
+ring core run at 1.0 GHz (band 22, fine 71, schematic) and played into the buffer and the
+serializer load. A triangle is high for half its period at its own mid-swing whatever its two
+slopes, and P1 crossed 50 % at about 0.74 V at all three corners. A first stage that trips at
+0.77 V (nfet 0.84/0.3 µm, pfet 1.6/0.3 µm) gave 50.2 % at tt and ff_cold and 50.3 % at ss_hot
+with the same recorded waves. The ring's own rise and fall are unchanged, so the trip point
+must follow P1's swing if the ring is resized.
+
+**First stage mismatch.** P1 moves 100 mV in 5 % of a cycle, so the trip point has to match to
+about 20 mV. With minimum devices (0.42/0.15 µm each) and the same trip point, 8 mismatch
+samples of the buffer alone on the recorded P1 spread the duty by 2.6 % rms (46.4 to 54.0 %).
+With the present first stage (four and eight times those areas), 10 such samples gave 0.8 % rms.
+Mismatch in every block of the duty bench's deck widens that to about 1.2 % rms (below).
+
+**Ring parked in the core runs.** The window latch can settle open in the operating point, and
+the first ring core deck held INJ low, so the window never closed and the ring stayed parked
+with P1 high at every corner. The core deck now closes it with one INJ pulse before the
+release.
+
+**Ring period still moving.** In the first tt duty run (to 20 ns) the free period grew from 977
+ps at 2 ns after the release to 1019 ps at 18 ns, still about 1 ps a cycle at the end. The code
+search times 8 periods from 3 ns after the release, so its codes come out about 1 % fast (it
+found 0.9998 GHz where the duty run measured 0.990 GHz later). The duty moved only from 49.7 to
+50.0 % over the same cycles, and the bench prints the frequency of its own run.
+
+**Slow and cold.** At the crossings of the specification's ranges the first stage at 1.6 µm gave
+45.67 % slow and cold (ss process, 1.71 V, -40 °C, `--corner ss_hot --at temp=-40`) and 51.85 %
+fast and hot at low supply (ff, 1.71 V, 125 °C, `--corner ff_cold --at temp=125 --at vdd=1.71`).
+Slow and cold the ring needs band 62 for 1.0 GHz and P1 crosses 50 % at 0.63 V instead of about
+0.74 V, so the triangle no longer holds there. The pfet went to 1.4 µm, which lifts every case
+by about 1 %, and the same two runs then printed 46.88 % and 53.02 %. These crossings are not
+rows of the configuration.
+
+The duty bench (`signoff sim signoff/grove_edge.toml duty --corner CORNER -j 1`, schematic,
+codes from the full search, 10 cycles from 4 ns after the release, 10 ps step) printed with the
+present buffer:
+
+| Corner | duty_pct | Cycles, least and most | P1 at VDD/2 | Frequency | Rise, fall (10 to 90 %) | Buffer power |
+|---|---|---|---|---|---|---|
+| tt | 50.99 % | 50.84 to 51.08 % | 41.6 % | 0.997 GHz | 70, 57 ps | 0.25 mW |
+| ss_hot | 51.40 % | 51.34 to 51.45 % | 44.4 % | 0.998 GHz | 84, 77 ps | 0.23 mW |
+| ff_cold | 50.77 % | 50.62 to 50.87 % | 38.9 % | 0.992 GHz | 58, 45 ps | 0.27 mW |
+
+The tt run also ran 4 mismatch samples (`--samples 4`), which gave 48.14 to 52.31 %, each at the
+band that its own short search found (bands 15 to 23 at mid fine code, 0.997 to 1.010 GHz). The
+20 samples of row duty_cycle_mismatch were run once, with the earlier 1.6 µm pfet, on several
+cores at once because the run was not held to one, and with the band of the first ten taken from
+two core runs instead of three. They gave 47.0 to 51.5 % (σ 1.2 %) at bands 14 to 34. The same
+four seeds moved from 47.02 to 51.15 % with that pfet to 48.14 to 52.31 % with the present one,
+so the 20 should now lie about 1 % higher, but they were not run again.
