@@ -163,3 +163,36 @@ injected ring balances 24 LSB from the preset and LOCK rose only at 1.75 us. Loo
 vntol or reltol saved nothing, and device bypass moved the period by 0.3 %. Each time point of
 the 900-transistor deck takes about 4.3 Newton iterations at the 20 ps step that the frequency
 figures need. Best so far: 1739 CPU seconds at tt, in the signoff run on a clean clone.
+
+## Window, hand-over and loss of reference
+
+**Window latch open with injection off.** The window latch (SEL and its NAND partner) has no
+state of its own at the operating point. In the ring core deck with INJ held low it settled open,
+the gate followed INJ and the ring never started, so every core run of the code search read 0 Hz.
+SEL's NAND now takes INJ_EN and the REF_LOST latch together, so the window is held closed
+whenever injection is off and whenever REF_LOST is set. Closing early is harmless: the gate
+returns to P3 at the same level as INJ, and a late close only stretches P1 high.
+
+**Timeout stretched the lost cycle by 1.1 ns.** With eight starved stages of about 1 d each the
+timeout set REF_LOST 1.13 ns after the window opened, and P1 stayed high for 1.57 ns against
+its own 0.42 ns. In a refloss run at tt (outside CI, codes held at band 22, fine 70) that one
+stretch moved the mean frequency of the first 50-cycle block after the reference stopped low by
+2.2 %, alone over the specification's 2 %. Four stages set REF_LOST 0.74 ns after the opening,
+P1 is high for 1.17 ns and the stretch costs about 1.5 % of that block (refloss run at tt outside
+CI, band 22, fine 49). Four stages is the plan's 4 d; an INJ edge 520 ps after the opening, the
+latest that the loop runs have shown, still reaches the timeout gate before the fourth stage does.
+
+**Ring core codes about 2.5 % fast (open).** The ring core runs of the code search time eight
+periods from 3 ns after the release. The starve bias VSP then still moves by about 20 mV with a
+time constant of about 10 ns, and the period grows from 978 ps to 1025 ps over 40 ns (core deck
+at band 22, fine 70, tt, outside CI). The search therefore finds codes that run at about
+0.975 GHz once settled. In the top cell the free ring at the same codes settles to 1018 ps with
+the reference held low and 1032 ps with it held high, so each injection advances the ring by
+150 to 200 ps and cuts the injected cycle. This sets the short pulses of the handover and refloss
+runs at tt, and about 1.9 to 3.2 % of their frequency deviation.
+
+**Ring period follows the reference level (open).** At held codes the top cell's free ring runs
+about 1.4 % slower while the reference (and INJ) is high than while it is low, and the change
+settles over about 8 ns after each reference edge. This is the fault that the plan's edge_gen
+starve mirrors were meant to remove; it is still there with the present gate, edge_gen and
+sampler.
