@@ -160,7 +160,9 @@ XWTO wlate injb w wtob VDD VSS window_nand3
 XGC TC injd1 wb tcinjb VDD VSS window_nand3
 XGCI tcinjb tcinj VDD VSS window_inv
 XGF tcinj ckb ck VDD VSS guard VDD VSS window_flop $ clocked by the rising edge of P1
-XGDI guard gdb VDD VSS window_inv
+* The flop keeps its last decision for a ring cycle, so a decision taken just before LOSS_CLR
+* set REF_LOST again as the clear ended. It counts only outside the waiting mode.
+XGDI guard wb gdb VDD VSS window_nand2
 
 * REF_LOST latch, set only while injection is enabled, cleared by LOSS_CLR
 XANY tob wtob gdb any VDD VSS window_nand3
@@ -171,14 +173,14 @@ XLB lost clrb lostb VDD VSS window_nand2
 XLO lostb REF_LOST VDD VSS window_inv wn=0.84 wp=1.68
 
 * waiting mode: set while injection is off and by LOSS_CLR, cleared when the close replica
-* fires in the waiting window
+* fires while the arming flops are set. The clear ends only when w has fallen and reset the
+* flops, so it always completes. A clear timed by SELB and two gates lasted 190 ps, and with one
+* more gate on wb the latch no longer flipped and every later window was a waiting one.
 XWS INJ_EN clrb wset VDD VSS window_nand2
 XWSI wset wsetb VDD VSS window_inv
 XW wsetb wb w VDD VSS window_nand2
 XWB w wclrb wb VDD VSS window_nand2
-XSD1 SELB selbdb VDD VSS window_inv $ SELB falls one gate after the close, so the clear
-XSD2 selbdb selbd VDD VSS window_inv $ takes it two gates late for a full pulse
-XWCL w selbd close wclrb VDD VSS window_nand3
+XWCL w sync2 close wclrb VDD VSS window_nand3
 
 * arming on a falling INJ edge once injection is enabled, then two flops on P1
 XWE w INJ_EN waitb VDD VSS window_nand2
