@@ -179,8 +179,22 @@ its own 0.42 ns. In a refloss run at tt (outside CI, codes held at band 22, fine
 stretch moved the mean frequency of the first 50-cycle block after the reference stopped low by
 2.2 %, alone over the specification's 2 %. Four stages set REF_LOST 0.74 ns after the opening,
 P1 is high for 1.17 ns and the stretch costs about 1.5 % of that block (refloss run at tt outside
-CI, band 22, fine 49). Four stages is the plan's 4 d; an INJ edge 520 ps after the opening, the
-latest that the loop runs have shown, still reaches the timeout gate before the fourth stage does.
+CI, band 22, fine 49). Four stages is the plan's 4 d.
+
+**REF_LOST set again after LOSS_CLR.** In the refloss run at tt (signoff sim) the reference came
+back after the missing edge while REF_LOST held the window closed. The guard flop took TC with
+INJ high at a P1 rise 0.1 ns before LOSS_CLR and, being clocked by P1 only, kept that decision
+for a ring cycle. REF_LOST was cleared and set again 0.13 ns after LOSS_CLR ended, so the loop
+never locked again. The guard's output now counts only outside the waiting mode, which LOSS_CLR
+sets at once.
+
+**Waiting mode never cleared.** The waiting mode was cleared by a pulse from the close replica
+and SELB delayed by two gates, 190 ps long. With one more gate on wb (the guard fix above) the
+latch no longer flipped, every later window was again a waiting window and the ring was parked
+for 4.5 ns in every reference cycle (run at tt outside CI). The clear now comes from the close
+replica while the arming flops are set, and lasts until w has fallen and reset those flops, so it
+cannot end early. The flops are set only between a falling INJ edge in waiting mode and the
+next rising one, so INJ_EN rising while INJ is high does not clear the waiting mode.
 
 **Ring core codes about 2.5 % fast (open).** The ring core runs of the code search time eight
 periods from 3 ns after the release. The starve bias VSP then still moves by about 20 mV with a
