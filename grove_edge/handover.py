@@ -2,9 +2,9 @@
 
 Run by signoff as bench handover, or by `python -m grove_edge.handover --corner tt` outside it.
 The band and fine code for 1.0 GHz come from short ring-core runs (blocks.find_codes). One deck
-then holds 13 hand-overs in a row. Each one drops INJ_EN for 4 ns after an injection, pulses
-LOSS_CLR, raises INJ_EN 1.5 ns before a falling reference edge and keeps it through the waiting
-window and the first ordinary window. While INJ_EN is low the ring runs free from the phase of its
+then holds 13 hand-overs in a row. Each one drops INJ_EN 2 ns after an injection for about 3 ns,
+pulses LOSS_CLR, raises INJ_EN 1.5 ns before a falling reference edge and keeps it through the
+waiting window and the first ordinary window. While INJ_EN is low the ring runs free from the phase of its
 last injection, and the next falling edge comes 6 + j/12 ring periods after it, so hand-overs 1
 to 12 arm at 12 phases a twelfth of a ring period apart (hand-over 0 starts from the free ring).
 INJ_EN rises at the same offset from that edge, so it sweeps the ring cycle too.
