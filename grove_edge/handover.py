@@ -184,11 +184,23 @@ def handover_figures(w, vdd, schedule, ring_period, report):
 
 
 def codes(setup, given, report):
-    """Band and fine code for 1.0 GHz, searched unless a design run names them."""
-    if not given:
-        return blocks.find_codes(setup, F_TARGET, report)
-    band, fine = given
-    return band, fine, {(band, fine): blocks.free_frequency(setup, band, fine)}
+    """Band, fine code for 1.0 GHz and the ring core's period there, searched unless a design run names the codes.
+
+    The search need not have run its last fine code, so the period is then interpolated between
+    the two nearest fine codes that it ran in the same band (the period is nearly linear in it).
+    """
+    if given:
+        band, fine = given
+        return band, fine, 1 / blocks.free_frequency(setup, band, fine)
+    band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
+    if (band, fine) in measured:
+        return band, fine, 1 / measured[band, fine]
+    ran = sorted((abs(code - fine), code) for (at, code), frequency in measured.items() if at == band and frequency > 0)
+    if len(ran) < 2:
+        raise RuntimeError(f"the code search ran fewer than two fine codes in band {band}")
+    (_, first), (_, second) = ran[:2]
+    first_period, second_period = 1 / measured[band, first], 1 / measured[band, second]
+    return band, fine, first_period + (second_period - first_period) * (fine - first) / (second - first)
 
 
 def main(argv=None):
@@ -207,9 +219,8 @@ def main(argv=None):
     def report(line):
         print(f"# {line}", flush=True)
 
-    band, fine, measured = codes(setup, args.codes, report)
-    ring_period = 1 / measured[band, fine]
-    report(f"band {band}, fine {fine}: ring core at {measured[band, fine] / 1e9:.4f} GHz")
+    band, fine, ring_period = codes(setup, args.codes, report)
+    report(f"band {band}, fine {fine}: ring core at {1e-9 / ring_period:.4f} GHz")
 
     schedule = Schedule(ring_period)
     vdd = setup.vdd

@@ -183,8 +183,8 @@ def main(argv=None):
     def report(line):
         print(f"# {line}", flush=True)
 
-    band, fine, measured = handover.codes(setup, args.codes, report)
-    report(f"band {band}, fine {fine}: ring core at {measured[band, fine] / 1e9:.4f} GHz")
+    band, fine, ring_period = handover.codes(setup, args.codes, report)
+    report(f"band {band}, fine {fine}: ring core at {1e-9 / ring_period:.4f} GHz")
 
     schedule = Schedule(args.free_cycles)
     vdd = setup.vdd
