@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from grove_edge import blocks, handover, refloss
+
+
+def test_handover_phases_a_twelfth_apart():
+    period = 1.013e-9
+    schedule = handover.Schedule(period)
+    assert len(schedule.arming) == handover.PHASES + 1
+    rises = np.array([rise for rise, _ in schedule.reference])
+    phases = []
+    for arming in schedule.arming[1:]:
+        last_injection = rises[rises < arming][-1]
+        phases.append(((arming - last_injection) / period) % 1)
+    assert phases == pytest.approx([index / 12 for index in range(12)], abs=1e-9)
+    # INJ_EN rises before each arming edge and falls after the first ordinary edge
+    for (start, stop), arming in zip(schedule.enable, schedule.arming):
+        assert arming - start == pytest.approx(handover.ENABLE_LEAD)
+        assert stop - arming == pytest.approx(15e-9 + handover.DISABLE)
+
+
+def test_refloss_cases_in_order():
+    schedule = refloss.Schedule(100)
+    names = [case.name for case in schedule.cases]
+    assert names == ["missing", "stop_high", "stop_low"]
+    rises = np.array([rise for rise, _ in schedule.reference])
+    missing, high, low = schedule.cases
+    # no rising edge within half a cycle of the missing one, but one 10 ns later
+    assert np.min(np.abs(rises - missing.first_missing)) > 5e-9
+    assert np.min(np.abs(rises - missing.first_missing - 10e-9)) < 1e-12
+    # the reference is high from the last edge of stop_high until it returns
+    pulse = [pair for pair in schedule.reference if pair[0] == pytest.approx(high.last_edge)][0]
+    assert pulse[1] - pulse[0] > 100e-9 and high.until < pulse[1]
+    # nothing after the last falling edge of stop_low
+    assert max(fall for _, fall in schedule.reference) == pytest.approx(low.last_edge)
+    assert schedule.stop > low.until > low.last_edge + 100e-9
+
+
+def test_codes_period_from_neighbours(monkeypatch):
+    measured = {(22, 64): 1.0076e9, (22, 127): 0.9539e9, (22, 73): 0.9995e9, (21, 64): 0.9895e9}
+    monkeypatch.setattr(blocks, "find_codes", lambda setup, target, report: (22, 72, measured))
+    band, fine, period = handover.codes(None, None, print)
+    # between fine 64 (992.46 ps) and 73 (1000.50 ps), eight ninths of the way
+    assert (band, fine) == (22, 72)
+    assert period == pytest.approx(1 / 1.0076e9 + (1 / 0.9995e9 - 1 / 1.0076e9) * 8 / 9, rel=1e-9)
+
+
+def test_codes_need_two_fine_codes(monkeypatch):
+    measured = {(22, 64): 1.0076e9, (21, 64): 0.9895e9}
+    monkeypatch.setattr(blocks, "find_codes", lambda setup, target, report: (22, 70, measured))
+    with pytest.raises(RuntimeError):
+        handover.codes(None, None, print)
