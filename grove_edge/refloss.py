@@ -61,8 +61,8 @@ class Schedule:
         self.clear = [(4.5e-9, 5.5e-9)]
         self.enable = [(6.5e-9, np.inf)]
         self.cases = []
-        # two cycles spare, so that the last block is whole
-        free = (free_cycles + 2) / F_TARGET
+        # room for a ring up to 5 % slow and two cycles spare, so that the last block is whole
+        free = (free_cycles + 2) / (0.95 * F_TARGET)
 
         # hand-over at 13 ns, then LOCKED_CYCLES ordinary windows
         rise = 13e-9
