@@ -121,8 +121,9 @@ XS P1 go setb VDD VSS window_set
 XQ setb SEL q VDD VSS window_nand2 wn=1 wp=4 $ wide pfet, q rises as soon as setb falls
 XQB q closeb enl SEL VDD VSS window_fast_nand3 wn=6 wp=6 $ 30 fF: ring selects, SELB inverter, wire
 * The latch has no state of its own at the operating point, and with INJ held low it stayed
-* open and parked the ring for good. Injection off or REF_LOST now hold it closed.
-XEN INJ_EN lostb enlb VDD VSS window_nand2
+* open and parked the ring for good. Injection off or REF_LOST now hold it closed. The timeout
+* also closes it here, without waiting for the REF_LOST latch.
+XEN INJ_EN lostb tob enlb VDD VSS window_nand3
 XENI enlb enl VDD VSS window_inv wn=0.84 wp=1.68
 XQI SEL SELB VDD VSS window_inv wn=3 wp=6 $ 25 fF of ring selects and wire, about 40 ps behind SEL
 cw_sel SEL VSS 5f $ wire
@@ -135,13 +136,15 @@ XR2 rep1 rep2 VDD VSS window_inv wn=0.84 wp=1.68
 XR3 rep2 closeb VDD VSS window_inv wn=2 wp=4 $ 14 fF: XQB and XR4
 XR4 closeb close VDD VSS window_inv
 
-* timeout: open for about 4 d with no reference edge, four starved stages of about 1 d each.
-* Eight stages held P1 high for 1.57 ns at a lost edge, a 1.1 ns stretch that alone moved the
-* mean frequency of a 50-cycle block by 2.3 %.
+* timeout: open for about 5 d with no reference edge, six starved stages. With four, a reference
+* edge 1.2 d late reached the gate 0.46 ns after the opening and the timeout had already fired;
+* with eight, P1 stayed high for 1.57 ns at a lost edge, a 1.1 ns stretch of the ring.
 XT1 SELB to1 VDD VSS VSN VSP window_stage
 XT2 to1 to2 VDD VSS VSN VSP window_stage
 XT3 to2 to3 VDD VSS VSN VSP window_stage
-XT4 to3 to4 VDD VSS VSN VSP window_stage
+XT4 to3 to4a VDD VSS VSN VSP window_stage
+XT5 to4a to5 VDD VSS VSN VSP window_stage
+XT6 to5 to4 VDD VSS VSN VSP window_stage
 XTO to4 SELB injb wb tob VDD VSS window_nand4
 
 * waiting timeout, about 8 ns of kit resistor and MOS gate
