@@ -173,13 +173,17 @@ SEL's NAND now takes INJ_EN and the REF_LOST latch together, so the window is he
 whenever injection is off and whenever REF_LOST is set. Closing early is harmless: the gate
 returns to P3 at the same level as INJ, and a late close only stretches P1 high.
 
-**Timeout stretched the lost cycle by 1.1 ns.** With eight starved stages of about 1 d each the
+**Timeout stretched the lost cycle by 1.1 ns.** With eight starved stages of about 0.7 d each the
 timeout set REF_LOST 1.13 ns after the window opened, and P1 stayed high for 1.57 ns against
 its own 0.42 ns. In a refloss run at tt (outside CI, codes held at band 22, fine 70) that one
 stretch moved the mean frequency of the first 50-cycle block after the reference stopped low by
-2.2 %, alone over the specification's 2 %. Four stages set REF_LOST 0.74 ns after the opening,
-P1 is high for 1.17 ns and the stretch costs about 1.5 % of that block (refloss run at tt outside
-CI, band 22, fine 49). Four stages is the plan's 4 d.
+2.2 %, alone over the specification's 2 %. Four stages were too few: in a run at tt with a
+reference step 200 ps (1.2 d) late the edge reached the gate 0.46 ns after the opening, the
+timeout had already fired and REF_LOST was set in lock. The timeout now has six stages and also
+closes the window directly, not only through the REF_LOST latch. Runs at tt outside CI: steps of
+200 ps and then 300 ps late were both taken (edges 0.46 and 0.57 ns after the opening), and at
+a missing edge P1 is high for 1.21 ns, a stretch of about 0.78 ns or 1.6 % of a 50-cycle block.
+That leaves 0.4 % of the specification's 2 % for the held code's own offset.
 
 **REF_LOST set again after LOSS_CLR.** In the refloss run at tt (signoff sim) the reference came
 back after the missing edge while REF_LOST held the window closed. The guard flop took TC with
