@@ -125,7 +125,7 @@ XQB q closeb enl SEL VDD VSS window_fast_nand3 wn=6 wp=6 $ 30 fF: ring selects, 
 * also closes it here, without waiting for the REF_LOST latch.
 XEN INJ_EN lostb tob enlb VDD VSS window_nand3
 XENI enlb enl VDD VSS window_inv wn=0.84 wp=1.68
-XQI SEL SELB VDD VSS window_inv wn=3 wp=6 $ 25 fF of ring selects and wire, about 40 ps behind SEL
+XQI SEL SELB VDD VSS window_inv wn=3 wp=6 $ 25 fF of ring selects and wire; 57 ps behind SEL at tt
 cw_sel SEL VSS 5f $ wire
 cw_selb SELB VSS 5f $ wire
 
