@@ -155,6 +155,7 @@ def handover_figures(w, vdd, schedule, ring_period, report):
     changes, overlaps, closes = pulses.select_overlaps(t, w["v(xge.sel)"], w["v(xge.selb)"], mid)
 
     worst = np.inf
+    missed = []
     for index, ((start, stop), arming) in enumerate(zip(schedule.enable, schedule.arming)):
         armed = inj_falls[np.abs(inj_falls - arming) < 1e-9]
         before = p1_rises[p1_rises < armed[0]] if armed.size else np.array([])
@@ -165,8 +166,7 @@ def handover_figures(w, vdd, schedule, ring_period, report):
         taken = [edge for edge in inj_rises if start < edge < stop
                  and any(open_ < edge < close for open_, close in spans)]
         if len(taken) < 2:
-            raise RuntimeError(f"hand-over {index}: {len(taken)} injected reference edges while INJ_EN was high, "
-                               "the waiting window and the first ordinary window must both take one")
+            missed.append(f"hand-over {index} took {len(taken)}")
 
         inside = [pulse for pulse in clk if pulse.start + pulse.width > start and pulse.start < stop]
         pct, pulse = pulses.shortest_pulse_pct(inside, 1 / F_TARGET)
@@ -180,6 +180,9 @@ def handover_figures(w, vdd, schedule, ring_period, report):
                + (f", SEL and SELB both high {opening.min() * 1e12:.1f} to {opening.max() * 1e12:.1f} ps at openings"
                   if opening.size else "")
                + (f", {closing.min() * 1e12:.1f} to {closing.max() * 1e12:.1f} ps at closes" if closing.size else ""))
+    if missed:
+        raise RuntimeError(f"{', '.join(missed)} reference edges inside a window while INJ_EN was high; "
+                           "the waiting window and the first ordinary window must both take one")
     return worst, overlaps, closes
 
 
