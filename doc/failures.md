@@ -214,3 +214,13 @@ about 1.4 % slower while the reference (and INJ) is high than while it is low, a
 settles over about 8 ns after each reference edge. This is the fault that the plan's edge_gen
 starve mirrors were meant to remove; it is still there with the present gate, edge_gen and
 sampler.
+
+**Window opens too late at ss_hot (open).** In the handover run at ss_hot (signoff sim) the
+window opened 267 ps (1.6 d) after P1's rise, through the set stage, the latch NAND and the
+three-high pull-down of SEL into about 45 fF. The codes of the search left the ring about 2 %
+slow there too, so INJ rose 228 ps after P1's rise, before the window opened, in the first
+ordinary window of all 13 hand-overs. The gate then switched to an INJ that was already high and
+pulled P1 down at the opening instead of at the reference edge. With balanced codes the edge
+would come about 450 ps after P1's rise, but the early side of the capture range is then only
+about 1.1 d against the plan's 1.2 d. A faster opening (a wider SEL pull-down, or a set stage
+clocked from P3's fall one stage earlier) is not built yet.
