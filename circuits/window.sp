@@ -119,8 +119,13 @@ XS P1 go setb VDD VSS window_set
 * moment, and at the close, with both inputs high, both pull-down branches do. With SELB
 * leading at the opening the gate lost its pull-up and P1 stalled mid-rise.
 XQ setb SEL q VDD VSS window_nand2 wn=1 wp=4 $ wide pfet, q rises as soon as setb falls
-XQB q closeb lostb SEL VDD VSS window_fast_nand3 wn=6 wp=6 $ 30 fF: ring selects, SELB inverter, wire
-XQI SEL SELB VDD VSS window_inv wn=3 wp=6 $ 25 fF of ring selects and wire, about 40 ps behind SEL
+XQB q closeb enl SEL VDD VSS window_fast_nand3 wn=6 wp=6 $ 30 fF: ring selects, SELB inverter, wire
+* The latch has no state of its own at the operating point, and with INJ held low it stayed
+* open and parked the ring for good. Injection off or REF_LOST now hold it closed. The timeout
+* also closes it here, without waiting for the REF_LOST latch.
+XEN INJ_EN lostb tob enlb VDD VSS window_nand3
+XENI enlb enl VDD VSS window_inv wn=0.84 wp=1.68
+XQI SEL SELB VDD VSS window_inv wn=3 wp=6 $ 25 fF of ring selects and wire; 57 ps behind SEL at tt
 cw_sel SEL VSS 5f $ wire
 cw_selb SELB VSS 5f $ wire
 
@@ -131,16 +136,15 @@ XR2 rep1 rep2 VDD VSS window_inv wn=0.84 wp=1.68
 XR3 rep2 closeb VDD VSS window_inv wn=2 wp=4 $ 14 fF: XQB and XR4
 XR4 closeb close VDD VSS window_inv
 
-* timeout: open for about 4 d with no reference edge. A light stage takes about 0.45 d, so
-* eight; with four the timeout fired 400 ps after the opening and cut off an early ring.
+* timeout: open for about 5 d with no reference edge, six starved stages. With four, a reference
+* edge 1.2 d late reached the gate 0.46 ns after the opening and the timeout had already fired;
+* with eight, P1 stayed high for 1.57 ns at a lost edge, a 1.1 ns stretch of the ring.
 XT1 SELB to1 VDD VSS VSN VSP window_stage
 XT2 to1 to2 VDD VSS VSN VSP window_stage
 XT3 to2 to3 VDD VSS VSN VSP window_stage
 XT4 to3 to4a VDD VSS VSN VSP window_stage
 XT5 to4a to5 VDD VSS VSN VSP window_stage
-XT6 to5 to6 VDD VSS VSN VSP window_stage
-XT7 to6 to7 VDD VSS VSN VSP window_stage
-XT8 to7 to4 VDD VSS VSN VSP window_stage
+XT6 to5 to4 VDD VSS VSN VSP window_stage
 XTO to4 SELB injb wb tob VDD VSS window_nand4
 
 * waiting timeout, about 8 ns of kit resistor and MOS gate
@@ -159,7 +163,9 @@ XWTO wlate injb w wtob VDD VSS window_nand3
 XGC TC injd1 wb tcinjb VDD VSS window_nand3
 XGCI tcinjb tcinj VDD VSS window_inv
 XGF tcinj ckb ck VDD VSS guard VDD VSS window_flop $ clocked by the rising edge of P1
-XGDI guard gdb VDD VSS window_inv
+* The flop keeps its last decision for a ring cycle, so a decision taken just before LOSS_CLR
+* set REF_LOST again as the clear ended. It counts only outside the waiting mode.
+XGDI guard wb gdb VDD VSS window_nand2
 
 * REF_LOST latch, set only while injection is enabled, cleared by LOSS_CLR
 XANY tob wtob gdb any VDD VSS window_nand3
@@ -170,14 +176,14 @@ XLB lost clrb lostb VDD VSS window_nand2
 XLO lostb REF_LOST VDD VSS window_inv wn=0.84 wp=1.68
 
 * waiting mode: set while injection is off and by LOSS_CLR, cleared when the close replica
-* fires in the waiting window
+* fires while the arming flops are set. The clear ends only when w has fallen and reset the
+* flops, so it always completes. A clear timed by SELB and two gates lasted 190 ps, and with one
+* more gate on wb the latch no longer flipped and every later window was a waiting one.
 XWS INJ_EN clrb wset VDD VSS window_nand2
 XWSI wset wsetb VDD VSS window_inv
 XW wsetb wb w VDD VSS window_nand2
 XWB w wclrb wb VDD VSS window_nand2
-XSD1 SELB selbdb VDD VSS window_inv $ SELB falls one gate after the close, so the clear
-XSD2 selbdb selbd VDD VSS window_inv $ takes it two gates late for a full pulse
-XWCL w selbd close wclrb VDD VSS window_nand3
+XWCL w sync2 close wclrb VDD VSS window_nand3
 
 * arming on a falling INJ edge once injection is enabled, then two flops on P1
 XWE w INJ_EN waitb VDD VSS window_nand2

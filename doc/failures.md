@@ -531,3 +531,64 @@ cores at once because the run was not held to one, and with the band of the firs
 two core runs instead of three. They gave 47.0 to 51.5 % (σ 1.2 %) at bands 14 to 34. The same
 four seeds moved from 47.02 to 51.15 % with that pfet to 48.14 to 52.31 % with the present one,
 so the 20 should now lie about 1 % higher, but they were not run again.
+
+## Window, hand-over and loss of reference
+
+**Window latch open with injection off.** The window latch (SEL and its NAND partner) has no
+state of its own at the operating point. In the ring core deck with INJ held low it settled open,
+the gate followed INJ and the ring never started, so every core run of the code search read 0 Hz.
+SEL's NAND now takes INJ_EN and the REF_LOST latch together, so the window is held closed
+whenever injection is off and whenever REF_LOST is set. Closing early is harmless: the gate
+returns to P3 at the same level as INJ, and a late close only stretches P1 high.
+
+**Timeout stretched the lost cycle by 1.1 ns.** With eight starved stages of about 0.7 d each the
+timeout set REF_LOST 1.13 ns after the window opened, and P1 stayed high for 1.57 ns against
+its own 0.42 ns. In a refloss run at tt (outside CI, codes held at band 22, fine 70) that one
+stretch moved the mean frequency of the first 50-cycle block after the reference stopped low by
+2.2 %, alone over the specification's 2 %. Four stages were too few: in a run at tt with a
+reference step 200 ps (1.2 d) late the edge reached the gate 0.46 ns after the opening, the
+timeout had already fired and REF_LOST was set in lock. The timeout now has six stages and also
+closes the window directly, not only through the REF_LOST latch. Runs at tt outside CI: steps of
+200 ps and then 300 ps late were both taken (edges 0.46 and 0.57 ns after the opening), and at
+a missing edge P1 is high for 1.21 ns, a stretch of about 0.78 ns or 1.6 % of a 50-cycle block.
+That leaves 0.4 % of the specification's 2 % for the held code's own offset.
+
+**REF_LOST set again after LOSS_CLR.** In the refloss run at tt (signoff sim) the reference came
+back after the missing edge while REF_LOST held the window closed. The guard flop took TC with
+INJ high at a P1 rise 0.1 ns before LOSS_CLR and, being clocked by P1 only, kept that decision
+for a ring cycle. REF_LOST was cleared and set again 0.13 ns after LOSS_CLR ended, so the loop
+never locked again. The guard's output now counts only outside the waiting mode, which LOSS_CLR
+sets at once.
+
+**Waiting mode never cleared.** The waiting mode was cleared by a pulse from the close replica
+and SELB delayed by two gates, 190 ps long. With one more gate on wb (the guard fix above) the
+latch no longer flipped, every later window was again a waiting window and the ring was parked
+for 4.5 ns in every reference cycle (run at tt outside CI). The clear now comes from the close
+replica while the arming flops are set, and lasts until w has fallen and reset those flops, so it
+cannot end early. The flops are set only between a falling INJ edge in waiting mode and the
+next rising one, so INJ_EN rising while INJ is high does not clear the waiting mode.
+
+**Ring core codes about 2.5 % fast (open).** The ring core runs of the code search time eight
+periods from 3 ns after the release. The starve bias VSP then still moves by about 20 mV with a
+time constant of about 10 ns, and the period grows from 978 ps to 1025 ps over 40 ns (core deck
+at band 22, fine 70, tt, outside CI). The search therefore finds codes that run at about
+0.975 GHz once settled. In the top cell the free ring at the same codes settles to 1018 ps with
+the reference held low and 1032 ps with it held high, so each injection advances the ring by
+150 to 200 ps and cuts the injected cycle. This sets the short pulses of the handover and refloss
+runs at tt, and about 1.9 to 3.2 % of their frequency deviation.
+
+**Ring period follows the reference level (open).** At held codes the top cell's free ring runs
+about 1.4 % slower while the reference (and INJ) is high than while it is low, and the change
+settles over about 8 ns after each reference edge. This is the fault that the plan's edge_gen
+starve mirrors were meant to remove; it is still there with the present gate, edge_gen and
+sampler.
+
+**Window opens too late at ss_hot (open).** In the handover run at ss_hot (signoff sim) the
+window opened 267 ps (1.6 d) after P1's rise, through the set stage, the latch NAND and the
+three-high pull-down of SEL into about 45 fF. The codes of the search left the ring about 2 %
+slow there too, so INJ rose 228 ps after P1's rise, before the window opened, in the first
+ordinary window of all 13 hand-overs. The gate then switched to an INJ that was already high and
+pulled P1 down at the opening instead of at the reference edge. With balanced codes the edge
+would come about 450 ps after P1's rise, but the early side of the capture range is then only
+about 1.1 d against the plan's 1.2 d. A faster opening (a wider SEL pull-down, or a set stage
+clocked from P3's fall one stage earlier) is not built yet.
