@@ -29,7 +29,7 @@ build/rtl/grove_edge_logic.vvp: $(RTL)
 
 # the transistor loop at tt, with its lock plot
 loop: models
-	$(PYTHON) -m grove_edge.loop --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
+	$(PYTHON) -m grove_edge.loop --whole --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
 
 # each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md
 crossings: models

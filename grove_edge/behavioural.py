@@ -1,4 +1,9 @@
-"""Development deck: behavioural ring, divider, window and sampler around the logic in d_cosim."""
+"""Behavioural ring, divider, window and sampler around the logic in d_cosim.
+
+`make behavioural` runs the development deck as drawn. The loop bench runs the same deck as its
+settling run, with the ring fitted to the ring core runs at its corner and the loop bench's
+reference.
+"""
 import argparse
 import subprocess
 import sys
@@ -14,6 +19,54 @@ SOURCES = [ROOT / "benches" / "behavioural" / "top.sv", ROOT / "benches" / "beha
     ROOT / name for name in loop.RTL]
 VDD = 1.8
 
+# the deck's ring: 1.0 GHz at fine 64 with this stage current and 0.1 % of it a fine LSB
+ISTAGE = 100.9e-6
+KFINE = 0.001
+MID = 64
+SAVED = ["v(p1)", "v(p3)", "v(inj)", "v(sel)", "v(lock)", "v(early)", "v(inj_en)", "v(clk50)",
+         "v(f6)", "v(f5)", "v(f4)", "v(f3)", "v(f2)", "v(f1)", "v(f0)"]
+
+
+def compile_top(folder, parameters=None):
+    vvp = folder / "behavioural_top.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "behavioural_top", "-o", str(vvp)]
+                   + [f"-Pbehavioural_top.{name}={value}" for name, value in (parameters or {}).items()]
+                   + [str(source) for source in SOURCES], check=True)
+    return vvp
+
+
+def fitted_stage(code, hz, fine_gain):
+    """Stage current and fine factor that give hz at code and the measured relative gain per LSB.
+
+    The deck's frequency goes as istage / (1 + kfine * code); fine_gain is negative, because a
+    higher code loads the ring more.
+    """
+    if not fine_gain < 0 or not hz > 0:
+        raise ValueError(f"fitting needs a negative fine gain and a frequency, not {fine_gain} and {hz}")
+    kfine = -fine_gain / (1 + fine_gain * code)
+    istage = ISTAGE * (1 + kfine * code) / (1 + KFINE * MID) * hz / 1e9
+    return istage, kfine
+
+
+def fitted_deck(istage, kfine, vdd, edges, stop):
+    """The development deck with its ring fitted, the loop bench's reference and run length."""
+    lines = []
+    for line in DECK.read_text().splitlines():
+        if line.startswith(".param vdd="):
+            line = f".param vdd={vdd:g}"
+        elif line.startswith(".param istage="):
+            line = f".param istage={istage:.6g}"
+        elif line.startswith(".param kfine="):
+            line = f".param kfine={kfine:.6g}"
+        elif line.startswith("vref "):
+            line = f"vref ref 0 pwl({loop.reference_pwl(vdd, edges)})"
+        elif line.startswith("tran "):
+            line = f"tran 5p {stop:g} 0 5p"
+        elif line.startswith("wrdata "):
+            line = f"wrdata loop.txt {' '.join(SAVED)}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -22,8 +75,7 @@ def main(argv=None):
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    subprocess.run(["iverilog", "-g2012", "-s", "behavioural_top", "-o", str(folder / "behavioural_top.vvp")]
-                   + [str(source) for source in SOURCES], check=True)
+    compile_top(folder)
     spice.run(DECK, folder)
 
     w = waves.read_wrdata(folder / "loop.txt")

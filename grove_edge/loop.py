@@ -1,7 +1,14 @@
-"""Loop bench: band and fine code for 1.0 GHz from short runs, then the whole transistor loop.
+"""Loop bench: band and fine code for 1.0 GHz from short runs, then the loop at the corner.
+
+The whole transistor loop with the logic (`--whole`, the run of `make loop`) takes over 30 CPU
+minutes a corner on a loaded machine, so the bench runs the specification's two runs in its place:
+a settling run of the behavioural deck with its ring fitted to this corner's ring core runs, and
+a run of the whole analog deck on transistors with the codes held at the 1.0 GHz code, started
+in lock, which steps the reference phase by 100 ps after 20 locked cycles. Each figure names
+its run.
 
 Run by signoff as bench loop (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set),
-or by `make loop` at one corner with the kit's models and the project's circuits.
+or at one corner with the kit's models and the project's circuits.
 """
 import argparse
 import math
@@ -43,6 +50,13 @@ HOLD = 1e-6
 MAX_STEP = 20e-12
 COMPARED_EDGES = 8
 UPDATE_SETTLE = 3e-9  # the logic's outputs settle within this after CLK50 rises
+
+# held run: handed over through the waiting window within about 50 ns, then 20 locked cycles
+# before the phase step and COMPARED_EDGES after it
+HELD_STEP_EDGE = 26
+HELD_SPAN = 200e-9
+HELD_WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(early)", "v(ref_lost)", "i(vdda)"]
+DECISION_DELAY = 5e-9  # EARLY is read half a reference period after the injection it judged
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
@@ -272,49 +286,191 @@ def updates(w, vdd):
     return rises[keep], code[index[keep]].astype(float)
 
 
-def compare_with_model(w, vdd, edges, params, band, preset, folder):
-    """step_agreement_pct and fstep_agreement_pct of the transistor run against the model."""
+def phase_step_agreement(w, vdd, edges, params, band, fine, step_edge, folder, held=False):
+    """step_agreement_pct of a transistor run against the model over the edges after the phase step.
+
+    With held, the model's filter gains are zero, as the codes of a held run are.
+    """
     from grove_edge import model
 
     correction, phase = transistor_responses(w, vdd, edges)
-    scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
-                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
-                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE)
+    scenario = model.Scenario(n=N, start="track", band=band, fine=fine, cycles=edges.size,
+                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=step_edge,
+                              logic_parameters={"RESET_INTEGRAL_GAIN": 0, "RESET_PROPORTIONAL_GAIN": 0} if held else {})
     trace = model.simulate(params, scenario, folder)
+    return step_agreement(phase, correction, trace, edges.size, step_edge)
 
-    # Output phases against the reference without the phase step: the model's phase_ps is taken
-    # against the nominal period, which the frequency step has left, so both sides are first
-    # taken against their own reference edges.
-    before = slice(PHASE_STEP_EDGE - COMPARED_EDGES, PHASE_STEP_EDGE)
-    after = slice(PHASE_STEP_EDGE, PHASE_STEP_EDGE + COMPARED_EDGES)
+
+def step_agreement(phase, correction, trace, count, step_edge):
+    # The model's phase_ps is taken against the nominal period, so both sides are taken against
+    # their own level before the step.
+    before = slice(step_edge - COMPARED_EDGES, step_edge)
+    after = slice(step_edge, step_edge + COMPARED_EDGES)
     cycle = np.arange(len(trace.phase_ps))
     nominal_ps = 1e12 / F_REF
     model_phase = (np.asarray(trace.phase_ps, dtype=float)
                    - (np.asarray(trace.time_s) * 1e12 - (cycle + 1.5) * nominal_ps))
-    stepped = PHASE_STEP * 1e12 * (np.arange(edges.size) >= PHASE_STEP_EDGE)
+    stepped = PHASE_STEP * 1e12 * (np.arange(count) >= step_edge)
     phase = phase + stepped
     model_phase = model_phase + stepped[:model_phase.size]
-    step = measure.step_agreement_pct(phase[after] - np.mean(phase[before]), correction[after],
+    return measure.step_agreement_pct(phase[after] - np.mean(phase[before]), correction[after],
                                       model_phase[after] - np.mean(model_phase[before]),
                                       np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
 
-    # A settling time that can't be found leaves fstep_agreement_pct unprinted, so its row fails.
+
+def frequency_step_agreement(w, vdd, edges, params, band, preset, folder):
+    """fstep_agreement_pct of a loop run (with its logic) against the model, None where no
+    settling time is found, so that the row fails."""
+    from grove_edge import model
+
+    scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
+                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
+                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE)
+    trace = model.simulate(params, scenario, folder)
     update_times, codes = updates(w, vdd)
     model_times = np.asarray(trace.time_s)[FREQUENCY_STEP_EDGE % 2::2]
     model_codes = np.asarray(trace.fine, dtype=float)[FREQUENCY_STEP_EDGE % 2::2]
     try:
-        transistor_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
+        run_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
         model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[FREQUENCY_STEP_EDGE])
     except ValueError as error:
         report_line(f"no settling time after the frequency step: {error}")
-        return step, None
-    report_line(f"fine code settled {transistor_settling * 1e9:.0f} ns after the frequency step on transistors, "
+        return None, trace
+    report_line(f"fine code settled {run_settling * 1e9:.0f} ns after the frequency step in the run, "
                 f"{model_settling * 1e9:.0f} ns in the model")
-    return step, 100 * abs(transistor_settling - model_settling) / model_settling
+    return 100 * abs(run_settling - model_settling) / model_settling, trace
 
 
 def report_line(line):
     print(f"# {line}", flush=True)
+
+
+def measured_terms(setup, band, fine):
+    """Injection strength and sampler offset for the model, as the model bench takes them."""
+    from grove_edge import model_bench
+    return model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS
+
+
+def whole_loop(setup, band, fine, measured, preset, stop, plot):
+    """The whole transistor deck with the logic in d_cosim."""
+    vvp = compile_logic(setup.folder, band, preset, N - 8)
+    edges = reference_edges(stop)
+    ngspice(loop_deck(setup, vvp, edges, stop), setup.folder, "loop")
+    w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
+    result, corrections = figures(w, setup.vdd, edges)
+    if result["locked"]:
+        params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
+        result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, preset,
+                                                            PHASE_STEP_EDGE, setup.folder / "model")
+        fstep, _ = frequency_step_agreement(w, setup.vdd, edges, params, band, preset, setup.folder / "model")
+        if fstep is not None:
+            result["fstep_agreement_pct"] = fstep
+    else:
+        report_line("not locked, so no comparison with the model")
+    if plot:
+        from grove_edge import plots
+        code = fine_code(w, setup.vdd)[np.searchsorted(w["time"], corrections.time) - 1]
+        plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), plot)
+    return result
+
+
+def held_figures(w, vdd, edges, step_edge):
+    """Figures of the held run: in lock before the phase step, the count of every cycle and the
+    sign of the correction and of EARLY at the step."""
+    t = w["time"]
+    falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
+    injected = measure.injections(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
+    corrections = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
+    step_time = edges[step_edge]
+    at_step = int(np.argmin(np.abs(corrections.time - step_time)))
+    if abs(corrections.time[at_step] - step_time) > 2e-9:
+        raise RuntimeError(f"no injection within 2 ns of the phase step at {step_time * 1e9:.1f} ns")
+    before = corrections.ps[:at_step]
+    valid = before[np.isfinite(before)]
+    if np.any(w["v(ref_lost)"][t > 5e-9] > vdd / 2):
+        raise RuntimeError("REF_LOST rose in the held run")
+
+    result = {}
+    counts = measure.falls_per_cycle(falls, injected)
+    result["held_count_ok"] = int(bool(np.all(counts == N)))
+    early = measure.levels_at(t, w["v(early)"], [corrections.time[at_step] + DECISION_DELAY], vdd)[0]
+    result["held_step_correction_ps"] = float(corrections.ps[at_step])
+    result["held_step_early"] = int(early)
+    result["held_sign_ok"] = int(corrections.ps[at_step] > PHASE_STEP * 1e12 / 2 and early == 1)
+
+    span = (t >= step_time - HELD_SPAN) & (t <= step_time)
+    ts = t[span]
+    freq = measure.mean_frequency(ts, w["v(clk_out)"][span], HELD_SPAN * 0.95)
+    ppm = measure.frequency_error_ppm(freq, N, F_REF)
+    result["held_freq_error_ppm"] = ppm
+    result["held_in_lock"] = int(valid.size >= 20 and bool(np.all(np.abs(valid[-20:]) < 30)) and abs(ppm) < 100)
+    if valid.size >= 20:
+        residual = measure.residual_ps(valid)
+        result["residual_ps"] = residual.mean_ps
+        result["advanced"] = residual.advanced
+        result["retarded"] = residual.retarded
+    result["spur_dbc"] = measure.spur_dbc(ts, w["v(clk_out)"][span], f0=F_TARGET, fref=F_REF, span=HELD_SPAN * 0.999)
+    result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, step_time - HELD_SPAN, step_time)
+    result["min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, injected[1], t[-1])
+    return result, corrections
+
+
+def held_run(setup, band, fine, measured):
+    """Whole analog deck on transistors, codes held at the 1.0 GHz code, started in lock."""
+    from grove_edge import window_run
+
+    folder = setup.folder / "held"
+    folder.mkdir(exist_ok=True)
+    stop = REF_START + (HELD_STEP_EDGE + COMPARED_EDGES + 0.5) / F_REF
+    # edges past the stop, because the reference's last edge is drawn only with one after it
+    count = HELD_STEP_EDGE + COMPARED_EDGES + 3
+    edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= HELD_STEP_EDGE)
+    ngspice(window_run.window_deck(setup._replace(folder=folder), band, fine, stop, edges=edges,
+                                   saved=HELD_WAVES, name="held"), folder, "held")
+    w = waves.read_wrdata(folder / "held.txt", HELD_WAVES)
+    result, corrections = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+    params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
+    used = edges[edges <= w["time"][-1]]
+    result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, used, params, band, fine,
+                                                        HELD_STEP_EDGE, folder / "model", held=True)
+    return result, params
+
+
+def settling_run(setup, band, fine, measured, preset, params, plot):
+    """Behavioural deck with its ring fitted to this corner: lock from the preset, and the fine
+    code's settling after the frequency step against the model."""
+    from grove_edge import behavioural
+
+    folder = setup.folder / "settling"
+    folder.mkdir(exist_ok=True)
+    codes = sorted((code, 1 / hz) for (b, code), hz in measured.items() if b == band and hz > 0)
+    hz = 1 / np.interp(fine, [code for code, _ in codes], [period for _, period in codes])
+    istage, kfine = behavioural.fitted_stage(fine, hz, params.fine_gain)
+    report_line(f"behavioural ring fitted to {hz / 1e9:.4f} GHz at fine {fine}, {params.fine_gain * 100:+.4f} % a fine LSB")
+    vvp = behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset})
+    edges = reference_edges(LOOP_STOP + 2 / F_REF)
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, LOOP_STOP), folder, "settling")
+    raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
+    names = {"v(p1)": "v(xge.p1)", "v(p3)": "v(xge.p3)", "v(inj)": "v(xge.inj)", "v(sel)": "v(xge.sel)"}
+    w = {names.get(key, key): value for key, value in raw.items()}
+    vdd = setup.vdd
+    t = w["time"]
+    corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
+    freq = measure.mean_frequency(t, w["v(xge.p1)"], 200e-9)
+    ppm = measure.frequency_error_ppm(freq, N, 1 / np.mean(np.diff(edges[edges <= t[-1]][-20:])))
+    result = {"settling_locked": measure.locked(t, w["v(lock)"], corrections.ps, ppm, vdd, hold=HOLD),
+              "settling_freq_error_ppm": ppm}
+    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
+    if np.isfinite(lock_rise):
+        result["lock_us"] = lock_rise * 1e6
+    fstep, _ = frequency_step_agreement(w, vdd, edges[edges <= t[-1]], params, band, preset, folder / "model")
+    if fstep is not None:
+        result["fstep_agreement_pct"] = fstep
+    if plot:
+        from grove_edge import plots
+        code = fine_code(w, vdd)[np.searchsorted(t, corrections.time) - 1]
+        plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), plot)
+    return result
 
 
 def main(argv=None):
@@ -322,7 +478,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--plot", help="PNG of the fine code and corrections")
-    parser.add_argument("--stop", type=float, default=LOOP_STOP, help="loop run length in s")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop with the logic")
+    parser.add_argument("--stop", type=float, default=LOOP_STOP, help="whole loop run length in s")
     parser.add_argument("--fast-lsb", type=int, default=PRESET_FAST_LSB,
                         help="preset this many fine LSB fast of the 1.0 GHz code (the bench's own is 8)")
     args = parser.parse_args(argv)
@@ -332,34 +489,21 @@ def main(argv=None):
     setup = blocks.setup(args.dir or ROOT / "build" / "loop" / os.environ.get("SIGNOFF_CORNER", "tt"))
     started = time.process_time()
 
-    def report(line):
-        print(f"# {line}", flush=True)
-
-    band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
+    band, fine, measured = blocks.find_codes(setup, F_TARGET, report_line)
     preset = fine - args.fast_lsb
     if preset < 0:
         raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
-    report(f"band {band}, fine {fine} for {F_TARGET / 1e9:g} GHz; preset {preset}")
+    report_line(f"band {band}, fine {fine} for {F_TARGET / 1e9:g} GHz; preset {preset}")
 
-    vvp = compile_logic(setup.folder, band, preset, N - 8)
-    edges = reference_edges(args.stop)
-    ngspice(loop_deck(setup, vvp, edges, args.stop), setup.folder, "loop")
-    w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
-    result, corrections = figures(w, setup.vdd, edges)
-    if result["locked"]:
-        from grove_edge import model_bench
-        params = model_params(setup, measured, band, model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS)
-        step, fstep = compare_with_model(w, setup.vdd, edges, params, band, preset, setup.folder / "model")
-        result["step_agreement_pct"] = step
-        if fstep is not None:
-            result["fstep_agreement_pct"] = fstep
+    if args.whole:
+        result = whole_loop(setup, band, fine, measured, preset, args.stop, args.plot)
     else:
-        print("# not locked, so no comparison with the model")
-
-    if args.plot:
-        from grove_edge import plots
-        code = fine_code(w, setup.vdd)[np.searchsorted(w["time"], corrections.time) - 1]
-        plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), args.plot)
+        result, params = held_run(setup, band, fine, measured)
+        report_line("spur_dbc, power_mw, min_pulse_pct, residual_ps and step_agreement_pct from the held "
+                    "run on transistors; lock_us and fstep_agreement_pct from the behavioural settling run")
+        result.update(settling_run(setup, band, fine, measured, preset, params, args.plot))
+        result["locked"] = int(result["settling_locked"] and result["held_in_lock"]
+                               and result["held_count_ok"] and result["held_sign_ok"])
 
     print(f"band_code = {band}")
     print(f"fine_code = {fine}")

@@ -237,3 +237,22 @@ def settling_time_s(times, codes, start, average=20, tail=40, tolerance=1.0):
     outside = np.flatnonzero((np.abs(smooth - final) > tolerance) & (smooth_times >= start))
     settled = smooth_times[outside[-1] + 1] if outside.size else smooth_times[smooth_times >= start][0]
     return float(settled - start)
+
+
+def falls_per_cycle(p1_falls, injected):
+    """Number of P1 falls in each reference cycle between two injections (the divider's count)."""
+    falls = np.asarray(p1_falls, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    if injected.size < 2 or np.any(np.diff(injected) <= 0) or np.any(np.diff(falls) <= 0):
+        raise ValueError("falls per cycle need rising edge lists and two injections")
+    return np.array([np.count_nonzero((falls > start) & (falls <= stop))
+                     for start, stop in zip(injected[:-1], injected[1:])])
+
+
+def levels_at(t, v, times, vdd):
+    """Logic level (0 or 1) of v at each of times."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("sample times outside the waveform")
+    return (np.interp(times, t, np.asarray(v, dtype=float)) > vdd / 2).astype(int)

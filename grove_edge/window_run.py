@@ -150,11 +150,12 @@ def held_codes(band, fine, vdd, inj_en):
     return "\n".join(lines) + "\n"
 
 
-def window_deck(setup, band, fine, stop):
+def window_deck(setup, band, fine, stop, edges=None, saved=WAVES, name="window"):
     vdd = setup.vdd
     clear_on, clear_off = LOSS_CLR_PULSE
     # edges past the stop, because the reference's last edge is drawn only with one after it
-    edges = loop.reference_edges(stop + 2 / loop.F_REF, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
+    if edges is None:
+        edges = loop.reference_edges(stop + 2 / loop.F_REF, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
     return loop.deck_common(setup, edges) + f"""
 * codes held, injection on, waiting mode set by a LOSS_CLR pulse
 {held_codes(band, fine, vdd, 1)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
@@ -164,7 +165,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:g} 0 {loop.MAX_STEP:g}
-wrdata window.txt {' '.join(WAVES)}
+wrdata {name}.txt {' '.join(saved)}
 .endc
 .end
 """

@@ -253,3 +253,31 @@ def test_settling_time_needs_a_tail():
     times = 20e-9 * np.arange(50)
     with pytest.raises(ValueError, match="averaged updates"):
         measure.settling_time_s(times, np.zeros(50), times[30])
+
+
+def test_falls_per_cycle_counts_each_cycle():
+    falls, injected = ring_falls([1.0 * NS] * 3)
+    assert list(measure.falls_per_cycle(falls, injected)) == [10, 10, 10]
+    short = np.delete(falls, 13)
+    assert list(measure.falls_per_cycle(short, injected)) == [10, 9, 10]
+    extra, _ = ring_falls([0.9 * NS, 0.9 * NS], n=11)
+    assert list(measure.falls_per_cycle(extra, injected[:3])) == [11, 11]
+
+
+def test_falls_per_cycle_rejects_garbled_edges():
+    falls, injected = ring_falls([1.0 * NS] * 2)
+    with pytest.raises(ValueError):
+        measure.falls_per_cycle(falls, injected[:1])
+    with pytest.raises(ValueError):
+        measure.falls_per_cycle(falls[::-1], injected)
+
+
+def test_levels_at_reads_high_and_low():
+    t = np.linspace(0, 10 * NS, 1001)
+    wave = logic(t, rises=[2 * NS], falls=[6 * NS])
+    assert list(measure.levels_at(t, wave, [1 * NS, 4 * NS, 8 * NS], VDD)) == [0, 1, 0]
+    assert list(measure.levels_at(t, VDD - wave, [1 * NS, 4 * NS], VDD)) == [1, 0]
+    with pytest.raises(ValueError):
+        measure.levels_at(t, wave, [11 * NS], VDD)
+    with pytest.raises(ValueError):
+        measure.levels_at(t, wave, [], VDD)

@@ -8,8 +8,9 @@ grove-edge development loop: behavioural ring, divider, window and sampler, logi
 * The fine code divides the stage current, 0.1 % per LSB, so the mid code gives 1.0 GHz.
 .param cnode=20f
 .param istage=100.9u
+.param kfine=0.001
 .func invert(x) {vdd / (1 + exp((x - vdd / 2) / 0.03))}
-.func slew(target, node) {istage * tanh((target - node) / 0.05) / (1 + 0.001 * (64 * v(f6) + 32 * v(f5) + 16 * v(f4) + 8 * v(f3) + 4 * v(f2) + 2 * v(f1) + v(f0)) / vdd)}
+.func slew(target, node) {istage * tanh((target - node) / 0.05) / (1 + kfine * (64 * v(f6) + 32 * v(f5) + 16 * v(f4) + 8 * v(f3) + 4 * v(f2) + 2 * v(f1) + v(f0)) / vdd)}
 
 vdd vdd 0 {vdd}
 
@@ -21,9 +22,9 @@ c1 p1 0 {cnode}
 c2 p2 0 {cnode}
 c3 p3 0 {cnode}
 
-* INJ: the reference through a stage like the ring's
+* INJ: the reference through a stage like the ring's at its mid code
 vref ref 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-binj 0 inj i = {istage / 1.064 * tanh((invert(vdd - v(ref)) - v(inj)) / 0.05)}
+binj 0 inj i = {94.83u * tanh((invert(vdd - v(ref)) - v(inj)) / 0.05)}
 cinj inj 0 {cnode}
 
 * logic and behavioural blocks
