@@ -23,6 +23,7 @@ VDD = 1.8
 ISTAGE = 100.9e-6
 KFINE = 0.001
 MID = 64
+BIAS_CYCLES = 6  # the deck has no bias to wait for
 SAVED = ["v(p1)", "v(p3)", "v(inj)", "v(sel)", "v(lock)", "v(early)", "v(inj_en)", "v(clk50)",
          "v(f6)", "v(f5)", "v(f4)", "v(f3)", "v(f2)", "v(f1)", "v(f0)"]
 
@@ -48,8 +49,9 @@ def fitted_stage(code, hz, fine_gain):
     return istage, kfine
 
 
-def fitted_deck(istage, kfine, vdd, edges, stop):
-    """The development deck with its ring fitted, the loop bench's reference and run length."""
+def fitted_deck(istage, kfine, vdd, edges, stop, release):
+    """The development deck with its ring fitted, and the loop bench's reference, reset release
+    and run length."""
     lines = []
     for line in DECK.read_text().splitlines():
         if line.startswith(".param vdd="):
@@ -60,6 +62,8 @@ def fitted_deck(istage, kfine, vdd, edges, stop):
             line = f".param kfine={kfine:.6g}"
         elif line.startswith("vref "):
             line = f"vref ref 0 pwl({loop.reference_pwl(vdd, edges)})"
+        elif line.startswith("vrst "):
+            line = f"vrst rst 0 pwl(0 0 {release:g} 0 {release + 100e-12:g} {vdd:g})"
         elif line.startswith("tran "):
             line = f"tran 5p {stop:g} 0 5p"
         elif line.startswith("wrdata "):

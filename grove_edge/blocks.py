@@ -217,8 +217,9 @@ def free_frequency(setup, band, fine, settle=SETTLE_LONG):
 def find_codes(setup, f_target, report=print):
     """Band and fine code whose free-running frequency is nearest f_target, in few core runs.
 
-    The band is interpolated between bands 16 and 48 at mid fine code and walked to the highest
-    band at or below the target, or the one above where that is closer, on short runs. The
+    The band is interpolated between bands 16 and 48 at mid fine code, refined by one secant and
+    walked to the highest band at or below the target, or the one above where that is closer, on
+    short runs. The
     period is nearly linear in the fine code (a higher code slows the ring), so the fine code
     comes from a secant between mid code and the end on the target's side, refined once, on
     settled runs.
@@ -238,6 +239,15 @@ def find_codes(setup, f_target, report=print):
     if high <= low:
         raise RuntimeError(f"band 48 runs at {high / 1e9:.4f} GHz, not above band 16 at {low / 1e9:.4f} GHz")
     band = min(max(int(round(16 + 32 * (f_target - low) / (high - low))), 0), 63)
+
+    # The frequency bends with the band, so one secant through the nearest band measured on the
+    # target's other side saves most of the walk.
+    guess = frequency(band, FINE_MID)
+    across = [b for (b, fine) in short if fine == FINE_MID and (short[b, fine] - f_target) * (guess - f_target) < 0]
+    if across:
+        near = min(across, key=lambda b: abs(b - band))
+        slope = (short[near, FINE_MID] - guess) / (near - band)
+        band = min(max(int(round(band + (f_target - guess) / slope)), 0), 63)
     while band > 0 and frequency(band, FINE_MID) > f_target:
         band -= 1
     while band < 63 and frequency(band + 1, FINE_MID) <= f_target:

@@ -57,6 +57,7 @@ HELD_STEP_EDGE = 26
 HELD_SPAN = 200e-9
 HELD_WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(early)", "v(ref_lost)", "i(vdda)"]
 DECISION_DELAY = 5e-9  # EARLY is read half a reference period after the injection it judged
+LOCATE_CYCLES = 8  # corrections averaged by the short run that finds the balance code
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
@@ -318,14 +319,16 @@ def step_agreement(phase, correction, trace, count, step_edge):
                                       np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
 
 
-def frequency_step_agreement(w, vdd, edges, params, band, preset, folder):
+def frequency_step_agreement(w, vdd, edges, params, band, preset, folder, bias_cycles):
     """fstep_agreement_pct of a loop run (with its logic) against the model, None where no
-    settling time is found, so that the row fails."""
+    settling time is found, so that the row fails. The model's logic waits as many cycles in
+    BIAS as the run's, so that both meet the step at the same point of acquisition."""
     from grove_edge import model
 
     scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
                               phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
-                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE)
+                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE,
+                              logic_parameters={"BIAS_CYCLES": bias_cycles})
     trace = model.simulate(params, scenario, folder)
     update_times, codes = updates(w, vdd)
     model_times = np.asarray(trace.time_s)[FREQUENCY_STEP_EDGE % 2::2]
@@ -354,15 +357,18 @@ def measured_terms(setup, band, fine):
 def whole_loop(setup, band, fine, measured, preset, stop, plot):
     """The whole transistor deck with the logic in d_cosim."""
     vvp = compile_logic(setup.folder, band, preset, N - 8)
-    edges = reference_edges(stop)
+    # edges past the stop, because the reference's last edge is drawn only with one after it
+    edges = reference_edges(stop + 2 / F_REF)
     ngspice(loop_deck(setup, vvp, edges, stop), setup.folder, "loop")
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
+    edges = edges[edges <= w["time"][-1]]
     result, corrections = figures(w, setup.vdd, edges)
     if result["locked"]:
         params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
         result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, preset,
                                                             PHASE_STEP_EDGE, setup.folder / "model")
-        fstep, _ = frequency_step_agreement(w, setup.vdd, edges, params, band, preset, setup.folder / "model")
+        fstep, _ = frequency_step_agreement(w, setup.vdd, edges, params, band, preset, setup.folder / "model",
+                                            BIAS_CYCLES)
         if fstep is not None:
             result["fstep_agreement_pct"] = fstep
     else:
@@ -415,23 +421,49 @@ def held_figures(w, vdd, edges, step_edge):
     return result, corrections
 
 
-def held_run(setup, band, fine, measured):
-    """Whole analog deck on transistors, codes held at the 1.0 GHz code, started in lock."""
+def held_deck_run(setup, band, fine, step_edge, cycles, name):
+    """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge."""
     from grove_edge import window_run
 
-    folder = setup.folder / "held"
+    folder = setup.folder / name
     folder.mkdir(exist_ok=True)
-    stop = REF_START + (HELD_STEP_EDGE + COMPARED_EDGES + 0.5) / F_REF
+    stop = REF_START + (cycles + 0.5) / F_REF
     # edges past the stop, because the reference's last edge is drawn only with one after it
-    count = HELD_STEP_EDGE + COMPARED_EDGES + 3
-    edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= HELD_STEP_EDGE)
+    count = cycles + 3
+    edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= step_edge)
     ngspice(window_run.window_deck(setup._replace(folder=folder), band, fine, stop, edges=edges,
-                                   saved=HELD_WAVES, name="held"), folder, "held")
-    w = waves.read_wrdata(folder / "held.txt", HELD_WAVES)
-    result, corrections = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+                                   saved=HELD_WAVES, name=name), folder, name)
+    w = waves.read_wrdata(folder / f"{name}.txt", HELD_WAVES)
+    return w, edges[edges <= w["time"][-1]], folder
+
+
+def balance_code(fine, corrections_ps, fine_gain):
+    """Fine code at which a ring held at fine would need no correction, from the mean of its
+    last LOCATE_CYCLES corrections. A positive correction means a fast ring, and a higher code
+    slows it (fine_gain < 0)."""
+    last = np.asarray(corrections_ps, dtype=float)[-LOCATE_CYCLES:]
+    if last.size < LOCATE_CYCLES or not np.all(np.isfinite(last)):
+        raise ValueError(f"{last.size} corrections to locate the balance code, {LOCATE_CYCLES} needed")
+    if not fine_gain < 0:
+        raise ValueError(f"fine gain {fine_gain} must be negative")
+    lsb_ps = -fine_gain * 1e12 / F_REF
+    return min(max(fine + int(round(float(np.mean(last)) / lsb_ps)), 0), 127)
+
+
+def held_run(setup, band, fine, measured):
+    """Whole analog deck on transistors with the codes held, started in lock: a short run at the
+    core runs' code finds the balance code, which the ring core runs miss by several LSB, and the
+    held run proper sits there for 20 cycles before the phase step."""
     params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
-    used = edges[edges <= w["time"][-1]]
-    result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, used, params, band, fine,
+    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
+    located = measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
+    balance = balance_code(fine, located.ps, params.fine_gain)
+    report_line(f"held ring at fine {fine}: mean correction {np.mean(located.ps[-LOCATE_CYCLES:]):+.1f} ps, "
+                f"so the held run proper sits at fine {balance}")
+    w, edges, folder = held_deck_run(setup, band, balance, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
+    result, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+    result["held_fine_code"] = balance
+    result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, balance,
                                                         HELD_STEP_EDGE, folder / "model", held=True)
     return result, params
 
@@ -447,9 +479,9 @@ def settling_run(setup, band, fine, measured, preset, params, plot):
     hz = 1 / np.interp(fine, [code for code, _ in codes], [period for _, period in codes])
     istage, kfine = behavioural.fitted_stage(fine, hz, params.fine_gain)
     report_line(f"behavioural ring fitted to {hz / 1e9:.4f} GHz at fine {fine}, {params.fine_gain * 100:+.4f} % a fine LSB")
-    vvp = behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset})
+    vvp = behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset, "BIAS_CYCLES": behavioural.BIAS_CYCLES})
     edges = reference_edges(LOOP_STOP + 2 / F_REF)
-    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, LOOP_STOP), folder, "settling")
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, LOOP_STOP, RESET_RELEASE), folder, "settling")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     names = {"v(p1)": "v(xge.p1)", "v(p3)": "v(xge.p3)", "v(inj)": "v(xge.inj)", "v(sel)": "v(xge.sel)"}
     w = {names.get(key, key): value for key, value in raw.items()}
@@ -463,7 +495,8 @@ def settling_run(setup, band, fine, measured, preset, params, plot):
     lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
-    fstep, _ = frequency_step_agreement(w, vdd, edges[edges <= t[-1]], params, band, preset, folder / "model")
+    fstep, _ = frequency_step_agreement(w, vdd, edges[edges <= t[-1]], params, band, preset, folder / "model",
+                                        behavioural.BIAS_CYCLES)
     if fstep is not None:
         result["fstep_agreement_pct"] = fstep
     if plot:

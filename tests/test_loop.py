@@ -41,3 +41,20 @@ def test_lock_spans():
     lock = np.array([0, 1.8, 1.8, 0, 0, 1.8, 1.8, 1.8, 0, 1.8])
     assert loop.lock_spans(t, lock, 1.8) == [(1.0, 3.0), (5.0, 8.0), (9.0, 9.0)]
     assert loop.lock_spans(t, 1.8 - lock, 1.8) == [(0.0, 1.0), (3.0, 5.0), (8.0, 9.0)]
+
+
+def test_balance_code_follows_the_sign_of_the_correction():
+    # 0.1 % a fine LSB is 10 ps a reference cycle
+    assert loop.balance_code(40, [0, 0, 50, 50, 50, 50, 50, 50, 50, 50], -0.001) == 45
+    assert loop.balance_code(40, [-30.0] * 8, -0.001) == 37
+    assert loop.balance_code(40, [-30.0] * 8, -0.002) == 38
+    assert loop.balance_code(125, [80.0] * 8, -0.001) == 127
+
+
+def test_balance_code_rejects_short_or_garbled_records():
+    with pytest.raises(ValueError):
+        loop.balance_code(40, [10.0] * 7, -0.001)
+    with pytest.raises(ValueError):
+        loop.balance_code(40, [10.0] * 7 + [float("nan")], -0.001)
+    with pytest.raises(ValueError):
+        loop.balance_code(40, [10.0] * 8, 0.001)

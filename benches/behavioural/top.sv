@@ -4,7 +4,8 @@
 // its override codes, as in the transistor loop deck.
 module behavioural_top #(
     parameter int N = 10,
-    parameter int FINE_INIT = 56
+    parameter int FINE_INIT = 56,
+    parameter int BIAS_CYCLES = 6
 ) (
     input  logic p1,
     input  logic p3,
@@ -35,7 +36,7 @@ module behavioural_top #(
     );
 
     grove_edge_logic #(
-        .RESET_N_SEL(N - 8), .RESET_OVERRIDE(1'b1), .RESET_BAND(32), .RESET_FINE(FINE_INIT), .BIAS_CYCLES(6)
+        .RESET_N_SEL(N - 8), .RESET_OVERRIDE(1'b1), .RESET_BAND(32), .RESET_FINE(FINE_INIT), .BIAS_CYCLES(BIAS_CYCLES)
     ) logic_core (
         .clk50(clk50), .rst_n(rst_n), .early(early), .div(div), .ref_lost(ref_lost),
         .sck(1'b0), .cs_n(1'b1), .sdi(1'b0),
