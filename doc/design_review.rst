@@ -5,6 +5,7 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, and who worked concrete cases through it. A second review of the plan added cases
 C1 to C5. This table keeps each finding with its fix and the test or run that covers it. A
 finding whose test does not exist yet stays in ``signoff/pending`` under the key named here.
+R15 to R28 come from the first transistor loop and from a later reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +23,8 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - serious
      - The sampler compares P3 with a self-biased copy of the gate's input threshold and is
        clocked by SCLK, matched to INJ's arrival at the gate.
-     - benches/edge_sampler.sp at tt (schematic) puts the sampler's zero at +1.8 ps of skew
-       between P3 and INJ. The loop bench prints residual_ps and spur_dbc (row ref_spur). The
-       model bench's sampler_offset_ps is pending (``bench-model``).
+     - Superseded by R15: that sampler balanced the ring 16 LSB slow, and it is gone with
+       SCLK.
    * - R2
      - The first window after enable opened at an arbitrary ring phase. With the reference edge
        within 0.5 d of the opening, P1 fell after 22 to 25 % of a period and the early close
@@ -32,44 +32,48 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - serious
      - A waiting window, armed by a falling INJ edge, opens at the next P1 rise and parks the
        ring until INJ. The divider is reloaded once, from that edge.
-     - The loop bench starts through a waiting window. Row handover_pulse is pending
-       (``bench-handover``).
+     - handover bench at every corner, injection taken up at 12 ring phases (row
+       handover_pulse). The loop bench's runs start through a waiting window.
    * - R3
      - The divider was reloaded by every reference edge during calibration, so counts clipped at
        the target and a ring too fast at every band never raised CAL_FAIL.
      - serious
      - The divider runs free except for the one reload at the waiting window. The detector is
        armed only while injection is on.
-     - divider and window circuits. The logic bench case is pending (``bench-logic``).
+     - logic bench cases cal_fail_too_fast and cal_fail_too_slow (row logic_bench).
    * - R4
      - Short BAND counts resolved 3.3 %, more than a band, and two 2.56 us FINE counts left
        about 0.8 %, while longer counts pushed lock time past 20 us.
      - serious
      - BAND counts of 1.1 us, FINE from two 2 us counts aimed 0.8 % fast, TRACK slews the rest.
-     - pending: row lock_time and the sequencer (``logic-sequencer``, ``model``).
+     - model bench at every corner (row lock_time, worst of N = 8, 9 and 10 from reset);
+       logic bench cases lock_n8, lock_n9 and lock_n10.
    * - R5
      - After a timeout the ring ran about 2.8 d late, the next window opened with INJ already
        high and P1 fell after 22 % of a period.
      - serious
      - REF_LOST is set at the first timeout and holds the window shut. A window opens only if
        INJ is still low at the P1 edge that would open it.
-     - window circuit. Rows refloss_stop, refloss_pulse and refloss_frequency are pending
-       (``bench-refloss``).
+     - refloss bench at every corner (rows refloss_stop, refloss_pulse and
+       refloss_frequency).
    * - R6
      - 15 % of spare band range absorbs a layout factor of only 0.87, while an extracted ring
        runs at 0.45 to 0.8 of its schematic.
      - serious
      - At least 8 fF of wire on each ring node, the schematic's top band at least 1.37 GHz at
        ss_hot and its bottom band at most 0.66 GHz at ff_cold.
-     - ring circuit (wire loads). Rows band_low, band_high and band_overlap are pending
-       (``bench-bands``, ``layout-ring``).
+     - bands bench at every corner (rows band_low, band_high and band_overlap, schematic). The
+       extracted ring is not drawn yet (``layout-ring``).
    * - R7
      - With I0 = 12 Ilsb the lowest band step is 8.3 % and a 6-bit fine span gives at most
        12 % overlap, below 10 % with any DNL.
      - serious
      - 6-bit DAC with I0 about 24 Ilsb, 7-bit fine loads with an LSB of at most 0.1 % and a
        span of at least 12 %.
-     - coarse_dac and fine_loads circuits. The bands bench is pending (``bench-bands``).
+     - bands bench at every corner (band_overlap, fine_lsb_pct and fine_dnl_lsb printed). The
+       DAC now has I0 of 8 Ilsb, not 24: with 24 units the ring's frequency, which goes as the
+       0.36 to 0.6 power of the current, spanned only 2:1 (doc/failures.md, "Band range 2:1
+       with I0 of 24 units"), and the fine span covers the larger bottom steps.
    * - R8
      - INJ arrived with a 60 ps edge and P3 with a starved ramp, so the gate's delay differed by
        27 to 39 ps between its inputs.
@@ -106,29 +110,131 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
        inputs are high and both pull-down branches conduct (both selects high). With both
        selects high at the opening as first built, P1 lost its pull-up mid-rise and the
        divider slipped a count (doc/failures.md).
-     - window runs at tt with the codes held, outside CI. The print at ss_hot and ff_cold is
-       pending (``bench-handover``).
+     - handover bench at every corner, which prints the select overlap at the openings and
+       closes (sel_overlap_open_min_ps and the like).
    * - R11
      - A register write of N or a band while locked moved the ring 1.75 d a cycle.
      - moderate
      - Writes go to shadow registers that take effect through a restart.
-     - pending (``logic-registers``).
+     - logic bench cases write_n_while_locked and write_n_out_of_range.
    * - R12
      - LOCK stayed high while the reference was gone, because the logic's clock had stopped.
      - moderate
      - LOCK is gated with REF_LOST outside the registers.
-     - pending (``logic-loss``).
+     - logic bench case reference_loss_and_return (LOCK low while REF_LOST is high).
    * - R13
      - Comparing model and transistors over eight edges after a phase step sees only the
        realignment, which any loop gain gets right.
      - moderate
      - A second comparison on the fine code's settling after a 0.5 % frequency step.
-     - pending: row model_agreement_frequency (``model``).
+     - row model_agreement_frequency, from the loop bench's settling run against the model.
    * - R14
      - The planted DAC slip with the top bit at half weight makes an overlap, not a gap.
      - moderate
      - The top bit is planted at double weight.
-     - pending (``fault-dac-top-bit``).
+     - fault dac_top_bit (tests/faults/dac_top_bit.patch), which must fail band_overlap.
+   * - R15
+     - The sampler compared P3 with INJ at the gate's inputs while the gate's injected pull-down
+       was unstarved. At its zero the ring balanced 16 fine LSB slow, P1 fell about 90 ps early
+       in every reference cycle, and the reference spur was -14.5 dBc at tt.
+     - serious
+     - The sampler compares P2 after the injected edge with a shadow of the gate's ring branch
+       and stage 2, on loads that follow the fine code. The injection branch is sized so that
+       at balance the injected P1 fall lands within 20 ps of the ring's own.
+     - window runs at every corner (doc/window_runs.md, outside CI): the code where EARLY
+       flips against the code of least spur, and the injected P1 fall. Rows ref_spur and
+       lock_corners from the loop bench.
+   * - R16
+     - The logic read EARLY once per CLK50 cycle, every second reference cycle, and signs that
+       alternated from cycle to cycle aliased into a constant sign.
+     - serious
+     - EARLY is captured on both edges of CLK50 and each update sums the two signs.
+     - logic bench case alternating_signs (the code stays within one LSB).
+   * - R17
+     - At ff_cold the sampler balanced about -25 ps from zero correction, because SCLK's
+       threshold detector and the sampler's threshold copy switched 25 mV apart.
+     - serious
+     - Covered by R15: both compared edges pass through copies of the same circuits.
+     - window run at ff_cold; row lock_corners at ff_cold.
+   * - R18
+     - The loop bench found its codes with seven whole-deck runs and took 1739 CPU seconds at
+       tt.
+     - serious
+     - Band and fine code come from runs of bias, coarse_dac, ring and fine_loads with their
+       real loads (grove_edge/blocks.py).
+     - cpu_s printed by the loop bench at every corner.
+   * - R19
+     - The first lock detector raised LOCK from sign reversals in cycles without a window.
+     - moderate
+     - Lock and loss are judged only on reference cycles with a window, and the waiting
+       window's sign and the next one are discarded.
+     - logic bench cases injection_off (no LOCK) and reference_loss_and_return.
+   * - R20
+     - A held code ran from 0.81 GHz at -40 C to 1.24 GHz at 125 C, far beyond the fine span.
+     - serious
+     - A bias temperature coefficient that cancels most of the ring's own, and an eighth fine
+       bit if the drift still does not fit in half the fine span.
+     - bands bench (held_drift_pct and drift_margin_pct at every corner); logic bench case
+       temperature_ramp. Not met (doc/failures.md, "Held code drifts far beyond the fine
+       span"), and listed in signoff/pending.
+   * - R21
+     - A sampler that looks only at P1's crossing misses the disturbance that the sharp
+       injected fall passes on to stage 2.
+     - serious
+     - Compare after stage 2 (R15), corrections as the reference period less N free ring
+       periods, and the sampler's flip shown at the spur minimum.
+     - measure.cycle_corrections and its tests; window runs; row ref_spur.
+   * - R22
+     - A limit cycle of ±2 LSB and a two-sign sum reached 43 ps of correction, over the 30 ps
+       that the lock test allows.
+     - serious
+     - Gains and latency set for a limit cycle of at most ±1 LSB, and shadow loads that follow
+       the fine bits.
+     - model bench (limit cycle printed at every corner); loop bench residual and spur.
+   * - R23
+     - With a limit cycle the fine code never stays within one LSB of its mean, so the
+       settling time after a frequency step was undefined.
+     - serious
+     - Settling is judged on the code averaged over 20 updates, within one LSB of its mean over
+       the last 40.
+     - measure.settling_time_s and its tests; row model_agreement_frequency.
+   * - R24
+     - Stepping the band in lock as the die heats re-centres the fine code up to 10 LSB off.
+     - serious
+     - No band step in lock; temperature is held by the bias and the fine span (R20).
+     - logic bench case temperature_ramp.
+   * - R25
+     - A sampler clocked by P1's fall has only 0.7 to 1.5 d before the window closes, so near
+       balance it could reset undecided.
+     - moderate
+     - The sampler is armed by SEL and evaluates until the next rise of P1.
+     - window runs print the latch's decision time at the smallest input of each run
+       (doc/window_runs.md).
+   * - R26
+     - On a machine about 2.5 times slower the loop bench hit its own 3600 s time-out and CI
+       failed.
+     - serious
+     - The whole loop simulates at most 2.2 us; no time-out inside a bench is shorter than its
+       minutes, which allow a machine three times slower; over 30 CPU minutes a corner, the
+       specification's two runs serve.
+     - The whole transistor loop took over 30 CPU minutes at tt on a loaded machine, so the
+       loop bench runs the two runs at every corner (a behavioural settling run fitted to the
+       corner, and the analog deck on transistors started in lock). `make loop` keeps the
+       whole loop at tt. CI prints its wall and CPU time.
+   * - R27
+     - In lock CLK_OUT was high 41 % of a free cycle and 26 % of the injected one.
+     - serious
+     - The duty bench drives out_buffer from the ring itself, the buffer's first stage trips
+       at P1's own crossing, and the loop bench prints the shortest pulse in lock.
+     - rows duty_cycle, duty_cycle_mismatch and lock_pulse.
+   * - R28
+     - The ring's period followed the reference level by 1.4 % through the starve nodes that
+       edge_gen shared.
+     - serious
+     - edge_gen's matched stages take their own starve diodes from the coarse DAC, and VSN and
+       VSP carry decoupling.
+     - bands bench prints the period with the reference held high and held low; window run
+       at tt (doc/window_runs.md).
    * - C1
      - The band is held after calibration. A beta multiplier's current rises about 1.7 times
        from -40 to 125 C, and a starved ring follows its current, so a die that warms after
@@ -140,21 +246,24 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
      - The case holds. The free-running ring block (schematic, tt process, band 7 and fine
        code 72 held) ran at 0.81 GHz at -40 C and 1.24 GHz at 125 C against 1.01 GHz at
        27 C, and moved about 10 % for a 5 % supply step, against a fine span of about 12 %.
-       Still open: ``case-held-band-drift``.
+       The bands bench prints the drift of the held code at each corner, and the logic
+       bench's temperature_ramp case ramps over the whole range. See R20.
    * - C2
      - The falling reference edge that arms the waiting window is asynchronous to P1, so a
        metastable latch can open the window late and cut P1 short.
      - serious
      - The arming passes two flops clocked by P1 before it can open the window.
-     - window circuit. The sweep of the arming edge in 1 ps steps is pending
-       (``bench-handover``).
+     - handover bench at every corner, injection enabled at 12 ring phases. The sweep of the
+       arming edge in 1 ps steps across the latch's aperture is not run.
    * - C3
      - After one missing edge the sequencer restarts BAND about 1 us later, and the first trial
        code puts the ring near 1.5 GHz, far outside 2 % for 1000 cycles.
      - serious
      - After REF_LOST, band and fine hold with injection off for at least 1000 output cycles
        before BAND starts.
-     - pending (``logic-sequencer``, ``bench-logic``).
+     - The sequencer restarts at BIAS, which holds band and fine with injection off for
+       50 CLK50 cycles (1 us, 1000 output cycles) before BAND. Logic bench case
+       single_missing_edge; refloss bench row refloss_frequency.
    * - C4
      - A reference that stops high never starts a timeout, so REF_LOST stays low, and its return
        resumes normal windows at an arbitrary phase.
@@ -163,12 +272,12 @@ finding whose test does not exist yet stays in ``signoff/pending`` under the key
        REF_LOST.
      - window run at tt with the codes held and the reference stopping high (outside CI): the
        first guard, a pulse on the P1 edge, never set the flag; the flop that replaced it set
-       REF_LOST 0.3 ns after the first missing edge was due. The refloss bench with the
-       reference returning at several phases is pending (``bench-refloss``).
+       REF_LOST 0.3 ns after the first missing edge was due. The refloss bench stops the
+       reference high and low at every corner.
    * - C5
      - A reference gap during a FINE count goes unseen because the detector is armed only while
        injection is on, so the fine code lands about 3 % off and the first windows cut P1.
      - serious
      - A detector timed by DIV watches the reference in every state, and calibration restarts
        after any gap.
-     - pending (``logic-sequencer``, ``bench-logic``).
+     - logic bench case gap_during_calibration.

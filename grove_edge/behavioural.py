@@ -19,8 +19,9 @@ SOURCES = [ROOT / "benches" / "behavioural" / "top.sv", ROOT / "benches" / "beha
     ROOT / name for name in loop.RTL]
 VDD = 1.8
 
-# the deck's ring: 1.0 GHz at fine 64 with this stage current and 0.1 % of it a fine LSB
-ISTAGE = 100.9e-6
+# the deck's ring: 1.0 GHz at fine 64 with this stage current and 0.1 % of it a fine LSB (its
+# free run at tt gave 1.0166 GHz at fine 23 with 97.63 uA and kfine 0.000946)
+ISTAGE = 100.0e-6
 KFINE = 0.001
 MID = 64
 BIAS_CYCLES = 6  # the deck has no bias to wait for
@@ -36,17 +37,30 @@ def compile_top(folder, parameters=None):
     return vvp
 
 
-def fitted_stage(code, hz, fine_gain):
+def fitted_stage(code, hz, fine_gain, vdd):
     """Stage current and fine factor that give hz at code and the measured relative gain per LSB.
 
-    The deck's frequency goes as istage / (1 + kfine * code); fine_gain is negative, because a
-    higher code loads the ring more.
+    The deck's nodes slew over the supply at the stage current, so its frequency goes as
+    istage / (vdd (1 + kfine * code)); fine_gain is negative, because a higher code loads the
+    ring more.
     """
     if not fine_gain < 0 or not hz > 0:
         raise ValueError(f"fitting needs a negative fine gain and a frequency, not {fine_gain} and {hz}")
     kfine = -fine_gain / (1 + fine_gain * code)
-    istage = ISTAGE * (1 + kfine * code) / (1 + KFINE * MID) * hz / 1e9
+    istage = ISTAGE * (1 + kfine * code) / (1 + KFINE * MID) * hz / 1e9 * vdd / VDD
     return istage, kfine
+
+
+def free_frequency(t, p1, inj_en, vdd, settle=60e-9):
+    """Mean frequency of P1 from settle until injection is enabled."""
+    start = waves.crossings(t, inj_en, vdd / 2, "rise")
+    if start.size == 0:
+        raise ValueError("injection is never enabled")
+    rises = waves.crossings(t, p1, vdd / 2, "rise")
+    rises = rises[(rises > settle) & (rises < start[0])]
+    if rises.size < 10:
+        raise ValueError(f"{rises.size} free P1 rises before injection, 10 needed")
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
 def fitted_deck(istage, kfine, vdd, edges, stop, release):

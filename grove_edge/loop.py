@@ -11,6 +11,7 @@ Run by signoff as bench loop (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOF
 or at one corner with the kit's models and the project's circuits.
 """
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -58,6 +59,7 @@ HELD_SPAN = 200e-9
 HELD_WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(early)", "v(ref_lost)", "i(vdda)"]
 DECISION_DELAY = 5e-9  # EARLY is read half a reference period after the injection it judged
 LOCATE_CYCLES = 8  # corrections averaged by the short run that finds the balance code
+FIT_TOLERANCE = 0.002  # the behavioural ring's free run against its fit, about 2 fine LSB
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
@@ -454,12 +456,20 @@ def held_run(setup, band, fine, measured):
     """Whole analog deck on transistors with the codes held, started in lock: a short run at the
     core runs' code finds the balance code, which the ring core runs miss by several LSB, and the
     held run proper sits there for 20 cycles before the phase step."""
+    from grove_edge import model
+
     params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
     w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
     located = measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
     balance = balance_code(fine, located.ps, params.fine_gain)
-    report_line(f"held ring at fine {fine}: mean correction {np.mean(located.ps[-LOCATE_CYCLES:]):+.1f} ps, "
-                f"so the held run proper sits at fine {balance}")
+    mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
+    report_line(f"held ring at fine {fine}: mean correction {mean_ps:+.1f} ps, so the held run proper sits at fine {balance}")
+
+    # The model takes the ring's frequency as the whole deck shows it, which the core runs miss.
+    deck_hz = N / (1 / F_REF - mean_ps * 1e-12)
+    scale = deck_hz / model.ring_frequency(params, band, fine)
+    params = dataclasses.replace(params, band_hz=np.asarray(params.band_hz) * scale)
+    report_line(f"model's bands scaled by {scale:.5f} to the whole deck's ring")
     w, edges, folder = held_deck_run(setup, band, balance, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
     result, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
     result["held_fine_code"] = balance
@@ -468,16 +478,15 @@ def held_run(setup, band, fine, measured):
     return result, params
 
 
-def settling_run(setup, band, fine, measured, preset, params, plot):
-    """Behavioural deck with its ring fitted to this corner: lock from the preset, and the fine
-    code's settling after the frequency step against the model."""
-    from grove_edge import behavioural
+def settling_run(setup, band, fine, preset, params, plot):
+    """Behavioural deck with its ring fitted to this corner as the model has it: lock from the
+    preset, and the fine code's settling after the frequency step against the model."""
+    from grove_edge import behavioural, model
 
     folder = setup.folder / "settling"
     folder.mkdir(exist_ok=True)
-    codes = sorted((code, 1 / hz) for (b, code), hz in measured.items() if b == band and hz > 0)
-    hz = 1 / np.interp(fine, [code for code, _ in codes], [period for _, period in codes])
-    istage, kfine = behavioural.fitted_stage(fine, hz, params.fine_gain)
+    hz = model.ring_frequency(params, band, fine)
+    istage, kfine = behavioural.fitted_stage(fine, hz, params.fine_gain, setup.vdd)
     report_line(f"behavioural ring fitted to {hz / 1e9:.4f} GHz at fine {fine}, {params.fine_gain * 100:+.4f} % a fine LSB")
     vvp = behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset, "BIAS_CYCLES": behavioural.BIAS_CYCLES})
     edges = reference_edges(LOOP_STOP + 2 / F_REF)
@@ -487,6 +496,12 @@ def settling_run(setup, band, fine, measured, preset, params, plot):
     w = {names.get(key, key): value for key, value in raw.items()}
     vdd = setup.vdd
     t = w["time"]
+    # the fit must hold, or the settling run's codes mean nothing
+    free = behavioural.free_frequency(t, w["v(xge.p1)"], w["v(inj_en)"], vdd)
+    fitted = hz * (1 - params.fine_gain * (fine - preset))
+    report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz fitted")
+    if abs(free / fitted - 1) > FIT_TOLERANCE:
+        raise RuntimeError(f"the behavioural ring runs {100 * (free / fitted - 1):+.2f} % off its fit")
     corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
     freq = measure.mean_frequency(t, w["v(xge.p1)"], 200e-9)
     ppm = measure.frequency_error_ppm(freq, N, 1 / np.mean(np.diff(edges[edges <= t[-1]][-20:])))
@@ -534,7 +549,10 @@ def main(argv=None):
         result, params = held_run(setup, band, fine, measured)
         report_line("spur_dbc, power_mw, min_pulse_pct, residual_ps and step_agreement_pct from the held "
                     "run on transistors; lock_us and fstep_agreement_pct from the behavioural settling run")
-        result.update(settling_run(setup, band, fine, measured, preset, params, args.plot))
+        balance = result["held_fine_code"]
+        preset = max(balance - args.fast_lsb, 0)
+        report_line(f"settling run preset at fine {preset}, {args.fast_lsb} LSB fast of the held run's {balance}")
+        result.update(settling_run(setup, band, balance, preset, params, args.plot))
         result["locked"] = int(result["settling_locked"] and result["held_in_lock"]
                                and result["held_count_ok"] and result["held_sign_ok"])
 

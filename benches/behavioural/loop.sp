@@ -7,7 +7,7 @@ grove-edge development loop: behavioural ring, divider, window and sampler, logi
 * ring stage: a starved node slewing at a fixed current towards the inverse of its input
 * The fine code divides the stage current, 0.1 % per LSB, so the mid code gives 1.0 GHz.
 .param cnode=20f
-.param istage=100.9u
+.param istage=100.0u
 .param kfine=0.001
 .func invert(x) {vdd / (1 + exp((x - vdd / 2) / 0.03))}
 .func slew(target, node) {istage * tanh((target - node) / 0.05) / (1 + kfine * (64 * v(f6) + 32 * v(f5) + 16 * v(f4) + 8 * v(f3) + 4 * v(f2) + 2 * v(f1) + v(f0)) / vdd)}

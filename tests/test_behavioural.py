@@ -1,0 +1,38 @@
+import pytest
+
+from grove_edge import behavioural
+
+
+def test_fitted_stage_gives_the_deck_its_own_ring_back():
+    gain = -behavioural.KFINE / (1 + behavioural.KFINE * behavioural.MID)
+    istage, kfine = behavioural.fitted_stage(behavioural.MID, 1e9, gain, behavioural.VDD)
+    assert istage == pytest.approx(behavioural.ISTAGE)
+    assert kfine == pytest.approx(behavioural.KFINE)
+
+
+def test_fitted_stage_scales_with_frequency_and_supply():
+    gain = -0.001
+    base, _ = behavioural.fitted_stage(30, 1e9, gain, 1.8)
+    assert behavioural.fitted_stage(30, 2e9, gain, 1.8)[0] == pytest.approx(2 * base)
+    assert behavioural.fitted_stage(30, 1e9, gain, 0.9)[0] == pytest.approx(base / 2)
+    # a higher code at the same frequency needs more current
+    assert behavioural.fitted_stage(60, 1e9, gain, 1.8)[0] > base
+
+
+def test_fitted_stage_rejects_a_rising_fine_gain():
+    with pytest.raises(ValueError):
+        behavioural.fitted_stage(30, 1e9, 0.001, 1.8)
+    with pytest.raises(ValueError):
+        behavioural.fitted_stage(30, 0.0, -0.001, 1.8)
+
+
+def test_free_frequency_before_injection():
+    import numpy as np
+    t = np.arange(0, 300e-9, 5e-12)
+    p1 = 0.9 + 0.9 * np.sin(2 * np.pi * 1.01e9 * t)
+    inj_en = np.where(t > 200e-9, 1.8, 0.0)
+    assert behavioural.free_frequency(t, p1, inj_en, 1.8) == pytest.approx(1.01e9, rel=1e-4)
+    with pytest.raises(ValueError):
+        behavioural.free_frequency(t, p1, np.zeros_like(t), 1.8)
+    with pytest.raises(ValueError):
+        behavioural.free_frequency(t, p1, np.where(t > 65e-9, 1.8, 0.0), 1.8)

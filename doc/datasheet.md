@@ -1,0 +1,165 @@
+# grove-edge datasheet
+
+grove-edge is a 1.0 GHz transmit clock multiplier for the transmitter of a 2 Gb/s half-rate
+serial link on SKY130. It multiplies a 100 MHz reference by N = 8, 9 or 10. A three-stage
+current-starved ring oscillator is realigned to the reference once in every reference cycle by
+gated edge injection: in the last ring cycle before a reference edge a window opens, the ring's
+first stage stops following its own feedback and takes the clean reference edge instead, and the
+window closes again before that edge comes round the ring. Ring noise is therefore corrected every
+10 ns instead of being integrated for the tenth of the reference that a charge-pump loop allows.
+
+Two loops in the logic keep the free-running ring close to N times the reference, so that every
+correction stays small. At start-up a band loop picks one of 64 coarse currents and then a fine
+code from counts of the divided ring, with injection off. In operation a bang-bang tracking loop
+moves the 7-bit fine code on the sign of each correction, which a sampler reads by comparing the
+ring after the injected edge with a shadow of the ring's own edge. The logic is synthesisable
+SystemVerilog clocked at 50 MHz by the halved reference.
+
+Every figure below names the run that made it and whether it comes from the model or the
+schematic. Nothing is drawn yet, so no figure comes from an extracted layout.
+
+## Block diagram
+
+```
+ REF_IN -> edge_gen -+- INJ (ring-matched stage) ----------> window --SEL/SELB--+
+   P2 (window cycle) -> sampler <-- shadow of gate, stage 2 +    ^  ^            |
+                     +- CLK50 ------------+                 |    |  TC           v
+ bias -> coarse_dac -- VSN/VSP ---------> | -------------> ring (gate, 3 stages) -> P1 -> out_buffer -> CLK_OUT
+            ^ band[5:0]   fine_loads <-- fine[6:0]          |
+            |                             |                 +-> divider (/8,9,10) -> DIV, TC
+ logic (CLK50): sequencer, band search, DIV counter, tracking filter, lock, registers
+            <- EARLY, DIV, REF_LOST        -> band, fine, nsel, inj_en, loss_clr, bias_en
+```
+
+| Block | Circuit | Function |
+|---|---|---|
+| bias | circuits/bias.sp | beta multiplier with start-up, off while BIAS_EN is low |
+| coarse_dac | circuits/coarse_dac.sp | 6-bit current DAC (I = (8 + code) Ilsb) into the starve diodes VSN/VSP, and a second pair for edge_gen |
+| ring | circuits/ring.sp | NAND injection gate and two NAND-gated starved stages, dummies for equal tap loads |
+| fine_loads | circuits/fine_loads.sp | 7-bit switched MOS loads, split over P1 to P3 |
+| edge_gen | circuits/edge_gen.sp | INJ through a stage that copies stage 3 and its load, CLK50 toggled on the falling reference edge |
+| window | circuits/window.sp | window latch with waiting mode, INJ-low guard, close replica, timeout and missing-edge detector |
+| divider | circuits/divider.sp | TSPC divide by 8, 9 or 10 with terminal count and one reload |
+| sampler | circuits/sampler.sp | shadow of the gate's ring branch and stage 2, StrongARM and SR latch armed by SEL |
+| out_buffer | circuits/out_buffer.sp | tapered inverter chain into the serializer's clock pins |
+
+## Ports
+
+The analog top cell is `grove_edge` in circuits/grove_edge.sp, and the logic is
+`grove_edge_logic` in rtl/grove_edge_logic.sv. The chip team joins the two with the code and
+control wires below, each entering the analog cell through a kit buffer on VDDD.
+
+| Port | Cell | Direction | Description |
+|---|---|---|---|
+| VDDA, VDDD, VSS | grove_edge | supply | analog and logic-interface supplies, 1.8 V ±5 % |
+| REF_IN | grove_edge | in | 100 MHz reference, CMOS level |
+| CLK_OUT | grove_edge | out | 0.8, 0.9 or 1.0 GHz into the serializer's clock pins |
+| B5 to B0, F6 to F0, NSEL1, NSEL0 | grove_edge | in | band, fine code and divide ratio (N − 8) from the logic |
+| INJ_EN, LOSS_CLR, BIAS_EN | grove_edge | in | injection enable, REF_LOST clear, bias enable from the logic |
+| EARLY, DIV, CLK50, REF_LOST | grove_edge | out | sampler's sign, divided ring, logic clock, missing-reference flag |
+| clk50, rst_n | grove_edge_logic | in | logic clock from CLK50, asynchronous reset released synchronously |
+| early, div, ref_lost | grove_edge_logic | in | from the analog cell |
+| band, fine, nsel, inj_en, loss_clr, bias_en | grove_edge_logic | out | to the analog cell |
+| sck, cs_n, sdi, sdo | grove_edge_logic | in, in, in, out | register port |
+| lock, cal_fail | grove_edge_logic | out | status; lock is gated with REF_LOST outside the registers |
+
+## Operation
+
+After reset the sequencer turns the bias on and waits in BIAS, then finds the band by successive
+approximation on counts of DIV through a Gray counter, and the fine code from two 2 µs counts
+aimed 0.8 % fast, all with the window closed. It then enables injection. The first window is a
+waiting window: it is armed by a falling reference edge, opens at the next rise of P1 and parks
+the ring with P1 high until INJ rises, so the ring's phase at hand-over does not matter. From then
+on the divider's terminal count opens one window in every reference cycle, and the tracking
+filter (TRACK, then LOCKED) moves the fine code on the sum of the two signs that each CLK50 cycle
+brings.
+
+If a reference edge is missing, the window's timeout closes the window and raises REF_LOST at
+once, so injection stops and the ring runs free on its held codes. LOCK falls with REF_LOST. When
+the reference returns, the sequencer pulses loss_clr and starts again at BIAS. Calibration that
+ends with the fine code on a rail (a ring too fast or too slow at every band) raises CAL_FAIL, and
+a fine code that reaches a rail while tracking starts a restart.
+
+Note that the band never steps while locked, because a band step measured by the counts is known
+only to about 5 fine LSB. The held code must therefore cover the drift of temperature and supply
+(see Open items).
+
+## Registers
+
+The logic holds its settings in a small register block behind a four-wire serial port (SCK, CS_N,
+SDI, SDO). CLK50 oversamples the port, so SCK may run at up to 5 MHz. A frame is 16 bits, sent MSB
+first while CS_N is low, and SDI is sampled on the rising edge of SCK:
+
+| Bits | Field |
+|---|---|
+| 15 | 1 for a write, 0 for a read |
+| 14:12 | zero |
+| 11:8 | address |
+| 7:0 | data to write (ignored on a read) |
+
+On a read the logic drives the register's byte on SDO, MSB first, changing it after each falling
+edge of SCK in the data phase, so the host samples it on the rising edges of bits 7 to 0. SDO is
+low outside the data phase of a read.
+
+Writes land in shadow registers. The loop keeps running on the active copy until a restart, which
+passes through BIAS with the window closed and only then copies every shadow register to the
+active one. A write of 1 to RESTART starts such a restart, and so do a reset, the return of a lost
+reference and a fine code on its rail. As an example, to move a locked loop from N = 10 to N = 9
+we write 0x19 to CONTROL (the loop stays locked at N = 10), then 0x01 to COMMAND: injection stops,
+N changes, and the sequencer calibrates and locks again at 0.9 GHz.
+
+A write to CONTROL with N outside 8 to 10 is refused as a whole. The old value is kept and the
+ERROR bit in STATUS is set until a write of 1 to CLEAR_ERROR.
+
+| Address | Name | Bits | Access | Reset | Description |
+|---|---|---|---|---|---|
+| 0 | CONTROL | 3:0 N | shadow | 10 | divide ratio, 8 to 10 |
+| | | 4 ENABLE | shadow | 1 | 0 holds the logic idle with bias and injection off |
+| | | 5 OVERRIDE | shadow | 0 | 1 skips BAND and FINE and starts TRACK from BAND_OVERRIDE and FINE_OVERRIDE |
+| 1 | BAND_OVERRIDE | 5:0 | shadow | 32 | band code used with OVERRIDE |
+| 2 | FINE_OVERRIDE | 6:0 | shadow | 64 | fine code used with OVERRIDE |
+| 3 | GAINS | 3:0 INTEGRAL | shadow | 1 | integral step in LOCKED, in 1/16 LSB for each unit of the filter's error (TRACK uses 16 times this) |
+| | | 7:4 PROPORTIONAL | shadow | 0 | proportional step in 1/16 LSB for each unit of the filter's error |
+| 4 | DEAD_ZONE | 1:0 | shadow | 1 | the sum of two signs must exceed this before the filter moves |
+| 5 | LOCK_REVERSALS | 5:0 | shadow | 4 | sign reversals needed in a block of 32 valid signs to raise LOCK |
+| 6 | LOSS_RUN | 6:0 | shadow | 64 | equal signs in a row that drop LOCK (0 turns this test off) |
+| 7 | COMMAND | 0 RESTART, 1 CLEAR_ERROR | write | 0 | self-clearing |
+| 8 | STATUS | 2:0 STATE, 3 LOCK, 4 CAL_FAIL, 5 REF_LOST, 6 ERROR | read | | live status |
+| 9 | BAND | 5:0 | read | | band code in use |
+| 10 | FINE | 6:0 | read | | fine code in use |
+| 11 | N | 3:0 | read | | divide ratio in use |
+
+Reads of addresses 0 to 6 return the shadow registers. STATE reads 0 for IDLE, 1 BIAS, 2 BAND,
+3 FINE, 4 TRACK, 5 LOCKED and 6 for the calibration failure that raises CAL_FAIL.
+
+Every reset value is a parameter of rtl/grove_edge_logic.sv (RESET_N_SEL as N − 8, RESET_ENABLE,
+RESET_OVERRIDE, RESET_BAND, RESET_FINE, RESET_INTEGRAL_GAIN, RESET_PROPORTIONAL_GAIN,
+RESET_DEAD_ZONE, RESET_LOCK_REVERSALS, RESET_LOSS_RUN), so a simulation can start in TRACK at
+preset codes without serial traffic. The table gives the values that the design uses.
+
+The logic has no window signal of its own. It counts a reference cycle as having had a window
+when inj_en is high, the first three signs after inj_en rose are past (the held one, the waiting
+window's and the one after it) and the synchronised REF_LOST is low. Only those signs reach the
+filter and the lock judgement.
+
+The tracking filter sums the two signs of each CLK50 cycle (+1 for EARLY, −1 otherwise) and takes
+the dead zone off the sum. It has two gears. While LOCK is high, the integral moves by INTEGRAL/16
+LSB times the result. While LOCK is low in TRACK, both before LOCK first rises and after a loss of
+lock, it moves by 16 times that. With the reset values the code therefore moves 1 LSB in an update
+where both signs agree in TRACK and 1/16 LSB in LOCKED, and holds when they differ. The fast gear
+crosses the calibration's offset of about 8 LSB in about 10 updates, and the slow gear sets the
+tracking bandwidth. One write of GAINS sets both gears.
+
+LOSS_RUN must let the slow gear cross at least one code without dropping LOCK. At 1/16 LSB that
+takes 16 updates (32 signs) whatever the size of the disturbance, so the reset value of 64 leaves
+a factor of two. A longer run would delay the fast gear after a large step. The plan had a loss
+run of 32 equal signs, which the slow gear can't meet.
+
+A sign loop slews the code at a fixed rate, so its response to a step measures that rate, not a
+bandwidth. We quote the tracking bandwidth the way a bang-bang loop is usually characterised: the
+reference frequency is modulated by a sine of one fine LSB peak, the fundamental of the fine code
+in lock is compared with a code that would follow exactly, and the bandwidth is the rate at which
+that gain falls to −3 dB, interpolated between 0.1 and 2 MHz. The run-length test is off during
+the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half a period.
+
+RESULTS_PLACEHOLDER
