@@ -221,8 +221,9 @@ def find_codes(setup, f_target, report=print):
     walked to the highest band at or below the target, or the one above where that is closer, on
     short runs. The
     period is nearly linear in the fine code (a higher code slows the ring), so the fine code
-    comes from a secant between mid code and the end on the target's side, refined once, on
-    settled runs.
+    comes from a secant between mid code and the end on the target's side, on settled runs. At
+    the three corners a refining run moved the code by one LSB at most, which every bench that
+    uses it can take.
     Returns band, fine and the frequencies measured {(band, fine): Hz}, settled ones at the band
     chosen and short ones elsewhere.
     """
@@ -269,9 +270,6 @@ def find_codes(setup, f_target, report=print):
     fine = secant(FINE_MID, end)
     if not 0 <= fine <= 127:
         raise RuntimeError(f"band {band} does not reach {f_target / 1e9:g} GHz within the fine range")
-    if fine not in (FINE_MID, end):
-        near = FINE_MID if abs(fine - FINE_MID) < abs(fine - end) else end
-        fine = min(max(secant(near, fine), 0), 127)
     measured = dict(short)
     measured.update({(band, code): hz for (_, code), hz in settled.items()})
     return band, fine, measured
