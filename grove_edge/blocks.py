@@ -4,12 +4,15 @@ The divider, window, sampler and out_buffer with the serializer load hang on the
 the top cell, with injection off, so a run needs no logic and no reference. Benches use these runs
 to find the band and fine code for a target frequency at their corner.
 """
+import math
 import os
 import re
 from pathlib import Path
 from typing import NamedTuple
 
-from grove_edge import spice
+import numpy as np
+
+from grove_edge import spice, waves
 
 ROOT = spice.ROOT
 CELLS = ["bias", "coarse_dac", "ring", "fine_loads", "edge_gen", "window", "divider", "sampler", "out_buffer"]
@@ -21,6 +24,8 @@ STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FINE_BITS = 7
 BAND_BITS = 6
 FINE_MID = 64
+FINE_TOP = 127
+BANDS = 64
 
 # free-running run: the ring is released at RELEASE and timed over PERIODS after a settling time.
 # The decoupled starve nodes take about 60 ns to settle once the ring runs, which moves its
@@ -30,6 +35,17 @@ SETTLE_SHORT = 3e-9
 SETTLE_LONG = 60e-9
 PERIODS = 8
 MAX_STEP = 20e-12
+
+# fine run: after the first code has settled for SETTLE_LONG, each further code is held for
+# CODE_SETTLE before its periods are timed
+CODE_SETTLE = 3e-9
+FINE_CODES = (FINE_MID, 0, 127)
+
+# The ring's frequency goes roughly as the square root of the coarse DAC's current, which is
+# DAC_OFFSET + band LSB currents, so the band search interpolates in those logs.
+FIRST_BAND = 16
+DAC_OFFSET = 8
+BAND_EXPONENT = 0.5
 
 
 class Setup(NamedTuple):
@@ -132,15 +148,37 @@ cw_out {clock} 0 30f
 """
 
 
-def core(setup, band, fine, nsel=2):
+def stepped_levels(prefix, steps, width, vdd, supply="vddd", edge=50e-12):
+    """Code bits through kit buffers that take each (time, code) of steps in turn."""
+    lines = []
+    for bit in reversed(range(width)):
+        points = []
+        level = None
+        for at, code in steps:
+            value = bits(code, width)[width - 1 - bit]
+            if level is None:
+                points.append(f"0 {value * vdd:g}")
+            elif value != level:
+                points.append(f"{at:g} {level * vdd:g} {at + edge:g} {value * vdd:g}")
+            level = value
+        lines.append(f"v{prefix}{bit}_in {prefix}{bit}_in 0 pwl({' '.join(points)})")
+        lines.append(f"x{prefix}{bit} {prefix}{bit}_in 0 0 {supply} {supply} {prefix}{bit} sky130_fd_sc_hd__buf_1")
+        lines.append(f"cw_{prefix}{bit} {prefix}{bit} 0 5f")
+    return "\n".join(lines) + "\n"
+
+
+def core(setup, band, fine, nsel=2, fine_steps=None):
     """Ring core at held codes with every next stage, injection off; the ring starts at RELEASE.
 
     The bias is on from the operating point, so a run does not wait for its start-up. The ring's
     enable is held low until RELEASE so that every run starts from the same stopped state.
+    fine_steps, a list of (time, code), steps the fine code instead of holding it.
     """
     vdd = setup.vdd
     cells = setup.cells
     nsel1, nsel0 = bits(nsel, 2)
+    fine_levels = (held_levels('f', fine, FINE_BITS, vdd) if fine_steps is None
+                   else stepped_levels('f', fine_steps, FINE_BITS, vdd))
     return f""".include {setup.header}
 .include {cells}
 .include {setup.kit}
@@ -152,7 +190,7 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * codes, divide ratio and controls through kit buffers
-{held_levels('b', band, BAND_BITS, vdd)}{held_levels('f', fine, FINE_BITS, vdd)}{held_levels('nsel', nsel, 2, vdd)}{held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd}
+{held_levels('b', band, BAND_BITS, vdd)}{fine_levels}{held_levels('nsel', nsel, 2, vdd)}{held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd}
 
 * One INJ pulse before the release closes the window latch, which can settle either way in
 * the operating point.
@@ -214,54 +252,155 @@ def free_frequency(setup, band, fine, settle=SETTLE_LONG):
     return PERIODS / (last - first)
 
 
+def fine_run_deck(setup, band, codes, period):
+    """Ring core at one band stepping through fine codes, with v(p1) written out.
+
+    period is the longest period expected. Returns the deck and the (start, stop) of the span
+    timed at each code.
+    """
+    window = (PERIODS + 3) * period
+    steps, spans = [], []
+    at = 0.0
+    for index, code in enumerate(codes):
+        settle = RELEASE + SETTLE_LONG if index == 0 else CODE_SETTLE
+        steps.append((at, code))
+        spans.append((at + settle, at + settle + window))
+        at += settle + window
+    deck = f"""grove-edge ring core at band {band}, fine codes {' '.join(str(code) for code in codes)}
+{core(setup, band, codes[0], fine_steps=steps)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {at:g} 0 {MAX_STEP:g}
+wrdata fine_b{band}.txt v(p1)
+.endc
+.end
+"""
+    return deck, spans
+
+
+def span_frequencies(t, v, level, spans):
+    """Mean frequency over the first PERIODS falls of v through level in each (start, stop) span."""
+    falls = waves.crossings(t, v, level, "fall")
+    result = []
+    for start, stop in spans:
+        inside = falls[(falls >= start) & (falls <= stop)]
+        if inside.size < PERIODS + 1:
+            raise RuntimeError(f"{inside.size} falls of P1 from {start * 1e9:.2f} to {stop * 1e9:.2f} ns, "
+                               f"{PERIODS + 1} needed: the ring stopped or ran far slower than expected")
+        result.append(PERIODS / (inside[PERIODS] - inside[0]))
+    return result
+
+
+def settled_frequencies(setup, band, codes, frequency):
+    """Settled free-running frequency at each fine code, in one run; frequency is a first guess."""
+    deck_text, spans = fine_run_deck(setup, band, codes, 1.25 / frequency)
+    deck = setup.folder / f"fine_b{band}.sp"
+    deck.write_text(deck_text)
+    spice.run(deck, setup.folder)
+    w = waves.read_wrdata(setup.folder / f"fine_b{band}.txt", ["v(p1)"])
+    return span_frequencies(w["time"], w["v(p1)"], setup.vdd / 2, spans)
+
+
+def band_search(frequency, f_target, tolerance=None):
+    """Highest band at or below f_target, or the one above where that is closer, from frequency(band).
+
+    Each guess interpolates log frequency against the log of the DAC's current between the
+    measured bands nearest the target (with BAND_EXPONENT where only one has run) and stays
+    strictly inside the bracket found so far, so the search ends. A ring that does not run reads 0.
+    With a tolerance, the first band within that share of f_target ends the search instead.
+    Returns the band and the frequencies measured {band: Hz}.
+    """
+    measured = {}
+
+    def position(band):
+        return math.log(band + DAC_OFFSET)
+
+    band = FIRST_BAND
+    while True:
+        measured[band] = frequency(band)
+        order = sorted(measured)
+        for lower, upper in zip(order, order[1:]):
+            if 0 < measured[lower] and measured[upper] <= measured[lower]:
+                raise RuntimeError(f"band {upper} runs at {measured[upper] / 1e9:.4f} GHz, "
+                                   f"not above band {lower} at {measured[lower] / 1e9:.4f} GHz")
+        if tolerance is not None and abs(measured[band] / f_target - 1) <= tolerance:
+            return band, measured
+        low = max((b for b, hz in measured.items() if hz <= f_target), default=-1)
+        high = min((b for b, hz in measured.items() if hz > f_target), default=BANDS)
+        if high == low + 1:
+            break
+
+        running = sorted((abs(math.log(hz / f_target)), b) for b, hz in measured.items() if hz > 0)
+        if not running:
+            band = (low + high) // 2
+            continue
+        nearest = running[0][1]
+        if low >= 0 and measured[low] > 0 and high < BANDS:
+            other = low if nearest == high else high
+        else:
+            other = running[1][1] if len(running) > 1 else None
+        slope = BAND_EXPONENT
+        if other is not None:
+            slope = (math.log(measured[other] / measured[nearest])) / (position(other) - position(nearest))
+        if not slope > 0:
+            band = (low + high) // 2
+            continue
+        guess = math.exp(position(nearest) + math.log(f_target / measured[nearest]) / slope) - DAC_OFFSET
+        band = min(max(int(round(guess)), low + 1), high - 1)
+
+    if low < 0:
+        return 0, measured
+    if high >= BANDS:
+        return BANDS - 1, measured
+    return (high if abs(measured[high] - f_target) < abs(measured[low] - f_target) else low), measured
+
+
 def find_codes(setup, f_target, report=print):
     """Band and fine code whose free-running frequency is nearest f_target, in few core runs.
 
-    The band is interpolated between bands 16 and 48 at mid fine code and walked to the highest
-    band at or below the target, or the one above where that is closer, on short runs. The
-    period is nearly linear in the fine code (a higher code slows the ring), so the fine code
-    comes from a secant between mid code and the end on the target's side, refined once, on
-    settled runs.
+    The band comes from short runs at mid fine code (band_search). The fine code comes from one
+    settled run at that band through fine codes 64, 0 and 127, with the period quadratic in the
+    code (the fine loads add capacitance, so it is nearly linear).
     Returns band, fine and the frequencies measured {(band, fine): Hz}, settled ones at the band
     chosen and short ones elsewhere.
     """
-    short, settled = {}, {}
+    def short(band):
+        hz = free_frequency(setup, band, FINE_MID, SETTLE_SHORT)
+        report(f"ring core at band {band}, fine {FINE_MID}, {SETTLE_SHORT * 1e9:.0f} ns settled: {hz / 1e9:.4f} GHz")
+        return hz
 
-    def frequency(band, fine, runs=short, settle=SETTLE_SHORT):
-        if (band, fine) not in runs:
-            runs[band, fine] = free_frequency(setup, band, fine, settle)
-            report(f"ring core at band {band}, fine {fine}, {settle * 1e9:.0f} ns settled: "
-                   f"{runs[band, fine] / 1e9:.4f} GHz")
-        return runs[band, fine]
-
-    low, high = frequency(16, FINE_MID), frequency(48, FINE_MID)
-    if high <= low:
-        raise RuntimeError(f"band 48 runs at {high / 1e9:.4f} GHz, not above band 16 at {low / 1e9:.4f} GHz")
-    band = min(max(int(round(16 + 32 * (f_target - low) / (high - low))), 0), 63)
-    while band > 0 and frequency(band, FINE_MID) > f_target:
-        band -= 1
-    while band < 63 and frequency(band + 1, FINE_MID) <= f_target:
-        band += 1
-    if band < 63 and abs(frequency(band + 1, FINE_MID) - f_target) < abs(frequency(band, FINE_MID) - f_target):
-        band += 1
-
-    def steady(fine):
-        return frequency(band, fine, settled, SETTLE_LONG)
-
-    end = 127 if steady(FINE_MID) > f_target else 0
-    if steady(end) <= 0:
-        raise RuntimeError(f"the ring stops at band {band}, fine {end}")
-
-    def secant(a, b):
-        pa, pb = 1 / steady(a), 1 / steady(b)
-        return int(round(a + (b - a) * (1 / f_target - pa) / (pb - pa)))
-
-    fine = secant(FINE_MID, end)
-    if not 0 <= fine <= 127:
+    band, at_mid = band_search(short, f_target)
+    if not at_mid[band] > 0:
+        raise RuntimeError(f"the ring does not run at band {band}, fine {FINE_MID}")
+    settled = settled_frequencies(setup, band, FINE_CODES, at_mid[band])
+    for code, hz in zip(FINE_CODES, settled):
+        report(f"ring core at band {band}, fine {code}, settled: {hz / 1e9:.4f} GHz")
+    fine = fine_code(FINE_CODES, settled, f_target)
+    if fine is None:
         raise RuntimeError(f"band {band} does not reach {f_target / 1e9:g} GHz within the fine range")
-    if fine not in (FINE_MID, end):
-        near = FINE_MID if abs(fine - FINE_MID) < abs(fine - end) else end
-        fine = min(max(secant(near, fine), 0), 127)
-    measured = dict(short)
-    measured.update({(band, code): hz for (_, code), hz in settled.items()})
+
+    measured = {(b, FINE_MID): hz for b, hz in at_mid.items()}
+    measured.update({(band, code): hz for code, hz in zip(FINE_CODES, settled)})
     return band, fine, measured
+
+
+def period_fit(codes, frequencies):
+    """Period against fine code, a polynomial through the points given (quadratic at most)."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 2 or codes.shape != frequencies.shape or np.unique(codes).size != codes.size:
+        raise ValueError("two distinct fine codes at least, each with a frequency")
+    if not np.all(frequencies > 0):
+        raise ValueError("the ring does not run at every fine code given")
+    return np.polyfit(codes, 1 / frequencies, min(codes.size - 1, 2))
+
+
+def fine_code(codes, frequencies, f_target):
+    """Fine code whose fitted period is nearest 1 / f_target, or None outside the codes' range."""
+    fit = period_fit(codes, frequencies)
+    periods = np.polyval(fit, np.arange(FINE_TOP + 1))
+    if not periods.min() <= 1 / f_target <= periods.max():
+        return None
+    return int(np.argmin(np.abs(periods - 1 / f_target)))

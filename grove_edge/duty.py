@@ -16,12 +16,17 @@ from grove_edge import blocks, spice, waves
 F_TARGET = 1.0e9
 BAND_LOW, BAND_HIGH = 16, 48
 
-# duty run: the ring is released at blocks.RELEASE, CLK_OUT is timed from SETTLE on
+# duty run: the ring is released at blocks.RELEASE, CLK_OUT is timed from SETTLE on, with room
+# for CYCLES whole cycles of a ring SLOWEST of the target
 SETTLE = 4e-9
 CYCLES = 10
-STOP = blocks.RELEASE + SETTLE + (CYCLES + 2) / F_TARGET
+SLOWEST = 0.8
+STOP = blocks.RELEASE + SETTLE + (CYCLES + 2) / (SLOWEST * F_TARGET)
 MAX_STEP = 10e-12
 TIMEOUT = 30 * 60
+
+# a run within this share of the target ends the band search
+TOLERANCE = 0.02
 
 
 class Duty(NamedTuple):
@@ -92,41 +97,7 @@ def edges(t, v, low, high, start=None):
     return Edges(times(bottom, top, "rise"), times(top, bottom, "fall"))
 
 
-def mismatch_codes(setup, report):
-    """Band nearest the target at mid fine code from three core runs, for a mismatch sample.
-
-    A sample takes its codes this way instead of the full search, which costs about a minute of
-    core runs, because the duty barely moves with the exact code. Bands 16 and 48 give a first
-    guess, and one run there narrows it to the band between the guess and the end on the
-    target's side. All three are short runs, as find_codes uses for the band, and the duty run
-    prints the frequency that these codes give.
-    """
-    fine = blocks.FINE_MID
-    measured = {band: blocks.free_frequency(setup, band, fine, blocks.SETTLE_SHORT)
-                for band in (BAND_LOW, BAND_HIGH)}
-    if not 0 < measured[BAND_LOW] < measured[BAND_HIGH]:
-        raise RuntimeError(f"band {BAND_HIGH} runs at {measured[BAND_HIGH] / 1e9:.4f} GHz, "
-                           f"not above band {BAND_LOW} at {measured[BAND_LOW] / 1e9:.4f} GHz")
-
-    def between(low, high):
-        share = (F_TARGET - measured[low]) / (measured[high] - measured[low])
-        return min(max(int(round(low + (high - low) * share)), 0), 63)
-
-    guess = between(BAND_LOW, BAND_HIGH)
-    if guess not in measured:
-        measured[guess] = blocks.free_frequency(setup, guess, fine, blocks.SETTLE_SHORT)
-        if measured[guess] <= 0:
-            raise RuntimeError(f"the ring stops at band {guess}, fine {fine}")
-        if measured[guess] > F_TARGET and guess > BAND_LOW:
-            guess = between(BAND_LOW, guess)
-        elif measured[guess] < F_TARGET and guess < BAND_HIGH:
-            guess = between(guess, BAND_HIGH)
-    for band in sorted(measured):
-        report(f"ring core at band {band}, fine {fine}: {measured[band] / 1e9:.4f} GHz")
-    return guess, fine
-
-
-def duty_deck(setup, band, fine):
+def duty_deck(setup, band, fine, name="duty"):
     """The ring core at the codes, with out_buffer on its own supply so that its power is its own."""
     core = blocks.core(setup, band, fine)
     shared = re.search(r"^xbuffer vdda ", core, re.M)
@@ -141,7 +112,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p {STOP:g} 0 {MAX_STEP:g}
-wrdata duty.txt v(clk_out) v(p1) i(vbuffer)
+wrdata {name}.txt v(clk_out) v(p1) i(vbuffer)
 .endc
 .end
 """
@@ -181,6 +152,16 @@ def child_cpu():
     return usage.children_user + usage.children_system
 
 
+def run_frequency(path, vdd):
+    """Mean frequency of CLK_OUT over the rises after SETTLE, 0 with fewer than three."""
+    data = waves.read_wrdata(path, ["clk_out"])
+    rises = waves.crossings(data["time"], data["clk_out"], vdd / 2, "rise")
+    rises = rises[rises >= blocks.RELEASE + SETTLE]
+    if rises.size < 3:
+        return 0.0
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
 def main():
     started = time.process_time()
 
@@ -188,19 +169,21 @@ def main():
         print(f"# {line}", flush=True)
 
     setup = blocks.setup()
-    # signoff sets a seed only for a mismatch sample
-    mismatch = bool(os.environ.get("SIGNOFF_SEED"))
-    if mismatch:
-        band, fine = mismatch_codes(setup, report)
-    else:
-        band, fine, _ = blocks.find_codes(setup, F_TARGET, report)
-    report(f"codes for {F_TARGET / 1e9:g} GHz at {setup.corner}: band {band}, fine {fine}"
-           + (" (mismatch sample: band from three core runs at mid fine code)" if mismatch else ""))
+    fine = blocks.FINE_MID
 
-    deck = setup.folder / "duty.sp"
-    deck.write_text(duty_deck(setup, band, fine))
-    spice.run(deck, setup.folder, timeout=TIMEOUT)
-    figures = measure(setup.folder / "duty.txt", setup.vdd)
+    # Each run of the band search is a duty run at mid fine code, and the duty comes from the
+    # run nearest the target. The duty barely moves with the exact code, so no fine search.
+    def frequency(band):
+        deck = setup.folder / f"duty_b{band}.sp"
+        deck.write_text(duty_deck(setup, band, fine, f"duty_b{band}"))
+        spice.run(deck, setup.folder, timeout=TIMEOUT)
+        hz = run_frequency(setup.folder / f"duty_b{band}.txt", setup.vdd)
+        report(f"duty run at band {band}, fine {fine}: CLK_OUT at {hz / 1e9:.4f} GHz")
+        return hz
+
+    band, _ = blocks.band_search(frequency, F_TARGET, TOLERANCE)
+    report(f"band for {F_TARGET / 1e9:g} GHz at {setup.corner}: {band}, fine {fine}")
+    figures = measure(setup.folder / f"duty_b{band}.txt", setup.vdd)
 
     print(f"band_code = {band}")
     print(f"fine_code = {fine}")

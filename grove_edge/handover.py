@@ -189,8 +189,8 @@ def handover_figures(w, vdd, schedule, ring_period, report):
 def codes(setup, given, report):
     """Band, fine code for 1.0 GHz and the ring core's period there, searched unless a design run names the codes.
 
-    The search need not have run its last fine code, so the period is then interpolated between
-    the two nearest fine codes that it ran in the same band (the period is nearly linear in it).
+    The search need not have run its last fine code, so the period is then taken from the fine
+    codes that it ran in the same band (blocks.period_fit, at most the three nearest).
     """
     if given:
         band, fine = given
@@ -201,9 +201,9 @@ def codes(setup, given, report):
     ran = sorted((abs(code - fine), code) for (at, code), frequency in measured.items() if at == band and frequency > 0)
     if len(ran) < 2:
         raise RuntimeError(f"the code search ran fewer than two fine codes in band {band}")
-    (_, first), (_, second) = ran[:2]
-    first_period, second_period = 1 / measured[band, first], 1 / measured[band, second]
-    return band, fine, first_period + (second_period - first_period) * (fine - first) / (second - first)
+    nearest = [code for _, code in ran[:3]]
+    fit = blocks.period_fit(nearest, [measured[band, code] for code in nearest])
+    return band, fine, float(np.polyval(fit, fine))
 
 
 def main(argv=None):

@@ -38,12 +38,22 @@ def test_refloss_cases_in_order():
 
 
 def test_codes_period_from_neighbours(monkeypatch):
-    measured = {(22, 64): 1.0076e9, (22, 127): 0.9539e9, (22, 73): 0.9995e9, (21, 64): 0.9895e9}
+    measured = {(22, 64): 1.0076e9, (22, 73): 0.9995e9, (21, 64): 0.9895e9}
     monkeypatch.setattr(blocks, "find_codes", lambda setup, target, report: (22, 72, measured))
     band, fine, period = handover.codes(None, None, print)
     # between fine 64 (992.46 ps) and 73 (1000.50 ps), eight ninths of the way
     assert (band, fine) == (22, 72)
     assert period == pytest.approx(1 / 1.0076e9 + (1 / 0.9995e9 - 1 / 1.0076e9) * 8 / 9, rel=1e-9)
+
+
+def test_codes_period_quadratic_through_the_fine_run(monkeypatch):
+    def period(code):
+        return 1e-9 * (0.95 + 0.0008 * code + 2e-6 * code ** 2)
+
+    measured = {(22, code): 1 / period(code) for code in (64, 0, 127)}
+    measured[21, 64] = 0.97e9
+    monkeypatch.setattr(blocks, "find_codes", lambda setup, target, report: (22, 90, measured))
+    assert handover.codes(None, None, print)[2] == pytest.approx(period(90), rel=1e-9)
 
 
 def test_codes_need_two_fine_codes(monkeypatch):

@@ -130,20 +130,29 @@ def test_bench_fails_on_a_missing_wave(tmp_path):
         duty.measure(path, VDD)
 
 
-def concave_bands(setup, band, fine, settle=None):
-    """Free-running frequency that flattens towards the top bands, as the ring's does."""
-    return 0.6e9 + 0.02e9 * band - 0.00015e9 * band ** 2
+def test_run_frequency_after_the_settling_time(tmp_path):
+    # 1.25 GHz before the settling time ends, 0.96 GHz after it
+    early = np.arange(0, duty.blocks.RELEASE + duty.SETTLE, 0.8 * NS)
+    late = early[-1] + 0.2 * NS + np.arange(14) / 0.96e9
+    rises = np.concatenate((early, late))
+    t = np.arange(0, rises[-1] + 1.2 * NS, 2e-12)
+    v = np.zeros_like(t)
+    for rise in rises:
+        v[(t >= rise) & (t < rise + 0.4 * NS)] = VDD
+    path = tmp_path / "duty_b12.txt"
+    np.savetxt(path, np.column_stack([t, v]), header="time v(clk_out)", comments="")
+    assert duty.run_frequency(path, VDD) == pytest.approx(0.96e9, rel=1e-3)
 
 
-def test_mismatch_codes_land_near_the_target(monkeypatch):
-    monkeypatch.setattr(duty.blocks, "free_frequency", concave_bands)
-    band, fine = duty.mismatch_codes(None, lambda line: None)
-    nearest = min(range(64), key=lambda b: abs(concave_bands(None, b, 64) - duty.F_TARGET))
-    assert abs(band - nearest) <= 1
-    assert fine == 64
+def test_run_frequency_of_a_stopped_ring(tmp_path):
+    t = np.linspace(0, 20 * NS, 2001)
+    path = tmp_path / "duty_b12.txt"
+    np.savetxt(path, np.column_stack([t, np.full_like(t, VDD)]), header="time v(clk_out)", comments="")
+    assert duty.run_frequency(path, VDD) == 0.0
+    np.savetxt(path, np.column_stack([t, t]), header="time v(p1)", comments="")
+    with pytest.raises(KeyError):
+        duty.run_frequency(path, VDD)
 
 
-def test_mismatch_codes_fail_on_a_stopped_ring(monkeypatch):
-    monkeypatch.setattr(duty.blocks, "free_frequency", lambda setup, band, fine, settle=None: 0.0)
-    with pytest.raises(RuntimeError, match="not above"):
-        duty.mismatch_codes(None, lambda line: None)
+def test_stop_holds_the_cycles_of_a_slow_ring():
+    assert duty.STOP - duty.blocks.RELEASE - duty.SETTLE >= (duty.CYCLES + 1) / (duty.SLOWEST * duty.F_TARGET)
