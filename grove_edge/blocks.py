@@ -41,6 +41,9 @@ MAX_STEP = 20e-12
 CODE_SETTLE = 3e-9
 FINE_CODES = (FINE_MID, 0, 127)
 
+# a settled ring at fine 127 ran 7 % slower than the short run at mid code (tt, band 11)
+SLOW_MARGIN = 1.15
+
 # The ring's frequency goes roughly as the square root of the coarse DAC's current, which is
 # DAC_OFFSET + band LSB currents, so the band search interpolates in those logs.
 FIRST_BAND = 16
@@ -224,6 +227,7 @@ def free_run_deck(setup, band, fine, settle):
     half = setup.vdd / 2
     return f"""grove-edge ring core free running at band {band}, fine {fine}
 {core(setup, band, fine)}
+.options klu
 .control
 set num_threads=1
 tran 5p {stop:g} 0 {MAX_STEP:g}
@@ -258,7 +262,7 @@ def fine_run_deck(setup, band, codes, period):
     period is the longest period expected. Returns the deck and the (start, stop) of the span
     timed at each code.
     """
-    window = (PERIODS + 3) * period
+    window = (PERIODS + 2) * period
     steps, spans = [], []
     at = 0.0
     for index, code in enumerate(codes):
@@ -268,6 +272,7 @@ def fine_run_deck(setup, band, codes, period):
         at += settle + window
     deck = f"""grove-edge ring core at band {band}, fine codes {' '.join(str(code) for code in codes)}
 {core(setup, band, codes[0], fine_steps=steps)}
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -295,7 +300,7 @@ def span_frequencies(t, v, level, spans):
 
 def settled_frequencies(setup, band, codes, frequency):
     """Settled free-running frequency at each fine code, in one run; frequency is a first guess."""
-    deck_text, spans = fine_run_deck(setup, band, codes, 1.25 / frequency)
+    deck_text, spans = fine_run_deck(setup, band, codes, SLOW_MARGIN / frequency)
     deck = setup.folder / f"fine_b{band}.sp"
     deck.write_text(deck_text)
     spice.run(deck, setup.folder)

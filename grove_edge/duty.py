@@ -16,13 +16,13 @@ from grove_edge import blocks, spice, waves
 F_TARGET = 1.0e9
 BAND_LOW, BAND_HIGH = 16, 48
 
-# duty run: the ring is released at blocks.RELEASE, CLK_OUT is timed from SETTLE on, with room
-# for CYCLES whole cycles of a ring SLOWEST of the target
+# duty run: the ring is released at blocks.RELEASE, CLK_OUT is timed from SETTLE on
 SETTLE = 4e-9
 CYCLES = 10
-SLOWEST = 0.8
-STOP = blocks.RELEASE + SETTLE + (CYCLES + 2) / (SLOWEST * F_TARGET)
-MAX_STEP = 10e-12
+STOP = blocks.RELEASE + SETTLE + (CYCLES + 2) / F_TARGET
+# At band 11, tt, the duty moved by 0.07 % of a period from a 5 ps step to this one, and the
+# printed edge times by 4 ps.
+MAX_STEP = 20e-12
 TIMEOUT = 30 * 60
 
 # a run within this share of the target ends the band search

@@ -154,5 +154,5 @@ def test_run_frequency_of_a_stopped_ring(tmp_path):
         duty.run_frequency(path, VDD)
 
 
-def test_stop_holds_the_cycles_of_a_slow_ring():
-    assert duty.STOP - duty.blocks.RELEASE - duty.SETTLE >= (duty.CYCLES + 1) / (duty.SLOWEST * duty.F_TARGET)
+def test_stop_holds_the_cycles_of_a_ring_at_the_tolerance():
+    assert duty.STOP - duty.blocks.RELEASE - duty.SETTLE >= (duty.CYCLES + 1) / ((1 - duty.TOLERANCE) * duty.F_TARGET)
