@@ -35,6 +35,7 @@ SETTLE_SHORT = 3e-9
 SETTLE_LONG = 60e-9
 PERIODS = 8
 MAX_STEP = 20e-12
+RUN_TIMEOUT = 3 * 3600  # s, longer than the minutes of every bench that makes these runs
 
 # fine run: after the first code has settled for SETTLE_LONG, each further code is held for
 # CODE_SETTLE before its periods are timed
@@ -243,7 +244,7 @@ def free_frequency(setup, band, fine, settle=SETTLE_LONG):
     """Free-running frequency in Hz at held codes, 0 where the ring does not oscillate."""
     deck = setup.folder / f"core_b{band}_f{fine}_s{settle * 1e9:.0f}.sp"
     deck.write_text(free_run_deck(setup, band, fine, settle))
-    log = spice.run(deck, setup.folder, may_fail=["first", "last"])
+    log = spice.run(deck, setup.folder, timeout=RUN_TIMEOUT, may_fail=["first", "last"])
     if re.search(r"measure\s+(first|last)\s+when.*(out of interval|failed)", log, re.I) or \
             re.search(r"^period = \$&", log, re.M):
         return 0.0
@@ -303,7 +304,7 @@ def settled_frequencies(setup, band, codes, frequency):
     deck_text, spans = fine_run_deck(setup, band, codes, SLOW_MARGIN / frequency)
     deck = setup.folder / f"fine_b{band}.sp"
     deck.write_text(deck_text)
-    spice.run(deck, setup.folder)
+    spice.run(deck, setup.folder, timeout=RUN_TIMEOUT)
     w = waves.read_wrdata(setup.folder / f"fine_b{band}.txt", ["v(p1)"])
     return span_frequencies(w["time"], w["v(p1)"], setup.vdd / 2, spans)
 
