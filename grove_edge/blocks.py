@@ -45,11 +45,12 @@ FINE_CODES = (FINE_MID, 0, 127)
 # a settled ring at fine 127 ran 7 % slower than the short run at mid code (tt, band 11)
 SLOW_MARGIN = 1.15
 
-# The ring's frequency goes roughly as the square root of the coarse DAC's current, which is
-# DAC_OFFSET + band LSB currents, so the band search interpolates in those logs.
+# The ring's frequency goes about as the 0.6 power of the coarse DAC's current, which is
+# DAC_OFFSET + band LSB currents, in the low bands where 1.0 GHz lies (0.4 in the top ones), so
+# the band search interpolates in those logs.
 FIRST_BAND = 16
 DAC_OFFSET = 8
-BAND_EXPONENT = 0.5
+BAND_EXPONENT = 0.6
 
 
 class Setup(NamedTuple):

@@ -109,7 +109,9 @@ def test_band_search_stops_within_its_tolerance():
     runs = []
     band, measured = blocks.band_search(lambda b: (runs.append(b), frequency(b))[1], 1e9, 0.02)
     assert abs(frequency(band) / 1e9 - 1) <= 0.02
-    assert runs[-1] == band and len(runs) < len(blocks.band_search(frequency, 1e9)[1])
+    # it stops at the first band within the tolerance
+    assert runs[-1] == band and all(abs(frequency(b) / 1e9 - 1) > 0.02 for b in runs[:-1])
+    assert len(runs) <= len(blocks.band_search(frequency, 1e9)[1])
     # a tolerance finer than the band step needs the bracket
     assert blocks.band_search(frequency, 1e9, 1e-6)[0] == blocks.band_search(frequency, 1e9)[0]
 
