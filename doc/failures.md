@@ -592,3 +592,25 @@ pulled P1 down at the opening instead of at the reference edge. With balanced co
 would come about 450 ps after P1's rise, but the early side of the capture range is then only
 about 1.1 d against the plan's 1.2 d. A faster opening (a wider SEL pull-down, or a set stage
 clocked from P3's fall one stage earlier) is not built yet.
+
+## Bench CPU time
+
+**Code search made eleven runs.** blocks.find_codes, which the duty, hand-over, loss-of-reference
+and loop benches use, interpolated a band linearly between bands 16 and 48 and then walked one
+band at a time on short ring-core runs. The band curve bends, so at tt it landed on band 7 and
+walked to 12, eight short runs in all, before three 60 ns settled runs at band 11 (signoff sim
+runs at tt, schematic). About 600 CPU seconds of each of those benches went into it. The band
+search now interpolates log frequency against the log of the coarse DAC's current (8 + band LSB
+currents), which is close to a straight line, and keeps a bracket, so it ends in three short
+runs at tt (bands 16, 11 and 12). The fine code comes from one settled run that holds fine 64 for
+60 ns and then steps to 0 and to 127 for 3 ns each before timing eight periods, with the period
+quadratic in the code. In a run at tt outside CI that went back to fine 64 after 0 and 127, the
+second reading was 0.024 % from the first, and fine 0 read 1.0285 GHz against 1.0287 GHz from its
+own 60 ns run. A 40 ns settling time would leave 0.17 % (two LSB), so the 60 ns stay. Both
+searches gave band 11, fine 31 at tt. The core runs now use KLU.
+
+**Duty from the search runs.** The duty bench no longer searches the fine code. Each run of its
+band search is a duty run at mid fine code, and the first within 2 % of 1.0 GHz is measured, the
+same spread as the mismatch samples already had. The step went from 10 to 20 ps: at band 11, tt,
+a 5, 10 and 20 ps step gave 50.24, 50.23 and 50.17 % (rise and fall 69/56, 70/56 and 73/61 ps,
+runs outside CI).
