@@ -47,8 +47,9 @@ SLOW_MARGIN = 1.15
 
 # The ring's frequency goes about as the 0.6 power of the coarse DAC's current, which is
 # DAC_OFFSET + band LSB currents, in the low bands where 1.0 GHz lies (0.4 in the top ones), so
-# the band search interpolates in those logs.
-FIRST_BAND = 16
+# the band search interpolates in those logs. It starts near the 1.0 GHz band at tt, which lies
+# between those of ff_cold (8) and ss_hot (16).
+FIRST_BAND = 12
 DAC_OFFSET = 8
 BAND_EXPONENT = 0.6
 

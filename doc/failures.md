@@ -614,3 +614,26 @@ band search is a duty run at mid fine code, and the first within 2 % of 1.0 GHz 
 same spread as the mismatch samples already had. The step went from 10 to 20 ps: at band 11, tt,
 a 5, 10 and 20 ps step gave 50.24, 50.23 and 50.17 % (rise and fall 69/56, 70/56 and 73/61 ps,
 runs outside CI).
+
+**Duty bench over its CPU time (open).** At tt the bench took 678.6 CPU seconds before these
+changes and 69.9 to 72.4 s after them (signoff sim runs, schematic), against 30 s. A duty run
+costs about 35 CPU s, and by its iteration counts about half of that is the netlist and the
+operating point. Every bench run needs at least two duty runs where band 16, at which the search
+starts, is not within 2 % (11 % fast at tt). At ss_hot one run was enough (52.4 s), at ff_cold
+the search made three (191.9 s, before it started from the 0.6 power law), and two mismatch
+samples at tt took 68.7 and 116.6 s. The 23 duty runs of CI then take about 30 CPU minutes
+against the plan's 11.5. The duty rows were met in every one of these runs: 50.09 to 50.19 % at
+tt, 50.72 % at ss_hot, 49.84 % at ff_cold and 46.91 and 48.83 % in the two samples.
+
+**Hand-over bench over its CPU time (open).** At tt the bench took 929.8 CPU seconds before and
+602.2 s after (signoff sim runs, schematic), against 300 s, and printed min_pulse_pct = 49.093 %
+in both. The code search now takes about 260 s of it and the deck of 13 hand-overs, 283 ns of
+every block but the logic at a 20 ps step, about 340 s, more than the budget on its own. Each
+hand-over needs its waiting window, the first ordinary window one reference period later and
+six free ring periods, so the schedule has no idle time left to cut.
+
+**Loss-of-reference bench over its CPU time (open).** At tt the bench took 1070.6 CPU seconds
+before and 651.8 s after (signoff sim runs, schematic), against 300 s, and printed
+stop_cycles = 1, min_pulse_pct = 48.13 % and freq_dev_pct = 0.9734 % in both. The code search
+takes about 250 s and the deck about 400 s, of which the two free spans of 100 cycles after the
+reference stops are 210 ns of 343 ns.
