@@ -48,7 +48,7 @@ FIRST_SPREAD = 1.45
 GOOD_SPREAD = 1.12
 DRIFT_SPREAD = 1.5
 MIN_PERIODS = 3
-RUN_TIMEOUT = 1800  # s, not shorter than the bench's own minutes in the signoff configuration
+RUN_TIMEOUT = 3600  # s, not shorter than the bench's own minutes in the signoff configuration
 
 class Segment(NamedTuple):
     fine: int

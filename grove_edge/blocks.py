@@ -40,7 +40,7 @@ RUN_TIMEOUT = 3 * 3600  # s, longer than the minutes of every bench that makes t
 # fine run: after the first code has settled for SETTLE_LONG, each further code is held for
 # CODE_SETTLE before its periods are timed
 CODE_SETTLE = 3e-9
-FINE_CODES = (FINE_MID, 0, 127)
+FINE_CODES = (FINE_MID, 0, FINE_TOP)
 
 # a settled ring at fine 127 ran 7 % slower than the short run at mid code (tt, band 11)
 SLOW_MARGIN = 1.15

@@ -14,7 +14,6 @@ import numpy as np
 from grove_edge import blocks, spice, waves
 
 F_TARGET = 1.0e9
-BAND_LOW, BAND_HIGH = 16, 48
 
 # duty run: the ring is released at blocks.RELEASE, CLK_OUT is timed from SETTLE on
 SETTLE = 4e-9
@@ -172,8 +171,8 @@ def main():
     setup = blocks.setup()
     fine = blocks.FINE_MID
 
-    # Each run of the band search is a duty run at mid fine code, and the duty comes from the
-    # run nearest the target. The duty barely moves with the exact code, so no fine search.
+    # Each run of the band search is a duty run at mid fine code, and the duty is taken from the
+    # run that ends it. The duty barely moves with the exact code, so there is no fine search.
     def frequency(band):
         deck = setup.folder / f"duty_b{band}.sp"
         deck.write_text(duty_deck(setup, band, fine, f"duty_b{band}"))

@@ -474,8 +474,12 @@ ss_hot and ff_cold in the signoff sim runs, on a machine shared by eight simulat
 minutes a corner. Each transient run of the ring core costs about 1.5 CPU seconds a simulated
 nanosecond here, and the bench makes 11 or 12 of them (four knot bands, the neighbouring pair,
 the fine run with the reference levels, four drift corners). A run whose ring falls outside the
-frequency it expects is run again, which cost one run at ss_hot. Its minutes in the signoff
-configuration are 20.
+frequency it expects is run again, which cost one run at ss_hot. With the present band plan
+(0.54 to 1.69 GHz) the bench took 419.2 CPU s at tt in 11 runs, and 369.5 s once its decks used
+KLU, with every figure the same to four digits (signoff sim runs at tt, schematic). In the second
+run each ring run cost about 13 s of netlist and operating point plus 18 ms a time point: the
+knot bands 35 to 48 s, the fine run 62 s and the four drift runs about 30 s each. Its minutes in
+the signoff configuration are now 35, for a machine three times slower at ss_hot.
 
 ## Output buffer and duty bench
 
