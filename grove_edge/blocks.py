@@ -230,7 +230,6 @@ def free_run_deck(setup, band, fine, settle):
     half = setup.vdd / 2
     return f"""grove-edge ring core free running at band {band}, fine {fine}
 {core(setup, band, fine)}
-.options klu
 .control
 set num_threads=1
 tran 5p {stop:g} 0 {MAX_STEP:g}
@@ -275,7 +274,6 @@ def fine_run_deck(setup, band, codes, period):
         at += settle + window
     deck = f"""grove-edge ring core at band {band}, fine codes {' '.join(str(code) for code in codes)}
 {core(setup, band, codes[0], fine_steps=steps)}
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

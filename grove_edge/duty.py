@@ -105,7 +105,6 @@ def duty_deck(setup, band, fine, name="duty"):
     core = core[:shared.start()] + "xbuffer vdd_buffer " + core[shared.end():]
     return f"""grove-edge duty of CLK_OUT from the ring at band {band}, fine {fine}
 {core}vbuffer vdd_buffer 0 {setup.vdd}
-.options klu
 
 .control
 set num_threads=1
