@@ -611,7 +611,8 @@ runs at tt (bands 16, 11 and 12). The fine code comes from one settled run that 
 quadratic in the code. In a run at tt outside CI that went back to fine 64 after 0 and 127, the
 second reading was 0.024 % from the first, and fine 0 read 1.0285 GHz against 1.0287 GHz from its
 own 60 ns run. A 40 ns settling time would leave 0.17 % (two LSB), so the 60 ns stay. Both
-searches gave band 11, fine 31 at tt. The core runs now use KLU.
+searches gave band 11, fine 31 at tt. The search now starts at band 12, near the 1.0 GHz band at
+tt, and there it ends in two short runs.
 
 **Duty from the search runs.** The duty bench no longer searches the fine code. Each run of its
 band search is a duty run at mid fine code, and the first within 2 % of 1.0 GHz is measured, the
@@ -619,15 +620,26 @@ same spread as the mismatch samples already had. The step went from 10 to 20 ps:
 a 5, 10 and 20 ps step gave 50.24, 50.23 and 50.17 % (rise and fall 69/56, 70/56 and 73/61 ps,
 runs outside CI).
 
+**Operating point of the ring core fails its stepping.** In both duty mismatch samples at tt,
+and in some core runs at tt without mismatch (band 10, and band 11 with KLU), dynamic and true
+gmin stepping failed and, in the samples, source stepping too (singular matrix at the window's
+internal nodes tob and wrc), and ngspice found the operating point by its transient fallback.
+With KLU in place of Sparse the duty runs of the first sample took about three times as long
+(168 and 143 s of wall time against 29 to 48 s on the same shared machine, signoff sim runs at
+tt with two samples), so the core and duty decks stay on Sparse. The bands decks converged the
+same way with either and use KLU. The window latch has no state of its own at the operating
+point, which is the likely cause.
+
 **Duty bench over its CPU time (open).** At tt the bench took 678.6 CPU seconds before these
-changes and 69.9 to 72.4 s after them (signoff sim runs, schematic), against 30 s. A duty run
-costs about 35 CPU s, and by its iteration counts about half of that is the netlist and the
-operating point. Every bench run needs at least two duty runs where band 16, at which the search
-starts, is not within 2 % (11 % fast at tt). At ss_hot one run was enough (52.4 s), at ff_cold
-the search made three (191.9 s, before it started from the 0.6 power law), and two mismatch
-samples at tt took 68.7 and 116.6 s. The 23 duty runs of CI then take about 30 CPU minutes
-against the plan's 11.5. The duty rows were met in every one of these runs: 50.09 to 50.19 % at
-tt, 50.72 % at ss_hot, 49.84 % at ff_cold and 46.91 and 48.83 % in the two samples.
+changes and 32.0 s after them, in one duty run at band 12 (signoff sim runs, schematic), against
+30 s. A duty run costs 25 to 45 CPU s, and by its iteration counts about half of that is the
+netlist and the operating point. A run whose first band is not within 2 % of 1.0 GHz needs a
+second: both mismatch samples at tt did (79.2 and 90.3 s, each with the operating point found
+only by the transient fallback, above). With the first version of the search, which started at
+band 16, ss_hot took one run (52.4 s) and ff_cold three (191.9 s). From band 12 both should take
+two, but they were not run again. The 23 duty runs of CI then take about 30 CPU minutes against the plan's 11.5, most of it
+in the 20 samples. The duty rows were met in every run: 50.09 to 50.19 % at tt, 50.72 % at
+ss_hot, 49.84 % at ff_cold, and 46.91 and 48.91 % in the two samples at tt.
 
 **Hand-over bench over its CPU time (open).** At tt the bench took 929.8 CPU seconds before and
 602.2 s after (signoff sim runs, schematic), against 300 s, and printed min_pulse_pct = 49.093 %
