@@ -642,14 +642,16 @@ in the 20 samples. The duty rows were met in every run: 50.09 to 50.19 % at tt, 
 ss_hot, 49.84 % at ff_cold, and 46.91 and 48.91 % in the two samples at tt.
 
 **Hand-over bench over its CPU time (open).** At tt the bench took 929.8 CPU seconds before and
-602.2 s after (signoff sim runs, schematic), against 300 s, and printed min_pulse_pct = 49.093 %
-in both. The code search now takes about 260 s of it and the deck of 13 hand-overs, 283 ns of
-every block but the logic at a 20 ps step, about 340 s, more than the budget on its own. Each
-hand-over needs its waiting window, the first ordinary window one reference period later and
-six free ring periods, so the schedule has no idle time left to cut.
+447.8 s after (signoff sim runs, schematic), against 300 s, and printed min_pulse_pct = 49.093 %
+in both. By the wall times of its runs, the code search (two short runs and the fine run) takes
+about 200 s of it and the deck of 13 hand-overs, 283 ns of every block but the logic at a 20 ps
+step, about 250 s. Each hand-over needs its waiting window, the first ordinary window one
+reference period later and six free ring periods, so the deck has no idle time left to cut, and
+the fine run's 60 ns of settling is what the fine code's accuracy needs (above).
 
 **Loss-of-reference bench over its CPU time (open).** At tt the bench took 1070.6 CPU seconds
-before and 651.8 s after (signoff sim runs, schematic), against 300 s, and printed
+before and 468.3 s after (signoff sim runs, schematic), against 300 s, and printed
 stop_cycles = 1, min_pulse_pct = 48.13 % and freq_dev_pct = 0.9734 % in both. The code search
-takes about 250 s and the deck about 400 s, of which the two free spans of 100 cycles after the
-reference stops are 210 ns of 343 ns.
+takes about 205 s and the deck about 265 s, of which the two free spans of 100 cycles after the
+reference stops are 210 ns of 343 ns. Those spans are the least that shows the settled periodic
+state that stands for the blocks not simulated.
