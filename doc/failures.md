@@ -647,11 +647,12 @@ in both. By the wall times of its runs, the code search (two short runs and the 
 about 200 s of it and the deck of 13 hand-overs, 283 ns of every block but the logic at a 20 ps
 step, about 250 s. Each hand-over needs its waiting window, the first ordinary window one
 reference period later and six free ring periods, so the deck has no idle time left to cut, and
-the fine run's 60 ns of settling is what the fine code's accuracy needs (above).
+the fine run's 60 ns of settling is what the fine code's accuracy needs (above). Its minutes in
+the signoff configuration are now 45, three times the CPU time at tt with room for ss_hot.
 
 **Loss-of-reference bench over its CPU time (open).** At tt the bench took 1070.6 CPU seconds
 before and 468.3 s after (signoff sim runs, schematic), against 300 s, and printed
 stop_cycles = 1, min_pulse_pct = 48.13 % and freq_dev_pct = 0.9734 % in both. The code search
 takes about 205 s and the deck about 265 s, of which the two free spans of 100 cycles after the
 reference stops are 210 ns of 343 ns. Those spans are the least that shows the settled periodic
-state that stands for the blocks not simulated.
+state that stands for the blocks not simulated. Its minutes are now 45, as for the hand-over.
