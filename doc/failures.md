@@ -620,10 +620,11 @@ same spread as the mismatch samples already had. The step went from 10 to 20 ps:
 a 5, 10 and 20 ps step gave 50.24, 50.23 and 50.17 % (rise and fall 69/56, 70/56 and 73/61 ps,
 runs outside CI).
 
-**Operating point of the ring core fails its stepping.** In both duty mismatch samples at tt,
-and in some core runs at tt without mismatch (band 10, and band 11 with KLU), dynamic and true
-gmin stepping failed and, in the samples, source stepping too (singular matrix at the window's
-internal nodes tob and wrc), and ngspice found the operating point by its transient fallback.
+**Operating point of the ring core fails its stepping.** In every duty run at ss_hot and
+ff_cold, in both duty mismatch samples at tt, and in some core runs at tt (band 10, and band 11
+with KLU), dynamic and true gmin stepping failed and, in the duty runs, source stepping too
+(singular matrix at the window's internal nodes tob and wrc), and ngspice found the operating
+point by its transient fallback. Such a duty run took about twice the CPU time of one at tt.
 With KLU in place of Sparse the duty runs of the first sample took about three times as long
 (168 and 143 s of wall time against 29 to 48 s on the same shared machine, signoff sim runs at
 tt with two samples), so the core and duty decks stay on Sparse. The bands decks converged the
@@ -635,11 +636,13 @@ changes and 32.0 s after them, in one duty run at band 12 (signoff sim runs, sch
 30 s. A duty run costs 25 to 45 CPU s, and by its iteration counts about half of that is the
 netlist and the operating point. A run whose first band is not within 2 % of 1.0 GHz needs a
 second: both mismatch samples at tt did (79.2 and 90.3 s, each with the operating point found
-only by the transient fallback, above). With the first version of the search, which started at
-band 16, ss_hot took one run (52.4 s) and ff_cold three (191.9 s). From band 12 both should take
-two, but they were not run again. The 23 duty runs of CI then take about 30 CPU minutes against the plan's 11.5, most of it
-in the 20 samples. The duty rows were met in every run: 50.09 to 50.19 % at tt, 50.72 % at
-ss_hot, 49.84 % at ff_cold, and 46.91 and 48.91 % in the two samples at tt.
+only by the transient fallback, above). ss_hot took three runs (185.1 s, bands 12, 15 and 17)
+and ff_cold two (139.2 s, bands 12 and 8), every one of them with the transient fallback. The
+first version of the search, which started at band 16, took one run at ss_hot (52.4 s) and three
+at ff_cold (191.9 s), but three and two at tt. The 23 duty runs of CI then take about 35 CPU
+minutes against the plan's 11.5, most of it in the 20 samples. The duty rows were met in every
+run: 50.09 to 50.19 % at tt, 50.69 and 50.72 % at ss_hot, 49.84 % at ff_cold, and 46.91 and
+48.91 % in the two samples at tt.
 
 **Hand-over bench over its CPU time (open).** At tt the bench took 929.8 CPU seconds before and
 447.8 s after (signoff sim runs, schematic), against 300 s, and printed min_pulse_pct = 49.093 %
