@@ -633,13 +633,13 @@ point, which is the likely cause.
 
 **Duty bench over its CPU time (open).** At tt the bench took 678.6 CPU seconds before these
 changes and 32.0 s after them, in one duty run at band 12 (signoff sim runs, schematic), against
-30 s. A duty run costs 25 to 45 CPU s, and by its iteration counts about half of that is the
+30 s. A duty run at tt costs 25 to 45 CPU s, and by its iteration counts about half of that is the
 netlist and the operating point. A run whose first band is not within 2 % of 1.0 GHz needs a
 second: both mismatch samples at tt did (79.2 and 90.3 s, each with the operating point found
 only by the transient fallback, above). ss_hot took three runs (185.1 s, bands 12, 15 and 17)
 and ff_cold two (139.2 s, bands 12 and 8), every one of them with the transient fallback. The
 first version of the search, which started at band 16, took one run at ss_hot (52.4 s) and three
-at ff_cold (191.9 s), but three and two at tt. The 23 duty runs of CI then take about 35 CPU
+at ff_cold (191.9 s), but two at tt and three and two in the samples. The 23 duty runs of CI then take about 35 CPU
 minutes against the plan's 11.5, most of it in the 20 samples. The duty rows were met in every
 run: 50.09 to 50.19 % at tt, 50.69 and 50.72 % at ss_hot, 49.84 % at ff_cold, and 46.91 and
 48.91 % in the two samples at tt.
