@@ -478,8 +478,9 @@ frequency it expects is run again, which cost one run at ss_hot. With the presen
 (0.54 to 1.69 GHz) the bench took 419.2 CPU s at tt in 11 runs, and 369.5 s once its decks used
 KLU, with every figure the same to four digits (signoff sim runs at tt, schematic). In the second
 run each ring run cost about 13 s of netlist and operating point plus 18 ms a time point: the
-knot bands 35 to 48 s, the fine run 62 s and the four drift runs about 30 s each. Its minutes in
-the signoff configuration are now 35, for a machine three times slower at ss_hot.
+knot bands 35 to 48 s, the fine run 62 s and the four drift runs about 30 s each. At ss_hot it
+took 402.9 s with KLU, also in 11 runs. Its minutes in the signoff configuration are now 35,
+for a machine three times slower than that.
 
 ## Output buffer and duty bench
 
