@@ -48,7 +48,7 @@ FIRST_SPREAD = 1.45
 GOOD_SPREAD = 1.12
 DRIFT_SPREAD = 1.5
 MIN_PERIODS = 3
-RUN_TIMEOUT = 1800  # s; the bench's own minutes in the signoff configuration are longer
+RUN_TIMEOUT = 3600  # s, not shorter than the bench's own minutes in the signoff configuration
 
 class Segment(NamedTuple):
     fine: int
@@ -261,7 +261,7 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
 .include {cells}
 .include {setup.kit}
 {temperature(temp)}.param vdd={vdd:g}
-.option method=trap noopiter
+.option method=trap noopiter klu
 .ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}
 
 * supplies

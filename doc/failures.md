@@ -474,8 +474,13 @@ ss_hot and ff_cold in the signoff sim runs, on a machine shared by eight simulat
 minutes a corner. Each transient run of the ring core costs about 1.5 CPU seconds a simulated
 nanosecond here, and the bench makes 11 or 12 of them (four knot bands, the neighbouring pair,
 the fine run with the reference levels, four drift corners). A run whose ring falls outside the
-frequency it expects is run again, which cost one run at ss_hot. Its minutes in the signoff
-configuration are 20.
+frequency it expects is run again, which cost one run at ss_hot. With the present band plan
+(0.54 to 1.69 GHz) the bench took 419.2 CPU s at tt in 11 runs, and 369.5 s once its decks used
+KLU, with every figure the same to four digits (signoff sim runs at tt, schematic). In the second
+run each ring run cost about 13 s of netlist and operating point plus 18 ms a time point: the
+knot bands 35 to 48 s, the fine run 62 s and the four drift runs about 30 s each. At ss_hot it
+took 402.9 s with KLU, also in 11 runs. Its minutes in the signoff configuration are now 35,
+for a machine three times slower than that.
 
 ## Output buffer and duty bench
 
@@ -592,3 +597,66 @@ pulled P1 down at the opening instead of at the reference edge. With balanced co
 would come about 450 ps after P1's rise, but the early side of the capture range is then only
 about 1.1 d against the plan's 1.2 d. A faster opening (a wider SEL pull-down, or a set stage
 clocked from P3's fall one stage earlier) is not built yet.
+
+## Bench CPU time
+
+**Code search made eleven runs.** blocks.find_codes, which the duty, hand-over, loss-of-reference
+and loop benches use, interpolated a band linearly between bands 16 and 48 and then walked one
+band at a time on short ring-core runs. The band curve bends, so at tt it landed on band 7 and
+walked to 12, eight short runs in all, before three 60 ns settled runs at band 11 (signoff sim
+runs at tt, schematic). About 600 CPU seconds of each of those benches went into it. The band
+search now interpolates log frequency against the log of the coarse DAC's current (8 + band LSB
+currents), which is close to a straight line, and keeps a bracket, so it ends in three short
+runs at tt (bands 16, 11 and 12). The fine code comes from one settled run that holds fine 64 for
+60 ns and then steps to 0 and to 127 for 3 ns each before timing eight periods, with the period
+quadratic in the code. In a run at tt outside CI that went back to fine 64 after 0 and 127, the
+second reading was 0.024 % from the first, and fine 0 read 1.0285 GHz against 1.0287 GHz from its
+own 60 ns run. A 40 ns settling time would leave 0.17 % (two LSB), so the 60 ns stay. Both
+searches gave band 11, fine 31 at tt. The search now starts at band 12, near the 1.0 GHz band at
+tt, and there it ends in two short runs.
+
+**Duty from the search runs.** The duty bench no longer searches the fine code. Each run of its
+band search is a duty run at mid fine code, and the first within 2 % of 1.0 GHz is measured, the
+same spread as the mismatch samples already had. The step went from 10 to 20 ps: at band 11, tt,
+a 5, 10 and 20 ps step gave 50.24, 50.23 and 50.17 % (rise and fall 69/56, 70/56 and 73/61 ps,
+runs outside CI).
+
+**Operating point of the ring core fails its stepping.** In every duty run at ss_hot and
+ff_cold, in both duty mismatch samples at tt, and in some core runs at tt (band 10, and band 11
+with KLU), dynamic and true gmin stepping failed and, in the duty runs, source stepping too
+(singular matrix at the window's internal nodes tob and wrc), and ngspice found the operating
+point by its transient fallback. Such a duty run took about twice the CPU time of one at tt.
+With KLU in place of Sparse the duty runs of the first sample took about three times as long
+(168 and 143 s of wall time against 29 to 48 s on the same shared machine, signoff sim runs at
+tt with two samples), so the core and duty decks stay on Sparse. The bands decks converged the
+same way with either and use KLU. The window latch has no state of its own at the operating
+point, which is the likely cause.
+
+**Duty bench over its CPU time (open).** At tt the bench took 678.6 CPU seconds before these
+changes and 32.0 s after them, in one duty run at band 12 (signoff sim runs, schematic), against
+30 s. A duty run at tt costs 25 to 45 CPU s, and by its iteration counts about half of that is the
+netlist and the operating point. A run whose first band is not within 2 % of 1.0 GHz needs a
+second: both mismatch samples at tt did (79.2 and 90.3 s, each with the operating point found
+only by the transient fallback, above). ss_hot took three runs (185.1 s, bands 12, 15 and 17)
+and ff_cold two (139.2 s, bands 12 and 8), every one of them with the transient fallback. The
+first version of the search, which started at band 16, took one run at ss_hot (52.4 s) and three
+at ff_cold (191.9 s), but two at tt and three and two in the samples. The 23 duty runs of CI then take about 35 CPU
+minutes against the plan's 11.5, most of it in the 20 samples. The duty rows were met in every
+run: 50.09 to 50.19 % at tt, 50.69 and 50.72 % at ss_hot, 49.84 % at ff_cold, and 46.91 and
+48.91 % in the two samples at tt.
+
+**Hand-over bench over its CPU time (open).** At tt the bench took 929.8 CPU seconds before and
+447.8 s after (signoff sim runs, schematic), against 300 s, and printed min_pulse_pct = 49.093 %
+in both. By the wall times of its runs, the code search (two short runs and the fine run) takes
+about 200 s of it and the deck of 13 hand-overs, 283 ns of every block but the logic at a 20 ps
+step, about 250 s. Each hand-over needs its waiting window, the first ordinary window one
+reference period later and six free ring periods, so the deck has no idle time left to cut, and
+the fine run's 60 ns of settling is what the fine code's accuracy needs (above). Its minutes in
+the signoff configuration are now 45, three times the CPU time at tt with room for ss_hot.
+
+**Loss-of-reference bench over its CPU time (open).** At tt the bench took 1070.6 CPU seconds
+before and 468.3 s after (signoff sim runs, schematic), against 300 s, and printed
+stop_cycles = 1, min_pulse_pct = 48.13 % and freq_dev_pct = 0.9734 % in both. The code search
+takes about 205 s and the deck about 265 s, of which the two free spans of 100 cycles after the
+reference stops are 210 ns of 343 ns. Those spans are the least that shows the settled periodic
+state that stands for the blocks not simulated. Its minutes are now 45, as for the hand-over.
