@@ -153,10 +153,14 @@ wrdata loop.txt v(xge.p1) v(xge.p3) v(xge.inj) v(xge.sel) v(CLK_OUT) v(LOCK) v(E
 """
 
 
+# no run of the bench may time out before the bench's own minutes in the signoff configuration
+RUN_TIMEOUT = 3 * 3600
+
+
 def ngspice(deck_text, folder, name, may_fail=()):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    return spice.run(deck, folder, may_fail=may_fail)
+    return spice.run(deck, folder, timeout=RUN_TIMEOUT, may_fail=may_fail)
 
 
 def compile_logic(folder, band, fine, nsel):
