@@ -49,7 +49,7 @@ XN VSS N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .subckt sampler_unit F N VDD VSS
 XP fb F VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XN fb F VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XC fb N fb VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.15 ad=0.1464 as=0.1464 pd=1.59 ps=1.59 nf=1
+XC fb N fb VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nf=1
 .ends sampler_unit
 
 .subckt sampler VDD VSS VSN VSP P1 P2 P3 SEL F6 F5 F4 F3 F2 F1 F0 EARLY
@@ -72,14 +72,17 @@ XTNA S2 S1 smid VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XTNE smid VDD sbot VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XTNS sbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=4
 
-* S1 and S2 loads, first drawn as an eighth of the ring nodes' taps, dummies and wire, then
-* trimmed so that S2 rises with P2 in free cycles at tt; small devices carry more perimeter
-* and overlap for their width, so the scaled loads ran slow
+* S1 and S2 loads, first drawn as an eighth of the ring nodes' taps, dummies and wire. Small
+* devices carry more perimeter and overlap for their width, so the scaled loads ran slow.
+* S2's load is trimmed light on purpose, so that EARLY flips at the code of least spur at tt
+* and ff_cold. D then rises about 25 ps after C in free cycles at tt. The offset stands for
+* what the compared edge cannot see: P1's rises around the window, and the injected P1 fall
+* that CLK_OUT carries.
 cw_s1 S1 VSS 0.5f $ wire, all that is left of P1's taps
 
-cw_s2 S2 VSS 1.25f $ wire
-XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ stage 3 input and dummies, trimmed
-XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1 $ stage 3 input and dummies, trimmed
+cw_s2 S2 VSS 0.8f $ wire, trimmed
+XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ stage 3 input and dummies, trimmed
+XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 nf=1 $ stage 3 input and dummies, trimmed
 XS2J S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nf=1 $ ring_drain pfet, an eighth
 XS2K S2 VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ ring_drain nfet, an eighth
 

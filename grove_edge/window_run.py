@@ -7,6 +7,7 @@ off prints the ring's period with REF_IN held high and held low. The band and th
 1.0 GHz fine code come from block runs. Outside CI: `make window-run CORNER=tt`.
 """
 import argparse
+import math
 import os
 import sys
 import time
@@ -45,6 +46,9 @@ class CodeResult(NamedTuple):
     window_skew_ps: float  # P2 less S2 at the compared edge, net of the free-cycle skew
     least_input_ps: float  # smallest |D - C| that the latch saw in the run
     decide_ps: float  # latch clock to decision at that input
+    p1_rise_ps: float = math.nan  # P1's first rise after the injection less the shadow's, net of the free-cycle skew
+    compared_ps: float = math.nan  # D less C at the compared edge, mean over the last windows
+    compared_free_ps: float = math.nan  # D less C in free cycles
 
 
 def early_at_openings(t, early, sel, vdd):
@@ -217,17 +221,32 @@ def reference_level(setup, band, fine, report, first_high=False):
     return high, low, change
 
 
-def run_code(setup, band, fine, stop):
+def run_code(setup, band, fine, stop, reread=False):
+    """One window run at a held fine code; with reread, the waveforms of an earlier run are read again."""
     folder = setup.folder / f"fine{fine}"
     folder.mkdir(exist_ok=True)
-    loop.ngspice(window_deck(setup._replace(folder=folder), band, fine, stop), folder, "window")
-    w = waves.read_wrdata(folder / "window.txt", WAVES)
-    vdd = setup.vdd
+    if not reread:
+        loop.ngspice(window_deck(setup._replace(folder=folder), band, fine, stop), folder, "window")
+    return code_result(waves.read_wrdata(folder / "window.txt", WAVES), setup.vdd, fine)
+
+
+def code_result(w, vdd, fine):
     t = w["time"]
     corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, loop.N, 1 / loop.F_REF).ps
     early = early_at_openings(t, w["v(early)"], w["v(xge.sel)"], vdd)
-    fall, fall_free = edge_skew_ps(t, w["v(xge.p1)"], w["v(xge.xsampler.s1)"], w["v(xge.inj)"], vdd, "fall")
-    rise, rise_free = edge_skew_ps(t, w["v(xge.p2)"], w["v(xge.xsampler.s2)"], w["v(xge.inj)"], vdd, "rise")
+
+    # Skews over the last SPUR_SPAN only: the first cycles after the operating point and the
+    # waiting window moved the free-cycle mean of P1's rise by up to 20 ps at ss_hot.
+    recent = t >= t[-1] - SPUR_SPAN
+
+    def skew(ring, shadow, direction):
+        return edge_skew_ps(t[recent], w[ring][recent], w[shadow][recent], w["v(xge.inj)"][recent], vdd, direction)
+
+    fall, fall_free = skew("v(xge.p1)", "v(xge.xsampler.s1)", "fall")
+    rise, rise_free = skew("v(xge.p2)", "v(xge.xsampler.s2)", "rise")
+    # P1's next rise waits for the window to close, which the compared edge comes too early to see
+    p1_rise, p1_rise_free = skew("v(xge.p1)", "v(xge.xsampler.s1)", "rise")
+    compared, compared_free = skew("v(xge.xsampler.d)", "v(xge.xsampler.c)", "rise")
     skews, decide = decisions(t, w["v(xge.xsampler.ck)"], w["v(xge.xsampler.c)"], w["v(xge.xsampler.d)"],
                               w["v(xge.xsampler.outp)"], w["v(xge.xsampler.outn)"], vdd,
                               start=crossings(t, w["v(xge.sel)"], vdd / 2, "fall")[0])
@@ -246,6 +265,9 @@ def run_code(setup, band, fine, stop):
         window_skew_ps=float(np.mean(rise[-last:]) - rise_free),
         least_input_ps=float(skews[closest]),
         decide_ps=float(decide[closest]),
+        p1_rise_ps=float(np.mean(p1_rise[-last:]) - p1_rise_free),
+        compared_ps=float(np.mean(compared[-last:])),
+        compared_free_ps=compared_free,
     )
 
 
@@ -280,6 +302,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=int, default=MAX_RUNS, help="most window runs in all")
     parser.add_argument("--no-level", action="store_true", help="skip the reference-level run")
     parser.add_argument("--high-first", action="store_true", help="reference-level run starts high")
+    parser.add_argument("--reread", action="store_true", help="read the waveforms of earlier runs instead of running ngspice")
     args = parser.parse_args(argv)
 
     os.environ["SIGNOFF_CORNER"] = args.corner
@@ -296,24 +319,26 @@ def main(argv=None):
         band, fine = args.band, args.fine
     report(f"corner {corner}, band {band}, free-running 1.0 GHz fine code {fine}")
 
-    if not args.no_level:
+    if not args.no_level and not args.reread:
         reference_level(setup, band, fine, report, args.high_first)
 
     codes = [int(code) for code in args.codes.split(",")] if args.codes else [fine - 3, fine, fine + 3]
     results = []
     print(f"{'fine':>5} {'early (last windows)':>22} {'correction_ps':>14} {'spur_dbc':>9} "
-          f"{'p1_fall_ps':>11} {'p2_skew_ps':>11} {'input_ps':>9} {'decide_ps':>10}", flush=True)
+          f"{'p1_fall_ps':>11} {'p2_skew_ps':>11} {'input_ps':>9} {'decide_ps':>10} {'p1_rise_ps':>11} "
+          f"{'compared_ps':>12} {'free_dc_ps':>11}", flush=True)
     while len(results) < args.runs:
         code = codes.pop(0) if codes else next_code(results)
         if code is None:
             break
         if any(result.fine == code for result in results) or not 0 <= code <= 127:
             continue
-        result = run_code(setup, band, code, args.stop)
+        result = run_code(setup, band, code, args.stop, args.reread)
         results.append(result)
         print(f"{code:5d} {''.join(map(str, result.early)):>22} {result.correction_ps:14.2f} "
               f"{result.spur_dbc:9.2f} {result.injected_fall_ps:11.2f} {result.window_skew_ps:11.2f} "
-              f"{result.least_input_ps:9.2f} {result.decide_ps:10.1f}", flush=True)
+              f"{result.least_input_ps:9.2f} {result.decide_ps:10.1f} {result.p1_rise_ps:11.2f} "
+              f"{result.compared_ps:12.2f} {result.compared_free_ps:11.2f}", flush=True)
 
     flip = flip_code(results)
     least = least_spur_code(results)

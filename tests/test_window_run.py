@@ -45,6 +45,20 @@ def test_injected_edge_skew_other_sign():
     assert injected - free == pytest.approx([12.0] * 3, abs=0.05)
 
 
+def test_injected_rise_skew_net_of_free_skew():
+    t, p1, s1, inj = ring_waves([1000 * PS] * 3, delay=600 * PS, shadow_skew=-2 * PS, injected_skew=9 * PS)
+    injected, free = window_run.edge_skew_ps(t, p1, s1, inj, VDD, "rise")
+    assert free == pytest.approx(-2.0, abs=0.05)
+    assert injected - free == pytest.approx([9.0] * 3, abs=0.05)
+
+
+def test_reread_without_waveforms_fails(tmp_path):
+    setup = window_run.blocks.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
+                                    tmp_path / "kit.spice", VDD, "tt")
+    with pytest.raises(OSError):
+        window_run.run_code(setup, 11, 37, window_run.WINDOW_STOP, reread=True)
+
+
 def test_edge_skew_without_edges_fails():
     t, p1, _, inj = ring_waves([1000 * PS] * 2)
     with pytest.raises(ValueError):

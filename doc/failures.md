@@ -415,6 +415,44 @@ by about 38 ps at ss_hot, where EARLY flipped between fine 48 and 49 (correction
 (window runs with the first trim, doc/window_runs.md). S2's lumped load was trimmed again, and
 D and C then rose within 1 ps of each other in free cycles at tt (window run at fine 44, 50 ns).
 
+**Retrimmed shadow off at the new band plan.** S2 had been trimmed at band 26, fine 44 with the
+earlier band plan. With I0 of 8 units and 0.55 µm fine varactors tt balances at band 11, fine 37,
+and there D rose about 8 ps after C in free cycles at tt and 6 to 9 ps after it at ss_hot but
+5 ps before it at ff_cold (free_dc_ps, window runs with the retrimmed shadow, schematic). The
+flip met the one-LSB rule at tt (36..37 against least spur at 37) but missed at ff_cold, where
+EARLY was already 0 at fine 46 (compared skew -10.45 ps) while the spur was least at 48
+(-38.59 dBc). The shadow's fine units were left at 0.505 µm when fine_loads went to 0.55 µm, and
+now follow it.
+
+**First two lightenings of S2.** With S2's pfet at 1.0 µm and nfet at 0.57 µm (step 1) the
+compared skew moved by 8 to 9.5 ps at tt and ff_cold, and ff_cold's fine 46 still gave EARLY 0
+(compared skew -1.01 ps). With 0.6 and 0.42 µm (step 2) it moved by 21 to 23 ps, far more than
+the widths suggest, and tt's fine 39 gave EARLY 1 (compared skew -1.29 ps), which put the flip
+two LSB from tt's least spur. The present trim keeps step 1's devices and takes S2's wire from
+1.25 to 0.8 fF, a move of 16 to 19 ps (window runs at tt fine 38 and 39, ff_cold fine 46 and 47,
+schematic, Window runs, "Present band plan, every corner"). The latch itself flips between -2.2 and -3.9 ps of compared skew.
+
+**Sampler blind to the late close at ss_hot (open).** At ss_hot the spur is least at fine 61
+(-33.39 dBc) and zero correction lies near 60.8, but EARLY flips between 55 and 56 with the
+retrimmed shadow and between 57 and 58 with the present one, three LSB off the rule. After the
+injected fall, P1 rises again only once the window has closed, because both the ring branch's
+pull-up and the injected pull-down wait for SELB. At ss_hot P1's next rise came 42 to 48 ps late
+against its shadow (p1_rise_ps), where tt gave 1 to 9 ps and ff_cold -8 to -15 ps (window runs
+at every code, schematic). That delay retards the ring after the compared edge, so the sampler
+cannot see it, and a shadow trim that covered it at ss_hot would move tt's flip by several LSB.
+Two ways out, neither built: a close that comes before P3's fall at ss_hot (the window block),
+or an injected pull-down with a P3 device in its stack, so that it lets go on P3's fall, with
+the ring branch's pull-up no longer gated by SELB. The second adds a gate load to P3 that the
+dummies on P1 and P2 would have to copy.
+
+**Injected P1 fall still late at balance (open).** At the present flips the injected P1 fall
+lands 27 and 20 ps late at tt (fine 38 and 39), 47 and 43 ps late at ff_cold (fine 48 and 49)
+and 12 and 4 ps late at ss_hot (fine 57 and 58). At the codes of least spur it is 38, 47 and
+-11 ps (window runs, schematic). tt and ff_cold miss the 20 ps target. The injected edge falls
+faster than the ring's own, so stage 2 answers it sooner, and the earlier trial of a
+4 µm pull-down ("A weaker injected pull-down did not move the injected fall enough") shows that
+the branch's strength alone does not close the gap. No other sizing was tried in these runs.
+
 ## Band plan
 
 **Ring core runs found no oscillation.** With REF_IN absent and INJ held low, the window's select

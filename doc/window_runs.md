@@ -12,8 +12,8 @@ The run uses the whole analog deck: circuits/grove_edge.sp with every block, the
 through a kit buffer and the serializer load on CLK_OUT, all built by grove_edge/loop.py's deck
 pieces. The logic is replaced by held levels: the band, N = 10, INJ_EN high and the fine code
 under test. LOSS_CLR is pulsed at 1 ns, so the first window is a waiting window and the ring
-hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, about 3 CPU
-minutes at tt on the shared machine).
+hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, 4 to 6 CPU
+minutes a code at every corner on the shared machine).
 
 ```
 make window-run CORNER=tt
@@ -37,10 +37,18 @@ within one LSB of the least spur.
 | p2_skew_ps | P2's first rise after the injection less the shadow's S2 rise, less the same skew in free cycles |
 | input_ps | D less C at the latch in the window with the smallest difference |
 | decide_ps | latch clock to a split of VDD/2 between its outputs in that window |
+| p1_rise_ps | P1's first rise after the injection less the shadow's S1 rise, less the same skew in free cycles |
+| compared_ps | D less C at the compared edge (the first rise after the injection), mean of the last 10 windows |
+| free_dc_ps | D less C in free cycles |
 
 The shadow (S1, S2) is the sampler's eighth-scale copy of the gate's ring branch and of stage 2,
 so S1 falls where P1 would have fallen without the injection. p1_fall_ps is therefore how far the
 injected edge lands from the ring's own edge, which sets the high time of the injected cycle.
+p1_rise_ps shows how late P1 rises again after the injection, which the compared edge comes too
+early to see. Every skew is taken over the last 200 ns, because the first cycles after the
+operating point and the waiting window moved the free-cycle mean of P1's rise by up to 20 ps at
+ss_hot (the tables of the first trim below took them over the whole run). `--reread` prints the
+figures of earlier runs again from their waveforms.
 
 ## Results
 
@@ -48,11 +56,109 @@ All figures are from the schematic. The input and decision columns are taken in 
 the smallest latch input of the whole run, which can be one of the first windows after the
 hand-over rather than a settled one.
 
-### tt, shadow as retrimmed
+### Present band plan, every corner
 
-Run: `python -m grove_edge.window_run --corner tt --no-level --band 26 --fine 57 --codes 43,45 --runs 5`.
+The tt run that was planned for the retrimmed shadow (band 26, fine 43 to 45) was not made,
+because the band plan changed after the retrim (I0 of 8 units, a larger Ilsb, 0.55 µm fine
+varactors) and band 26 no longer runs near 1 GHz. The codes now come from blocks.find_codes at
+each corner, and each fine code ran as its own job in its own folder:
 
-TT_FINAL
+```
+python -m grove_edge.window_run --corner CORNER --no-level --band BAND --fine FINE --codes CODE --runs 1
+```
+
+The script's own flip check therefore saw one code at a time, and the flips below are read from
+the tables. The figures were printed again from the waveforms with `--reread`. The shadow loads
+only its own nodes, so a code's ring figures agree within 0.5 ps and 0.2 dB between shadows,
+while EARLY and the D less C skews belong to the shadow of the run.
+
+| Shadow | S2 pfet (µm) | S2 nfet (µm) | S2 wire (fF) | Fine unit varactor (µm) |
+|---|---|---|---|---|
+| R, as retrimmed | 1.4 | 0.8 | 1.25 | 0.505 |
+| 1, first lightening | 1.0 | 0.57 | 1.25 | 0.55 |
+| 2, second lightening | 0.6 | 0.42 | 1.25 | 0.55 |
+| P, present | 1.0 | 0.57 | 0.8 | 0.55 |
+
+Shadow 2 ran from an edited copy of the netlist, named by SIGNOFF_HEADER and SIGNOFF_NETLIST.
+The others ran from the sampler netlist as it stood.
+
+| Corner | Band, block fine code | Least spur | EARLY flip, shadow P | One-LSB rule | EARLY flip, shadow R | P1 fall at the flip, shadow P (ps) | CPU (s), code search and window runs |
+|---|---|---|---|---|---|---|---|
+| tt | 11, 31 | 37, -36.05 dBc | 38..39 | met, one LSB above | 36..37 | +26.7, +19.8 | 641, 2909 in 10 runs |
+| ss_hot | 17, 58 | 61, -33.39 dBc | 57..58 | missed by three LSB | 55..56 | +12.4, +3.8 | 521, 2524 in 9 runs |
+| ff_cold | 8, 36 | 48, -38.75 dBc | 48..49 | met | below 46 | +46.7, +42.7 | 1029, 3661 in 11 runs |
+
+At the flip the injected P1 fall lands within 20 ps of the ring's own only at ss_hot. In the
+window with the smallest latch input of each run the latch decided within 165 ps, also at
+ss_hot.
+
+#### tt
+
+| Fine | Shadow | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P1 rise (ps) | Compared D less C (ps) | Free D less C (ps) | Decision (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 31 | R | 1111111111 | +59.21 | -24.29 | +88.61 | -8.23 | +52.40 | +9.50 | 92.9 | 292 |
+| 36 | R | 1111111111 | +11.80 | -34.72 | +44.53 | +1.31 | +3.05 | +7.65 | 95.3 | 315 |
+| 37 | R | 0000000000 | +4.62 | -36.05 | +37.73 | +3.07 | -3.94 | +7.85 | 112.4 | 328 |
+| 37 | P | 1111111111 | +5.02 | -36.03 | +38.07 | +2.94 | +14.70 | +24.49 | 86.9 | 265 |
+| 38 | R | 0000000000 | -8.04 | -34.29 | +26.52 | +5.80 | -16.35 | +8.10 | 121.4 | 300 |
+| 38 | 1 | 0000000000 | -7.71 | -34.38 | +26.73 | +5.98 | -8.28 | +16.22 | 110.1 | 248 |
+| 38 | P | 1111111111 | -7.68 | -34.39 | +26.74 | +6.10 | +1.56 | +24.77 | 113.1 | 291 |
+| 39 | R | 0000000000 | -15.26 | -32.00 | +19.48 | +8.12 | -22.14 | +8.46 | 156.0 | 320 |
+| 39 | 2 | 1111111111 | -14.85 | -32.13 | +19.79 | +8.53 | -1.29 | +29.40 | 114.0 | 297 |
+| 39 | P | 0000000000 | -14.87 | -32.12 | +19.77 | +8.49 | -5.67 | +25.10 | 129.8 | 252 |
+
+With shadow R, EARLY flipped between fine 36 and 37 and the spur was least at 37, which met the
+rule. In free cycles D then rose about 8 ps after C. Shadow P moves the flip to 38..39, one
+LSB above the least spur, still within the rule. Zero correction lies near fine 37.4. The
+injected P1 fall lands 38 ps late at the code of least spur and 27 and 20 ps late at the flip,
+so the 20 ps target is missed.
+
+#### ss_hot
+
+| Fine | Shadow | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P1 rise (ps) | Compared D less C (ps) | Free D less C (ps) | Decision (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 55 | R | 1111111111 | +51.62 | -24.90 | +28.42 | +43.95 | +4.41 | +8.86 | 149.1 | 310 |
+| 57 | P | 1111111111 | +33.13 | -27.94 | +12.39 | +47.02 | -2.18 | +20.26 | 165.0 | 254 |
+| 58 | R | 0000000000 | +22.03 | -30.06 | +3.65 | +47.96 | -28.51 | +6.42 | 110.7 | 288 |
+| 58 | P | 0000000000 | +22.28 | -30.01 | +3.77 | +48.36 | -13.82 | +20.47 | 163.6 | 282 |
+| 59 | P | 0000000000 | +14.50 | -31.62 | -1.26 | +47.96 | -19.43 | +20.74 | 130.9 | 272 |
+| 60 | R | 0000000000 | +6.15 | -33.05 | -6.46 | +47.01 | -37.37 | +6.95 | 107.4 | 299 |
+| 61 | 1 | 0000000000 | -1.45 | -33.39 | -10.67 | +46.23 | -34.65 | +13.94 | 105.2 | 252 |
+| 61 | P | 0000000000 | -1.41 | -33.39 | -10.66 | +46.47 | -28.45 | +21.21 | 113.9 | 289 |
+| 62 | R | 0000000000 | -12.48 | -31.72 | -14.85 | +42.18 | -44.35 | +7.42 | 93.6 | 278 |
+
+A run at fine 54 spent over 1000 CPU seconds in its transient operating point and was stopped.
+
+The spur is least at fine 61, near zero correction (fine 60.8), but EARLY flips between 55 and
+56 with shadow R and between 57 and 58 with shadow P, three LSB short, so ss_hot misses the
+rule. P1's rise after the injection comes 42 to 48 ps late against its shadow here (P1 rise
+column), against 1 to 9 ps at tt and -8 to -15 ps at ff_cold near balance. That rise waits for
+the window to close, and it retards the ring after the compared edge, where the sampler cannot
+see it (Design failures, "Sampler blind to the late close at ss_hot"). The injected P1 fall
+lands 12 and 4 ps late at the flip.
+
+#### ff_cold
+
+| Fine | Shadow | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P1 rise (ps) | Compared D less C (ps) | Free D less C (ps) | Decision (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 36 | R | 1111111111 | +111.39 | -18.51 | +134.25 | -15.14 | +74.56 | -4.81 | 76.5 | 365 |
+| 46 | R | 0000000000 | +12.45 | -35.79 | +55.55 | -12.83 | -10.45 | -4.92 | 105.6 | 369 |
+| 46 | 1 | 0000000000 | +12.92 | -35.59 | +55.56 | -12.81 | -1.01 | +3.39 | 84.2 | 339 |
+| 46 | 2 | 1111111111 | +12.95 | -35.58 | +55.55 | -12.83 | +12.28 | +16.70 | 101.3 | 328 |
+| 46 | P | 1111111111 | +12.93 | -35.58 | +55.55 | -12.83 | +8.95 | +12.18 | 70.8 | 304 |
+| 47 | R | 0000000000 | +5.98 | -38.49 | +50.85 | -11.98 | -14.99 | -4.65 | 82.5 | 338 |
+| 47 | P | 1111111111 | +6.48 | -38.35 | +50.84 | -11.86 | +3.91 | +12.45 | 79.7 | 315 |
+| 48 | R | 0000000000 | +0.41 | -38.59 | +46.75 | -11.23 | -19.63 | -5.60 | 57.2 | 386 |
+| 48 | P | 1111111111 | +0.88 | -38.75 | +46.73 | -11.01 | -2.98 | +11.78 | 84.5 | 304 |
+| 49 | P | 0000000000 | -5.37 | -36.36 | +42.70 | -10.16 | -8.23 | +12.02 | 80.6 | 326 |
+| 50 | R | 0000000000 | -20.67 | -31.08 | +30.44 | -8.05 | -33.70 | -5.09 | 76.6 | 286 |
+
+The spur is least at fine 48, with 47 within 0.4 dB, and zero correction lies near 48. With
+shadow R, EARLY was already 0 at fine 46, so its flip lay at least two LSB below the least spur
+and missed the rule.
+Shadow 1 still gave 0 at 46, shadow 2 moved tt's flip too far (tt, fine 39), and shadow P
+flips at 48..49, which meets the rule. The injected P1 fall lands 47 to 56 ps late near
+balance, far from the 20 ps target.
 
 ### Shadow as first trimmed
 
@@ -101,7 +207,8 @@ With injection off and the codes held, REF_IN is held at one level for 100 ns an
 other for 40 ns. The period is timed over the last 30 ns before the change and over 30 ns
 starting 10 ns after it, because the decoupled starve nodes take about 60 ns to settle from the
 operating point. The run starts with the reference low, because at ss_hot the operating point
-with the reference high did not converge in 11 minutes (`--high-first` starts it high).
+with the reference high did not converge in 11 minutes (`--high-first` starts it high). This run
+was made with the band plan before I0 of 8 units and has not been repeated.
 
 | Corner | Codes | Held high (ps) | Held low (ps) | Change | Run |
 |---|---|---|---|---|---|
@@ -109,9 +216,8 @@ with the reference high did not converge in 11 minutes (`--high-first` starts it
 
 ## Block runs and the balance code
 
-At tt the ring-core runs of blocks.find_codes put 1.0 GHz at band 26, fine 57, while the whole
-deck with injection off ran at 1010.6 ps at fine 56, about 1 % slow, and the window runs balance
-near fine 43.4. The core runs time the ring over 8 periods from 3 ns after it is released, and
-the starve nodes now carry about 1 pF of decoupling each. In the reference-level run the period
-still drifted by 2 ps between 12 and 56 ns. We suspect the early count, but a longer core run
-has not been made to confirm it.
+With the present band plan the fine code of blocks.find_codes comes from ring-core runs settled
+for 60 ns. The code of least spur in the window runs lies 6 LSB above it at tt (31 against 37),
+3 LSB at ss_hot (58 against 61) and 12 LSB at ff_cold (36 against 48), so the whole deck with
+injection runs faster than the core runs at the same code, most of all at ff_cold. With the
+earlier band plan and 3 ns core runs, tt's block code lay 14 LSB off balance.
