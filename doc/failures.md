@@ -441,9 +441,10 @@ against its shadow (p1_rise_ps), where tt gave 1 to 9 ps and ff_cold -8 to -15 p
 at every code, schematic). That delay retards the ring after the compared edge, so the sampler
 cannot see it, and a shadow trim that covered it at ss_hot would move tt's flip by several LSB.
 Two ways out, neither built: a close that comes before P3's fall at ss_hot (the window block),
-or an injected pull-down with a P3 device in its stack, so that it lets go on P3's fall, with
-the ring branch's pull-up no longer gated by SELB. The second adds a gate load to P3 that the
-dummies on P1 and P2 would have to copy.
+or an injected pull-down that lets go once P2 has risen (a device in its stack driven by an
+inverted copy of P2), with the ring branch's pull-up no longer gated by SELB. A P3 device would
+not do, because an early injection would then wait for P3's rise and could never advance the
+ring. The inverter adds a load to P2 that the dummies on P1 and P3 would have to copy.
 
 **Injected P1 fall still late at balance (open).** At the present flips the injected P1 fall
 lands 27 and 20 ps late at tt (fine 38 and 39), 47 and 43 ps late at ff_cold (fine 48 and 49)

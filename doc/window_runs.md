@@ -12,7 +12,7 @@ The run uses the whole analog deck: circuits/grove_edge.sp with every block, the
 through a kit buffer and the serializer load on CLK_OUT, all built by grove_edge/loop.py's deck
 pieces. The logic is replaced by held levels: the band, N = 10, INJ_EN high and the fine code
 under test. LOSS_CLR is pulsed at 1 ns, so the first window is a waiting window and the ring
-hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, 4 to 6 CPU
+hands over as it does in the loop. Each code runs for 0.25 µs (25 reference cycles, 4 to 6.5 CPU
 minutes a code at every corner on the shared machine).
 
 ```
