@@ -24,7 +24,6 @@ VDD = 1.8
 ISTAGE = 100.0e-6
 KFINE = 0.001
 MID = 64
-BIAS_CYCLES = 6  # the deck has no bias to wait for
 SAVED = ["v(p1)", "v(p3)", "v(inj)", "v(sel)", "v(lock)", "v(early)", "v(inj_en)", "v(clk50)",
          "v(f6)", "v(f5)", "v(f4)", "v(f3)", "v(f2)", "v(f1)", "v(f0)"]
 
@@ -51,15 +50,12 @@ def fitted_stage(code, hz, fine_gain, vdd):
     return istage, kfine
 
 
-def free_frequency(t, p1, inj_en, vdd, settle=60e-9):
-    """Mean frequency of P1 from settle until injection is enabled."""
-    start = waves.crossings(t, inj_en, vdd / 2, "rise")
-    if start.size == 0:
-        raise ValueError("injection is never enabled")
+def free_frequency(t, p1, vdd, start, stop):
+    """Mean frequency of P1's rises between start and stop."""
     rises = waves.crossings(t, p1, vdd / 2, "rise")
-    rises = rises[(rises > settle) & (rises < start[0])]
+    rises = rises[(rises > start) & (rises < stop)]
     if rises.size < 10:
-        raise ValueError(f"{rises.size} free P1 rises before injection, 10 needed")
+        raise ValueError(f"{rises.size} P1 rises between {start * 1e9:g} and {stop * 1e9:g} ns, 10 needed")
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 

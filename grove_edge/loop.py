@@ -60,6 +60,8 @@ HELD_WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(early)",
 DECISION_DELAY = 5e-9  # EARLY is read half a reference period after the injection it judged
 LOCATE_CYCLES = 8  # corrections averaged by the short run that finds the balance code
 FIT_TOLERANCE = 0.002  # the behavioural ring's free run against its fit, about 2 fine LSB
+CALIBRATION_START = 60e-9  # the behavioural ring's free run is timed from here
+CALIBRATION_STOP = 300e-9  # to here, before the logic enables injection
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
@@ -484,16 +486,27 @@ def held_run(setup, band, fine, measured):
 
 def settling_run(setup, band, fine, preset, params, plot):
     """Behavioural deck with its ring fitted to this corner as the model has it: lock from the
-    preset, and the fine code's settling after the frequency step against the model."""
+    preset, and the fine code's settling after the frequency step against the model. It waits
+    in BIAS as the whole loop does, so that the step meets the same point of acquisition."""
     from grove_edge import behavioural, model
 
     folder = setup.folder / "settling"
     folder.mkdir(exist_ok=True)
     hz = model.ring_frequency(params, band, fine)
+    fitted = hz * (1 - params.fine_gain * (fine - preset))
     istage, kfine = behavioural.fitted_stage(fine, hz, params.fine_gain, setup.vdd)
     report_line(f"behavioural ring fitted to {hz / 1e9:.4f} GHz at fine {fine}, {params.fine_gain * 100:+.4f} % a fine LSB")
-    vvp = behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset, "BIAS_CYCLES": behavioural.BIAS_CYCLES})
+    behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset, "BIAS_CYCLES": BIAS_CYCLES})
     edges = reference_edges(LOOP_STOP + 2 / F_REF)
+
+    # The deck's ring departs from its ideal slew by a fraction of a percent at the supply
+    # extremes, so a free run before the logic acts sets its stage current first.
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, CALIBRATION_STOP, RESET_RELEASE), folder, "calibration")
+    raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
+    free = behavioural.free_frequency(raw["time"], raw["v(p1)"], setup.vdd, CALIBRATION_START, CALIBRATION_STOP)
+    istage *= fitted / free
+    report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz, stage current scaled")
+
     ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, LOOP_STOP, RESET_RELEASE), folder, "settling")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     names = {"v(p1)": "v(xge.p1)", "v(p3)": "v(xge.p3)", "v(inj)": "v(xge.inj)", "v(sel)": "v(xge.sel)"}
@@ -501,8 +514,7 @@ def settling_run(setup, band, fine, preset, params, plot):
     vdd = setup.vdd
     t = w["time"]
     # the fit must hold, or the settling run's codes mean nothing
-    free = behavioural.free_frequency(t, w["v(xge.p1)"], w["v(inj_en)"], vdd)
-    fitted = hz * (1 - params.fine_gain * (fine - preset))
+    free = behavioural.free_frequency(t, w["v(xge.p1)"], vdd, CALIBRATION_START, CALIBRATION_STOP)
     report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz fitted")
     if abs(free / fitted - 1) > FIT_TOLERANCE:
         raise RuntimeError(f"the behavioural ring runs {100 * (free / fitted - 1):+.2f} % off its fit")
@@ -515,7 +527,7 @@ def settling_run(setup, band, fine, preset, params, plot):
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
     fstep, _ = frequency_step_agreement(w, vdd, edges[edges <= t[-1]], params, band, preset, folder / "model",
-                                        behavioural.BIAS_CYCLES)
+                                        BIAS_CYCLES)
     if fstep is not None:
         result["fstep_agreement_pct"] = fstep
     if plot:

@@ -26,13 +26,14 @@ def test_fitted_stage_rejects_a_rising_fine_gain():
         behavioural.fitted_stage(30, 0.0, -0.001, 1.8)
 
 
-def test_free_frequency_before_injection():
+def test_free_frequency_between_times():
     import numpy as np
     t = np.arange(0, 300e-9, 5e-12)
     p1 = 0.9 + 0.9 * np.sin(2 * np.pi * 1.01e9 * t)
-    inj_en = np.where(t > 200e-9, 1.8, 0.0)
-    assert behavioural.free_frequency(t, p1, inj_en, 1.8) == pytest.approx(1.01e9, rel=1e-4)
+    assert behavioural.free_frequency(t, p1, 1.8, 60e-9, 200e-9) == pytest.approx(1.01e9, rel=1e-4)
+    slow = 0.9 + 0.9 * np.sin(2 * np.pi * 0.5e9 * t)
+    assert behavioural.free_frequency(t, slow, 1.8, 60e-9, 200e-9) == pytest.approx(0.5e9, rel=1e-4)
     with pytest.raises(ValueError):
-        behavioural.free_frequency(t, p1, np.zeros_like(t), 1.8)
+        behavioural.free_frequency(t, p1, 1.8, 60e-9, 65e-9)
     with pytest.raises(ValueError):
-        behavioural.free_frequency(t, p1, np.where(t > 65e-9, 1.8, 0.0), 1.8)
+        behavioural.free_frequency(t, np.zeros_like(t), 1.8, 0, 300e-9)

@@ -12,13 +12,17 @@ the logic running in Icarus through d_cosim.
 
 ```
  REF_IN -> edge_gen -+- INJ (ring-matched stage) ----------> window --SEL/SELB--+
-                     +- SCLK -> sampler <-- P3, threshold copy                  |
-                     +- CLK50 -> logic                      ^  ^ TC             v
- bias -> coarse_dac -- VSN/VSP ------------------------> ring (gate, 3 stages) -> P1 -> out_buffer -> CLK_OUT
-            ^ band[5:0]        fine_loads <-- fine[6:0]     |
-            |                                               +-> divider (/8, 9, 10) -> DIV, TC
- logic (CLK50): tracking filter, lock detector   <- EARLY   -> fine, inj_en, loss_clr, LOCK
+   P2 (window cycle) -> sampler <-- shadow of gate, stage 2 +    ^  ^            |
+                     +- CLK50 ------------+                 |    |  TC           v
+ bias -> coarse_dac -- VSN/VSP ---------> | -------------> ring (gate, 3 stages) -> P1 -> out_buffer -> CLK_OUT
+            ^ band[5:0]   fine_loads <-- fine[6:0]          |
+            |                             |                 +-> divider (/8,9,10) -> DIV, TC
+ logic (CLK50): sequencer, band search, DIV counter, tracking filter, lock, registers
+            <- EARLY, DIV, REF_LOST        -> band, fine, nsel, inj_en, loss_clr, bias_en
 ```
+
+doc/datasheet.md describes the IP for integration: ports, registers, operation and results at
+each corner.
 
 ## Results
 
