@@ -159,3 +159,43 @@ def test_tables_from_a_bench_log_and_a_log_without_currents():
     assert lo[10] == pytest.approx(1e12 / 1120)
     with pytest.raises(ValueError):
         bands.tables_from_log(log.replace("# DAC supply current", "# DAC current"))
+
+
+class RangeErrorBench(bands.Bench):
+    """Bench whose first ngspice run fails as gmin stepping does on an xhigh_po overflow."""
+
+    def __init__(self, setup, message, period=1e-9):
+        super().__init__(setup, report=lambda line: None)
+        self.message = message
+        self.period = period
+        self.decks = []
+
+    def ngspice(self, name, text):
+        self.decks.append(text)
+        if len(self.decks) == 1:
+            raise RuntimeError(self.message)
+        segments = bands.schedule([56], 1.5 * self.period)
+        t = np.arange(0, segments[-1].stop, self.period / 100)
+        wave = 0.9 + 0.9 * np.sin(2 * np.pi * t / self.period)
+        np.savetxt(self.setup.folder / f"{name}.txt", np.column_stack([t, wave]), header="time v(p1)",
+                   comments="")
+        return ""
+
+
+def test_range_error_runs_again_with_newton_first(tmp_path):
+    from grove_edge import blocks
+
+    bench = RangeErrorBench(blocks.setup(tmp_path), f"ngspice failed: ['Error: 4.3e+227, 2 {bands.RANGE_ERROR}']")
+    period, = bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
+    assert period == pytest.approx(1e-9, rel=1e-3)
+    assert len(bench.decks) == 2
+    assert "noopiter" in bench.decks[0] and "noopiter" not in bench.decks[1]
+
+
+def test_other_run_errors_are_not_retried(tmp_path):
+    from grove_edge import blocks
+
+    bench = RangeErrorBench(blocks.setup(tmp_path), "ngspice failed: ['Timestep too small']")
+    with pytest.raises(RuntimeError, match="Timestep"):
+        bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
+    assert len(bench.decks) == 1
