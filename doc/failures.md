@@ -339,6 +339,14 @@ above its 41 MHz bandwidth. Filtering NBIAS and PBIAS into the DAC well below 1 
 quieter bias, is not built, so the jitter row is met at ss_hot (5.71 ps) and missed at tt
 (7.21 ps) and ff_cold (10.9 ps).
 
+**Filtered NBIAS followed the ring's start.** The first filter sat in NBIAS itself, 1750 µm of
+xhigh_po (about 10 MΩ) into 1 pF and the DAC's gates, with a bypass switch for start-up. In the
+model bench (signoff sim at tt and ss_hot) the ring's period then drifted for the whole run and
+the settling fit failed (time constant about 100 µs). The DAC's drains and VSP swing when the
+ring starts and at every band code, and through the sinks' gate-drain capacitance they move a
+high-impedance NBIAS, which only the filter's 20 µs brings back. The filter now sits between
+PBIAS and the output mirror's gate, with its capacitor to VDD, and NBIAS stays on XN1's diode.
+
 **White bias noise first added in power.** The first estimate averaged every device's white
 noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
 noise is filtered by the bias nodes long before 1 GHz, so at low offsets it reaches the phase
@@ -459,8 +467,54 @@ give that. Its current follows its resistor only weakly (a high_po resistor in p
 xhigh_po one, 0.3 %/K apart in temperature coefficient, moved the -40 to 125 °C ratio only from
 1.52 to 1.40), and it rises with temperature with every kit resistor. A current set by a gate
 voltage over a resistor (a mix of xhigh_po and high_po for the temperature coefficient), with a
-resistor from VDD into its resistor node for the negative supply coefficient, is the candidate.
-It is not built, and the fine code stays 7 bits.
+resistor from VDD into its resistor node for the negative supply coefficient, is the candidate
+that the notes below follow.
+
+**Ring and DAC at a fixed bias current.** To size the compensation the ring core was run at band
+9, fine 56 with an ideal 5.96 µA into the NBIAS diode in place of the bias (a characterization
+deck under build/, not a product deck), at -40, 27 and 125 °C and 1.71, 1.8 and 1.89 V. At tt the
+ring ran 5.0 % slower at -40 °C and 5.0 % faster at 125 °C than at 27 °C (1.8 V), and 12.0 %,
+9.7 % and 6.6 % faster at 1.89 V than at 1.71 V at -40, 27 and 125 °C. At ss the supply step gave
+14.5 %, 11.9 % and 9.1 %. With 10 % more current the ring ran 5.5 % faster, a power of 0.56. The
+supply sensitivity thus falls with temperature, and a bias whose own supply coefficient is the
+same at every temperature leaves at least 2.8 % of drift at tt from that alone (the ratio of the
+products of opposite drift corners, 0.945, is fixed by the ring). These tables, with the bias
+current from an operating point of bias and DAC at the nine points, predicted the held code's
+drift within about 0.7 % of the ring runs.
+
+**Gate-voltage reference out of headroom.** The first gate-voltage reference stacked the
+diode of a pfet_01v8 mirror on the follower that drives the resistor node. With |Vt| near 1.0 V
+that pfet needed 1.2 V, the follower sat in triode and the loop never regulated, so the current
+rose 40 % from 1.71 to 1.89 V (DAC operating points at tt, build decks). The mirror is now
+pfet_01v8_lvt, 16/4 µm and two fingers, with an nfet_01v8_lvt follower.
+
+**Supply feed of xhigh_po.** With the feed resistor of xhigh_po (l = 100 to 400 µm) the current
+fell 24 to 30 % from -40 to 125 °C, against about 16 %, because both the feed resistor and the
+falling gate voltage raise the fed current with temperature. A feed strong enough for the
+supply (l = 10 to 20 µm) made the operating point of bias and DAC land on false solutions
+(several at near zero current) at some of the nine points, so the design decks moved to a
+3 µs start-up transient from EN. The best predicted drift at tt was 12.5 %.
+
+**Supply feed of high_po (built).** The feed is now 254 µm of high_po, whose small temperature
+coefficient leaves the resistor node's xhigh_po to set it, and XNB (3.7/2 µm) sets the gate
+voltage's slope. A search over XNB's width and both resistor lengths at tt and ss_hot found
+5.3 % predicted at tt (band 9), and a ring run at tt gave 5.9 %. An n-diffusion section in the
+feed, whose positive coefficient would raise the supply coefficient at cold, did no better
+than 7.3 % in eight steps of the same search. In the bands bench (signoff sim, schematic, one
+run a corner) the held code drifted 6.22 % at tt (band 10, fine 58), 11.37 % at ss_hot (band
+22, fine 66) and 6.30 % at ff_cold (band 5, fine 92), against 45, 40 and 49 % with the beta
+multiplier, and drift_margin_pct was -3.39, -7.95 and -7.01. Temperature is held: at ss_hot
+the code ran at 1.0002 and 1.0020 GHz at -40 and 125 °C (1.71 V). What is left is the supply
+step, 11.4 % at -40 °C and 5.1 % at 125 °C at ss_hot, where the 1.0 GHz code sits at band 22,
+so the DAC runs about twice the current of band 9 and the ring and DAC are far more supply
+sensitive than the band 9 tables. A bias coefficient large enough there would overcompensate tt
+and ff_cold, so the bias alone cannot close it. With an eighth fine bit the half span is about
+11.1 %. Drift, half a band step and 1 % then come to 8.7 % at tt (6.22 + 1.52 + 1) and 9.8 % at
+ff_cold (6.30 + 2.49 + 1), which fit, and to 12.9 % at ss_hot (11.37 + 0.52 + 1), which misses by
+about 1.8 %. The supply sensitivity that is left comes from the ring's starve devices and the
+DAC (its VSN mirror XMP is 0.35 µm long, and with the beta multiplier at tt and code 17 the DAC's
+supply current rose 8.7 % from 1.71 to 1.89 V while the bias current rose 3.0 %). The candidates are a regulated supply for the ring and DAC,
+or longer and cascoded DAC mirrors; neither is built.
 
 **Period follows the reference level (open).** With REF_IN held high and held low by a kit buffer
 and edge_gen on its own starve pair, the ring's period at the 1.0 GHz code differed by 1.28 % at
