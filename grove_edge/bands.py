@@ -51,10 +51,11 @@ MIN_PERIODS = 3
 RUN_TIMEOUT = 1800  # s; the bench's own minutes in the signoff configuration are longer
 
 # Gmin stepping can drive the voltage coefficient of the kit's xhigh_po model out of range (seen
-# at 125 C, 1.89 V with the bias's long filter resistor). A plain Newton step first converged
-# clean on the same deck, while at ss_hot it was the plain Newton step that overflowed, so each
-# start is the other's fallback.
+# at 125 C, 1.89 V), and so can a plain Newton step (seen at ss_hot). A run that prints the
+# overflow is run again from the next start; source stepping converged clean where both others
+# overflowed.
 RANGE_ERROR = "out of range for ^"
+OP_STARTS = {"gmin": " noopiter", "newton": "", "source": " noopiter gminsteps=0"}
 
 class Segment(NamedTuple):
     fine: int
@@ -249,7 +250,7 @@ def temperature(temp):
     return "" if temp is None else f".temp {temp:g}\n"
 
 
-def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None, newton_first=False):
+def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None, start="gmin"):
     """Ring core with edge_gen and every next stage at a held band, holding each fine code in turn.
 
     The operating point holds the ring's nodes at mid-supply, so that its starve devices already
@@ -257,12 +258,12 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
     ring, the starve nodes took over 20 ns to settle to 0.1 % of the period. Without the held
     nodes the operating point of the running ring did not converge in 10 minutes.
 
-    The operating point starts with gmin stepping unless newton_first is set (see RANGE_ERROR).
+    start names how the operating point begins, one of OP_STARTS (see RANGE_ERROR).
     """
     vdd = setup.vdd if vdd is None else vdd
     cells = setup.cells
     segments = schedule(codes, spread / frequency)
-    start = "" if newton_first else " noopiter"
+    options = OP_STARTS[start]
     step = 1 / (spread * frequency * STEPS_A_PERIOD)
     inst = blocks.instance
     return f"""grove-edge ring core at band {band}, fine codes {' '.join(str(segment.fine) for segment in segments)}
@@ -270,7 +271,7 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
 .include {cells}
 .include {setup.kit}
 {temperature(temp)}.param vdd={vdd:g}
-.option method=trap{start}
+.option method=trap{options}
 .ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}
 
 * supplies
@@ -373,15 +374,15 @@ class Bench:
         """
         level = (self.setup.vdd if vdd is None else vdd) / 2
         for attempt in range(2):
-            try:
-                self.ngspice(name, ring_deck(self.setup, name, band, codes, frequency, spread, temp, vdd))
-            except RuntimeError as error:
-                if RANGE_ERROR not in str(error):
-                    raise
-                self.report(f"{name}: the operating point's gmin stepping overflowed a kit model; run again "
-                            "with a plain Newton step first")
-                self.ngspice(name, ring_deck(self.setup, name, band, codes, frequency, spread, temp, vdd,
-                                             newton_first=True))
+            for start in OP_STARTS:
+                try:
+                    self.ngspice(name, ring_deck(self.setup, name, band, codes, frequency, spread, temp, vdd, start))
+                    break
+                except RuntimeError as error:
+                    if RANGE_ERROR not in str(error) or start == list(OP_STARTS)[-1]:
+                        raise
+                    self.report(f"{name}: the operating point overflowed a kit model from its {start} start; "
+                                "run again from the next one")
             wave = waves.read_wrdata(self.setup.folder / f"{name}.txt", ["v(p1)"])
             period = spread / frequency
             try:

@@ -162,17 +162,18 @@ def test_tables_from_a_bench_log_and_a_log_without_currents():
 
 
 class RangeErrorBench(bands.Bench):
-    """Bench whose first ngspice run fails as gmin stepping does on an xhigh_po overflow."""
+    """Bench whose first `failures` ngspice runs fail with message, as on an xhigh_po overflow."""
 
-    def __init__(self, setup, message, period=1e-9):
+    def __init__(self, setup, message, failures=1, period=1e-9):
         super().__init__(setup, report=lambda line: None)
         self.message = message
+        self.failures = failures
         self.period = period
         self.decks = []
 
     def ngspice(self, name, text):
         self.decks.append(text)
-        if len(self.decks) == 1:
+        if len(self.decks) <= self.failures:
             raise RuntimeError(self.message)
         segments = bands.schedule([56], 1.5 * self.period)
         t = np.arange(0, segments[-1].stop, self.period / 100)
@@ -182,14 +183,30 @@ class RangeErrorBench(bands.Bench):
         return ""
 
 
-def test_range_error_runs_again_with_newton_first(tmp_path):
+RANGE = f"ngspice failed: ['Error: 4.3e+227, 2 {bands.RANGE_ERROR}']"
+
+
+def option_line(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".option"))
+
+
+def test_range_error_runs_again_from_each_start_in_turn(tmp_path):
     from grove_edge import blocks
 
-    bench = RangeErrorBench(blocks.setup(tmp_path), f"ngspice failed: ['Error: 4.3e+227, 2 {bands.RANGE_ERROR}']")
+    bench = RangeErrorBench(blocks.setup(tmp_path), RANGE, failures=2)
     period, = bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
     assert period == pytest.approx(1e-9, rel=1e-3)
-    assert len(bench.decks) == 2
-    assert "noopiter" in bench.decks[0] and "noopiter" not in bench.decks[1]
+    assert [option_line(deck) for deck in bench.decks] == [
+        ".option method=trap noopiter", ".option method=trap", ".option method=trap noopiter gminsteps=0"]
+
+
+def test_range_error_from_every_start_fails(tmp_path):
+    from grove_edge import blocks
+
+    bench = RangeErrorBench(blocks.setup(tmp_path), RANGE, failures=3)
+    with pytest.raises(RuntimeError, match="out of range"):
+        bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
+    assert len(bench.decks) == 3
 
 
 def test_other_run_errors_are_not_retried(tmp_path):

@@ -335,17 +335,36 @@ showed 24.7 pA/sqrt(Hz) at 100 kHz on 14.4 uA, 71 % of it from the beta multipli
 device (XN1), about two thirds of that flicker noise and the rest white noise raised by the
 multiplier's own loop. The free-running ring is then at about -43 dBc/Hz at 100 kHz and
 -97 dBc/Hz at 10 MHz at tt, and the injection removes the low offsets but not those near and
-above its 41 MHz bandwidth. Filtering NBIAS and PBIAS into the DAC well below 1 MHz, or a
-quieter bias, is not built, so the jitter row is met at ss_hot (5.71 ps) and missed at tt
-(7.21 ps) and ff_cold (10.9 ps).
+above its 41 MHz bandwidth. With that bias the jitter row was met at ss_hot (5.71 ps) and missed
+at tt (7.21 ps) and ff_cold (10.9 ps). The bias is now filtered (see Bias noise after the filter).
 
-**Filtered NBIAS followed the ring's start.** The first filter sat in NBIAS itself, 1750 µm of
-xhigh_po (about 10 MΩ) into 1 pF and the DAC's gates, with a bypass switch for start-up. In the
-model bench (signoff sim at tt and ss_hot) the ring's period then drifted for the whole run and
-the settling fit failed (time constant about 100 µs). The DAC's drains and VSP swing when the
-ring starts and at every band code, and through the sinks' gate-drain capacitance they move a
-high-impedance NBIAS, which only the filter's 20 µs brings back. The filter now sits between
-PBIAS and the output mirror's gate, with its capacitor to VDD, and NBIAS stays on XN1's diode.
+**Filtered NBIAS moved with the band code.** The first filter sat in NBIAS itself, 1750 µm of
+xhigh_po (about 13 MΩ) into 1 pF and the DAC's gates, with a bypass switch for start-up. When B5
+was switched on, the sinks' drains swung and through their gate-drain capacitance lifted NBIAS by
+17 mV (about half as much current again in weak inversion), and 2 µs later it was still 15.8 mV high (bias and DAC
+alone at tt, outside signoff). The filter now sits between PBIAS and the output mirror's gate, and
+NBIAS stays on XN1's diode, where the same step moved it by 0.05 mV and was gone within 200 ns.
+
+**Model bench fails before its noise runs.** The model bench (signoff sim, tt and ss_hot) stopped
+with either filter before any noise run, because its settling fit of band 0 failed (the period
+grew from 1603 to 1620 ps over 20 ns, close to a straight line, and the fit's time constant ran to
+60 to 200 µs). NBIAS did not move during that run (0.68500 V throughout, with the NBIAS filter).
+The same deck with the beta multiplier grew from 1698 to 1714 ps and failed the fit too (outside
+signoff, the model bench's band 0 deck with its bias replaced), so the failure is not the bias's.
+No model bench figure of the new bias exists.
+
+**Bias noise after the filter.** With the core filtered, the output diode XN1 is the only bias
+device that reaches NBIAS unfiltered, and it is now 28 fingers at four times the core current.
+A .noise of the DAC's VSP diode at code 9 (tt, bias and DAC alone, outside signoff) gave these
+amplitudes against the beta multiplier: 0.38 at 100 kHz, 0.35 at 1 MHz, 0.68 at 10 MHz and 1.06
+at 40 MHz, where the DAC's own I0 and B3 sinks lead. The bias's share of that noise fell from
+90 % to 30 % at 100 kHz and from 70 % to 38 % at 10 MHz, and rose from 17 % to 28 % at 40 MHz
+of an unchanged total, with XN1
+the largest single device at 28 to 31 % below 10 MHz. Weighted by the injection's shaping over
+100 kHz to 50 MHz the noise power is 0.34 of the old. Scaled by that, the bias and DAC term of
+the jitter would fall from 6.9 to about 4.0 ps at tt, and the total from 7.21 to about 4.5 ps.
+That is a scaling of the tt spectrum, not a model bench run, and applying the same ratio at
+ff_cold (10.7 ps of bias and DAC) gives about 6.5 ps there.
 
 **White bias noise first added in power.** The first estimate averaged every device's white
 noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
