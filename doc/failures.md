@@ -498,8 +498,8 @@ ring ran 5.0 % slower at -40 °C and 5.0 % faster at 125 °C than at 27 °C (1.8
 supply sensitivity thus falls with temperature, and a bias whose own supply coefficient is the
 same at every temperature leaves at least 2.8 % of drift at tt from that alone (the ratio of the
 products of opposite drift corners, 0.945, is fixed by the ring). These tables, with the bias
-current from an operating point of bias and DAC at the nine points, predicted the held code's
-drift within about 0.7 % of the ring runs.
+current from a start-up transient of bias and DAC at the nine points, predicted the held code's
+drift at tt within 0.7 % of a ring run at the same code. They hold at band 9 only.
 
 **Gate-voltage reference out of headroom.** The first gate-voltage reference stacked the
 diode of a pfet_01v8 mirror on the follower that drives the resistor node. With |Vt| near 1.0 V
@@ -516,24 +516,38 @@ supply (l = 10 to 20 µm) made the operating point of bias and DAC land on false
 
 **Supply feed of high_po (built).** The feed is now 254 µm of high_po, whose small temperature
 coefficient leaves the resistor node's xhigh_po to set it, and XNB (3.7/2 µm) sets the gate
-voltage's slope. A search over XNB's width and both resistor lengths at tt and ss_hot found
-5.3 % predicted at tt (band 9), and a ring run at tt gave 5.9 %. An n-diffusion section in the
-feed, whose positive coefficient would raise the supply coefficient at cold, did no better
-than 7.3 % in eight steps of the same search. In the bands bench (signoff sim, schematic, one
-run a corner) the held code drifted 6.22 % at tt (band 10, fine 58), 11.37 % at ss_hot (band
-22, fine 66) and 6.30 % at ff_cold (band 5, fine 92), against 45, 40 and 49 % with the beta
-multiplier, and drift_margin_pct was -3.39, -7.95 and -7.01. Temperature is held: at ss_hot
-the code ran at 1.0002 and 1.0020 GHz at -40 and 125 °C (1.71 V). What is left is the supply
-step, 11.4 % at -40 °C and 5.1 % at 125 °C at ss_hot, where the 1.0 GHz code sits at band 22,
-so the DAC runs about twice the current of band 9 and the ring and DAC are far more supply
-sensitive than the band 9 tables. A bias coefficient large enough there would overcompensate tt
-and ff_cold, so the bias alone cannot close it. With an eighth fine bit the half span is about
-11.1 %. Drift, half a band step and 1 % then come to 8.7 % at tt (6.22 + 1.52 + 1) and 9.8 % at
-ff_cold (6.30 + 2.49 + 1), which fit, and to 12.9 % at ss_hot (11.37 + 0.52 + 1), which misses by
-about 1.8 %. The supply sensitivity that is left comes from the ring's starve devices and the
-DAC (its VSN mirror XMP is 0.35 µm long, and with the beta multiplier at tt and code 17 the DAC's
-supply current rose 8.7 % from 1.71 to 1.89 V while the bias current rose 3.0 %). The candidates are a regulated supply for the ring and DAC,
-or longer and cascoded DAC mirrors; neither is built.
+voltage's slope. A search over XNB's width and both resistor lengths at tt and ss_hot found 5.3 %
+predicted at tt (band 9), and a ring run at tt gave 5.9 %. An n-diffusion section in the feed,
+whose positive coefficient would raise the supply coefficient at cold, did no better than 7.3 % in
+eight steps of the same search. The bands bench (signoff sim, schematic, final netlist, one run a
+corner) gave these figures.
+
+| corner | 1.0 GHz code | held drift | half band step | fine room | drift_margin_pct |
+|---|---|---|---|---|---|
+| tt | band 10, fine 58 | 6.22 % | 1.52 % | 5.35 % | -3.39 |
+| ss_hot | band 22, fine 66 | 11.26 % | 0.52 % | 4.94 % | -7.84 |
+| ff_cold | band 4, fine 31 | 6.14 % | 2.93 % | 2.97 % | -7.11 |
+
+With the beta multiplier the drift was 45, 40 and 49 %. Temperature is held: at ss_hot the code
+ran at 0.9975 and 1.0017 GHz at -40 and 125 °C (1.71 V). What is left is the supply step, 11.3 %
+at -40 °C and 5.1 % at 125 °C at ss_hot, where the 1.0 GHz code sits at band 22, so the DAC runs
+about twice the current of band 9 and the ring and DAC are far more supply sensitive than the band
+9 tables. At tt the step is 6.2 % at -40 °C and -1.0 % at 125 °C, and at ff_cold 2.5 % and -6.1 %.
+A bias coefficient large enough for ss_hot would overcompensate tt and ff_cold, so the bias alone
+cannot close it. With an eighth fine bit the half span is about 11.1 %. Drift, half a band step
+and 1 % then come to 8.7 % at tt (6.22 + 1.52 + 1) and 10.1 % at ff_cold (6.14 + 2.93 + 1), which
+fit, and to 12.8 % at ss_hot (11.26 + 0.52 + 1), which misses by about 1.7 %. The supply
+sensitivity that is left comes from the ring's starve devices and the DAC (its VSN mirror XMP is
+0.35 µm long, and with the beta multiplier at tt and code 17 the DAC's supply current rose 8.7 %
+from 1.71 to 1.89 V while the bias current rose 3.0 %). The candidates are a regulated supply for
+the ring and DAC, or longer and cascoded DAC mirrors; neither is built.
+
+**Drift points overflowed the xhigh_po model.** With the new bias the drift run at 125 °C and
+1.89 V stopped at tt twice (signoff sim): its operating point printed an error line from the kit's
+xhigh_po voltage coefficient (a square out of range), once under gmin stepping and, in the next
+netlist, also under a plain Newton step first. Source stepping converged clean on the same deck.
+The bench now runs such a point again from the next start in turn (gmin stepping, plain Newton,
+source stepping) and prints which one it used.
 
 **Period follows the reference level (open).** With REF_IN held high and held low by a kit buffer
 and edge_gen on its own starve pair, the ring's period at the 1.0 GHz code differed by 1.28 % at
