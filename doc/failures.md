@@ -542,6 +542,16 @@ sensitivity that is left comes from the ring's starve devices and the DAC (its V
 from 1.71 to 1.89 V while the bias current rose 3.0 %). The candidates are a regulated supply for
 the ring and DAC, or longer and cascoded DAC mirrors; neither is built.
 
+**Bias start-up slower than the BIAS state.** The filter's time constant is about 50 µs, so a
+bypass switch ties XPC's gate to PBIAS while EN is low and until a ramp of about 0.5 to 1 µs has
+passed. In start-up transients of bias and DAC from EN (schematic, outside signoff) PBIAS came
+within 0.1 mV of its final value about 400 ns after EN at tt and ff_cold, 600 ns at ss_hot and
+700 ns at ss_cold and at ff with 1.71 V and 125 °C, and the bypass opened 710, 1070, 480, 820 and
+810 ns after EN there. Opening left XPC's gate 0.09 to 0.32 mV high (XBD, a half-size dummy,
+takes back most of the switch's charge), 0.3 to 0.9 % of the current, which the filter then
+removes over its own time constant. The sequencer's BIAS state of 20 CLK50 cycles in the loop
+bench (400 ns) is too short for this; 55 cycles (1.1 µs) cover the slowest opening.
+
 **Drift points overflowed the xhigh_po model.** With the new bias the drift run at 125 °C and
 1.89 V stopped at tt twice (signoff sim): its operating point printed an error line from the kit's
 xhigh_po voltage coefficient (a square out of range), once under gmin stepping and, in the next
