@@ -546,8 +546,8 @@ the ring and DAC, or longer and cascoded DAC mirrors; neither is built.
 bypass switch ties XPC's gate to PBIAS while EN is low and until a ramp of about 0.5 to 1 µs has
 passed. In start-up transients of bias and DAC from EN (schematic, outside signoff) PBIAS came
 within 0.1 mV of its final value about 400 ns after EN at tt and ff_cold, 600 ns at ss_hot and
-700 ns at ss_cold and at ff with 1.71 V and 125 °C, and the bypass opened 710, 1070, 480, 820 and
-810 ns after EN there. Opening left XPC's gate 0.09 to 0.32 mV high (XBD, a half-size dummy,
+700 ns at ss_cold and at ff with 1.71 V and 125 °C. The bypass opened 710 ns after EN at tt, 480
+ns at ff_cold, 1070 ns at ss_hot, 820 ns at ss_cold and 810 ns at ff with 1.71 V and 125 °C. Opening left XPC's gate 0.09 to 0.32 mV high (XBD, a half-size dummy,
 takes back most of the switch's charge), 0.3 to 0.9 % of the current, which the filter then
 removes over its own time constant. The sequencer's BIAS state of 20 CLK50 cycles in the loop
 bench (400 ns) is too short for this; 55 cycles (1.1 µs) cover the slowest opening.
