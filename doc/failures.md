@@ -351,20 +351,26 @@ grew from 1603 to 1620 ps over 20 ns, close to a straight line, and the fit's ti
 60 to 200 µs). NBIAS did not move during that run (0.68500 V throughout, with the NBIAS filter).
 The same deck with the beta multiplier grew from 1698 to 1714 ps and failed the fit too (outside
 signoff, the model bench's band 0 deck with its bias replaced), so the failure is not the bias's.
-No model bench figure of the new bias exists.
+No signoff figure of the model bench exists for the new bias (see Bias noise after the filter).
 
 **Bias noise after the filter.** With the core filtered, the output diode XN1 is the only bias
-device that reaches NBIAS unfiltered, and it is now 28 fingers at four times the core current.
-A .noise of the DAC's VSP diode at code 9 (tt, bias and DAC alone, outside signoff) gave these
-amplitudes against the beta multiplier: 0.38 at 100 kHz, 0.35 at 1 MHz, 0.68 at 10 MHz and 1.06
-at 40 MHz, where the DAC's own I0 and B3 sinks lead. The bias's share of that noise fell from
-90 % to 30 % at 100 kHz and from 70 % to 38 % at 10 MHz, and rose from 17 % to 28 % at 40 MHz
-of an unchanged total, with XN1
-the largest single device at 28 to 31 % below 10 MHz. Weighted by the injection's shaping over
-100 kHz to 50 MHz the noise power is 0.34 of the old. Scaled by that, the bias and DAC term of
-the jitter would fall from 6.9 to about 4.0 ps at tt, and the total from 7.21 to about 4.5 ps.
-That is a scaling of the tt spectrum, not a model bench run, and applying the same ratio at
-ff_cold (10.7 ps of bias and DAC) gives about 6.5 ps there.
+device that reaches NBIAS unfiltered, and it is now 28 fingers at four times the core current. A
+.noise of the DAC's VSP diode at code 9 (tt, bias and DAC alone, outside signoff) gave these
+amplitudes against the beta multiplier: 0.38 at 100 kHz, 0.35 at 1 MHz, 0.68 at 10 MHz and 1.06 at
+40 MHz, where the DAC's own I0 and B3 sinks lead. The bias's share of that noise fell from 90 % to
+30 % at 100 kHz and from 70 % to 38 % at 10 MHz, and rose from 17 % to 28 % at 40 MHz of an
+unchanged total, with XN1 the largest single device at 28 to 31 % below 10 MHz.
+
+Because the model bench stops at its band 0 fit, it was run outside signoff from a wrapper that,
+only where that fit fails, takes the mean of the last third of the periods, and that adds bands 8,
+12 and 16 to the band table (with bands 0, 31 and 63 alone the new bias's table chose band 12,
+which missed 1.0 GHz within the fine range). With the same wrapper at tt the jitter estimate (from
+device noise, schematic) came to 3.73 ps with the new bias against 5.70 ps with the beta
+multiplier on the same tree, and the bias and DAC term to 3.06 against 5.28 ps. The free-running
+ring was at -51.3 dBc/Hz at 100 kHz and -101.5 dBc/Hz at 10 MHz, against -44.8 and -99.1. The bias
+and DAC term is still the largest, ahead of the fine-code dither (1.93 ps), but by the .noise
+above the DAC's own sinks now carry most of it. These runs took 752 and 578 CPU s. No figure
+exists yet at ss_hot or ff_cold.
 
 **White bias noise first added in power.** The first estimate averaged every device's white
 noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
