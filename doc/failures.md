@@ -369,8 +369,10 @@ device noise, schematic) came to 3.73 ps with the new bias against 5.70 ps with 
 multiplier on the same tree, and the bias and DAC term to 3.06 against 5.28 ps. The free-running
 ring was at -51.3 dBc/Hz at 100 kHz and -101.5 dBc/Hz at 10 MHz, against -44.8 and -99.1. The bias
 and DAC term is still the largest, ahead of the fine-code dither (1.93 ps), but by the .noise
-above the DAC's own sinks now carry most of it. These runs took 752 and 578 CPU s. No figure
-exists yet at ss_hot or ff_cold.
+above the DAC's own sinks now carry most of it. These runs took 752 and 578 CPU s. At ss_hot the same wrapper
+gave 3.08 ps with the new bias (bias and DAC 2.23 ps, band 21, 1161 CPU s). At ff_cold its ring
+runs read band 0 at 0.43 GHz against 0.69 GHz in the bands bench, the table chose band 20, which
+missed 1.0 GHz, and no figure exists there.
 
 **White bias noise first added in power.** The first estimate averaged every device's white
 noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
