@@ -62,18 +62,23 @@ LOCATE_CYCLES = 8  # corrections averaged by the short run that finds the balanc
 FIT_TOLERANCE = 0.002  # the behavioural ring's free run against its fit, about 2 fine LSB
 CALIBRATION_START = 60e-9  # the behavioural ring's free run is timed from here
 CALIBRATION_STOP = 300e-9  # to here, before the logic enables injection
+# The settling run is cheap, so its frequency step comes after lock, as the specification has it,
+# and lock must then hold for the last HOLD again.
+SETTLING_STEP_EDGE = 130
+SETTLING_STOP = 3.8e-6
 
 
-def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP):
+def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP,
+                    phase_step_edge=PHASE_STEP_EDGE, frequency_step_edge=FREQUENCY_STEP_EDGE):
     """Rising reference edges up to stop: the phase error from STEP_EDGE, the phase step from
-    PHASE_STEP_EDGE, and the frequency step from FREQUENCY_STEP_EDGE on."""
+    phase_step_edge, and the frequency step from frequency_step_edge on."""
     edges = []
     time_now = REF_START
     edge = 0
     while time_now <= stop:
-        offset = (phase_error if edge >= STEP_EDGE else 0.0) + (phase_step if edge >= PHASE_STEP_EDGE else 0.0)
+        offset = (phase_error if edge >= STEP_EDGE else 0.0) + (phase_step if edge >= phase_step_edge else 0.0)
         edges.append(time_now + offset)
-        period = 1 / F_REF / (1 + frequency_step) if edge >= FREQUENCY_STEP_EDGE else 1 / F_REF
+        period = 1 / F_REF / (1 + frequency_step) if edge >= frequency_step_edge else 1 / F_REF
         time_now += period
         edge += 1
     return np.array(edges)
@@ -327,23 +332,26 @@ def step_agreement(phase, correction, trace, count, step_edge):
                                       np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
 
 
-def frequency_step_agreement(w, vdd, edges, params, band, preset, folder, bias_cycles):
+def frequency_step_agreement(w, vdd, edges, params, band, preset, folder, bias_cycles,
+                             step_edge=FREQUENCY_STEP_EDGE, phase_step=PHASE_STEP):
     """fstep_agreement_pct of a loop run (with its logic) against the model, None where no
     settling time is found, so that the row fails. The model's logic waits as many cycles in
     BIAS as the run's, so that both meet the step at the same point of acquisition."""
     from grove_edge import model
 
     scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
-                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
-                              freq_step=FREQUENCY_STEP, freq_step_cycle=FREQUENCY_STEP_EDGE,
+                              phase_step_ps=phase_step * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
+                              freq_step=FREQUENCY_STEP, freq_step_cycle=step_edge,
                               logic_parameters={"BIAS_CYCLES": bias_cycles})
     trace = model.simulate(params, scenario, folder)
     update_times, codes = updates(w, vdd)
-    model_times = np.asarray(trace.time_s)[FREQUENCY_STEP_EDGE % 2::2]
-    model_codes = np.asarray(trace.fine, dtype=float)[FREQUENCY_STEP_EDGE % 2::2]
+    model_times = np.asarray(trace.time_s)[step_edge % 2::2]
+    model_codes = np.asarray(trace.fine, dtype=float)[step_edge % 2::2]
     try:
-        run_settling = measure.settling_time_s(update_times, codes, edges[FREQUENCY_STEP_EDGE])
-        model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[FREQUENCY_STEP_EDGE])
+        run_settling = measure.settling_time_s(update_times, codes, edges[step_edge])
+        model_settling = measure.settling_time_s(model_times, model_codes, trace.time_s[step_edge])
+        if not model_settling > 0:
+            raise ValueError("the model's code did not move after the step")
     except ValueError as error:
         report_line(f"no settling time after the frequency step: {error}")
         return None, trace
@@ -497,7 +505,7 @@ def settling_run(setup, band, fine, preset, params, plot):
     istage, kfine = behavioural.fitted_stage(fine, hz, params.fine_gain, setup.vdd)
     report_line(f"behavioural ring fitted to {hz / 1e9:.4f} GHz at fine {fine}, {params.fine_gain * 100:+.4f} % a fine LSB")
     behavioural.compile_top(folder, {"N": N, "FINE_INIT": preset, "BIAS_CYCLES": BIAS_CYCLES})
-    edges = reference_edges(LOOP_STOP + 2 / F_REF)
+    edges = reference_edges(SETTLING_STOP + 2 / F_REF, phase_step=0.0, frequency_step_edge=SETTLING_STEP_EDGE)
 
     # The deck's ring departs from its ideal slew by a fraction of a percent at the supply
     # extremes, so a free run before the logic acts sets its stage current first.
@@ -507,7 +515,7 @@ def settling_run(setup, band, fine, preset, params, plot):
     istage *= fitted / free
     report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz, stage current scaled")
 
-    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, LOOP_STOP, RESET_RELEASE), folder, "settling")
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, SETTLING_STOP, RESET_RELEASE), folder, "settling")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     names = {"v(p1)": "v(xge.p1)", "v(p3)": "v(xge.p3)", "v(inj)": "v(xge.inj)", "v(sel)": "v(xge.sel)"}
     w = {names.get(key, key): value for key, value in raw.items()}
@@ -527,7 +535,7 @@ def settling_run(setup, band, fine, preset, params, plot):
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
     fstep, _ = frequency_step_agreement(w, vdd, edges[edges <= t[-1]], params, band, preset, folder / "model",
-                                        BIAS_CYCLES)
+                                        BIAS_CYCLES, SETTLING_STEP_EDGE, 0.0)
     if fstep is not None:
         result["fstep_agreement_pct"] = fstep
     if plot:

@@ -159,3 +159,60 @@ def test_tables_from_a_bench_log_and_a_log_without_currents():
     assert lo[10] == pytest.approx(1e12 / 1120)
     with pytest.raises(ValueError):
         bands.tables_from_log(log.replace("# DAC supply current", "# DAC current"))
+
+
+class RangeErrorBench(bands.Bench):
+    """Bench whose first `failures` ngspice runs fail with message, as on an xhigh_po overflow."""
+
+    def __init__(self, setup, message, failures=1, period=1e-9):
+        super().__init__(setup, report=lambda line: None)
+        self.message = message
+        self.failures = failures
+        self.period = period
+        self.decks = []
+
+    def ngspice(self, name, text):
+        self.decks.append(text)
+        if len(self.decks) <= self.failures:
+            raise RuntimeError(self.message)
+        segments = bands.schedule([56], 1.5 * self.period)
+        t = np.arange(0, segments[-1].stop, self.period / 100)
+        wave = 0.9 + 0.9 * np.sin(2 * np.pi * t / self.period)
+        np.savetxt(self.setup.folder / f"{name}.txt", np.column_stack([t, wave]), header="time v(p1)",
+                   comments="")
+        return ""
+
+
+RANGE = f"ngspice failed: ['Error: 4.3e+227, 2 {bands.RANGE_ERROR}']"
+
+
+def option_line(deck):
+    return next(line for line in deck.splitlines() if line.startswith(".option"))
+
+
+def test_range_error_runs_again_from_each_start_in_turn(tmp_path):
+    from grove_edge import blocks
+
+    bench = RangeErrorBench(blocks.setup(tmp_path), RANGE, failures=2)
+    period, = bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
+    assert period == pytest.approx(1e-9, rel=1e-3)
+    assert [option_line(deck) for deck in bench.decks] == [
+        ".option method=trap noopiter", ".option method=trap", ".option method=trap noopiter gminsteps=0"]
+
+
+def test_range_error_from_every_start_fails(tmp_path):
+    from grove_edge import blocks
+
+    bench = RangeErrorBench(blocks.setup(tmp_path), RANGE, failures=3)
+    with pytest.raises(RuntimeError, match="out of range"):
+        bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
+    assert len(bench.decks) == 3
+
+
+def test_other_run_errors_are_not_retried(tmp_path):
+    from grove_edge import blocks
+
+    bench = RangeErrorBench(blocks.setup(tmp_path), "ngspice failed: ['Timestep too small']")
+    with pytest.raises(RuntimeError, match="Timestep"):
+        bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
+    assert len(bench.decks) == 1

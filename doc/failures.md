@@ -335,9 +335,44 @@ showed 24.7 pA/sqrt(Hz) at 100 kHz on 14.4 uA, 71 % of it from the beta multipli
 device (XN1), about two thirds of that flicker noise and the rest white noise raised by the
 multiplier's own loop. The free-running ring is then at about -43 dBc/Hz at 100 kHz and
 -97 dBc/Hz at 10 MHz at tt, and the injection removes the low offsets but not those near and
-above its 41 MHz bandwidth. Filtering NBIAS and PBIAS into the DAC well below 1 MHz, or a
-quieter bias, is not built, so the jitter row is met at ss_hot (5.71 ps) and missed at tt
-(7.21 ps) and ff_cold (10.9 ps).
+above its 41 MHz bandwidth. With that bias the jitter row was met at ss_hot (5.71 ps) and missed
+at tt (7.21 ps) and ff_cold (10.9 ps). The bias is now filtered (see Bias noise after the filter).
+
+**Filtered NBIAS moved with the band code.** The first filter sat in NBIAS itself, 1750 µm of
+xhigh_po (about 13 MΩ) into 1 pF and the DAC's gates, with a bypass switch for start-up. When B5
+was switched on, the sinks' drains swung and through their gate-drain capacitance lifted NBIAS by
+17 mV (about half as much current again in weak inversion), and 2 µs later it was still 15.8 mV high (bias and DAC
+alone at tt, outside signoff). The filter now sits between PBIAS and the output mirror's gate, and
+NBIAS stays on XN1's diode, where the same step moved it by 0.05 mV and was gone within 200 ns.
+
+**Model bench fails before its noise runs.** The model bench (signoff sim, tt and ss_hot) stopped
+with either filter before any noise run, because its settling fit of band 0 failed (the period
+grew from 1603 to 1620 ps over 20 ns, close to a straight line, and the fit's time constant ran to
+60 to 200 µs). NBIAS did not move during that run (0.68500 V throughout, with the NBIAS filter).
+The same deck with the beta multiplier grew from 1698 to 1714 ps and failed the fit too (outside
+signoff, the model bench's band 0 deck with its bias replaced), so the failure is not the bias's.
+No signoff figure of the model bench exists for the new bias (see Bias noise after the filter).
+
+**Bias noise after the filter.** With the core filtered, the output diode XN1 is the only bias
+device that reaches NBIAS unfiltered, and it is now 28 fingers at four times the core current. A
+.noise of the DAC's VSP diode at code 9 (tt, bias and DAC alone, outside signoff) gave these
+amplitudes against the beta multiplier: 0.38 at 100 kHz, 0.35 at 1 MHz, 0.68 at 10 MHz and 1.06 at
+40 MHz, where the DAC's own I0 and B3 sinks lead. The bias's share of that noise fell from 90 % to
+30 % at 100 kHz and from 70 % to 38 % at 10 MHz, and rose from 17 % to 28 % at 40 MHz of an
+unchanged total, with XN1 the largest single device at 28 to 31 % below 10 MHz.
+
+Because the model bench stops at its band 0 fit, it was run outside signoff from a wrapper that,
+only where that fit fails, takes the mean of the last third of the periods, and that adds bands 8,
+12 and 16 to the band table (with bands 0, 31 and 63 alone the new bias's table chose band 12,
+which missed 1.0 GHz within the fine range). With the same wrapper at tt the jitter estimate (from
+device noise, schematic) came to 3.73 ps with the new bias against 5.70 ps with the beta
+multiplier on the same tree, and the bias and DAC term to 3.06 against 5.28 ps. The free-running
+ring was at -51.3 dBc/Hz at 100 kHz and -101.5 dBc/Hz at 10 MHz, against -44.8 and -99.1. The bias
+and DAC term is still the largest, ahead of the fine-code dither (1.93 ps), but by the .noise
+above the DAC's own sinks now carry most of it. These runs took 752 and 578 CPU s. At ss_hot the same wrapper
+gave 3.08 ps with the new bias (bias and DAC 2.23 ps, band 21, 1161 CPU s). At ff_cold its ring
+runs read band 0 at 0.43 GHz against 0.69 GHz in the bands bench, the table chose band 20, which
+missed 1.0 GHz, and no figure exists there.
 
 **White bias noise first added in power.** The first estimate averaged every device's white
 noise over the cycle in power, as for noise that is white up to the ring frequency. The bias
@@ -498,8 +533,78 @@ give that. Its current follows its resistor only weakly (a high_po resistor in p
 xhigh_po one, 0.3 %/K apart in temperature coefficient, moved the -40 to 125 °C ratio only from
 1.52 to 1.40), and it rises with temperature with every kit resistor. A current set by a gate
 voltage over a resistor (a mix of xhigh_po and high_po for the temperature coefficient), with a
-resistor from VDD into its resistor node for the negative supply coefficient, is the candidate.
-It is not built, and the fine code stays 7 bits.
+resistor from VDD into its resistor node for the negative supply coefficient, is the candidate
+that the notes below follow.
+
+**Ring and DAC at a fixed bias current.** To size the compensation the ring core was run at band
+9, fine 56 with an ideal 5.96 µA into the NBIAS diode in place of the bias (a characterization
+deck under build/, not a product deck), at -40, 27 and 125 °C and 1.71, 1.8 and 1.89 V. At tt the
+ring ran 5.0 % slower at -40 °C and 5.0 % faster at 125 °C than at 27 °C (1.8 V), and 12.0 %,
+9.7 % and 6.6 % faster at 1.89 V than at 1.71 V at -40, 27 and 125 °C. At ss the supply step gave
+14.5 %, 11.9 % and 9.1 %. With 10 % more current the ring ran 5.5 % faster, a power of 0.56. The
+supply sensitivity thus falls with temperature, and a bias whose own supply coefficient is the
+same at every temperature leaves at least 2.8 % of drift at tt from that alone (the ratio of the
+products of opposite drift corners, 0.945, is fixed by the ring). These tables, with the bias
+current from a start-up transient of bias and DAC at the nine points, predicted the held code's
+drift at tt within 0.7 % of a ring run at the same code. They hold at band 9 only.
+
+**Gate-voltage reference out of headroom.** The first gate-voltage reference stacked the
+diode of a pfet_01v8 mirror on the follower that drives the resistor node. With |Vt| near 1.0 V
+that pfet needed 1.2 V, the follower sat in triode and the loop never regulated, so the current
+rose 40 % from 1.71 to 1.89 V (DAC operating points at tt, build decks). The mirror is now
+pfet_01v8_lvt, 16/4 µm and two fingers, with an nfet_01v8_lvt follower.
+
+**Supply feed of xhigh_po.** With the feed resistor of xhigh_po (l = 100 to 400 µm) the current
+fell 24 to 30 % from -40 to 125 °C, against about 16 %, because both the feed resistor and the
+falling gate voltage raise the fed current with temperature. A feed strong enough for the
+supply (l = 10 to 20 µm) made the operating point of bias and DAC land on false solutions
+(several at near zero current) at some of the nine points, so the design decks moved to a
+3 µs start-up transient from EN. The best predicted drift at tt was 12.5 %.
+
+**Supply feed of high_po (built).** The feed is now 254 µm of high_po, whose small temperature
+coefficient leaves the resistor node's xhigh_po to set it, and XNB (3.7/2 µm) sets the gate
+voltage's slope. A search over XNB's width and both resistor lengths at tt and ss_hot found 5.3 %
+predicted at tt (band 9), and a ring run at tt gave 5.9 %. An n-diffusion section in the feed,
+whose positive coefficient would raise the supply coefficient at cold, did no better than 7.3 % in
+eight steps of the same search. The bands bench (signoff sim, schematic, final netlist, one run a
+corner) gave these figures.
+
+| corner | 1.0 GHz code | held drift | half band step | fine room | drift_margin_pct |
+|---|---|---|---|---|---|
+| tt | band 10, fine 58 | 6.22 % | 1.52 % | 5.35 % | -3.39 |
+| ss_hot | band 22, fine 66 | 11.26 % | 0.52 % | 4.94 % | -7.84 |
+| ff_cold | band 4, fine 31 | 6.14 % | 2.93 % | 2.97 % | -7.11 |
+
+With the beta multiplier the drift was 45, 40 and 49 %. Temperature is held: at ss_hot the code
+ran at 0.9975 and 1.0017 GHz at -40 and 125 °C (1.71 V). What is left is the supply step, 11.3 %
+at -40 °C and 5.1 % at 125 °C at ss_hot, where the 1.0 GHz code sits at band 22, so the DAC runs
+about twice the current of band 9 and the ring and DAC are far more supply sensitive than the band
+9 tables. At tt the step is 6.2 % at -40 °C and -1.0 % at 125 °C, and at ff_cold 2.5 % and -6.1 %.
+A bias coefficient large enough for ss_hot would overcompensate tt and ff_cold, so the bias alone
+cannot close it. With an eighth fine bit the half span is about 11.1 %. Drift, half a band step
+and 1 % then come to 8.7 % at tt (6.22 + 1.52 + 1) and 10.1 % at ff_cold (6.14 + 2.93 + 1), which
+fit, and to 12.8 % at ss_hot (11.26 + 0.52 + 1), which misses by about 1.7 %. The supply
+sensitivity that is left comes from the ring's starve devices and the DAC (its VSN mirror XMP is
+0.35 µm long, and with the beta multiplier at tt and code 17 the DAC's supply current rose 8.7 %
+from 1.71 to 1.89 V while the bias current rose 3.0 %). The candidates are a regulated supply for
+the ring and DAC, or longer and cascoded DAC mirrors; neither is built.
+
+**Bias start-up slower than the BIAS state.** The filter's time constant is about 50 µs, so a
+bypass switch ties XPC's gate to PBIAS while EN is low and until a ramp of about 0.5 to 1 µs has
+passed. In start-up transients of bias and DAC from EN (schematic, outside signoff) PBIAS came
+within 0.1 mV of its final value about 400 ns after EN at tt and ff_cold, 600 ns at ss_hot and
+700 ns at ss_cold and at ff with 1.71 V and 125 °C. The bypass opened 710 ns after EN at tt, 480
+ns at ff_cold, 1070 ns at ss_hot, 820 ns at ss_cold and 810 ns at ff with 1.71 V and 125 °C. Opening left XPC's gate 0.09 to 0.32 mV high (XBD, a half-size dummy,
+takes back most of the switch's charge), 0.3 to 0.9 % of the current, which the filter then
+removes over its own time constant. The sequencer's BIAS state of 20 CLK50 cycles in the loop
+bench (400 ns) is too short for this; 55 cycles (1.1 µs) cover the slowest opening.
+
+**Drift points overflowed the xhigh_po model.** With the new bias the drift run at 125 °C and
+1.89 V stopped at tt twice (signoff sim): its operating point printed an error line from the kit's
+xhigh_po voltage coefficient (a square out of range), once under gmin stepping and, in the next
+netlist, also under a plain Newton step first. Source stepping converged clean on the same deck.
+The bench now runs such a point again from the next start in turn (gmin stepping, plain Newton,
+source stepping) and prints which one it used.
 
 **Period follows the reference level (open).** With REF_IN held high and held low by a kit buffer
 and edge_gen on its own starve pair, the ring's period at the 1.0 GHz code differed by 1.28 % at
