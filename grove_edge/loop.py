@@ -223,7 +223,7 @@ def figures(w, vdd, edges):
     return result, corrections
 
 
-def model_params(setup, measured, band, strength, offset_ps):
+def model_params(setup, measured, band, strength, flip):
     """Model parameters from this bench's own ring core runs at its corner.
 
     The loop runs at one temperature and supply, so their coefficients do not enter.
@@ -240,8 +240,8 @@ def model_params(setup, measured, band, strength, offset_ps):
     fine_gain = (hz / measured[band, blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
     corner = spice.CORNERS[setup.corner]
     return model.Params(f_ref=F_REF, n=N, band_hz=band_hz, fine_gain=fine_gain, injection_strength=strength,
-                        sampler_offset_ps=offset_ps, temp_coeff=0.0, supply_coeff=0.0, temp_c=corner[2],
-                        vdd=setup.vdd)
+                        sampler_offset_ps=flip.offset_ps, sampler_polarity=flip.polarity, temp_coeff=0.0,
+                        supply_coeff=0.0, temp_c=corner[2], vdd=setup.vdd)
 
 
 def transistor_responses(w, vdd, edges):
@@ -347,8 +347,11 @@ def main(argv=None):
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
     result, corrections = figures(w, setup.vdd, edges)
     if result["locked"]:
-        from grove_edge import model_bench
-        params = model_params(setup, measured, band, model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS)
+        from grove_edge import injection
+        strength, flip = injection.measure(setup, band, fine, 1 / F_TARGET, report)
+        report(f"injection strength {strength.strength:.3f}; sampler flips at {flip.offset_ps:+.2f} ps, "
+               f"polarity {flip.polarity:+d}")
+        params = model_params(setup, measured, band, strength.strength, flip)
         step, fstep = compare_with_model(w, setup.vdd, edges, params, band, preset, setup.folder / "model")
         result["step_agreement_pct"] = step
         if fstep is not None:

@@ -33,6 +33,8 @@ class Params:
     temp_c: float = 27.0
     vdd: float = 1.8
     capture: float = 0.2
+    # +1 when EARLY is 1 for an error above the offset (the ring ran fast), -1 when below
+    sampler_polarity: int = 1
 
     def to_json(self):
         values = dataclasses.asdict(self)
@@ -108,6 +110,13 @@ def inject(theta, strength):
     """Ring phase after an injection at a reference edge, and the error it saw."""
     error = phase_error(theta)
     return theta - strength * error, error
+
+
+def sampler_decision(params, error_ps):
+    """EARLY for an injection that met error_ps, positive when the ring ran fast."""
+    if params.sampler_polarity not in (1, -1):
+        raise ValueError(f"sampler polarity must be +1 or -1, not {params.sampler_polarity!r}")
+    return int(params.sampler_polarity * (error_ps - params.sampler_offset_ps) > 0)
 
 
 def correction_ps(reference_period_s, n, f_ring):
@@ -515,7 +524,7 @@ if cocotb is not None:
                 if present and f_ring > 0 and abs(error) <= params.capture:
                     theta, error = inject(theta, params.injection_strength)
                     injected = True
-                    early = int(error / f_ring * 1e12 > params.sampler_offset_ps)
+                    early = sampler_decision(params, error / f_ring * 1e12)
                     if pattern and cycle >= run["sign_from"]:
                         early = int(pattern[(cycle - run["sign_from"]) % len(pattern)])
                 else:

@@ -1,4 +1,4 @@
-"""Model bench: the ring core measured at the corner, its noise, then the reference-cycle model.
+"""Model bench: the ring core and the injection measured at the corner, its noise, then the reference-cycle model.
 
 Run by signoff as bench model (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set), or
 at one corner with the kit's models and the project's circuits:
@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from grove_edge import blocks, noise, spice, waves
+from grove_edge import blocks, injection, noise, spice, waves
 
 F_REF = 100e6
 N_NOMINAL = 10
@@ -26,6 +26,8 @@ RUN = 14e-9
 LOW_BAND_RUN = 20e-9
 FREQUENCY_STEP = 20e-12
 BAND_POINTS = (0, 31, 63)
+# largest creep over a free run that is taken without a settling fit
+CREEP = 0.03
 TEMP_STEP = 10.0
 SUPPLY_STEP = 0.05
 
@@ -40,11 +42,6 @@ JITTER_STEP_CYCLES = 200
 BIAS_POINTS = 16
 NOISE_FREQUENCIES = (1e5, 1e9)
 
-# Not measured by this bench: the injected edge resets the ring's phase (the gate's injected
-# pull-down is unstarved, and window runs settled within two cycles at every code), and the
-# sampler's offset is the plan's budget for it. Both are printed as assumed.
-INJECTION_STRENGTH = 1.0
-SAMPLER_OFFSET_PS = 5.0
 # edge_gen, the gate's injection branch and out_buffer are not estimated from device noise here;
 # the plan's allowance for them is carried instead
 EDGE_PATH_JITTER = 0.6e-12
@@ -116,8 +113,26 @@ def frequency_session(setup, name, points):
             report(f"ring did not run at band {point['band']}, fine {point['fine']} ({name}, {falls.size} falls)")
             result.append(0.0)
             continue
-        result.append(1 / noise.settled_period(falls))
+        result.append(1 / free_period(falls, f"band {point['band']}, fine {point['fine']} ({name})"))
     return result
+
+
+def free_period(falls, where):
+    """Settled period of a free run, or the mean of its last periods where it still creeps.
+
+    At some bands the period creeps by a few tenths of a percent over the whole run with no
+    settling in sight, and the fit then finds no time constant. Such a run gives the mean of its
+    last quarter, which is reported.
+    """
+    try:
+        return noise.settled_period(falls)
+    except ValueError as error:
+        periods = np.diff(np.asarray(falls, dtype=float))[1:]
+        if periods.size < 8 or abs(periods[-1] / periods[0] - 1) > CREEP:
+            raise
+        report(f"{where}: {error}; the period crept {(periods[-1] / periods[0] - 1) * 100:+.2f} % "
+               "over the run, so its last quarter is taken")
+        return float(np.mean(periods[-(periods.size // 4):]))
 
 
 def fit_bands(bands, hz):
@@ -150,14 +165,15 @@ def measure_blocks(setup):
     band_fit = fit_bands(BAND_POINTS, measured)
     band = int(np.argmin(np.abs(band_fit - F_TARGET)))
 
-    f_mid, f_zero, f_top = frequency_session(setup, "fine", [
-        {"band": band, "fine": fine, "run": RUN} for fine in (blocks.FINE_MID, 0, 127)])
-    report(f"band {band}: fine 0 {f_zero / 1e9:.4f}, fine 64 {f_mid / 1e9:.4f}, fine 127 {f_top / 1e9:.4f} GHz")
-    if min(f_mid, f_zero, f_top) <= 0:
+    # The period is close to linear in the fine code (at tt, band 13, fine 64 ran within 0.1 ps
+    # of the line through fine 0 and 127), so the ends alone give the code and mid code.
+    f_zero, f_top = frequency_session(setup, "fine", [{"band": band, "fine": fine, "run": RUN} for fine in (0, 127)])
+    if min(f_zero, f_top) <= 0:
         raise RuntimeError(f"the ring stops at band {band} within the fine range")
-    # the period is close to linear in the fine code
-    end, f_end = (127, f_top) if f_mid > F_TARGET else (0, f_zero)
-    fine = int(round(blocks.FINE_MID + (end - blocks.FINE_MID) * (1 / F_TARGET - 1 / f_mid) / (1 / f_end - 1 / f_mid)))
+    f_mid = 1 / (1 / f_zero + (1 / f_top - 1 / f_zero) * blocks.FINE_MID / 127)
+    report(f"band {band}: fine 0 {f_zero / 1e9:.4f}, fine 127 {f_top / 1e9:.4f} GHz, "
+           f"so fine 64 {f_mid / 1e9:.4f} GHz")
+    fine = int(round(127 * (1 / F_TARGET - 1 / f_zero) / (1 / f_top - 1 / f_zero)))
     if not 0 <= fine <= 127:
         raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz within the fine range")
     fine_gain = (f_top / f_zero - 1) / 127
@@ -190,12 +206,12 @@ def held_coefficients(setup, temp, reference_falls):
     """
     supply_step, temp_step = held_steps(setup, temp)
     span = blocks.RELEASE + RUN
-    f_code = 1 / noise.settled_period(reference_falls[reference_falls < span])
+    f_code = 1 / free_period(reference_falls[reference_falls < span], "held code")
     found = []
     for name, supply in (("held_supply", setup.vdd + supply_step), ("held_temp", setup.vdd)):
         w = waves.read_wrdata(setup.folder / f"{name}.txt", ["p1"])
         falls = waves.crossings(w["time"], w["p1"], supply / 2, "fall")
-        found.append(1 / noise.settled_period(falls[falls > blocks.RELEASE]))
+        found.append(1 / free_period(falls[falls > blocks.RELEASE], name))
     f_supply, f_temp = found
     report(f"held code: {f_code / 1e9:.4f} GHz; {f_supply / 1e9:.4f} GHz at {setup.vdd + supply_step:g} V, "
            f"{f_temp / 1e9:.4f} GHz at {temp + temp_step:g} C")
@@ -252,7 +268,7 @@ destroy all
     keys = sorted(kicked)
     falls = {node: kicked[node, "fall"] for node in noise.NODES}
 
-    settled = noise.settled_period(reference["p1", "fall"])
+    settled = free_period(reference["p1", "fall"], "ISF reference run")
     isf = noise.isf_from_crossings([kicked[key] for key in keys], [reference[key] for key in keys],
                                    falls, kicks, KICK_CHARGE, settled)
 
@@ -321,9 +337,9 @@ def model_figures(measured, folder):
 
     fields = {field.name for field in dataclasses.fields(model.Params)}
     values = dict(f_ref=F_REF, n=N_NOMINAL, band_hz=np.asarray(measured["band_hz"]),
-                  fine_gain=measured["fine_gain"], injection_strength=INJECTION_STRENGTH,
-                  sampler_offset_ps=SAMPLER_OFFSET_PS, temp_coeff=measured["temp_coeff"],
-                  supply_coeff=measured["supply_coeff"])
+                  fine_gain=measured["fine_gain"], injection_strength=measured["strength"],
+                  sampler_offset_ps=measured["offset_ps"], sampler_polarity=measured["polarity"],
+                  temp_coeff=measured["temp_coeff"], supply_coeff=measured["supply_coeff"])
     if "temp_c" in fields:
         values["temp_c"] = measured["temp"]
     if "vdd" in fields:
@@ -334,6 +350,8 @@ def model_figures(measured, folder):
     for n in (8, 9, 10):
         lock[n] = model.lock_time_us(dataclasses.replace(params, n=n), n, folder=folder)
         report(f"model: LOCK {lock[n]:.3f} us after reset at N = {n}")
+    if not all(math.isfinite(value) for value in lock.values()):
+        return max(lock.values()), None, None, None
     bandwidth = model.track_bandwidth_mhz(params, folder=folder)
     trace = model.simulate(params, model.Scenario(n=N_NOMINAL, start="track", band=measured["band"],
                                                   fine=measured["fine"], cycles=MODEL_CYCLES_TRACK), folder=folder)
@@ -403,6 +421,15 @@ def main(argv=None):
            f"temperature {measured['temp_coeff'] * 1e6:.1f} ppm/K, supply {measured['supply_coeff'] * 100:.2f} %/V")
     report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; "
            f"settled period {period * 1e12:.2f} ps")
+
+    strength, flip = injection.measure(setup, measured["band"], measured["fine"], period, report)
+    measured.update(strength=strength.strength, offset_ps=flip.offset_ps, polarity=flip.polarity)
+    side = "fast" if flip.polarity > 0 else "slow"
+    report(f"injection strength {strength.strength:.3f} (line through {strength.intercept_ps:+.1f} ps at zero offset, "
+           f"{strength.residual_ps:.2f} ps rms about it)")
+    report(f"sampler: EARLY = 1 when the ring ran {side}er than {flip.offset_ps:+.2f} ps "
+           f"(decisions at {flip.below_ps:+.2f} and {flip.above_ps:+.2f} ps)")
+    report(f"injection runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
     for node in noise.NODES:
         mine = isf.node == node
         report(f"ISF {node}: " + " ".join(f"{p:.2f}:{h:.0f}" for p, h in
@@ -429,21 +456,25 @@ def main(argv=None):
     print(f"temp_coeff_ppm = {measured['temp_coeff'] * 1e6:.6g}")
     print(f"supply_coeff_pct = {measured['supply_coeff'] * 100:.6g}")
     print(f"ring_jitter_ps = {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ring'))) * 1e12:.4g}")
-    report(f"sampler_offset_ps and injection strength are assumed ({SAMPLER_OFFSET_PS:g} ps, {INJECTION_STRENGTH:g}), "
-           "not measured by this bench")
+    print(f"injection_strength = {strength.strength:.4g}")
+    print(f"sampler_offset_ps = {flip.offset_ps:.4g}")
+    print(f"sampler_polarity = {flip.polarity}")
 
     if args.no_model:
         print(f"jitter_noise_ps = {noise_total * 1e12:.4g}")
         report("model not run (--no-model): no jitter_ps, lock_us, track_bw_mhz or limit cycle")
     else:
         lock_us, bandwidth, limit_cycle, dither = model_figures(measured, setup.folder / "model")
-        total = math.sqrt(noise_total ** 2 + dither ** 2)
-        report(f"in-band dither from the model's locked trace: {dither * 1e12:.3f} ps rms")
-        print(f"jitter_ps = {total * 1e12:.4g}")
         print(f"lock_us = {lock_us:.4g}")
-        print(f"track_bw_mhz = {bandwidth:.4g}")
-        print(f"limit_cycle_lsb = {limit_cycle:.4g}")
-    print(f"sampler_offset_ps = {SAMPLER_OFFSET_PS:g}")
+        if bandwidth is None:
+            report("the model never locked at some N, so there is no locked trace for jitter_ps, "
+                   "track_bw_mhz or the limit cycle")
+        else:
+            total = math.sqrt(noise_total ** 2 + dither ** 2)
+            report(f"in-band dither from the model's locked trace: {dither * 1e12:.3f} ps rms")
+            print(f"jitter_ps = {total * 1e12:.4g}")
+            print(f"track_bw_mhz = {bandwidth:.4g}")
+            print(f"limit_cycle_lsb = {limit_cycle:.4g}")
     print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
     return 0
 

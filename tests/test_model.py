@@ -197,3 +197,14 @@ def test_short_run_through_the_rtl(tmp_path):
     assert np.all(result.window[-200:] == 1)
     assert np.max(np.abs(result.correction_ps[-100:])) < 20.0
     assert abs(int(result.fine[-1]) - 72) <= 2
+
+
+def test_sampler_decision_follows_the_measured_sign_and_offset():
+    right = params(sampler_offset_ps=-4.0)
+    assert model.sampler_decision(right, -3.0) == 1
+    assert model.sampler_decision(right, -5.0) == 0
+    swapped = params(sampler_offset_ps=-4.0, sampler_polarity=-1)
+    assert model.sampler_decision(swapped, -3.0) == 0
+    assert model.sampler_decision(swapped, -5.0) == 1
+    with pytest.raises(ValueError):
+        model.sampler_decision(params(sampler_polarity=0), 1.0)

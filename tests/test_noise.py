@@ -254,6 +254,7 @@ def stand_in_model(lock_by_n):
         fine_gain: float
         injection_strength: float
         sampler_offset_ps: float
+        sampler_polarity: int
         temp_coeff: float
         supply_coeff: float
 
@@ -279,7 +280,7 @@ def stand_in_model(lock_by_n):
 
 
 MEASURED = dict(band=21, fine=60, band_hz=np.linspace(0.5e9, 1.5e9, 64), fine_gain=-8e-4,
-                temp_coeff=2e-3, supply_coeff=0.7, temp=27.0, vdd=1.8)
+                temp_coeff=2e-3, supply_coeff=0.7, temp=27.0, vdd=1.8, strength=1.2, offset_ps=-3.0, polarity=1)
 
 
 @pytest.mark.parametrize("lock_by_n", [{8: 12.0, 9: 15.5, 10: 13.0}, {8: 15.5, 9: 12.0, 10: 13.0},
@@ -294,6 +295,24 @@ def test_model_figures_take_the_worst_lock(monkeypatch, lock_by_n):
     assert bandwidth == 0.5 and limit_cycle == 0.5
     # corrections of 12 and 8 ps: cycle means of 6 and 4 ps, 1 ps rms about their mean
     assert dither == pytest.approx(1e-12)
+
+
+def test_model_figures_stop_at_a_loop_that_never_locks(monkeypatch):
+    stand_in = stand_in_model({8: 12.0, 9: math.inf, 10: 13.0})
+    monkeypatch.setitem(sys.modules, "grove_edge.model", stand_in)
+    monkeypatch.setattr(grove_edge, "model", stand_in, raising=False)
+    lock_us, bandwidth, limit_cycle, dither = model_bench.model_figures(MEASURED, None)
+    assert lock_us == math.inf
+    assert bandwidth is None and limit_cycle is None and dither is None
+
+
+def test_free_period_takes_a_creeping_run_but_not_a_wandering_one():
+    periods = 1.0 * NS * (1 + 0.002 * np.linspace(0, 1, 20))
+    falls = np.concatenate(([0.0], np.cumsum(periods)))
+    assert model_bench.free_period(falls, "test") == pytest.approx(np.mean(periods[-5:]), rel=1e-9)
+    wandering = 1.0 * NS * (1 + 0.2 * np.linspace(0, 1, 20))
+    with pytest.raises(ValueError):
+        model_bench.free_period(np.concatenate(([0.0], np.cumsum(wandering))), "test")
 
 
 def test_model_figures_fail_without_the_model(monkeypatch):

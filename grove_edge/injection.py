@@ -1,0 +1,314 @@
+"""Injection strength and sampler offset of the top cell at held codes, for the model.
+
+One deck holds the band and fine code, enables injection and takes a hand-over, then a few
+ordinary injections whose reference edges are placed at chosen offsets from the ring's own edge.
+Each cycle's free P1 falls give the ring's own edge before an injection and its phase after it.
+The strength is the slope of the phase that an injection moves against the offset it met, and
+the sampler's offset is the error at which EARLY flips. A first deck sweeps the error coarsely,
+and a second places its edges inside the bracket that the first found.
+"""
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from grove_edge import blocks, loop, waves
+from grove_edge.waves import crossings
+
+# N = 8 keeps the decks short; the injection and the sampler see the same edges at any N
+N = 8
+MAX_STEP = 20e-12
+LOSS_CLR = (0.5e-9, 1.5e-9)
+# The first edge releases a ring that the window latch parked in the operating point, its fall
+# arms the waiting window, and the next edge is the hand-over.
+FIRST_EDGE = 2e-9
+HANDOVER = 10e-9
+SKIP = 2
+
+# Errors aimed at in the first deck, ps. Its edges are placed from the caller's period, which
+# can be off the whole deck's by a percent, some 80 ps a cycle, so the sweep is wide; later
+# decks are aimed from what the first one measured.
+COARSE_PS = (80.0, -80.0, 25.0, -25.0)
+FINE_POINTS = 5
+MAX_DECKS = 3
+# a bracket of the flip this narrow ends the search
+RESOLUTION_PS = 10.0
+# the last ordinary injection is followed by this many ring periods, for its phase after it
+TAIL_PERIODS = 6.5
+# the sampler decides within a few ring periods of the injection
+DECIDE_WAIT = 4e-9
+# an ordinary window is open for about half a ring period, a waiting one for nanoseconds
+WAITING = 1.5e-9
+
+WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(xge.xsampler.ck)", "v(early)", "v(ref_lost)"]
+
+
+class Cycles(NamedTuple):
+    handover: float  # s, INJ rise of the hand-over
+    injected: np.ndarray  # s, INJ rise of each ordinary injection
+    own: np.ndarray  # s, the ring's own P1 fall that each injection replaced
+    offset_ps: np.ndarray  # INJ rise less that own fall
+    moved_ps: np.ndarray  # phase of the ring's falls after the injection less their own phase before it
+    period: np.ndarray  # s, ring period in the cycle before each injection
+
+
+class Strength(NamedTuple):
+    strength: float  # share of the error that one injection removes
+    intercept_ps: float  # phase moved at zero offset
+    residual_ps: float  # rms of the points about the line
+
+
+class Flip(NamedTuple):
+    offset_ps: float  # error at which EARLY flips, positive when the ring ran fast
+    polarity: int  # +1 when EARLY = 1 above the offset (ring fast), -1 when below
+    below_ps: float  # largest error on the lower side
+    above_ps: float  # smallest error on the upper side
+
+
+# measurement
+
+def cycle_fit(falls):
+    """Fall time against index over a cycle's free falls, quadratic because the period still drifts."""
+    index, times = falls
+    if len(index) < 4:
+        raise ValueError(f"{len(index)} free P1 falls in a cycle, at least 4 needed")
+    return np.polynomial.Polynomial.fit(index, times, 2)
+
+
+def injection_cycles(p1_falls, injected, n=N, skip=SKIP):
+    """Offset met and phase moved by each ordinary injection, from the P1 falls around it.
+
+    injected holds every INJ rise inside a window, the hand-over first. Between two injections
+    the ring makes exactly n falls, the injected one first; all but the first skip are its own.
+    For the last injection the falls up to the end of the run serve as its following cycle.
+    """
+    falls = np.asarray(p1_falls, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    if injected.size < 3:
+        raise ValueError(f"{injected.size} injections, a hand-over and at least 2 more needed")
+    if np.any(np.diff(falls) <= 0) or np.any(np.diff(injected) <= 0):
+        raise ValueError("edge times must rise")
+
+    fits, periods = [], []
+    bounds = list(injected) + [math.inf]
+    for number, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        cycle = falls[(falls > start) & (falls < stop)]
+        last = number == len(bounds) - 2
+        if (cycle.size != n and not last) or cycle.size > n:
+            raise ValueError(f"{cycle.size} P1 falls between injections at {start * 1e9:.3f} ns, {n} expected")
+        index = np.arange(cycle.size)
+        fit = cycle_fit((index[skip:], cycle[skip:]))
+        fits.append(fit)
+        periods.append(float(fit.deriv()(n - 0.5)))
+
+    own = np.array([fits[number - 1](n) for number in range(1, len(fits))])
+    after = np.array([fits[number](0) for number in range(1, len(fits))])
+    return Cycles(float(injected[0]), injected[1:], own, (injected[1:] - own) * 1e12, (after - own) * 1e12,
+                  np.array(periods[:-1]))
+
+
+def strength_fit(offset_ps, moved_ps, least_span_ps=20.0):
+    """Slope of the phase moved against the offset met, by least squares."""
+    x = np.asarray(offset_ps, dtype=float)
+    y = np.asarray(moved_ps, dtype=float)
+    if x.shape != y.shape or x.size < 3 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("garbled or too few injections for the strength")
+    if np.ptp(x) < least_span_ps:
+        raise ValueError(f"offsets span only {np.ptp(x):.1f} ps, {least_span_ps:g} needed")
+    slope, intercept = np.polyfit(x, y, 1)
+    residual = float(np.sqrt(np.mean((y - slope * x - intercept) ** 2)))
+    if not 0.05 < slope < 1.5:
+        raise ValueError(f"injection strength {slope:.3f} is outside any working injection")
+    return Strength(float(slope), float(intercept), residual)
+
+
+def errors_ps(offset_ps, strength):
+    """Error of each injection as the model counts it: the phase it would move at full strength."""
+    return np.asarray(offset_ps, dtype=float) + strength.intercept_ps / strength.strength
+
+
+def decisions(t, early, ck, injected, vdd, wait=DECIDE_WAIT):
+    """EARLY (0 or 1) held after each injection; the latch clock must have fired in between."""
+    t = np.asarray(t, dtype=float)
+    clocks = crossings(t, ck, vdd / 2, "rise")
+    result = []
+    for edge in np.asarray(injected, dtype=float):
+        if not np.any((clocks > edge) & (clocks < edge + wait)):
+            raise ValueError(f"the sampler's latch never fired after the injection at {edge * 1e9:.3f} ns")
+        index = np.searchsorted(t, edge + wait)
+        if index >= t.size:
+            raise ValueError(f"the run ends before the decision after {edge * 1e9:.3f} ns")
+        level = float(np.asarray(early, dtype=float)[index])
+        if vdd * 0.2 < level < vdd * 0.8:
+            raise ValueError(f"EARLY at {level:.2f} V after the injection at {edge * 1e9:.3f} ns")
+        result.append(int(level > vdd / 2))
+    return np.array(result)
+
+
+def find_flip(error_ps, early):
+    """Error at which the decisions change, and on which side EARLY is 1.
+
+    Every decision above the flip must be the same and differ from every one below it, or the
+    sampler is not a sign detector there and a ValueError is raised; so is a sweep that never
+    crosses the flip.
+    """
+    error = np.asarray(error_ps, dtype=float)
+    early = np.asarray(early)
+    if error.shape != early.shape or error.size < 2 or not np.all(np.isfinite(error)):
+        raise ValueError("garbled decisions")
+    if not np.all((early == 0) | (early == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    order = np.argsort(error)
+    error, early = error[order], early[order]
+    changes = np.flatnonzero(early[1:] != early[:-1])
+    if changes.size == 0:
+        raise ValueError(f"EARLY is {int(early[0])} at every error from {error[0]:.1f} to {error[-1]:.1f} ps")
+    if changes.size > 1:
+        pairs = ", ".join(f"{e:.1f}:{d}" for e, d in zip(error, early))
+        raise ValueError(f"EARLY changes more than once along the errors ({pairs} ps:EARLY)")
+    below, above = error[changes[0]], error[changes[0] + 1]
+    return Flip(float((below + above) / 2), 1 if early[-1] == 1 else -1, float(below), float(above))
+
+
+def fine_targets(flip, points=FINE_POINTS):
+    """Errors to aim at next: evenly inside the bracket of the flip."""
+    share = np.arange(1, points + 1) / (points + 1)
+    return list(flip.below_ps + share * (flip.above_ps - flip.below_ps))
+
+
+# deck
+
+def coarse_edges(targets_ps, period):
+    """Rising reference edges: one to arm, the hand-over, then one for each aimed error.
+
+    Each ordinary edge comes n ring periods after the one before, plus the error aimed at. The
+    first edge after the hand-over meets the hand-over's own offset as well, which is measured
+    like any other.
+    """
+    edges = [FIRST_EDGE, HANDOVER]
+    for target in targets_ps:
+        edges.append(edges[-1] + N * period + target * 1e-12)
+    return np.array(edges)
+
+
+def aimed_edges(targets_ps, edges, cycles, strength):
+    """Reference edges that meet the aimed errors, from a deck that shares the same hand-over.
+
+    The ring's own edge after the hand-over is the one that deck saw, and each injection moves
+    the ring by the fitted line, so the next own edge follows from it and the periods measured.
+    """
+    delay = float(np.median(cycles.injected - edges[2:2 + cycles.injected.size]))
+    own = float(cycles.own[0])
+    aimed = list(edges[:2])
+    for number, target in enumerate(targets_ps):
+        offset = (target - strength.intercept_ps / strength.strength) * 1e-12
+        aimed.append(own + offset - delay)
+        moved = strength.strength * offset + strength.intercept_ps * 1e-12
+        own += moved + N * float(cycles.period[min(number + 1, cycles.period.size - 1)])
+    return np.array(aimed)
+
+
+def held_codes(band, fine, vdd):
+    lines = [f"v{name} {name} 0 {level * vdd:g}"
+             for prefix, value, width in (("B", band, blocks.BAND_BITS), ("F", fine, blocks.FINE_BITS),
+                                          ("NSEL", N - 8, 2))
+             for name, level in zip((f"{prefix}{bit}" for bit in reversed(range(width))), blocks.bits(value, width))]
+    lines += [f"vbias_en BIAS_EN 0 {vdd}", f"vinj_en INJ_EN 0 {vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(setup, band, fine, edges, stop, name):
+    vdd = setup.vdd
+    clear_on, clear_off = LOSS_CLR
+    common = loop.deck_common(setup, edges).split("\n", 1)[1]
+    return f"""grove-edge injection strength and sampler offset: {name}
+{common}
+* codes held, N = {N}, injection on, waiting mode set by a LOSS_CLR pulse
+{held_codes(band, fine, vdd)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+.ic v(xge.p1)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:g} 0 {MAX_STEP:g}
+wrdata {name}.txt {' '.join(WAVES)}
+.endc
+.end
+"""
+
+
+def handover_onwards(t, inj, sel, vdd, least_wait=WAITING):
+    """INJ rises in windows from the hand-over on.
+
+    The hand-over is the last window that held the ring for least_wait or longer. The window
+    latch can also start open from the operating point, which parks the ring until the first
+    reference edge, so more than one such window can come before the ordinary ones.
+    """
+    spans = loop.measure.windows(t, sel, vdd)
+    rises = crossings(t, inj, vdd / 2, "rise")
+    chosen, handover = [], None
+    for start, stop in spans:
+        inside = rises[(rises >= start) & (rises <= stop)]
+        if inside.size == 0:
+            continue
+        if stop - start >= least_wait:
+            chosen, handover = [], start
+        chosen.append(inside[0])
+    if handover is None:
+        raise ValueError("no waiting window, so no hand-over")
+    return np.array(chosen)
+
+
+def run(setup, band, fine, edges, count, name, report):
+    """One deck with the given reference edges; returns its cycles and the decision after each injection."""
+    period = (edges[-1] - edges[1]) / max(edges.size - 2, 1) / N
+    # two more edges only draw the last one's half period
+    drawn = np.concatenate((edges, edges[-1] + N * period * np.arange(1, 3)))
+    stop = edges[-1] + TAIL_PERIODS * period
+    loop.ngspice(deck(setup, band, fine, drawn, stop, name), setup.folder, name)
+    w = waves.read_wrdata(setup.folder / f"{name}.txt", WAVES)
+    t, vdd = w["time"], setup.vdd
+    if np.any(w["v(ref_lost)"][t > LOSS_CLR[1] + 1e-9] > vdd / 2):
+        raise RuntimeError(f"REF_LOST rose in the {name} deck")
+    injected = handover_onwards(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
+    if injected.size != count + 1:
+        raise RuntimeError(f"{injected.size} injections in the {name} deck, {count + 1} expected")
+    cycles = injection_cycles(crossings(t, w["v(xge.p1)"], vdd / 2, "fall"), injected)
+    early = decisions(t, w["v(early)"], w["v(xge.xsampler.ck)"], cycles.injected, vdd)
+    for offset, moved, decision in zip(cycles.offset_ps, cycles.moved_ps, early):
+        report(f"{name}: reference {offset:+.2f} ps from the ring's own edge, ring moved {moved:+.2f} ps, EARLY {decision}")
+    return cycles, early
+
+
+def measure(setup, band, fine, period, report):
+    """Strength and flip from up to MAX_DECKS decks at the held codes.
+
+    period is the ring's free period at the codes from the caller's own runs. The first deck
+    sweeps the error widely. Each later one is aimed with what the first measured (the whole
+    deck's periods, the hand-over's phase) and the strength line of all so far: inside the
+    bracket of the flip, or, where every decision was the same, the first sweep again around
+    zero error.
+    """
+    first_edges = coarse_edges(COARSE_PS, period)
+    first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report)
+    offsets, moved, decisions_so_far = first.offset_ps, first.moved_ps, early
+    for deck in range(2, MAX_DECKS + 2):
+        strength = strength_fit(offsets, moved)
+        errors = errors_ps(offsets, strength)
+        if np.all(decisions_so_far == decisions_so_far[0]):
+            targets = list(COARSE_PS)
+        else:
+            flip = find_flip(errors, decisions_so_far)
+            if flip.above_ps - flip.below_ps <= RESOLUTION_PS:
+                return strength, flip
+            targets = fine_targets(flip)
+        if deck > MAX_DECKS:
+            break
+        edges = aimed_edges(targets, first_edges, first, strength)
+        cycles, early = run(setup, band, fine, edges, len(targets), f"inject_{deck}", report)
+        offsets = np.concatenate((offsets, cycles.offset_ps))
+        moved = np.concatenate((moved, cycles.moved_ps))
+        decisions_so_far = np.concatenate((decisions_so_far, early))
+    # the last deck still left the flip unbracketed or wide; the bracket found is what we have
+    return strength, find_flip(errors, decisions_so_far)

@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from grove_edge import injection
+
+NS = 1e-9
+PS = 1e-12
+VDD = 1.8
+
+
+def ring(offsets_ps, strength, intercept_ps=80.0, period=1.0 * NS, drift=0.2 * PS, n=injection.N, tail=7):
+    """P1 falls and INJ rises of a ring that an injection moves by strength * offset + intercept.
+
+    The first injection is the hand-over. The period grows by drift every fall, as while the
+    starve nodes settle. The first two falls after an injection are pulled towards it.
+    """
+    falls, injected = [], [5 * NS]
+    own = 5 * NS + 60 * PS
+    count = 0
+    for number in range(len(offsets_ps) + 1):
+        start = own
+        cycle = []
+        for index in range(n if number < len(offsets_ps) else tail):
+            cycle.append(start + sum(period + drift * (count + k) for k in range(index)))
+        cycle[0] -= 10 * PS
+        cycle[1] -= 3 * PS
+        falls += cycle
+        own_next = start + sum(period + drift * (count + k) for k in range(n))
+        count += n
+        if number < len(offsets_ps):
+            offset = offsets_ps[number] * PS
+            injected.append(own_next + offset)
+            own = own_next + strength * offset + intercept_ps * PS
+    return np.array(falls), np.array(injected)
+
+
+def test_cycles_give_back_offsets_and_moves():
+    offsets = [40.0, -40.0, 20.0, -20.0, 5.0]
+    falls, injected = ring(offsets, 0.9)
+    cycles = injection.injection_cycles(falls, injected)
+    assert cycles.offset_ps == pytest.approx(offsets, abs=0.05)
+    assert cycles.moved_ps == pytest.approx([0.9 * x + 80 for x in offsets], abs=0.1)
+    assert cycles.period[0] == pytest.approx(1 * NS, rel=0.01)
+
+
+@pytest.mark.parametrize("strength", [0.45, 0.97])
+def test_strength_is_the_slope_not_a_factor_two_off(strength):
+    offsets = [48.0, -48.0, 24.0, -24.0, 8.0, -8.0]
+    falls, injected = ring(offsets, strength)
+    cycles = injection.injection_cycles(falls, injected)
+    fit = injection.strength_fit(cycles.offset_ps, cycles.moved_ps)
+    assert fit.strength == pytest.approx(strength, abs=0.01)
+    assert fit.intercept_ps == pytest.approx(80, abs=0.5)
+    errors = injection.errors_ps(cycles.offset_ps, fit)
+    assert errors == pytest.approx(np.array(offsets) + 80 / strength, abs=0.5)
+
+
+def test_a_cycle_with_a_missing_fall_fails():
+    falls, injected = ring([40.0, -40.0, 20.0], 0.9)
+    with pytest.raises(ValueError, match="P1 falls between injections"):
+        injection.injection_cycles(np.delete(falls, 14), injected)
+    with pytest.raises(ValueError, match="injections"):
+        injection.injection_cycles(falls, injected[:2])
+
+
+def test_strength_needs_spread_and_clean_numbers():
+    with pytest.raises(ValueError, match="span"):
+        injection.strength_fit([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="garbled"):
+        injection.strength_fit([1.0, np.nan, 30.0], [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="outside"):
+        injection.strength_fit([-30.0, 0.0, 30.0], [30.0, 0.0, -30.0])
+
+
+def test_flip_of_a_sampler_early_when_fast():
+    errors = [48, -48, 24, -24, 8, -8, 2.0, 5.0]
+    early = [1, 0, 1, 0, 1, 0, 0, 1]
+    flip = injection.find_flip(errors, early)
+    assert flip.polarity == 1
+    assert (flip.below_ps, flip.above_ps) == (2.0, 5.0)
+    assert flip.offset_ps == pytest.approx(3.5)
+
+
+def test_flip_of_a_swapped_sampler_has_the_other_sign():
+    errors = [48, -48, 24, -24, 8, -8, -12.0, -10.0]
+    early = [0, 1, 0, 1, 0, 0, 1, 0]
+    flip = injection.find_flip(errors, early)
+    assert flip.polarity == -1
+    assert flip.offset_ps == pytest.approx(-11.0)
+
+
+def test_flip_fails_without_a_clean_sign():
+    with pytest.raises(ValueError, match="every error"):
+        injection.find_flip([10.0, 20.0, 30.0], [1, 1, 1])
+    with pytest.raises(ValueError, match="more than once"):
+        injection.find_flip([-20.0, -10.0, 10.0, 20.0], [0, 1, 0, 1])
+    with pytest.raises(ValueError, match="0 or 1"):
+        injection.find_flip([-20.0, 20.0], [0, 2])
+    with pytest.raises(ValueError, match="garbled"):
+        injection.find_flip([-20.0, np.nan], [0, 1])
+
+
+def test_fine_targets_fill_the_bracket():
+    inside = injection.fine_targets(injection.Flip(0.0, 1, -8.0, 8.0), points=3)
+    assert inside == pytest.approx([-4.0, 0.0, 4.0])
+
+
+def test_aimed_edges_meet_their_errors():
+    offsets = [48.0, -48.0, 24.0, -24.0, 8.0, -8.0]
+    period = 1.0 * NS
+    falls, injected = ring(offsets, 0.8, drift=0.0)
+    cycles = injection.injection_cycles(falls, injected)
+    fit = injection.strength_fit(cycles.offset_ps, cycles.moved_ps)
+    # INJ rises 150 ps after its reference edge
+    edges = np.concatenate(([injected[0] - 10 * NS], injected)) - 150 * PS
+    targets = [3.0, -1.0, 7.0]
+    aimed = injection.aimed_edges(targets, edges, cycles, fit)
+
+    own = cycles.own[0]
+    met = []
+    for edge in aimed[2:]:
+        offset = edge + 150 * PS - own
+        met.append(offset / PS + fit.intercept_ps / fit.strength)
+        own += 0.8 * offset + 80 * PS + injection.N * period
+    assert met == pytest.approx(targets, abs=0.05)
+
+
+def test_decisions_read_early_after_each_latch_clock():
+    t = np.arange(0, 40 * NS, 5 * PS)
+    injected = np.array([10 * NS, 20 * NS, 30 * NS])
+    ck = np.zeros_like(t)
+    early = np.zeros_like(t)
+    for edge, level in zip(injected, (1, 0, 1)):
+        ck[(t > edge + 1 * NS) & (t < edge + 1.3 * NS)] = VDD
+        early[t > edge + 1.2 * NS] = level * VDD
+    assert list(injection.decisions(t, early, ck, injected, VDD)) == [1, 0, 1]
+    with pytest.raises(ValueError, match="never fired"):
+        injection.decisions(t, early, np.zeros_like(t), injected, VDD)
+    with pytest.raises(ValueError, match="EARLY at"):
+        injection.decisions(t, np.full_like(t, VDD / 2), ck, injected, VDD)
