@@ -1,12 +1,4 @@
-"""Injection strength and sampler offset of the top cell at held codes, for the model.
-
-One deck holds the band and fine code, enables injection and takes a hand-over, then a few
-ordinary injections whose reference edges are placed at chosen offsets from the ring's own edge.
-Each cycle's free P1 falls give the ring's own edge before an injection and its phase after it.
-The strength is the slope of the phase that an injection moves against the offset it met, and
-the sampler's offset is the error at which EARLY flips. A first deck sweeps the error coarsely,
-and a second places its edges inside the bracket that the first found.
-"""
+"""Injection strength and sampler offset of the top cell at held codes, for the model."""
 import math
 from typing import NamedTuple
 
@@ -284,6 +276,9 @@ def run(setup, band, fine, edges, count, name, report):
 def measure(setup, band, fine, period, report):
     """Strength and flip from up to MAX_DECKS decks at the held codes.
 
+    Each deck takes a hand-over and then ordinary injections at chosen offsets from the ring's
+    own edge. The strength is the slope of the phase that an injection moves the ring by against
+    the offset it met, and the sampler's offset is the error at which EARLY flips.
     period is the ring's free period at the codes from the caller's own runs. The first deck
     sweeps the error widely. Each later one is aimed with what the first measured (the whole
     deck's periods, the hand-over's phase) and the strength line of all so far: inside the

@@ -1,4 +1,4 @@
-"""Model bench: the ring core and the injection measured at the corner, its noise, then the reference-cycle model.
+"""Model bench: the ring core and its injection measured at the corner, then the reference-cycle model.
 
 Run by signoff as bench model (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set), or
 at one corner with the kit's models and the project's circuits:
@@ -130,7 +130,7 @@ def free_period(falls, where):
         periods = np.diff(np.asarray(falls, dtype=float))[1:]
         if periods.size < 8 or abs(periods[-1] / periods[0] - 1) > CREEP:
             raise
-        report(f"{where}: {error}; the period crept {(periods[-1] / periods[0] - 1) * 100:+.2f} % "
+        report(f"{where}: no settling fit ({error}); the period crept {(periods[-1] / periods[0] - 1) * 100:+.2f} % "
                "over the run, so its last quarter is taken")
         return float(np.mean(periods[-(periods.size // 4):]))
 

@@ -138,3 +138,47 @@ def test_decisions_read_early_after_each_latch_clock():
         injection.decisions(t, early, np.zeros_like(t), injected, VDD)
     with pytest.raises(ValueError, match="EARLY at"):
         injection.decisions(t, np.full_like(t, VDD / 2), ck, injected, VDD)
+
+
+def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2, intercept_ps=5.0):
+    """A ring and sampler behind injection.run, at a period the caller does not know."""
+    calls = []
+
+    def run(setup, band, fine, edges, count, name, report):
+        calls.append(name)
+        injected = edges[2:2 + count] + 150 * PS
+        own = edges[1] + 150 * PS + 70 * PS + injection.N * period
+        owns, offsets, moved = [], [], []
+        for inject in injected:
+            x = inject - own
+            owns.append(own)
+            offsets.append(x / PS)
+            moved.append(strength * x / PS + intercept_ps)
+            own += moved[-1] * PS + injection.N * period
+        offsets = np.array(offsets)
+        errors = offsets + intercept_ps / strength
+        early = (polarity * (errors - offset_ps) > 0).astype(int)
+        cycles = injection.Cycles(edges[1] + 150 * PS, injected, np.array(owns), offsets, np.array(moved),
+                                  np.full(count, period))
+        return cycles, early
+
+    monkeypatch.setattr(injection, "run", run)
+    return calls
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+@pytest.mark.parametrize("offset_ps", [-23.0, 4.0])
+def test_measure_brackets_the_flip_of_either_sign(monkeypatch, offset_ps, polarity):
+    calls = fake_decks(monkeypatch, offset_ps, polarity)
+    strength, flip = injection.measure(None, 13, 109, 1.0 * NS, print)
+    assert strength.strength == pytest.approx(1.2, rel=1e-6)
+    assert flip.polarity == polarity
+    assert flip.below_ps < offset_ps < flip.above_ps
+    assert flip.above_ps - flip.below_ps <= injection.RESOLUTION_PS
+    assert len(calls) <= injection.MAX_DECKS
+
+
+def test_measure_fails_when_the_sampler_never_flips(monkeypatch):
+    fake_decks(monkeypatch, 500.0, 1)
+    with pytest.raises(ValueError, match="every error"):
+        injection.measure(None, 13, 109, 1.0 * NS, print)

@@ -346,12 +346,45 @@ only through the ring's mean gain over the cycle, which adds in amplitude. The b
 .noise up to the ring frequency at each bias point and folds down only what is there. At ss_hot
 the jitter went from 6.12 to 5.71 ps with the same block runs.
 
-**Terms not measured by the bench.** The injection strength (1.0, the injected edge resets the
-ring's phase) and the sampler offset (5 ps, its budget) are stated values that go into the
-model, and the bench prints sampler_offset_ps as that stated value. edge_gen, the gate's
-injection branch and out_buffer are carried at their budget of 0.6 ps, and the reference at its
--150 dBc/Hz floor. The fine-code dither is taken from the model's locked run: half of each
-correction is the mean error over its reference cycle, and its spread was 1.9 to 2.0 ps rms.
+**Injection strength and sampler offset stated, not measured.** The model first took an
+injection strength of 1.0 and a sampler offset of 5 ps, the plan's budget, and printed that
+offset as if measured. The bench now measures both at its corner in short decks of the top cell
+(grove_edge/injection.py), with the band and fine code held, N = 8 so that a reference cycle is
+eight ring periods, and the reference through a kit buffer. After a hand-over each reference
+edge is placed at a chosen offset from the ring's own P1 fall, which a quadratic fit through the
+free falls of the cycle before predicts. The same fit, set against the free falls after the
+injection, gives the phase that the injection moved the ring by. Those phases lie on a line in
+the offset, and its slope is the injection strength. The error of an injection as the model
+counts it is the phase that it would move at full strength, and EARLY is read after each
+injection once the latch clock has fired. A first deck sweeps the error by about 80 and 25 ps
+either way, because the caller's period can be off the whole deck's by a percent, and later
+decks are aimed from it inside the bracket of the flip of EARLY until that is 10 ps wide or less.
+The model then takes the strength, the offset and the sign. A sampler with its inputs crossed
+gives the other sign, and the model closed with it never locks (tests/faults/sampler_swap.patch).
+
+| Corner | Strength | Offset (ps) | Flip between (ps) | EARLY = 1 when | jitter_ps | lock_us | track_bw_mhz | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.143 | -0.53 | -5.37 and +4.31 | ring fast | 6.569 | 12.97 | 0.4365 | 742.5 |
+
+All figures are from `signoff sim signoff/grove_edge.toml model` on the schematic, jitter being an
+estimate from device noise. The strength is above one: the unstarved injected edge moves the
+ring's later falls about 14 % further than the error that it met (0.3 ps rms about the line over
+errors from -14 to +145 ps at tt), so a residual error changes sign from one reference cycle to
+the next. The offset is within its bracket of about 10 ps, the resolution that two decks give.
+edge_gen, the gate's injection branch and out_buffer are still carried at their budget of
+0.6 ps, and the reference at its -150 dBc/Hz floor. The phase-noise expression takes a full
+reset at each injection, whatever the measured strength. The fine-code dither is taken from the
+model's locked run: half of each correction is the mean error over its reference cycle.
+
+**Settling fit found no time constant.** With the present band plan the free runs of the ring
+core still creep at the end of their 14 or 20 ns, by 0.15 % at band 63 and about 1 % at band 0 (tt),
+with no settling in sight, and the fit of P_inf - A exp(-t / tau) returned a time constant of
+tens of microseconds, so the bench stopped at tt before any figure. At band 0 a 60 ns run did
+settle (566.1 MHz against 583.8 MHz from the last quarter of a 20 ns run), but cost about 50 CPU
+seconds. A run whose fit fails and whose period crept by less than 3 % now gives the mean of its
+last quarter and says so. The held code's period (1015.9 ps at band 13, fine 109 at tt, from the
+ISF reference run) is taken the same way, and the top cell with injection ran about 1 % faster
+than that at the same codes, so the first injection deck at tt met errors up to +145 ps.
 
 **CPU time.** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold in the last
 runs, on a machine shared with seven other simulations, against 300 s in the plan (273 to 366 s
