@@ -14,7 +14,7 @@ LOSS_CLR = (0.5e-9, 1.5e-9)
 # The first edge releases a ring that the window latch parked in the operating point, its fall
 # arms the waiting window, and the next edge is the hand-over.
 FIRST_EDGE = 2e-9
-HANDOVER = 10e-9
+HANDOVER = 11e-9
 SKIP = 2
 
 # Errors aimed at in the first deck, ps. Its edges are placed from the caller's period, which
