@@ -359,8 +359,11 @@ counts it is the phase that it would move at full strength, and EARLY is read af
 injection once the latch clock has fired. A first deck sweeps the error by about 80 and 25 ps
 either way, because the caller's period can be off the whole deck's by a percent, and later
 decks are aimed from it inside the bracket of the flip of EARLY until that is 10 ps wide or less.
-The model then takes the strength, the offset and the sign. A sampler with its inputs crossed
-gives the other sign, and the model closed with it never locks (tests/faults/sampler_swap.patch).
+The model then takes the strength, the offset and the sign. With tests/faults/sampler_swap.patch
+applied to a copy (the latch pair crossed), the same decks at tt read EARLY = 1 when the ring ran
+slower than -0.53 ps, the model closed with that sign never raised LOCK within 30 us at N = 8, 9
+or 10, and the bench printed lock_us = inf, which signoff takes as no value, so row lock_time
+fails (signoff sim at tt, schematic, 745.7 CPU s).
 
 | Corner | Strength | Offset (ps) | Flip between (ps) | EARLY = 1 when | jitter_ps | lock_us | track_bw_mhz | cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -386,11 +389,17 @@ last quarter and says so. The held code's period (1015.9 ps at band 13, fine 109
 ISF reference run) is taken the same way, and the top cell with injection ran about 1 % faster
 than that at the same codes, so the first injection deck at tt met errors up to +145 ps.
 
-**CPU time.** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold in the last
-runs, on a machine shared with seven other simulations, against 300 s in the plan (273 to 366 s
-in earlier runs under less load). The two ISF transients at a 5 ps step take 155 to 235 s of it,
-the .noise at 16 bias points 45 to 150 s and the model about 25 s. Its `minutes` of 30 allow a
-machine three times slower than the slowest of these.
+**CPU time (open).** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold before
+it measured the injection, against 300 s in the plan. With the injection decks it took 742.5 CPU s
+at tt (signoff sim, on a machine running eight other simulations): block runs 128 s, the ISF
+session 377 s, two injection decks 127 s, then .noise at 16 bias points and the model. The fine
+code now comes from two runs at the ends of the fine range instead of three. Two cuts that
+would have saved more moved the jitter estimate and were not taken. With the ISF transients at
+a 10 ps step (T/100) the session took 229 s instead of 318 s, but single ISF points moved by up
+to 11 % and the ring's jitter came out at 5.82 ps against 6.22 ps. With .noise at 12 bias points
+instead of 16 it took 50 s instead of 81 s and gave 6.50 ps. The ISF already uses 21 kicks, near
+the low end of the 20 to 50 that a transient needs. Its `minutes` of 30 still allow a machine
+twice as slow as this one.
 
 ## Sampler, injection branch and edge_gen
 
