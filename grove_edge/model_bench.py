@@ -294,7 +294,11 @@ def noise_run(setup, band, fine, levels, gains):
     """
     lines = [f"grove-edge model bench: noise at {BIAS_POINTS} bias points of one cycle",
              core_deck(setup, band, fine, enabled=True),
-             ".options sparse"]
+             # At ss_hot the operating point of one bias point (P1 at mid-supply) failed gmin
+             # and source stepping, and the transient op then ran for over ten minutes. A
+             # 1 GOhm shunt on every node, far above any node's own impedance, lets gmin
+             # stepping find it in seconds.
+             ".options sparse rshunt=1e9"]
     for index, node in enumerate(noise.NODES, start=1):
         lines.append(f"vhold{index} {node} 0 dc {levels[node][0]:.6g} ac {1 if index == 1 else 0}")
         lines.append(f"fisf{index} 0 ox vhold{index} {gains[node][0]:.6g}")
