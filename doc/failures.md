@@ -389,6 +389,15 @@ last quarter and says so. The held code's period (1015.9 ps at band 13, fine 109
 ISF reference run) is taken the same way, and the top cell with injection ran about 1 % faster
 than that at the same codes, so the first injection deck at tt met errors up to +145 ps.
 
+**Noise operating point hung at ss_hot.** In the first model bench run at ss_hot with the
+present band plan (band 20), the .noise operating point at the tenth of the sixteen bias points,
+with P1 held near mid-supply, failed gmin and source stepping, and ngspice's transient op then
+ran for over ten minutes before the run was stopped. With the ring nodes held, the divider's
+dynamic nodes and the latches of the window and sampler have little but leakage to settle on.
+The noise deck now sets rshunt=1e9, a 1 GOhm shunt from every node to ground, and gmin stepping
+then finds that point in seconds. At tt the ring's jitter estimate moved from 6.223 to 6.218 ps
+with the same ISF run, and the sixteen points took 27 CPU s instead of 81.
+
 **CPU time (open).** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold before
 it measured the injection, against 300 s in the plan. With the injection decks it took 742.5 CPU s
 at tt (signoff sim, on a machine running eight other simulations): block runs 128 s, the ISF
