@@ -18,9 +18,10 @@ HANDOVER = 11e-9
 SKIP = 2
 
 # Errors aimed at in the first deck, ps. Its edges are placed from the caller's period, which
-# can be off the whole deck's by a percent, some 80 ps a cycle, so the sweep is wide; later
-# decks are aimed from what the first one measured.
-COARSE_PS = (80.0, -80.0, 25.0, -25.0)
+# can be off the whole deck's by half a percent, some 40 ps a cycle, so the sweep is wide; a
+# larger error can reach the window's timeout. Later decks are aimed from what the first one
+# measured.
+COARSE_PS = (60.0, -60.0, 20.0, -20.0)
 FINE_POINTS = 5
 MAX_DECKS = 3
 # a bracket of the flip this narrow ends the search

@@ -426,7 +426,10 @@ def main(argv=None):
     report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; "
            f"settled period {period * 1e12:.2f} ps")
 
-    strength, flip = injection.measure(setup, measured["band"], measured["fine"], period, report)
+    # The top cell with injection ran 1 % (tt) to 2.5 % (ff_cold) faster than the settled
+    # core run at the same codes, close to the short runs that chose the fine code, so the first
+    # injection deck is placed from the target period.
+    strength, flip = injection.measure(setup, measured["band"], measured["fine"], 1 / F_TARGET, report)
     measured.update(strength=strength.strength, offset_ps=flip.offset_ps, polarity=flip.polarity)
     side = "fast" if flip.polarity > 0 else "slow"
     report(f"injection strength {strength.strength:.3f} (line through {strength.intercept_ps:+.1f} ps at zero offset, "
