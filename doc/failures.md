@@ -386,8 +386,16 @@ tens of microseconds, so the bench stopped at tt before any figure. At band 0 a 
 settle (566.1 MHz against 583.8 MHz from the last quarter of a 20 ns run), but cost about 50 CPU
 seconds. A run whose fit fails and whose period crept by less than 3 % now gives the mean of its
 last quarter and says so. The held code's period (1015.9 ps at band 13, fine 109 at tt, from the
-ISF reference run) is taken the same way, and the top cell with injection ran about 1 % faster
-than that at the same codes, so the first injection deck at tt met errors up to +145 ps.
+ISF reference run) is taken the same way.
+
+**First injection deck aimed from the settled core run.** The top cell with injection ran 1 to
+1.4 % faster than the ISF reference run at the same codes at tt (1002 to 1007 ps against
+1015.9 ps) and 1.7 to 2.5 % faster at ff_cold (1001 to 1009 ps against 1026.5 ps), still
+creeping upwards over the deck. The first deck, placed from the settled period, met errors up to
++145 ps at tt, and at ff_cold its first ordinary edge came about 280 ps after the ring's own,
+the window timed out and REF_LOST rose, which stopped the bench. The short runs that chose the
+fine code put it at the target period, which is within half a percent of the top cell's, so the
+first deck is now placed from 1 ns and sweeps 60 and 20 ps either way.
 
 **Noise operating point hung at ss_hot.** In the first model bench run at ss_hot with the
 present band plan (band 20), the .noise operating point at the tenth of the sixteen bias points,
