@@ -394,7 +394,7 @@ ISF reference run) is taken the same way.
 creeping upwards over the deck. The first deck, placed from the settled period, met errors up to
 +145 ps at tt, and at ff_cold its first ordinary edge came about 280 ps after the ring's own,
 the window timed out and REF_LOST rose, which stopped the bench. The short runs that chose the
-fine code put it at the target period, which is within half a percent of the top cell's, so the
+fine code put it at the target period, 0.1 to 0.9 % from the top cell's, so the
 first deck is now placed from 1 ns and sweeps 60 and 20 ps either way.
 
 **Noise operating point hung at ss_hot.** In the first model bench run at ss_hot with the
