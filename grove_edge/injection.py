@@ -24,6 +24,8 @@ SKIP = 2
 COARSE_PS = (60.0, -60.0, 20.0, -20.0)
 FINE_POINTS = 5
 MAX_DECKS = 3
+# where one decision met every error, the next deck steps out by this much on both sides
+OUTWARD_PS = 35.0
 # a bracket of the flip this narrow ends the search
 RESOLUTION_PS = 10.0
 # the last ordinary injection is followed by this many ring periods, for its phase after it
@@ -110,7 +112,8 @@ def strength_fit(offset_ps, moved_ps, least_span_ps=20.0):
         raise ValueError(f"offsets span only {np.ptp(x):.1f} ps, {least_span_ps:g} needed")
     slope, intercept = np.polyfit(x, y, 1)
     residual = float(np.sqrt(np.mean((y - slope * x - intercept) ** 2)))
-    if not 0.05 < slope < 1.5:
+    # above 2 an injection would leave a larger error of the other sign than it met
+    if not 0.05 < slope < 2.0:
         raise ValueError(f"injection strength {slope:.3f} is outside any working injection")
     return Strength(float(slope), float(intercept), residual)
 
@@ -161,6 +164,13 @@ def find_flip(error_ps, early):
         raise ValueError(f"EARLY changes more than once along the errors ({pairs} ps:EARLY)")
     below, above = error[changes[0]], error[changes[0] + 1]
     return Flip(float((below + above) / 2), 1 if early[-1] == 1 else -1, float(below), float(above))
+
+
+def outward_targets(error_ps, points=FINE_POINTS, step=OUTWARD_PS):
+    """Errors beyond both ends of those tried, for a sweep that met one decision everywhere."""
+    low, high = float(np.min(error_ps)), float(np.max(error_ps))
+    steps = step * np.arange(1, points // 2 + 2)
+    return list(np.ravel(np.column_stack((high + steps, low - steps))))[:points]
 
 
 def fine_targets(flip, points=FINE_POINTS):
@@ -283,8 +293,7 @@ def measure(setup, band, fine, period, report):
     period is the ring's free period at the codes from the caller's own runs. The first deck
     sweeps the error widely. Each later one is aimed with what the first measured (the whole
     deck's periods, the hand-over's phase) and the strength line of all so far: inside the
-    bracket of the flip, or, where every decision was the same, the first sweep again around
-    zero error.
+    bracket of the flip, or, where every decision was the same, out beyond both ends.
     """
     first_edges = coarse_edges(COARSE_PS, period)
     first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report)
@@ -293,7 +302,7 @@ def measure(setup, band, fine, period, report):
         strength = strength_fit(offsets, moved)
         errors = errors_ps(offsets, strength)
         if np.all(decisions_so_far == decisions_so_far[0]):
-            targets = list(COARSE_PS)
+            targets = outward_targets(errors)
         else:
             flip = find_flip(errors, decisions_so_far)
             if flip.above_ps - flip.below_ps <= RESOLUTION_PS:

@@ -69,7 +69,7 @@ def test_strength_needs_spread_and_clean_numbers():
     with pytest.raises(ValueError, match="garbled"):
         injection.strength_fit([1.0, np.nan, 30.0], [1.0, 2.0, 3.0])
     with pytest.raises(ValueError, match="outside"):
-        injection.strength_fit([-30.0, 0.0, 30.0], [30.0, 0.0, -30.0])
+        injection.strength_fit([-30.0, 0.0, 30.0], [-75.0, 0.0, 75.0])
 
 
 def test_flip_of_a_sampler_early_when_fast():
@@ -182,3 +182,7 @@ def test_measure_fails_when_the_sampler_never_flips(monkeypatch):
     fake_decks(monkeypatch, 500.0, 1)
     with pytest.raises(ValueError, match="every error"):
         injection.measure(None, 13, 109, 1.0 * NS, print)
+
+
+def test_outward_targets_step_past_both_ends():
+    assert injection.outward_targets([-9.0, 99.0], points=5, step=35) == pytest.approx([134, -44, 169, -79, 204])
