@@ -356,9 +356,10 @@ free falls of the cycle before predicts. The same fit, set against the free fall
 injection, gives the phase that the injection moved the ring by. Those phases lie on a line in
 the offset, and its slope is the injection strength. The error of an injection as the model
 counts it is the phase that it would move at full strength, and EARLY is read after each
-injection once the latch clock has fired. A first deck sweeps the error by about 80 and 25 ps
-either way, because the caller's period can be off the whole deck's by a percent, and later
-decks are aimed from it inside the bracket of the flip of EARLY until that is 10 ps wide or less.
+injection once the latch clock has fired. A first deck sweeps the error by about 60 and 20 ps
+either way from the target period, and later decks are aimed from what it measured, inside the
+bracket of the flip of EARLY until that is 10 ps wide or less, or out past both ends of the
+errors tried where EARLY was the same at all of them.
 The model then takes the strength, the offset and the sign. With tests/faults/sampler_swap.patch
 applied to a copy (the latch pair crossed), the same decks at tt read EARLY = 1 when the ring ran
 slower than -0.53 ps, the model closed with that sign never raised LOCK within 30 us at N = 8, 9
