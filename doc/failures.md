@@ -369,9 +369,16 @@ fails (signoff sim at tt, schematic, 745.7 CPU s).
 | Corner | Strength | Offset (ps) | Flip between (ps) | EARLY = 1 when | jitter_ps | lock_us | track_bw_mhz | cpu_s |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.143 | -0.53 | -5.37 and +4.31 | ring fast | 6.569 | 12.97 | 0.4365 | 742.5 |
+| ss_hot | 0.992 | +42.52 | +39.70 and +45.34 | ring fast | not run | not run | not run | not run |
+| ff_cold | 1.433 | +17.50 | +14.01 and +20.99 | ring fast | not printed | inf (N = 8) | not printed | 981.8 |
 
 All figures are from `signoff sim signoff/grove_edge.toml model` on the schematic, jitter being an
-estimate from device noise. The strength is above one: the unstarved injected edge moves the
+estimate from device noise. The tt run placed its first deck from the settled core period with a
+sweep of 80 and 25 ps and ran .noise without the node shunts (both described below). The ss_hot
+figures are from a run of that same code that stopped in .noise (below), so it printed no model
+figures. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8, also with
+the strength set to 1 and the offset to 0, so that miss does not come from the measured terms;
+the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one: the unstarved injected edge moves the
 ring's later falls about 14 % further than the error that it met (0.3 ps rms about the line over
 errors from -14 to +145 ps at tt), so a residual error changes sign from one reference cycle to
 the next. The offset is within its bracket of about 10 ps, the resolution that two decks give.
