@@ -378,10 +378,12 @@ sweep of 80 and 25 ps and ran .noise without the node shunts (both described bel
 figures are from a run of that same code that stopped in .noise (below), so it printed no model
 figures. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8, also with
 the strength set to 1 and the offset to 0, so that miss does not come from the measured terms;
-the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one: the unstarved injected edge moves the
-ring's later falls about 14 % further than the error that it met (0.3 ps rms about the line over
-errors from -14 to +145 ps at tt), so a residual error changes sign from one reference cycle to
-the next. The offset is within its bracket of about 10 ps, the resolution that two decks give.
+the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one at tt and ff_cold: the unstarved injected
+edge moves the ring's later falls 14 % (tt) and 43 % (ff_cold) further than the error that it
+met, with 0.3 and 3.7 ps rms about the line, so a residual error changes sign from one reference
+cycle to the next. The offset is known to within its bracket of 7 to 10 ps. At ss_hot and
+ff_cold the sampler balances the model's loop with the ring fast by 43 and 18 ps a reference
+cycle, where the injection still moves it.
 edge_gen, the gate's injection branch and out_buffer are still carried at their budget of
 0.6 ps, and the reference at its -150 dBc/Hz floor. The phase-noise expression takes a full
 reset at each injection, whatever the measured strength. The fine-code dither is taken from the
@@ -423,8 +425,9 @@ would have saved more moved the jitter estimate and were not taken. With the ISF
 a 10 ps step (T/100) the session took 229 s instead of 318 s, but single ISF points moved by up
 to 11 % and the ring's jitter came out at 5.82 ps against 6.22 ps. With .noise at 12 bias points
 instead of 16 it took 50 s instead of 81 s and gave 6.50 ps. The ISF already uses 21 kicks, near
-the low end of the 20 to 50 that a transient needs. Its `minutes` of 30 still allow a machine
-twice as slow as this one.
+the low end of the 20 to 50 that a transient needs. At ff_cold the bench took 981.8 CPU s (block runs
+219 s, ISF 435 s, three injection decks 272 s, .noise with the shunts 47 s), so its `minutes`
+of 30 allow a machine only 1.8 times slower than this one there.
 
 ## Sampler, injection branch and edge_gen
 
