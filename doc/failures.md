@@ -378,7 +378,8 @@ sweep of 80 and 25 ps and ran .noise without the node shunts (both described bel
 figures are from a run of that same code that stopped in .noise (below), so it printed no model
 figures. The ss_hot run of the present code stopped in its second injection deck: its first deck
 met errors from about -75 to +14 ps with EARLY 0 at each, the second stepped out past both ends,
-and at about -110 ps and beyond the window took two of its six edges fewer than expected, so the
+and at about -110 ps and beyond (the reference about 200 ps ahead of the ring's own edge) INJ rose
+just before the window opened, twice, so the
 bench failed (open). The outward step needs to stay within the window's capture. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8, also with
 the strength set to 1 and the offset to 0, so that miss does not come from the measured terms;
 the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one at tt and ff_cold: the unstarved injected
