@@ -376,22 +376,22 @@ All figures are from `signoff sim signoff/grove_edge.toml model` on the schemati
 estimate from device noise. The tt run placed its first deck from the settled core period with a
 sweep of 80 and 25 ps and ran .noise without the node shunts (both described below). The ss_hot
 figures are from a run of that same code that stopped in .noise (below), so it printed no model
-figures. The ss_hot run of the present code stopped in its second injection deck: its first deck
-met errors from about -75 to +14 ps with EARLY 0 at each, the second stepped out past both ends,
-and at about -110 ps and beyond (the reference about 200 ps ahead of the ring's own edge) INJ rose
-just before the window opened, twice, so the
-bench failed (open). The outward step needs to stay within the window's capture. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8, also with
-the strength set to 1 and the offset to 0, so that miss does not come from the measured terms;
-the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one at tt and ff_cold: the unstarved injected
-edge moves the ring's later falls 14 % (tt) and 43 % (ff_cold) further than the error that it
-met, with 0.3 and 3.7 ps rms about the line, so a residual error changes sign from one reference
-cycle to the next. The offset is known to within its bracket of 7 to 10 ps. At ss_hot and
-ff_cold the sampler balances the model's loop with the ring fast by 43 and 18 ps a reference
-cycle, where the injection still moves it.
-edge_gen, the gate's injection branch and out_buffer are still carried at their budget of
-0.6 ps, and the reference at its -150 dBc/Hz floor. The phase-noise expression takes a full
-reset at each injection, whatever the measured strength. The fine-code dither is taken from the
-model's locked run: half of each correction is the mean error over its reference cycle.
+figures. The ss_hot run of the present code stopped in its second injection deck: its first deck met
+errors from about -75 to +14 ps with EARLY 0 at each, the second stepped out past both ends, and at
+about -110 ps and beyond (the reference about 200 ps ahead of the ring's own edge) INJ rose just
+before the window opened, twice, so the bench failed (open). The outward step needs to stay within
+the window's capture. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8,
+also with the strength set to 1 and the offset to 0, so that miss does not come from the measured
+terms; the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one
+at tt and ff_cold: the unstarved injected edge moves the ring's later falls 14 % (tt) and 43 %
+(ff_cold) further than the error that it met, with 0.3 and 3.7 ps rms about the line, so a residual
+error changes sign from one reference cycle to the next. The offset is known to within its bracket
+of 7 to 10 ps. At ss_hot and ff_cold the sampler balances the model's loop with the ring fast by 43
+and 18 ps a reference cycle, where the injection still moves it. edge_gen, the gate's injection
+branch and out_buffer are still carried at their budget of 0.6 ps, and the reference at its -150
+dBc/Hz floor. The phase-noise expression takes a full reset at each injection, whatever the measured
+strength. The fine-code dither is taken from the model's locked run: half of each correction is the
+mean error over its reference cycle.
 
 **Settling fit found no time constant.** With the present band plan the free runs of the ring
 core still creep at the end of their 14 or 20 ns, by 0.15 % at band 63 and about 1 % at band 0 (tt),
