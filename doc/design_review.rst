@@ -262,7 +262,7 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - After REF_LOST, band and fine hold with injection off for at least 1000 output cycles
        before BAND starts.
      - The sequencer restarts at BIAS, which holds band and fine with injection off for
-       50 CLK50 cycles (1 us, 1000 output cycles) before BAND. Logic bench case
+       55 CLK50 cycles (1.1 us, 1100 output cycles) before BAND. Logic bench case
        single_missing_edge; refloss bench row refloss_frequency.
    * - C4
      - A reference that stops high never starts a timeout, so REF_LOST stays low, and its return

@@ -19,11 +19,10 @@ BAND_HZ = 1.37e9 * (24 + np.arange(64)) / (24 + 63)
 # Fine LSB of the plan, a span of 12 % over 128 codes (also not a run's figure).
 FINE_GAIN = -0.12 / 128
 
-# Held-code temperature sensitivity of the first ring, the only one measured so far: 0.81 and
-# 1.24 GHz at -40 and 125 C against 1.01 GHz at 27 C, from the ring block at tt, band 7, fine 72,
-# before the last gate change (README, block figures; doc/failures.md). A straight line through
-# both ends.
-TEMP_COEFF = (1.24e9 - 0.81e9) / 1.01e9 / 165.0
+# Held-code temperature sensitivity with the compensated bias: the largest slope that the bands
+# bench's drift runs gave at the three corners (schematic, signoff sim), -3.5e-4 /K at ss_hot and
+# 1.89 V. The sign matters little for a ramp over the whole range.
+TEMP_COEFF = 3.5e-4
 
 # Sampler zero of P3 against INJ, +1.8 ps, from the sampler sweep at tt on benches/edge_sampler.sp.
 SAMPLER_OFFSET_PS = 1.8

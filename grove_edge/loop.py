@@ -251,7 +251,16 @@ def figures(w, vdd, edges):
     return result, corrections
 
 
-def model_params(setup, measured, band, strength, offset_ps):
+def fine_gain_of(measured, band):
+    """Relative frequency change a fine LSB at the band, from mid code and the farthest code run."""
+    ends = [(fine, hz) for (b, fine), hz in measured.items() if b == band and fine != blocks.FINE_MID and hz > 0]
+    if not ends:
+        raise RuntimeError(f"no second fine code measured at band {band}")
+    fine, hz = max(ends, key=lambda item: abs(item[0] - blocks.FINE_MID))
+    return (hz / measured[band, blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
+
+
+def model_params(setup, measured, band, strength, flip):
     """Model parameters from this bench's own ring core runs at its corner.
 
     The loop runs at one temperature and supply, so their coefficients do not enter.
@@ -261,15 +270,11 @@ def model_params(setup, measured, band, strength, offset_ps):
     at_mid = sorted((b, hz) for (b, fine), hz in measured.items() if fine == blocks.FINE_MID and hz > 0)
     bands, hz = zip(*at_mid)
     band_hz = np.interp(np.arange(64), bands, hz)
-    ends = [(fine, hz) for (b, fine), hz in measured.items() if b == band and fine != blocks.FINE_MID and hz > 0]
-    if not ends:
-        raise RuntimeError(f"no second fine code measured at band {band}")
-    fine, hz = max(ends, key=lambda item: abs(item[0] - blocks.FINE_MID))
-    fine_gain = (hz / measured[band, blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
     corner = spice.CORNERS[setup.corner]
-    return model.Params(f_ref=F_REF, n=N, band_hz=band_hz, fine_gain=fine_gain, injection_strength=strength,
-                        sampler_offset_ps=offset_ps, temp_coeff=0.0, supply_coeff=0.0, temp_c=corner[2],
-                        vdd=setup.vdd)
+    return model.Params(f_ref=F_REF, n=N, band_hz=band_hz, fine_gain=fine_gain_of(measured, band),
+                        injection_strength=strength,
+                        sampler_offset_ps=flip.offset_ps, sampler_polarity=flip.polarity, temp_coeff=0.0,
+                        supply_coeff=0.0, temp_c=corner[2], vdd=setup.vdd)
 
 
 def transistor_responses(w, vdd, edges):
@@ -365,9 +370,13 @@ def report_line(line):
 
 
 def measured_terms(setup, band, fine):
-    """Injection strength and sampler offset for the model, as the model bench takes them."""
-    from grove_edge import model_bench
-    return model_bench.INJECTION_STRENGTH, model_bench.SAMPLER_OFFSET_PS
+    """Injection strength and the sampler's flip from short decks of the top cell at the codes."""
+    from grove_edge import injection
+
+    strength, flip = injection.measure(setup, band, fine, 1 / F_TARGET, report_line)
+    report_line(f"injection strength {strength.strength:.3f}; sampler flips at {flip.offset_ps:+.2f} ps, "
+                f"polarity {flip.polarity:+d}")
+    return strength.strength, flip
 
 
 def whole_loop(setup, band, fine, measured, preset, stop, plot):
@@ -453,40 +462,55 @@ def held_deck_run(setup, band, fine, step_edge, cycles, name):
     return w, edges[edges <= w["time"][-1]], folder
 
 
-def balance_code(fine, corrections_ps, fine_gain):
-    """Fine code at which a ring held at fine would need no correction, from the mean of its
-    last LOCATE_CYCLES corrections. A positive correction means a fast ring, and a higher code
-    slows it (fine_gain < 0)."""
+def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0):
+    """Fine code at which a ring held at fine would need a correction of offset_ps (where the
+    sampler flips), from the mean of its last LOCATE_CYCLES corrections. A positive correction
+    means a fast ring, and a higher code slows it (fine_gain < 0)."""
     last = np.asarray(corrections_ps, dtype=float)[-LOCATE_CYCLES:]
     if last.size < LOCATE_CYCLES or not np.all(np.isfinite(last)):
         raise ValueError(f"{last.size} corrections to locate the balance code, {LOCATE_CYCLES} needed")
     if not fine_gain < 0:
         raise ValueError(f"fine gain {fine_gain} must be negative")
     lsb_ps = -fine_gain * 1e12 / F_REF
-    return min(max(fine + int(round(float(np.mean(last)) / lsb_ps)), 0), 127)
+    return min(max(fine + int(round((float(np.mean(last)) - offset_ps) / lsb_ps)), 0), 127)
 
 
 def held_run(setup, band, fine, measured):
     """Whole analog deck on transistors with the codes held, started in lock: a short run at the
-    core runs' code finds the balance code, which the ring core runs miss by several LSB, and the
-    held run proper sits there for 20 cycles before the phase step."""
+    core runs' code finds the code where the sampler flips, which the ring core runs miss by
+    several LSB, and the held run proper sits there for 20 cycles before the phase step.
+
+    Where the sampler's flip can't be measured, the held run sits at zero correction instead,
+    prints what it measured there, and locked and the comparisons with the model are left out.
+    """
     from grove_edge import model
 
-    params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
+    try:
+        strength, flip = measured_terms(setup, band, fine)
+    except (RuntimeError, ValueError) as error:
+        report_line(f"no injection strength or sampler flip: {error}")
+        strength, flip = None, None
     w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
     located = measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
-    balance = balance_code(fine, located.ps, params.fine_gain)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
-    report_line(f"held ring at fine {fine}: mean correction {mean_ps:+.1f} ps, so the held run proper sits at fine {balance}")
+    offset_ps = flip.offset_ps if flip is not None else 0.0
+    balance = balance_code(fine, located.ps, fine_gain_of(measured, band), offset_ps)
+    report_line(f"held ring at fine {fine}: mean correction {mean_ps:+.1f} ps, so the held run proper sits at "
+                f"fine {balance}, where the correction is about the sampler's flip at {offset_ps:+.1f} ps")
+
+    w, edges, folder = held_deck_run(setup, band, balance, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
+    result, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+    result["held_fine_code"] = balance
+    if flip is None:
+        result["held_in_lock"] = 0
+        return result, None
 
     # The model takes the ring's frequency as the whole deck shows it, which the core runs miss.
+    params = model_params(setup, measured, band, strength, flip)
     deck_hz = N / (1 / F_REF - mean_ps * 1e-12)
     scale = deck_hz / model.ring_frequency(params, band, fine)
     params = dataclasses.replace(params, band_hz=np.asarray(params.band_hz) * scale)
     report_line(f"model's bands scaled by {scale:.5f} to the whole deck's ring")
-    w, edges, folder = held_deck_run(setup, band, balance, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
-    result, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
-    result["held_fine_code"] = balance
     result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, balance,
                                                         HELD_STEP_EDGE, folder / "model", held=True)
     return result, params
@@ -571,6 +595,8 @@ def main(argv=None):
         result = whole_loop(setup, band, fine, measured, preset, args.stop, args.plot)
     else:
         result, params = held_run(setup, band, fine, measured)
+        if params is None:
+            raise SystemExit(print_result(band, fine, preset, result, started) or 1)
         report_line("spur_dbc, power_mw, min_pulse_pct, residual_ps and step_agreement_pct from the held "
                     "run on transistors; lock_us and fstep_agreement_pct from the behavioural settling run")
         balance = result["held_fine_code"]
@@ -580,13 +606,17 @@ def main(argv=None):
         result["locked"] = int(result["settling_locked"] and result["held_in_lock"]
                                and result["held_count_ok"] and result["held_sign_ok"])
 
+    print_result(band, fine, preset, result, started)
+    return 0
+
+
+def print_result(band, fine, preset, result, started):
     print(f"band_code = {band}")
     print(f"fine_code = {fine}")
     print(f"fine_preset = {preset}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
-    return 0
 
 
 def child_cpu():

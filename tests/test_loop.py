@@ -58,3 +58,9 @@ def test_balance_code_rejects_short_or_garbled_records():
         loop.balance_code(40, [10.0] * 7 + [float("nan")], -0.001)
     with pytest.raises(ValueError):
         loop.balance_code(40, [10.0] * 8, 0.001)
+
+
+def test_balance_code_sits_where_the_sampler_flips():
+    # a sampler that flips at +20 ps of correction holds the ring 2 LSB fast of zero correction
+    assert loop.balance_code(40, [0.0] * 8, -0.001, offset_ps=20.0) == 38
+    assert loop.balance_code(40, [0.0] * 8, -0.001, offset_ps=-20.0) == 42

@@ -381,18 +381,92 @@ only through the ring's mean gain over the cycle, which adds in amplitude. The b
 .noise up to the ring frequency at each bias point and folds down only what is there. At ss_hot
 the jitter went from 6.12 to 5.71 ps with the same block runs.
 
-**Terms not measured by the bench.** The injection strength (1.0, the injected edge resets the
-ring's phase) and the sampler offset (5 ps, its budget) are stated values that go into the
-model, and the bench prints sampler_offset_ps as that stated value. edge_gen, the gate's
-injection branch and out_buffer are carried at their budget of 0.6 ps, and the reference at its
--150 dBc/Hz floor. The fine-code dither is taken from the model's locked run: half of each
-correction is the mean error over its reference cycle, and its spread was 1.9 to 2.0 ps rms.
+**Injection strength and sampler offset stated, not measured.** The model first took an
+injection strength of 1.0 and a sampler offset of 5 ps, the plan's budget, and printed that
+offset as if measured. The bench now measures both at its corner in short decks of the top cell
+(grove_edge/injection.py), with the band and fine code held, N = 8 so that a reference cycle is
+eight ring periods, and the reference through a kit buffer. After a hand-over each reference
+edge is placed at a chosen offset from the ring's own P1 fall, which a quadratic fit through the
+free falls of the cycle before predicts. The same fit, set against the free falls after the
+injection, gives the phase that the injection moved the ring by. Those phases lie on a line in
+the offset, and its slope is the injection strength. The error of an injection as the model
+counts it is the phase that it would move at full strength, and EARLY is read after each
+injection once the latch clock has fired. A first deck sweeps the error by about 60 and 20 ps
+either way from the target period, and later decks are aimed from what it measured, inside the
+bracket of the flip of EARLY until that is 10 ps wide or less, or out past both ends of the
+errors tried where EARLY was the same at all of them.
+The model then takes the strength, the offset and the sign. With tests/faults/sampler_swap.patch
+applied to a copy (the latch pair crossed), the same decks at tt read EARLY = 1 when the ring ran
+slower than -0.53 ps, the model closed with that sign never raised LOCK within 30 us at N = 8, 9
+or 10, and the bench printed lock_us = inf, which signoff takes as no value, so row lock_time
+fails (signoff sim at tt, schematic, 745.7 CPU s).
 
-**CPU time.** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold in the last
-runs, on a machine shared with seven other simulations, against 300 s in the plan (273 to 366 s
-in earlier runs under less load). The two ISF transients at a 5 ps step take 155 to 235 s of it,
-the .noise at 16 bias points 45 to 150 s and the model about 25 s. Its `minutes` of 30 allow a
-machine three times slower than the slowest of these.
+| Corner | Strength | Offset (ps) | Flip between (ps) | EARLY = 1 when | jitter_ps | lock_us | track_bw_mhz | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.143 | -0.53 | -5.37 and +4.31 | ring fast | 6.569 | 12.97 | 0.4365 | 742.5 |
+| ss_hot | 0.992 | +42.52 | +39.70 and +45.34 | ring fast | not run | not run | not run | not run |
+| ff_cold | 1.433 | +17.50 | +14.01 and +20.99 | ring fast | not printed | inf (N = 8) | not printed | 981.8 |
+
+All figures are from `signoff sim signoff/grove_edge.toml model` on the schematic, jitter being an
+estimate from device noise. The tt run placed its first deck from the settled core period with a
+sweep of 80 and 25 ps and ran .noise without the node shunts (both described below). The ss_hot
+figures are from a run of that same code that stopped in .noise (below), so it printed no model
+figures. The ss_hot run of the present code stopped in its second injection deck: its first deck met
+errors from about -75 to +14 ps with EARLY 0 at each, the second stepped out past both ends, and at
+about -110 ps and beyond (the reference about 200 ps ahead of the ring's own edge) INJ rose just
+before the window opened, twice, so the bench failed (open). The outward step needs to stay within
+the window's capture. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8,
+also with the strength set to 1 and the offset to 0, so that miss does not come from the measured
+terms; the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one
+at tt and ff_cold: the unstarved injected edge moves the ring's later falls 14 % (tt) and 43 %
+(ff_cold) further than the error that it met, with 0.3 and 3.7 ps rms about the line, so a residual
+error changes sign from one reference cycle to the next. The offset is known to within its bracket
+of 7 to 10 ps. At ss_hot and ff_cold the sampler balances the model's loop with the ring fast by 43
+and 18 ps a reference cycle, where the injection still moves it. edge_gen, the gate's injection
+branch and out_buffer are still carried at their budget of 0.6 ps, and the reference at its -150
+dBc/Hz floor. The phase-noise expression takes a full reset at each injection, whatever the measured
+strength. The fine-code dither is taken from the model's locked run: half of each correction is the
+mean error over its reference cycle.
+
+**Settling fit found no time constant.** With the present band plan the free runs of the ring
+core still creep at the end of their 14 or 20 ns, by 0.15 % at band 63 and about 1 % at band 0 (tt),
+with no settling in sight, and the fit of P_inf - A exp(-t / tau) returned a time constant of
+tens of microseconds, so the bench stopped at tt before any figure. At band 0 a 60 ns run did
+settle (566.1 MHz against 583.8 MHz from the last quarter of a 20 ns run), but cost about 50 CPU
+seconds. A run whose fit fails and whose period crept by less than 3 % now gives the mean of its
+last quarter and says so. The held code's period (1015.9 ps at band 13, fine 109 at tt, from the
+ISF reference run) is taken the same way.
+
+**First injection deck aimed from the settled core run.** The top cell with injection ran 1 to
+1.4 % faster than the ISF reference run at the same codes at tt (1002 to 1007 ps against
+1015.9 ps) and 1.7 to 2.5 % faster at ff_cold (1001 to 1009 ps against 1026.5 ps), still
+creeping upwards over the deck. The first deck, placed from the settled period, met errors up to
++145 ps at tt, and at ff_cold its first ordinary edge came about 280 ps after the ring's own,
+the window timed out and REF_LOST rose, which stopped the bench. The short runs that chose the
+fine code put it at the target period, 0.1 to 0.9 % from the top cell's, so the
+first deck is now placed from 1 ns and sweeps 60 and 20 ps either way.
+
+**Noise operating point hung at ss_hot.** In the first model bench run at ss_hot with the
+present band plan (band 20), the .noise operating point at the tenth of the sixteen bias points,
+with P1 held near mid-supply, failed gmin and source stepping, and ngspice's transient op then
+ran for over ten minutes before the run was stopped. With the ring nodes held, the divider's
+dynamic nodes and the latches of the window and sampler have little but leakage to settle on.
+The noise deck now sets rshunt=1e9, a 1 GOhm shunt from every node to ground, and gmin stepping
+then finds that point in seconds. At tt the ring's jitter estimate moved from 6.223 to 6.218 ps
+with the same ISF run, and the sixteen points took 27 CPU s instead of 81.
+
+**CPU time (open).** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold before
+it measured the injection, against 300 s in the plan. With the injection decks it took 742.5 CPU s
+at tt (signoff sim, on a machine running eight other simulations): block runs 128 s, the ISF
+session 377 s, two injection decks 127 s, then .noise at 16 bias points and the model. The fine
+code now comes from two runs at the ends of the fine range instead of three. Two cuts that
+would have saved more moved the jitter estimate and were not taken. With the ISF transients at
+a 10 ps step (T/100) the session took 229 s instead of 318 s, but single ISF points moved by up
+to 11 % and the ring's jitter came out at 5.82 ps against 6.22 ps. With .noise at 12 bias points
+instead of 16 it took 50 s instead of 81 s and gave 6.50 ps. The ISF already uses 21 kicks, near
+the low end of the 20 to 50 that a transient needs. At ff_cold the bench took 981.8 CPU s (block runs
+219 s, ISF 435 s, three injection decks 272 s, .noise with the shunts 47 s), so its `minutes`
+of 30 allow a machine only 1.8 times slower than this one there.
 
 ## Sampler, injection branch and edge_gen
 
