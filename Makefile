@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 RTL := rtl/grove_edge_logic.sv rtl/sequencer.sv rtl/track_filter.sv rtl/lock_monitor.sv rtl/register_port.sv rtl/div_monitor.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv models tables rtl loop behavioural crossings test clean
+.PHONY: all venv models tables rtl loop lock-plots behavioural crossings test clean
 
 all: loop
 
@@ -30,6 +30,13 @@ build/rtl/grove_edge_logic.vvp: $(RTL)
 # the transistor loop at tt, with its lock plot
 loop: models
 	$(PYTHON) -m grove_edge.loop --whole --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
+
+# lock transients of the loop bench's settling runs at each corner, from a signoff run's folders
+RUNS ?= build/signoff/grove_edge/spec/loop
+lock-plots: venv
+	for corner in tt ss_hot ff_cold; do \
+	  $(PYTHON) -m grove_edge.loop --corner $$corner --replot $(RUNS)/$$corner/settling --plot doc/plots/settling_$$corner.png; \
+	done
 
 # each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md
 crossings: models

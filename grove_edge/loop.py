@@ -563,10 +563,20 @@ def settling_run(setup, band, fine, preset, params, plot):
     if fstep is not None:
         result["fstep_agreement_pct"] = fstep
     if plot:
-        from grove_edge import plots
-        code = fine_code(w, vdd)[np.searchsorted(t, corrections.time) - 1]
-        plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), plot)
+        settling_plot(folder, vdd, plot)
     return result
+
+
+def settling_plot(folder, vdd, path):
+    """Fine code and corrections of a settling run's waves in folder, with LOCK shaded."""
+    from grove_edge import behavioural, plots
+
+    raw = waves.read_wrdata(Path(folder) / "loop.txt", behavioural.SAVED)
+    t = raw["time"]
+    corrections = measure.corrections(t, raw["v(inj)"], raw["v(p1)"], raw["v(sel)"], vdd, N, 1 / F_REF)
+    index = np.searchsorted(t, corrections.time) - 1
+    lock = (raw["v(lock)"][index] > vdd / 2).astype(int)
+    plots.lock_plot(corrections.time * 1e6, fine_code(raw, vdd)[index], corrections.ps, lock, path)
 
 
 def main(argv=None):
@@ -575,11 +585,16 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--plot", help="PNG of the fine code and corrections")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop with the logic")
+    parser.add_argument("--replot", help="plot the settling run kept in this folder and stop")
     parser.add_argument("--stop", type=float, default=LOOP_STOP, help="whole loop run length in s")
     parser.add_argument("--fast-lsb", type=int, default=PRESET_FAST_LSB,
                         help="preset this many fine LSB fast of the 1.0 GHz code (the bench's own is 8)")
     args = parser.parse_args(argv)
 
+    if args.replot:
+        corner = spice.CORNERS[args.corner or "tt"]
+        settling_plot(args.replot, corner[1], args.plot)
+        return 0
     if args.corner:
         os.environ.setdefault("SIGNOFF_CORNER", args.corner)
     setup = blocks.setup(args.dir or ROOT / "build" / "loop" / os.environ.get("SIGNOFF_CORNER", "tt"))

@@ -878,3 +878,41 @@ stop_cycles = 1, min_pulse_pct = 48.13 % and freq_dev_pct = 0.9734 % in both. Th
 takes about 205 s and the deck about 265 s, of which the two free spans of 100 cycles after the
 reference stops are 210 ns of 343 ns. Those spans are the least that shows the settled periodic
 state that stands for the blocks not simulated. Its minutes are now 45, as for the hand-over.
+
+## Loop bench in two runs
+
+**Whole loop over 30 CPU minutes a corner.** With the sampler, logic and band plan of this
+version the whole transistor loop at tt (2.2 us, logic in d_cosim) took 3012 CPU seconds in
+`signoff sim signoff/grove_edge.toml loop --corner tt`, on a machine running about eight other
+simulations, against 1739 in the first loop's clean-clone CI. The specification lets two runs
+serve where the loop takes over 30 minutes a corner, so the bench now runs a behavioural
+settling run fitted to the corner and a run of the whole analog deck on transistors started in
+lock. `make loop` keeps the whole loop at tt. The two runs took 1141 to 1163 CPU seconds at tt in
+the same conditions, most of it in the ring core runs of the code search.
+
+**Last reference edge not drawn.** The whole loop's reference was drawn only up to its stop, and a
+PWL edge is drawn only with a point after it, so the last window waited for an INJ that never
+came. CLK_OUT's last cycle stretched to 1.78 ns and the mean frequency over the last 200 ns read
+-3953 ppm, which made that tt run read as not locked. Cut at the last drawn edge the same run
+gave locked 1, -34.9 dBc, 1.84 mW and +9.7 ps of residual. The reference is now drawn two
+periods past the stop in every deck.
+
+**Ring core codes miss the whole deck's balance.** At the code from the ring core runs the whole
+analog deck with the codes held corrected by +59 ps a cycle at tt, +22 ps at ss_hot and +112 ps
+at ff_cold (held loop runs), 6, 2 and 12 fine LSB fast. A held run there is not in lock, so the
+bench first runs 14 cycles at that code and moves the code by the mean correction, then holds
+the code where the correction is about the sampler's measured flip.
+
+**Behavioural ring off its fit.** The development deck's ring was taken to run at 1.0 GHz at
+fine 64 with 100.9 uA, but its free run at tt gave 1.0166 GHz at fine 23 with 97.63 uA, about
+0.9 % fast, and the settling run then locked 10 codes away from the model. Its nodes slew over
+the supply, so the stage current also scales with VDD, and even so the ring ran +0.60 % off its
+fit at ss_hot and -0.53 % at ff_cold. The settling run now times a free run of 240 ns first and
+scales the stage current from it, and fails if the ring is still 0.2 % off.
+
+**Frequency step during acquisition.** The whole loop steps the frequency at edge 60, while the
+code is still acquiring, so that lock can be held for the last microsecond within 2.2 us. In
+the fitted settling run the model then settled in 0 ns, because the averaged code never left
+its final band, and the comparison had no answer. The settling run is cheap, so its frequency
+step now comes after lock (edge 130) and the run goes on to 3.8 us. At tt the code then settled
+1000 ns after the step in the settling run and 955 ns in the model (4.7 %).
