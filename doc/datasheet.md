@@ -84,6 +84,25 @@ Note that the band never steps while locked, because a band step measured by the
 only to about 5 fine LSB. The held code must therefore cover the drift of temperature and supply
 (see Open items).
 
+## Integration
+
+- Supplies: VDDA feeds the analog blocks and VDDD the kit buffers between the logic and the
+  analog cell. Both are 1.8 V ±5 %. The analog blocks draw about 1.8 to 2.0 mW in lock (see
+  Results).
+- Reference: 100 MHz, CMOS levels, driven into REF_IN by a kit buffer or an equal driver. The
+  ring takes the reference's rising edge, and CLK50 toggles on its falling edge.
+- Load: CLK_OUT is sized for the clock pins of the 2:1 serializer (two sky130_fd_sc_hd__dfxtp_1,
+  two sky130_fd_sc_hd__dlxtp_1 and one sky130_fd_sc_hd__mux2_1 select) and 30 fF of wire. A
+  larger load needs a further buffer stage.
+- Logic: grove_edge_logic runs on CLK50 from the analog cell and is reset by rst_n. Its outputs
+  must reach the analog cell's code and control inputs directly, without retiming, because the
+  tracking filter's latency is part of its limit cycle.
+- Start-up: from reset the loop locks within 20 us (model, worst of N = 8, 9 and 10). The bias
+  needs up to about 1.1 us after BIAS_EN, which the BIAS state waits (55 CLK50 cycles).
+- Temperature: the band is found once at start-up and never steps in lock. A held code drifts
+  by 6.1 to 11.3 % over -40 to 125 C and 1.71 to 1.89 V (bands bench), more than the 7-bit fine
+  code can follow at every corner (see Open items).
+
 ## Registers
 
 The logic holds its settings in a small register block behind a four-wire serial port (SCK, CS_N,

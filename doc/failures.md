@@ -916,3 +916,12 @@ the fitted settling run the model then settled in 0 ns, because the averaged cod
 its final band, and the comparison had no answer. The settling run is cheap, so its frequency
 step now comes after lock (edge 130) and the run goes on to 3.8 us. At tt the code then settled
 1000 ns after the step in the settling run and 955 ns in the model (4.7 %).
+
+**Compensated bias taken out again (open).** The bias of a gate voltage over a resistor with a
+supply feed and a filtered output mirror ("Attempt 3" above) held the drift to 6.2 to 11.3 % and
+the jitter estimate to 3.7 ps at tt, but in the clean-clone CI run the ring core at ff_cold, band
+18, started with NBIAS at 0.895 V against 0.674 V at band 20 and ran at 1.578 GHz with VSP pulled
+to ground, a second operating point of the bias that the bands bench's single operating point
+had not met. The band search then stopped on a band that ran faster than the one above it. The
+beta multiplier is back until the new bias has a start-up that rules that state out, so the
+drift and the jitter at tt and ff_cold are missed again.
