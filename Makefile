@@ -40,7 +40,7 @@ lock-plots: venv
 
 # each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md
 crossings: models
-	$(PYTHON) -m grove_edge.crossings
+	$(PYTHON) -m grove_edge.crossings --jobs 4
 
 # the whole analog deck with the codes held around balance, outside CI (CORNER=tt by default)
 .PHONY: window-run

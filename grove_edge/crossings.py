@@ -5,6 +5,8 @@ misses too. The corners are spice.CROSSINGS: slow and cold, fast and hot at low 
 passives against the transistors.
 """
 import argparse
+import math
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -84,20 +86,27 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--corners", default=",".join(spice.CROSSINGS))
     parser.add_argument("--benches", default=",".join(name for name, _, _ in BENCHES))
+    parser.add_argument("--jobs", type=int, default=1, help="benches run at once, one thread each")
     args = parser.parse_args(argv)
 
     chosen = args.benches.split(",")
-    results = []
+    runs = []
     for corner in args.corners.split(","):
         if corner not in spice.CROSSINGS:
             raise SystemExit(f"{corner} is not a crossing")
-        for bench, module, blocks in BENCHES:
-            if bench not in chosen:
-                continue
-            folder = ROOT / "build" / "crossings" / corner / bench
-            figures, cpu, status = run(bench, module, corner, folder)
-            print(f"# {corner} {bench}: exit {status}, {cpu:.0f} CPU s, {figures}", flush=True)
-            results.append((corner, bench, blocks, figures, cpu, status))
+        runs += [(corner, bench, module, blocks) for bench, module, blocks in BENCHES if bench in chosen]
+
+    def one(item):
+        corner, bench, module, blocks = item
+        figures, cpu, status = run(bench, module, corner, ROOT / "build" / "crossings" / corner / bench)
+        # Children's CPU time is the whole process's, so with runs side by side only the bench's
+        # own figure counts.
+        cpu = figures.get("cpu_s", cpu if args.jobs == 1 else math.nan)
+        print(f"# {corner} {bench}: exit {status}, {cpu:.0f} CPU s, {figures}", flush=True)
+        return corner, bench, blocks, figures, cpu, status
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(one, runs))
 
     corners = "\n".join(f"| {name} | {process} | {vdd} | {temp} | {res} | {cap} |"
                         for name, (process, vdd, temp, res, cap) in spice.CROSSINGS.items())
