@@ -485,16 +485,21 @@ def held_run(setup, band, fine, measured):
     """
     from grove_edge import model
 
-    try:
-        strength, flip = measured_terms(setup, band, fine)
-    except (RuntimeError, ValueError) as error:
-        report_line(f"no injection strength or sampler flip: {error}")
-        strength, flip = None, None
     w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
     located = measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
+    gain = fine_gain_of(measured, band)
+
+    # The sampler's flip is measured at zero correction, where the injection decks' sweep stays
+    # inside the window's capture; at the core runs' code it ran up to 12 LSB off and lost edges.
+    zero = balance_code(fine, located.ps, gain)
+    try:
+        strength, flip = measured_terms(setup, band, zero)
+    except (RuntimeError, ValueError) as error:
+        report_line(f"no injection strength or sampler flip: {error}")
+        strength, flip = None, None
     offset_ps = flip.offset_ps if flip is not None else 0.0
-    balance = balance_code(fine, located.ps, fine_gain_of(measured, band), offset_ps)
+    balance = balance_code(fine, located.ps, gain, offset_ps)
     report_line(f"held ring at fine {fine}: mean correction {mean_ps:+.1f} ps, so the held run proper sits at "
                 f"fine {balance}, where the correction is about the sampler's flip at {offset_ps:+.1f} ps")
 
