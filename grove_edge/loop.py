@@ -573,10 +573,16 @@ def settling_run(setup, band, fine, preset, params, plot):
 
 
 def settling_plot(folder, vdd, path):
-    """Fine code and corrections of a settling run's waves in folder, with LOCK shaded."""
+    """Fine code and corrections of a settling run's or a whole loop's waves in folder, with
+    LOCK shaded."""
     from grove_edge import behavioural, plots
 
-    raw = waves.read_wrdata(Path(folder) / "loop.txt", behavioural.SAVED)
+    text = (Path(folder) / "loop.txt").read_text()[:2000]
+    if "v(xge.p1)" in text:
+        raw = waves.read_wrdata(Path(folder) / "loop.txt", WAVES)
+        raw.update({"v(p1)": raw["v(xge.p1)"], "v(inj)": raw["v(xge.inj)"], "v(sel)": raw["v(xge.sel)"]})
+    else:
+        raw = waves.read_wrdata(Path(folder) / "loop.txt", behavioural.SAVED)
     t = raw["time"]
     corrections = measure.corrections(t, raw["v(inj)"], raw["v(p1)"], raw["v(sel)"], vdd, N, 1 / F_REF)
     index = np.searchsorted(t, corrections.time) - 1
@@ -590,7 +596,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder when run outside signoff")
     parser.add_argument("--plot", help="PNG of the fine code and corrections")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop with the logic")
-    parser.add_argument("--replot", help="plot the settling run kept in this folder and stop")
+    parser.add_argument("--replot", help="plot the settling run or whole loop kept in this folder and stop")
     parser.add_argument("--stop", type=float, default=LOOP_STOP, help="whole loop run length in s")
     parser.add_argument("--fast-lsb", type=int, default=PRESET_FAST_LSB,
                         help="preset this many fine LSB fast of the 1.0 GHz code (the bench's own is 8)")
