@@ -26,6 +26,7 @@ FINE_POINTS = 5
 MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
 OUTWARD_PS = 35.0
+MIXED_PS = 5.0  # errors this close to the flip may be decided either way
 # a bracket of the flip this narrow ends the search
 RESOLUTION_PS = 10.0
 # the last ordinary injection is followed by this many ring periods, for its phase after it
@@ -144,9 +145,10 @@ def decisions(t, early, ck, injected, vdd, wait=DECIDE_WAIT):
 def find_flip(error_ps, early):
     """Error at which the decisions change, and on which side EARLY is 1.
 
-    Every decision above the flip must be the same and differ from every one below it, or the
-    sampler is not a sign detector there and a ValueError is raised; so is a sweep that never
-    crosses the flip.
+    Every decision above the flip must be the same and differ from every one below it, except
+    within MIXED_PS of the flip, where noise in the latch may leave either decision; the flip is
+    then the middle of that mixed span. Wider mixing means the sampler is not a sign detector
+    there, and a ValueError is raised; so is a sweep that never crosses the flip.
     """
     error = np.asarray(error_ps, dtype=float)
     early = np.asarray(early)
@@ -160,8 +162,11 @@ def find_flip(error_ps, early):
     if changes.size == 0:
         raise ValueError(f"EARLY is {int(early[0])} at every error from {error[0]:.1f} to {error[-1]:.1f} ps")
     if changes.size > 1:
-        pairs = ", ".join(f"{e:.1f}:{d}" for e, d in zip(error, early))
-        raise ValueError(f"EARLY changes more than once along the errors ({pairs} ps:EARLY)")
+        low, high = error[changes[0] + 1], error[changes[-1]]
+        if high - low > MIXED_PS or early[0] == early[-1]:
+            pairs = ", ".join(f"{e:.1f}:{d}" for e, d in zip(error, early))
+            raise ValueError(f"EARLY changes more than once along the errors ({pairs} ps:EARLY)")
+        return Flip(float((low + high) / 2), 1 if early[-1] == 1 else -1, float(low), float(high))
     below, above = error[changes[0]], error[changes[0] + 1]
     return Flip(float((below + above) / 2), 1 if early[-1] == 1 else -1, float(below), float(above))
 

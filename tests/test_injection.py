@@ -186,3 +186,15 @@ def test_measure_fails_when_the_sampler_never_flips(monkeypatch):
 
 def test_outward_targets_step_past_both_ends():
     assert injection.outward_targets([-9.0, 99.0], points=5, step=35) == pytest.approx([134, -44, 169, -79, 204])
+
+
+def test_flip_inside_a_narrow_mixed_span():
+    errors = [-33.6, -17.0, 1.1, 2.5, 3.2, 14.3]
+    flip = injection.find_flip(errors, [0, 0, 1, 0, 1, 1])
+    assert flip.offset_ps == pytest.approx(1.8)
+    assert flip.polarity == 1
+    flip = injection.find_flip(errors, [1, 1, 0, 1, 0, 0])
+    assert flip.offset_ps == pytest.approx(1.8)
+    assert flip.polarity == -1
+    with pytest.raises(ValueError):
+        injection.find_flip([-20.0, -3.0, 3.0, 20.0], [0, 1, 0, 1])

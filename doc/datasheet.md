@@ -181,4 +181,33 @@ in lock is compared with a code that would follow exactly, and the bandwidth is 
 that gain falls to −3 dB, interpolated between 0.1 and 2 MHz. The run-length test is off during
 the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half a period.
 
-RESULTS_PLACEHOLDER
+## Results
+
+RESULTS_TABLES
+
+## Plots
+
+The tuning curves of the bands bench at tt (schematic):
+
+![Tuning curves](plots/bands.png)
+
+The whole transistor loop at tt with the logic in d_cosim (`make loop`, schematic). The code
+starts 8 LSB fast with a 60 ps phase error, meets the 0.5 % frequency step at 0.6 us while still
+acquiring, and the 100 ps phase step at 1.7 us in lock:
+
+![Lock transient at tt, transistors](plots/lock_tt.png)
+
+The settling runs of the loop bench at each corner, with the behavioural ring fitted to that
+corner (LOCK shaded). Each meets the 0.5 % frequency step after lock, at 1.3 us:
+
+![Settling run at tt](plots/settling_tt.png)
+![Settling run at ss_hot](plots/settling_ss_hot.png)
+![Settling run at ff_cold](plots/settling_ff_cold.png)
+
+Phase noise by source at ss_hot, an estimate from device noise (model bench, schematic):
+
+![Phase noise by source](plots/phase_noise.png)
+
+## Open items
+
+OPEN_ITEMS
