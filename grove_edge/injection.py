@@ -27,6 +27,7 @@ MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
 OUTWARD_PS = 35.0
 MIXED_PS = 5.0  # errors this close to the flip may be decided either way
+SIGN_RANGE_PS = 80.0  # decisions beyond this error are left out of the flip
 # a bracket of the flip this narrow ends the search
 RESOLUTION_PS = 10.0
 # the last ordinary injection is followed by this many ring periods, for its phase after it
@@ -156,6 +157,12 @@ def find_flip(error_ps, early):
         raise ValueError("garbled decisions")
     if not np.all((early == 0) | (early == 1)):
         raise ValueError("decisions must be 0 or 1")
+    # Decisions far out on the slow side are not the sampler's sign: at tt a ring 100 ps slow
+    # read EARLY = 1, while the flip lies within a few tens of picoseconds of zero.
+    near = np.abs(error) <= SIGN_RANGE_PS
+    error, early = error[near], early[near]
+    if error.size < 2:
+        raise ValueError(f"fewer than two decisions within {SIGN_RANGE_PS:g} ps")
     order = np.argsort(error)
     error, early = error[order], early[order]
     changes = np.flatnonzero(early[1:] != early[:-1])

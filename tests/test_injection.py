@@ -198,3 +198,11 @@ def test_flip_inside_a_narrow_mixed_span():
     assert flip.polarity == -1
     with pytest.raises(ValueError):
         injection.find_flip([-20.0, -3.0, 3.0, 20.0], [0, 1, 0, 1])
+
+
+def test_flip_leaves_out_decisions_beyond_the_sign_range():
+    flip = injection.find_flip([-99.7, -80.2, -30.0, -4.4, 3.7], [1, 0, 0, 1, 1])
+    assert flip.polarity == 1
+    assert -30.0 < flip.offset_ps < -4.4
+    with pytest.raises(ValueError):
+        injection.find_flip([-120.0, 95.0, 10.0], [0, 1, 1])

@@ -925,3 +925,16 @@ to ground, a second operating point of the bias that the bands bench's single op
 had not met. The band search then stopped on a band that ran faster than the one above it. The
 beta multiplier is back until the new bias has a start-up that rules that state out, so the
 drift and the jitter at tt and ff_cold are missed again.
+
+**Short injected cycle in lock (open).** The shortest CLK_OUT pulse in lock is the injected
+cycle's, while every free cycle is within a point of 50 %: in the held loop runs of the clean-clone
+CI run the shortest pulse was 42.8 % at tt, 46.3 % at ss_hot and 40.6 % at ff_cold, against
+45 %. Three changes have been tried on it. The out_buffer's first stage trips at P1's own
+mid-swing ("CLK_OUT high 40 % of a cycle"), which brought the free cycles from 40 to 50 % but
+left the injected one short. The INJ pull-down at half its width ("A weaker injected pull-down
+did not move the injected fall enough") moved the injected P1 fall by only a few picoseconds and
+brought back the carried phase. Trims of the sampler's shadow ("First two lightenings of S2",
+"Injected P1 fall still late at balance") move the code at which the loop sits, and the
+injected fall still lands 20 to 47 ps from the ring's own at the flips at tt and ff_cold. A fall
+that lands on the ring's own edge needs an injected edge that drives stage 2 no sooner than the
+ring's own does, which none of these change.
