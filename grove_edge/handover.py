@@ -74,7 +74,7 @@ def top_deck(setup, band, fine, title, reference, inj_en, loss_clr, stop, waves_
 .include {ROOT / 'circuits' / 'grove_edge.sp'}
 .include {setup.kit}
 .param vdd={vdd}
-.option method=trap klu noopiter
+.option method=trap klu noopiter rshunt=1e9
 
 * supplies: analog blocks, and the kit cells of the logic interface
 vdda vdda 0 {vdd}

@@ -27,7 +27,7 @@ MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
 OUTWARD_PS = 35.0
 MIXED_PS = 5.0  # errors this close to the flip may be decided either way
-SIGN_RANGE_PS = 80.0  # decisions beyond this error are left out of the flip
+SIGN_RANGE_PS = 90.0  # decisions beyond this error are left out of the flip
 # a bracket of the flip this narrow ends the search
 RESOLUTION_PS = 10.0
 # the last ordinary injection is followed by this many ring periods, for its phase after it

@@ -27,9 +27,11 @@ each corner.
 ## Results
 
 Every row of the specification, as signoff/grove_edge.limits.toml carries it. All figures come
-from the schematic (nothing is drawn yet) and from `signoff run signoff/grove_edge.toml` in
-.ci/run on a clean clone (RESULTS_RUN), at the corners that each row names; doc/datasheet.md
-gives them corner by corner.
+from the schematic (nothing is drawn yet), at the corners that each row names, from the run
+named in the row: the signoff run of .ci/run on a clean clone, or `signoff sim` runs of the loop
+and model benches where those benches changed after that run. doc/datasheet.md gives them corner
+by corner. A corner that a row does not name had no figure (its run stopped or was not made);
+signoff/pending says why.
 
 RESULTS_TABLE
 
@@ -50,7 +52,11 @@ injection strength and the sampler's flip on short decks of the top cell, and th
 
 locked is 1 only when the settling run holds lock over its last microsecond and the held run is
 in lock, counts right and corrects with the right sign. `make loop` still runs the whole
-transistor loop at tt (MAKE_LOOP).
+transistor loop at tt. Its last run (`signoff sim` of the bench when it still ran the whole
+loop, before the last trim of the sampler's shadow) locked at 0.85 us and held lock to the end
+of its 2.2 us, with -34.9 dBc of spur, 1.84 mW and +9.7 ps of residual, read with its final
+cycle cut where the reference was not drawn to the end (doc/failures.md, "Last reference edge not
+drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run.
 
 ## Set-up
 

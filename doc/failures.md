@@ -942,8 +942,8 @@ ring's own does, which none of these change.
 **Sampler wrong far on the slow side (open).** In the model bench's injection decks at tt the
 sampler read EARLY = 1 (ring fast) for a ring 99.7 ps slow, while it read 0 at 80.2 ps slow and
 flipped between -4.4 ps and 3.7 ps (`signoff sim signoff/grove_edge.toml model --corner tt`,
-schematic), so the flip search stopped. The flip is now judged on decisions within 80 ps of
-zero error. A loop that starts more than about 80 ps slow could be pushed the wrong way; the
+schematic), so the flip search stopped. The flip is now judged on decisions within 90 ps of
+zero error. A loop that starts more than about 90 ps slow could be pushed the wrong way; the
 loop bench's presets start fast, and this case is not run.
 
 **Mixed decisions at the flip.** At ff_cold the injection decks read 0, 1, 0 and 1 at errors of
