@@ -271,7 +271,7 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
 .include {cells}
 .include {setup.kit}
 {temperature(temp)}.param vdd={vdd:g}
-.option method=trap klu{options}
+.option method=trap klu rshunt=1e9{options}
 .ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}
 
 * supplies

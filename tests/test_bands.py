@@ -197,7 +197,7 @@ def test_range_error_runs_again_from_each_start_in_turn(tmp_path):
     period, = bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
     assert period == pytest.approx(1e-9, rel=1e-3)
     assert [option_line(deck) for deck in bench.decks] == [
-        ".option method=trap klu noopiter", ".option method=trap klu", ".option method=trap klu noopiter gminsteps=0"]
+        ".option method=trap klu rshunt=1e9 noopiter", ".option method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e9 noopiter gminsteps=0"]
 
 
 def test_range_error_from_every_start_fails(tmp_path):

@@ -33,7 +33,36 @@ and model benches where those benches changed after that run. doc/datasheet.md g
 by corner. A corner that a row does not name had no figure (its run stopped or was not made);
 signoff/pending says why.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source | Run | Status |
+|---|---|---|---|---|---|
+| band_low | ≤ 0.76 GHz | 0.539 at tt, 0.544 at ss_hot | schematic | `signoff run` in .ci/run, clean clone | met at tt and ss_hot; ff_cold run timed out (pending) |
+| band_high | ≥ 1.05 GHz | 1.689 at tt, 1.331 at ss_hot | schematic | `signoff run` in .ci/run, clean clone | met at tt and ss_hot; ff_cold run timed out (pending) |
+| band_overlap | ≥ 10 % of band | 33.8 at tt, 48.4 at ss_hot | schematic | `signoff run` in .ci/run, clean clone | met at tt and ss_hot; ff_cold run timed out (pending) |
+| lock_typical | ≥ 1 (tt) | 1 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending) |
+| ref_spur | ≤ -30 dBc | -34.4 at tt, -27.9 at ss_hot, -38.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -34.4 at tt, -27.9 at ss_hot, -38.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | stretch, met at ff_cold only |
+| power | ≤ 14 mW (tt) | 1.84 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| model_agreement | ≤ 20 % of step | 9.7 at tt, 19.4 at ss_hot, 15.6 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| model_agreement_frequency | ≤ 20 % of settling time | 2.6 at tt, 9.9 at ss_hot, 0.55 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| handover_pulse | ≥ 45 % of period | 49.1 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
+| lock_pulse | ≥ 45 % of period | 42.8 at tt, 46.3 at ss_hot, 40.6 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at tt and ff_cold (pending) |
+| refloss_stop | ≤ 2 reference cycles | 1 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
+| refloss_pulse | ≥ 45 % of period | 48.1 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
+| refloss_frequency | ≤ 2 % | 0.97 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
+| duty_cycle | 45 to 55 % | 50.08 at tt, 50.69 at ss_hot, 49.83 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 46.91 to 51.53 % over the samples | schematic | `signoff run` in .ci/run, clean clone | met |
+| jitter | ≤ 6 ps rms (estimate) | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed: no figure at ss_hot (pending) |
+| jitter_stretch | ≤ 4 ps rms (stretch) | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | stretch |
+| lock_time | ≤ 20 us | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed: no figure at ss_hot (pending) |
+| track_bandwidth | ≤ 1.0 MHz | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed: no figure at ss_hot (pending) |
+| logic_bench | ≤ 0 failed cases | 1 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | missed, temperature_ramp (pending) |
+| logic_cases | ≥ 6 cases | 19 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
+| logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
+| flow_routing | ≤ 0 violations | – | – | – | flow script not built |
+| flow_slack_slow | ≥ 0 ns | – | – | – | flow script not built |
+| flow_slack_fast | ≥ 0 ns | – | – | – | flow script not built |
+| logic_power | ≤ 14 mW (stretch) | – | – | – | flow script not built |
 
 The loop bench runs the specification's two runs in place of the whole transistor loop, because
 that loop took 3012 CPU seconds at tt on a loaded machine, over the 30 minutes a corner after

@@ -183,7 +183,44 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-RESULTS_TABLES
+All figures are from the schematic. The loop figures come from the loop bench's two runs
+(`signoff sim signoff/grove_edge.toml loop --corner C`); lock, spur, power, pulse, residual and
+the phase-step comparison are the held run's, on transistors, and lock time and the
+frequency-step comparison are the settling run's, with the behavioural ring fitted to the
+corner. The other figures are from the signoff run of .ci/run on a clean clone, where a figure
+names no other run. A dash marks a run that timed out or stopped; signoff/pending says why.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band for 1.0 GHz, fine code of the ring core runs | 11, 31 | 17, 59 | 8, 36 |
+| Fine code where the held run sits (sampler's flip) | 38 | 57 | 48 |
+| Sampler's flip (injection decks), ps of correction | -6.9 | +36.3 | +1.8 |
+| Injection strength | 1.11 | 0.99 | 1.40 |
+| locked (both runs) | 1 | 0 | 1 |
+| Mean correction in lock, ps | -7.6 | +33.3 | +0.9 |
+| Reference spur, dBc | -34.4 | -27.9 | -38.7 |
+| Analog power in lock, mW | 1.84 | 1.76 | 2.00 |
+| Shortest CLK_OUT pulse in lock, % of period | 42.8 | 46.3 | 40.6 |
+| Phase-step agreement with the model, % of step | 9.7 | 19.4 | 15.6 |
+| Frequency-step agreement with the model, % of settling time | 2.6 | 9.9 | 0.6 |
+| Lowest band, GHz | 0.539 | 0.544 | – |
+| Highest band, GHz | 1.689 | 1.331 | – |
+| Least band overlap, % | 33.8 | 48.4 | – |
+| Fine LSB, % of f | 0.086 | 0.088 | – |
+| Held-code drift over temperature and supply, % | 42.4 | 38.4 | – |
+| Period change, reference held high against low, % | 0.057 | 0.023 | – |
+| Duty cycle into the serializer load, % | 50.08 | 50.69 | 49.83 |
+| Duty cycle, 20 mismatch samples, % | 46.91 to 51.53 | | |
+| Shortest pulse at hand-over (12 phases), % | 49.1 | – | – |
+| Reference cycles to stop injection after a missing edge | 1 | – | – |
+| Shortest pulse around a missing edge, % | 48.1 | – | – |
+| Frequency deviation over 1000 cycles without reference, % | 0.97 | – | – |
+
+The z-domain model (logic bench, model with the RTL in cocotb, no corner) locks from reset in
+12.65 to 12.97 us at N = 8, 9 and 10, holds a limit cycle of ±0.5 LSB and gives a tracking
+bandwidth of 0.72 MHz; its temperature_ramp case loses lock, because the held code drifts beyond
+the fine span. The model bench, which feeds the model with each corner's measured ring, stopped
+at every corner in the signoff run (its sampler-flip search); see Open items.
 
 ## Plots
 
@@ -204,10 +241,25 @@ corner (LOCK shaded). Each meets the 0.5 % frequency step after lock, at 1.3 us:
 ![Settling run at ss_hot](plots/settling_ss_hot.png)
 ![Settling run at ff_cold](plots/settling_ff_cold.png)
 
-Phase noise by source at ss_hot, an estimate from device noise (model bench, schematic):
+Phase noise by source at ss_hot, an estimate from device noise (model bench, schematic, a run
+made before the present band plan; the model bench does not complete with the present one):
 
 ![Phase noise by source](plots/phase_noise.png)
 
 ## Open items
 
-OPEN_ITEMS
+- Held code over temperature and supply (design review R20). The held code drifts 42 % at tt
+  and 38 % at ss_hot over -40 to 125 °C and 1.71 to 1.89 V, against about 3.5 % that half the
+  fine span leaves, so the loop loses lock as the die heats. A compensated bias reached 6 to 11 %
+  but had a second operating point at ff_cold and was taken out again.
+- Sampler at ss_hot (R15). The sampler flips at +36 ps of correction, so the loop sits 3 LSB
+  from the code of least spur: -27.9 dBc and corrections of +33 ps, which miss the spur and lock
+  rows there.
+- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 40.6 to
+  42.8 % at tt and ff_cold against 45 %.
+- Jitter. The random jitter is an estimate from device noise; the bias noise sets it (7.2 ps at
+  tt and 10.9 ps at ff_cold in the model bench's last complete runs, before this version's band
+  plan), and the model bench does not complete at every corner yet.
+- Benches at ss_hot and ff_cold. The handover and loss-of-reference decks and the bands bench at
+  ff_cold spent their whole time-out in ngspice's transient operating point in the signoff run.
+- Layout, the OpenROAD flow and the total power goal are not built.
