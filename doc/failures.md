@@ -949,3 +949,12 @@ loop bench's presets start fast, and this case is not run.
 **Mixed decisions at the flip.** At ff_cold the injection decks read 0, 1, 0 and 1 at errors of
 -17.0, 1.1, 2.5 and 3.2 ps, and the flip search stopped. Within a few picoseconds of the flip
 the latch's decision is noise, so a mixed span of up to 5 ps now gives the flip at its middle.
+
+**Operating point hung at ss_hot and ff_cold.** In the clean-clone CI run the handover and
+loss-of-reference benches at ss_hot and ff_cold, and the bands bench at ff_cold, ran into their
+time-outs of 45 and 35 minutes. Gmin and source stepping failed on the top cell (a singular
+matrix at the window's node tob, which only gate capacitance holds while INJ_EN is low), and
+ngspice's transient operating point then crawled. A 1 GOhm shunt from every node to ground
+(`rshunt=1e9`) gives such nodes a path, and with it the operating point of the handover and
+loss-of-reference decks at ss_hot converged in dynamic gmin stepping (`signoff sim` runs). The
+shunt draws at most about 2 nA a node.
