@@ -57,7 +57,7 @@ test: models rtl
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
-	echo "sign-off CPU time (user, system) of the runs and their simulations:"; times | tail -1; \
+	echo "sign-off CPU time (user, system): the shell, then the runs and their simulations:"; times; \
 	exit $$status
 
 clean:

@@ -35,9 +35,9 @@ signoff/pending says why.
 
 | Row | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| band_low | ≤ 0.76 GHz | 0.539 at tt, 0.544 at ss_hot | schematic | `signoff run` in .ci/run, clean clone | met at tt and ss_hot; ff_cold run timed out (pending) |
-| band_high | ≥ 1.05 GHz | 1.689 at tt, 1.331 at ss_hot | schematic | `signoff run` in .ci/run, clean clone | met at tt and ss_hot; ff_cold run timed out (pending) |
-| band_overlap | ≥ 10 % of band | 33.8 at tt, 48.4 at ss_hot | schematic | `signoff run` in .ci/run, clean clone | met at tt and ss_hot; ff_cold run timed out (pending) |
+| band_low | ≤ 0.76 GHz | 0.539 at tt, 0.544 at ss_hot, 0.558 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt, ss_hot); `signoff sim` (ff_cold, with the node shunt) | met |
+| band_high | ≥ 1.05 GHz | 1.689 at tt, 1.331 at ss_hot, 2.194 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt, ss_hot); `signoff sim` (ff_cold, with the node shunt) | met |
+| band_overlap | ≥ 10 % of band | 33.8 at tt, 48.4 at ss_hot, 18.3 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt, ss_hot); `signoff sim` (ff_cold, with the node shunt) | met |
 | lock_typical | ≥ 1 (tt) | 1 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
 | lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending) |
 | ref_spur | ≤ -30 dBc | -34.4 at tt, -27.9 at ss_hot, -38.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending) |
@@ -45,17 +45,17 @@ signoff/pending says why.
 | power | ≤ 14 mW (tt) | 1.84 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
 | model_agreement | ≤ 20 % of step | 9.7 at tt, 19.4 at ss_hot, 15.6 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
 | model_agreement_frequency | ≤ 20 % of settling time | 2.6 at tt, 9.9 at ss_hot, 0.55 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| handover_pulse | ≥ 45 % of period | 49.1 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
+| handover_pulse | ≥ 45 % of period | 49.1 at tt, 44.8 at ss_hot, 48.4 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | missed at ss_hot (pending) |
 | lock_pulse | ≥ 45 % of period | 42.8 at tt, 46.3 at ss_hot, 40.6 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at tt and ff_cold (pending) |
-| refloss_stop | ≤ 2 reference cycles | 1 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
-| refloss_pulse | ≥ 45 % of period | 48.1 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
-| refloss_frequency | ≤ 2 % | 0.97 at tt | schematic | `signoff run` in .ci/run, clean clone | met at tt; ss_hot and ff_cold runs timed out (pending) |
+| refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | met |
+| refloss_pulse | ≥ 45 % of period | 48.1 at tt, 46.0 at ss_hot, 49.0 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | met |
+| refloss_frequency | ≤ 2 % | 0.97 at tt, 1.76 at ss_hot, 1.12 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | met |
 | duty_cycle | 45 to 55 % | 50.08 at tt, 50.69 at ss_hot, 49.83 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 46.91 to 51.53 % over the samples | schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed: no figure at ss_hot (pending) |
-| jitter_stretch | ≤ 4 ps rms (stretch) | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | stretch |
-| lock_time | ≤ 20 us | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed: no figure at ss_hot (pending) |
-| track_bandwidth | ≤ 1.0 MHz | – | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed: no figure at ss_hot (pending) |
+| jitter | ≤ 6 ps rms (estimate) | 6.57 at tt | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed at tt; no figure at ss_hot (pending) |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 6.57 at tt | model | `signoff sim signoff/grove_edge.toml model --corner C` | stretch |
+| lock_time | ≤ 20 us | 13.07 at tt, inf (N = 8) at ff_cold | model | `signoff sim signoff/grove_edge.toml model --corner C` | met at tt; inf at ff_cold, no figure at ss_hot (pending) |
+| track_bandwidth | ≤ 1.0 MHz | 0.67 at tt | model | `signoff sim signoff/grove_edge.toml model --corner C` | met at tt; no figure at ss_hot (pending) |
 | logic_bench | ≤ 0 failed cases | 1 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | missed, temperature_ramp (pending) |
 | logic_cases | ≥ 6 cases | 19 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
@@ -86,6 +86,12 @@ loop, before the last trim of the sampler's shadow) locked at 0.85 us and held l
 of its 2.2 us, with -34.9 dBc of spur, 1.84 mW and +9.7 ps of residual, read with its final
 cycle cut where the reference was not drawn to the end (doc/failures.md, "Last reference edge not
 drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run.
+
+The rows still missed are in signoff/pending with their reasons: the sampler flips 3 LSB from
+the least spur at ss_hot, which costs lock and spur there; the injected cycle is the short
+pulse in lock (lock_pulse); the window opens late at ss_hot (handover_pulse); the bias noise
+sets the jitter estimate; the held code drifts beyond the fine span over temperature, so the
+logic bench's temperature ramp loses lock; and the model bench stops at ss_hot.
 
 ## Set-up
 

@@ -187,8 +187,11 @@ All figures are from the schematic. The loop figures come from the loop bench's 
 (`signoff sim signoff/grove_edge.toml loop --corner C`); lock, spur, power, pulse, residual and
 the phase-step comparison are the held run's, on transistors, and lock time and the
 frequency-step comparison are the settling run's, with the behavioural ring fitted to the
-corner. The other figures are from the signoff run of .ci/run on a clean clone, where a figure
-names no other run. A dash marks a run that timed out or stopped; signoff/pending says why.
+corner. The bands at ff_cold and the hand-over and loss-of-reference figures at ss_hot and ff_cold are from
+`signoff sim` runs with the node shunt that let their operating points converge, and the jitter,
+lock time and bandwidth from `signoff sim signoff/grove_edge.toml model` at tt and ff_cold. The other
+figures are from the signoff run of .ci/run on a clean clone. A dash marks a run that stopped or
+was not made; signoff/pending says why.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -203,24 +206,28 @@ names no other run. A dash marks a run that timed out or stopped; signoff/pendin
 | Shortest CLK_OUT pulse in lock, % of period | 42.8 | 46.3 | 40.6 |
 | Phase-step agreement with the model, % of step | 9.7 | 19.4 | 15.6 |
 | Frequency-step agreement with the model, % of settling time | 2.6 | 9.9 | 0.6 |
-| Lowest band, GHz | 0.539 | 0.544 | – |
-| Highest band, GHz | 1.689 | 1.331 | – |
-| Least band overlap, % | 33.8 | 48.4 | – |
-| Fine LSB, % of f | 0.086 | 0.088 | – |
-| Held-code drift over temperature and supply, % | 42.4 | 38.4 | – |
-| Period change, reference held high against low, % | 0.057 | 0.023 | – |
+| Lowest band, GHz | 0.539 | 0.544 | 0.558 |
+| Highest band, GHz | 1.689 | 1.331 | 2.194 |
+| Least band overlap, % | 33.8 | 48.4 | 18.3 |
+| Fine LSB, % of f | 0.086 | 0.088 | 0.088 |
+| Held-code drift over temperature and supply, % | 42.4 | 38.4 | 48.3 |
+| Period change, reference held high against low, % | 0.057 | 0.023 | 0.066 |
 | Duty cycle into the serializer load, % | 50.08 | 50.69 | 49.83 |
 | Duty cycle, 20 mismatch samples, % | 46.91 to 51.53 | | |
-| Shortest pulse at hand-over (12 phases), % | 49.1 | – | – |
-| Reference cycles to stop injection after a missing edge | 1 | – | – |
-| Shortest pulse around a missing edge, % | 48.1 | – | – |
-| Frequency deviation over 1000 cycles without reference, % | 0.97 | – | – |
+| Shortest pulse at hand-over (12 phases), % | 49.1 | 44.8 | 48.4 |
+| Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
+| Shortest pulse around a missing edge, % | 48.1 | 46.0 | 49.0 |
+| Frequency deviation over 1000 cycles without reference, % | 0.97 | 1.76 | 1.12 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 6.57 | – | – |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.07 | – | none at N = 8 |
+| Tracking bandwidth (model), MHz | 0.67 | – | – |
 
 The z-domain model (logic bench, model with the RTL in cocotb, no corner) locks from reset in
 12.65 to 12.97 us at N = 8, 9 and 10, holds a limit cycle of ±0.5 LSB and gives a tracking
 bandwidth of 0.72 MHz; its temperature_ramp case loses lock, because the held code drifts beyond
-the fine span. The model bench, which feeds the model with each corner's measured ring, stopped
-at every corner in the signoff run (its sampler-flip search); see Open items.
+the fine span. The model bench, which feeds the model with each corner's measured ring and
+measured injection, gave 13.07 us, 0.67 MHz and a limit cycle of ±0.5 LSB at tt; at ss_hot its
+injection deck at the ring core runs' code loses windows and it stops.
 
 ## Plots
 
@@ -257,9 +264,8 @@ made before the present band plan; the model bench does not complete with the pr
   rows there.
 - Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 40.6 to
   42.8 % at tt and ff_cold against 45 %.
-- Jitter. The random jitter is an estimate from device noise; the bias noise sets it (7.2 ps at
-  tt and 10.9 ps at ff_cold in the model bench's last complete runs, before this version's band
-  plan), and the model bench does not complete at every corner yet.
-- Benches at ss_hot and ff_cold. The handover and loss-of-reference decks and the bands bench at
-  ff_cold spent their whole time-out in ngspice's transient operating point in the signoff run.
+- Jitter. The random jitter is an estimate from device noise, 6.57 ps at tt against 6 ps, and the
+  bias noise sets it. The model bench does not complete at ss_hot yet.
+- Hand-over at ss_hot. The shortest pulse when injection starts is 44.8 % there, because the
+  window opens late at ss_hot.
 - Layout, the OpenROAD flow and the total power goal are not built.
