@@ -31,7 +31,12 @@ from the schematic (nothing is drawn yet), at the corners that each row names, f
 named in the row: the signoff run of .ci/run on a clean clone, or `signoff sim` runs of the loop
 and model benches where those benches changed after that run. doc/datasheet.md gives them corner
 by corner. A corner that a row does not name had no figure (its run stopped or was not made);
-signoff/pending says why.
+signoff/pending says why. That clean-clone run, on the commit before the node shunt and the
+present pending list, ended SIGNOFF FAIL: four bench runs had sat in their operating point until
+their time-outs, the model bench stopped at every corner in its sampler-flip search, and some
+failing rows were not yet listed. The shunt, the flip search and the list follow from it, and
+the runs named in the table were made afterwards; .ci/run has not been run again on a clean clone
+of this version.
 
 | Row | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
