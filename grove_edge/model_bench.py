@@ -74,13 +74,13 @@ def core_deck(setup, band, fine, enabled=False):
 def run_deck(setup, name, text, may_fail=()):
     deck = setup.folder / f"{name}.sp"
     deck.write_text(text)
-    return spice.run(deck, setup.folder, timeout=3 * 3600, may_fail=may_fail)
+    return spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT, may_fail=may_fail)
 
 
 # free-running frequencies
 
-def frequency_session(setup, name, points):
-    """Settled free-running frequency of each point, in one ngspice session.
+def frequency_run(setup, name, points):
+    """Settled free-running frequency of each point, in one ngspice run.
 
     points: dicts with band, fine, run (s after the release) and optionally vdd or temp.
     Returns the frequencies in Hz, 0 where the ring did not run.
@@ -158,7 +158,7 @@ def measure_blocks(setup):
     corner_temp = spice.CORNERS.get(setup.corner, spice.CORNERS["tt"])[2]
     temp = float(os.environ.get("SIGNOFF_TEMP", corner_temp))
 
-    measured = frequency_session(setup, "bands", [
+    measured = frequency_run(setup, "bands", [
         {"band": band, "fine": blocks.FINE_MID, "run": LOW_BAND_RUN if band < 16 else RUN} for band in BAND_POINTS])
     for band, hz in zip(BAND_POINTS, measured):
         report(f"band {band}, fine {blocks.FINE_MID}: {hz / 1e9:.4f} GHz")
@@ -167,7 +167,7 @@ def measure_blocks(setup):
 
     # The period is close to linear in the fine code (at tt, band 13, fine 64 ran within 0.1 ps
     # of the line through fine 0 and 127), so the ends alone give the code and mid code.
-    f_zero, f_top = frequency_session(setup, "fine", [{"band": band, "fine": fine, "run": RUN} for fine in (0, 127)])
+    f_zero, f_top = frequency_run(setup, "fine", [{"band": band, "fine": fine, "run": RUN} for fine in (0, 127)])
     if min(f_zero, f_top) <= 0:
         raise RuntimeError(f"the ring stops at band {band} within the fine range")
     f_mid = 1 / (1 / f_zero + (1 / f_top - 1 / f_zero) * blocks.FINE_MID / 127)
@@ -223,7 +223,7 @@ def held_coefficients(setup, temp, reference_falls):
 def isf_run(setup, band, fine, period, temp):
     """Kicks on the ring nodes in one transient and the same transient without them.
 
-    The same session then runs the held code at a supply and a temperature step. Returns the
+    The same run then goes on to the held code at a supply and a temperature step. Returns the
     ISF, the settled period, the ring nodes' levels and each node's phase at BIAS_POINTS
     instants of the last cycle of the reference run, and the P1 falls of the reference run.
     """

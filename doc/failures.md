@@ -322,7 +322,7 @@ about that much.
 **First ISF read the drift as delay.** The first kick run took its period from the five cycles
 before the kicks, while the period was still growing, and every kick seemed to delay the ring by
 about 60 ps (20000 s/C at every phase). The bench now runs the same transient twice in one
-session, with the kicks and with their gains set to zero, and takes each kick's shift from the
+run of ngspice, with the kicks and with their gains set to zero, and takes each kick's shift from the
 difference of the two, which carries no drift. The ISF then came out as expected for a ring
 node: up to +2600 s/C late in the cycle before the node's fall and down to -3300 s/C before its
 rise, with the three nodes on one curve (tt, 3 fC kicks).
@@ -458,10 +458,10 @@ with the same ISF run, and the sixteen points took 27 CPU s instead of 81.
 **CPU time (open).** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold before
 it measured the injection, against 300 s in the plan. With the injection decks it took 742.5 CPU s
 at tt (signoff sim, on a machine running eight other simulations): block runs 128 s, the ISF
-session 377 s, two injection decks 127 s, then .noise at 16 bias points and the model. The fine
+run 377 s, two injection decks 127 s, then .noise at 16 bias points and the model. The fine
 code now comes from two runs at the ends of the fine range instead of three. Two cuts that
 would have saved more moved the jitter estimate and were not taken. With the ISF transients at
-a 10 ps step (T/100) the session took 229 s instead of 318 s, but single ISF points moved by up
+a 10 ps step (T/100) that run took 229 s instead of 318 s, but single ISF points moved by up
 to 11 % and the ring's jitter came out at 5.82 ps against 6.22 ps. With .noise at 12 bias points
 instead of 16 it took 50 s instead of 81 s and gave 6.50 ps. The ISF already uses 21 kicks, near
 the low end of the 20 to 50 that a transient needs. At ff_cold the bench took 981.8 CPU s (block runs
