@@ -222,10 +222,9 @@ was not made; signoff/pending says why.
 | Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.07 | – | none at N = 8 |
 | Tracking bandwidth (model), MHz | 0.67 | – | – |
 
-The z-domain model (logic bench, model with the RTL in cocotb, no corner) locks from reset in
-12.65 to 12.97 us at N = 8, 9 and 10, holds a limit cycle of ±0.5 LSB and gives a tracking
-bandwidth of 0.72 MHz; its temperature_ramp case loses lock, because the held code drifts beyond
-the fine span. The model bench, which feeds the model with each corner's measured ring and
+The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
+figures, at no corner. In the clean-clone signoff run 18 of its 19 cases passed, and its
+temperature_ramp case lost lock, because the held code drifts beyond the fine span. The model bench, which feeds the model with each corner's measured ring and
 measured injection, gave 13.07 us, 0.67 MHz and a limit cycle of ±0.5 LSB at tt; at ss_hot its
 injection deck at the ring core runs' code loses windows and it stops.
 
