@@ -210,21 +210,8 @@ def read_currents(log, count=BANDS):
 
 def fine_sources(segments, vdd, edge=50e-12):
     """Fine bits from stepped sources through kit buffers, one level per segment."""
-    lines = []
-    for bit in reversed(range(blocks.FINE_BITS)):
-        points = []
-        level = None
-        for segment in segments:
-            value = (segment.fine >> bit) & 1
-            if level is None:
-                points.append(f"0 {value * vdd:g}")
-            elif value != level:
-                points.append(f"{segment.start:g} {level * vdd:g} {segment.start + edge:g} {value * vdd:g}")
-            level = value
-        lines.append(f"vf{bit}_in f{bit}_in 0 pwl({' '.join(points)})")
-        lines.append(f"xf{bit} f{bit}_in 0 0 vddd vddd f{bit} sky130_fd_sc_hd__buf_1")
-        lines.append(f"cw_f{bit} f{bit} 0 5f")
-    return "\n".join(lines) + "\n"
+    return blocks.stepped_levels("f", [(segment.start, segment.fine) for segment in segments], blocks.FINE_BITS,
+                                 vdd, edge=edge)
 
 
 def reference_source(segments, vdd, edge=100e-12):

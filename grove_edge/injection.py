@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from grove_edge import blocks, loop, waves
+from grove_edge.measure import edge_lists
 from grove_edge.waves import crossings
 
 # N = 8 keeps the decks short; the injection and the sampler see the same edges at any N
@@ -79,12 +80,8 @@ def injection_cycles(p1_falls, injected, n=N, skip=SKIP):
     the ring makes exactly n falls, the injected one first; all but the first skip are its own.
     For the last injection the falls up to the end of the run serve as its following cycle.
     """
-    falls = np.asarray(p1_falls, dtype=float)
-    injected = np.asarray(injected, dtype=float)
-    if injected.size < 3:
-        raise ValueError(f"{injected.size} injections, a hand-over and at least 2 more needed")
-    if np.any(np.diff(falls) <= 0) or np.any(np.diff(injected) <= 0):
-        raise ValueError("edge times must rise")
+    # a hand-over and at least two more
+    falls, injected = edge_lists(p1_falls, injected, 3)
 
     fits, periods = [], []
     bounds = list(injected) + [math.inf]

@@ -44,6 +44,17 @@ def injections(t, inj, sel, vdd):
     return np.array([edge for start, stop in spans for edge in rises[(rises >= start) & (rises <= stop)][:1]])
 
 
+def edge_lists(p1_falls, injected, least):
+    """P1 falls and injections as arrays, each rising, with at least least injections."""
+    falls = np.asarray(p1_falls, dtype=float)
+    injected = np.asarray(injected, dtype=float)
+    if injected.size < least:
+        raise ValueError(f"{injected.size} injections, at least {least} needed")
+    if np.any(np.diff(falls) <= 0) or np.any(np.diff(injected) <= 0):
+        raise ValueError("edge times must rise")
+    return falls, injected
+
+
 def cycle_corrections(p1_falls, injected, n, t_ref, skip=2):
     """Correction of each reference cycle between two injections, in ps.
 
@@ -52,12 +63,7 @@ def cycle_corrections(p1_falls, injected, n, t_ref, skip=2):
     edge disturbs. It is positive when the ring ran fast and the next injection retarded it.
     A cycle that is not one reference period long (a window that did not open) is NaN.
     """
-    falls = np.asarray(p1_falls, dtype=float)
-    injected = np.asarray(injected, dtype=float)
-    if injected.size < 2:
-        raise ValueError(f"{injected.size} injections, at least 2 needed")
-    if np.any(np.diff(falls) <= 0) or np.any(np.diff(injected) <= 0):
-        raise ValueError("edge times must rise")
+    falls, injected = edge_lists(p1_falls, injected, 2)
 
     values = []
     for start, stop in zip(injected[:-1], injected[1:]):
@@ -241,10 +247,7 @@ def settling_time_s(times, codes, start, average=20, tail=40, tolerance=1.0):
 
 def falls_per_cycle(p1_falls, injected):
     """Number of P1 falls in each reference cycle between two injections (the divider's count)."""
-    falls = np.asarray(p1_falls, dtype=float)
-    injected = np.asarray(injected, dtype=float)
-    if injected.size < 2 or np.any(np.diff(injected) <= 0) or np.any(np.diff(falls) <= 0):
-        raise ValueError("falls per cycle need rising edge lists and two injections")
+    falls, injected = edge_lists(p1_falls, injected, 2)
     return np.array([np.count_nonzero((falls > start) & (falls <= stop))
                      for start, stop in zip(injected[:-1], injected[1:])])
 
