@@ -56,7 +56,46 @@ All figures are from the schematic. The input and decision columns are taken in 
 the smallest latch input of the whole run, which can be one of the first windows after the
 hand-over rather than a settled one.
 
-### Present band plan, every corner
+### Gate with the released injection pull-down
+
+In this gate the ring branch's pull-up is no longer selected, and the injected pull-down lets go
+once P2 has risen, through a device driven by P2 inverted (Design failures, "Ring pull-up left on
+held the injected fall back"). The bands and the shadow are those of shadow P below, and each code
+ran as its own job, as below.
+
+| Corner | Band | Least spur | EARLY flip | One-LSB rule | P1 fall at the flip (ps) | P1 rise near balance (ps) | CPU (s), window runs |
+|---|---|---|---|---|---|---|---|
+| tt | 11 | 38, -35.88 dBc | 39..40 | met, one LSB above | +17.7, +6.7 | +8 to +13 | 976 in 4 runs |
+| ss_hot | 17 | 64 of 61 and 64, -38.03 dBc | above 64, no reading at 65 | not judged | +0.1 at 64 | +15 | 540 in 2 runs |
+| ff_cold | 8 | 46, -35.38 dBc | 45..46 | met | +54.1, +42.6 | -3 to 0 | 1078 in 4 runs |
+
+At ss_hot the window at fine 65 opened after the INJ edge in the first cycle after the waiting
+window, REF_LOST rose, and the run gave three reference cycles, too few to read. The run at fine
+63 hung in its transient operating point (a singular matrix at the window's node gdb) and was
+stopped after 640 CPU seconds. The ring branch's
+pull-up now pulls against an early injection until P3 rises, which at fine 64 held P1's injected
+fall back to 155 ps after INJ, so the window, which opens about 1.6 d after P1's rise at ss_hot,
+has only about 16 ps in hand there. The injected P1 fall lands within 20 ps of the ring's own at
+tt's flip and at ss_hot, but 43 to 54 ps late at ff_cold's.
+
+| Corner | Fine | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P1 rise (ps) | Compared D less C (ps) | Free D less C (ps) | Decision (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 37 | 1111111111 | +13.91 | -35.13 | +33.21 | +8.01 | +16.42 | +23.88 | 92.9 | 254 |
+| tt | 38 | 1111111111 | +1.25 | -35.88 | +23.56 | +9.13 | +4.11 | +24.14 | 110.8 | 275 |
+| tt | 39 | 1111111111 | -5.80 | -33.98 | +17.69 | +10.32 | -1.78 | +24.44 | 110.0 | 196 |
+| tt | 40 | 0000000000 | -18.87 | -30.26 | +6.72 | +12.72 | -16.07 | +21.08 | 130.9 | 252 |
+| ss_hot | 61 | 1111111111 | +20.29 | -33.34 | +16.41 | +15.64 | +17.09 | +20.96 | 176.5 | 287 |
+| ss_hot | 64 | 1111111111 | -4.68 | -38.03 | +0.09 | +14.97 | -3.26 | +22.53 | 177.3 | 253 |
+| ff_cold | 45 | 1111111111 | +22.02 | -34.36 | +54.10 | -2.80 | +8.53 | +10.84 | 71.7 | 219 |
+| ff_cold | 46 | 0000000000 | +7.02 | -35.38 | +42.55 | -1.17 | -2.92 | +11.18 | 90.4 | 273 |
+| ff_cold | 47 | 0000000000 | +1.16 | -33.82 | +38.65 | -0.51 | -6.87 | +11.42 | 91.0 | 274 |
+| ff_cold | 48 | 0000000000 | -5.03 | -32.05 | +33.99 | +0.44 | -12.71 | +10.79 | 67.5 | 312 |
+
+Against the gate before it, P1's rise after the injection came 31 ps earlier at ss_hot and about
+11 ps later at ff_cold, where the old gate's rise had been early. The least spur moved from fine 37
+to 38 at tt and from 48 to 46 at ff_cold, where it rose from -38.75 to -35.38 dBc.
+
+### Gate before the release, every corner
 
 The tt run that was planned for the retrimmed shadow (band 26, fine 43 to 45) was not made,
 because the band plan changed after the retrim (I0 of 8 units, a larger Ilsb, 0.55 µm fine
