@@ -19,8 +19,8 @@ XNE mid EN bot VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32
 XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=32
 .ends ring_stage
 
-* starved stage 1: the ring branch on A, the injection branch on INJ while SEL is low
-.subckt ring_gate A SEL INJ SELB RELEASE Y VDD VSS VSN VSP
+* starved AOI22 for stage 1, Y = NOT(A*SEL + INJ*SELB)
+.subckt ring_gate A SEL INJ SELB Y VDD VSS VSN VSP
 * starve pair as in ring_stage
 XPS top VSP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58 nf=32
 XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=32
@@ -28,13 +28,8 @@ XNS bot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 ad=4.64 as=4.64 pd=32
 * One branch per input, its select device next to Y, so that the idle branch adds no
 * node to Y whatever its input does. A shared AOI22 pull-up made the free-running frequency
 * follow the reference level, and data devices next to Y still moved it by 7 %.
-* The ring branch's pull-up is no longer selected, so that P1 rises again on P3's fall after an
-* injected fall. Selected by SELB, that rise came 42 to 48 ps late at ss_hot, after the compared
-* edge, where the sampler cannot see it. XPSA stays on in series, so the shadow's copy still
-* matches, and XPSD keeps its gate load on SELB, to which the window's close and timeouts are timed.
 XPA ua A top VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-XPSA Y VSS ua VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XPSD VDD SELB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XPSA Y SELB ua VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 * The injection pull-up has a select device at both ends, so that neither top nor Y sees its
 * INJ device. With XPI on top the ring ran 1.9 % faster with INJ low than with INJ high,
 * because XPI joined its nodes to top and added to the charge that top dumps into Y.
@@ -46,12 +41,8 @@ XNA ma A bot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 * The injected edge is pulled down unstarved, so P1 falls about as fast from any level and the
 * correction does not carry over: through the starve device the fall took 85 to 150 ps from
 * the level P1 had reached, and the corrections alternated in sign from cycle to cycle.
-* RELEASE is P2 inverted, so the pull-down lets go once stage 2 has answered and the ring
-* pull-up can raise P1 on P3's fall. Until P3 rises an early injection pulls against that
-* pull-up and its top node, which at ss_hot delays the injected fall by about 60 ps.
 XNB Y SELB mb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XNR mb RELEASE mr VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XNI mr INJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XNI mb INJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 .ends ring_gate
 
 * dummy input, the devices of a kit inv_1 input
@@ -59,12 +50,6 @@ XNI mr INJ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 XN VSS N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1
 XP VDD N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends ring_dummy
-
-* 0.65 um drops 6 fF of XNR gate in about 30 ps (tables/nfet_01v8_l0.15.csv, 426 uA/um)
-.subckt ring_inverter Y A VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-.ends ring_inverter
 
 * dummy drains, what ring_gate has on Y beyond ring_stage (two select pfets less XPA and
 * XPE, two select nfets less XNA)
@@ -76,7 +61,7 @@ XN N VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 .subckt ring VDD VSS VSN VSP SEL SELB INJ EN P1 P2 P3
 
 * stages
-XG P3 SEL INJ SELB release P1 VDD VSS VSN VSP ring_gate
+XG P3 SEL INJ SELB P1 VDD VSS VSN VSP ring_gate
 XS2 P1 EN P2 VDD VSS VSN VSP ring_stage
 XS3 P2 EN P3 VDD VSS VSN VSP ring_stage
 
@@ -85,13 +70,10 @@ cw_p1 P1 VSS 10f
 cw_p2 P2 VSS 10f
 cw_p3 P3 VSS 10f
 
-* release of the injected pull-down, the devices of ring_dummy, so it takes a dummy's place on P2
-XR release P2 VDD VSS ring_inverter
-cw_release release VSS 2f
-
-* balance the taps outside the ring (three on P1, one on P3 and the release inverter on P2)
+* balance the taps outside the ring (three on P1, one on P3)
 XD2A P2 VDD VSS ring_dummy
 XD2B P2 VDD VSS ring_dummy
+XD2C P2 VDD VSS ring_dummy
 XD3A P3 VDD VSS ring_dummy
 XD3B P3 VDD VSS ring_dummy
 

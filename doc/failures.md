@@ -541,7 +541,7 @@ two LSB from tt's least spur. The present trim keeps step 1's devices and takes 
 1.25 to 0.8 fF, a move of 16 to 19 ps (window runs at tt fine 38 and 39, ff_cold fine 46 and 47,
 schematic, Window runs, "Present band plan, every corner"). The latch itself flips between -2.2 and -3.9 ps of compared skew.
 
-**Sampler blind to the late close at ss_hot.** At ss_hot the spur is least at fine 61
+**Sampler blind to the late close at ss_hot (open).** At ss_hot the spur is least at fine 61
 (-33.39 dBc) and zero correction lies near 60.8, but EARLY flips between 55 and 56 with the
 retrimmed shadow and between 57 and 58 with the present one, three LSB off the rule. After the
 injected fall, P1 rises again only once the window has closed, because both the ring branch's
@@ -553,26 +553,35 @@ Two ways out, neither built: a close that comes before P3's fall at ss_hot (the 
 or an injected pull-down that lets go once P2 has risen (a device in its stack driven by an
 inverted copy of P2), with the ring branch's pull-up no longer gated by SELB. A P3 device would
 not do, because an early injection would then wait for P3's rise and could never advance the
-ring. The inverter adds a load to P2 that the dummies on P1 and P3 would have to copy. The second
-way is now built, and the next three notes give its runs.
+ring. The inverter adds a load to P2 that the dummies on P1 and P3 would have to copy. The next
+three notes are the attempts at the second way. None is built.
 
-**Ring pull-up left on and the injected pull-down released by P2 (built, open at ss_hot).** The
-ring branch's select pfet XPSA now has its gate on VSS, and the injected pull-down has a third
-device, driven by P2 inverted (RELEASE), between its SELB and INJ devices. The release inverter
-has a kit inv_1's devices and takes the place of one of P2's dummies, so the three ring nodes keep
-equal loads, and the shadow needs no change because its copy of XPSA was already on. P1's rise
-after the injection now comes 15 ps late against its shadow at ss_hot instead of 42 to 48 ps,
-8 to 13 ps late at tt and 0 to 3 ps early at ff_cold. EARLY flips between fine 39 and 40 at tt
-(least spur at 38, -35.88 dBc) and between 45 and 46 at ff_cold (least spur at 46, -35.38 dBc),
-both within one LSB, and at ss_hot it still reads 1 at fine 64 (-4.68 ps, -38.03 dBc, the least
-spur of the codes run). The cost is a contention. Until P3 rises, an early injection pulls
-against the starved ring pull-up and the charge on its top node, so at ss_hot P1 fell 155 ps
-after INJ at fine 64, where the old gate fell 95 ps after it at fine 61. The ring's own edge lies
-as much later at balance, and at ss_hot, where the window opens about 1.6 d after P1's rise, the
-window opened only 16 ps before INJ at fine 64 and after INJ in the first cycle at fine 65, which
-set REF_LOST. A run at fine 63 hung in its transient operating point and was stopped. The least
-spur at ff_cold is 3.4 dB above the old gate's (window runs, schematic, one code a run, Window
-runs, "Gate with the released injection pull-down").
+**Ring pull-up left on and the injected pull-down released by P2 (attempt).** The ring branch's
+select pfet XPSA had its gate on VSS, and the injected pull-down a third device, driven by P2
+inverted (RELEASE), between its SELB and INJ devices. The release inverter had a kit inv_1's
+devices and took the place of one of P2's dummies, and the shadow needed no change because its
+copy of XPSA was already on. P1's rise after the injection then came 15 ps late against its
+shadow at ss_hot instead of 42 to 48 ps, 8 to 13 ps late at tt and 0 to 3 ps early at ff_cold.
+EARLY flipped between fine 39 and 40 at tt (least spur at 38, -35.88 dBc) and between 45 and 46
+at ff_cold (least spur at 46, -35.38 dBc), both within one LSB, and at ss_hot it still read 1 at
+fine 64 (-4.68 ps, -38.03 dBc, the least spur of the codes run). The cost was a contention. Until
+P3 rose, an early injection pulled against the starved ring pull-up and the charge on its top
+node, so at ss_hot P1 fell 155 ps after INJ at fine 64, where the present gate fell 95 ps after it
+at fine 61. The ring's own edge lay as much later at balance, and at ss_hot, where the window opens
+about 1.6 d after P1's rise, the window opened only 16 ps before INJ at fine 64 and after INJ in
+the first cycle at fine 65, which set REF_LOST. A run at fine 63 hung in its transient operating
+point and was stopped (window runs, schematic, one code a run, Window runs, "Gate with the
+released injection pull-down").
+
+The loop bench (`signoff sim`, schematic) locked at tt at fine 38 with -35.88 dBc (-34.4 before),
+but its shortest pulse fell from 42.8 to 42.1 % and its step agreement rose from 9.7 to 14.9 %.
+At ff_cold it locked at fine 47 with -33.84 dBc (-38.7 before), a shortest pulse of 39.2 %
+(40.6 before) and a step agreement of 19.1 % (15.6 before). At ss_hot the injection decks lost windows (4 injections in the inject_2 deck), so
+the bench had no sampler flip, and its held run at fine 63 hung in the transient operating point
+and was stopped. That held deck run by hand with a 1 GOhm node shunt held lock at fine 63 with
+corrections of +3.5 ps, -39.13 dBc and a shortest pulse of 47.9 %. Since lock_pulse got worse at
+tt and ff_cold and the bench lost its reading at ss_hot, the gate stays as it was. A window that
+opens sooner at ss_hot would give this gate the margin it lacks there.
 
 **Ring pull-up enabled by P2 alone sped up the free ring (attempt).** With XPSA's gate on RELEASE
 instead of VSS, ua left Y at every P2 fall, so P1's own fall no longer discharged it and P1 then
@@ -580,13 +589,14 @@ rose from ua's charge. The free ring ran about 1 % faster and no longer matched 
 fine 38 the correction went from +1.25 to +97.88 ps and D less C in free cycles from +24.1 to
 -9.3 ps (window run at tt, schematic). The ss_hot runs of this version were stopped.
 
-**Second pull-up select on RELEASE slowed the free ring (attempt).** XPSA back on SELB at 4 µm
-with a second 4 µm select on RELEASE in parallel keeps the select width of the free cycles at
-8 µm and leaves an early injection nothing to pull against. But RELEASE did not fall in time for
-P1's own rise, so P1 rose through 4 µm only, and the free ring ran slow: the correction at tt
-fine 38 went to -53.84 ps (spur -23.44 dBc), and at ss_hot fine 61 the ring's period was
-1.0155 ns, the first regular window opened after INJ and REF_LOST rose (window runs, schematic).
-A release inverter fast enough for every P1 rise would load P2 beyond a dummy's place.
+**Second pull-up select on RELEASE slowed the free ring (attempt).** XPSA back on SELB at 4 µm,
+with a second 4 µm select on RELEASE in parallel, was meant to keep the free cycles' select at
+8 µm and leave an early injection nothing to pull against. The free ring ran slow instead: the
+correction at tt fine 38 went to -53.84 ps (spur -23.44 dBc), and at ss_hot fine 61 the ring's
+period was 1.0155 ns, the first regular window opened after INJ and REF_LOST rose (window runs,
+schematic). Most likely RELEASE had not yet fallen at P1's own rise, which then had only the
+4 µm select. RELEASE was not saved in these runs, and a faster release inverter, which would load
+P2 beyond a dummy's place, was not tried.
 
 **Injected P1 fall still late at balance (open).** At the present flips the injected P1 fall
 lands 27 and 20 ps late at tt (fine 38 and 39), 47 and 43 ps late at ff_cold (fine 48 and 49)
@@ -595,11 +605,11 @@ and 12 and 4 ps late at ss_hot (fine 57 and 58). At the codes of least spur it i
 faster than the ring's own, so stage 2 answers it sooner, and the earlier trial of a
 4 µm pull-down ("A weaker injected pull-down did not move the injected fall enough") shows that
 the branch's strength alone does not close the gap. No other sizing was tried in these runs.
-With the released pull-down ("Ring pull-up left on and the injected pull-down released by P2")
-the three-device stack falls more slowly, and the injected fall lands 18 and 7 ps late at tt's
-flip (fine 39 and 40), which meets the target there, 0.1 ps at ss_hot's fine 64, but still 54
-and 43 ps late at ff_cold's flip (fine 45 and 46), where the injection comes after the ring's own
-edge and the stack has nothing to pull against (window runs, schematic).
+With the released pull-down of the attempt ("Ring pull-up left on and the injected pull-down
+released by P2") the three-device stack fell more slowly, and the injected fall landed 18 and
+7 ps late at tt's flip (fine 39 and 40), within the target, and 0.1 ps late at ss_hot's fine 64,
+but still 54 and 43 ps late at ff_cold's flip (fine 45 and 46), where the injection comes after
+the ring's own edge and nothing holds it back (window runs, schematic).
 
 ## Band plan
 

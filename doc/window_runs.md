@@ -56,12 +56,13 @@ All figures are from the schematic. The input and decision columns are taken in 
 the smallest latch input of the whole run, which can be one of the first windows after the
 hand-over rather than a settled one.
 
-### Gate with the released injection pull-down
+### Gate with the released injection pull-down (attempt)
 
-In this gate the ring branch's pull-up is no longer selected, and the injected pull-down lets go
-once P2 has risen, through a device driven by P2 inverted (Design failures, "Ring pull-up left on
-held the injected fall back"). The bands and the shadow are those of shadow P below, and each code
-ran as its own job, as below.
+These runs tried a gate whose ring branch's pull-up was no longer selected and whose injected
+pull-down let go once P2 had risen, through a device driven by P2 inverted (Design failures,
+"Ring pull-up left on and the injected pull-down released by P2"). The gate was not kept, and the
+tables below it still describe the present gate. The bands and the shadow are those of shadow P,
+and each code ran as its own job, as below.
 
 | Corner | Band | Least spur | EARLY flip | One-LSB rule | P1 fall at the flip (ps) | P1 rise near balance (ps) | CPU (s), window runs |
 |---|---|---|---|---|---|---|---|
@@ -72,11 +73,11 @@ ran as its own job, as below.
 At ss_hot the window at fine 65 opened after the INJ edge in the first cycle after the waiting
 window, REF_LOST rose, and the run gave three reference cycles, too few to read. The run at fine
 63 hung in its transient operating point (a singular matrix at the window's node gdb) and was
-stopped after 640 CPU seconds. The ring branch's
-pull-up now pulls against an early injection until P3 rises, which at fine 64 held P1's injected
-fall back to 155 ps after INJ, so the window, which opens about 1.6 d after P1's rise at ss_hot,
-has only about 16 ps in hand there. The injected P1 fall lands within 20 ps of the ring's own at
-tt's flip and at ss_hot, but 43 to 54 ps late at ff_cold's.
+stopped after 640 CPU seconds. The ring branch's pull-up pulled against an early injection until
+P3 rose, which at fine 64 held P1's injected fall back to 155 ps after INJ, so the window, which
+opens about 1.6 d after P1's rise at ss_hot, had only about 16 ps in hand there. The injected P1
+fall landed within 20 ps of the ring's own at tt's flip and at ss_hot, but 43 to 54 ps late at
+ff_cold's.
 
 | Corner | Fine | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P1 rise (ps) | Compared D less C (ps) | Free D less C (ps) | Decision (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -91,11 +92,11 @@ tt's flip and at ss_hot, but 43 to 54 ps late at ff_cold's.
 | ff_cold | 47 | 0000000000 | +1.16 | -33.82 | +38.65 | -0.51 | -6.87 | +11.42 | 91.0 | 274 |
 | ff_cold | 48 | 0000000000 | -5.03 | -32.05 | +33.99 | +0.44 | -12.71 | +10.79 | 67.5 | 312 |
 
-Against the gate before it, P1's rise after the injection came 31 ps earlier at ss_hot and about
-11 ps later at ff_cold, where the old gate's rise had been early. The least spur moved from fine 37
+Against the present gate, P1's rise after the injection came 31 ps earlier at ss_hot and about
+11 ps later at ff_cold, where the present gate's rise is early. The least spur moved from fine 37
 to 38 at tt and from 48 to 46 at ff_cold, where it rose from -38.75 to -35.38 dBc.
 
-### Gate before the release, every corner
+### Present band plan, every corner
 
 The tt run that was planned for the retrimmed shadow (band 26, fine 43 to 45) was not made,
 because the band plan changed after the retrim (I0 of 8 units, a larger Ilsb, 0.55 µm fine
