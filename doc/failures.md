@@ -571,23 +571,26 @@ at fine 61. The ring's own edge lay as much later at balance, and at ss_hot, whe
 about 1.6 d after P1's rise, the window opened only 16 ps before INJ at fine 64 and after INJ in
 the first cycle at fine 65, which set REF_LOST. A run at fine 63 hung in its transient operating
 point and was stopped (window runs, schematic, one code a run, Window runs, "Gate with the
-released injection pull-down").
+released injection pull-down (attempt)").
 
 The loop bench (`signoff sim`, schematic) locked at tt at fine 38 with -35.88 dBc (-34.4 before),
 but its shortest pulse fell from 42.8 to 42.1 % and its step agreement rose from 9.7 to 14.9 %.
-At ff_cold it locked at fine 47 with -33.84 dBc (-38.7 before), a shortest pulse of 39.2 %
-(40.6 before) and a step agreement of 19.1 % (15.6 before). At ss_hot the injection decks lost windows (4 injections in the inject_2 deck), so
-the bench had no sampler flip, and its held run at fine 63 hung in the transient operating point
-and was stopped. That held deck run by hand with a 1 GOhm node shunt held lock at fine 63 with
-corrections of +3.5 ps, -39.13 dBc and a shortest pulse of 47.9 %. Since lock_pulse got worse at
-tt and ff_cold and the bench lost its reading at ss_hot, the gate stays as it was. A window that
-opens sooner at ss_hot would give this gate the margin it lacks there.
+At ff_cold it locked at fine 47 with -33.84 dBc (-38.7 before), a shortest pulse of 39.2 % (40.6
+before) and a step agreement of 19.1 % (15.6 before). At ss_hot the injection decks lost windows
+(4 injections in the inject_2 deck), so the bench had no sampler flip, and its held run at fine
+63 hung in the transient operating point and was stopped. That held deck run by hand with a
+1 GOhm node shunt held lock at fine 63 with corrections of +3.5 ps, -39.13 dBc and a shortest pulse
+of 47.9 %. The hand-over bench at ss_hot gave a shortest pulse of 48.0 % (44.8 % with the present
+gate), and the loss-of-reference bench at tt met its rows (1 cycle, 47.9 %, 1.01 %). Since
+lock_pulse got worse at tt and ff_cold and the bench lost its reading at ss_hot, the gate stays
+as it was. A window that opens sooner at ss_hot would give this gate the margin it lacks there.
 
 **Ring pull-up enabled by P2 alone sped up the free ring (attempt).** With XPSA's gate on RELEASE
-instead of VSS, ua left Y at every P2 fall, so P1's own fall no longer discharged it and P1 then
-rose from ua's charge. The free ring ran about 1 % faster and no longer matched its shadow: at tt
-fine 38 the correction went from +1.25 to +97.88 ps and D less C in free cycles from +24.1 to
--9.3 ps (window run at tt, schematic). The ss_hot runs of this version were stopped.
+instead of VSS, ua left Y at every P2 fall, most likely so that P1's own fall no longer
+discharged it and P1 then rose from its charge. The free ring ran about 1 % faster and no longer
+matched its shadow: at tt fine 38 the correction went from +1.25 to +97.88 ps and D less C in
+free cycles from +24.1 to -9.3 ps (window run at tt, schematic). The ss_hot runs of this version
+were stopped.
 
 **Second pull-up select on RELEASE slowed the free ring (attempt).** XPSA back on SELB at 4 µm,
 with a second 4 µm select on RELEASE in parallel, was meant to keep the free cycles' select at
