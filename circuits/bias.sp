@@ -58,12 +58,18 @@ XOFFP PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XOFFN NBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XOFFD D enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* start-up, kick = NOR(enb, D) pulls PBIAS down until XNB's drain rises
-* Without current the supply feed alone holds G near 0.4 V, and XNB then holds D low.
+* start-up, kick = NOR(enb, G) lifts D through XSK until XNA carries current and G rises
+* Without current the supply feed holds G at 0.35 to 0.41 V, and in operation G is XNB's
+* gate-source voltage, 0.67 to 0.76 V over corners. XSN2 is cut like XNB, so the kick falls where
+* XNB starts to conduct, well below the working point at every corner. A kick that pulled PBIAS
+* down (the first start-up) took the headroom from XNA, whose drain is PBIAS, and could hold the
+* bias at 0.7 mA. Sensing D instead of G, that kick let go at D near 0.6 V, before XNA turned on,
+* and held it at a few nanoamperes.
 XSP1 nor1 enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XSP2 kick D nor1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XSP2 kick G nor1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XSN1 kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XSN2 kick D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XSK PBIAS kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XSN2 kick G VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* follower, lifts D to about 1.1 V and is off once the kick falls, since D then sits above it
+XSK VDD kick D VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 .ends bias
