@@ -47,6 +47,12 @@ crossings: models
 window-run: models
 	$(PYTHON) -m grove_edge.window_run --corner $(or $(CORNER),tt) --dir build/window_run/$(or $(CORNER),tt)
 
+# bias and coarse DAC from every operating-point start at the corners and crossings, and their
+# start-up from EN at the three corners, outside CI
+.PHONY: bias-check
+bias-check: models
+	$(PYTHON) -m grove_edge.bias_check --jobs 2
+
 # the development deck with behavioural ring, divider, window and sampler
 behavioural: models
 	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural

@@ -32,8 +32,9 @@ XN1 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.5
 * move a filtered NBIAS for the filter's whole time constant. The time constant must stay well
 * under the 10 us of ngspice's transient operating point, which a deck falls back on when gmin and
 * source stepping fail. With 13 MOhm (57 us) that fallback left XPC's gate wherever it began, up to
-* 0.3 V off, and the DAC ran at several times its current. Above 1 MHz, where the injection no
-* longer takes out the ring's phase noise, the noise at VSP is within 3 % of the 13 MOhm filter's.
+* 0.3 V off, and the DAC ran at several times its current. The noise at VSP is within 4 % of the
+* 13 MOhm filter's at 1 MHz and the same from 10 MHz, where the injection no longer takes out the
+* ring's phase noise.
 XRF PBIAS pf VSS sky130_fd_pr__res_xhigh_po_0p35 l=30
 
 * filter bypass while EN is low and for about 710 ns after it rises (tt; 480 to 1070 ns over corners)

@@ -16,7 +16,7 @@ module grove_edge_logic #(
     parameter int RESET_DEAD_ZONE = 1,
     parameter int RESET_LOCK_REVERSALS = 4,
     parameter int RESET_LOSS_RUN = 64,
-    parameter int BIAS_CYCLES = 55,
+    parameter int BIAS_CYCLES = 100,
     parameter int LOCK_BLOCK = 32,
     parameter int GAP_LIMIT = 8
 ) (

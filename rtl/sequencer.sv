@@ -7,7 +7,7 @@
 // that cannot succeed. Every restart passes through BIAS with the window closed,
 // where loss_clr is pulsed and the shadow registers are applied.
 module sequencer #(
-    parameter int BIAS_CYCLES = 55,
+    parameter int BIAS_CYCLES = 100,
     parameter int SETTLE_CYCLES = 2,
     parameter int BAND_CYCLES = 55,
     parameter int BAND_AIM_PPM = 13000,

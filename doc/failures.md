@@ -917,14 +917,109 @@ its final band, and the comparison had no answer. The settling run is cheap, so 
 step now comes after lock (edge 130) and the run goes on to 3.8 us. At tt the code then settled
 1000 ns after the step in the settling run and 955 ns in the model (4.7 %).
 
-**Compensated bias taken out again (open).** The bias of a gate voltage over a resistor with a
-supply feed and a filtered output mirror ("Attempt 3" above) held the drift to 6.2 to 11.3 % and
-the jitter estimate to 3.7 ps at tt, but in the clean-clone CI run the ring core at ff_cold, band
-18, started with NBIAS at 0.895 V against 0.674 V at band 20 and ran at 1.578 GHz with VSP pulled
-to ground, a second operating point of the bias that the bands bench's single operating point
-had not met. The band search then stopped on a band that ran faster than the one above it. The
-beta multiplier is back until the new bias has a start-up that rules that state out, so the
-drift and the jitter at tt and ff_cold are missed again.
+**Compensated bias taken out again (closed, see Compensated bias with one operating point).** The
+bias of a gate voltage over a resistor with a supply feed and a filtered output mirror ("Attempt 3"
+above) held the drift to 6.2 to 11.3 % and the jitter estimate to 3.7 ps at tt, but in the
+clean-clone CI run the ring core at ff_cold, band 18, started with NBIAS at 0.895 V against 0.674 V
+at band 20 and ran at 1.578 GHz with VSP pulled to ground, a second operating point of the bias
+that the bands bench's single operating point had not met. The band search then stopped on a band
+that ran faster than the one above it. The beta multiplier is back until the new bias has a
+start-up that rules that state out, so the drift and the jitter at tt and ff_cold are missed again.
+
+**Second operating point was the filter's memory.** The state of the clean-clone run was not a
+second DC solution of the bias. With bias and DAC at codes 16 to 20 at ff_cold, loaded as the
+ring core decks load them, every start that ngspice offers (gmin and source stepping, plain
+Newton, its transient fallback, .nodeset guesses near full and near zero current) put PBIAS, D
+and G on the same values to five digits (1.2016, 1.4522 and 0.7448 V). Only XPC's gate moved. In
+those decks, and in the ring core decks of the duty, hand-over, loss-of-reference and loop
+benches, gmin and source stepping fail on the latches of the next stages, and ngspice falls back
+on a 10 µs transient from wherever the failed steps ended. Behind 13 MΩ (57 µs with XPC's gate)
+that transient moved XPC's gate by a sixth of its error: it ended 6 to 13 mV above PBIAS in the
+bias and DAC deck (XN1 at 27.7 to 29.6 µA against 31.5 µA), and 144 mV above it in the ring core
+deck at band 18 (NBIAS 0.621 V against 0.719 V). Held 0.3 V below PBIAS the same gate gives NBIAS
+0.93 V and VSP 0.39 V, the state of the clean-clone run. A transient started there does not stay:
+NBIAS came back to 0.870, 0.760 and 0.726 V after 10, 50 and 100 µs, and to 0.7187 V after
+300 µs, so within a bench's few hundred nanoseconds it only looks stable (schematic, decks under
+build/, ff_cold).
+
+The filter is now 30 µm of xhigh_po (about 220 kΩ) instead of 1750 µm, so its time constant with
+XPC's gate is 0.50 µs at ff_cold, 0.55 µs at tt and 0.62 µs at ss_hot, and the fallback's 10 µs
+leave about e^-16 of any start. From 0.3 V off, NBIAS was back within 0.1 mV after 5 µs. The
+corner moves from about 3 kHz to 290 kHz. A .noise of the VSP diode (bias and DAC alone, at the
+1.0 GHz band of each corner) rose by 7 to 24 % at 100 kHz and 2 to 3 % at 1 MHz, and stayed
+within 0.01 % at 10 and 40 MHz, where XN1 and the DAC's sinks set it and where the injection no
+longer removes the ring's phase noise. In the same runs the 13 MΩ filter sat 25 µV (tt) to 99 µV
+(ss_hot) off PBIAS from leakage, which the short filter removes. Note that these mini decks need
+`ngbehavior=hsa` as the benches set it, because without it XN1's threshold came out 14 mV lower.
+
+**Start-up held the bias near zero current.** A bias and DAC deck from plain Newton at tt, and from
+the transient fallback at ss with 1.89 V and -40 °C, at ff with 1.71 V and -40 °C and at ff with
+1.89 V and 125 °C, came to rest with XN1 at 2 to 260 nA. There the supply feed held G at 0.35 to
+0.41 V, XNB passed a few nanoamperes, and the kick, a NOR of D, had lifted D to about 0.6 V, where
+the NOR was half on (0.40 V) and its 3.4 nA into PBIAS balanced XNB. XNA, with D only 0.23 V above
+its source, stayed off, and the loop of D, kick and PBIAS held that state: the higher D went, the
+less the kick gave. A first mend sensed G in place of D and left the kick on PBIAS. That start-up
+stuck the other way, with the kick on, PBIAS at 0.45 to 0.50 V, D at the supply and XN1 at 0.6 to
+0.77 mA, because the kick took the headroom from XNA, whose drain is PBIAS, so G never rose
+(plain Newton and the fallback at tt, ss with 1.89 V and -40 °C, ff with 1.71 V and -40 °C).
+
+The kick is now NOR(enb, G) and lifts D through an nfet follower (XSK). G is set by the feed alone
+without current (0.35 to 0.41 V) and is XNB's gate voltage in operation (0.67 to 0.76 V over the
+corners and crossings). XSN2 is cut like XNB, so the kick falls where XNB begins to conduct, and
+there the resistor already carries most of the working current, so the core goes on without it.
+XSK, with D above its gate, is off in operation, and the kick sits at 3 to 27 mV.
+
+**Compensated bias with one operating point.** `make bias-check` (grove_edge.bias_check, outside
+CI) runs the bias with one DAC copy at each of codes 0, 16, 18, 20, 31, 32, 48 and 63, each
+loaded as in the ring core decks, from eleven starts at the three corners, the four crossings and
+the other supply end of ss and ff at -40 and 125 °C, and takes the start-up from EN at the three
+corners. Every start came to the same state within 0.12 % (bias node voltages, XN1's current,
+each DAC diode's current and starve voltages), including the transient fallback and the guesses
+near full current, near none and at the stuck state above (schematic, run of the final netlist).
+
+| condition | XN1 current | worst spread over the starts | kick at most |
+|---|---|---|---|
+| tt | 26.07 µA | 0.064 % | 6.3 mV |
+| ss_hot | 21.71 µA | 0.026 % | 8.6 mV |
+| ff_cold | 31.52 µA | 0.044 % | 3.3 mV |
+| ss_cold | 25.56 µA | 0.018 % | 0.4 mV |
+| ff_hot_low | 30.77 µA | 0.034 % | 9.7 mV |
+| ss_fast_passives | 33.25 µA | 0.027 % | 4.8 mV |
+| ff_slow_passives | 21.33 µA | 0.104 % | 5.9 mV |
+| ss, 1.89 V, -40 °C | 22.77 µA | 0.114 % | 5.3 mV |
+| ss, 1.89 V, 125 °C | 18.53 µA | 0.024 % | 29.1 mV |
+| ff, 1.71 V, -40 °C | 35.12 µA | 0.110 % | 2.6 mV |
+| ff, 1.89 V, 125 °C | 26.70 µA | 0.020 % | 27.3 mV |
+
+The new start-up is slower than the old one, because PBIAS now falls from the supply on XNA's
+current alone (about 9 µA into the PBIAS and bypassed filter gates), and at ff_cold the bypass
+opens before the core is up, so XPC's gate is left 8.7 mV off and the filter takes it from there.
+From EN the DAC's supply current came within 1 % of its final value after 1.30 µs at tt (code
+10), 0.99 µs at ss_hot (code 22) and 1.73 µs at ff_cold (code 4), and within 0.1 % after 2.5 µs
+and 2.0 µs at tt and ss_hot. At ff_cold it crept by a further 0.25 % between 3 and 8 µs with XPC's
+gate already settled. BIAS_CYCLES is now 100 (2.0 µs) in place of 55.
+
+The bands bench on the final netlist (signoff sim, schematic, one run a corner) met the band rows
+at every corner, and the held drift is where it was before the bias was taken out (6.22, 11.26
+and 6.14 % then, on an earlier tree):
+
+| corner | 1.0 GHz code | held drift | half band step | fine room | drift_margin_pct | CPU |
+|---|---|---|---|---|---|---|
+| tt | band 10, fine 69 | 6.42 % | 1.51 % | 4.52 % | -4.41 | 348 s |
+| ss_hot | band 21, fine 60 | 11.37 % | 0.57 % | 5.44 % | -7.49 | 478 s |
+| ff_cold | band 4, fine 42 | 5.98 % | 2.92 % | 4.16 % | -5.74 | 414 s |
+
+The duty bench at ff_cold (signoff sim, nominal sample) searched band 12 and band 4, both of
+whose ring core decks reached their operating point through the transient fallback, and ran them
+at 1.364 and 0.994 GHz, in line with the bands bench. The model bench at tt stopped in signoff,
+because its band table of bands 0, 31 and 63 chose band 12, which does not reach 1.0 GHz within
+the fine range (1.006 GHz at fine 127). Run outside signoff with bands 8, 12 and 16 added to its
+table (on the netlist with the short filter and the first start-up, whose working point is the
+same), it chose band 10, fine 68 and gave a jitter estimate of 3.98 ps at tt (from device noise,
+schematic), of which the ring with bias and DAC is 3.37 ps and the fine-code dither 1.93 ps,
+lock in 13.07 µs and 906 CPU s. In the logic model the temperature ramp held lock (fine 32 to
+120) with the held code's largest slope from these drift runs, 3.1e-4 /K (ss_hot, 1.89 V), in
+place of the beta multiplier's (outside signoff).
 
 **Short injected cycle in lock (open).** The shortest CLK_OUT pulse in lock is the injected
 cycle's, while every free cycle is within a point of 50 %: in the held loop runs of the clean-clone
