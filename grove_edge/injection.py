@@ -27,6 +27,12 @@ FINE_POINTS = 5
 MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
 OUTWARD_PS = 35.0
+# Offsets of the reference from the ring's own edge that the window takes. At ss_hot a reference
+# about 200 ps ahead raised INJ before the window opened, and at ff_cold one 280 ps late met a
+# window that had timed out, so an outward step stays within these.
+CAPTURE_PS = (-150.0, 150.0)
+# a deck inside the bracket takes enough injections to end the search, up to this many
+MAX_POINTS = 8
 MIXED_PS = 5.0  # errors this close to the flip may be decided either way
 SIGN_RANGE_PS = 90.0  # decisions beyond this error are left out of the flip
 # a bracket of the flip this narrow ends the search
@@ -175,16 +181,31 @@ def find_flip(error_ps, early):
     return Flip(float((below + above) / 2), 1 if early[-1] == 1 else -1, float(below), float(above))
 
 
-def outward_targets(error_ps, points=FINE_POINTS, step=OUTWARD_PS):
-    """Errors beyond both ends of those tried, for a sweep that met one decision everywhere."""
+def outward_targets(error_ps, points=FINE_POINTS, step=OUTWARD_PS, room=(-math.inf, math.inf)):
+    """Errors beyond both ends of those tried, for a sweep that met one decision everywhere.
+
+    Only errors within room are aimed at; where one side has none left, every point goes to the other.
+    """
     low, high = float(np.min(error_ps)), float(np.max(error_ps))
-    steps = step * np.arange(1, points // 2 + 2)
-    return list(np.ravel(np.column_stack((high + steps, low - steps))))[:points]
+    steps = step * np.arange(1, points + 1)
+    upward = [value for value in high + steps if value <= room[1]]
+    downward = [value for value in low - steps if value >= room[0]]
+    targets = []
+    while len(targets) < points and (upward or downward):
+        for side in (upward, downward):
+            if side and len(targets) < points:
+                targets.append(float(side.pop(0)))
+    if not targets:
+        raise ValueError(f"no room beyond the errors tried ({low:.1f} to {high:.1f} ps) "
+                         f"within the window's capture ({room[0]:.1f} to {room[1]:.1f} ps)")
+    return targets
 
 
-def fine_targets(flip, points=FINE_POINTS):
-    """Errors to aim at next: evenly inside the bracket of the flip."""
-    share = np.arange(1, points + 1) / (points + 1)
+def fine_targets(flip, points=FINE_POINTS, resolution=RESOLUTION_PS, most=MAX_POINTS):
+    """Errors to aim at next: evenly inside the bracket of the flip, close enough to end the search."""
+    needed = math.ceil((flip.above_ps - flip.below_ps) / resolution) - 1
+    count = min(max(points, needed), most)
+    share = np.arange(1, count + 1) / (count + 1)
     return list(flip.below_ps + share * (flip.above_ps - flip.below_ps))
 
 
@@ -311,7 +332,8 @@ def measure(setup, band, fine, period, report):
         strength = strength_fit(offsets, moved)
         errors = errors_ps(offsets, strength)
         if np.all(decisions_so_far == decisions_so_far[0]):
-            targets = outward_targets(errors)
+            room = tuple(np.asarray(CAPTURE_PS) + strength.intercept_ps / strength.strength)
+            targets = outward_targets(errors, room=room)
         else:
             flip = find_flip(errors, decisions_so_far)
             if flip.above_ps - flip.below_ps <= RESOLUTION_PS:

@@ -475,6 +475,20 @@ def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0):
     return min(max(fine + int(round((float(np.mean(last)) - offset_ps) / lsb_ps)), 0), 127)
 
 
+def locate(setup, band, fine):
+    """Corrections of a short run of the whole analog deck with the codes held, no phase step."""
+    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
+    return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
+
+
+def deck_frequency(corrections_ps):
+    """Free ring frequency of the whole deck from the mean of its last LOCATE_CYCLES corrections."""
+    last = np.asarray(corrections_ps, dtype=float)[-LOCATE_CYCLES:]
+    if last.size < LOCATE_CYCLES or not np.all(np.isfinite(last)):
+        raise ValueError(f"{last.size} corrections for the deck's frequency, {LOCATE_CYCLES} needed")
+    return N / (1 / F_REF - float(np.mean(last)) * 1e-12)
+
+
 def held_run(setup, band, fine, measured):
     """Whole analog deck on transistors with the codes held, started in lock: a short run at the
     core runs' code finds the code where the sampler flips, which the ring core runs miss by
@@ -485,8 +499,7 @@ def held_run(setup, band, fine, measured):
     """
     from grove_edge import model
 
-    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
-    located = measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
+    located = locate(setup, band, fine)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
     gain = fine_gain_of(measured, band)
 
@@ -512,8 +525,7 @@ def held_run(setup, band, fine, measured):
 
     # The model takes the ring's frequency as the whole deck shows it, which the core runs miss.
     params = model_params(setup, measured, band, strength, flip)
-    deck_hz = N / (1 / F_REF - mean_ps * 1e-12)
-    scale = deck_hz / model.ring_frequency(params, band, fine)
+    scale = deck_frequency(located.ps) / model.ring_frequency(params, band, fine)
     params = dataclasses.replace(params, band_hz=np.asarray(params.band_hz) * scale)
     report_line(f"model's bands scaled by {scale:.5f} to the whole deck's ring")
     result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, balance,

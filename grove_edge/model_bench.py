@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from grove_edge import blocks, injection, noise, spice, waves
+from grove_edge import bands, blocks, injection, loop, noise, spice, waves
 
 F_REF = 100e6
 N_NOMINAL = 10
@@ -25,11 +25,12 @@ F_TARGET = N_NOMINAL * F_REF
 RUN = 14e-9
 LOW_BAND_RUN = 20e-9
 FREQUENCY_STEP = 20e-12
-BAND_POINTS = (0, 31, 63)
+BAND_POINTS = (0, 12, 31)
+# the sequencer's band search aims 1.3 % fast (BAND_AIM_PPM)
+BAND_AIM = 0.013
+N_LOWEST = 8
 # largest creep over a free run that is taken without a settling fit
 CREEP = 0.03
-TEMP_STEP = 10.0
-SUPPLY_STEP = 0.05
 
 # ISF run: kicks of KICK_CHARGE, KICKS_PER_NODE on each ring node, KICK_SPACING cycles apart
 KICK_CHARGE = 3e-15
@@ -135,18 +136,21 @@ def free_period(falls, where):
         return float(np.mean(periods[-(periods.size // 4):]))
 
 
-def fit_bands(bands, hz):
-    """Frequency of all 64 bands at fine 64, a monotone cubic through the measured bands."""
-    from scipy.interpolate import PchipInterpolator
+def fit_bands(codes, hz, currents):
+    """Frequency of all 64 bands at fine 64 from the measured bands and the DAC's current at each code.
 
-    bands = np.asarray(bands, dtype=float)
+    The coarse steps are far from even in the low bands (7 to 11 % at ff_cold), and a curve
+    through the codes alone put band 4 on the fast side of N = 8's aim there, where the DAC's
+    current put it on the slow side, so the curve runs through log current.
+    """
+    codes = np.asarray(codes, dtype=int)
     hz = np.asarray(hz, dtype=float)
     keep = hz > 0
-    if keep.sum() < 3:
-        raise RuntimeError(f"only {keep.sum()} bands ran, 3 needed for the band curve")
+    if keep.sum() < 2:
+        raise RuntimeError(f"only {keep.sum()} bands ran, 2 needed for the band curve")
     if np.any(np.diff(hz[keep]) <= 0):
         raise RuntimeError("measured bands do not rise with the code")
-    fitted = PchipInterpolator(bands[keep], hz[keep], extrapolate=True)(np.arange(64))
+    fitted = bands.interpolate_bands(currents, dict(zip(codes[keep].tolist(), hz[keep])))
     if np.any(np.diff(fitted) <= 0):
         raise RuntimeError("band curve is not monotonic")
     return fitted
@@ -158,16 +162,30 @@ def measure_blocks(setup):
     corner_temp = spice.CORNERS.get(setup.corner, spice.CORNERS["tt"])[2]
     temp = float(os.environ.get("SIGNOFF_TEMP", corner_temp))
 
+    currents = bands.Bench(setup, report).currents()
     measured = frequency_run(setup, "bands", [
         {"band": band, "fine": blocks.FINE_MID, "run": LOW_BAND_RUN if band < 16 else RUN} for band in BAND_POINTS])
     for band, hz in zip(BAND_POINTS, measured):
         report(f"band {band}, fine {blocks.FINE_MID}: {hz / 1e9:.4f} GHz")
-    band_fit = fit_bands(BAND_POINTS, measured)
+    band_fit = fit_bands(BAND_POINTS, measured, currents)
     band = int(np.argmin(np.abs(band_fit - F_TARGET)))
+
+    # The band search at N = 8 ends on the highest band at or below its aim and checks that band's
+    # count against a tolerance which the wide coarse steps there nearly fill (band 3 at ff_cold
+    # was 5.0 % below the aim against 5.5 % allowed), so the curve is measured at that band too.
+    aim = N_LOWEST * F_REF * (1 + BAND_AIM)
+    low = int(np.flatnonzero(band_fit <= aim)[-1]) if band_fit[0] <= aim else 0
+    extra = [] if low in BAND_POINTS or low == band else [low]
 
     # The period is close to linear in the fine code (at tt, band 13, fine 64 ran within 0.1 ps
     # of the line through fine 0 and 127), so the ends alone give the code and mid code.
-    f_zero, f_top = frequency_run(setup, "fine", [{"band": band, "fine": fine, "run": RUN} for fine in (0, 127)])
+    found = frequency_run(setup, "fine", [{"band": band, "fine": fine, "run": RUN} for fine in (0, 127)]
+                          + [{"band": b, "fine": blocks.FINE_MID, "run": LOW_BAND_RUN} for b in extra])
+    f_zero, f_top = found[:2]
+    known = dict(zip(BAND_POINTS, measured))
+    for b, hz in zip(extra, found[2:]):
+        report(f"band {b}, fine {blocks.FINE_MID}: {hz / 1e9:.4f} GHz (N = {N_LOWEST})")
+        known[b] = hz
     if min(f_zero, f_top) <= 0:
         raise RuntimeError(f"the ring stops at band {band} within the fine range")
     f_mid = 1 / (1 / f_zero + (1 / f_top - 1 / f_zero) * blocks.FINE_MID / 127)
@@ -177,55 +195,21 @@ def measure_blocks(setup):
     if not 0 <= fine <= 127:
         raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz within the fine range")
     fine_gain = (f_top / f_zero - 1) / 127
-    points = sorted(set(BAND_POINTS) | {band})
-    hz = [f_mid if b == band else measured[BAND_POINTS.index(b)] for b in points]
-    band_hz = fit_bands(points, hz)
+    known[band] = f_mid
+    points = sorted(known)
+    band_hz = fit_bands(points, [known[b] for b in points], currents)
+    report("bands at fine 64, GHz: " + " ".join(f"{value / 1e9:.4f}" for value in band_hz))
 
     return dict(band=band, fine=fine, f_mid=f_mid, band_hz=band_hz, fine_gain=fine_gain, temp=temp)
 
 
-def held_steps(setup, temp):
-    """Supply and temperature steps for the held-code coefficients, towards the middle of the range."""
-    return (SUPPLY_STEP if setup.vdd < 1.8 else -SUPPLY_STEP), (TEMP_STEP if temp < 27 else -TEMP_STEP)
-
-
-def held_lines(setup, temp):
-    """Control lines for the free runs at a supply step and at a temperature step."""
-    supply_step, temp_step = held_steps(setup, temp)
-    stop = blocks.RELEASE + RUN
-    return [f"alter vdda dc={setup.vdd + supply_step:g}", f"alter vddd dc={setup.vdd + supply_step:g}",
-            f"tran 5p {stop:g} 0 {FREQUENCY_STEP:g}", "wrdata held_supply.txt v(p1)", "destroy all",
-            f"alter vdda dc={setup.vdd:g}", f"alter vddd dc={setup.vdd:g}", f"option temp={temp + temp_step:g}",
-            f"tran 5p {stop:g} 0 {FREQUENCY_STEP:g}", "wrdata held_temp.txt v(p1)"]
-
-
-def held_coefficients(setup, temp, reference_falls):
-    """Fractional frequency per volt and per kelvin at the held code.
-
-    Each run is fitted over the same span after the release, so that the fits share their bias.
-    """
-    supply_step, temp_step = held_steps(setup, temp)
-    span = blocks.RELEASE + RUN
-    f_code = 1 / free_period(reference_falls[reference_falls < span], "held code")
-    found = []
-    for name, supply in (("held_supply", setup.vdd + supply_step), ("held_temp", setup.vdd)):
-        w = waves.read_wrdata(setup.folder / f"{name}.txt", ["p1"])
-        falls = waves.crossings(w["time"], w["p1"], supply / 2, "fall")
-        found.append(1 / free_period(falls[falls > blocks.RELEASE], name))
-    f_supply, f_temp = found
-    report(f"held code: {f_code / 1e9:.4f} GHz; {f_supply / 1e9:.4f} GHz at {setup.vdd + supply_step:g} V, "
-           f"{f_temp / 1e9:.4f} GHz at {temp + temp_step:g} C")
-    return (f_supply / f_code - 1) / supply_step, (f_temp / f_code - 1) / temp_step
-
-
 # ISF
 
-def isf_run(setup, band, fine, period, temp):
+def isf_run(setup, band, fine, period):
     """Kicks on the ring nodes in one transient and the same transient without them.
 
-    The same run then goes on to the held code at a supply and a temperature step. Returns the
-    ISF, the settled period, the ring nodes' levels and each node's phase at BIAS_POINTS
-    instants of the last cycle of the reference run, and the P1 falls of the reference run.
+    Returns the ISF, the settled period, and the ring nodes' levels and each node's phase at
+    BIAS_POINTS instants of the last cycle of the reference run.
     """
     vdd = setup.vdd
     start = blocks.RELEASE + LEAD_CYCLES * period
@@ -248,8 +232,6 @@ destroy all
 {gains_off}
 tran {step / 4:g} {stop:g} 0 {step:g}
 wrdata isf_reference.txt v(p1) v(p2) v(p3)
-destroy all
-{chr(10).join(held_lines(setup, temp))}
 .endc
 .end
 """
@@ -281,7 +263,7 @@ destroy all
     for node in noise.NODES:
         own = reference[node, "fall"]
         phases[node] = ((instants - own[np.searchsorted(own, instants) - 1]) / settled) % 1.0
-    return isf, settled, levels, phases, reference["p1", "fall"]
+    return isf, settled, levels, phases
 
 
 # noise at bias points
@@ -343,7 +325,7 @@ def model_figures(measured, folder):
     values = dict(f_ref=F_REF, n=N_NOMINAL, band_hz=np.asarray(measured["band_hz"]),
                   fine_gain=measured["fine_gain"], injection_strength=measured["strength"],
                   sampler_offset_ps=measured["offset_ps"], sampler_polarity=measured["polarity"],
-                  temp_coeff=measured["temp_coeff"], supply_coeff=measured["supply_coeff"])
+                  temp_coeff=0.0, supply_coeff=0.0)
     if "temp_c" in fields:
         values["temp_c"] = measured["temp"]
     if "vdd" in fields:
@@ -354,11 +336,13 @@ def model_figures(measured, folder):
     for n in (8, 9, 10):
         lock[n] = model.lock_time_us(dataclasses.replace(params, n=n), n, folder=folder)
         report(f"model: LOCK {lock[n]:.3f} us after reset at N = {n}")
-    if not all(math.isfinite(value) for value in lock.values()):
+    # bandwidth and dither are taken at N = 10, whether or not the other ratios lock
+    if not math.isfinite(lock[N_NOMINAL]):
         return max(lock.values()), None, None, None
     bandwidth = model.track_bandwidth_mhz(params, folder=folder)
     trace = model.simulate(params, model.Scenario(n=N_NOMINAL, start="track", band=measured["band"],
-                                                  fine=measured["fine"], cycles=MODEL_CYCLES_TRACK), folder=folder)
+                                                  fine=measured["zero_fine"], cycles=MODEL_CYCLES_TRACK),
+                           folder=folder)
     limit_cycle = model.limit_cycle_lsb(trace)
     # Each correction is the end of a ramp of the ring's phase over its reference cycle, so the
     # cycle's mean error is half of it; its spread over the locked cycles is the dither.
@@ -417,19 +401,26 @@ def main(argv=None):
     measured["vdd"] = setup.vdd
 
     report(f"block runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
-    isf, period, levels, phases, reference_falls = isf_run(setup, measured["band"], measured["fine"],
-                                                           1 / F_TARGET, measured["temp"])
-    measured["supply_coeff"], measured["temp_coeff"] = held_coefficients(setup, measured["temp"], reference_falls)
+    isf, period, levels, phases = isf_run(setup, measured["band"], measured["fine"], 1 / F_TARGET)
     f0 = 1 / period
-    report(f"fine gain {measured['fine_gain'] * 100:.4f} % a LSB, "
-           f"temperature {measured['temp_coeff'] * 1e6:.1f} ppm/K, supply {measured['supply_coeff'] * 100:.2f} %/V")
+    report(f"fine gain {measured['fine_gain'] * 100:.4f} % a LSB")
     report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; "
            f"settled period {period * 1e12:.2f} ps")
 
-    # The top cell with injection ran 1 % (tt) to 2.5 % (ff_cold) faster than the settled
-    # core run at the same codes, close to the short runs that chose the fine code, so the first
-    # injection deck is placed from the target period.
-    strength, flip = injection.measure(setup, measured["band"], measured["fine"], 1 / F_TARGET, report)
+    # The whole deck runs several LSB faster than the core runs at the same code, and at ss_hot
+    # the injection decks there aimed outside the window's capture, so they run where the held
+    # whole deck needs no correction, as the loop bench's do. The model's bands follow the deck.
+    located = loop.locate(setup, measured["band"], measured["fine"])
+    deck_hz = loop.deck_frequency(located.ps)
+    zero = loop.balance_code(measured["fine"], located.ps, measured["fine_gain"])
+    measured["zero_fine"] = zero
+    core_hz = measured["band_hz"][measured["band"]] * (1 + measured["fine_gain"] * (measured["fine"] - blocks.FINE_MID))
+    measured["band_hz"] = measured["band_hz"] * deck_hz / core_hz
+    report(f"whole deck at fine {measured['fine']}: {deck_hz / 1e9:.4f} GHz against {core_hz / 1e9:.4f} GHz "
+           f"in the core runs, so the injection decks run at fine {zero} and the model's bands are scaled "
+           f"by {deck_hz / core_hz:.5f}")
+    report(f"locate run done at {time.process_time() - started + child_cpu():.0f} CPU s")
+    strength, flip = injection.measure(setup, measured["band"], zero, 1 / F_TARGET, report)
     measured.update(strength=strength.strength, offset_ps=flip.offset_ps, polarity=flip.polarity)
     side = "fast" if flip.polarity > 0 else "slow"
     report(f"injection strength {strength.strength:.3f} (line through {strength.intercept_ps:+.1f} ps at zero offset, "
@@ -460,9 +451,8 @@ def main(argv=None):
     print(f"fine_code = {measured['fine']}")
     print(f"f_code_ghz = {f0 / 1e9:.6g}")
     print(f"fine_gain_pct = {measured['fine_gain'] * 100:.6g}")
-    print(f"temp_coeff_ppm = {measured['temp_coeff'] * 1e6:.6g}")
-    print(f"supply_coeff_pct = {measured['supply_coeff'] * 100:.6g}")
     print(f"ring_jitter_ps = {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ring'))) * 1e12:.4g}")
+    print(f"injection_fine_code = {zero}")
     print(f"injection_strength = {strength.strength:.4g}")
     print(f"sampler_offset_ps = {flip.offset_ps:.4g}")
     print(f"sampler_polarity = {flip.polarity}")
@@ -474,7 +464,7 @@ def main(argv=None):
         lock_us, bandwidth, limit_cycle, dither = model_figures(measured, setup.folder / "model")
         print(f"lock_us = {lock_us:.4g}")
         if bandwidth is None:
-            report("the model never locked at some N, so there is no locked trace for jitter_ps, "
+            report(f"the model never locked at N = {N_NOMINAL}, so there is no locked trace for jitter_ps, "
                    "track_bw_mhz or the limit cycle")
         else:
             total = math.sqrt(noise_total ** 2 + dither ** 2)

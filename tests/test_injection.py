@@ -105,6 +105,14 @@ def test_fine_targets_fill_the_bracket():
     assert inside == pytest.approx([-4.0, 0.0, 4.0])
 
 
+def test_fine_targets_take_enough_points_to_end_the_search():
+    inside = injection.fine_targets(injection.Flip(0.0, 1, -35.0, 35.0), points=5, resolution=10.0)
+    assert len(inside) == 6
+    assert np.max(np.diff([-35.0] + inside + [35.0])) <= 10.0
+    wide = injection.fine_targets(injection.Flip(0.0, 1, -200.0, 200.0), points=5, resolution=10.0, most=8)
+    assert len(wide) == 8
+
+
 def test_aimed_edges_meet_their_errors():
     offsets = [48.0, -48.0, 24.0, -24.0, 8.0, -8.0]
     period = 1.0 * NS
@@ -180,12 +188,44 @@ def test_measure_brackets_the_flip_of_either_sign(monkeypatch, offset_ps, polari
 
 def test_measure_fails_when_the_sampler_never_flips(monkeypatch):
     fake_decks(monkeypatch, 500.0, 1)
-    with pytest.raises(ValueError, match="every error"):
+    with pytest.raises(ValueError, match="every error|no room"):
         injection.measure(None, 13, 109, 1.0 * NS, print)
 
 
 def test_outward_targets_step_past_both_ends():
     assert injection.outward_targets([-9.0, 99.0], points=5, step=35) == pytest.approx([134, -44, 169, -79, 204])
+
+
+def test_outward_targets_stay_within_the_capture():
+    # at ss_hot every decision from -75 to +14 ps was the same and the early side had no room
+    upward = injection.outward_targets([-75.0, 14.0], points=5, step=35, room=(-65.0, 235.0))
+    assert upward == pytest.approx([49, 84, 119, 154, 189])
+    downward = injection.outward_targets([-75.0, 14.0], points=3, step=35, room=(-200.0, 20.0))
+    assert downward == pytest.approx([-110, -145, -180])
+    assert injection.outward_targets([-9.0, 99.0], points=4, step=35, room=(-50.0, 140.0)) == pytest.approx([134, -44])
+    with pytest.raises(ValueError, match="no room"):
+        injection.outward_targets([-75.0, 14.0], points=5, step=35, room=(-80.0, 30.0))
+
+
+def test_measure_keeps_its_outward_decks_within_the_capture(monkeypatch):
+    # a sampler that never flips, and a window that takes no reference more than 60 ps ahead
+    fake_decks(monkeypatch, 1000.0, 1, period=1.0 * NS)
+    monkeypatch.setattr(injection, "CAPTURE_PS", (-60.0, 150.0))
+    aimed = []
+    original = injection.aimed_edges
+
+    def spy(targets, edges, cycles, strength):
+        aimed.append((list(targets), strength.intercept_ps / strength.strength))
+        return original(targets, edges, cycles, strength)
+
+    monkeypatch.setattr(injection, "aimed_edges", spy)
+    with pytest.raises(ValueError):
+        injection.measure(None, 13, 109, 1.0 * NS, print)
+    assert aimed
+    for targets, shift in aimed:
+        assert all(-60.0 <= target - shift <= 150.0 for target in targets)
+    # every point of the first outward deck goes to the late side
+    assert len(aimed[0][0]) == 3 and min(aimed[0][0]) > 0
 
 
 def test_flip_inside_a_narrow_mixed_span():

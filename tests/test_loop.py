@@ -60,6 +60,16 @@ def test_balance_code_rejects_short_or_garbled_records():
         loop.balance_code(40, [10.0] * 8, 0.001)
 
 
+def test_deck_frequency_from_the_last_corrections():
+    # 10 ring periods of 999 ps leave +10 ps a reference cycle
+    assert loop.deck_frequency([500.0] * 4 + [10.0] * 8) == pytest.approx(10 / 9.99e-9, rel=1e-9)
+    assert loop.deck_frequency([-10.0] * 8) < loop.F_TARGET < loop.deck_frequency([10.0] * 8)
+    with pytest.raises(ValueError):
+        loop.deck_frequency([10.0] * 7)
+    with pytest.raises(ValueError):
+        loop.deck_frequency([10.0] * 7 + [float("nan")])
+
+
 def test_balance_code_sits_where_the_sampler_flips():
     # a sampler that flips at +20 ps of correction holds the ring 2 LSB fast of zero correction
     assert loop.balance_code(40, [0.0] * 8, -0.001, offset_ps=20.0) == 38

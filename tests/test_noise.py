@@ -230,15 +230,18 @@ def test_noise_table_garbled_or_missing(name):
 
 
 def test_band_fit():
-    bands = [0, 12, 24, 36, 48, 63]
-    hz = [0.47e9, 0.80e9, 1.05e9, 1.22e9, 1.36e9, 1.48e9]
-    fitted = model_bench.fit_bands(bands, hz)
-    np.testing.assert_allclose(fitted[bands], hz, rtol=1e-9)
-    assert np.all(np.diff(fitted) > 0)
+    # a DAC of 8 + code units with a wider odd step, and a ring as the 0.6 power of its current
+    currents = 1e-6 * (8 + np.arange(64) + 0.4 * (np.arange(64) % 2))
+    truth = 1e9 * (currents / currents[20]) ** 0.6
+    bands = [0, 20, 31]
+    fitted = model_bench.fit_bands(bands, truth[bands], currents)
+    np.testing.assert_allclose(fitted, truth, rtol=1e-9)
     with pytest.raises(RuntimeError):
-        model_bench.fit_bands(bands, [0.47e9, 0, 0, 0, 0, 1.48e9])
+        model_bench.fit_bands(bands, [0.47e9, 0, 0], currents)
     with pytest.raises(RuntimeError):
-        model_bench.fit_bands(bands, [0.47e9, 0.9e9, 0.8e9, 1.2e9, 1.3e9, 1.4e9])
+        model_bench.fit_bands(bands, [0.47e9, 0.9e9, 0.8e9], currents)
+    with pytest.raises(ValueError):
+        model_bench.fit_bands(bands, truth[bands], currents[:-1] * np.nan)
 
 
 # model figures against a stand-in of the model's interface
@@ -279,7 +282,7 @@ def stand_in_model(lock_by_n):
     return module
 
 
-MEASURED = dict(band=21, fine=60, band_hz=np.linspace(0.5e9, 1.5e9, 64), fine_gain=-8e-4,
+MEASURED = dict(band=21, fine=60, zero_fine=66, band_hz=np.linspace(0.5e9, 1.5e9, 64), fine_gain=-8e-4,
                 temp_coeff=2e-3, supply_coeff=0.7, temp=27.0, vdd=1.8, strength=1.2, offset_ps=-3.0, polarity=1)
 
 
@@ -298,12 +301,21 @@ def test_model_figures_take_the_worst_lock(monkeypatch, lock_by_n):
 
 
 def test_model_figures_stop_at_a_loop_that_never_locks(monkeypatch):
-    stand_in = stand_in_model({8: 12.0, 9: math.inf, 10: 13.0})
+    stand_in = stand_in_model({8: 12.0, 9: 13.0, 10: math.inf})
     monkeypatch.setitem(sys.modules, "grove_edge.model", stand_in)
     monkeypatch.setattr(grove_edge, "model", stand_in, raising=False)
     lock_us, bandwidth, limit_cycle, dither = model_bench.model_figures(MEASURED, None)
     assert lock_us == math.inf
     assert bandwidth is None and limit_cycle is None and dither is None
+
+
+def test_model_figures_keep_the_nominal_ratio_when_another_never_locks(monkeypatch):
+    stand_in = stand_in_model({8: math.inf, 9: 13.0, 10: 12.0})
+    monkeypatch.setitem(sys.modules, "grove_edge.model", stand_in)
+    monkeypatch.setattr(grove_edge, "model", stand_in, raising=False)
+    lock_us, bandwidth, limit_cycle, dither = model_bench.model_figures(MEASURED, None)
+    assert lock_us == math.inf
+    assert bandwidth == 0.5 and dither == pytest.approx(1e-12)
 
 
 def test_free_period_takes_a_creeping_run_but_not_a_wandering_one():
