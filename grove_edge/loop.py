@@ -103,7 +103,9 @@ def deck_common(setup, edges):
 .param vdd={vdd}
 * noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
 * xhigh_po resistor model (an error line, though gmin stepping then converged)
-.option method=trap klu noopiter
+* rshunt: with the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on
+* the window's node tob, and the transient operating point crawled for over 15 minutes
+.option method=trap klu noopiter rshunt=1e9
 
 * supplies: analog blocks, and the kit cells of the logic interface
 vdda vdda 0 {vdd}
