@@ -139,9 +139,8 @@ def free_period(falls, where):
 def fit_bands(codes, hz, currents):
     """Frequency of all 64 bands at fine 64 from the measured bands and the DAC's current at each code.
 
-    The coarse steps are far from even in the low bands (7 to 11 % at ff_cold), and a curve
-    through the codes alone put band 4 on the fast side of N = 8's aim there, where the DAC's
-    current put it on the slow side, so the curve runs through log current.
+    The coarse steps are uneven in the low bands (7 to 11 % of current at ff_cold), which a
+    curve through a few codes misses, so the curve runs through log current.
     """
     codes = np.asarray(codes, dtype=int)
     hz = np.asarray(hz, dtype=float)
@@ -407,9 +406,9 @@ def main(argv=None):
     report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; "
            f"settled period {period * 1e12:.2f} ps")
 
-    # The whole deck runs several LSB faster than the core runs at the same code, and at ss_hot
-    # the injection decks there aimed outside the window's capture, so they run where the held
-    # whole deck needs no correction, as the loop bench's do. The model's bands follow the deck.
+    # The whole deck runs 5 to 11 LSB off the core runs at the same code, and at ss_hot the
+    # injection decks there aimed outside the window's capture, so they run where the held whole
+    # deck needs no correction, as the loop bench's do. The model's bands follow the deck.
     located = loop.locate(setup, measured["band"], measured["fine"])
     deck_hz = loop.deck_frequency(located.ps)
     zero = loop.balance_code(measured["fine"], located.ps, measured["fine_gain"])

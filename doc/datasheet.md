@@ -189,7 +189,7 @@ the phase-step comparison are the held run's, on transistors, and lock time and 
 frequency-step comparison are the settling run's, with the behavioural ring fitted to the
 corner. The bands at ff_cold and the hand-over and loss-of-reference figures at ss_hot and ff_cold are from
 `signoff sim` runs with the node shunt that let their operating points converge, and the jitter,
-lock time and bandwidth from `signoff sim signoff/grove_edge.toml model` at tt and ff_cold. The other
+lock time and bandwidth from `signoff sim signoff/grove_edge.toml model` at each corner. The other
 figures are from the signoff run of .ci/run on a clean clone. A dash marks a run that stopped or
 was not made; signoff/pending says why.
 
@@ -218,15 +218,18 @@ was not made; signoff/pending says why.
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
 | Shortest pulse around a missing edge, % | 48.1 | 46.0 | 49.0 |
 | Frequency deviation over 1000 cycles without reference, % | 0.97 | 1.76 | 1.12 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 6.57 | – | – |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.07 | – | none at N = 8 |
-| Tracking bandwidth (model), MHz | 0.67 | – | – |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 6.25 | 3.96 | 7.70 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.07 | 12.75 | none at N = 8 |
+| Tracking bandwidth (model), MHz | 0.74 | 0.76 | 0.74 |
 
 The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
 figures, at no corner. In the clean-clone signoff run 18 of its 19 cases passed, and its
 temperature_ramp case lost lock, because the held code drifts beyond the fine span. The model bench, which feeds the model with each corner's measured ring and
-measured injection, gave 13.07 us, 0.67 MHz and a limit cycle of ±0.5 LSB at tt; at ss_hot its
-injection deck at the ring core runs' code loses windows and it stops.
+measured injection at the code where the whole deck needs no correction, locked within 13.1 us
+at every N at tt and ss_hot with a limit cycle of ±0.5 LSB. At ff_cold it locked at N = 9 and 10,
+and at N = 8 the sequencer's band search ended in CAL_FAIL, because its last tolerance check reads
+the count of a band that it has just cleared (Design failures, "N = 8 fails in the band search
+at ff_cold").
 
 ## Plots
 
@@ -263,8 +266,11 @@ signoff/grove_edge.toml model --corner tt`, schematic, which draws it in its run
   rows there.
 - Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 40.6 to
   42.8 % at tt and ff_cold against 45 %.
-- Jitter. The random jitter is an estimate from device noise, 6.57 ps at tt against 6 ps, and the
-  bias noise sets it. The model bench does not complete at ss_hot yet.
+- Jitter. The random jitter is an estimate from device noise, 6.25 ps at tt and 7.70 ps at
+  ff_cold against 6 ps (3.96 ps at ss_hot), and the bias noise sets it.
+- Band search at N = 8. At ff_cold the last step of the band search checks the tolerance on the
+  count of the band it tried last, which it may have just cleared, so N = 8 ends in CAL_FAIL in
+  the model there.
 - Hand-over at ss_hot. The shortest pulse when injection starts is 44.8 % there, because the
   window opens late at ss_hot.
 - Layout, the OpenROAD flow and the total power goal are not built.

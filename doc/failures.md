@@ -391,42 +391,43 @@ free falls of the cycle before predicts. The same fit, set against the free fall
 injection, gives the phase that the injection moved the ring by. Those phases lie on a line in
 the offset, and its slope is the injection strength. The error of an injection as the model
 counts it is the phase that it would move at full strength, and EARLY is read after each
-injection once the latch clock has fired. A first deck sweeps the error by about 60 and 20 ps
-either way from the target period, and later decks are aimed from what it measured, inside the
-bracket of the flip of EARLY until that is 10 ps wide or less, or out past both ends of the
-errors tried where EARLY was the same at all of them.
+injection once the latch clock has fired. The decks run at the fine code where the whole analog
+deck needs no correction (see "Injection decks left the window's capture at ss_hot"). A first
+deck sweeps the error by about 60 and 20 ps either way from the target period, and later decks
+are aimed from what it measured, inside the bracket of the flip of EARLY until that is 10 ps wide
+or less, or out past the ends of the errors tried where EARLY was the same at all of them.
 The model then takes the strength, the offset and the sign. With tests/faults/sampler_swap.patch
 applied to a copy (the latch pair crossed), the same decks at tt read EARLY = 1 when the ring ran
 slower than -0.53 ps, the model closed with that sign never raised LOCK within 30 us at N = 8, 9
 or 10, and the bench printed lock_us = inf, which signoff takes as no value, so row lock_time
-fails (signoff sim at tt, schematic, 745.7 CPU s).
+fails (signoff sim at tt, schematic, 745.7 CPU s). With the decks at the
+zero-correction code the fault, applied by hand to a copy, read EARLY = 1 when the ring ran slower
+than -16.63 ps at tt (polarity -1), the model never locked at N = 8, 9 or 10, and the bench printed
+lock_us = inf again (signoff sim at tt, schematic, 977.7 CPU s).
 
 | Corner | Strength | Offset (ps) | Flip between (ps) | EARLY = 1 when | jitter_ps | lock_us | track_bw_mhz | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.143 | -0.53 | -5.37 and +4.31 | ring fast | 6.569 | 12.97 | 0.4365 | 742.5 |
-| ss_hot | 0.992 | +42.52 | +39.70 and +45.34 | ring fast | not run | not run | not run | not run |
-| ff_cold | 1.433 | +17.50 | +14.01 and +20.99 | ring fast | not printed | inf (N = 8) | not printed | 981.8 |
+| tt | 1.153 | -16.63 | -20.47 and -12.80 | ring fast | 6.253 | 13.07 | 0.735 | 1005.8 |
+| ss_hot | 0.955 | +36.03 | +33.99 and +38.08 | ring fast | 3.956 | 12.75 | 0.7551 | 1042.5 |
+| ff_cold | 1.389 | +3.58 | +0.56 and +6.61 | ring fast | 7.702 | inf (N = 8) | 0.7357 | 1241.1 |
 
-All figures are from `signoff sim signoff/grove_edge.toml model` on the schematic, jitter being an
-estimate from device noise. The tt run placed its first deck from the settled core period with a
-sweep of 80 and 25 ps and ran .noise without the node shunts (both described below). The ss_hot
-figures are from a run of that same code that stopped in .noise (below), so it printed no model
-figures. The ss_hot run of the present code stopped in its second injection deck: its first deck met
-errors from about -75 to +14 ps with EARLY 0 at each, the second stepped out past both ends, and at
-about -110 ps and beyond (the reference about 200 ps ahead of the ring's own edge) INJ rose just
-before the window opened, twice, so the bench failed (open). The outward step needs to stay within
-the window's capture. At ff_cold the model locked in 12.66 us at N = 9 and 10 and never at N = 8,
-also with the strength set to 1 and the offset to 0, so that miss does not come from the measured
-terms; the ring's free jitter estimate there was 7.23 ps (ring_jitter_ps). The strength is above one
-at tt and ff_cold: the unstarved injected edge moves the ring's later falls 14 % (tt) and 43 %
-(ff_cold) further than the error that it met, with 0.3 and 3.7 ps rms about the line, so a residual
-error changes sign from one reference cycle to the next. The offset is known to within its bracket
-of 7 to 10 ps. At ss_hot and ff_cold the sampler balances the model's loop with the ring fast by 43
-and 18 ps a reference cycle, where the injection still moves it. edge_gen, the gate's injection
-branch and out_buffer are still carried at their budget of 0.6 ps, and the reference at its -150
-dBc/Hz floor. The phase-noise expression takes a full reset at each injection, whatever the measured
-strength. The fine-code dither is taken from the model's locked run: half of each correction is the
-mean error over its reference cycle.
+All figures are from `signoff sim signoff/grove_edge.toml model --corner C` on the schematic,
+jitter being an estimate from device noise. The injection decks ran at fine 68 (tt), 61 (ss_hot)
+and 47 (ff_cold), where the held whole deck needed no correction. The model locked at N = 8, 9
+and 10 at tt and ss_hot. At ff_cold it locked at N = 9 and 10 and never at N = 8, because the
+sequencer's band search checks the wrong band's count (see "N = 8 fails in the band search at
+ff_cold"), so lock_us is inf there, while jitter_ps and track_bw_mhz are still taken at N = 10.
+The jitter row is met at ss_hot and missed at tt and ff_cold, where the bias and DAC term leads
+(5.88 ps at tt, 7.35 ps at ff_cold). The strength is above one at tt and ff_cold: the
+unstarved injected edge moves the ring's later falls 15 % (tt) and 39 % (ff_cold) further
+than the error that it met, with 0.4 and 0.9 ps rms about the line, so a residual error changes
+sign from one reference cycle to the next. The offset is known to within its bracket of 4 to 8 ps.
+At ss_hot the sampler balances the model's loop with the ring fast by 36 ps a reference cycle,
+where the injection still moves it. edge_gen, the gate's injection branch and out_buffer are
+still carried at their budget of 0.6 ps, and the reference at its -150 dBc/Hz floor. The
+phase-noise expression takes a full reset at each injection, whatever the measured strength. The
+fine-code dither is taken from the model's locked run: half of each correction is the mean error
+over its reference cycle.
 
 **Settling fit found no time constant.** With the present band plan the free runs of the ring
 core still creep at the end of their 14 or 20 ns, by 0.15 % at band 63 and about 1 % at band 0 (tt),
@@ -446,6 +447,51 @@ the window timed out and REF_LOST rose, which stopped the bench. The short runs 
 fine code put it at the target period, 0.1 to 0.9 % from the top cell's, so the
 first deck is now placed from 1 ns and sweeps 60 and 20 ps either way.
 
+**Injection decks left the window's capture at ss_hot.** At ss_hot the decks at the ring core
+runs' code (band 20, fine 108) met errors from about -75 to +14 ps in the first deck, with EARLY
+0 at each. The second deck then stepped out past both ends, and at about -110 ps and beyond (the
+reference about 200 ps ahead of the ring's own edge) INJ rose before the window opened, so the
+bench stopped ("4 injections in the inject_2 deck"). The bench now runs the loop bench's short
+locating run (the whole analog deck with the codes held, 14 reference cycles at N = 10) at the
+core runs' code and moves to the code where that deck needs no correction, as the loop bench
+does, and the injection decks run there. The same run gives the whole deck's ring frequency, to
+which the model's bands are scaled. In the runs of the table above the whole deck ran 0.85 %
+(tt), 0.48 % (ss_hot) and 0.90 % (ff_cold) slower than the 14 ns core runs at their code, so
+the decks ran 10, 5 and 11 fine LSB lower. An outward deck now keeps its offsets within 150 ps
+either side of the ring's own edge, and where one side has no room every point goes to the other.
+A deck inside the bracket takes as many injections as bring their spacing to 10 ps, up to
+eight. At tt a third deck was still needed, because the offsets of the later decks landed up to
+9 ps early of their aim while the ring's period crept from 993.0 to 997.7 ps over the deck. With
+the codes held at band 20, fine 108 (ss_hot) the locating run's operating point failed gmin and
+source stepping at the window's node tob and crawled for over 15 minutes, so the decks of the top
+cell (grove_edge/loop.py) now carry the 1 GOhm node shunt too.
+
+**Band curve through three codes.** The model's band table was a monotone cubic through bands 0,
+31 and 63 and the band for 1.0 GHz. The coarse steps are uneven in the low bands (the DAC's
+supply current steps by 6.8 to 10.9 % below band 5 at ff_cold, in the bands bench), and that
+curve missed the bands that N = 8 needs: at ff_cold it put band 3 at 0.7648 and band 4 at
+0.8157 GHz against 0.7701 and 0.8135 GHz from 20 ns core runs of those bands (outside signoff).
+The bench now takes the DAC's current at every code from one operating point, as the bands bench
+does, and interpolates log frequency against log current through bands 0, 12 and 31, the band
+for 1.0 GHz, and the band at which N = 8's band search ends, which it runs with the fine codes.
+Band 63 is no longer run, because no band search tries a band above 32. With bands 0 and 31 alone
+the band for 1.0 GHz at ff_cold came out as 10, which misses 1.0 GHz within the fine range, so
+band 12 is run as well.
+
+**N = 8 fails in the band search at ff_cold (open).** At ff_cold the model goes to FAIL (CAL_FAIL)
+at the end of the band search at N = 8, and locks at N = 9 and 10. The sequencer keeps a trial
+bit unless the count reads fast, and after the last bit it checks the count against its tolerance
+(6 counts of about 110, some 5.5 % of the aim, 1.3 % above N f_ref). That count is the last
+trial's, which need not be the band kept. In the model at ff_cold the search tried band 4
+(0.808 GHz, 0.4 % below the aim, kept), then band 6 and band 5 (0.858 GHz, 5.9 % above the aim,
+cleared), and failed on band 5's count, although band 4 is the right band. With the earlier band
+curve the last trial was band 3 (0.765 GHz), 6.4 counts below the aim, and kept. Around 0.8 GHz
+the coarse steps at ff_cold are 5.8 to 6.3 %, wider than the tolerance, so one of the two cases
+can fail whichever way the last bit falls. With the check made on the count of the band kept
+(the last trial that did not read fast), a copy of the RTL outside the project locked at N = 8 in
+12.7 us with the model's table from the ff_cold run. The RTL is unchanged here. Its fix is a check
+on the band kept and a tolerance no narrower than the coarse step near 0.8 GHz.
+
 **Noise operating point hung at ss_hot.** In the first model bench run at ss_hot with the
 present band plan (band 20), the .noise operating point at the tenth of the sixteen bias points,
 with P1 held near mid-supply, failed gmin and source stepping, and ngspice's transient op then
@@ -458,15 +504,28 @@ with the same ISF run, and the sixteen points took 27 CPU s instead of 81.
 **CPU time (open).** The bench took 393 CPU s at tt, 492 at ss_hot and 370 at ff_cold before
 it measured the injection, against 300 s in the plan. With the injection decks it took 742.5 CPU s
 at tt (signoff sim, on a machine running eight other simulations): block runs 128 s, the ISF
-run 377 s, two injection decks 127 s, then .noise at 16 bias points and the model. The fine
-code now comes from two runs at the ends of the fine range instead of three. Two cuts that
+run 377 s, two injection decks 127 s, then .noise at 16 bias points and the model. Two cuts that
 would have saved more moved the jitter estimate and were not taken. With the ISF transients at
 a 10 ps step (T/100) that run took 229 s instead of 318 s, but single ISF points moved by up
 to 11 % and the ring's jitter came out at 5.82 ps against 6.22 ps. With .noise at 12 bias points
 instead of 16 it took 50 s instead of 81 s and gave 6.50 ps. The ISF already uses 21 kicks, near
-the low end of the 20 to 50 that a transient needs. At ff_cold the bench took 981.8 CPU s (block runs
-219 s, ISF 435 s, three injection decks 272 s, .noise with the shunts 47 s), so its `minutes`
-of 30 allow a machine only 1.8 times slower than this one there.
+the low end of the 20 to 50 that a transient needs.
+
+Since then the held-code runs at a supply and a temperature step (two 14 ns runs in the ISF run)
+are gone, because no model scenario of the bench ramps temperature or supply and the bands bench
+measures the held-code drift. Band 63 is no longer run, and a deck inside the bracket of the flip
+takes enough injections to end the search. The locating run (about 200 s) and the runs of band 12
+and N = 8's band cost more than that saved. With a load average of 10 to 13 on the eight cores,
+the runs of the table above took:
+
+| Step | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Block runs (DAC operating point, 3 bands, fine ends and N = 8's band) | 193 | 265 | 367 |
+| ISF run | 344 | 392 | 379 |
+| Locating run | 196 | 197 | 197 |
+| Injection decks | 218 (3) | 131 (2) | 224 (2) |
+| .noise and the model | 55 | 58 | 74 |
+| Total | 1005.8 | 1042.5 | 1241.1 |
 
 ## Sampler, injection branch and edge_gen
 
