@@ -250,10 +250,10 @@ def held_codes(band, fine, vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(setup, band, fine, edges, stop, name):
+def deck(setup, band, fine, edges, stop, name, shunt=False):
     vdd = setup.vdd
     clear_on, clear_off = LOSS_CLR
-    common = loop.deck_common(setup, edges).split("\n", 1)[1]
+    common = loop.deck_common(setup, edges, shunt).split("\n", 1)[1]
     return f"""grove-edge injection strength and sampler offset: {name}
 {common}
 * codes held, N = {N}, injection on, waiting mode set by a LOSS_CLR pulse
@@ -293,13 +293,13 @@ def handover_onwards(t, inj, sel, vdd, least_wait=WAITING):
     return np.array(chosen)
 
 
-def run(setup, band, fine, edges, count, name, report):
+def run(setup, band, fine, edges, count, name, report, shunt=False):
     """One deck with the given reference edges; returns its cycles and the decision after each injection."""
     period = (edges[-1] - edges[1]) / max(edges.size - 2, 1) / N
     # two more edges only draw the last one's half period
     drawn = np.concatenate((edges, edges[-1] + N * period * np.arange(1, 3)))
     stop = edges[-1] + TAIL_PERIODS * period
-    loop.ngspice(deck(setup, band, fine, drawn, stop, name), setup.folder, name)
+    loop.ngspice(deck(setup, band, fine, drawn, stop, name, shunt), setup.folder, name)
     w = waves.read_wrdata(setup.folder / f"{name}.txt", WAVES)
     t, vdd = w["time"], setup.vdd
     if np.any(w["v(ref_lost)"][t > LOSS_CLR[1] + 1e-9] > vdd / 2):
@@ -314,7 +314,7 @@ def run(setup, band, fine, edges, count, name, report):
     return cycles, early
 
 
-def measure(setup, band, fine, period, report):
+def measure(setup, band, fine, period, report, shunt=False):
     """Strength and flip from up to MAX_DECKS decks at the held codes.
 
     Each deck takes a hand-over and then ordinary injections at chosen offsets from the ring's
@@ -326,7 +326,7 @@ def measure(setup, band, fine, period, report):
     bracket of the flip, or, where every decision was the same, out beyond both ends.
     """
     first_edges = coarse_edges(COARSE_PS, period)
-    first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report)
+    first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report, shunt)
     offsets, moved, decisions_so_far = first.offset_ps, first.moved_ps, early
     for deck in range(2, MAX_DECKS + 2):
         strength = strength_fit(offsets, moved)
@@ -342,7 +342,7 @@ def measure(setup, band, fine, period, report):
         if deck > MAX_DECKS:
             break
         edges = aimed_edges(targets, first_edges, first, strength)
-        cycles, early = run(setup, band, fine, edges, len(targets), f"inject_{deck}", report)
+        cycles, early = run(setup, band, fine, edges, len(targets), f"inject_{deck}", report, shunt)
         offsets = np.concatenate((offsets, cycles.offset_ps))
         moved = np.concatenate((moved, cycles.moved_ps))
         decisions_so_far = np.concatenate((decisions_so_far, early))

@@ -93,7 +93,14 @@ def reference_pwl(vdd, edges):
     return " ".join(f"{t:.10e} {v:g}" for t, v in points)
 
 
-def deck_common(setup, edges):
+# With the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on the
+# window's node tob, and the transient operating point crawled for over 15 minutes. A 1 GOhm
+# shunt on every node lets it converge, but it also leaves the window latch in another state at
+# the start, which parks the ring until the first edge, so only the decks that need it take it.
+SHUNT = " rshunt=1e9"
+
+
+def deck_common(setup, edges, shunt=False):
     vdd = setup.vdd
     return f"""grove-edge loop bench
 .include {setup.header}
@@ -103,9 +110,7 @@ def deck_common(setup, edges):
 .param vdd={vdd}
 * noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
 * xhigh_po resistor model (an error line, though gmin stepping then converged)
-* rshunt: with the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on
-* the window's node tob, and the transient operating point crawled for over 15 minutes
-.option method=trap klu noopiter rshunt=1e9
+.option method=trap klu noopiter{SHUNT if shunt else ""}
 
 * supplies: analog blocks, and the kit cells of the logic interface
 vdda vdda 0 {vdd}
@@ -448,7 +453,7 @@ def held_figures(w, vdd, edges, step_edge):
     return result, corrections
 
 
-def held_deck_run(setup, band, fine, step_edge, cycles, name):
+def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=False):
     """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge."""
     from grove_edge import window_run
 
@@ -459,7 +464,7 @@ def held_deck_run(setup, band, fine, step_edge, cycles, name):
     count = cycles + 3
     edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= step_edge)
     ngspice(window_run.window_deck(setup._replace(folder=folder), band, fine, stop, edges=edges,
-                                   saved=HELD_WAVES, name=name), folder, name)
+                                   saved=HELD_WAVES, name=name, shunt=shunt), folder, name)
     w = waves.read_wrdata(folder / f"{name}.txt", HELD_WAVES)
     return w, edges[edges <= w["time"][-1]], folder
 
@@ -477,9 +482,9 @@ def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0):
     return min(max(fine + int(round((float(np.mean(last)) - offset_ps) / lsb_ps)), 0), 127)
 
 
-def locate(setup, band, fine):
+def locate(setup, band, fine, shunt=False):
     """Corrections of a short run of the whole analog deck with the codes held, no phase step."""
-    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
+    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate", shunt)
     return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
 
 

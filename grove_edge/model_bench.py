@@ -409,7 +409,7 @@ def main(argv=None):
     # The whole deck runs 5 to 11 LSB off the core runs at the same code, and at ss_hot the
     # injection decks there aimed outside the window's capture, so they run where the held whole
     # deck needs no correction, as the loop bench's do. The model's bands follow the deck.
-    located = loop.locate(setup, measured["band"], measured["fine"])
+    located = loop.locate(setup, measured["band"], measured["fine"], shunt=True)
     deck_hz = loop.deck_frequency(located.ps)
     zero = loop.balance_code(measured["fine"], located.ps, measured["fine_gain"])
     measured["zero_fine"] = zero
@@ -419,7 +419,7 @@ def main(argv=None):
            f"in the core runs, so the injection decks run at fine {zero} and the model's bands are scaled "
            f"by {deck_hz / core_hz:.5f}")
     report(f"locate run done at {time.process_time() - started + child_cpu():.0f} CPU s")
-    strength, flip = injection.measure(setup, measured["band"], zero, 1 / F_TARGET, report)
+    strength, flip = injection.measure(setup, measured["band"], zero, 1 / F_TARGET, report, shunt=True)
     measured.update(strength=strength.strength, offset_ps=flip.offset_ps, polarity=flip.polarity)
     side = "fast" if flip.polarity > 0 else "slow"
     report(f"injection strength {strength.strength:.3f} (line through {strength.intercept_ps:+.1f} ps at zero offset, "

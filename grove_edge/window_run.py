@@ -154,13 +154,13 @@ def held_codes(band, fine, vdd, inj_en):
     return "\n".join(lines) + "\n"
 
 
-def window_deck(setup, band, fine, stop, edges=None, saved=WAVES, name="window"):
+def window_deck(setup, band, fine, stop, edges=None, saved=WAVES, name="window", shunt=False):
     vdd = setup.vdd
     clear_on, clear_off = LOSS_CLR_PULSE
     # edges past the stop, because the reference's last edge is drawn only with one after it
     if edges is None:
         edges = loop.reference_edges(stop + 2 / loop.F_REF, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
-    return loop.deck_common(setup, edges) + f"""
+    return loop.deck_common(setup, edges, shunt) + f"""
 * codes held, injection on, waiting mode set by a LOSS_CLR pulse
 {held_codes(band, fine, vdd, 1)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
 

@@ -152,7 +152,7 @@ def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2
     """A ring and sampler behind injection.run, at a period the caller does not know."""
     calls = []
 
-    def run(setup, band, fine, edges, count, name, report):
+    def run(setup, band, fine, edges, count, name, report, shunt=False):
         calls.append(name)
         injected = edges[2:2 + count] + 150 * PS
         own = edges[1] + 150 * PS + 70 * PS + injection.N * period

@@ -1,8 +1,10 @@
 """Reference edges of the loop bench."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from grove_edge import loop
+from grove_edge import blocks, loop
 
 
 def rises_of(pwl, vdd=1.8):
@@ -74,3 +76,10 @@ def test_balance_code_sits_where_the_sampler_flips():
     # a sampler that flips at +20 ps of correction holds the ring 2 LSB fast of zero correction
     assert loop.balance_code(40, [0.0] * 8, -0.001, offset_ps=20.0) == 38
     assert loop.balance_code(40, [0.0] * 8, -0.001, offset_ps=-20.0) == 42
+
+
+def test_node_shunt_only_where_asked():
+    setup = blocks.Setup(Path("/tmp"), Path("/tmp/h"), Path("/tmp/c"), Path("/tmp/k"), 1.8, "tt")
+    edges = np.array([5e-9, 15e-9, 25e-9])
+    assert "rshunt" not in loop.deck_common(setup, edges)
+    assert ".option method=trap klu noopiter rshunt=1e9" in loop.deck_common(setup, edges, shunt=True).splitlines()

@@ -463,8 +463,12 @@ A deck inside the bracket takes as many injections as bring their spacing to 10 
 eight. At tt a third deck was still needed, because the offsets of the later decks landed up to
 9 ps early of their aim while the ring's period crept from 993.0 to 997.7 ps over the deck. With
 the codes held at band 20, fine 108 (ss_hot) the locating run's operating point failed gmin and
-source stepping at the window's node tob and crawled for over 15 minutes, so the decks of the top
-cell (grove_edge/loop.py) now carry the 1 GOhm node shunt too.
+source stepping at the window's node tob and crawled for over 15 minutes, so the model bench's
+locating run and injection decks now carry the 1 GOhm node shunt too (the runs of the table
+above). The loop bench's decks do not. With the shunt in every deck of the top cell, the loop
+bench's held run at tt and at ss_hot started with the ring parked by the window latch until the
+first reference edge, its first cycle held 8 falls instead of 10, and held_count_ok, and with it
+locked, read 0 at tt (`signoff sim signoff/grove_edge.toml loop`, schematic, 1019.5 CPU s).
 
 **Band curve through three codes.** The model's band table was a monotone cubic through bands 0,
 31 and 63 and the band for 1.0 GHz. The coarse steps are uneven in the low bands (the DAC's
