@@ -460,7 +460,10 @@ which the model's bands are scaled. In the runs of the table above the whole dec
 the decks ran 10, 5 and 11 fine LSB lower. An outward deck now keeps its offsets within 150 ps
 either side of the ring's own edge, and where one side has no room every point goes to the other.
 A deck inside the bracket takes as many injections as bring their spacing to 10 ps, up to
-eight. At tt a third deck was still needed, because the offsets of the later decks landed up to
+eight. The loop bench shares these decks, and at tt it then found the flip at -5.76 ps with two
+decks instead of -7.35 ps with three, held at the same fine 38 and stayed locked (step agreement
+9.7 %, frequency step 4.7 %, `signoff sim signoff/grove_edge.toml loop --corner tt`, 1064.2 CPU s).
+At tt the model bench still needed a third deck, because the offsets of the later decks landed up to
 9 ps early of their aim while the ring's period crept from 993.0 to 997.7 ps over the deck. With
 the codes held at band 20, fine 108 (ss_hot) the locating run's operating point failed gmin and
 source stepping at the window's node tob and crawled for over 15 minutes, so the model bench's
@@ -530,6 +533,9 @@ the runs of the table above took:
 | Injection decks | 218 (3) | 131 (2) | 224 (2) |
 | .noise and the model | 55 | 58 | 74 |
 | Total | 1005.8 | 1042.5 | 1241.1 |
+
+The same bench at tt on the final code (the node shunt passed only to its own decks, which leaves
+their text as in the runs above) gave the same figures in 868.6 CPU s on a less loaded machine.
 
 ## Sampler, injection branch and edge_gen
 
