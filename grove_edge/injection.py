@@ -27,6 +27,12 @@ FINE_POINTS = 5
 MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
 OUTWARD_PS = 35.0
+# Offsets of the reference from the ring's own edge that the window takes. At ss_hot a reference
+# about 200 ps ahead raised INJ before the window opened, and at ff_cold one 280 ps late met a
+# window that had timed out, so an outward step stays within these.
+CAPTURE_PS = (-150.0, 150.0)
+# a deck inside the bracket takes enough injections to end the search, up to this many
+MAX_POINTS = 8
 MIXED_PS = 5.0  # errors this close to the flip may be decided either way
 SIGN_RANGE_PS = 90.0  # decisions beyond this error are left out of the flip
 # a bracket of the flip this narrow ends the search
@@ -175,16 +181,31 @@ def find_flip(error_ps, early):
     return Flip(float((below + above) / 2), 1 if early[-1] == 1 else -1, float(below), float(above))
 
 
-def outward_targets(error_ps, points=FINE_POINTS, step=OUTWARD_PS):
-    """Errors beyond both ends of those tried, for a sweep that met one decision everywhere."""
+def outward_targets(error_ps, points=FINE_POINTS, step=OUTWARD_PS, room=(-math.inf, math.inf)):
+    """Errors beyond both ends of those tried, for a sweep that met one decision everywhere.
+
+    Only errors within room are aimed at; where one side has none left, every point goes to the other.
+    """
     low, high = float(np.min(error_ps)), float(np.max(error_ps))
-    steps = step * np.arange(1, points // 2 + 2)
-    return list(np.ravel(np.column_stack((high + steps, low - steps))))[:points]
+    steps = step * np.arange(1, points + 1)
+    upward = [value for value in high + steps if value <= room[1]]
+    downward = [value for value in low - steps if value >= room[0]]
+    targets = []
+    while len(targets) < points and (upward or downward):
+        for side in (upward, downward):
+            if side and len(targets) < points:
+                targets.append(float(side.pop(0)))
+    if not targets:
+        raise ValueError(f"no room beyond the errors tried ({low:.1f} to {high:.1f} ps) "
+                         f"within the window's capture ({room[0]:.1f} to {room[1]:.1f} ps)")
+    return targets
 
 
-def fine_targets(flip, points=FINE_POINTS):
-    """Errors to aim at next: evenly inside the bracket of the flip."""
-    share = np.arange(1, points + 1) / (points + 1)
+def fine_targets(flip, points=FINE_POINTS, resolution=RESOLUTION_PS, most=MAX_POINTS):
+    """Errors to aim at next: evenly inside the bracket of the flip, close enough to end the search."""
+    needed = math.ceil((flip.above_ps - flip.below_ps) / resolution) - 1
+    count = min(max(points, needed), most)
+    share = np.arange(1, count + 1) / (count + 1)
     return list(flip.below_ps + share * (flip.above_ps - flip.below_ps))
 
 
@@ -229,10 +250,10 @@ def held_codes(band, fine, vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(setup, band, fine, edges, stop, name):
+def deck(setup, band, fine, edges, stop, name, shunt=False):
     vdd = setup.vdd
     clear_on, clear_off = LOSS_CLR
-    common = loop.deck_common(setup, edges).split("\n", 1)[1]
+    common = loop.deck_common(setup, edges, shunt).split("\n", 1)[1]
     return f"""grove-edge injection strength and sampler offset: {name}
 {common}
 * codes held, N = {N}, injection on, waiting mode set by a LOSS_CLR pulse
@@ -272,13 +293,13 @@ def handover_onwards(t, inj, sel, vdd, least_wait=WAITING):
     return np.array(chosen)
 
 
-def run(setup, band, fine, edges, count, name, report):
+def run(setup, band, fine, edges, count, name, report, shunt=False):
     """One deck with the given reference edges; returns its cycles and the decision after each injection."""
     period = (edges[-1] - edges[1]) / max(edges.size - 2, 1) / N
     # two more edges only draw the last one's half period
     drawn = np.concatenate((edges, edges[-1] + N * period * np.arange(1, 3)))
     stop = edges[-1] + TAIL_PERIODS * period
-    loop.ngspice(deck(setup, band, fine, drawn, stop, name), setup.folder, name)
+    loop.ngspice(deck(setup, band, fine, drawn, stop, name, shunt), setup.folder, name)
     w = waves.read_wrdata(setup.folder / f"{name}.txt", WAVES)
     t, vdd = w["time"], setup.vdd
     if np.any(w["v(ref_lost)"][t > LOSS_CLR[1] + 1e-9] > vdd / 2):
@@ -293,7 +314,7 @@ def run(setup, band, fine, edges, count, name, report):
     return cycles, early
 
 
-def measure(setup, band, fine, period, report):
+def measure(setup, band, fine, period, report, shunt=False):
     """Strength and flip from up to MAX_DECKS decks at the held codes.
 
     Each deck takes a hand-over and then ordinary injections at chosen offsets from the ring's
@@ -305,13 +326,14 @@ def measure(setup, band, fine, period, report):
     bracket of the flip, or, where every decision was the same, out beyond both ends.
     """
     first_edges = coarse_edges(COARSE_PS, period)
-    first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report)
+    first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report, shunt)
     offsets, moved, decisions_so_far = first.offset_ps, first.moved_ps, early
     for deck in range(2, MAX_DECKS + 2):
         strength = strength_fit(offsets, moved)
         errors = errors_ps(offsets, strength)
         if np.all(decisions_so_far == decisions_so_far[0]):
-            targets = outward_targets(errors)
+            room = tuple(np.asarray(CAPTURE_PS) + strength.intercept_ps / strength.strength)
+            targets = outward_targets(errors, room=room)
         else:
             flip = find_flip(errors, decisions_so_far)
             if flip.above_ps - flip.below_ps <= RESOLUTION_PS:
@@ -320,7 +342,7 @@ def measure(setup, band, fine, period, report):
         if deck > MAX_DECKS:
             break
         edges = aimed_edges(targets, first_edges, first, strength)
-        cycles, early = run(setup, band, fine, edges, len(targets), f"inject_{deck}", report)
+        cycles, early = run(setup, band, fine, edges, len(targets), f"inject_{deck}", report, shunt)
         offsets = np.concatenate((offsets, cycles.offset_ps))
         moved = np.concatenate((moved, cycles.moved_ps))
         decisions_so_far = np.concatenate((decisions_so_far, early))

@@ -93,7 +93,14 @@ def reference_pwl(vdd, edges):
     return " ".join(f"{t:.10e} {v:g}" for t, v in points)
 
 
-def deck_common(setup, edges):
+# With the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on the
+# window's node tob, and the transient operating point crawled for over 15 minutes. A 1 GOhm
+# shunt on every node lets it converge, but it also leaves the window latch in another state at
+# the start, which parks the ring until the first edge, so only the decks that need it take it.
+SHUNT = " rshunt=1e9"
+
+
+def deck_common(setup, edges, shunt=False):
     vdd = setup.vdd
     return f"""grove-edge loop bench
 .include {setup.header}
@@ -103,7 +110,7 @@ def deck_common(setup, edges):
 .param vdd={vdd}
 * noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
 * xhigh_po resistor model (an error line, though gmin stepping then converged)
-.option method=trap klu noopiter
+.option method=trap klu noopiter{SHUNT if shunt else ""}
 
 * supplies: analog blocks, and the kit cells of the logic interface
 vdda vdda 0 {vdd}
@@ -446,7 +453,7 @@ def held_figures(w, vdd, edges, step_edge):
     return result, corrections
 
 
-def held_deck_run(setup, band, fine, step_edge, cycles, name):
+def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=False):
     """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge."""
     from grove_edge import window_run
 
@@ -457,7 +464,7 @@ def held_deck_run(setup, band, fine, step_edge, cycles, name):
     count = cycles + 3
     edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= step_edge)
     ngspice(window_run.window_deck(setup._replace(folder=folder), band, fine, stop, edges=edges,
-                                   saved=HELD_WAVES, name=name), folder, name)
+                                   saved=HELD_WAVES, name=name, shunt=shunt), folder, name)
     w = waves.read_wrdata(folder / f"{name}.txt", HELD_WAVES)
     return w, edges[edges <= w["time"][-1]], folder
 
@@ -475,6 +482,20 @@ def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0):
     return min(max(fine + int(round((float(np.mean(last)) - offset_ps) / lsb_ps)), 0), 127)
 
 
+def locate(setup, band, fine, shunt=False):
+    """Corrections of a short run of the whole analog deck with the codes held, no phase step."""
+    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate", shunt)
+    return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
+
+
+def deck_frequency(corrections_ps):
+    """Free ring frequency of the whole deck from the mean of its last LOCATE_CYCLES corrections."""
+    last = np.asarray(corrections_ps, dtype=float)[-LOCATE_CYCLES:]
+    if last.size < LOCATE_CYCLES or not np.all(np.isfinite(last)):
+        raise ValueError(f"{last.size} corrections for the deck's frequency, {LOCATE_CYCLES} needed")
+    return N / (1 / F_REF - float(np.mean(last)) * 1e-12)
+
+
 def held_run(setup, band, fine, measured):
     """Whole analog deck on transistors with the codes held, started in lock: a short run at the
     core runs' code finds the code where the sampler flips, which the ring core runs miss by
@@ -485,8 +506,7 @@ def held_run(setup, band, fine, measured):
     """
     from grove_edge import model
 
-    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate")
-    located = measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
+    located = locate(setup, band, fine)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
     gain = fine_gain_of(measured, band)
 
@@ -512,8 +532,7 @@ def held_run(setup, band, fine, measured):
 
     # The model takes the ring's frequency as the whole deck shows it, which the core runs miss.
     params = model_params(setup, measured, band, strength, flip)
-    deck_hz = N / (1 / F_REF - mean_ps * 1e-12)
-    scale = deck_hz / model.ring_frequency(params, band, fine)
+    scale = deck_frequency(located.ps) / model.ring_frequency(params, band, fine)
     params = dataclasses.replace(params, band_hz=np.asarray(params.band_hz) * scale)
     report_line(f"model's bands scaled by {scale:.5f} to the whole deck's ring")
     result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, balance,
