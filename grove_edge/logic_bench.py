@@ -19,10 +19,10 @@ BAND_HZ = 1.37e9 * (24 + np.arange(64)) / (24 + 63)
 # Fine LSB of the plan, a span of 12 % over 128 codes (also not a run's figure).
 FINE_GAIN = -0.12 / 128
 
-# Held-code temperature sensitivity of the present ring: the 1.0 GHz code at tt (band 9, fine 56)
-# ran from 0.780 GHz at -40 C and 1.71 V to 1.230 GHz at 125 C and 1.89 V in the bands bench
-# (schematic, signoff sim). A straight line through both ends, taken as temperature alone.
-TEMP_COEFF = (1.230e9 - 0.780e9) / 1.0e9 / 165.0
+# Held-code temperature sensitivity of the present ring: the largest slope of a held 1.0 GHz
+# code over -40 to 125 C in the bands bench's drift runs at the three corners (ss_hot at 1.89 V,
+# schematic, signoff sim with the compensated bias), taken as temperature alone.
+TEMP_COEFF = 3.1e-4
 
 # Sampler zero of P3 against INJ, +1.8 ps, from the sampler sweep at tt on benches/edge_sampler.sp.
 SAMPLER_OFFSET_PS = 1.8

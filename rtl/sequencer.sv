@@ -11,7 +11,7 @@ module sequencer #(
     parameter int SETTLE_CYCLES = 2,
     parameter int BAND_CYCLES = 55,
     parameter int BAND_AIM_PPM = 13000,
-    parameter int BAND_TOLERANCE = 6,
+    parameter int BAND_TOLERANCE = 8,
     parameter int FINE_CYCLES = 100,
     parameter int FINE_AIM_PPM = 8000,
     parameter int FINE_LOW = 32,
@@ -84,10 +84,22 @@ module sequencer #(
     // Band decision
     int band_error;
     logic band_fast;
+    int kept_error;
+    logic kept_valid;
+    logic band_fail;
 
     always_comb begin
         band_error = 64 * int'(count) - BAND_TARGET;
         band_fast = band_error > 0;
+    end
+
+    // The last trial is often a band that reads fast and is cleared, so the end of the search
+    // judges the band kept: the last trial that did not read fast. Only band 0 is never
+    // counted, and then band 1's count stands in for it.
+    always_comb begin
+        if (!band_fast) band_fail = band_error < -TOLERANCE;
+        else if (kept_valid) band_fail = kept_error < -TOLERANCE;
+        else band_fail = band_error > TOLERANCE;
     end
 
     // Fine code by successive approximation on the line through both counts
@@ -125,6 +137,8 @@ module sequencer #(
             count_start <= '0;
             count_low <= '0;
             count_high <= '0;
+            kept_error <= 0;
+            kept_valid <= 1'b0;
             band <= 6'(RESET_BAND);
             fine_load <= 1'b0;
             fine_preset <= 7'd64;
@@ -155,6 +169,7 @@ module sequencer #(
                             end else begin
                                 state <= BAND;
                                 bit_index <= 3'd5;
+                                kept_valid <= 1'b0;
                                 band <= 6'b100000;
                                 fine_preset <= 7'd64;
                                 fine_load <= 1'b1;
@@ -167,9 +182,14 @@ module sequencer #(
                         if (count_begin) count_start <= div_count;
                         if (count_end) begin
                             timer <= '0;
-                            if (band_fast) band[bit_index] <= 1'b0;
+                            if (band_fast) begin
+                                band[bit_index] <= 1'b0;
+                            end else begin
+                                kept_error <= band_error;
+                                kept_valid <= 1'b1;
+                            end
                             if (bit_index == 3'd0) begin
-                                if (band_error > TOLERANCE || band_error < -TOLERANCE) begin
+                                if (band_fail) begin
                                     state <= FAIL;
                                 end else begin
                                     state <= FINE;

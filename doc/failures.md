@@ -1141,6 +1141,23 @@ lock in 13.07 µs and 906 CPU s. In the logic model the temperature ramp held lo
 120) with the held code's largest slope from these drift runs, 3.1e-4 /K (ss_hot, 1.89 V), in
 place of the beta multiplier's (outside signoff).
 
+**Eighth fine bit gave 17 %, not 24 % (tried, not kept).** The eighth bit was to double the
+fine span, which with the compensated bias would have left a half span of about 11 %. A fine unit
+loads its node even when it is off, though. With the 128 units of bit 7 added (a build of every
+block, the logic and the benches on an eight-bit code), the top band at tt fell from 1.689 to
+1.403 GHz, 0.94 ps of period for each added unit against 0.47 ps for a unit switched on (band 63),
+so the LSB fell from 0.086 to 0.064 % and the span rose only to 16.6 % at tt, 17.2 % at ss_hot and
+16.9 % at ff_cold (bands bench, signoff sim, schematic, beta-multiplier bias). The room at the held
+code was 7.1, 7.8 and 8.2 %, against the 7.9, 12.4 and 8.5 % that the compensated bias's drift, half
+a band step and 1 % need, so no corner fitted. The build also cost elsewhere. The top band at ss_hot
+came down to 1.118 GHz, and in a window run at tt (band 23) EARLY flipped between fine 109 and 110
+while the spur was least at 105 (-44.94 dBc), 4 LSB off the rule, because the sampler's shadow
+follows P1 less closely at the new band. The loop bench at tt locked at fine 107 with -37.3 dBc,
+2.17 mW and a shortest pulse of 43.2 %. The seven-bit code stays. A span of 24 % needs a unit that
+loads its node less when off (a longer channel at minimum width puts less overlap on the node for
+the same channel area) or more DAC current in the top bands, and a retrim of the shadow at the new
+bands. Neither was tried.
+
 **Short injected cycle in lock (open).** The shortest CLK_OUT pulse in lock is the injected
 cycle's, while every free cycle is within a point of 50 %: in the held loop runs of the clean-clone
 CI run the shortest pulse was 42.8 % at tt, 46.3 % at ss_hot and 40.6 % at ff_cold, against
