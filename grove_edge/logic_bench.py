@@ -108,6 +108,22 @@ def lock_at(n):
     return run
 
 
+def lock_wide_band_step(case, folder):
+    """N = 8 on bands whose step near 0.8 GHz is wider than the band tolerance, as the DAC's
+    current shapes them at ff_cold: band 4 lands 0.4 % under the aim and band 5, the last
+    trial, reads fast by 5.7 % and is cleared."""
+    bands = 0.807e9 * ((8 + np.arange(64)) / 12) ** 0.75
+    wide = model.Params(f_ref=F_REF, n=8, band_hz=bands, fine_gain=FINE_GAIN,
+                        injection_strength=INJECTION_STRENGTH, sampler_offset_ps=SAMPLER_OFFSET_PS,
+                        temp_coeff=0.0, supply_coeff=0.0)
+    trace = model.simulate(wide, model.Scenario(n=8, cycles=2400), folder)
+    first = check_lock(case, trace)
+    case.check(trace.band[-1] == 4, f"band {trace.band[-1]}, not 4")
+    if first is None:
+        return ""
+    return f"LOCK at {trace.time_s[first] * 1e6:.2f} us, band {trace.band[-1]}, fine {trace.fine[-1]}"
+
+
 def calibration_fails(scale):
     def run(case, folder):
         trace = model.simulate(params(10, band_scale=scale), model.Scenario(n=10, cycles=1600), folder)
@@ -320,6 +336,7 @@ CASES = [
     ("lock_n8", lock_at(8)),
     ("lock_n9", lock_at(9)),
     ("lock_n10", lock_at(10)),
+    ("lock_n8_wide_band_step", lock_wide_band_step),
     ("cal_fail_too_fast", calibration_fails(3.0)),
     ("cal_fail_too_slow", calibration_fails(0.5)),
     ("reference_loss_and_return", reference_loss(300)),
