@@ -47,6 +47,11 @@ crossings: models
 window-run: models
 	$(PYTHON) -m grove_edge.window_run --corner $(or $(CORNER),tt) --dir build/window_run/$(or $(CORNER),tt)
 
+# the waiting window's arming edge in 1 ps steps across the arming flop's aperture, outside CI
+.PHONY: arming-sweep
+arming-sweep: models
+	$(PYTHON) -m grove_edge.arming_sweep --corner $(or $(CORNER),tt) --dir build/arming_sweep/$(or $(CORNER),tt)
+
 # the development deck with behavioural ring, divider, window and sampler
 behavioural: models
 	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural

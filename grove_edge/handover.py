@@ -60,7 +60,8 @@ def control_points(spans, vdd):
     return points
 
 
-def top_deck(setup, band, fine, title, reference, inj_en, loss_clr, stop, waves_file, initial="v(xge.p1)=0"):
+def top_deck(setup, band, fine, title, reference, inj_en, loss_clr, stop, waves_file, initial="v(xge.p1)=0",
+             probes=WAVES, max_step=MAX_STEP):
     """The top cell with the reference through a kit buffer and the logic's outputs held."""
     vdd = setup.vdd
     levels = "".join(f"vb{bit} B{bit} 0 {level * vdd:g}\n"
@@ -110,8 +111,8 @@ cw_ref_lost REF_LOST 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:g} 0 {MAX_STEP:g}
-wrdata {waves_file} {' '.join(WAVES)}
+tran 5p {stop:g} 0 {max_step:g}
+wrdata {waves_file} {' '.join(probes)}
 .endc
 .end
 """
