@@ -48,11 +48,20 @@ XPB Y B m VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd
 .ends window_fast_nor2
 
 * window set: lvt pull-down trips low on P1's rising ramp, weak pfets
-.subckt window_set P1 GO SB VDD VSS
-XN1 SB P1 m VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
-XN2 m GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* The waiting window has its own branch, the second arming flop (WS) and its other terms (WG).
+* Through m and the go gate it opened 395 ps after P1's rise at ss_hot, as the ring's own fall
+* began, and P1 fell back by 0.3 V before the window parked it. The ordinary window keeps the go
+* path, because opening it sooner shortened the hand-over pulse (Design failures, "Faster
+* opening shortened the hand-over pulse").
+.subckt window_set P1 GO WS WG SB VDD VSS
+XN1 SB P1 n1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XN2 n1 GO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XN3 n1 WS n3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 $ as XN1; at 4 um its drain on n1 delayed the ordinary opening by 3 ps
+XN4 n3 WG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XN2, off n1 so free to be wide
 XP1 SB P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XP2 SB GO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XP2 SB GO p2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, XP1 alone releases SB when P1 falls
+XP3 p2 WS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, as XP2
+XP4 p2 WG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, as XP2
 .ends window_set
 
 .subckt window_fast_nand3 A B C Y VDD VSS wn=1.26 wp=0.84
@@ -71,13 +80,13 @@ XP A OFF Y VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 .ends window_pass
 
 * flop on the falling edge of CK, Q cleared while RN is low (RS = not RN)
-.subckt window_flop D CK CKB RN RS Q VDD VSS
+.subckt window_flop D CK CKB RN RS Q VDD VSS qn=0.42 qp=0.84
 XT1 D m CK CKB VDD VSS window_pass
 XM m RN mb VDD VSS window_nand2 wn=0.42 wp=0.42
 XMF mb mf VDD VSS window_inv
 XT2 mf m CKB CK VDD VSS window_pass
 XT3 mb s CKB CK VDD VSS window_pass
-XS s RS Q VDD VSS window_fast_nor2 wn=0.42 wp=0.84
+XS s RS Q VDD VSS window_fast_nor2 wn={qn} wp={qp}
 XSF Q sf VDD VSS window_inv
 XT4 sf s CK CKB VDD VSS window_pass
 .ends window_flop
@@ -112,7 +121,12 @@ XSEL1 wb TC mw1 VDD VSS window_nand2
 XM mw0 mw1 m VDD VSS window_nand2
 XGO injb INJ_EN lostb m gob VDD VSS window_nand4
 XGOI gob go VDD VSS window_inv wn=0.84 wp=1.68
-XS P1 go setb VDD VSS window_set
+* waiting window's terms other than sync2, settled long before it opens, so minimum gates.
+* lostb is left out because enl holds the latch closed while REF_LOST is set. As a NAND4 input
+* it slowed REF_LOST by 30 ps at ss_hot.
+XWG w INJ_EN injb wgb VDD VSS window_nand3 wn=0.42 wp=0.42 $ minimum, static terms
+XWGI wgb wg VDD VSS window_inv
+XS P1 go sync2 wg setb VDD VSS window_set
 
 * window latch; SEL moves first and SELB follows through an inverter, so at the opening,
 * while P1 rises from P3 and INJ both low, both pull-up branches of the gate conduct for a
@@ -192,7 +206,7 @@ XAS injb injd3 wait armsb VDD VSS window_nand3
 XA armsb armb arm VDD VSS window_nand2
 XAB arm wait armb VDD VSS window_nand2
 XF1 arm ck ckb wait waitb sync1 VDD VSS window_flop
-XF2 sync1 ck ckb wait waitb sync2 VDD VSS window_flop
+XF2 sync1 ck ckb wait waitb sync2 VDD VSS window_flop qn=0.84 qp=1.68 $ twice the output NOR, sync2 also drives the set stage
 
 * RELOAD while the waiting window is open
 * It starts at the opening, because the divider takes the reload state on the P1 fall

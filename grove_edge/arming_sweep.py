@@ -16,7 +16,7 @@ F_REF = handover.F_REF
 ARMING = 8e-9
 BISECT_STOP = 3e-9
 SWEEP_STOP = 0.5 / F_REF + 3e-9
-SPAN = 10e-12
+SPAN = 5e-12
 STEP = 1e-12
 MAX_STEP = 5e-12
 MIN_PULSE_PCT = 45.0
@@ -133,6 +133,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default build/arming_sweep/CORNER)")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("BAND", "FINE"),
                         help="skip the code search and time the ring core at these codes")
+    parser.add_argument("--span-ps", type=float, default=SPAN * 1e12,
+                        help="steps swept on either side of the change, in ps")
     args = parser.parse_args(argv)
     os.environ.setdefault("SIGNOFF_CORNER", args.corner)
     started = time.process_time()
@@ -146,7 +148,8 @@ def main(argv=None):
     early, late = boundary(setup, band, fine, period, report)
     report(f"the arming flop changes P1 fall between reference falls at {early * 1e9:.4f} and {late * 1e9:.4f} ns")
 
-    steps = np.arange(round((early - SPAN) / STEP), round((late + SPAN) / STEP) + 1) * STEP
+    span = args.span_ps * 1e-12
+    steps = np.arange(round((early - span) / STEP), round((late + span) / STEP) + 1) * STEP
     rows = []
     for arming in steps:
         w = run(setup, band, fine, arming, SWEEP_STOP, f"sweep_{round(arming * 1e15)}")

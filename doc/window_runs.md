@@ -221,3 +221,29 @@ for 60 ns. The code of least spur in the window runs lies 6 LSB above it at tt (
 3 LSB at ss_hot (58 against 61) and 12 LSB at ff_cold (36 against 48), so the whole deck with
 injection runs faster than the core runs at the same code, most of all at ff_cold. With the
 earlier band plan and 3 ns core runs, tt's block code lay 14 LSB off balance.
+
+## Arming sweep
+
+The falling reference edge that arms the waiting window is asynchronous to P1. It sets the arming
+latch, and two flops clocked by P1's fall pass it on to the set stage, so a first flop that goes
+metastable has a whole ring cycle to settle before the second one samples it. The arming sweep
+checks this where it matters, at the instant where the first flop changes from one P1 fall to
+the next.
+
+Each run is one waiting window in the hand-over bench's deck (the top cell, the reference through
+a kit buffer, the serializer load on CLK_OUT) with the codes held and a 5 ps time step. LOSS_CLR
+is pulsed 3.5 ns before the reference falls and INJ_EN rises 1.5 ns before it. The script first
+bisects the reference's falling edge to 1 ps on either side of the change, in runs that stop
+3 ns after the edge, and then sweeps 5 ps either side of it in 1 ps steps, each run going on
+until 3 ns after the hand-over edge.
+
+```
+make arming-sweep CORNER=ss_hot
+.venv/bin/python -m grove_edge.arming_sweep --corner ss_hot --codes 17 59 --span-ps 5
+```
+
+Every run gives the set-up time (from INJ's fall to the P1 fall that the first flop took), the
+flop's clock-to-output time, how long after a P1 rise the window opened and after how many P1
+rises, whether the hand-over edge fell inside the waiting window, and the shortest CLK_OUT pulse
+from the arming edge on. The script writes them to arming_sweep.csv in its run folder and exits
+non-zero if any pulse is under 45 % or any hand-over edge is missed. It has not been run yet.
