@@ -21,7 +21,7 @@ signoff/pending.
 | ss_cold | bands | fmax_ghz | 1.208 | ≥ 1.05 | met | |
 | ss_cold | bands | overlap_pct | 22.8 | ≥ 10 | met | |
 | ss_cold | duty (out_buffer) | duty_pct | 46.25 | 45 to 55 | met | 80 |
-| ss_cold | handover (edge_gen, window, divider, sampler) | min_pulse_pct | 40.04 | ≥ 45 | missed | 544 |
+| ss_cold | handover (edge_gen, window, divider, sampler) | min_pulse_pct | 40.35 | ≥ 45 | missed | 546 |
 | ff_hot_low | bands | all | run failed (exit 1) | | missed | |
 | ff_hot_low | duty | duty_pct | 52.20 | 45 to 55 | met | 105 |
 | ff_hot_low | handover | min_pulse_pct | 46.60 | ≥ 45 | met | 686 |
@@ -35,6 +35,11 @@ signoff/pending.
 | ff_slow_passives | bands | overlap_pct | 17.8 | ≥ 10 | met | |
 | ff_slow_passives | duty | duty_pct | 49.83 | 45 to 55 | met | 222 |
 | ff_slow_passives | handover | min_pulse_pct | not finished | ≥ 45 | missed | |
+
+The ss_cold row of the hand-over bench comes from a later run of that crossing alone, after the
+waiting window got its own set branch (`python -m grove_edge.crossings --corners ss_cold
+--benches handover`). The first run had read 40.04 % in 544 CPU s. The hand-over rows of the other crossings are from
+the first run, before that change.
 
 The held-code drift printed by the bands bench was 36.4 % at ss_cold, 38.7 % at ss_fast_passives
 and 45.6 % at ff_slow_passives, and the ring's period moved 0.02 to 0.07 % between the reference

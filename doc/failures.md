@@ -813,8 +813,83 @@ slow there too, so INJ rose 228 ps after P1's rise, before the window opened, in
 ordinary window of all 13 hand-overs. The gate then switched to an INJ that was already high and
 pulled P1 down at the opening instead of at the reference edge. With balanced codes the edge
 would come about 450 ps after P1's rise, but the early side of the capture range is then only
-about 1.1 d against the plan's 1.2 d. A faster opening (a wider SEL pull-down, or a set stage
-clocked from P3's fall one stage earlier) is not built yet.
+about 1.1 d against the plan's 1.2 d. A faster opening was tried (below) and made the row worse.
+
+**Faster opening shortened the hand-over pulse (attempt, not built).** In a short hand-over deck
+at ss_hot (hand-overs 0 and 1 of the bench with band 17, fine 59 held, schematic, outside CI),
+which read 44.9 % like the signoff run, the late opening came mostly from the terminal count. The
+divider's terminal count reached m only 33 ps before P1's rise, and the go gate (NAND4 and
+inverter) took until 116 ps after it, so the set stage waited for go. The set stage and the latch
+added 161 ps and the SELB inverter 83 ps more. SEL fell 277 ps and SELB rose 360 ps after P1's
+rise, 11 ps after INJ. We gave m its own 4 µm lvt nfet in the set stage's stack, as the go
+device, and left INJ_EN, lostb and injb in a NAND3 ahead of it. SEL then fell 202 ps and SELB
+rose 283 ps after P1's rise, 63 ps ahead of INJ, but the shortest pulse dropped to 42.9 % in the
+short deck and to 42.775 % in the signoff run at ss_hot (build/signoff/handover_a1_ss_hot,
+543 CPU s), against 44.842 % before.
+
+The pulse is cut by the injected P1 fall itself, not by the opening. Once SELB leads, INJ times
+the unstarved pull-down and P1 falls 69 ps after INJ, against 88 ps when SELB came last. The
+ring's phase at the first ordinary window was set by the waiting window, where P1 is parked near
+the rail and falls 101 ps after INJ, so an injection that INJ times lands about 25 ps ahead of the
+ring's own fall at these codes. The injected fall is also twice as steep as the ring's own (97 ps
+from 20 to 80 % against 199 ps), and out_buffer's first stage (L = 0.3 µm) answers a steep fall
+sooner. P1 stayed above the buffer's 0.76 V trip point for 472 ps against 485 ps in a free cycle,
+yet CLK_OUT fell 306 ps after that crossing against 350 ps, so CLK_OUT was high for 449 ps
+against 506 ps. At the ss_cold crossing (short deck, band 38, fine 59) SELB already rises 43 ps
+ahead of INJ, P1's high time was 3 ps short of a free cycle's and CLK_OUT's fall came 56 ps
+early. That deck read 40.1 % as it was and 39.9 % with the faster opening. Only a later SELB would
+help, and the plan wants it sooner, so the row is not the ordinary window's to meet. It needs an
+injected fall closer in slope to the ring's own, a buffer less sensitive to P1's slope, or a ring
+that runs fast at the hand-over as FINE leaves it (0.8 %), where the bench holds the code for
+exactly 1.0 GHz. Clocking the set stage from P3's fall would open the window sooner still and was
+not run for that reason.
+
+**Waiting window opened on the ring's own fall.** The waiting window's opening went through the
+same m and go path, behind the second arming flop, whose output rose 513 ps after the P1 fall
+that clocked it at ss_hot. In the signoff run at ss_hot before this change (44.842 %) SEL fell
+393 to 397 ps after P1's rise in all 13 hand-overs, after P3 had begun to rise, and P1 fell back
+by 253 to 321 mV before the window parked it. At the ss_cold crossing (Corner crossings) it opened
+371 to 377 ps after P1's rise and P1 fell back by up to 375 mV, to within 0.4 V of out_buffer's
+trip point. The set stage now has a second branch for the waiting window beside the go branch:
+sync2 in series with w, INJ_EN and injb, which settle long before the opening. lostb is left
+out, because enl holds the latch closed while REF_LOST is set. The extra gate slowed sync2, so
+the second flop's output NOR is twice as wide.
+
+The first version had a 4 µm sync2 device on the stack's middle node and lostb in the branch's
+gate (signoff sim runs, schematic, folders since reused). The row read 45.111 % at ss_hot,
+49.094 % at tt and 48.434 % at ff_cold, against 44.842, 49.096 and 48.438 %. The new gate input
+on lostb delayed REF_LOST by 30 ps at ss_hot, and the sync2 device's drain delayed the ordinary
+opening by 3 ps. With lostb taken out, that 3 ps alone still moved refloss_frequency at ss_hot
+from 1.7640 to 1.7769 %. In short
+decks at ss_hot the ordinary opening came 3.2 ps late with a 4 µm device, 1.1 ps with 1.68 µm
+and 0.4 ps with 0.84 µm, and the waiting window opened 218, 226 and 253 ps after P1's rise. The
+device is now 1.68 µm, as XN1.
+
+With the present window (signoff sim runs, schematic) the waiting window opens 225 to 227 ps
+after P1's rise at ss_hot and P1 no longer falls back, except by 66 mV in the deck's first
+hand-over, 11 ns after the ring's start. The ordinary window opens 278 to 279 ps after P1's rise
+against 277 to 278 ps. The first rise of P1 after the waiting window's injection comes about
+3 ps sooner, so the first ordinary window's high time is longer by as much. The figures before
+the change come from signoff sim runs of the same benches at ss_hot and ff_cold and from the
+clean-clone CI run at tt.
+
+| Run | Corner | Figure | Before | Now | CPU s |
+|---|---|---|---|---|---|
+| build/signoff/handover_ss_hot | ss_hot | handover_pulse | 44.842 % | 45.024 % | 651 |
+| build/signoff/handover_tt | tt | handover_pulse | 49.096 % | 49.097 % | 490 |
+| build/signoff/handover_ff_cold | ff_cold | handover_pulse | 48.438 % | 48.435 % | 742 |
+| build/signoff/refloss_ss_hot | ss_hot | refloss_stop, refloss_pulse, refloss_frequency | 1, 45.965 %, 1.7640 % | 1, 46.021 %, 1.7694 % | 732 |
+| build/signoff/refloss_tt | tt | refloss_stop, refloss_pulse, refloss_frequency | 1, 48.138 %, 0.9699 % | 1, 48.126 %, 0.9222 % | 568 |
+
+The waiting window opens 130 ps after P1's rise at tt (186 ps before) and 55 ps at ff_cold
+(60 to 62 ps before). REF_LOST comes 1.44 ns after the first missing edge at ss_hot as before.
+Three figures moved the wrong way, all well inside their limits: refloss_frequency at ss_hot by
+0.005 % (the 1.1 ps of later ordinary opening), refloss_pulse at tt by 0.012 % and
+handover_pulse at ff_cold by 0.003 %. The row handover_pulse is met at ss_hot by 0.024 %, which
+the injected edge's next change can take back.
+At the ss_cold crossing, run alone with the present window, the waiting window opens 195 to 199 ps
+after P1's rise (371 to 377 ps before) and the hand-over bench read 40.347 % against 40.04 %
+(build/crossings/ss_cold/handover, 546 CPU s), still a miss for the reasons of the attempt above.
 
 ## Bench CPU time
 
