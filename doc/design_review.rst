@@ -254,8 +254,10 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - serious
      - The arming passes two flops clocked by P1 before it can open the window.
      - handover bench at every corner, injection enabled at 12 ring phases. The sweep of the
-       arming edge in 1 ps steps across the arming flop's aperture is built (make arming-sweep,
-       outside CI) and not run yet.
+       arming edge in 1 ps steps across the arming flop's aperture (make arming-sweep, outside
+       CI) ran at ss_hot only: the flop's clock-to-output grew from 581 to 685 ps at the edge
+       of its aperture, and every run opened the window 225 ps after the same P1 rise with
+       the shortest pulse at 48.9 % (Window runs, "Arming sweep").
    * - C3
      - After one missing edge the sequencer restarts BAND about 1 us later, and the first trial
        code puts the ring near 1.5 GHz, far outside 2 % for 1000 cycles.

@@ -246,4 +246,12 @@ Every run gives the set-up time (from INJ's fall to the P1 fall that the first f
 flop's clock-to-output time, how long after a P1 rise the window opened and after how many P1
 rises, whether the hand-over edge fell inside the waiting window, and the shortest CLK_OUT pulse
 from the arming edge on. The script writes them to arming_sweep.csv in its run folder and exits
-non-zero if any pulse is under 45 % or any hand-over edge is missed. It has not been run yet.
+non-zero if any pulse is under 45 % or any hand-over edge is missed.
+
+It has been run once, at ss_hot with band 17, fine 59 held and 3 ps either side (the second
+command above with `--span-ps 3`, schematic, 895 CPU s in 9 bisection and 8 sweep runs). The
+first flop took the P1 fall when INJ fell 180.7 ps or more before it, and the next one from
+179.7 ps. Its clock-to-output time grew from 581 ps at 183.7 ps of set-up to 685 ps at the last
+step it took, and was 456 to 458 ps on the next fall. In all 8 runs the window opened 225.3 to
+225.6 ps after the second P1 rise that followed, took the hand-over edge, and the shortest CLK_OUT
+pulse from the arming edge on was 48.9 % (low). It has not been run at tt or ff_cold.
