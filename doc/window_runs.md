@@ -249,7 +249,7 @@ from the arming edge on. The script writes them to arming_sweep.csv in its run f
 non-zero if any pulse is under 45 % or any hand-over edge is missed.
 
 It has been run once, at ss_hot with band 17, fine 59 held and 3 ps either side (the second
-command above with `--span-ps 3`, schematic, 895 CPU s in 9 bisection and 8 sweep runs). The
+command above with `--span-ps 3`, schematic, 895 CPU s in 12 bisection and 8 sweep runs). The
 first flop took the P1 fall when INJ fell 180.7 ps or more before it, and the next one from
 179.7 ps. Its clock-to-output time grew from 581 ps at 183.7 ps of set-up to 685 ps at the last
 step it took, and was 456 to 458 ps on the next fall. In all 8 runs the window opened 225.3 to
