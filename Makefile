@@ -53,6 +53,11 @@ window-run: models
 bias-check: models
 	$(PYTHON) -m grove_edge.bias_check --jobs 2
 
+# the waiting window's arming edge in 1 ps steps across the arming flop's aperture, outside CI
+.PHONY: arming-sweep
+arming-sweep: models
+	$(PYTHON) -m grove_edge.arming_sweep --corner $(or $(CORNER),tt) --dir build/arming_sweep/$(or $(CORNER),tt)
+
 # the development deck with behavioural ring, divider, window and sampler
 behavioural: models
 	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural
