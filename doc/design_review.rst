@@ -175,8 +175,12 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - A bias temperature coefficient that cancels most of the ring's own, and an eighth fine
        bit if the drift still does not fit in half the fine span.
      - bands bench (held_drift_pct and drift_margin_pct at every corner); logic bench case
-       temperature_ramp. Not met (doc/failures.md, "Held code drifts far beyond the fine
-       span"), and listed in signoff/pending.
+       temperature_ramp, which holds lock at the compensated bias's largest held-code slope.
+       The budget with the supply step is not met: the compensated bias leaves 6.0 to 11.4 %
+       of drift against 4.2 to 5.4 % of room, and an eighth fine bit, built and tried, gave a
+       span of 17 % instead of 24 % and was not kept (doc/failures.md, "Compensated bias with
+       one operating point", "Eighth fine bit gave 17 %, not 24 %"). Listed in
+       signoff/pending.
    * - R21
      - A sampler that looks only at P1's crossing misses the disturbance that the sharp
        injected fall passes on to stage 2.

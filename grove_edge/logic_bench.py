@@ -108,20 +108,26 @@ def lock_at(n):
     return run
 
 
-def lock_wide_band_step(case, folder):
-    """N = 8 on bands whose step near 0.8 GHz is wider than the band tolerance, as the DAC's
-    current shapes them at ff_cold: band 4 lands 0.4 % under the aim and band 5, the last
-    trial, reads fast by 5.7 % and is cleared."""
-    bands = 0.807e9 * ((8 + np.arange(64)) / 12) ** 0.75
-    wide = model.Params(f_ref=F_REF, n=8, band_hz=bands, fine_gain=FINE_GAIN,
-                        injection_strength=INJECTION_STRENGTH, sampler_offset_ps=SAMPLER_OFFSET_PS,
-                        temp_coeff=0.0, supply_coeff=0.0)
-    trace = model.simulate(wide, model.Scenario(n=8, cycles=2400), folder)
-    first = check_lock(case, trace)
-    case.check(trace.band[-1] == 4, f"band {trace.band[-1]}, not 4")
-    if first is None:
-        return ""
-    return f"LOCK at {trace.time_s[first] * 1e6:.2f} us, band {trace.band[-1]}, fine {trace.fine[-1]}"
+def lock_on_bands(bands, expected_band):
+    def run(case, folder):
+        wide = model.Params(f_ref=F_REF, n=8, band_hz=bands, fine_gain=FINE_GAIN,
+                            injection_strength=INJECTION_STRENGTH, sampler_offset_ps=SAMPLER_OFFSET_PS,
+                            temp_coeff=0.0, supply_coeff=0.0)
+        trace = model.simulate(wide, model.Scenario(n=8, cycles=2400), folder)
+        first = check_lock(case, trace)
+        case.check(trace.band[-1] == expected_band, f"band {trace.band[-1]}, not {expected_band}")
+        if first is None:
+            return ""
+        return f"LOCK at {trace.time_s[first] * 1e6:.2f} us, band {trace.band[-1]}, fine {trace.fine[-1]}"
+    return run
+
+
+# Bands shaped by the DAC's current with steps near 0.8 GHz wider than the band tolerance. In the
+# first, band 4 lands 0.4 % under the aim and band 5, the last trial, reads 5.7 % fast and is
+# cleared. The second has the bottom step of the model bench's ff_cold run (0.744 to 0.816 GHz,
+# schematic), where band 0 is never counted and band 1 reads 0.6 % fast.
+WIDE_STEP_BANDS = 0.807e9 * ((8 + np.arange(64)) / 12) ** 0.75
+BOTTOM_STEP_BANDS = 0.7443e9 * ((8 + np.arange(64)) / 8) ** 0.776
 
 
 def calibration_fails(scale):
@@ -336,7 +342,8 @@ CASES = [
     ("lock_n8", lock_at(8)),
     ("lock_n9", lock_at(9)),
     ("lock_n10", lock_at(10)),
-    ("lock_n8_wide_band_step", lock_wide_band_step),
+    ("lock_n8_wide_band_step", lock_on_bands(WIDE_STEP_BANDS, 4)),
+    ("lock_n8_bottom_band_step", lock_on_bands(BOTTOM_STEP_BANDS, 1)),
     ("cal_fail_too_fast", calibration_fails(3.0)),
     ("cal_fail_too_slow", calibration_fails(0.5)),
     ("reference_loss_and_return", reference_loss(300)),

@@ -11,7 +11,7 @@ module sequencer #(
     parameter int SETTLE_CYCLES = 2,
     parameter int BAND_CYCLES = 55,
     parameter int BAND_AIM_PPM = 13000,
-    parameter int BAND_TOLERANCE = 8,
+    parameter int BAND_TOLERANCE = 6,
     parameter int FINE_CYCLES = 100,
     parameter int FINE_AIM_PPM = 8000,
     parameter int FINE_LOW = 32,
@@ -86,6 +86,13 @@ module sequencer #(
     logic band_fast;
     int kept_error;
     logic kept_valid;
+    int fast_error;
+    logic fast_valid;
+    int below_error;
+    logic below_valid;
+    int above_error;
+    logic above_valid;
+    logic take_above;
     logic band_fail;
 
     always_comb begin
@@ -93,13 +100,22 @@ module sequencer #(
         band_fast = band_error > 0;
     end
 
-    // The last trial is often a band that reads fast and is cleared, so the end of the search
-    // judges the band kept: the last trial that did not read fast. Only band 0 is never
-    // counted, and then band 1's count stands in for it.
+    // The search ends on the band below the aim (the last trial that did not read fast) and
+    // has always counted the band above it too (the last trial that read fast), except at
+    // band 0 and band 63. It keeps the band below, which leaves the fine code its room to
+    // follow a warming die, unless that band is out of the fine step's reach, as it can be
+    // near the bottom where a band step is wider than half the fine span. Then it takes the
+    // nearer of the two. A ring too fast at band 0 is left to the fine step's rail check.
     always_comb begin
-        if (!band_fast) band_fail = band_error < -TOLERANCE;
-        else if (kept_valid) band_fail = kept_error < -TOLERANCE;
-        else band_fail = band_error > TOLERANCE;
+        below_valid = !band_fast || kept_valid;
+        below_error = band_fast ? kept_error : band_error;
+        above_valid = band_fast || fast_valid;
+        above_error = band_fast ? band_error : fast_error;
+        if (!above_valid) take_above = 1'b0;
+        else if (!below_valid) take_above = above_error <= TOLERANCE;
+        else if (below_error >= -TOLERANCE) take_above = 1'b0;
+        else take_above = above_error < -below_error;
+        band_fail = !take_above && below_valid && below_error < -TOLERANCE;
     end
 
     // Fine code by successive approximation on the line through both counts
@@ -139,6 +155,8 @@ module sequencer #(
             count_high <= '0;
             kept_error <= 0;
             kept_valid <= 1'b0;
+            fast_error <= 0;
+            fast_valid <= 1'b0;
             band <= 6'(RESET_BAND);
             fine_load <= 1'b0;
             fine_preset <= 7'd64;
@@ -170,6 +188,7 @@ module sequencer #(
                                 state <= BAND;
                                 bit_index <= 3'd5;
                                 kept_valid <= 1'b0;
+                                fast_valid <= 1'b0;
                                 band <= 6'b100000;
                                 fine_preset <= 7'd64;
                                 fine_load <= 1'b1;
@@ -183,7 +202,8 @@ module sequencer #(
                         if (count_end) begin
                             timer <= '0;
                             if (band_fast) begin
-                                band[bit_index] <= 1'b0;
+                                fast_error <= band_error;
+                                fast_valid <= 1'b1;
                             end else begin
                                 kept_error <= band_error;
                                 kept_valid <= 1'b1;
@@ -192,12 +212,15 @@ module sequencer #(
                                 if (band_fail) begin
                                     state <= FAIL;
                                 end else begin
+                                    if (take_above && !band_fast) band <= band + 1'b1;
+                                    else if (!take_above && band_fast) band[0] <= 1'b0;
                                     state <= FINE;
                                     fine_phase <= 2'd0;
                                     fine_preset <= 7'(FINE_LOW);
                                     fine_load <= 1'b1;
                                 end
                             end else begin
+                                if (band_fast) band[bit_index] <= 1'b0;
                                 bit_index <= bit_index - 1'b1;
                                 band[bit_index - 1'b1] <= 1'b1;
                             end

@@ -33,7 +33,7 @@ schematic. Nothing is drawn yet, so no figure comes from an extracted layout.
 
 | Block | Circuit | Function |
 |---|---|---|
-| bias | circuits/bias.sp | beta multiplier with start-up, off while BIAS_EN is low |
+| bias | circuits/bias.sp | gate voltage over a resistor with a supply feed, filtered into the output mirror; start-up; off while BIAS_EN is low |
 | coarse_dac | circuits/coarse_dac.sp | 6-bit current DAC (I = (8 + code) Ilsb) into the starve diodes VSN/VSP, and a second pair for edge_gen |
 | ring | circuits/ring.sp | NAND injection gate and two NAND-gated starved stages, dummies for equal tap loads |
 | fine_loads | circuits/fine_loads.sp | 7-bit switched MOS loads, split over P1 to P3 |
@@ -98,10 +98,14 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   must reach the analog cell's code and control inputs directly, without retiming, because the
   tracking filter's latency is part of its limit cycle.
 - Start-up: from reset the loop locks within 20 us (model, worst of N = 8, 9 and 10). The bias
-  needs up to about 1.1 us after BIAS_EN, which the BIAS state waits (55 CLK50 cycles).
-- Temperature: the band is found once at start-up and never steps in lock. A held code drifts
-  by 6.1 to 11.3 % over -40 to 125 C and 1.71 to 1.89 V (bands bench), more than the 7-bit fine
-  code can follow at every corner (see Open items).
+  brings the DAC's current within 1 % of its final value 1.0 to 1.7 us after BIAS_EN, and the
+  BIAS state waits 2.0 us (100 CLK50 cycles).
+- Temperature: the band is found once at start-up and never steps in lock. The bias current
+  falls with temperature to cancel most of the ring's own coefficient, so a held code moves by
+  6.0 to 11.4 % over -40 to 125 C and 1.71 to 1.89 V (bands bench), most of it with the supply.
+  A temperature ramp over the whole range at a fixed supply is followed by the fine code in the
+  logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
+  fit in half the fine span at any corner (see Open items).
 
 ## Registers
 
