@@ -485,7 +485,7 @@ Band 63 is no longer run, because no band search tries a band above 32. With ban
 the band for 1.0 GHz at ff_cold came out as 10, which misses 1.0 GHz within the fine range, so
 band 12 is run as well.
 
-**N = 8 fails in the band search at ff_cold (open).** At ff_cold the model goes to FAIL (CAL_FAIL)
+**N = 8 fails in the band search at ff_cold (closed, see Band search judged the wrong band).** At ff_cold the model goes to FAIL (CAL_FAIL)
 at the end of the band search at N = 8, and locks at N = 9 and 10. The sequencer keeps a trial
 bit unless the count reads fast, and after the last bit it checks the count against its tolerance
 (6 counts of about 110, some 5.5 % of the aim, 1.3 % above N f_ref). That count is the last
@@ -498,6 +498,20 @@ can fail whichever way the last bit falls. With the check made on the count of t
 (the last trial that did not read fast), a copy of the RTL outside the project locked at N = 8 in
 12.7 us with the model's table from the ff_cold run. The RTL is unchanged here. Its fix is a check
 on the band kept and a tolerance no narrower than the coarse step near 0.8 GHz.
+
+**Band search judged the wrong band.** The sequencer now keeps the error of the last trial
+that did not read fast (the band below the aim) and of the last that did (always the band above
+it, except at band 0 and band 63), and judges the band it keeps. With the compensated bias the
+bottom band step at ff_cold is wider still: the model bench's table put band 0 at 0.744 GHz and
+band 1 at 0.816 GHz, 0.6 % above N = 8's aim, so the search ends on band 0, which it never
+counts and from which the fine step can't reach 0.8 GHz (signoff sim, model bench, ff_cold,
+schematic). A first fix kept the nearer of the two bands, which put the code at the start of
+the logic bench's temperature ramp higher in its range, and LOCK fell at 97 °C with the fine code
+at 126. The search now keeps the band below the aim, as before, unless it is out of the fine
+step's reach (6 counts, 5.5 %), and only then takes the nearer band. A ring too fast at band 0
+is left to the fine step's rail check. The logic bench has two N = 8 cases on bands shaped by
+the DAC's current, one with a cleared last trial 5.7 % fast (which the old check failed) and one
+with the ff_cold bottom step, and both lock.
 
 **Noise operating point hung at ss_hot.** In the first model bench run at ss_hot with the
 present band plan (band 20), the .noise operating point at the tenth of the sixteen bias points,
