@@ -93,10 +93,8 @@ cycle cut where the reference was not drawn to the end (doc/failures.md, "Last r
 drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run.
 
 The rows still missed are in signoff/pending with their reasons: the sampler flips 3 LSB from
-the least spur at ss_hot, which costs lock and spur there; the injected cycle is the short
-pulse in lock (lock_pulse); the window opens late at ss_hot (handover_pulse); the bias noise
-sets the jitter estimate; the held code drifts beyond the fine span over temperature, so the
-logic bench's temperature ramp loses lock; and the model bench stops at ss_hot.
+the least spur at ss_hot, which costs lock and spur there, and the injected cycle is the short
+pulse in lock (lock_pulse). Both carry three recorded attempts in doc/failures.md.
 
 ## Set-up
 

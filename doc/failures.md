@@ -940,7 +940,7 @@ settles over about 8 ns after each reference edge. This is the fault that the pl
 starve mirrors were meant to remove; it is still there with the present gate, edge_gen and
 sampler.
 
-**Window opens too late at ss_hot (open).** In the handover run at ss_hot (signoff sim) the
+**Window opens too late at ss_hot (closed, see Waiting window opened on the ring's own fall).** In the handover run at ss_hot (signoff sim) the
 window opened 267 ps (1.6 d) after P1's rise, through the set stage, the latch NAND and the
 three-high pull-down of SEL into about 45 fF. The codes of the search left the ring about 2 %
 slow there too, so INJ rose 228 ps after P1's rise, before the window opened, in the first
@@ -997,7 +997,8 @@ opening by 3 ps. With lostb taken out, that 3 ps alone still moved refloss_frequ
 from 1.7640 to 1.7769 %. In short
 decks at ss_hot the ordinary opening came 3.2 ps late with a 4 µm device, 1.1 ps with 1.68 µm
 and 0.4 ps with 0.84 µm, and the waiting window opened 218, 226 and 253 ps after P1's rise. The
-device is now 1.68 µm, as XN1.
+device is now 1.68 µm, as XN1. With the compensated bias merged, the handover bench gave 48.74 % at ss_hot and the
+loss-of-reference bench 1, 47.65 % and 1.19 % there (signoff sim, schematic, 686 and 692 CPU s).
 
 With the present window (signoff sim runs, schematic) the waiting window opens 225 to 227 ps
 after P1's rise at ss_hot and P1 no longer falls back, except by 66 mV in the deck's first
