@@ -40,7 +40,9 @@ PHASE_ERROR = 60e-12
 REF_START = 5e-9
 REF_EDGE = 100e-12
 RESET_RELEASE = 20e-9
-BIAS_CYCLES = 20  # the bias starts from zero at reset and settles in about 300 ns
+# Shorter than the RTL's 100 cycles, so that the whole loop tracks within its 2.2 us. The
+# compensated bias is then still rising (within 1 % only after 1.0 to 1.7 us).
+BIAS_CYCLES = 20
 STEP_EDGE = 50  # first reference edge with the phase error, after the hand-over
 PHASE_STEP_EDGE = 170
 PHASE_STEP = 100e-12

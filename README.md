@@ -90,7 +90,10 @@ transistor loop at tt. Its last run (`signoff sim` of the bench when it still ra
 loop, before the last trim of the sampler's shadow) locked at 0.85 us and held lock to the end
 of its 2.2 us, with -34.9 dBc of spur, 1.84 mW and +9.7 ps of residual, read with its final
 cycle cut where the reference was not drawn to the end (doc/failures.md, "Last reference edge not
-drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run.
+drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run. That run had the
+beta-multiplier bias, which settled in about 300 ns. The present bias needs 1.0 to 1.7 us to come
+within 1 % after BIAS_EN, while the whole loop waits 20 CLK50 cycles (0.4 us) in BIAS to fit its
+2.2 us, and `make loop` has not been run with it.
 
 The rows still missed are in signoff/pending with their reasons: the sampler flips 3 LSB from
 the least spur at ss_hot, which costs lock and spur there, and the injected cycle is the short
