@@ -67,7 +67,10 @@ control wires below, each entering the analog cell through a kit buffer on VDDD.
 
 After reset the sequencer turns the bias on and waits in BIAS, then finds the band by successive
 approximation on counts of DIV through a Gray counter, and the fine code from two 2 µs counts
-aimed 0.8 % fast, all with the window closed. It then enables injection. The first window is a
+aimed 0.8 % fast, all with the window closed. The search keeps the band just below its aim,
+unless the fine code can't reach 1.0 GHz from there (near the bottom a band step is wider than
+half the fine span), and then the nearer of that band and the one above, which it has always
+counted too. It then enables injection. The first window is a
 waiting window: it is armed by a falling reference edge, opens at the next rise of P1 and parks
 the ring with P1 high until INJ rises, so the ring's phase at hand-over does not matter. From then
 on the divider's terminal count opens one window in every reference cycle, and the tracking
@@ -261,20 +264,13 @@ signoff/grove_edge.toml model --corner tt`, schematic, which draws it in its run
 
 ## Open items
 
-- Held code over temperature and supply (design review R20). The held code drifts 42 % at tt
-  and 38 % at ss_hot over -40 to 125 °C and 1.71 to 1.89 V, against about 3.5 % that half the
-  fine span leaves, so the loop loses lock as the die heats. A compensated bias reached 6 to 11 %
-  but had a second operating point at ff_cold and was taken out again.
-- Sampler at ss_hot (R15). The sampler flips at +36 ps of correction, so the loop sits 3 LSB
-  from the code of least spur: -27.9 dBc and corrections of +33 ps, which miss the spur and lock
-  rows there.
-- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 40.6 to
-  42.8 % at tt and ff_cold against 45 %.
-- Jitter. The random jitter is an estimate from device noise, 6.25 ps at tt and 7.70 ps at
-  ff_cold against 6 ps (3.96 ps at ss_hot), and the bias noise sets it.
-- Band search at N = 8. At ff_cold the last step of the band search checks the tolerance on the
-  count of the band it tried last, which it may have just cleared, so N = 8 ends in CAL_FAIL in
-  the model there.
-- Hand-over at ss_hot. The shortest pulse when injection starts is 44.8 % there, because the
-  window opens late at ss_hot.
+- Sampler at ss_hot (R15). The sampler flips at about +36 ps of correction, so the loop sits 3 LSB
+  from the code of least spur, with corrections over 30 ps and a spur near -28 dBc, which miss the
+  spur and lock rows there. Three changes to the gate were tried (Design failures).
+- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, about 40 to
+  43 % at tt and ff_cold against 45 %, after three attempts.
+- Held code over temperature and supply (R20). The held code drifts 6.0 to 11.4 % over -40 to
+  125 °C and 1.71 to 1.89 V, most of it with the supply, against 4.2 to 5.4 % of room in the
+  7-bit fine code. A temperature ramp at a fixed supply is followed. An eighth fine bit was
+  built and gave a span of 17 % instead of 24 %, and was not kept.
 - Layout, the OpenROAD flow and the total power goal are not built.
