@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from grove_edge import arming_sweep
+from test_pulses import square as pulse_square
 
 VDD = 1.8
 STEP = 1e-12
@@ -12,12 +13,7 @@ ARMING = 2e-9
 
 
 def square(edges, start_high=False):
-    t = np.arange(0, STOP, STEP)
-    level = np.full(t.size, VDD if start_high else 0.0)
-    for index, edge in enumerate(edges):
-        high = (index % 2 == 0) != start_high
-        level[t >= edge] = VDD if high else 0.0
-    return t, level
+    return pulse_square(edges, STOP, start_high)
 
 
 def waves(inj_fall=2.3e-9, sync_rise=3.8e-9, opening=4.65e-9, inj_rise=7.3e-9, close=7.6e-9, short_high=None):
