@@ -22,7 +22,9 @@ signoff/pending.
 | ss_cold | bands | overlap_pct | 22.8 | ≥ 10 | met | |
 | ss_cold | duty (out_buffer) | duty_pct | 46.25 | 45 to 55 | met | 80 |
 | ss_cold | handover (edge_gen, window, divider, sampler) | min_pulse_pct | 40.35 | ≥ 45 | missed | 546 |
-| ff_hot_low | bands | all | run failed (exit 1) | | missed | |
+| ff_hot_low | bands | fmin_ghz | 0.728 | ≤ 0.76 | met | 408 |
+| ff_hot_low | bands | fmax_ghz | 1.851 | ≥ 1.05 | met | |
+| ff_hot_low | bands | overlap_pct | 44.4 | ≥ 10 | met | |
 | ff_hot_low | duty | duty_pct | 52.20 | 45 to 55 | met | 105 |
 | ff_hot_low | handover | min_pulse_pct | 46.60 | ≥ 45 | met | 686 |
 | ss_fast_passives | bands | fmin_ghz | 0.670 | ≤ 0.76 | met | 445 |
@@ -36,7 +38,10 @@ signoff/pending.
 | ff_slow_passives | duty | duty_pct | 49.83 | 45 to 55 | met | 222 |
 | ff_slow_passives | handover | min_pulse_pct | not finished | ≥ 45 | missed | |
 
-The ss_cold row of the hand-over bench comes from a later run of that crossing alone, after the
+The ff_hot_low rows of the bands bench come from a later run of that crossing alone with the
+compensated bias (`python -m grove_edge.crossings --corners ff_hot_low --benches bands`); the
+first run had failed there. It printed a fine LSB of 0.102 % of f, just over the plan's 0.1 %,
+and a held-code drift of 6.5 %. The ss_cold row of the hand-over bench comes from a later run of that crossing alone, after the
 waiting window got its own set branch (`python -m grove_edge.crossings --corners ss_cold
 --benches handover`). The first run had read 40.04 % in 544 CPU s. The hand-over rows of the other crossings are from
 the first run, before that change.
