@@ -96,9 +96,10 @@ def reference_pwl(vdd, edges):
 
 
 # With the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on the
-# window's node tob, and the transient operating point crawled for over 15 minutes. A 1 GOhm
-# shunt on every node lets it converge, but it also leaves the window latch in another state at
-# the start, which parks the ring until the first edge, so only the decks that need it take it.
+# window's node tob, and the transient operating point crawled for over 15 minutes (and for 39
+# at band 21, fine 51). A 1 GOhm shunt on every node lets it converge. It can leave the window
+# latch open at the start, which parks the ring until the first edge, so cycles are counted from
+# the hand-over on.
 SHUNT = " rshunt=1e9"
 
 
@@ -382,7 +383,7 @@ def measured_terms(setup, band, fine):
     """Injection strength and the sampler's flip from short decks of the top cell at the codes."""
     from grove_edge import injection
 
-    strength, flip = injection.measure(setup, band, fine, 1 / F_TARGET, report_line)
+    strength, flip = injection.measure(setup, band, fine, 1 / F_TARGET, report_line, shunt=True)
     report_line(f"injection strength {strength.strength:.3f}; sampler flips at {flip.offset_ps:+.2f} ps, "
                 f"polarity {flip.polarity:+d}")
     return strength.strength, flip
@@ -430,8 +431,12 @@ def held_figures(w, vdd, edges, step_edge):
     if np.any(w["v(ref_lost)"][t > 5e-9] > vdd / 2):
         raise RuntimeError("REF_LOST rose in the held run")
 
+    # Counted from the hand-over on: the window latch can settle open in the operating point and
+    # park the ring before the waiting window, which the node shunt made it do at tt.
+    from grove_edge import injection
+
     result = {}
-    counts = measure.falls_per_cycle(falls, injected)
+    counts = measure.falls_per_cycle(falls, injection.handover_onwards(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd))
     result["held_count_ok"] = int(bool(np.all(counts == N)))
     early = measure.levels_at(t, w["v(early)"], [corrections.time[at_step] + DECISION_DELAY], vdd)[0]
     result["held_step_correction_ps"] = float(corrections.ps[at_step])
@@ -455,7 +460,7 @@ def held_figures(w, vdd, edges, step_edge):
     return result, corrections
 
 
-def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=False):
+def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True):
     """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge."""
     from grove_edge import window_run
 
@@ -484,7 +489,7 @@ def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0):
     return min(max(fine + int(round((float(np.mean(last)) - offset_ps) / lsb_ps)), 0), 127)
 
 
-def locate(setup, band, fine, shunt=False):
+def locate(setup, band, fine, shunt=True):
     """Corrections of a short run of the whole analog deck with the codes held, no phase step."""
     w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate", shunt)
     return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)

@@ -27,7 +27,7 @@ import time
 
 import numpy as np
 
-from grove_edge import blocks, handover, pulses, spice, waves
+from grove_edge import blocks, handover, loop, pulses, spice, waves
 from grove_edge.waves import crossings
 
 ROOT = spice.ROOT
@@ -183,8 +183,17 @@ def main(argv=None):
     def report(line):
         print(f"# {line}", flush=True)
 
-    band, fine, ring_period = handover.codes(setup, args.codes, report)
-    report(f"band {band}, fine {fine}: ring core at {1e-9 / ring_period:.4f} GHz")
+    # The free ring after a loss runs at the code that the loop held, where the whole deck needs
+    # no correction. The ring core runs miss that code by up to 2 % of f at ff_cold.
+    if args.codes:
+        band, fine = args.codes
+    else:
+        band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
+        located = loop.locate(setup, band, fine)
+        held = loop.balance_code(fine, located.ps, loop.fine_gain_of(measured, band))
+        report(f"whole deck at band {band}, fine {fine}: mean correction "
+               f"{np.mean(located.ps[-loop.LOCATE_CYCLES:]):+.1f} ps, so the codes are held at fine {held}")
+        fine = held
 
     schedule = Schedule(args.free_cycles)
     vdd = setup.vdd

@@ -246,3 +246,29 @@ def test_flip_leaves_out_decisions_beyond_the_sign_range():
     assert -30.0 < flip.offset_ps < -4.4
     with pytest.raises(ValueError):
         injection.find_flip([-120.0, 95.0, 10.0], [0, 1, 1])
+
+
+def select_and_inj(windows, rises, stop=50 * NS, step=10 * PS):
+    """SEL low in each (open, close) span and INJ pulses of 2 ns rising at the given times."""
+    t = np.arange(0, stop, step)
+    sel = np.full(t.size, VDD)
+    for start, close in windows:
+        sel[(t >= start) & (t < close)] = 0.0
+    inj = np.zeros(t.size)
+    for rise in rises:
+        inj[(t >= rise) & (t < rise + 2 * NS)] = VDD
+    return t, sel, inj
+
+
+def test_handover_skips_a_window_parked_from_the_operating_point():
+    # the latch settled open at 1.6 ns and parked the ring until INJ, then the waiting window
+    t, sel, inj = select_and_inj([(1.6 * NS, 5.8 * NS), (13.3 * NS, 15.8 * NS), (25.3 * NS, 25.8 * NS),
+                                  (35.3 * NS, 35.8 * NS)], [5.5 * NS, 15.5 * NS, 25.5 * NS, 35.5 * NS])
+    found = injection.handover_onwards(t, inj, sel, VDD)
+    assert found == pytest.approx([15.5 * NS, 25.5 * NS, 35.5 * NS], abs=20 * PS)
+
+
+def test_handover_needs_a_waiting_window():
+    t, sel, inj = select_and_inj([(25.3 * NS, 25.8 * NS), (35.3 * NS, 35.8 * NS)], [25.5 * NS, 35.5 * NS])
+    with pytest.raises(ValueError, match="no waiting window"):
+        injection.handover_onwards(t, inj, sel, VDD)

@@ -1100,6 +1100,33 @@ settling run fitted to the corner and a run of the whole analog deck on transist
 lock. `make loop` keeps the whole loop at tt. The two runs took 1141 to 1163 CPU seconds at tt in
 the same conditions, most of it in the ring core runs of the code search.
 
+**Held run sat in its operating point at ss_hot.** In the clean-clone CI run of the compensated
+bias, the loop bench's held run at ss_hot (band 21, fine 51) failed gmin and source stepping at
+the window's node gdb and then spent 39 minutes in ngspice's transient operating point, until it
+was stopped, so the loop bench gave no figure at ss_hot and model_agreement failed there. The
+loop bench's locating run, injection decks and held run now carry the 1 GOhm node shunt that the
+model bench's decks already had, and count the held run's cycles from the hand-over, because the
+shunt can leave the window latch open at the start. With that, `signoff sim signoff/grove_edge.toml
+loop` gave (schematic):
+
+| corner | held at | locked | spur | residual | shortest pulse | step agreement | fstep agreement |
+|---|---|---|---|---|---|---|---|
+| tt | band 10, fine 70 | 1 | -32.86 dBc | -13.2 ps | 41.9 % | 9.4 % | 2.6 % |
+| ss_hot | band 21, fine 57 | 0 | -27.05 dBc | +38.5 ps | 46.7 % | 18.7 % | 1.5 % |
+| ff_cold | band 4, fine 54 | 1 | -39.00 dBc | +4.0 ps | 37.7 % | 14.0 % | 0.55 % |
+
+**Loss-of-reference frequency at ff_cold.** In the same CI run refloss_frequency read 2.15 % at
+ff_cold (1.42 % at tt, 1.19 % at ss_hot): after the loss the free ring ran at 1.0212 GHz, because
+the bench held the code that the ring core runs put at 1.0 GHz, and the whole deck runs about 2 %
+faster there at ff_cold with the compensated bias. The loop holds the code where the whole deck
+needs about no correction, so the bench now runs the loop bench's locating run at the core runs'
+code and holds the code where the correction is zero. `signoff sim signoff/grove_edge.toml
+refloss` then gave 1, 48.15 % and 1.46 % at tt (fine 68), 1, 45.21 % and 1.88 % at ss_hot (fine
+61) and 1, 48.02 % and 1.43 % at ff_cold (fine 54), with 893, 957 and 1105 CPU s on a loaded
+machine (schematic). At ss_hot the deviation is now set by the first block after the reference
+stops low (0.9812 GHz), which holds the timeout's stretched cycle, and the shortest pulse there
+is the stop's own cycle.
+
 **Last reference edge not drawn.** The whole loop's reference was drawn only up to its stop, and a
 PWL edge is drawn only with a point after it, so the last window waited for an INJ that never
 came. CLK_OUT's last cycle stretched to 1.78 ns and the mean frequency over the last 200 ns read
