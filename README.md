@@ -28,41 +28,40 @@ each corner.
 
 Every row of the specification, as signoff/grove_edge.limits.toml carries it. All figures come
 from the schematic (nothing is drawn yet), at the corners that each row names, from the run
-named in the row: the signoff run of .ci/run on a clean clone, or `signoff sim` runs of the loop
-and model benches where those benches changed after that run. doc/datasheet.md gives them corner
-by corner. A corner that a row does not name had no figure (its run stopped or was not made);
-signoff/pending says why. That clean-clone run, on the commit before the node shunt and the
-present pending list, ended SIGNOFF FAIL: four bench runs had sat in their operating point until
-their time-outs, the model bench stopped at every corner in its sampler-flip search, and some
-failing rows were not yet listed. The shunt, the flip search and the list follow from it, and
-the runs named in the table were made afterwards; .ci/run has not been run again on a clean clone
-of this version.
+named in the row. Most are from the signoff run of .ci/run on a clean clone of the commit that
+brought in the compensated bias, the waiting window's own opening and the band search's fix.
+That run ended SIGNOFF FAIL for two reasons that were mended after it: the loop bench's held run
+at ss_hot sat in its operating point until it was stopped, and the loss-of-reference bench read
+2.15 % at ff_cold because it held the ring core runs' code. The loop and loss-of-reference
+figures are from `signoff sim` runs of the mended benches at each corner, and .ci/run has not
+been run again on a clean clone of this version. doc/datasheet.md gives the figures corner by
+corner.
 
 | Row | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| band_low | ≤ 0.76 GHz | 0.539 at tt, 0.544 at ss_hot, 0.558 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt, ss_hot); `signoff sim` (ff_cold, with the node shunt) | met |
-| band_high | ≥ 1.05 GHz | 1.689 at tt, 1.331 at ss_hot, 2.194 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt, ss_hot); `signoff sim` (ff_cold, with the node shunt) | met |
-| band_overlap | ≥ 10 % of band | 33.8 at tt, 48.4 at ss_hot, 18.3 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt, ss_hot); `signoff sim` (ff_cold, with the node shunt) | met |
+| band_low | ≤ 0.76 GHz | 0.578 at tt, 0.499 at ss_hot, 0.696 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
+| band_high | ≥ 1.05 GHz | 1.722 at tt, 1.303 at ss_hot, 2.35 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
+| band_overlap | ≥ 10 % of band | 34.6 at tt, 47.3 at ss_hot, 21.7 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
 | lock_typical | ≥ 1 (tt) | 1 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending) |
-| ref_spur | ≤ -30 dBc | -34.4 at tt, -27.9 at ss_hot, -38.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | -34.4 at tt, -27.9 at ss_hot, -38.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | stretch, met at ff_cold only |
-| power | ≤ 14 mW (tt) | 1.84 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| model_agreement | ≤ 20 % of step | 9.7 at tt, 19.4 at ss_hot, 15.6 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| model_agreement_frequency | ≤ 20 % of settling time | 2.6 at tt, 9.9 at ss_hot, 0.55 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| handover_pulse | ≥ 45 % of period | 49.1 at tt, 44.8 at ss_hot, 48.4 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | missed at ss_hot (pending) |
-| lock_pulse | ≥ 45 % of period | 42.8 at tt, 46.3 at ss_hot, 40.6 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at tt and ff_cold (pending) |
-| refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | met |
-| refloss_pulse | ≥ 45 % of period | 48.1 at tt, 46.0 at ss_hot, 49.0 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | met |
-| refloss_frequency | ≤ 2 % | 0.97 at tt, 1.76 at ss_hot, 1.12 at ff_cold | schematic | `signoff run` in .ci/run, clean clone (tt); `signoff sim` (ss_hot, ff_cold, with the node shunt) | met |
-| duty_cycle | 45 to 55 % | 50.08 at tt, 50.69 at ss_hot, 49.83 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
-| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 46.91 to 51.53 % over the samples | schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | 6.57 at tt | model | `signoff sim signoff/grove_edge.toml model --corner C` | missed at tt; no figure at ss_hot (pending) |
-| jitter_stretch | ≤ 4 ps rms (stretch) | 6.57 at tt | model | `signoff sim signoff/grove_edge.toml model --corner C` | stretch |
-| lock_time | ≤ 20 us | 13.07 at tt, inf (N = 8) at ff_cold | model | `signoff sim signoff/grove_edge.toml model --corner C` | met at tt; inf at ff_cold, no figure at ss_hot (pending) |
-| track_bandwidth | ≤ 1.0 MHz | 0.67 at tt | model | `signoff sim signoff/grove_edge.toml model --corner C` | met at tt; no figure at ss_hot (pending) |
-| logic_bench | ≤ 0 failed cases | 1 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | missed, temperature_ramp (pending) |
-| logic_cases | ≥ 6 cases | 19 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
+| lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending, three attempts) |
+| ref_spur | ≤ -30 dBc | -32.86 at tt, -27.05 at ss_hot, -39.0 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending, three attempts) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -32.86 at tt, -27.05 at ss_hot, -39.0 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | stretch, met at ff_cold only |
+| power | ≤ 14 mW (tt) | 1.93 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| model_agreement | ≤ 20 % of step | 9.4 at tt, 18.7 at ss_hot, 14.0 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| model_agreement_frequency | ≤ 20 % of settling time | 2.6 at tt, 1.5 at ss_hot, 0.55 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
+| handover_pulse | ≥ 45 % of period | 48.8 at tt, 48.7 at ss_hot, 47.9 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
+| lock_pulse | ≥ 45 % of period | 41.9 at tt, 46.7 at ss_hot, 37.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at tt and ff_cold (pending, three attempts) |
+| refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | schematic | `signoff sim signoff/grove_edge.toml refloss --corner C` | met |
+| refloss_pulse | ≥ 45 % of period | 48.2 at tt, 45.2 at ss_hot, 48.0 at ff_cold | schematic | `signoff sim signoff/grove_edge.toml refloss --corner C` | met |
+| refloss_frequency | ≤ 2 % | 1.46 at tt, 1.88 at ss_hot, 1.43 at ff_cold | schematic | `signoff sim signoff/grove_edge.toml refloss --corner C` | met |
+| duty_cycle | 45 to 55 % | 50.12 at tt, 50.69 at ss_hot, 49.84 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 48.48 to 51.73 % over the samples | schematic | `signoff run` in .ci/run, clean clone | met |
+| jitter | ≤ 6 ps rms (estimate) | 3.73 at tt, 2.75 at ss_hot, 4.45 at ff_cold | model | `signoff run` in .ci/run, clean clone | met |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 3.73 at tt, 2.75 at ss_hot, 4.45 at ff_cold | model | `signoff run` in .ci/run, clean clone | stretch, met at tt and ss_hot |
+| lock_time | ≤ 20 us | 13.97 at tt, 13.66 at ss_hot, 13.97 at ff_cold | model | `signoff run` in .ci/run, clean clone | met |
+| track_bandwidth | ≤ 1.0 MHz | 0.65 at tt, 0.79 at ss_hot, 0.64 at ff_cold | model | `signoff run` in .ci/run, clean clone | met |
+| logic_bench | ≤ 0 failed cases | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
+| logic_cases | ≥ 6 cases | 21 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | flow_routing | ≤ 0 violations | – | – | – | flow script not built |
 | flow_slack_slow | ≥ 0 ns | – | – | – | flow script not built |
