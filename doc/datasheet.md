@@ -190,53 +190,50 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-All figures are from the schematic. The loop figures come from the loop bench's two runs
-(`signoff sim signoff/grove_edge.toml loop --corner C`); lock, spur, power, pulse, residual and
-the phase-step comparison are the held run's, on transistors, and lock time and the
-frequency-step comparison are the settling run's, with the behavioural ring fitted to the
-corner. The bands at ff_cold and the hand-over and loss-of-reference figures at ss_hot and ff_cold are from
-`signoff sim` runs with the node shunt that let their operating points converge, and the jitter,
-lock time and bandwidth from `signoff sim signoff/grove_edge.toml model` at each corner. The other
-figures are from the signoff run of .ci/run on a clean clone. A dash marks a run that stopped or
-was not made; signoff/pending says why.
+All figures are from the schematic. Most come from the signoff run of .ci/run on a clean clone of
+the commit that brought in the compensated bias. The loop and loss-of-reference figures are from
+`signoff sim signoff/grove_edge.toml loop --corner C` and `... refloss --corner C` after the two
+benches were mended (the held run's node shunt and the loss-of-reference bench's zero-correction
+code, Design failures). The loop's lock, spur, power, pulse, residual and phase-step comparison
+are the held run's, on transistors, and the frequency-step comparison is the settling run's, with
+the behavioural ring fitted to the corner. Jitter, lock time and bandwidth come from the model
+bench, and the jitter is an estimate from device noise.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band for 1.0 GHz, fine code of the ring core runs | 11, 31 | 17, 59 | 8, 36 |
-| Fine code where the held run sits (sampler's flip) | 38 | 57 | 48 |
-| Sampler's flip (injection decks), ps of correction | -6.9 | +36.3 | +1.8 |
-| Injection strength | 1.11 | 0.99 | 1.40 |
+| Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 10, 52 | 21, 53 | 4, 31 |
+| Fine code where the held run sits (sampler's flip) | 70 | 57 | 54 |
+| Sampler's flip (injection decks), ps of correction | -20.9 | +36.9 | +2.6 |
+| Injection strength | 1.16 | 0.96 | 1.40 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | -7.6 | +33.3 | +0.9 |
-| Reference spur, dBc | -34.4 | -27.9 | -38.7 |
-| Analog power in lock, mW | 1.84 | 1.76 | 2.00 |
-| Shortest CLK_OUT pulse in lock, % of period | 42.8 | 46.3 | 40.6 |
-| Phase-step agreement with the model, % of step | 9.7 | 19.4 | 15.6 |
-| Frequency-step agreement with the model, % of settling time | 2.6 | 9.9 | 0.6 |
-| Lowest band, GHz | 0.539 | 0.544 | 0.558 |
-| Highest band, GHz | 1.689 | 1.331 | 2.194 |
-| Least band overlap, % | 33.8 | 48.4 | 18.3 |
+| Mean correction in lock, ps | -13.2 | +38.5 | +4.0 |
+| Reference spur, dBc | -32.86 | -27.05 | -39.00 |
+| Analog power in lock, mW | 1.93 | 1.81 | 2.09 |
+| Shortest CLK_OUT pulse in lock, % of period | 41.9 | 46.7 | 37.7 |
+| Phase-step agreement with the model, % of step | 9.4 | 18.7 | 14.0 |
+| Frequency-step agreement with the model, % of settling time | 2.6 | 1.5 | 0.55 |
+| Lowest band, GHz | 0.578 | 0.499 | 0.696 |
+| Highest band, GHz | 1.722 | 1.303 | 2.350 |
+| Least band overlap, % | 34.6 | 47.3 | 21.7 |
 | Fine LSB, % of f | 0.086 | 0.088 | 0.088 |
-| Held-code drift over temperature and supply, % | 42.4 | 38.4 | 48.3 |
-| Period change, reference held high against low, % | 0.057 | 0.023 | 0.066 |
-| Duty cycle into the serializer load, % | 50.08 | 50.69 | 49.83 |
-| Duty cycle, 20 mismatch samples, % | 46.91 to 51.53 | | |
-| Shortest pulse at hand-over (12 phases), % | 49.1 | 44.8 | 48.4 |
+| Held-code drift over temperature and supply, % | 6.42 | 11.37 | 5.98 |
+| Period change, reference held high against low, % | 0.055 | 0.025 | 0.066 |
+| Duty cycle into the serializer load, % | 50.12 | 50.69 | 49.84 |
+| Duty cycle, 20 mismatch samples, % | 48.48 to 51.73 | | |
+| Shortest pulse at hand-over (12 phases), % | 48.8 | 48.7 | 47.9 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
-| Shortest pulse around a missing edge, % | 48.1 | 46.0 | 49.0 |
-| Frequency deviation over 1000 cycles without reference, % | 0.97 | 1.76 | 1.12 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 6.25 | 3.96 | 7.70 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.07 | 12.75 | none at N = 8 |
-| Tracking bandwidth (model), MHz | 0.74 | 0.76 | 0.74 |
+| Shortest pulse around a missing edge, % | 48.2 | 45.2 | 48.0 |
+| Frequency deviation over 1000 cycles without reference, % | 1.46 | 1.88 | 1.43 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 3.73 | 2.75 | 4.45 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.97 | 13.66 | 13.97 |
+| Tracking bandwidth (model), MHz | 0.65 | 0.79 | 0.64 |
 
 The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
-figures, at no corner. In the clean-clone signoff run 18 of its 19 cases passed, and its
-temperature_ramp case lost lock, because the held code drifts beyond the fine span. The model bench, which feeds the model with each corner's measured ring and
-measured injection at the code where the whole deck needs no correction, locked within 13.1 us
-at every N at tt and ss_hot with a limit cycle of ±0.5 LSB. At ff_cold it locked at N = 9 and 10,
-and at N = 8 the sequencer's band search ended in CAL_FAIL, because its last tolerance check reads
-the count of a band that it has just cleared (Design failures, "N = 8 fails in the band search
-at ff_cold").
+figures, at no corner. In the clean-clone signoff run all 21 of its cases passed, the
+temperature ramp among them, and no output was unknown after reset. The model bench feeds the
+model with each corner's measured ring and measured injection at the code where the whole deck
+needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit cycle of
+±0.5 LSB. In the same run each of the three planted faults failed its row.
 
 ## Plots
 
