@@ -254,8 +254,8 @@ corner (LOCK shaded). Each meets the 0.5 % frequency step after lock, at 1.3 us:
 ![Settling run at ss_hot](plots/settling_ss_hot.png)
 ![Settling run at ff_cold](plots/settling_ff_cold.png)
 
-Phase noise by source at tt, an estimate from device noise (`signoff sim
-signoff/grove_edge.toml model --corner tt`, schematic, which draws it in its run folder):
+Phase noise by source at tt, an estimate from device noise (the model bench at tt in the
+clean-clone signoff run, schematic, which draws it in its run folder):
 
 ![Phase noise by source](plots/phase_noise.png)
 
