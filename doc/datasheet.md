@@ -247,8 +247,9 @@ acquiring, and the 100 ps phase step at 1.7 us in lock:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
-The settling runs of the loop bench at each corner, with the behavioural ring fitted to that
-corner (LOCK shaded). Each meets the 0.5 % frequency step after lock, at 1.3 us:
+The settling runs of the loop bench at each corner (`signoff sim signoff/grove_edge.toml loop
+--corner C`, the runs of the results table), with the behavioural ring fitted to that corner
+(LOCK shaded). Each meets the 0.5 % frequency step after lock, at 1.3 us:
 
 ![Settling run at tt](plots/settling_tt.png)
 ![Settling run at ss_hot](plots/settling_ss_hot.png)
