@@ -75,9 +75,8 @@ def supply(condition):
 def prepare(folder, condition):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(condition))
-    cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in blocks.CELLS))
-    return blocks.Setup(folder, folder / "header.spice", cells, blocks.kit_cells(folder), supply(condition), condition)
+    return blocks.Setup(folder, folder / "header.spice", blocks.write_cells(folder), blocks.kit_cells(folder),
+                        supply(condition), condition)
 
 
 def circuit(setup, codes, enable):

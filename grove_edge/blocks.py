@@ -77,9 +77,14 @@ def netlists(folder, corner):
         return Path(header), Path(cells)
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
+    return header, write_cells(folder)
+
+
+def write_cells(folder):
+    """The project's own leaf cells in one file of the run folder."""
     cells = folder / "cells.spice"
     cells.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
-    return header, cells
+    return cells
 
 
 def kit_cells(folder):
