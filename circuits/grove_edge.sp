@@ -51,6 +51,11 @@ xdac VDDA VSS nbias pbias b5 b4 b3 b2 b1 b0 vsn vsp vsne vspe coarse_dac
 
 * ring, fine loads and injection
 xring VDDA VSS vsn vsp sel selb inj bias_en p1 p2 p3 ring
+* The ring's own wiring comes with its layout. Its nodes' routes to the fine loads, the sampler
+* and the taps beside it are not drawn, about 30 um each.
+cw_p1 p1 VSS 3f
+cw_p2 p2 VSS 3f
+cw_p3 p3 VSS 3f
 xfine VDDA VSS f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 fine_loads
 xedge VDDA VSS vsne vspe REF_IN inj CLK50 edge_gen
 xwindow VDDA VSS vsn vsp tc p1 inj inj_en loss_clr sel selb reload REF_LOST window

@@ -274,7 +274,7 @@ xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 {inst(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
 {inst(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0'})}
 {inst(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'})}
-{inst(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
+{blocks.RING_ROUTES}{inst(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
 {inst(cells, 'xedge', 'edge_gen', {'VDD': 'vdda', 'VSS': '0', 'VSN': 'vsne', 'VSP': 'vspe'})}
 
 * next stages: window with injection off, divider, sampler and out_buffer into the serializer

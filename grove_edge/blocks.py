@@ -63,6 +63,10 @@ class Setup(NamedTuple):
     corner: str
 
 
+# the ring nodes' routes outside the drawn ring, as in the top cell
+RING_ROUTES = "".join(f"cw_{node} {node} 0 3f\n" for node in ("p1", "p2", "p3"))
+
+
 def corner_settings():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", spice.CORNERS.get(corner, spice.CORNERS["tt"])[1]))
@@ -215,7 +219,7 @@ xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 {instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
 {instance(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0', 'B5': 'b5', 'B4': 'b4', 'B3': 'b3', 'B2': 'b2', 'B1': 'b1', 'B0': 'b0'})}
 {instance(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'})}
-{instance(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
+{RING_ROUTES}{instance(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
 
 * next stages: window with injection off, divider, sampler and out_buffer into the serializer
 {instance(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0', 'REF_LOST': 'ref_lost'})}
