@@ -1,10 +1,11 @@
 # grove-edge: a 1.0 GHz injection-locked transmit clock multiplier on SKY130
 
 PYTHON := .venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 RTL := rtl/grove_edge_logic.sv rtl/sequencer.sv rtl/track_filter.sv rtl/lock_monitor.sv rtl/register_port.sv rtl/div_monitor.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv models tables rtl loop lock-plots behavioural crossings test clean
+.PHONY: all venv models tables rtl loop lock-plots behavioural crossings layout layout-plot test clean
 
 all: loop
 
@@ -62,7 +63,18 @@ arming-sweep: models
 behavioural: models
 	$(PYTHON) -m grove_edge.behavioural --dir build/behavioural
 
-test: models rtl
+# the drawn ring, from its Magic script, into build/layout
+MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
+
+test: models rtl layout
 	$(PYTHON) -m pytest -q tests
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \

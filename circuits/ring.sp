@@ -65,11 +65,6 @@ XG P3 SEL INJ SELB P1 VDD VSS VSN VSP ring_gate
 XS2 P1 EN P2 VDD VSS VSN VSP ring_stage
 XS3 P2 EN P3 VDD VSS VSN VSP ring_stage
 
-* wire, 100 um a node
-cw_p1 P1 VSS 10f
-cw_p2 P2 VSS 10f
-cw_p3 P3 VSS 10f
-
 * balance the taps outside the ring (three on P1, one on P3)
 XD2A P2 VDD VSS ring_dummy
 XD2B P2 VDD VSS ring_dummy
