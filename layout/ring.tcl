@@ -152,12 +152,12 @@ for {set k 0} {$k < [llength $names]} {incr k} {
     if {[lindex $names $k] eq "VSS"} { lappend shields [expr {$first_line + $k * $pitch_line}] }
 }
 
-# Gate slice. The two branches are mirrored about xc: the Y side select devices (XPSA, XPSI on
-# top, XNS1, XNB below) sit next to the centre line with their select pins, the data devices
-# (XPA, XPI; XNA, XNI) outside them. P1 leaves the gate by two mirrored verticals, one per
-# branch. SEL and SELB each reach one gate of each branch across the channel, and as they lie
-# symmetric about its middle, the select wiring of the two branches is the same length. XPT,
-# the injection pull-up's second select device, sits outermost.
+# Gate slice. The two branches are mirrored about xc: the select devices next to Y (XPSA,
+# XPSI on top, XNS1, XNB below) sit at the centre line with their select pins, the data devices
+# (XPA, XPI; XNA, XNI) outside them, so P1 leaves by two mirrored verticals and both branches
+# load it alike. SEL and SELB each feed one p gate and one n gate at mirrored places, from
+# lines that straddle the middle of the channel, so the two select lines are the same length.
+# XPT, the injection pull-up's second select device, sits outermost and adds to SEL only.
 set xc 6.9
 set gate_pa  [fet pfet [expr {$xc - 3.94}] $row_p $w_p 0.15 3 s r]
 set gate_psa [fet pfet [expr {$xc - 1.765}] $row_p $w_p 0.15 2 s r]

@@ -1307,3 +1307,27 @@ ngspice's transient operating point then crawled. A 1 GOhm shunt from every node
 (`rshunt=1e9`) gives such nodes a path, and with it the operating point of the handover and
 loss-of-reference decks at ss_hot converged in dynamic gmin stepping (`signoff sim` runs). The
 shunt draws at most about 2 nA a node.
+
+## Layout
+
+**Ring wire twice the estimate.** The schematic carried 10 fF of wire on each ring node. The
+drawn ring, extracted by Magic with capacitance only in `signoff run signoff/ring.toml`, has
+18.2 fF on P1, 23.7 fF on P2 and 23.5 fF on P3, to ground and to other nets together. About half
+of it is the 45 um tracks between their shields, the rest the channel verticals and the logic
+rows' buses. P2 and P3 carry more than P1 because the dummies reach them across the channel, as
+the taps outside the cell will reach P1. In the ring bench at ss_hot the extracted ring's top
+band is 1.20 GHz, against 1.46 GHz for the schematic with no wire in the same bench
+(`signoff sim signoff/ring.toml ring --corner ss_hot --schematic`), so it still meets 1.05 GHz
+and nothing was changed.
+
+**Injection pin against the pull-up bus.** In the first placement the INJ line lay at the top of
+the channel, and the metal1 that brings XNI's gate up to it ended 0.03 um from the drain bus of
+XPI and XPT (Magic, met1.2). Moving INJ would have taken SEL and SELB off the channel's middle,
+so the p rows moved up by 0.3 um and the channel lines by 0.15 um, which keeps the pin rows
+symmetric about the select lines.
+
+**Ring bench ran twice and lost its figure.** The first ring bench had a .tran line as well as a
+control block that ran the analysis, so ngspice in batch mode ran the 82 ns transient twice, and
+in the second pass the param measure failed and fmax_ghz had no value (`signoff sim
+signoff/ring.toml ring --corner ss_hot`). The transient and its measures now run in the control
+block only.
