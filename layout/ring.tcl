@@ -131,6 +131,7 @@ set w_n 2.0
 set row_p 16.6
 set w_p 4.0
 set starve_n 0.8
+# the starve pfet's drain bus lies over the logic pfets' source bus, where an mcon joins them
 set starve_p [expr {$row_p + 5.11}]
 set tap_n 0.0
 set tap_p [expr {$starve_p + 4.3}]
