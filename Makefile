@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RTL := rtl/grove_edge_logic.sv rtl/sequencer.sv rtl/track_filter.sv rtl/lock_monitor.sv rtl/register_port.sv rtl/div_monitor.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv models tables rtl loop lock-plots behavioural crossings layout layout-plot test clean
+.PHONY: all venv models tables rtl loop lock-plots behavioural crossings layout layout-plot extract test clean
 
 all: loop
 
@@ -29,7 +29,7 @@ build/rtl/grove_edge_logic.vvp: $(RTL)
 	iverilog -g2012 -o $@ -s grove_edge_logic $(RTL)
 
 # the transistor loop at tt, with its lock plot
-loop: models
+loop: models extract
 	$(PYTHON) -m grove_edge.loop --whole --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
 
 # lock transients of the loop bench's settling runs at each corner, from a signoff run's folders
@@ -40,23 +40,23 @@ lock-plots: venv
 	done
 
 # each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.md
-crossings: models
+crossings: models extract
 	$(PYTHON) -m grove_edge.crossings --jobs 4
 
 # the whole analog deck with the codes held around balance, outside CI (CORNER=tt by default)
 .PHONY: window-run
-window-run: models
+window-run: models extract
 	$(PYTHON) -m grove_edge.window_run --corner $(or $(CORNER),tt) --dir build/window_run/$(or $(CORNER),tt)
 
 # bias and coarse DAC from every operating-point start at the corners and crossings, and their
 # start-up from EN at the three corners, outside CI
 .PHONY: bias-check
-bias-check: models
+bias-check: models extract
 	$(PYTHON) -m grove_edge.bias_check --jobs 2
 
 # the waiting window's arming edge in 1 ps steps across the arming flop's aperture, outside CI
 .PHONY: arming-sweep
-arming-sweep: models
+arming-sweep: models extract
 	$(PYTHON) -m grove_edge.arming_sweep --corner $(or $(CORNER),tt) --dir build/arming_sweep/$(or $(CORNER),tt)
 
 # the development deck with behavioural ring, divider, window and sampler
@@ -71,10 +71,16 @@ build/layout/ring.gds: layout/ring.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl </dev/null
 
+# the drawn ring's netlist (capacitance only) for the runs outside signoff
+extract: build/extracted/ring.spice
+
+build/extracted/ring.spice: build/layout/ring.gds circuits/ring.sp
+	signoff extract signoff/ring.toml ring
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ring.gds doc/plots/ring_layout.png
 
-test: models rtl layout
+test: models rtl extract
 	$(PYTHON) -m pytest -q tests
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \

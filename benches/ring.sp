@@ -1,5 +1,4 @@
 grove-edge drawn ring: top band with the schematic bias, coarse DAC at 63 and fine loads at 0
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bias.sp
 .include ../circuits/coarse_dac.sp
 .include ../circuits/fine_loads.sp
@@ -54,6 +53,11 @@ xbias vdda 0 bias_en nbias pbias bias
 xdac vdda 0 nbias pbias b5 b4 b3 b2 b1 b0 vsn vsp vsne vspe coarse_dac
 xring vdda 0 vsn vsp sel selb inj ring_en p1 p2 p3 ring
 xfine vdda 0 f6 f5 f4 f3 f2 f1 f0 p1 p2 p3 fine_loads
+
+* routes outside the drawn ring, as in the top cell
+cw_p1 p1 0 3f
+cw_p2 p2 0 3f
+cw_p3 p3 0 3f
 
 * next stages: window with injection off, divider, sampler, out_buffer into the serializer
 xwindow vdda 0 vsn vsp tc p1 inj ctl1 ctl0 sel selb reload ref_lost window

@@ -63,6 +63,10 @@ class Setup(NamedTuple):
     corner: str
 
 
+# Runs outside signoff take a drawn cell from the netlist that `make extract` writes from its
+# layout, as signoff's own runs do.
+DRAWN = {"ring": ROOT / "build" / "extracted" / "ring.spice"}
+
 # the ring nodes' routes outside the drawn ring, as in the top cell
 RING_ROUTES = "".join(f"cw_{node} {node} 0 3f\n" for node in ("p1", "p2", "p3"))
 
@@ -85,9 +89,15 @@ def netlists(folder, corner):
 
 
 def write_cells(folder):
-    """The project's own leaf cells in one file of the run folder."""
+    """The project's own leaf cells in one file of the run folder, drawn ones as extracted."""
+    texts = []
+    for cell in CELLS:
+        path = DRAWN.get(cell, ROOT / "circuits" / f"{cell}.sp")
+        if not path.exists():
+            raise RuntimeError(f"{path} is missing: run make extract")
+        texts.append(path.read_text() + "\n")
     cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
+    cells.write_text("".join(texts))
     return cells
 
 

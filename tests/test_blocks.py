@@ -170,3 +170,19 @@ def test_fine_run_deck_spans_follow_the_codes(tmp_path):
         assert start - stop == pytest.approx(blocks.CODE_SETTLE)
     assert "vf6_in f6_in 0 pwl(0 1.8 " in deck
     assert "vb3_in b3_in 0 1.8" in deck and "vb2_in b2_in 0 1.8" in deck
+
+
+def test_cells_take_the_drawn_ring_from_its_extraction(tmp_path, monkeypatch):
+    extracted = tmp_path / "ring.spice"
+    extracted.write_text(".subckt ring VDD VSS VSN VSP SEL SELB INJ EN P1 P2 P3\n.ends\n")
+    monkeypatch.setattr(blocks, "DRAWN", {"ring": extracted})
+    text = blocks.write_cells(tmp_path).read_text()
+    assert text.count(".subckt ring ") == 1
+    assert "ring_gate" not in text
+    assert ".subckt bias " in text
+
+
+def test_cells_fail_without_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "DRAWN", {"ring": tmp_path / "missing.spice"})
+    with pytest.raises(RuntimeError, match="make extract"):
+        blocks.write_cells(tmp_path)

@@ -1331,3 +1331,13 @@ control block that ran the analysis, so ngspice in batch mode ran the 82 ns tran
 in the second pass the param measure failed and fmax_ghz had no value (`signoff sim
 signoff/ring.toml ring --corner ss_hot`). The transient and its measures now run in the control
 block only.
+
+**Starve mirrors in wider fingers than their diodes.** The schematic gave each starve device 32
+fingers, one for each width of the coarse DAC's diode, but ngspice bins a multi-finger device by
+its whole width, so the schematic had simulated wide fingers all along. The layout draws the
+pfets in 4 um fingers and the nfets in 2 um fingers. Against the 0.5 um nfet diode the drawn
+mirror carries 32.5 diode currents at tt, 37.0 at ss_hot and 27.6 at ff_cold (operating points
+of unit devices at the corners, 3 uA in the diode), close to what the 32-finger schematic gave
+(32.1, 34.2 and 28.1), while true 0.5 um fingers would carry 33.7, 33.4 and 34.2. The bands were
+sized on the wide-finger behaviour, so the layout keeps it, and circuits/ring.sp now gives the
+drawn finger counts and junctions.
