@@ -1333,8 +1333,8 @@ signoff/ring.toml ring --corner ss_hot`). The transient and its measures now run
 block only.
 
 **Starve mirrors in wider fingers than their diodes.** The schematic gave each starve device 32
-fingers, one for each width of the coarse DAC's diode, but ngspice bins a multi-finger device by
-its whole width, so the schematic had simulated wide fingers all along. The layout draws the
+fingers, one for each width of the coarse DAC's diode, but in ngspice the kit's 32-finger device
+behaved like wide fingers, not like 32 copies of the diode. The layout draws the
 pfets in 4 um fingers and the nfets in 2 um fingers. Against the 0.5 um nfet diode the drawn
 mirror carries 32.5 diode currents at tt, 37.0 at ss_hot and 27.6 at ff_cold (operating points
 of unit devices at the corners, 3 uA in the diode), close to what the 32-finger schematic gave
