@@ -157,7 +157,8 @@ def drift_pct(frequencies, nominal):
 def interpolate_bands(currents, known):
     """Frequency at every code from the frequencies known at a few codes, against the current.
 
-    A monotone cubic (PCHIP) through the known points in log current and log frequency.
+    A monotone cubic (PCHIP) through the known points in log current and log frequency, and
+    straight lines along the end segments beyond them, where the cubic's ends can turn over.
     known is {code: Hz}; currents holds every code's current.
     """
     from scipy.interpolate import PchipInterpolator
@@ -173,8 +174,13 @@ def interpolate_bands(currents, known):
     order = np.argsort(x)
     if np.any(np.diff(x[order]) <= 0):
         raise ValueError("known codes must have distinct currents")
-    curve = PchipInterpolator(x[order], y[order], extrapolate=True)
-    return np.exp(curve(np.log(currents)))
+    x, y = x[order], y[order]
+    at = np.log(currents)
+    values = PchipInterpolator(x, y, extrapolate=False)(at)
+    below, above = at < x[0], at > x[-1]
+    values[below] = y[0] + (at[below] - x[0]) * (y[1] - y[0]) / (x[1] - x[0])
+    values[above] = y[-1] + (at[above] - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
+    return np.exp(values)
 
 
 def code_for(f_hi, f_lo, target):

@@ -135,6 +135,19 @@ def test_interpolation_passes_through_its_knots_and_follows_a_power_law():
         bands.interpolate_bands(currents, {0: 1e9})
 
 
+def test_interpolation_beyond_its_knots_follows_the_end_segments():
+    currents = np.linspace(50e-6, 150e-6, 64)
+    truth = 1e9 * (currents / 50e-6) ** 0.6
+    # a flattening curve, whose cubic end turns down past the last knot
+    known = {5: truth[5], 12: truth[12], 15: truth[15] * 1.02, 31: truth[31]}
+    table = bands.interpolate_bands(currents, known)
+    assert np.all(np.diff(table) > 0)
+    slope = np.log(known[31] / known[15]) / np.log(currents[31] / currents[15])
+    assert table[63] == pytest.approx(known[31] * (currents[63] / currents[31]) ** slope, rel=1e-9)
+    slope = np.log(known[12] / known[5]) / np.log(currents[12] / currents[5])
+    assert table[0] == pytest.approx(known[5] * (currents[0] / currents[5]) ** slope, rel=1e-9)
+
+
 def test_read_currents_of_every_code_and_a_missing_one():
     log = "\n".join(f"i(vdac{code}) = {-(50 + code) * 1e-6:e}" for code in range(64))
     currents = bands.read_currents(log)
