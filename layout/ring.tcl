@@ -313,10 +313,14 @@ rect nsc 0.3 [expr {$tap_p + 0.165}] [expr {$width - 0.3}] [expr {$tap_p + 0.335
 rect metal1 0 $tap_p $width [expr {$tap_p + 0.5}]
 rect mcon 0.3 [expr {$tap_p + 0.165}] [expr {$width - 0.3}] [expr {$tap_p + 0.335}]
 
-# channel lines; the shields are tied to VSS by a metal1 spine at each end
+# Channel lines; the shields are tied to VSS by a metal1 spine at each end. SEL, SELB and INJ
+# serve the gate slice only, so they stop at its edge, both selects at the same length. Run the
+# whole width, they carried 12 to 13 fF each.
+set gate_end [expr {$xc + 6.5}]
 foreach name $names k [lsort -integer [lrange [lsearch -all $names *] 0 end]] {
     set y [expr {$first_line + $k * $pitch_line}]
-    rect metal2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}]
+    set end [expr {$name in {SEL SELB INJ} ? $gate_end : $width}]
+    rect metal2 0 [expr {$y - 0.15}] $end [expr {$y + 0.15}]
 }
 foreach x [list 0.2 [expr {$width - 0.3}]] {
     vertical $x $tap_n [expr {[lindex $shields end] + 0.16}]
