@@ -476,22 +476,42 @@ def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True):
     return w, edges[edges <= w["time"][-1]], folder
 
 
-def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0):
+def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0, least=LOCATE_CYCLES):
     """Fine code at which a ring held at fine would need a correction of offset_ps (where the
-    sampler flips), from the mean of its last LOCATE_CYCLES corrections. A positive correction
-    means a fast ring, and a higher code slows it (fine_gain < 0)."""
+    sampler flips), from the mean of its last LOCATE_CYCLES corrections, least of them at
+    least. A positive correction means a fast ring, and a higher code slows it (fine_gain < 0)."""
     last = np.asarray(corrections_ps, dtype=float)[-LOCATE_CYCLES:]
-    if last.size < LOCATE_CYCLES or not np.all(np.isfinite(last)):
-        raise ValueError(f"{last.size} corrections to locate the balance code, {LOCATE_CYCLES} needed")
+    if last.size < least or not np.all(np.isfinite(last)):
+        raise ValueError(f"{last.size} corrections to locate the balance code, {least} needed")
     if not fine_gain < 0:
         raise ValueError(f"fine gain {fine_gain} must be negative")
     lsb_ps = -fine_gain * 1e12 / F_REF
     return min(max(fine + int(round((float(np.mean(last)) - offset_ps) / lsb_ps)), 0), 127)
 
 
-def locate(setup, band, fine, shunt=True):
-    """Corrections of a short run of the whole analog deck with the codes held, no phase step."""
-    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, "locate", shunt)
+def locate(setup, band, fine, fine_gain, shunt=True):
+    """Corrections of a short run of the whole analog deck with the codes held, no phase step,
+    and the code that it held.
+
+    At ff_cold the whole deck ran 1.6 % faster than the core runs at their code, and its windows
+    waited so long that the timeout set REF_LOST after two corrections. A run that ends with too
+    few corrections is run once more at the code that its first corrections point to.
+    """
+    located = locate_run(setup, band, fine, "locate", shunt)
+    last = located.ps[-LOCATE_CYCLES:]
+    if last.size == LOCATE_CYCLES and np.all(np.isfinite(last)):
+        return located, fine
+    first = located.ps[np.isfinite(located.ps)][:LOCATE_CYCLES]
+    if first.size == 0:
+        raise RuntimeError(f"the whole deck at band {band}, fine {fine} gave no correction")
+    moved = balance_code(fine, first, fine_gain, least=1)
+    report_line(f"whole deck at fine {fine}: {located.ps.size} corrections, {np.mean(first):+.1f} ps in the "
+                f"first {first.size}, so it is located again at fine {moved}")
+    return locate_run(setup, band, moved, "locate_again", shunt), moved
+
+
+def locate_run(setup, band, fine, name, shunt):
+    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, name, shunt)
     return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
 
 
@@ -513,9 +533,9 @@ def held_run(setup, band, fine, measured):
     """
     from grove_edge import model
 
-    located = locate(setup, band, fine)
-    mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
     gain = fine_gain_of(measured, band)
+    located, fine = locate(setup, band, fine, gain)
+    mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
 
     # The sampler's flip is measured at zero correction, where the injection decks' sweep stays
     # inside the window's capture; at the core runs' code it ran up to 12 LSB off and lost edges.

@@ -409,13 +409,13 @@ def main(argv=None):
     # The whole deck runs 5 to 11 LSB off the core runs at the same code, and at ss_hot the
     # injection decks there aimed outside the window's capture, so they run where the held whole
     # deck needs no correction, as the loop bench's do. The model's bands follow the deck.
-    located = loop.locate(setup, measured["band"], measured["fine"], shunt=True)
+    located, held = loop.locate(setup, measured["band"], measured["fine"], measured["fine_gain"], shunt=True)
     deck_hz = loop.deck_frequency(located.ps)
-    zero = loop.balance_code(measured["fine"], located.ps, measured["fine_gain"])
+    zero = loop.balance_code(held, located.ps, measured["fine_gain"])
     measured["zero_fine"] = zero
-    core_hz = measured["band_hz"][measured["band"]] * (1 + measured["fine_gain"] * (measured["fine"] - blocks.FINE_MID))
+    core_hz = measured["band_hz"][measured["band"]] * (1 + measured["fine_gain"] * (held - blocks.FINE_MID))
     measured["band_hz"] = measured["band_hz"] * deck_hz / core_hz
-    report(f"whole deck at fine {measured['fine']}: {deck_hz / 1e9:.4f} GHz against {core_hz / 1e9:.4f} GHz "
+    report(f"whole deck at fine {held}: {deck_hz / 1e9:.4f} GHz against {core_hz / 1e9:.4f} GHz "
            f"in the core runs, so the injection decks run at fine {zero} and the model's bands are scaled "
            f"by {deck_hz / core_hz:.5f}")
     report(f"locate run done at {time.process_time() - started + child_cpu():.0f} CPU s")

@@ -189,8 +189,9 @@ def main(argv=None):
         band, fine = args.codes
     else:
         band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
-        located = loop.locate(setup, band, fine)
-        held = loop.balance_code(fine, located.ps, loop.fine_gain_of(measured, band))
+        gain = loop.fine_gain_of(measured, band)
+        located, fine = loop.locate(setup, band, fine, gain)
+        held = loop.balance_code(fine, located.ps, gain)
         report(f"whole deck at band {band}, fine {fine}: mean correction "
                f"{np.mean(located.ps[-loop.LOCATE_CYCLES:]):+.1f} ps, so the codes are held at fine {held}")
         fine = held

@@ -1,4 +1,5 @@
 """Reference edges of the loop bench."""
+import math
 from pathlib import Path
 
 import numpy as np
@@ -83,3 +84,41 @@ def test_node_shunt_only_where_asked():
     edges = np.array([5e-9, 15e-9, 25e-9])
     assert "rshunt" not in loop.deck_common(setup, edges)
     assert ".option method=trap klu noopiter rshunt=1e9" in loop.deck_common(setup, edges, shunt=True).splitlines()
+
+
+def corrections_of(values):
+    values = np.asarray(values, dtype=float)
+    return loop.measure.Corrections(np.arange(values.size) * 1e-8, values)
+
+
+def test_locate_runs_again_where_the_first_run_lost_its_windows(monkeypatch):
+    runs = []
+
+    def run(setup, band, fine, name, shunt):
+        runs.append((fine, name))
+        # the first run keeps two corrections of +160 ps before REF_LOST, the second all of them
+        return corrections_of([160.0, 160.0] if len(runs) == 1 else [5.0] * 12)
+
+    monkeypatch.setattr(loop, "locate_run", run)
+    monkeypatch.setattr(loop, "report_line", lambda line: None)
+    located, fine = loop.locate(None, 9, 12, -0.00087)
+    # 0.087 % a fine LSB is 8.7 ps a reference cycle, so +160 ps is 18 LSB fast
+    assert fine == 30
+    assert runs == [(12, "locate"), (30, "locate_again")]
+    assert located.ps[-1] == 5.0
+
+
+def test_locate_keeps_a_whole_first_run_and_fails_with_no_correction(monkeypatch):
+    monkeypatch.setattr(loop, "report_line", lambda line: None)
+    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of([-20.0] * 12))
+    located, fine = loop.locate(None, 9, 12, -0.00087)
+    assert fine == 12 and located.ps.size == 12
+    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of([math.nan] * 3))
+    with pytest.raises(RuntimeError, match="no correction"):
+        loop.locate(None, 9, 12, -0.00087)
+
+
+def test_balance_code_from_fewer_corrections_where_allowed():
+    assert loop.balance_code(40, [-30.0, -30.0], -0.001, least=1) == 37
+    with pytest.raises(ValueError):
+        loop.balance_code(40, [-30.0, -30.0], -0.001)
