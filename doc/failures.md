@@ -1317,8 +1317,10 @@ of it is the 45 um tracks between their shields, the rest the channel verticals 
 rows' buses. P2 and P3 carry more than P1 because the dummies reach them across the channel, as
 the taps outside the cell will reach P1. In the ring bench at ss_hot the extracted ring's top
 band is 1.20 GHz, against 1.46 GHz for the schematic with no wire in the same bench
-(`signoff sim signoff/ring.toml ring --corner ss_hot --schematic`), so it still meets 1.05 GHz
-and nothing was changed.
+(`signoff sim signoff/ring.toml ring --corner ss_hot --schematic`), so it still meets 1.05 GHz.
+With 3 fF a node for the routes outside the cell it read 1.165 GHz (`signoff sim
+signoff/ring.toml ring --corner ss_hot`). The blocks around the ring paid for the wire instead,
+in the notes below.
 
 **Injection pin against the pull-up bus.** In the first placement the INJ line lay at the top of
 the channel, and the metal1 that brings XNI's gate up to it ended 0.03 um from the drain bus of
@@ -1341,3 +1343,32 @@ of unit devices at the corners, 3 uA in the diode), close to what the 32-finger 
 (32.1, 34.2 and 28.1), while true 0.5 um fingers would carry 33.7, 33.4 and 34.2. The bands were
 sized on the wide-finger behaviour, so the layout keeps it, and circuits/ring.sp now gives the
 drawn finger counts and junctions.
+
+**Band overlap lost at ff_cold.** With the extra node capacitance the fine span at the 1.0 GHz
+band fell from 11.3 % to 9.5 % at ff_cold, and the overlap of the two lowest bands from 21.7 % to
+0.9 % (`signoff sim signoff/grove_edge.toml bands --corner ff_cold`, extracted ring). The
+varactor unit of the fine loads went from 0.55 to 0.68 um, in fine_loads and in the sampler's
+copies alike. The span is now 10.8 % at tt, 11.0 % at ss_hot and 11.2 % at ff_cold, the LSB 0.085
+to 0.087 %, the overlap 24.9, 34.6 and 16.5 %, and the top band at ss_hot 1.125 GHz (same bench
+at each corner).
+
+**Sampler shadow light against the drawn ring.** The shadow's S1 and S2 loads were an eighth of
+the schematic ring's, with 10 fF of wire on each node. On the extracted ring the injection decks
+at tt found EARLY flipping at about -55 ps of correction instead of near zero, and the loop bench
+held the ring 23.5 ps slow at tt (spur -29.9 dBc) and 49.5 ps slow at ff_cold (not locked,
+-24.7 dBc). The shadow's wire went from 0.5 to 1.9 fF on S1 and from 0.8 to 2.8 fF on S2, an
+eighth of what the extraction and the routes outside the cell add to P1 and P2. The flip then
+sat at +2.2 ps at tt (the loop bench's injection decks at the zero-correction code).
+
+**Select lines the length of the cell.** SEL, SELB and INJ first ran the whole width of the
+channel like the ring tracks, and carried 13.1, 11.6 and 10.2 fF of the cell's wire, against the
+5 fF that the window's SEL drivers were sized for. At ss_hot the window then opened 283 ps after
+P1's rise in the injection decks and missed a reference 60 ps early, so the decks found 3
+injections where 5 were set. The three lines now end at the gate slice, with 7.5, 6.0 and 5.6 fF.
+
+**Locating run lost its windows at ff_cold.** At ff_cold the whole deck ran about 1.6 % faster
+than the ring core runs at their code (+160 ps a reference cycle), so each window waited about
+0.7 ns for INJ. After the select lines were shortened the timeout set REF_LOST after two
+corrections, and the loop, model and loss-of-reference benches had nothing to locate from. A
+locating run with too few corrections now runs once more at the code that its first corrections
+point to.
