@@ -49,7 +49,7 @@ XN VSS N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 .subckt sampler_unit F N VDD VSS
 XP fb F VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XN fb F VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XC fb N fb VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nf=1
+XC fb N fb VSS sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 nf=1
 .ends sampler_unit
 
 .subckt sampler VDD VSS VSN VSP P1 P2 P3 SEL F6 F5 F4 F3 F2 F1 F0 EARLY
