@@ -78,9 +78,9 @@ XTNS sbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4
 * and ff_cold. D then rises about 25 ps after C in free cycles at tt. The offset stands for
 * what the compared edge cannot see: P1's rises around the window, and the injected P1 fall
 * that CLK_OUT carries.
-cw_s1 S1 VSS 0.5f $ wire, all that is left of P1's taps
+cw_s1 S1 VSS 1.9f $ wire: an eighth of the drawn ring's wire on P1, and what is left of its taps
 
-cw_s2 S2 VSS 0.8f $ wire, trimmed
+cw_s2 S2 VSS 2.8f $ wire: an eighth of the drawn ring's wire on P2, trimmed
 XS2P VDD S2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ stage 3 input and dummies, trimmed
 XS2N VSS S2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 nf=1 $ stage 3 input and dummies, trimmed
 XS2J S2 VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 nf=1 $ ring_drain pfet, an eighth
