@@ -75,9 +75,10 @@ XTNS sbot VSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4
 * S1 and S2 loads, first drawn as an eighth of the ring nodes' taps, dummies and wire. Small
 * devices carry more perimeter and overlap for their width, so the scaled loads ran slow.
 * S2's load is trimmed light on purpose, so that EARLY flips at the code of least spur at tt
-* and ff_cold. D then rises about 25 ps after C in free cycles at tt. The offset stands for
-* what the compared edge cannot see: P1's rises around the window, and the injected P1 fall
-* that CLK_OUT carries.
+* and ff_cold. The offset stands for what the compared edge cannot see: P1's rises around the
+* window, and the injected P1 fall that CLK_OUT carries. On the drawn ring both wires carry an
+* eighth of what its extraction and the routes outside it add to P1 and P2 over the schematic's
+* 10 fF, which put the flip at +2.2 ps of correction at tt and +6.7 ps at ff_cold.
 cw_s1 S1 VSS 1.9f $ wire: an eighth of the drawn ring's wire on P1, and what is left of its taps
 
 cw_s2 S2 VSS 2.8f $ wire: an eighth of the drawn ring's wire on P2, trimmed

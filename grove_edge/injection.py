@@ -23,6 +23,7 @@ SKIP = 2
 # larger error can reach the window's timeout. Later decks are aimed from what the first one
 # measured.
 COARSE_PS = (60.0, -60.0, 20.0, -20.0)
+RETRY_LATE_PS = 60.0
 FINE_POINTS = 5
 MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
@@ -326,7 +327,13 @@ def measure(setup, band, fine, period, report, shunt=False):
     bracket of the flip, or, where every decision was the same, out beyond both ends.
     """
     first_edges = coarse_edges(COARSE_PS, period)
-    first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report, shunt)
+    try:
+        first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1", report, shunt)
+    except RuntimeError as error:
+        # At ss_hot a ring slower than period put the sweep's early end before the window opened.
+        report(f"inject_1 lost windows ({error}), so its sweep is run again {RETRY_LATE_PS:g} ps later")
+        first_edges = coarse_edges(tuple(target + RETRY_LATE_PS for target in COARSE_PS), period)
+        first, early = run(setup, band, fine, first_edges, len(COARSE_PS), "inject_1_again", report, shunt)
     offsets, moved, decisions_so_far = first.offset_ps, first.moved_ps, early
     for deck in range(2, MAX_DECKS + 2):
         strength = strength_fit(offsets, moved)

@@ -272,3 +272,32 @@ def test_handover_needs_a_waiting_window():
     t, sel, inj = select_and_inj([(25.3 * NS, 25.8 * NS), (35.3 * NS, 35.8 * NS)], [25.5 * NS, 35.5 * NS])
     with pytest.raises(ValueError, match="no waiting window"):
         injection.handover_onwards(t, inj, sel, VDD)
+
+
+def test_measure_runs_its_first_sweep_again_later_where_it_lost_windows(monkeypatch):
+    calls = fake_decks(monkeypatch, 4.0, 1)
+    fake = injection.run
+    swept = []
+
+    def losing(setup, band, fine, edges, count, name, report, shunt=False):
+        swept.append((name, np.diff(edges[1:]) - injection.N * 1.0 * NS))
+        if name == "inject_1":
+            calls.append(name)
+            raise RuntimeError("3 injections in the inject_1 deck, 5 expected")
+        return fake(setup, band, fine, edges, count, name, report, shunt)
+
+    monkeypatch.setattr(injection, "run", losing)
+    strength, flip = injection.measure(None, 13, 109, 1.0 * NS, print)
+    assert flip.below_ps < 4.0 < flip.above_ps
+    assert [name for name, _ in swept[:2]] == ["inject_1", "inject_1_again"]
+    later = (swept[1][1] - swept[0][1]) / PS
+    assert later == pytest.approx([injection.RETRY_LATE_PS] * len(injection.COARSE_PS))
+
+
+def test_measure_fails_where_the_second_sweep_loses_windows_too(monkeypatch):
+    def losing(setup, band, fine, edges, count, name, report, shunt=False):
+        raise RuntimeError(f"2 injections in the {name} deck, 5 expected")
+
+    monkeypatch.setattr(injection, "run", losing)
+    with pytest.raises(RuntimeError, match="inject_1_again"):
+        injection.measure(None, 13, 109, 1.0 * NS, print)

@@ -1362,9 +1362,16 @@ sat at +2.2 ps at tt (the loop bench's injection decks at the zero-correction co
 
 **Select lines the length of the cell.** SEL, SELB and INJ first ran the whole width of the
 channel like the ring tracks, and carried 13.1, 11.6 and 10.2 fF of the cell's wire, against the
-5 fF that the window's SEL drivers were sized for. At ss_hot the window then opened 283 ps after
-P1's rise in the injection decks and missed a reference 60 ps early, so the decks found 3
-injections where 5 were set. The three lines now end at the gate slice, with 7.5, 6.0 and 5.6 fF.
+5 fF of wire that the window's SEL drivers were sized for. The three lines now end at the gate
+slice, with 7.5, 6.0 and 5.6 fF. At ss_hot that moved the window's opening only from 283 to 278 ps
+after P1's rise (injection decks).
+
+**Injection sweep before the window at ss_hot.** With the window opening 283 ps after P1's rise,
+the loop bench's first injection deck at ss_hot met a reference that came before the window
+opened, so it found 3 injections where 5 were set, and the bench had no sampler flip to hold the
+ring at (`signoff sim signoff/grove_edge.toml loop --corner ss_hot`). The ring there ran slower
+than the period the sweep was aimed with, which put every aimed error about 60 ps early. A first
+deck that loses windows is now run once more with its sweep 60 ps later.
 
 **Locating run lost its windows at ff_cold.** At ff_cold the whole deck ran about 1.6 % faster
 than the ring core runs at their code (+160 ps a reference cycle), so each window waited about
