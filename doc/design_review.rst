@@ -62,8 +62,8 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - serious
      - At least 8 fF of wire on each ring node, the schematic's top band at least 1.37 GHz at
        ss_hot and its bottom band at most 0.66 GHz at ff_cold.
-     - bands bench at every corner (rows band_low, band_high and band_overlap, schematic). The
-       extracted ring is not drawn yet (``layout-ring``).
+     - bands bench at every corner (rows band_low, band_high and band_overlap), on the extracted
+       ring since it was drawn, and row ring_top_band of the drawn ring's own configuration.
    * - R7
      - With I0 = 12 Ilsb the lowest band step is 8.3 % and a 6-bit fine span gives at most
        12 % overlap, below 10 % with any DNL.
@@ -73,7 +73,8 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - bands bench at every corner (band_overlap, fine_lsb_pct and fine_dnl_lsb printed). The
        DAC now has I0 of 8 Ilsb, not 24: with 24 units the ring's frequency, which goes as the
        0.36 to 0.6 power of the current, spanned only 2:1 (doc/failures.md, "Band range 2:1
-       with I0 of 24 units"), and the fine span covers the larger bottom steps.
+       with I0 of 24 units"), and the fine span covers the larger bottom steps. On the drawn ring
+       the span is 10.8 to 11.2 %, short of 12 % (``band-room``).
    * - R8
      - INJ arrived with a 60 ps edge and P3 with a starved ramp, so the gate's delay differed by
        27 to 39 ps between its inputs.

@@ -118,12 +118,16 @@ whose results are recorded in doc/:
 | `make window-run CORNER=tt` | the whole analog deck with the codes held around balance (doc/window_runs.md) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.md) |
 | `make lock-plots RUNS=folder` | the settling runs' lock plots from a signoff run's loop folders (doc/plots/settling_*.png) |
+| `make layout` | the ring cell's layout from layout/ring.tcl in Magic, into build/layout/ (`make test` and `make loop` build it first) |
+| `make extract` | the drawn ring's netlist (capacitance only) through `signoff extract`, which runs outside signoff take in place of circuits/ring.sp |
+| `make layout-plot` | doc/plots/ring_layout.png from the built layout |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace. `signoff run
 signoff/grove_edge.toml` runs every bench of the configuration at the corners that the locked
-limits name, and holds each figure to the specification. Only a last line `SIGNOFF PASS` is
+limits name, and holds each figure to the specification. `signoff run signoff/ring.toml` checks
+the drawn ring alone: DRC, LVS, its extraction and its own row. Only a last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending,
 which also names every part of the specification that is not built yet.
 
@@ -134,6 +138,7 @@ which also names every part of the specification that is not built yet.
 | circuits/ | one SPICE subcircuit per block, and grove_edge.sp, which joins them |
 | benches/ | block decks and the behavioural development deck |
 | rtl/ | the logic and its testbench |
+| layout/ | the ring cell's layout script and its plot |
 | grove_edge/ | the benches, the measurement code, the z-domain model, device tables and plots |
 | tables/ | generated device tables (gm/ID, ID/W, fT, starved stage delay) |
 | signoff/ | the locked limits, the configuration and the pending list |

@@ -15,8 +15,10 @@ moves the 7-bit fine code on the sign of each correction, which a sampler reads 
 ring after the injected edge with a shadow of the ring's own edge. The logic is synthesisable
 SystemVerilog clocked at 50 MHz by the halved reference.
 
-Every figure below names the run that made it and whether it comes from the model or the
-schematic. Nothing is drawn yet, so no figure comes from an extracted layout.
+Every figure below names the run that made it and whether it comes from the model, the
+schematic or an extracted layout. The ring with its injection gate is the one drawn block. Every
+bench simulates its extraction (capacitance only) together with the schematics of the other
+blocks.
 
 ## Block diagram
 
@@ -109,6 +111,41 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   A temperature ramp over the whole range at a fixed supply is followed by the fine code in the
   logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
   fit in half the fine span at any corner (see Open items).
+
+## Layout
+
+The ring cell (`ring`, built by `make layout` from layout/ring.tcl, a Magic script) is 45.1 by
+26.8 um, 1210 um² in signoff's figure. It holds the injection gate, the two starved stages and
+the dummies of circuits/ring.sp and nothing else. Its 11 ports are labelled on metal in the top
+cell, the supplies on the metal1 rails and the rest on metal2 at the left edge.
+
+![Ring layout](plots/ring_layout.png)
+
+The gate slice sits at the left, then stage 2, stage 3 and the dummies. In each slice the starve
+pfet lies under the VDD tap and the starve nfet over the VSS tap, and the logic rows face a
+channel of 12 horizontal metal2 lines in the middle. Each stage sends its output down one metal1
+line across the whole channel and takes its input from the channel the same way. The layout
+keeps the ring's symmetry in three ways:
+
+- P1, P2 and P3 run the full width of the cell, each between two VSS shields, so the three nodes
+  have the same track and the same neighbours.
+- The two branches of the gate are mirrored about the slice's centre line, and P1 leaves by two
+  mirrored lines, so both branches load it alike.
+- SEL and SELB straddle the middle of the channel and end at the gate slice at the same length,
+  so each reaches its p and n gates at mirrored places.
+
+The extraction puts 18.1 fF of wire on P1, 22.7 fF on P2 and 22.8 fF on P3, to ground and to other
+nets together, against the 10 fF a node that the schematic carried. P2 and P3 carry more because
+the dummies reach them across the channel, as the taps outside the cell reach P1. The routes from
+the ring's ports to the fine loads, the sampler and the other taps are not drawn, and the top
+cell carries 3 fF a node for them. The fine loads' varactor unit and the sampler shadow's wire
+were resized for the drawn ring (Design failures, "Layout").
+
+The cell passes the kit's KLayout DRC deck and Magic's rules with no error, and LVS in Magic and
+netgen matches its 37 devices and 11 ports (`signoff run signoff/ring.toml`). Its own
+specification row, ring_top_band, runs the extracted ring with the schematic bias, the coarse
+DAC at code 63 and the fine loads at code 0 (benches/ring.sp), and must reach 1.05 GHz at every
+corner (see Results).
 
 ## Registers
 
