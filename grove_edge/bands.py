@@ -516,7 +516,7 @@ def tuning_plot(f_hi, f_lo, hi, lo, corner, path):
     axes.axhline(F_TARGET / 1e9, color="grey", linewidth=0.5)
     axes.set_xlabel("band code")
     axes.set_ylabel("free-running frequency (GHz)")
-    axes.set_title(f"ring bands, schematic, {corner}, bands bench")
+    axes.set_title(f"ring bands, drawn ring extracted, {corner}, bands bench")
     axes.legend(loc="upper left", fontsize="small")
     figure.tight_layout()
     figure.savefig(path)

@@ -370,7 +370,7 @@ def phase_noise_plot(f, free, sources, jitter, corner, path):
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -40)
-    axes.set_title(f"Model bench at {corner}, schematic: ring terms are estimates from device noise\n"
+    axes.set_title(f"Model bench at {corner}, drawn ring extracted: ring terms are estimates from device noise\n"
                    "locked output at 1.0 GHz, N = 10, jitter integrated from 100 kHz to 50 MHz", fontsize="medium")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize="x-small", loc="upper right")
