@@ -21,9 +21,10 @@ F_REF = 100e6
 N_NOMINAL = 10
 F_TARGET = N_NOMINAL * F_REF
 
-# free-running runs, each fitted for the period it settles to
+# Free-running runs, each fitted for the period it settles to. The drawn ring's lowest band runs
+# at 0.40 GHz at ss_hot, and a run that creeps without settling needs 8 periods after the first.
 RUN = 14e-9
-LOW_BAND_RUN = 20e-9
+LOW_BAND_RUN = 32e-9
 FREQUENCY_STEP = 20e-12
 BAND_POINTS = (0, 12, 31)
 # the sequencer's band search aims 1.3 % fast (BAND_AIM_PPM)
