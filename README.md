@@ -26,43 +26,40 @@ each corner.
 
 ## Results
 
-Every row of the specification, as signoff/grove_edge.limits.toml carries it. All figures come
-from the schematic (nothing is drawn yet), at the corners that each row names, from the run
-named in the row. Most are from the signoff run of .ci/run on a clean clone of the commit that
-brought in the compensated bias, the waiting window's own opening and the band search's fix.
-That run ended SIGNOFF FAIL for two reasons that were mended after it: the loop bench's held run
-at ss_hot sat in its operating point until it was stopped, and the loss-of-reference bench read
-2.15 % at ff_cold because it held the ring core runs' code. The loop and loss-of-reference
-figures are from `signoff sim` runs of the mended benches at each corner, and .ci/run has not
-been run again on a clean clone of this version. doc/datasheet.md gives the figures corner by
-corner.
+Every row of the specification, as signoff/grove_edge.limits.toml carries it, and the drawn
+ring's own row from signoff/ring.limits.toml. The ring with its injection gate is drawn
+(layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
+schematics of the other blocks, so each figure below names that source. The figures are from the
+signoff runs of .ci/run on a clean clone of the commit that brought in the drawn ring, at the
+corners that each row names. doc/datasheet.md gives them corner by corner.
 
 | Row | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| band_low | ≤ 0.76 GHz | 0.578 at tt, 0.499 at ss_hot, 0.696 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
-| band_high | ≥ 1.05 GHz | 1.722 at tt, 1.303 at ss_hot, 2.35 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
-| band_overlap | ≥ 10 % of band | 34.6 at tt, 47.3 at ss_hot, 21.7 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
-| lock_typical | ≥ 1 (tt) | 1 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending, three attempts) |
-| ref_spur | ≤ -30 dBc | -32.86 at tt, -27.05 at ss_hot, -39.0 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at ss_hot (pending, three attempts) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | -32.86 at tt, -27.05 at ss_hot, -39.0 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | stretch, met at ff_cold only |
-| power | ≤ 14 mW (tt) | 1.93 at tt | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| model_agreement | ≤ 20 % of step | 9.4 at tt, 18.7 at ss_hot, 14.0 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| model_agreement_frequency | ≤ 20 % of settling time | 2.6 at tt, 1.5 at ss_hot, 0.55 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | met |
-| handover_pulse | ≥ 45 % of period | 48.8 at tt, 48.7 at ss_hot, 47.9 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
-| lock_pulse | ≥ 45 % of period | 41.9 at tt, 46.7 at ss_hot, 37.7 at ff_cold | schematic (held run on transistors; settling run behavioural, fitted) | `signoff sim signoff/grove_edge.toml loop --corner C` | missed at tt and ff_cold (pending, three attempts) |
-| refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | schematic | `signoff sim signoff/grove_edge.toml refloss --corner C` | met |
-| refloss_pulse | ≥ 45 % of period | 48.2 at tt, 45.2 at ss_hot, 48.0 at ff_cold | schematic | `signoff sim signoff/grove_edge.toml refloss --corner C` | met |
-| refloss_frequency | ≤ 2 % | 1.46 at tt, 1.88 at ss_hot, 1.43 at ff_cold | schematic | `signoff sim signoff/grove_edge.toml refloss --corner C` | met |
-| duty_cycle | 45 to 55 % | 50.12 at tt, 50.69 at ss_hot, 49.84 at ff_cold | schematic | `signoff run` in .ci/run, clean clone | met |
-| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 48.48 to 51.73 % over the samples | schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | 3.73 at tt, 2.75 at ss_hot, 4.45 at ff_cold | model | `signoff run` in .ci/run, clean clone | met |
-| jitter_stretch | ≤ 4 ps rms (stretch) | 3.73 at tt, 2.75 at ss_hot, 4.45 at ff_cold | model | `signoff run` in .ci/run, clean clone | stretch, met at tt and ss_hot |
-| lock_time | ≤ 20 us | 13.97 at tt, 13.66 at ss_hot, 13.97 at ff_cold | model | `signoff run` in .ci/run, clean clone | met |
-| track_bandwidth | ≤ 1.0 MHz | 0.65 at tt, 0.79 at ss_hot, 0.64 at ff_cold | model | `signoff run` in .ci/run, clean clone | met |
+| band_low | ≤ 0.76 GHz | 0.461 at tt, 0.4 at ss_hot, 0.553 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| band_high | ≥ 1.05 GHz | 1.465 at tt, 1.131 at ss_hot, 1.949 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| band_overlap | ≥ 10 % of band | 25.51 at tt, 35.09 at ss_hot, 17.33 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| lock_typical | ≥ 1 (tt) | 1 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
+| ref_spur | ≤ -30 dBc | -39.01 at tt, -24.51 at ss_hot, -39.78 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -39.01 at tt, -24.51 at ss_hot, -39.78 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
+| power | ≤ 14 mW (tt) | 2.155 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| model_agreement | ≤ 20 % of step | 7.774 at tt, 38.72 at ss_hot, 11.07 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
+| model_agreement_frequency | ≤ 20 % of settling time | 2.633 at tt, 9.868 at ss_hot, 2.634 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.27 at ss_hot, 48.04 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| lock_pulse | ≥ 45 % of period | 45.09 at tt, 49.25 at ss_hot, 42.58 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ff_cold (pending, three attempts) |
+| refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_pulse | ≥ 45 % of period | 48.54 at tt, 47.53 at ss_hot, 48.67 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_frequency | ≤ 2 % | 1.327 at tt, 1.734 at ss_hot, 1.182 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.45 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| jitter | ≤ 6 ps rms (estimate) | 3.216 at tt, 2.75 at ss_hot, 4.094 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 3.216 at tt, 2.75 at ss_hot, 4.094 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at tt |
+| lock_time | ≤ 20 us | 13.66 at tt, 13.66 at ss_hot, 13.66 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| track_bandwidth | ≤ 1.0 MHz | 0.674 at tt, 0.79 at ss_hot, 0.753 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
 | logic_bench | ≤ 0 failed cases | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_cases | ≥ 6 cases | 21 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
+| ring_top_band (ring.toml) | ≥ 1.05 GHz | 1.456 at tt, 1.126 at ss_hot, 1.933 at ff_cold | extracted layout | `signoff run signoff/ring.toml` in .ci/run, clean clone | met |
 | flow_routing | ≤ 0 violations | – | – | – | flow script not built |
 | flow_slack_slow | ≥ 0 ns | – | – | – | flow script not built |
 | flow_slack_fast | ≥ 0 ns | – | – | – | flow script not built |
@@ -89,14 +86,15 @@ transistor loop at tt. Its last run (`signoff sim` of the bench when it still ra
 loop, before the last trim of the sampler's shadow) locked at 0.85 us and held lock to the end
 of its 2.2 us, with -34.9 dBc of spur, 1.84 mW and +9.7 ps of residual, read with its final
 cycle cut where the reference was not drawn to the end (doc/failures.md, "Last reference edge not
-drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run. That run had the
-beta-multiplier bias, which settled in about 300 ns. The present bias needs 1.0 to 1.7 us to come
-within 1 % after BIAS_EN, while the whole loop waits 20 CLK50 cycles (0.4 us) in BIAS to fit its
-2.2 us, and `make loop` has not been run with it.
+drawn"). It took 3012 CPU seconds. doc/plots/lock_tt.png shows that run, on the schematic ring.
+That run had the beta-multiplier bias, which settled in about 300 ns. The present bias needs 1.0
+to 1.7 us to come within 1 % after BIAS_EN, while the whole loop waits 20 CLK50 cycles (0.4 us) in
+BIAS to fit its 2.2 us, and `make loop` has not been run with it or with the drawn ring.
 
-The rows still missed are in signoff/pending with their reasons: the sampler flips 3 LSB from
-the least spur at ss_hot, which costs lock and spur there, and the injected cycle is the short
-pulse in lock (lock_pulse). Both carry three recorded attempts in doc/failures.md.
+The rows still missed are in signoff/pending with their reasons. The sampler flips at +58 ps of
+correction at ss_hot, which costs lock, spur and the phase-step comparison there, and the
+injected cycle is the short pulse in lock at ff_cold (lock_pulse). Both carry three recorded
+attempts in doc/failures.md.
 
 ## Set-up
 

@@ -92,7 +92,7 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
 ## Integration
 
 - Supplies: VDDA feeds the analog blocks and VDDD the kit buffers between the logic and the
-  analog cell. Both are 1.8 V ±5 %. The analog blocks draw about 1.8 to 2.0 mW in lock (see
+  analog cell. Both are 1.8 V ±5 %. The analog blocks draw about 2.1 to 2.4 mW in lock (see
   Results).
 - Reference: 100 MHz, CMOS levels, driven into REF_IN by a kit buffer or an equal driver. The
   ring takes the reference's rising edge, and CLK50 toggles on its falling edge.
@@ -107,7 +107,7 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   BIAS state waits 2.0 us (100 CLK50 cycles).
 - Temperature: the band is found once at start-up and never steps in lock. The bias current
   falls with temperature to cancel most of the ring's own coefficient, so a held code moves by
-  6.0 to 11.4 % over -40 to 125 C and 1.71 to 1.89 V (bands bench), most of it with the supply.
+  6.2 to 18.4 % over -40 to 125 C and 1.71 to 1.89 V (bands bench, drawn ring), most of it with the supply.
   A temperature ramp over the whole range at a fixed supply is followed by the fine code in the
   logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
   fit in half the fine span at any corner (see Open items).
@@ -227,14 +227,14 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-All figures are from the schematic. Most come from the signoff run of .ci/run on a clean clone of
-the commit that brought in the compensated bias. The loop and loss-of-reference figures are from
-`signoff sim signoff/grove_edge.toml loop --corner C` and `... refloss --corner C` after the two
-benches were mended (the held run's node shunt and the loss-of-reference bench's zero-correction
-code, Design failures). The loop's lock, spur, power, pulse, residual and phase-step comparison
-are the held run's, on transistors, and the frequency-step comparison is the settling run's, with
+The figures are from the signoff runs of .ci/run on a clean clone of the commit that brought in
+the drawn ring. Every bench simulates the ring's extraction (capacitance only) with the other
+blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison are
+the held run's, on transistors, and the frequency-step comparison is the settling run's, with
 the behavioural ring fitted to the corner. Jitter, lock time and bandwidth come from the model
-bench, and the jitter is an estimate from device noise.
+bench, whose blocks are measured on the extracted ring, and the jitter is an estimate from device
+noise. The ring bench of the drawn ring's own configuration (`signoff run signoff/ring.toml`)
+gives its top band.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -274,38 +274,48 @@ needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit 
 
 ## Plots
 
-The tuning curves of the bands bench at tt (schematic):
+The tuning curves of the bands bench at tt, on the extracted ring (clean-clone signoff run):
 
 ![Tuning curves](plots/bands.png)
 
-The whole transistor loop at tt with the logic in d_cosim (`make loop`, schematic). The code
-starts 8 LSB fast with a 60 ps phase error, meets the 0.5 % frequency step at 0.6 us while still
-acquiring, and the 100 ps phase step at 1.7 us in lock:
+The whole transistor loop at tt with the logic in d_cosim (`make loop`), on the schematic ring
+with its estimated wire and the earlier bias, before the ring was drawn. The code starts 8 LSB
+fast with a 60 ps phase error, meets the 0.5 % frequency step at 0.6 us while still acquiring,
+and the 100 ps phase step at 1.7 us in lock:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
-The settling runs of the loop bench at each corner (`signoff sim signoff/grove_edge.toml loop
---corner C`, the runs of the results table), with the behavioural ring fitted to that corner
-(LOCK shaded). Each meets the 0.5 % frequency step after lock, at 1.3 us:
+The settling runs of the loop bench at each corner (clean-clone signoff run, the runs of the
+results table), with the behavioural ring fitted to that corner's extracted ring (LOCK shaded).
+Each meets the 0.5 % frequency step after lock:
 
 ![Settling run at tt](plots/settling_tt.png)
 ![Settling run at ss_hot](plots/settling_ss_hot.png)
 ![Settling run at ff_cold](plots/settling_ff_cold.png)
 
 Phase noise by source at tt, an estimate from device noise (the model bench at tt in the
-clean-clone signoff run, schematic, which draws it in its run folder):
+clean-clone signoff run, on the extracted ring, which draws it in its run folder):
 
 ![Phase noise by source](plots/phase_noise.png)
 
+The ring's layout is in the Layout section.
+
 ## Open items
 
-- Sampler at ss_hot (R15). The sampler flips at about +36 ps of correction, so the loop sits 3 LSB
-  from the code of least spur, with corrections over 30 ps and a spur near -28 dBc, which miss the
-  spur and lock rows there. Three changes to the gate were tried (Design failures).
-- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, about 40 to
-  43 % at tt and ff_cold against 45 %, after three attempts.
-- Held code over temperature and supply (R20). The held code drifts 6.0 to 11.4 % over -40 to
-  125 °C and 1.71 to 1.89 V, most of it with the supply, against 4.2 to 5.4 % of room in the
-  7-bit fine code. A temperature ramp at a fixed supply is followed. An eighth fine bit was
-  built and gave a span of 17 % instead of 24 %, and was not kept.
-- Layout, the OpenROAD flow and the total power goal are not built.
+- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +58 ps of correction at ss_hot,
+  so the loop sits there with corrections over 30 ps and a spur near -25 dBc, which miss the
+  spur and lock rows, and the held run's phase step then leaves the range over which the model's
+  injection strength is measured, which misses the phase-step comparison. The shadow's wire was
+  trimmed for tt and ff_cold, where the flip is within 7 ps of zero correction. Three changes to
+  the gate were tried on the schematic (Design failures).
+- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 42.6 % at
+  ff_cold against 45 %, after three attempts. It is met at tt and ss_hot on the drawn ring.
+- Held code over temperature and supply (R20). The held code drifts 6.2 to 18.4 % over -40 to
+  125 °C and 1.71 to 1.89 V on the drawn ring, most of it with the supply, against 4.2 to 5.2 % of
+  room in the 7-bit fine code. A temperature ramp at a fixed supply is followed. An eighth fine
+  bit was built on the schematic and gave a span of 17 % instead of 24 %, and was not kept.
+- Reference coupling (R28). The ring's period moves 0.104 % between the reference held high and
+  held low at ff_cold on the drawn ring, against 0.1 %.
+- Fine span (R7). The span is 10.9 to 11.3 % on the drawn ring against the plan's 12 %, with a
+  band overlap of at least 17 %.
+- The OpenROAD flow and the total power goal are not built.
