@@ -107,9 +107,9 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   BIAS state waits 2.0 us (100 CLK50 cycles).
 - Temperature: the band is found once at start-up and never steps in lock. The bias current
   falls with temperature to cancel most of the ring's own coefficient, so a held code moves by
-  6.2 to 18.4 % over -40 to 125 C and 1.71 to 1.89 V (bands bench, drawn ring), most of it with the supply.
-  A temperature ramp over the whole range at a fixed supply is followed by the fine code in the
-  logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
+  6.2 to 18.4 % over -40 to 125 C and 1.71 to 1.89 V (bands bench, drawn ring), most of it with
+  the supply. A temperature ramp over the whole range at a fixed supply is followed by the fine
+  code in the logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
   fit in half the fine span at any corner (see Open items).
 
 ## Layout
