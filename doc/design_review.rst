@@ -239,7 +239,8 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - edge_gen's matched stages take their own starve diodes from the coarse DAC, and VSN and
        VSP carry decoupling.
      - bands bench prints the period with the reference held high and held low; window run
-       at tt (doc/window_runs.md).
+       at tt (doc/window_runs.md). On the drawn ring it moves 0.104 % at ff_cold, against
+       0.1 % (``reference-coupling``).
    * - C1
      - The band is held after calibration. A beta multiplier's current rises about 1.7 times
        from -40 to 125 C, and a starved ring follows its current, so a die that warms after
