@@ -1379,3 +1379,13 @@ than the ring core runs at their code (+160 ps a reference cycle), so each windo
 corrections, and the loop, model and loss-of-reference benches had nothing to locate from. A
 locating run with too few corrections now runs once more at the code that its first corrections
 point to.
+
+**Model bench's band curve on the drawn ring.** The model bench measures bands 0, 12 and 31 and
+the band for 1.0 GHz, and fitted the other bands with a monotone cubic through them in log
+current, extrapolated past band 31. On the drawn ring at tt the 1.0 GHz band moved from 13 to 15,
+and the cubic's end turned over above band 31, so the bench stopped with a band curve that was
+not monotonic (`signoff sim signoff/grove_edge.toml model --corner tt`). Beyond the measured bands
+the curve now runs straight along its end segments. In the first clean-clone run with the drawn
+ring the bench then stopped at tt and ss_hot, because the lowest band ran at 0.49 and 0.40 GHz and
+its 20 ns run held 7 periods, where a run that creeps without settling needs 8. The low-band runs
+now last 32 ns.
