@@ -52,10 +52,10 @@ corners that each row names. doc/datasheet.md gives them corner by corner.
 | refloss_frequency | ≤ 2 % | 1.327 at tt, 1.734 at ss_hot, 1.182 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.45 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | 3.216 at tt, 2.75 at ss_hot, 4.094 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| jitter_stretch | ≤ 4 ps rms (stretch) | 3.216 at tt, 2.75 at ss_hot, 4.094 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at tt |
+| jitter | ≤ 6 ps rms (estimate) | 3.216 at tt, 2.263 at ss_hot, 4.094 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 3.216 at tt, 2.263 at ss_hot, 4.094 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at tt and ss_hot |
 | lock_time | ≤ 20 us | 13.66 at tt, 13.66 at ss_hot, 13.66 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| track_bandwidth | ≤ 1.0 MHz | 0.674 at tt, 0.79 at ss_hot, 0.753 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| track_bandwidth | ≤ 1.0 MHz | 0.674 at tt, 0.756 at ss_hot, 0.753 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
 | logic_bench | ≤ 0 failed cases | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_cases | ≥ 6 cases | 21 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |

@@ -238,32 +238,34 @@ gives its top band.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 10, 52 | 21, 53 | 4, 31 |
-| Fine code where the held run sits (sampler's flip) | 70 | 57 | 54 |
-| Sampler's flip (injection decks), ps of correction | -20.9 | +36.9 | +2.6 |
-| Injection strength | 1.16 | 0.96 | 1.40 |
+| Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 17, 47 | 42, 60 | 9, 53 |
+| Fine code where the held run sits (sampler's flip) | 57 | 58 | 70 |
+| Sampler's flip (injection decks), ps of correction | +2.22 | +58.20 | +6.69 |
+| Injection strength | 1.20 | 0.76 | 1.39 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | -13.2 | +38.5 | +4.0 |
-| Reference spur, dBc | -32.86 | -27.05 | -39.00 |
-| Analog power in lock, mW | 1.93 | 1.81 | 2.09 |
-| Shortest CLK_OUT pulse in lock, % of period | 41.9 | 46.7 | 37.7 |
-| Phase-step agreement with the model, % of step | 9.4 | 18.7 | 14.0 |
-| Frequency-step agreement with the model, % of settling time | 2.6 | 1.5 | 0.55 |
-| Lowest band, GHz | 0.578 | 0.499 | 0.696 |
-| Highest band, GHz | 1.722 | 1.303 | 2.350 |
-| Least band overlap, % | 34.6 | 47.3 | 21.7 |
-| Fine LSB, % of f | 0.086 | 0.088 | 0.088 |
-| Held-code drift over temperature and supply, % | 6.42 | 11.37 | 5.98 |
-| Period change, reference held high against low, % | 0.055 | 0.025 | 0.066 |
-| Duty cycle into the serializer load, % | 50.12 | 50.69 | 49.84 |
-| Duty cycle, 20 mismatch samples, % | 48.48 to 51.73 | | |
-| Shortest pulse at hand-over (12 phases), % | 48.8 | 48.7 | 47.9 |
+| Mean correction in lock, ps | +9.3 | +56.7 | +2.7 |
+| Reference spur, dBc | -39.01 | -24.51 | -39.78 |
+| Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
+| Shortest CLK_OUT pulse in lock, % of period | 45.1 | 49.2 | 42.6 |
+| Phase-step agreement with the model, % of step | 7.8 | 38.7 | 11.1 |
+| Frequency-step agreement with the model, % of settling time | 2.63 | 9.87 | 2.63 |
+| Top band of the ring alone (ring bench, fine 0), GHz | 1.456 | 1.126 | 1.933 |
+| Lowest band, GHz | 0.461 | 0.400 | 0.553 |
+| Highest band, GHz | 1.465 | 1.131 | 1.949 |
+| Least band overlap, % | 25.5 | 35.1 | 17.3 |
+| Fine span at the 1.0 GHz band, % | 10.9 | 11.1 | 11.3 |
+| Fine LSB, % of f | 0.085 | 0.087 | 0.088 |
+| Held-code drift over temperature and supply, % | 8.34 | 18.37 | 6.17 |
+| Period change, reference held high against low, % | 0.072 | 0.007 | 0.104 |
+| Duty cycle into the serializer load, % | 48.96 | 49.61 | 49.45 |
+| Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
+| Shortest pulse at hand-over (12 phases), % | 48.2 | 48.3 | 48.0 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
-| Shortest pulse around a missing edge, % | 48.2 | 45.2 | 48.0 |
-| Frequency deviation over 1000 cycles without reference, % | 1.46 | 1.88 | 1.43 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 3.73 | 2.75 | 4.45 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.97 | 13.66 | 13.97 |
-| Tracking bandwidth (model), MHz | 0.65 | 0.79 | 0.64 |
+| Shortest pulse around a missing edge, % | 48.5 | 47.5 | 48.7 |
+| Frequency deviation over 1000 cycles without reference, % | 1.33 | 1.73 | 1.18 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 3.22 | 2.26 | 4.09 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.66 | 13.66 | 13.66 |
+| Tracking bandwidth (model), MHz | 0.67 | 0.76 | 0.75 |
 
 The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
 figures, at no corner. In the clean-clone signoff run all 21 of its cases passed, the
