@@ -440,7 +440,15 @@ def measure(bench):
 
     # 1.0 GHz band: fine steps, then the predicted 1.0 GHz code with the reference held low and high
     f_hi, f_lo = table()
-    band, held = code_for(f_hi, f_lo, F_TARGET)
+    try:
+        band, held = code_for(f_hi, f_lo, F_TARGET)
+    except RuntimeError as error:
+        # A gap at 1.0 GHz is a fault of the bands themselves, which the overlap shows, so the
+        # band figures are given and the runs at the 1.0 GHz band are left out.
+        report(f"{error}, so the fine steps, the held code and its drift are not measured")
+        check_interpolation(figures, errors)
+        band_figures(figures, hi, lo, f_hi, f_lo)
+        return figures, (f_hi, f_lo, hi, lo)
     predicted = f_hi[band], f_lo[band]
     t0, t127, t63, t64, low, high = bench.periods(
         f"fine{band}", band, [0, FINE_TOP, FINE_MID - 1, FINE_MID, (held, "low"), (held, "high")],
@@ -453,18 +461,11 @@ def measure(bench):
     fine = fine_steps(t0, t127, t63, t64)
     figures.update(fine_lsb_pct=fine.lsb_pct, fine_span_pct=fine.span_pct, fine_dnl_lsb=fine.dnl_lsb)
 
-    if errors:
-        figures["interpolation_error_pct"] = max(errors, key=abs)
-        if max(abs(error) for error in errors) > INTERPOLATION_LIMIT_PCT:
-            raise RuntimeError(f"band ends interpolated {figures['interpolation_error_pct']:+.2f} % off the "
-                               f"measured ones, over {INTERPOLATION_LIMIT_PCT} %")
+    check_interpolation(figures, errors)
 
     # band table with every measured band as a knot
     f_hi, f_lo = table()
-    figures["fmin_ghz"] = lo[0] / 1e9
-    figures["fmax_ghz"] = hi[BANDS - 1] / 1e9
-    figures["overlap_pct"], figures["overlap_band"] = least_overlap(f_hi, f_lo)
-    figures["frequency_ratio"] = hi[BANDS - 1] / lo[0]
+    band_figures(figures, hi, lo, f_hi, f_lo)
 
     # 1.0 GHz code: period quadratic in the fine code through 0, 64 and 127
     fit = np.polyfit([0, FINE_MID, FINE_TOP], [t0, t64, t127], 2)
@@ -494,6 +495,21 @@ def measure(bench):
     figures["fine_room_pct"] = room
     figures["drift_margin_pct"] = room - figures["held_drift_pct"] - step / 2 - MARGIN_PCT
     return figures, (f_hi, f_lo, hi, lo)
+
+
+def check_interpolation(figures, errors):
+    if errors:
+        figures["interpolation_error_pct"] = max(errors, key=abs)
+        if max(abs(error) for error in errors) > INTERPOLATION_LIMIT_PCT:
+            raise RuntimeError(f"band ends interpolated {figures['interpolation_error_pct']:+.2f} % off the "
+                               f"measured ones, over {INTERPOLATION_LIMIT_PCT} %")
+
+
+def band_figures(figures, hi, lo, f_hi, f_lo):
+    figures["fmin_ghz"] = lo[0] / 1e9
+    figures["fmax_ghz"] = hi[BANDS - 1] / 1e9
+    figures["overlap_pct"], figures["overlap_band"] = least_overlap(f_hi, f_lo)
+    figures["frequency_ratio"] = hi[BANDS - 1] / lo[0]
 
 
 def tuning_plot(f_hi, f_lo, hi, lo, corner, path):

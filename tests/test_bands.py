@@ -229,3 +229,41 @@ def test_other_run_errors_are_not_retried(tmp_path):
     with pytest.raises(RuntimeError, match="Timestep"):
         bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
     assert len(bench.decks) == 1
+
+
+class LawBench:
+    """Bands that follow the DAC current to the 0.6 power, fine code 127 slowing the ring by 10 %."""
+
+    def __init__(self, currents, scale):
+        self.values = np.asarray(currents, dtype=float)
+        self.scale = scale
+        self.report = lambda line: None
+        self.runs = 0
+
+    def currents(self):
+        return self.values
+
+    def frequency(self, band, code):
+        return self.scale * self.values[band] ** 0.6 * (1 - 0.1 * code / 127)
+
+    def band_ends(self, band, frequency, spread=None):
+        return self.frequency(band, 0), self.frequency(band, 127)
+
+    def periods(self, name, band, codes, frequency, spread=None, temp=None, vdd=None):
+        return [1 / self.frequency(band, code[0] if isinstance(code, tuple) else code) for code in codes]
+
+
+def test_measure_gives_every_figure_where_a_band_holds_1_ghz():
+    currents = 8.0 + np.arange(64)
+    figures, _ = bands.measure(LawBench(currents, 1e9 / 30 ** 0.6 / 0.95))
+    assert figures["overlap_pct"] > 10
+    assert 0 < figures["band_code"] < 63 and "held_drift_pct" in figures
+
+
+def test_measure_shows_a_gap_at_1_ghz_in_the_overlap():
+    # the top bit at double weight, with 1.0 GHz between bands 31 and 32
+    currents = 8.0 + np.arange(64) + 32.0 * (np.arange(64) >= 32)
+    figures, _ = bands.measure(LawBench(currents, 1e9 / 10.3))
+    assert figures["overlap_pct"] < 0 and figures["overlap_band"] == 31
+    assert "held_drift_pct" not in figures and "band_code" not in figures
+    assert figures["fmin_ghz"] == pytest.approx(1e9 / 10.3 * 8 ** 0.6 * 0.9 / 1e9)
