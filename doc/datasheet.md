@@ -272,7 +272,11 @@ figures, at no corner. In the clean-clone signoff run all 21 of its cases passed
 temperature ramp among them, and no output was unknown after reset. The model bench feeds the
 model with each corner's measured ring and measured injection at the code where the whole deck
 needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit cycle of
-±0.5 LSB. In the same run each of the three planted faults failed its row.
+±0.5 LSB. In the same run the sampler and dead-zone faults failed their rows, and the layout
+fault (SEL left off one branch of the gate) failed LVS in the ring's own run. The DAC fault (top
+bit at double weight) put 1.0 GHz into the gap it makes at ss_hot, where the 1.0 GHz band now
+lies in the upper half, and the bands bench stopped there instead of failing band_overlap. The
+bench now gives the band figures in that case (Design failures, "Layout").
 
 ## Plots
 

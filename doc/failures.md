@@ -1389,3 +1389,10 @@ the curve now runs straight along its end segments. In the first clean-clone run
 ring the bench then stopped at tt and ss_hot, because the lowest band ran at 0.49 and 0.40 GHz and
 its 20 ns run held 7 periods, where a run that creeps without settling needs 8. The low-band runs
 now last 32 ns.
+
+**DAC fault stopped the bands bench.** On the drawn ring the 1.0 GHz band at ss_hot moved from
+the lower half of the codes to band 42. The planted DAC fault (top bit at double weight) opens a
+gap between bands 31 and 32, and 1.0 GHz fell into it, so the bands bench stopped with no band
+reaching 1.0 GHz, and signoff saw an error instead of a failing band_overlap (clean-clone .ci/run,
+faults). The bench now gives the band ends and the overlap when no band reaches 1.0 GHz, and
+leaves out the runs at the 1.0 GHz band.
