@@ -8,9 +8,9 @@
 * as the LSB's. A shared minimum inverter let the MSB's node follow the ring and
 * made code 64 faster than 63. Bits are built of parallel unit devices (m) because
 * the model bins by device width, and some multi-finger widths land in a broken bin.
-* unit varactor 0.68/0.15 sets the span to 10.8 % of f at 1.0 GHz at tt and 11.2 % at ff_cold
-* on the drawn ring, where the LSB stays under 0.1 %; 0.55 gave 9.5 % there and too little
-* band overlap at ff_cold
+* unit varactor 0.68/0.15 sets the span to 10.9 to 11.3 % of f at 1.0 GHz over the corners on
+* the drawn ring (bands bench), where the LSB stays under 0.1 %; 0.55 gave 9.5 % at ff_cold and
+* too little band overlap there
 * unit inverter 0.5/0.15 n and p, near minimum
 
 * bit 6, 64 units
