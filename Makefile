@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 RTL := rtl/grove_edge_logic.sv rtl/sequencer.sv rtl/track_filter.sv rtl/lock_monitor.sv rtl/register_port.sv rtl/div_monitor.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv models tables rtl loop lock-plots behavioural crossings layout layout-plot extract test clean
+.PHONY: all venv models tables rtl loop lock-plots behavioural crossings layout layout-plot extract test bench-cpu clean
 
 all: loop
 
@@ -85,9 +85,19 @@ test: models rtl extract
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo; $(MAKE) --no-print-directory bench-cpu; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	echo "sign-off CPU time (user, system): the shell, then the runs and their simulations:"; times; \
 	exit $$status
+
+# CPU seconds that each command bench printed at each corner, sample and fault of the last sign-off
+bench-cpu:
+	@echo "bench CPU (cpu_s as each bench printed it), by run folder:"; \
+	find build/signoff -name run.log -path '*/spec/*' | sort | \
+	  awk '{ line = ""; while ((getline line < $$0) > 0) if (line ~ /^cpu_s = /) { split(line, word, " "); \
+	    path = $$0; sub(/^build\/signoff\//, "", path); sub(/\/run\.log$$/, "", path); \
+	    printf "  %-60s %8.1f s\n", path, word[3]; total += word[3] } close($$0) } \
+	    END { printf "  %-60s %8.1f s (%.1f min)\n", "all command benches", total, total / 60 }'
 
 clean:
 	rm -rf build
