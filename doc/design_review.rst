@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, and who worked concrete cases through it. A second review of the plan added cases
 C1 to C5. This table keeps each finding with its fix and the test or run that covers it. A
 finding whose test does not exist yet stays in ``signoff/pending`` under the key named here.
-R15 to R28 come from the first transistor loop and from a later reading of the plan.
+R15 to R28 come from the first transistor loop and from a later reading of the plan, and R38
+to R41, R49 and R50 from a reading of the drawn ring, its clean-clone CI run and its held runs.
+A row whose run has not been made yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +92,13 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - Close from INJ through one starved stage biased from the coarse DAC and a buffer: SEL
        rises 1.6 d and SELB falls 2.0 d after INJ (window runs at tt, codes held, outside CI).
        Two replica stages put SELB low 2.7 d after INJ, after P3 had fallen, which slowed the
-       injected ring by 2 % (doc/failures.md). The gate's INJ pull-down is unstarved, so P3
-       falls before the close and the ring restarts from the close whatever its phase was. In
-       the window runs one window opened in every reference cycle and the corrections settled
-       within two cycles from +362 ps (band 23, fine 24) to -77 ps (band 22, fine 64); at fine 76
-       the ring was so late that its own P3 edge never formed before the injected one, and it
-       still took a window at the same phase every cycle. The loop run starts 8 LSB fast with a
-       60 ps phase error.
+       injected ring by 2 % (doc/failures.md, "Injected ring ran 2 % slow"). The gate's INJ
+       pull-down is unstarved, so P3 falls before the close and the ring restarts from the close
+       whatever its phase was. In the window runs one window opened in every reference cycle and
+       the corrections settled within two cycles from +362 ps (band 23, fine 24) to -77 ps (band
+       22, fine 64); at fine 76 the ring was so late that its own P3 edge never formed before
+       the injected one, and it still took a window at the same phase every cycle. The loop run
+       starts 8 LSB fast with a 60 ps phase error.
      - loop bench at every corner (rows lock_typical and lock_corners); the late-side range at
        ss_hot and ff_cold is not run.
    * - R10
@@ -110,7 +112,8 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
        both pull-up branches conduct for a moment (both selects low); at the close both
        inputs are high and both pull-down branches conduct (both selects high). With both
        selects high at the opening as first built, P1 lost its pull-up mid-rise and the
-       divider slipped a count (doc/failures.md).
+       divider slipped a count (doc/failures.md, "Advancing corrections slipped the
+       divider").
      - handover bench at every corner, which prints the select overlap at the openings and
        closes (sel_overlap_open_min_ps and the like).
    * - R11
@@ -241,6 +244,77 @@ R15 to R28 come from the first transistor loop and from a later reading of the p
      - bands bench prints the period with the reference held high and held low; window run
        at tt (doc/window_runs.md). On the drawn ring it moves 0.104 % at ff_cold, against
        0.1 % (``reference-coupling``).
+   * - R38
+     - The model's jitter passed the ring's noise through a full reset at every injection, while
+       the injection decks measure a strength of 0.76 at ss_hot (which makes the white FM term
+       about 1.2 times and the flicker term 1.6 times larger) and 1.2 to 1.4 at tt and ff_cold.
+       .noise ran at one point a decade, so 10 to 50 MHz was a straight line, and about 1.9 ps of
+       the 3.22 ps at tt was the fine code's dither from the noiseless model, printed as device
+       noise.
+     - serious
+     - The ring's noise passes the injection at its measured strength, .noise runs at ten points
+       a decade or more, and the bench prints the random part (device noise) and the
+       deterministic part (dither) apart, each labelled. The row judges their sum.
+     - model bench figures jitter_random_ps, jitter_dither_ps and jitter_ps at tt, ss_hot and
+       ff_cold, with tests in tests/test_noise.py. Pending its run.
+   * - R39
+     - The loop bench's held run holds one fine code, so its spur and shortest pulse leave out
+       the limit cycle. Half of its sign check could not fail, because the bench itself delays
+       the reference, and a flip bracketed only to 40 ps was used without notice, which can move
+       the held code by 2 LSB.
+     - serious
+     - The held run follows the model's locked fine code sequence at its corner, the flip is
+       resolved to 10 ps or the bench fails, and only EARLY's sign is checked.
+     - loop bench's held run following the model's locked fine code sequence, with
+       flip_bracket_ps within 10 ps or the bench fails, and its spur_dbc and min_pulse_pct. Tests
+       in tests/test_loop.py and tests/test_injection.py. Pending its run.
+   * - R40
+     - The clean-clone CI run took 97 minutes and 389 CPU minutes on a fast machine, against 30
+       and 180. The ring core decks reached their operating point by ngspice's transient fallback
+       at ss_hot and ff_cold (59 s against 13 s with a node shunt), the code searches started
+       from a band chosen for the schematic at tt (five runs at ss_hot), each of the 20 duty
+       samples repeated the search, and the planted sampler fault reran the whole model bench,
+       ISF and .noise included, at three corners. On a 2-core machine CI would not finish in
+       120 minutes.
+     - serious
+     - Operating points converge by stepping, each search starts at the corner's own code, a duty
+       sample is one band-stepped deck, the model runs before the noise runs, and a bench stops
+       once a planted fault has decided its row.
+     - CI's printed CPU and wall time, and each bench's cpu_s at each corner, with CI under
+       150 CPU minutes (R49). Pending its run (``ci-cpu-time``, ``bench-cpu-time``).
+   * - R41
+     - Failed measurements became values. A settling fit that failed took a ring that crept 3 %
+       as settled, a band run with too few falls read 0 and dropped out of the band fit, a failed
+       .meas read as a stopped ring, and the duty bench measured at the nearest band even when it
+       was more than 2 % from 1.0 GHz.
+     - serious
+     - A failed measurement fails the run with a message, and the duty bench fails when its band
+       is not within 2 % of 1.0 GHz.
+     - unit tests with a failed run of each kind in tests/test_blocks.py, tests/test_bands.py,
+       tests/test_duty.py and tests/test_loop.py. Pending its run.
+   * - R49
+     - The CI budget of 180 CPU minutes left out the plan's own machine factor. The Benches table
+       at three corners with the faults comes to about 165 to 180 CPU minutes, and to 250 to 270
+       on a 2-core machine three times slower, against 120 minutes of wall time.
+     - serious
+     - CI stays under 150 CPU minutes on the machine that runs it. The window runs, the
+       crossings, the arming sweep and the sampler's mismatch run are make targets outside CI,
+       and their results are recorded.
+     - CI's printed CPU and wall time, and each bench's cpu_s at each corner, under 150 CPU
+       minutes in all. Pending its run (``ci-cpu-time``).
+   * - R50
+     - The loop bench judged lock_pulse from the first injection to the end of the held run,
+       across its own 100 ps reference phase step. Read from the clean-clone held runs, the
+       shortest CLK_OUT pulse before the step was 47.1 % at tt, 48.9 % at ss_hot and 45.7 % at
+       ff_cold. The 45.09 % and 42.58 % that the bench printed at tt and ff_cold are the cycles
+       of the step, which shortens one cycle by about the step times the injection strength in
+       any injection-locked ring, and those cycles are not in lock by the plan's own definition
+       (a correction over 30 ps).
+     - moderate
+     - lock_pulse is judged over the cycles in lock before the phase step, and the step's cycles
+       are printed apart as step_min_pulse_pct. The limit stays at 45 %.
+     - loop bench figures min_pulse_pct (cycles in lock before the phase step) and
+       step_min_pulse_pct at tt, ss_hot and ff_cold. Pending its run.
    * - C1
      - The band is held after calibration. A beta multiplier's current rises about 1.7 times
        from -40 to 125 C, and a starved ring follows its current, so a die that warms after

@@ -65,6 +65,9 @@ def run(bench, module, corner, folder):
     return figures, cpu + time.process_time() - started, result.returncode
 
 
+KEPT = "## Other runs at the crossings"
+
+
 def table(results):
     lines = ["| Crossing | Bench (blocks) | Row | Figure | Limit | Verdict | CPU s |",
              "|---|---|---|---|---|---|---|"]
@@ -108,9 +111,14 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(one, runs))
 
+    # the hand-kept records below the table stay
+    out = Path(args.out)
+    kept = out.read_text() if out.exists() else ""
+    kept = kept[kept.index(KEPT):] if KEPT in kept else ""
+
     corners = "\n".join(f"| {name} | {process} | {vdd} | {temp} | {res} | {cap} |"
                         for name, (process, vdd, temp, res, cap) in spice.CROSSINGS.items())
-    Path(args.out).write_text(f"""# Corner crossings
+    out.write_text(f"""# Corner crossings
 
 Each block's shortest bench, run once outside signoff at the crossings of the specification's
 ranges (`make crossings`, which runs `python -m grove_edge.crossings`). Figures are from the
@@ -120,7 +128,7 @@ schematic. A miss here is kept as a row of the table and listed in signoff/pendi
 |---|---|---|---|---|---|
 {corners}
 
-{table(results)}""")
+{table(results)}""" + (f"\n{kept}" if kept else ""))
     return 0
 
 

@@ -52,3 +52,96 @@ ff_hot_low hand-over row is from the first run, before these changes.
 The held-code drift printed by the bands bench was 36.4 % at ss_cold, 38.7 % at ss_fast_passives
 and 45.6 % at ff_slow_passives, and the ring's period moved 0.02 to 0.07 % between the reference
 held high and held low.
+
+## Other runs at the crossings
+
+These runs were made on the schematic outside the crossings script, each with its own command.
+
+### Duty bench at two crossings
+
+The duty bench at two crossings, before the crossings script existed, with the first stage's pfet
+at 1.6 µm and then at 1.4 µm (Design failures, "Slow and cold"):
+
+| Conditions | Options of `signoff sim signoff/grove_edge.toml duty` | pfet 1.6 µm | pfet 1.4 µm |
+|---|---|---|---|
+| ss, 1.71 V, -40 °C | `--corner ss_hot --at temp=-40` | 45.67 % | 46.88 % |
+| ff, 1.71 V, 125 °C | `--corner ff_cold --at temp=125 --at vdd=1.71` | 51.85 % | 53.02 % |
+
+Slow and cold the ring needs band 62 for 1.0 GHz, and P1 crosses 50 % at 0.63 V instead of about
+0.74 V. These crossings are not rows of the configuration.
+
+### Hand-over at ss_cold
+
+A short hand-over deck at the ss_cold crossing (band 38, fine 59 held) was run with the window as
+it was and with the faster opening that was not built (Design failures, "Faster opening shortened
+the hand-over pulse"). SELB already rose 43 ps ahead of INJ, P1's high time in the injected cycle
+was 3 ps short of a free cycle's, and CLK_OUT's fall came 56 ps early. The deck read 40.1 % as it
+was and 39.9 % with the faster opening.
+
+The same short deck at ss_hot (band 17, fine 59 held), on which the faster opening was first tried,
+gave these edges, in ps after P1's rise:
+
+| Edge | Window as it was | Faster opening |
+|---|---|---|
+| SEL falls | 277 | 202 |
+| SELB rises | 360, 11 after INJ | 283, 63 ahead of INJ |
+| shortest pulse | 44.9 % | 42.9 % |
+
+With the window as it was, the divider's terminal count reached m only 33 ps before P1's rise, the go
+gate took until 116 ps after it, the set stage and the latch added 161 ps and the SELB inverter
+83 ps more. Once SELB leads, P1 falls 69 ps after INJ against 88 ps when SELB came last, and its injected fall is twice
+as steep as the ring's own (97 against 199 ps from 20 to 80 %). P1 stayed above out_buffer's 0.76 V
+trip point for 472 ps against 485 ps in a free cycle, yet CLK_OUT fell 306 ps after that crossing
+against 350 ps, so CLK_OUT was high for 449 ps against 506 ps.
+
+Before the waiting window got its own set branch, it opened 371 to 377 ps after P1's rise at
+ss_cold, and P1 fell back by up to 375 mV, to within 0.4 V of out_buffer's trip point. With the
+present window it opens 195 to 199 ps after P1's rise, and the hand-over bench read 40.347 % against
+40.04 % (build/crossings/ss_cold/handover, 546 CPU s).
+
+### Bias check
+
+`make bias-check` (grove_edge.bias_check) runs the bias with one DAC copy at each of codes 0, 16,
+18, 20, 31, 32, 48 and 63, each loaded as in the ring core decks, from eleven starts at the three
+corners, the four crossings and the other supply end of ss and ff at -40 and 125 °C, and takes the
+start-up from EN at the three corners (Design failures, "Compensated bias with one operating
+point"). Every start came to the same state within 0.12 % in bias node voltages, XN1's current and
+each DAC diode's current and starve voltages, including the transient fallback and the guesses near
+full current, near none and at the stuck state (run of the final netlist).
+
+| Condition | XN1 current | Worst spread over the starts | Kick at most |
+|---|---|---|---|
+| tt | 26.07 µA | 0.064 % | 6.3 mV |
+| ss_hot | 21.71 µA | 0.026 % | 8.6 mV |
+| ff_cold | 31.52 µA | 0.044 % | 3.3 mV |
+| ss_cold | 25.56 µA | 0.018 % | 0.4 mV |
+| ff_hot_low | 30.77 µA | 0.034 % | 9.7 mV |
+| ss_fast_passives | 33.25 µA | 0.027 % | 4.8 mV |
+| ff_slow_passives | 21.33 µA | 0.104 % | 5.9 mV |
+| ss, 1.89 V, -40 °C | 22.77 µA | 0.114 % | 5.3 mV |
+| ss, 1.89 V, 125 °C | 18.53 µA | 0.024 % | 29.1 mV |
+| ff, 1.71 V, -40 °C | 35.12 µA | 0.110 % | 2.6 mV |
+| ff, 1.89 V, 125 °C | 26.70 µA | 0.020 % | 27.3 mV |
+
+From EN the DAC's supply current came within 1 % of its final value after 1.30 µs at tt (code 10),
+0.99 µs at ss_hot (code 22) and 1.73 µs at ff_cold (code 4), and within 0.1 % after 2.5 µs and
+2.0 µs at tt and ss_hot. At ff_cold the bypass opens before the core is up and leaves XPC's gate
+8.7 mV off, and the current crept by a further 0.25 % between 3 and 8 µs with that gate already
+settled.
+
+### Bias start-up from EN
+
+Start-up transients of bias and DAC from EN with the earlier filter of about 50 µs and its bypass
+switch (Design failures, "Bias start-up slower than the BIAS state"):
+
+| Condition | PBIAS within 0.1 mV of its final value | Bypass opened |
+|---|---|---|
+| tt | about 400 ns | 710 ns |
+| ff_cold | about 400 ns | 480 ns |
+| ss_hot | 600 ns | 1070 ns |
+| ss_cold | 700 ns | 820 ns |
+| ff, 1.71 V, 125 °C | 700 ns | 810 ns |
+
+The opening left XPC's gate 0.09 to 0.32 mV high (XBD, a half-size dummy, takes back most of the
+switch's charge), 0.3 to 0.9 % of the current, which the filter then removes over its own time
+constant.

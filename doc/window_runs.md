@@ -60,9 +60,9 @@ hand-over rather than a settled one.
 
 These runs tried a gate whose ring branch's pull-up was no longer selected and whose injected
 pull-down let go once P2 had risen, through a device driven by P2 inverted (Design failures,
-"Ring pull-up left on and the injected pull-down released by P2"). The gate was not kept, and the
-tables below it still describe the present gate. The bands and the shadow are those of shadow P,
-and each code ran as its own job, as below.
+"Ring pull-up left on and the injected pull-down released by P2"). The gate was not kept, and
+"Present band plan, every corner" below describes the present one. The bands and the shadow are
+those of shadow P, and each code ran as its own job, as below.
 
 | Corner | Band | Least spur | EARLY flip | One-LSB rule | P1 fall at the flip (ps) | P1 rise near balance (ps) | CPU (s), window runs |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ stopped after 640 CPU seconds. The ring branch's pull-up pulled against an early
 P3 rose, which at fine 64 held P1's injected fall back to 155 ps after INJ, so the window, which
 opens about 1.6 d after P1's rise at ss_hot, had only about 16 ps in hand there. The injected P1
 fall landed within 20 ps of the ring's own at tt's flip and at ss_hot, but 43 to 54 ps late at
-ff_cold's.
+ff_cold's. With the present gate P1 fell 95 ps after INJ at ss_hot, fine 61.
 
 | Corner | Fine | EARLY (last 10) | Correction (ps) | Spur (dBc) | P1 fall (ps) | P1 rise (ps) | Compared D less C (ps) | Free D less C (ps) | Decision (ps) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -95,6 +95,45 @@ ff_cold's.
 Against the present gate, P1's rise after the injection came 31 ps earlier at ss_hot and about
 11 ps later at ff_cold, where the present gate's rise is early. The least spur moved from fine 37
 to 38 at tt and from 48 to 46 at ff_cold, where it rose from -38.75 to -35.38 dBc.
+
+The loop, hand-over and loss-of-reference benches were run with this gate too (`signoff sim`,
+schematic). The loop bench's figures, with those of the present gate in the last column:
+
+| Corner | Held at | Spur (dBc) | Shortest pulse | Step agreement | Present gate |
+|---|---|---|---|---|---|
+| tt | fine 38, locked | -35.88 | 42.1 % | 14.9 % | -34.4 dBc, 42.8 %, 9.7 % |
+| ff_cold | fine 47, locked | -33.84 | 39.2 % | 19.1 % | -38.7 dBc, 40.6 %, 15.6 % |
+| ss_hot | fine 63, by hand with a 1 GOhm node shunt | -39.13 | 47.9 % | – | – |
+
+At ss_hot the bench's injection decks lost windows (4 injections in the inject_2 deck), so it had
+no sampler flip, and its held run at fine 63 hung in the transient operating point and was stopped.
+The same held deck run by hand with the node shunt held lock with corrections of +3.5 ps. The
+hand-over bench at ss_hot gave a shortest pulse of 48.0 % (44.8 % with the present gate), and the
+loss-of-reference bench at tt met its rows (1 cycle, 47.9 %, 1.01 %).
+
+### Ring pull-up on RELEASE (attempts)
+
+Two more versions of the gate above put the ring branch's pull-up select on RELEASE, P2 inverted
+(Design failures, "Ring pull-up enabled by P2 alone sped up the free ring (attempt)" and "Second
+pull-up select on RELEASE slowed the free ring (attempt)"). Each is a window run at one code,
+against +1.25 ps of correction at tt, fine 38, with the gate above.
+
+| Version | Corner, fine | Correction (ps) | Other figures |
+|---|---|---|---|
+| XPSA's gate on RELEASE instead of VSS | tt, 38 | +97.88 | free D less C -9.3 ps against +24.1 ps |
+| XPSA on SELB at 4 µm, a second 4 µm select on RELEASE | tt, 38 | -53.84 | spur -23.44 dBc |
+| the same | ss_hot, 61 | – | period 1.0155 ns, first regular window after INJ, REF_LOST rose |
+
+In the first version ua left Y at every P2 fall, and its ss_hot runs were stopped. RELEASE was not
+saved in the runs of the second.
+
+### Eighth fine bit (attempt)
+
+A build with an eighth fine bit (Design failures, "Eighth fine bit gave 17 %, not 24 % (tried, not
+kept)") was run at tt at band 23. EARLY flipped between fine 109 and 110 while the spur was least at
+105 (-44.94 dBc), 4 LSB off the rule, because the sampler's shadow follows P1 less closely at that
+band. The loop bench on the same build locked at tt at fine 107 with -37.3 dBc, 2.17 mW and a
+shortest pulse of 43.2 %.
 
 ### Present band plan, every corner
 
@@ -121,6 +160,10 @@ while EARLY and the D less C skews belong to the shadow of the run.
 
 Shadow 2 ran from an edited copy of the netlist, named by SIGNOFF_HEADER and SIGNOFF_NETLIST.
 The others ran from the sampler netlist as it stood.
+
+Against shadow R, shadow 1 moved the compared skew by 8 to 9.5 ps at tt and ff_cold, shadow 2 by
+21 to 23 ps and shadow P by 16 to 19 ps (tt fine 38 and 39, ff_cold fine 46 and 47). The latch
+itself flips between -2.2 and -3.9 ps of compared skew.
 
 | Corner | Band, block fine code | Least spur | EARLY flip, shadow P | One-LSB rule | EARLY flip, shadow R | P1 fall at the flip, shadow P (ps) | CPU (s), code search and window runs |
 |---|---|---|---|---|---|---|---|
@@ -240,6 +283,27 @@ falling at fine 51. That misses the one-LSB rule. The latch decided a 0.43 ps in
 The P2 skew column does not cross zero where the correction does, so the shadow's free-cycle
 skew is not a clean offset at P2 itself; the latch input (D less C, after the two inverters) is
 what the sampler decides on.
+
+After S2's lumped load was trimmed again (shadow R), D and C rose within 1 ps of each other in free
+cycles at tt (fine 44, a 50 ns run).
+
+### Earlier gates
+
+These window runs at tt, with the codes held, tried the gate, the window and the shadow before
+the present ones, and before the script printed the columns above. Each row names what was run.
+
+| What was run | Fine | Result |
+|---|---|---|
+| SEL moving first at every change, divider clock inverter 2.4 times wider | held | a window in every reference cycle from +115 to -165 ps of correction |
+| close of one starved stage and a buffer, INJ pull-down starved | 56 and near 64 | +50 ps of correction at the preset code 56, about zero near 64 |
+| INJ pull-down starved like the ring's own | 56 | phase after an injection following the phase before with a slope of 0.45 to 0.9, corrections alternating +123 and -57 ps |
+| INJ pull-down unstarved | 24 to 64 | P1 falling 35 to 65 ps after INJ from any level, corrections settled within two cycles from +362 ps (fine 24) to -77 ps (fine 64) |
+| unstarved pull-down a quarter as wide | – | slower than the starved one, corrections alternating at every code |
+| unstarved pull-down, 8 µm, injected fall against the shadow's | 43 and 44 | 31 to 38 ps late |
+| unstarved pull-down at 4 µm | 56 (80 ns run) | injected fall about 30 ps late, compared skew alternating by ±12 ps |
+| shadow loads an eighth of the ring node's devices and wire | 56 (band 26) | S1 fell 16 ps and S2 rose 47 ps after P1 and P2 in free cycles |
+| guard ANDing TC and INJ with a pulse of P1, reference held high | held | pulse at the flag latch for only 50 ps, REF_LOST low |
+| guard flop clocked by P1's rise, reference held high | held | REF_LOST 0.3 ns after the first missing edge was due |
 
 ## Reference level
 
