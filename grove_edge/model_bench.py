@@ -1,4 +1,5 @@
-"""Model bench: the ring core and its injection measured at the corner, then the reference-cycle model.
+"""Model bench: the ring core and its injection measured at the corner, the reference-cycle model,
+and once that locks the ring's noise.
 
 Run by signoff as bench model (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set), or
 at one corner with the kit's models and the project's circuits:
@@ -40,16 +41,20 @@ KICK_SPACING = 2
 LEAD_CYCLES = 2
 JITTER_STEP_CYCLES = 200
 
-# noise at BIAS_POINTS instants of one cycle, a decade apart from 100 kHz to the ring frequency
+# noise at BIAS_POINTS instants of one cycle, NOISE_PER_DECADE points a decade from 100 kHz to
+# the ring frequency
 BIAS_POINTS = 16
 NOISE_FREQUENCIES = (1e5, 1e9)
+NOISE_PER_DECADE = 10
 
 # edge_gen, the gate's injection branch and out_buffer are not estimated from device noise here;
 # the plan's allowance for them is carried instead
 EDGE_PATH_JITTER = 0.6e-12
 
-MODEL_CYCLES_TRACK = 1500
-LIMIT_CYCLE_WINDOW = 200
+# The dither is taken over the last DITHER_CYCLES of the locked run, 20 us, so that its
+# periodogram resolves the band's lower edge at 100 kHz.
+MODEL_CYCLES_TRACK = 2600
+DITHER_CYCLES = 2000
 
 
 def report(line):
@@ -289,36 +294,44 @@ def noise_run(setup, band, fine, levels, gains):
         for index, node in enumerate(noise.NODES, start=1):
             lines.append(f"alter vhold{index} dc={levels[node][point]:.6g}")
             lines.append(f"alter fisf{index} gain={gains[node][point]:.6g}")
-        lines += [f"noise v(ox) vhold1 dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g} 1",
+        lines += [f"noise v(ox) vhold1 dec {NOISE_PER_DECADE} {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g} 1",
                   "setplot noise1", f"wrdata noise{point}.txt all", "destroy all"]
     lines += [".endc", ".end", ""]
     log = run_deck(setup, "noise", "\n".join(lines))
 
     per_point = []
-    frequency = None
+    first = None
     for point in range(BIAS_POINTS):
         frequency, table = noise.read_noise_table(setup.folder / f"noise{point}.txt")
+        noise.check_sweep(frequency, NOISE_FREQUENCIES, NOISE_PER_DECADE)
+        if first is not None and not np.array_equal(frequency, first):
+            raise ValueError(f"noise{point}.txt has other frequencies than noise0.txt")
+        first = frequency
         per_point.append(noise.device_noise(table))
-    return per_point, frequency
+    return per_point, first
 
 
-def phase_noise(per_point, frequency, f0, n):
-    """L(f) by source at the output, and the integrated jitter of each, all estimates."""
-    f = noise.frequencies()
+def phase_noise(per_point, frequency, f0, n, strength):
+    """L(f) by source at the locked output and the integrated jitter of each, all estimates.
+
+    Every ring source passes the injection at its measured strength. The free ring's L(f), on a
+    wider grid of its own, and the ring's jitter through a full reset are returned too.
+    """
+    f = noise.frequencies(high=noise.F_REF / 2)
     blocks_spectrum = noise.cycle_spectrum(per_point, frequency, f0)
-    shaping = noise.injection_shaping(f, n)
     sources = {}
     for block, spectrum in sorted(blocks_spectrum.items()):
-        sources[f"ring, {block}"] = noise.free_running_dbc(spectrum, f, f0) * shaping
-    sources["reference (-150 dBc/Hz floor)"] = noise.reference_dbc(f, n)
+        sources[f"ring, {block}"] = noise.locked_dbc(spectrum, f, f0, n, strength)
+    sources["reference (-150 dBc/Hz floor)"] = noise.reference_dbc(f, n, strength)
     sources["edge_gen, gate, buffer (budget, not estimated)"] = noise.allowance_dbc(f, EDGE_PATH_JITTER, f0)
-    free = sum(noise.free_running_dbc(s, f, f0) for s in blocks_spectrum.values())
+    free_f = noise.frequencies()
+    free = sum(noise.free_running_dbc(s, free_f, f0) for s in blocks_spectrum.values())
+    full_reset = sum(noise.locked_dbc(s, f, f0, n, 1.0) for s in blocks_spectrum.values())
     jitter = {name: noise.integrated_jitter(f, dbc, f0) for name, dbc in sources.items()}
-    return f, free, sources, jitter
+    return f, (free_f, free), sources, jitter, noise.integrated_jitter(f, full_reset, f0)
 
 
-def model_figures(measured, folder):
-    """lock_us, track_bw_mhz and the limit cycle from the reference-cycle model with the RTL."""
+def model_params(measured):
     from grove_edge import model
 
     fields = {field.name for field in dataclasses.fields(model.Params)}
@@ -330,54 +343,88 @@ def model_figures(measured, folder):
         values["temp_c"] = measured["temp"]
     if "vdd" in fields:
         values["vdd"] = measured["vdd"]
-    params = model.Params(**values)
+    return model.Params(**values)
+
+
+def lock_times(params, folder):
+    """LOCK after reset at N = 8, 9 and 10 in us, ending at the first ratio that never locks (inf)."""
+    from grove_edge import model
 
     lock = {}
     for n in (8, 9, 10):
         lock[n] = model.lock_time_us(dataclasses.replace(params, n=n), n, folder=folder)
+        if not math.isfinite(lock[n]):
+            report(f"model: no LOCK within 30 us of reset at N = {n}")
+            break
         report(f"model: LOCK {lock[n]:.3f} us after reset at N = {n}")
-    # bandwidth and dither are taken at N = 10, whether or not the other ratios lock
-    if not math.isfinite(lock[N_NOMINAL]):
-        return max(lock.values()), None, None, None
+    return lock
+
+
+def locked_figures(params, measured, folder):
+    """track_bw_mhz, the limit cycle and the fine code's dither (s rms) from the locked model at N = 10."""
+    from grove_edge import model
+
     bandwidth = model.track_bandwidth_mhz(params, folder=folder)
     trace = model.simulate(params, model.Scenario(n=N_NOMINAL, start="track", band=measured["band"],
                                                   fine=measured["zero_fine"], cycles=MODEL_CYCLES_TRACK),
                            folder=folder)
     limit_cycle = model.limit_cycle_lsb(trace)
-    # Each correction is the end of a ramp of the ring's phase over its reference cycle, so the
-    # cycle's mean error is half of it; its spread over the locked cycles is the dither.
-    corrections = np.asarray(trace.correction_ps, dtype=float)[-LIMIT_CYCLE_WINDOW:]
-    if corrections.size < LIMIT_CYCLE_WINDOW or not np.all(np.isfinite(corrections)):
-        raise RuntimeError("the model's locked trace has too few or garbled corrections")
-    dither = float(np.std(corrections / 2)) * 1e-12
-    return max(lock.values()), bandwidth, limit_cycle, dither
+    return bandwidth, limit_cycle, dither_jitter(trace)
 
 
-def phase_noise_plot(f, free, sources, jitter, corner, path):
+def dither_jitter(trace, cycles=DITHER_CYCLES):
+    """Jitter (s rms, 100 kHz to 50 MHz) of the noiseless model's locked run, the fine code's dither.
+
+    The edges between the last cycles + 1 injections are taken, an even number of reference
+    cycles, so that a code that alternates every cycle lies on the band's upper edge.
+    """
+    lock = np.asarray(trace.lock)[-(cycles + 1):]
+    injected = np.asarray(trace.window)[-(cycles + 1):]
+    if lock.size < cycles + 1 or not np.all(lock == 1) or not np.all(injected == 1):
+        raise RuntimeError(f"the model's run is not locked with an injection in each of its last {cycles + 1} cycles")
+    deviation = noise.edge_deviation(np.asarray(trace.correction_ps)[-(cycles + 1):],
+                                     np.asarray(trace.phase_ps)[-(cycles + 1):], N_NOMINAL)
+    return noise.band_rms(deviation, N_NOMINAL * F_REF)
+
+
+def phase_noise_plot(f, free, sources, jitter, random, dither, strength, corner, path):
     """L(f) of the free ring and of each source at the locked output, with the integration band."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    figure, axes = plt.subplots(figsize=(10.5, 4.8), dpi=100)
     total = sum(sources.values())
     axes.semilogx(f, 10 * np.log10(total), color="black", linewidth=4, alpha=0.3,
-                  label=f"locked output without the fine-code dither: "
-                        f"{math.sqrt(sum(v ** 2 for v in jitter.values())) * 1e12:.2f} ps")
-    axes.semilogx(f, 10 * np.log10(free), color="grey", linestyle="--", label="free-running ring")
+                  label=f"locked output, random (estimate from device noise): {random * 1e12:.2f} ps")
+    axes.semilogx(free[0], 10 * np.log10(free[1]), color="grey", linestyle="--", label="free-running ring")
     for name, dbc in sources.items():
         axes.semilogx(f, 10 * np.log10(dbc), label=f"{name}: {jitter[name] * 1e12:.2f} ps")
+    if dither is not None:
+        axes.plot([], [], " ", label=f"fine-code dither (model, deterministic): {dither * 1e12:.2f} ps")
+        axes.plot([], [], " ", label=f"jitter_ps, both in power: {math.hypot(random, dither) * 1e12:.2f} ps")
     axes.axvspan(*noise.BAND, color="tab:green", alpha=0.07)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -40)
     axes.set_title(f"Model bench at {corner}, drawn ring extracted: ring terms are estimates from device noise\n"
-                   "locked output at 1.0 GHz, N = 10, jitter integrated from 100 kHz to 50 MHz", fontsize="medium")
+                   f"locked output at 1.0 GHz, N = 10, injection strength {strength:.3f}, "
+                   "jitter from 100 kHz to 50 MHz", fontsize="medium")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize="x-small", loc="upper right")
+    axes.legend(fontsize="x-small", loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def block_figures(measured):
+    print(f"band_code = {measured['band']}")
+    print(f"fine_code = {measured['fine']}")
+    print(f"fine_gain_pct = {measured['fine_gain'] * 100:.6g}")
+    print(f"injection_fine_code = {measured['zero_fine']}")
+    print(f"injection_strength = {measured['strength']:.4g}")
+    print(f"sampler_offset_ps = {measured['offset_ps']:.4g}")
+    print(f"sampler_polarity = {measured['polarity']}")
 
 
 def main(argv=None):
@@ -397,15 +444,13 @@ def main(argv=None):
     setup = blocks.setup(folder)
     started = time.process_time()
 
+    def cpu():
+        return time.process_time() - started + child_cpu()
+
     measured = measure_blocks(setup)
     measured["vdd"] = setup.vdd
-
-    report(f"block runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
-    isf, period, levels, phases = isf_run(setup, measured["band"], measured["fine"], 1 / F_TARGET)
-    f0 = 1 / period
     report(f"fine gain {measured['fine_gain'] * 100:.4f} % a LSB")
-    report(f"ISF runs done at {time.process_time() - started + child_cpu():.0f} CPU s; "
-           f"settled period {period * 1e12:.2f} ps")
+    report(f"block runs done at {cpu():.0f} CPU s")
 
     # The whole deck runs 5 to 11 LSB off the core runs at the same code, and at ss_hot the
     # injection decks there aimed outside the window's capture, so they run where the held whole
@@ -419,7 +464,7 @@ def main(argv=None):
     report(f"whole deck at fine {held}: {deck_hz / 1e9:.4f} GHz against {core_hz / 1e9:.4f} GHz "
            f"in the core runs, so the injection decks run at fine {zero} and the model's bands are scaled "
            f"by {deck_hz / core_hz:.5f}")
-    report(f"locate run done at {time.process_time() - started + child_cpu():.0f} CPU s")
+    report(f"locate run done at {cpu():.0f} CPU s")
     strength, flip = injection.measure(setup, measured["band"], zero, 1 / F_TARGET, report, shunt=True)
     measured.update(strength=strength.strength, offset_ps=flip.offset_ps, polarity=flip.polarity)
     side = "fast" if flip.polarity > 0 else "slow"
@@ -427,52 +472,69 @@ def main(argv=None):
            f"{strength.residual_ps:.2f} ps rms about it)")
     report(f"sampler: EARLY = 1 when the ring ran {side}er than {flip.offset_ps:+.2f} ps "
            f"(decisions at {flip.below_ps:+.2f} and {flip.above_ps:+.2f} ps)")
-    report(f"injection runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
+    report(f"injection runs done at {cpu():.0f} CPU s")
+
+    # The model runs before the ISF and .noise runs: a loop that never locks has decided row
+    # lock_time (lock_us = inf, as the model reads it), and the bench stops there with what it
+    # measured.
+    dither = None
+    if not args.no_model:
+        params = model_params(measured)
+        lock = lock_times(params, setup.folder / "model")
+        if not all(math.isfinite(value) for value in lock.values()):
+            block_figures(measured)
+            never = [n for n, value in lock.items() if not math.isfinite(value)]
+            report(f"the model never locked at N = {never[0]}, so no ISF, .noise, jitter or tracking "
+                   "figures were made")
+            print("lock_us = inf")
+            print(f"cpu_s = {cpu():.1f}")
+            return 0
+        bandwidth, limit_cycle, dither = locked_figures(params, measured, setup.folder / "model")
+        report(f"model runs done at {cpu():.0f} CPU s")
+
+    isf, period, levels, phases = isf_run(setup, measured["band"], measured["fine"], 1 / F_TARGET)
+    f0 = 1 / period
+    report(f"ISF runs done at {cpu():.0f} CPU s; settled period {period * 1e12:.2f} ps")
     for node in noise.NODES:
         mine = isf.node == node
         report(f"ISF {node}: " + " ".join(f"{p:.2f}:{h:.0f}" for p, h in
                                           sorted(zip(isf.phase[mine], isf.delay_per_charge[mine]))) + " (cycle:s/C)")
     gains = {node: noise.periodic_interp(isf.phase, isf.delay_per_charge, phases[node]) for node in noise.NODES}
     per_point, frequency = noise_run(setup, measured["band"], measured["fine"], levels, gains)
-    report(f"noise runs done at {time.process_time() - started + child_cpu():.0f} CPU s")
+    report(f"noise runs done at {cpu():.0f} CPU s")
 
-    f, free, sources, jitter = phase_noise(per_point, frequency, 1 / period, N_NOMINAL)
+    f, free, sources, jitter, full_reset = phase_noise(per_point, frequency, f0, N_NOMINAL, strength.strength)
     for offset in (1e5, 1e6, 1e7):
-        value = np.interp(math.log(offset), np.log(f), 10 * np.log10(free))
+        value = np.interp(math.log(offset), np.log(free[0]), 10 * np.log10(free[1]))
         report(f"free-running ring at {offset / 1e6:g} MHz: {value:.1f} dBc/Hz (estimate from device noise)")
     for name, value in jitter.items():
         basis = "estimate from device noise" if name.startswith("ring") else "stated, not simulated"
-        report(f"jitter from {name}: {value * 1e12:.3f} ps rms, 100 kHz to 50 MHz ({basis})")
-    noise_total = math.sqrt(sum(value ** 2 for value in jitter.values()))
+        report(f"jitter from {name}: {value * 1e12:.3f} ps rms, 100 kHz to 50 MHz, through an injection of "
+               f"strength {strength.strength:.3f} ({basis})")
+    ring = math.sqrt(sum(value ** 2 for name, value in jitter.items() if name.startswith("ring")))
+    random = math.sqrt(sum(value ** 2 for value in jitter.values()))
+    report(f"ring through a full reset (strength 1) for comparison: {full_reset * 1e12:.3f} ps rms "
+           "(estimate from device noise)")
 
-    phase_noise_plot(f, free, sources, jitter, setup.corner, args.plot or setup.folder / "phase_noise.png")
-
-    print(f"band_code = {measured['band']}")
-    print(f"fine_code = {measured['fine']}")
+    block_figures(measured)
     print(f"f_code_ghz = {f0 / 1e9:.6g}")
-    print(f"fine_gain_pct = {measured['fine_gain'] * 100:.6g}")
-    print(f"ring_jitter_ps = {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ring'))) * 1e12:.4g}")
-    print(f"injection_fine_code = {zero}")
-    print(f"injection_strength = {strength.strength:.4g}")
-    print(f"sampler_offset_ps = {flip.offset_ps:.4g}")
-    print(f"sampler_polarity = {flip.polarity}")
-
-    if args.no_model:
-        print(f"jitter_noise_ps = {noise_total * 1e12:.4g}")
-        report("model not run (--no-model): no jitter_ps, lock_us, track_bw_mhz or limit cycle")
+    print(f"ring_jitter_ps = {ring * 1e12:.4g}")
+    report("jitter_random_ps: the ring's device noise (an estimate from the ISF and .noise, never simulated as "
+           "jitter) with the reference floor and the edge path's budget, summed in power")
+    print(f"jitter_random_ps = {random * 1e12:.4g}")
+    phase_noise_plot(f, free, sources, jitter, random, dither, strength.strength, setup.corner,
+                     args.plot or setup.folder / "phase_noise.png")
+    if dither is None:
+        report("model not run (--no-model): no jitter_dither_ps, jitter_ps, lock_us, track_bw_mhz or limit cycle")
     else:
-        lock_us, bandwidth, limit_cycle, dither = model_figures(measured, setup.folder / "model")
-        print(f"lock_us = {lock_us:.4g}")
-        if bandwidth is None:
-            report(f"the model never locked at N = {N_NOMINAL}, so there is no locked trace for jitter_ps, "
-                   "track_bw_mhz or the limit cycle")
-        else:
-            total = math.sqrt(noise_total ** 2 + dither ** 2)
-            report(f"in-band dither from the model's locked trace: {dither * 1e12:.3f} ps rms")
-            print(f"jitter_ps = {total * 1e12:.4g}")
-            print(f"track_bw_mhz = {bandwidth:.4g}")
-            print(f"limit_cycle_lsb = {limit_cycle:.4g}")
-    print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
+        report("jitter_dither_ps: the fine code's deterministic dither in the noiseless model's locked run")
+        print(f"jitter_dither_ps = {dither * 1e12:.4g}")
+        report("jitter_ps: jitter_random_ps and jitter_dither_ps summed in power")
+        print(f"jitter_ps = {math.hypot(random, dither) * 1e12:.4g}")
+        print(f"lock_us = {max(lock.values()):.4g}")
+        print(f"track_bw_mhz = {bandwidth:.4g}")
+        print(f"limit_cycle_lsb = {limit_cycle:.4g}")
+    print(f"cpu_s = {cpu():.1f}")
     return 0
 
 

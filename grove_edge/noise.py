@@ -3,11 +3,12 @@
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate: the ring's impulse sensitivity function (ISF) comes from small charge kicks
 in one transient, set against the same transient without them, the noise currents from .noise
-at bias points taken from one cycle of it, and
-the realignment by the reference from the discrete-time edge-injection expression and injection
-bandwidth in "A Fully Synthesizable All-Digital PLL With Interpolative Phase Coupled Oscillator,
-Current-Output DAC, and Fine-Resolution Digital Varactor Using Gated Edge Injection Technique",
-Section II, equations (1) to (3).
+at bias points taken from one cycle of it, and the realignment by the reference from the
+discrete-time analysis of edge injection that "A Fully Synthesizable All-Digital PLL With
+Interpolative Phase Coupled Oscillator, Current-Output DAC, and Fine-Resolution Digital Varactor
+Using Gated Edge Injection Technique" gives in Section II (equations (1) to (3), a full reset at
+every injection), carried through here with the measured injection strength as a partial
+realignment. The deterministic dither of the fine code comes from the noiseless model's trace.
 """
 import math
 import re
@@ -195,6 +196,19 @@ def read_noise_table(path):
     return data[:, 0], table
 
 
+def check_sweep(frequency, span, per_decade):
+    """Raises ValueError unless a .noise sweep covers span at per_decade points a decade or more."""
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = span
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("noise sweep frequencies must rise")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ValueError(f"noise sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    widest = float(np.max(np.diff(np.log10(frequency))))
+    if widest > 1 / per_decade * (1 + 1e-3):
+        raise ValueError(f"noise sweep has a gap of {widest:.3g} decades, {per_decade} points a decade needed")
+
+
 def device_noise(table):
     """Per device: white and flicker densities ((s/s)^2/Hz) at each frequency of the table.
 
@@ -289,33 +303,73 @@ def free_running_dbc(spectrum, f, f0):
 
 # realignment by the reference
 
-def injection_bandwidth(n, f_ref=F_REF):
-    """Equation (2): injection-locking bandwidth."""
+def realignment_gain(f, strength, f_ref=F_REF):
+    """Transfer from the reference edge's time to the injected ring edge's, at offset f.
+
+    An injection moves the ring's edge by strength times the error that it met, so the edge
+    keeps 1 - strength of its error from one reference cycle to the next. Above one the residual
+    changes sign every cycle and the gain peaks at f_ref / 2.
+    """
+    if not 0 < strength < 2:
+        raise ValueError(f"injection strength {strength} is outside (0, 2), where the realignment settles")
+    f = np.asarray(f, dtype=float)
+    return strength / (1 - (1 - strength) * np.exp(-2j * np.pi * f / f_ref))
+
+
+def realignment_terms(f, n, strength, f_ref=F_REF):
+    """Weights of the ring's own noise at offset f and at its images f - p f_ref, p = 0 to N - 1.
+
+    The ring adds a time error in every one of its cycles and each injection takes strength
+    times the error that it met back out, which we follow through the N ring cycles of a
+    reference cycle as in the discrete-time analysis of a realigned oscillator. A ring cycle r
+    cycles before the next injection reaches the output through 1 - G exp(-j 2 pi f r / (N f_ref))
+    with G from realignment_gain, and the output's noise averaged over the N cycles takes the
+    ring's noise at f - p f_ref through the p-th Fourier coefficient of that over the cycles.
+    Returns an array (f, p) of |coefficient|^2.
+    """
     if n < 2:
         raise ValueError("multiplication factor must be at least 2")
-    return f_ref / math.pi * math.sqrt(1.5 / (1 - 1 / n))
+    f = np.atleast_1d(np.asarray(f, dtype=float))
+    gain = realignment_gain(f, strength, f_ref)
+    index = np.arange(n)
+    before = (-index) % n
+    theta = 2 * np.pi * f / (n * f_ref)
+    response = 1 - gain[:, None] * np.exp(-1j * theta[:, None] * before[None, :])
+    return np.abs(np.fft.fft(response, axis=1) / n) ** 2
 
 
-def injection_shaping(f, n, f_ref=F_REF):
-    """Equation (1): output phase noise over the free ring's, at offset f.
+def realignment_shaping(f, n, strength, f_ref=F_REF):
+    """Output phase noise over the free ring's for white ring noise, at offset f.
 
-    At high offsets this tends to (2N - 1) / N, equation (3). The expression is derived for white
-    ring noise; we apply it to the ring's flicker noise as well.
+    That is the sum of realignment_terms, 1 + |G|^2 - 2 Re(G M) with M the mean of
+    exp(-j 2 pi f r / (N f_ref)) over r = 0 to N - 1. At strength 1 it is 2 - 2 Re(M), whose
+    level well below f_ref is equation (1)'s and whose level between the ring's harmonics well
+    above it is (2N - 1) / N, equation (3).
+    """
+    return realignment_terms(f, n, strength, f_ref).sum(axis=1)
+
+
+def locked_dbc(spectrum, f, f0, n, strength, f_ref=F_REF):
+    """L(f) (linear, 1/Hz) at the locked output from one source's ring time-deviation rate.
+
+    The ring's noise at each image f - p f_ref, folded about the ring frequency, passes with its
+    weight from realignment_terms. Offsets must stay below f_ref / 2, where no image lands on
+    the carrier.
     """
     f = np.asarray(f, dtype=float)
-    f_inj = injection_bandwidth(n, f_ref)
-    scale = 2 * math.pi ** 2 * (n - 1) * (2 * n - 1) / (3 * f_ref ** 2 * n ** 2)
-    return scale * f ** 2 / (1 + (f / f_inj) ** 2)
+    if np.any(f <= 0) or np.any(f >= f_ref / 2 * (1 + 1e-9)):
+        raise ValueError(f"locked output offsets must lie in (0, {f_ref / 2:g}] Hz")
+    weights = realignment_terms(f, n, strength, f_ref)
+    images = f[:, None] - np.arange(n)[None, :] * f_ref
+    images = np.abs(images - f0 * np.round(images / f0))
+    rate = loglog_interp(images.ravel(), spectrum.frequency, spectrum.coherent + spectrum.folded).reshape(images.shape)
+    return (2 * math.pi * f0) ** 2 * (weights * rate).sum(axis=1) / (2 * math.pi * f) ** 2 / 2
 
 
-def reference_dbc(f, n, floor_dbc=REFERENCE_FLOOR_DBC, f_ref=F_REF):
-    """The reference's white floor at the output, up by N squared.
-
-    The first-order roll-off at the injection bandwidth is our assumption; the paper gives only
-    the rise by 20 log N.
-    """
+def reference_dbc(f, n, strength, floor_dbc=REFERENCE_FLOOR_DBC, f_ref=F_REF):
+    """The reference's white floor at the output, up by N squared and through realignment_gain."""
     f = np.asarray(f, dtype=float)
-    return 10 ** (floor_dbc / 10) * n ** 2 / (1 + (f / injection_bandwidth(n, f_ref)) ** 2)
+    return 10 ** (floor_dbc / 10) * n ** 2 * np.abs(realignment_gain(f, strength, f_ref)) ** 2
 
 
 def allowance_dbc(f, sigma, f0, band=BAND):
@@ -323,6 +377,55 @@ def allowance_dbc(f, sigma, f0, band=BAND):
     f = np.asarray(f, dtype=float)
     phase = (2 * math.pi * f0 * sigma) ** 2
     return np.full_like(f, phase / (2 * (band[1] - band[0])))
+
+
+# dither of the noiseless model
+
+def edge_deviation(correction_ps, phase_ps, n, f_ref=F_REF):
+    """Time error (s, late positive) of every ring edge between the injections of a locked model trace.
+
+    correction_ps[k] is the reference period less N ring periods at cycle k's codes, positive
+    for a fast ring, and phase_ps[k] the ring's lateness just after the k-th injection. The codes
+    of cycle k + 1 take effect half a reference period after injection k, so the ring runs at
+    cycle k's rate up to then and at the next cycle's after. The error is taken on the ideal grid
+    of N edges a reference period from each injection, N (K - 1) values for K cycles.
+    """
+    correction = np.asarray(correction_ps, dtype=float) * 1e-12
+    phase = np.asarray(phase_ps, dtype=float) * 1e-12
+    if correction.ndim != 1 or correction.shape != phase.shape or correction.size < 2:
+        raise ValueError("corrections and phases must be matching records of at least two cycles")
+    if not (np.all(np.isfinite(correction)) and np.all(np.isfinite(phase))):
+        raise ValueError("garbled corrections or phases")
+    period = 1 / f_ref
+    if np.any(np.abs(correction) >= period / 2):
+        raise ValueError("a correction of half a reference period or more is not a locked ring")
+    tau = np.arange(n) * period / n
+    first = np.minimum(tau, period / 2)
+    second = np.maximum(tau - period / 2, 0.0)
+    drift = correction / (period - correction)
+    deviation = phase[:-1, None] - drift[:-1, None] * first[None, :] - drift[1:, None] * second[None, :]
+    return deviation.ravel()
+
+
+def band_rms(x, rate, band=BAND):
+    """rms of a record sampled at rate, over band with both edges included, from its periodogram.
+
+    The record is taken as it is, without a window, so it should hold whole reference cycles:
+    the ring's ramp in every cycle then sits exactly on the reference harmonics, outside the band.
+    """
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size < 4 or not np.all(np.isfinite(x)):
+        raise ValueError("garbled record")
+    low, high = band
+    if rate / x.size > low * (1 + 1e-9):
+        raise ValueError(f"a record of {x.size / rate:g} s does not resolve {low:g} Hz")
+    if high > rate / 2 * (1 + 1e-9):
+        raise ValueError(f"a record sampled at {rate:g} Hz does not reach {high:g} Hz")
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2 / x.size ** 2
+    power[1:(x.size + 1) // 2] *= 2
+    f = np.fft.rfftfreq(x.size, 1 / rate)
+    inside = (f >= low * (1 - 1e-9)) & (f <= high * (1 + 1e-9))
+    return math.sqrt(float(power[inside].sum()))
 
 
 # integration
