@@ -7,7 +7,7 @@ grove-edge drawn ring: top band with the schematic bias, coarse DAC at 63 and fi
 .include ../circuits/sampler.sp
 .include ../circuits/out_buffer.sp
 .param vdd=1.8
-.option method=trap noopiter rshunt=1e9
+.option method=trap noopiter
 
 * supplies: analog blocks, and the kit cells that stand for the logic and the serializer
 vdda vdda 0 {vdd}

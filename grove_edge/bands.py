@@ -2,14 +2,15 @@
 
 Every figure comes from ngspice runs of the schematic at the corner that signoff names (or
 --corner), nothing from a model. The coarse DAC's current is found at all 64 codes from one
-operating point of 64 DAC copies on one bias. The ring core (bias, coarse_dac, ring, fine_loads,
-with edge_gen, window, divider, sampler and out_buffer into the serializer load on its nodes) is
-run in transient at four knot bands with fine codes 0 and 127, and the band ends in between are
-interpolated against the DAC's current (monotone cubic in log-log). Further transient runs
-measure the band ends of the neighbouring pair with the least predicted overlap, the fine steps
-at the 1.0 GHz band, the ring's period at the 1.0 GHz code with the reference held high and held
-low, and the drift of that code over -40 to 125 C and 1.71 to 1.89 V. A failed run, a ring that
-does not oscillate or an interpolation that misses a measured band by over 1 % stops the bench.
+operating point of 64 DAC copies on one bias (blocks.dac_deck). The ring core (bias, coarse_dac,
+ring, fine_loads, with edge_gen, window, divider, sampler and out_buffer into the serializer load
+on its nodes) is run in transient at four knot bands with fine codes 0 and 127, and the band
+ends in between are interpolated against the DAC's current (monotone cubic in log-log). Further
+transient runs measure the band ends of the neighbouring pair with the least predicted overlap,
+the fine steps at the 1.0 GHz band, the ring's period at the 1.0 GHz code with the reference held
+high and held low, and the drift of that code over -40 to 125 C and 1.71 to 1.89 V (four runs in
+one ngspice). A failed run, a ring that does not oscillate or an interpolation that misses a
+measured band by over 1 % stops the bench.
 """
 import argparse
 import math
@@ -29,7 +30,6 @@ FINE_TOP = (1 << blocks.FINE_BITS) - 1
 FINE_MID = 1 << (blocks.FINE_BITS - 1)
 BANDS = 1 << blocks.BAND_BITS
 KNOTS = (63, 0, 31, 12)
-FIRST_GUESS = 1.7e9
 DRIFT_TEMPS = (-40, 125)
 DRIFT_SUPPLIES = (1.71, 1.89)
 INTERPOLATION_LIMIT_PCT = 1.0
@@ -198,20 +198,6 @@ def code_for(f_hi, f_lo, target):
     return best[0], int(round(best[1]))
 
 
-def read_currents(log, count=BANDS):
-    """Supply current of each DAC copy from the operating point's printout, in A."""
-    found = dict(re.findall(r"^i\(vdac(\d+)\)\s*=\s*(\S+)\s*$", log, re.M | re.I))
-    currents = []
-    for code in range(count):
-        if str(code) not in found:
-            raise RuntimeError(f"no current for DAC code {code}")
-        value = -float(found[str(code)])
-        if not value > 0:
-            raise RuntimeError(f"DAC code {code} draws {value:g} A")
-        currents.append(value)
-    return np.array(currents)
-
-
 # decks
 
 def fine_sources(segments, vdd, edge=50e-12):
@@ -251,7 +237,8 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
     ring, the starve nodes took over 20 ns to settle to 0.1 % of the period. Without the held
     nodes the operating point of the running ring did not converge in 10 minutes.
 
-    start names how the operating point begins, one of OP_STARTS (see RANGE_ERROR).
+    start names how the operating point begins, one of OP_STARTS (see RANGE_ERROR). The node
+    shunts are those of blocks.core, on every node but the bias's and DAC's.
     """
     vdd = setup.vdd if vdd is None else vdd
     cells = setup.cells
@@ -259,12 +246,21 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
     options = OP_STARTS[start]
     step = 1 / (spread * frequency * STEPS_A_PERIOD)
     inst = blocks.instance
+    core_cells = [inst(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'}),
+                  inst(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0'})]
+    ring = [inst(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'}),
+            inst(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'}),
+            inst(cells, 'xedge', 'edge_gen', {'VDD': 'vdda', 'VSS': '0', 'VSN': 'vsne', 'VSP': 'vspe'})]
+    stages = [inst(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0'}),
+              inst(cells, 'xdivider', 'divider', {'VDD': 'vdda', 'VSS': '0', 'CLK': 'p1'}),
+              inst(cells, 'xsampler', 'sampler', {'VDD': 'vdda', 'VSS': '0', 'INP': 'p3', 'INN': 'vth'}),
+              inst(cells, 'xbuffer', 'out_buffer', {'VDD': 'vdda', 'VSS': '0', 'IN': 'p1', 'OUT': 'clk_out'})]
     return f"""grove-edge ring core at band {band}, fine codes {' '.join(str(segment.fine) for segment in segments)}
 .include {setup.header}
 .include {cells}
 .include {setup.kit}
 {temperature(temp)}.param vdd={vdd:g}
-.option method=trap klu rshunt=1e9{options}
+.option method=trap klu{options}
 .ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}
 
 * supplies
@@ -277,18 +273,16 @@ ven_in en_in 0 pwl(0 {vdd:g} {KICK:g} {vdd:g} {KICK + 50e-12:g} 0 {KICK + 200e-1
 xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 {reference_source(segments, vdd)}
 * ring core, and edge_gen on the DAC's second starve pair
-{inst(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
-{inst(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0'})}
-{inst(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'})}
-{blocks.RING_ROUTES}{inst(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
-{inst(cells, 'xedge', 'edge_gen', {'VDD': 'vdda', 'VSS': '0', 'VSN': 'vsne', 'VSP': 'vspe'})}
+{chr(10).join(core_cells)}
+{ring[0]}
+{blocks.RING_ROUTES}{ring[1]}
+{ring[2]}
 
 * next stages: window with injection off, divider, sampler and out_buffer into the serializer
-{inst(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0'})}
-{inst(cells, 'xdivider', 'divider', {'VDD': 'vdda', 'VSS': '0', 'CLK': 'p1'})}
-{inst(cells, 'xsampler', 'sampler', {'VDD': 'vdda', 'VSS': '0', 'INP': 'p3', 'INN': 'vth'})}
-{inst(cells, 'xbuffer', 'out_buffer', {'VDD': 'vdda', 'VSS': '0', 'IN': 'p1', 'OUT': 'clk_out'})}
+{chr(10).join(stages)}
 {blocks.serializer_load('clk_out')}
+* node shunts for the operating point
+{blocks.node_shunts(cells, core_cells + ring + stages)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -300,46 +294,36 @@ wrdata {name}.txt v(p1)
 """
 
 
-def dac_deck(setup, temp=None, vdd=None):
-    """One bias and 64 DAC copies, each at its own code and on its own supply source."""
-    vdd = setup.vdd if vdd is None else vdd
-    cells = setup.cells
-    copies = []
-    for code in range(BANDS):
-        nets = {"VDD": f"vdac{code}_net", "VSS": "0", "VSN": f"vsn{code}", "VSP": f"vsp{code}",
-                "VSNE": f"vsne{code}", "VSPE": f"vspe{code}"}
-        for bit, level in zip(reversed(range(blocks.BAND_BITS)), blocks.bits(code, blocks.BAND_BITS)):
-            nets[f"B{bit}"] = "code_high" if level else "code_low"
-        copies.append(f"vdac{code} vdac{code}_net 0 {vdd:g}")
-        copies.append(blocks.instance(cells, f"xdac{code}", "coarse_dac", nets))
-    prints = "\n".join(f"print i(vdac{code})" for code in range(BANDS))
-    return f"""grove-edge coarse DAC current at every code
-.include {setup.header}
-.include {cells}
-.include {setup.kit}
-{temperature(temp)}.param vdd={vdd:g}
-.option noopiter
+# Stand-in supply of a drift deck's first pass. Every level that it gives is then written as the
+# deck's parameter vdd, so that alterparam and reset can move the supply of the whole deck.
+SUPPLY_MARK = 1.23456789
 
-vdda vdda 0 {vdd:g}
-vddd vddd 0 {vdd:g}
-vbias_en bias_en 0 {vdd:g}
 
-* code levels from kit buffers; no current flows at the operating point
-vcode_high code_high_in 0 {vdd:g}
-xcode_high code_high_in 0 0 vddd vddd code_high sky130_fd_sc_hd__buf_1
-vcode_low code_low_in 0 0
-xcode_low code_low_in 0 0 vddd vddd code_low sky130_fd_sc_hd__buf_1
+def drift_deck(setup, name, band, fine, frequency, spread, points, start="gmin"):
+    """Ring core at a held code, run once at each (temperature, supply) of points in one ngspice.
 
-{blocks.instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
-{chr(10).join(copies)}
-
-.control
-set num_threads=1
-op
-{prints}
-.endc
-.end
-"""
+    The temperature changes by option temp, which sets the analysis temperature as a .temp line
+    does, and the supply by alterparam and reset, which reload the deck at the new vdd. Run i
+    writes v(p1) to {name}_{i}.txt.
+    """
+    temp, vdd = points[0]
+    text = ring_deck(setup, name, band, [fine], frequency, spread, temp, SUPPLY_MARK, start)
+    text = text.replace(f".param vdd={SUPPLY_MARK:g}", f".param vdd={vdd:g}")
+    for value, expression in ((SUPPLY_MARK, "{vdd}"), (SUPPLY_MARK / 2, "{vdd/2}")):
+        text = re.sub(rf"(?<![\w.]){re.escape(f'{value:g}')}(?![\w.])", expression, text)
+    if re.search(r"1\.2345|0\.61728", text):
+        raise RuntimeError("a level of the drift deck is not written as the parameter vdd")
+    found = re.search(r"^(tran .*)\nwrdata \S+ v\(p1\)$", text, re.M)
+    if not found:
+        raise RuntimeError("ring deck has no transient run to repeat")
+    runs = []
+    for index, (temp, supply) in enumerate(points):
+        if index and supply != points[index - 1][1]:
+            runs += [f"alterparam vdd={supply:g}", "reset"]
+        if index:
+            runs.append(f"option temp={temp:g}")
+        runs += [found.group(1), f"wrdata {name}_{index}.txt v(p1)"]
+    return text.replace(found.group(0), "\n".join(runs))
 
 
 # runs
@@ -354,10 +338,18 @@ class Bench:
         deck = self.setup.folder / f"{name}.sp"
         deck.write_text(text)
         self.runs += 1
-        return spice.run(deck, self.setup.folder, timeout=RUN_TIMEOUT)
+        return spice.run(deck, self.setup.folder, timeout=RUN_TIMEOUT, stepped_op=True)
 
     def currents(self):
-        return read_currents(self.ngspice("dac_currents", dac_deck(self.setup)))
+        return blocks.read_currents(self.ngspice("dac_currents", blocks.dac_deck(self.setup)))
+
+    def seed_guesses(self, currents):
+        """Mid-code frequency of every band in Hz from the seed law of the code searches.
+
+        A blind 1.7 GHz for band 63 left three falls in the last window at ss_hot, and its run
+        again at twice the spread took 135 s of the bench's 400.
+        """
+        return blocks.seed_frequencies(currents, blocks.deck_temperature(self.setup.header))
 
     def periods(self, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None):
         """Period at each code of schedule() in turn, in s, for a ring expected within spread of frequency.
@@ -398,6 +390,37 @@ class Bench:
         raise RuntimeError(f"{name}: the ring ran at {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz, "
                            f"beyond the expected {frequency / 1e9:.3f} GHz")
 
+    def drift_periods(self, name, band, fine, frequency, spread, points):
+        """Period at a held code at each (temperature, supply) of points, in s, from one ngspice run.
+
+        A point whose ring comes out beyond spread of frequency, or a run that a kit model's
+        overflow stopped, is measured again alone by periods().
+        """
+        for index in range(len(points)):
+            (self.setup.folder / f"{name}_{index}.txt").unlink(missing_ok=True)
+        try:
+            self.ngspice(name, drift_deck(self.setup, name, band, fine, frequency, spread, points))
+        except RuntimeError as error:
+            if RANGE_ERROR not in str(error):
+                raise
+            self.report(f"{name}: the operating point overflowed a kit model; each point is run alone")
+            return [self.periods(f"{name}_{temp:+g}C_{vdd:g}V", band, [fine], frequency, spread, temp, vdd)[0]
+                    for temp, vdd in points]
+        period = spread / frequency
+        segments = schedule([fine], period)
+        found = []
+        for index, (temp, vdd) in enumerate(points):
+            wave = waves.read_wrdata(self.setup.folder / f"{name}_{index}.txt", ["v(p1)"])
+            try:
+                held, = segment_periods(wave["time"], wave["v(p1)"], vdd / 2, segments, WINDOW_PERIODS * period)
+            except RuntimeError as error:
+                held = None
+                self.report(f"{name} at {temp:g} C, {vdd:g} V: {error}; run alone")
+            if held is None or not frequency / spread <= 1 / held <= spread * frequency:
+                held, = self.periods(f"{name}_{temp:+g}C_{vdd:g}V", band, [fine], frequency, spread, temp, vdd)
+            found.append(held)
+        return found
+
     def band_ends(self, band, frequency, spread=GUESS_SPREAD):
         t0, t127 = self.periods(f"band{band}", band, [0, FINE_TOP], frequency, spread)
         self.report(f"band {band}: {1e-9 / t0:.4f} GHz at fine 0, {1e-9 / t127:.4f} GHz at fine {FINE_TOP}")
@@ -420,8 +443,8 @@ def measure(bench):
     def table():
         return interpolate_bands(currents, hi), interpolate_bands(currents, lo)
 
-    # knot bands: a blind guess for the top one, then a power law, then the interpolation
-    hi[KNOTS[0]], lo[KNOTS[0]] = bench.band_ends(KNOTS[0], FIRST_GUESS, FIRST_SPREAD)
+    # knot bands: the seed law for the top one, then a power law, then the interpolation
+    hi[KNOTS[0]], lo[KNOTS[0]] = bench.band_ends(KNOTS[0], bench.seed_guesses(currents)[KNOTS[0]], FIRST_SPREAD)
     hi[KNOTS[1]], lo[KNOTS[1]] = bench.band_ends(KNOTS[1], 0.94 * hi[KNOTS[0]] * (currents[KNOTS[1]] / currents[KNOTS[0]]) ** 0.5,
                                                 FIRST_SPREAD)
     for band in KNOTS[2:]:
@@ -481,11 +504,10 @@ def measure(bench):
     # held code over temperature and supply
     nominal = 1 / low
     frequencies = [nominal]
-    for temp in DRIFT_TEMPS:
-        for vdd in DRIFT_SUPPLIES:
-            period, = bench.periods(f"held_{temp:+d}C_{vdd:g}V", band, [held], nominal, DRIFT_SPREAD, temp, vdd)
-            frequencies.append(1 / period)
-            report(f"band {band}, fine {held} at {temp} C, {vdd:g} V: {1e-9 / period:.4f} GHz")
+    points = [(temp, vdd) for vdd in DRIFT_SUPPLIES for temp in DRIFT_TEMPS]
+    for (temp, vdd), period in zip(points, bench.drift_periods("held", band, held, nominal, DRIFT_SPREAD, points)):
+        frequencies.append(1 / period)
+        report(f"band {band}, fine {held} at {temp} C, {vdd:g} V: {1e-9 / period:.4f} GHz")
     neighbour = band + 1 if band + 1 < BANDS else band - 1
     step = 100 * abs(f_hi[neighbour] / f_hi[band] - 1)
     room = 100 * min(1 / t0 - nominal, nominal - 1 / t127) / nominal

@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from grove_edge import loop, measure, spice, waves
+from grove_edge import decks, measure, spice, waves
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "behavioural" / "loop.sp"
 SOURCES = [ROOT / "benches" / "behavioural" / "top.sv", ROOT / "benches" / "behavioural" / "blocks.sv"] + [
-    ROOT / name for name in loop.RTL]
+    ROOT / name for name in decks.RTL]
 VDD = 1.8
 
 # the deck's ring: 1.0 GHz at fine 64 with this stage current and 0.1 % of it a fine LSB (its
@@ -24,6 +24,8 @@ VDD = 1.8
 ISTAGE = 100.0e-6
 KFINE = 0.001
 MID = 64
+# A free ring at held codes moved 7 ppm over its calibration span at tt; half a fine LSB is allowed.
+CREEP = 0.0005
 SAVED = ["v(p1)", "v(p3)", "v(inj)", "v(sel)", "v(lock)", "v(early)", "v(inj_en)", "v(clk50)",
          "v(f6)", "v(f5)", "v(f4)", "v(f3)", "v(f2)", "v(f1)", "v(f0)"]
 
@@ -50,12 +52,22 @@ def fitted_stage(code, hz, fine_gain, vdd):
     return istage, kfine
 
 
-def free_frequency(t, p1, vdd, start, stop):
-    """Mean frequency of P1's rises between start and stop."""
+def free_frequency(t, p1, vdd, start, stop, creep=CREEP):
+    """Mean frequency of P1's rises between start and stop.
+
+    The ring runs at held codes there, so a frequency that moves by more than creep (relative)
+    between the two halves of the span means a ring that has not settled, and raises.
+    """
     rises = waves.crossings(t, p1, vdd / 2, "rise")
     rises = rises[(rises > start) & (rises < stop)]
     if rises.size < 10:
         raise ValueError(f"{rises.size} P1 rises between {start * 1e9:g} and {stop * 1e9:g} ns, 10 needed")
+    middle = rises.size // 2
+    first = middle / (rises[middle] - rises[0])
+    second = (rises.size - 1 - middle) / (rises[-1] - rises[middle])
+    if abs(second / first - 1) > creep:
+        raise ValueError(f"the ring crept {100 * (second / first - 1):+.3f} % between {start * 1e9:g} and "
+                         f"{stop * 1e9:g} ns, {100 * creep:g} % allowed")
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
@@ -71,7 +83,7 @@ def fitted_deck(istage, kfine, vdd, edges, stop, release):
         elif line.startswith(".param kfine="):
             line = f".param kfine={kfine:.6g}"
         elif line.startswith("vref "):
-            line = f"vref ref 0 pwl({loop.reference_pwl(vdd, edges)})"
+            line = f"vref ref 0 pwl({decks.reference_pwl(vdd, edges)})"
         elif line.startswith("vrst "):
             line = f"vrst rst 0 pwl(0 0 {release:g} 0 {release + 100e-12:g} {vdd:g})"
         elif line.startswith("tran "):

@@ -45,13 +45,25 @@ FINE_CODES = (FINE_MID, 0, FINE_TOP)
 # a settled ring at fine 127 ran 7 % slower than the short run at mid code (tt, band 11)
 SLOW_MARGIN = 1.15
 
-# The ring's frequency goes about as the 0.6 power of the coarse DAC's current, which is
+# A free run lasts PERIODS + 2 periods of its guessed frequency slowed by GUESS_MARGIN. Where the
+# guess was too fast, or there is none, it lasts as long as SLOWEST_HZ needs (below band 0 at
+# ss_hot, 0.42 GHz at mid code).
+GUESS_MARGIN = 1.3
+SLOWEST_HZ = 0.3e9
+
+# The ring's frequency goes about as the 0.6 power of the coarse DAC's current, which is about
 # DAC_OFFSET + band LSB currents, in the low bands where 1.0 GHz lies (0.4 in the top ones), so
-# the band search interpolates in those logs. It starts near the 1.0 GHz band at tt, which lies
-# between those of ff_cold (8) and ss_hot (16).
+# the band search interpolates in those logs. A search that is not seeded starts at FIRST_BAND.
 FIRST_BAND = 12
 DAC_OFFSET = 8
 BAND_EXPONENT = 0.6
+
+# Seed of a search. In short runs at mid fine code the drawn ring reached 1.0 GHz on about 98.3,
+# 141.5 and 86.5 uA of DAC supply current at tt, ss_hot and ff_cold (bands 17, 42 and 9), that
+# is 0.351 uA a kelvin within 7 %. The current grows with temperature because the ring's
+# switching devices, and not only its starve devices, set the current at the 1.0 GHz bands.
+SEED_HZ = 1.0e9
+SEED_AMPS_PER_KELVIN = 0.351e-6
 
 
 class Setup(NamedTuple):
@@ -192,30 +204,114 @@ def stepped_levels(prefix, steps, width, vdd, supply="vddd", edge=50e-12):
     return "\n".join(lines) + "\n"
 
 
-def core(setup, band, fine, nsel=2, fine_steps=None):
+# At ss_hot and ff_cold gmin and source stepping failed on the window's node wrc (singular
+# matrix), and ngspice fell back to its transient operating point (a short run at ss_hot took
+# 79 CPU s, against 26 s converged). A 1 GOhm shunt on every node lets gmin stepping converge,
+# but as rshunt it also loads the bias's PBIAS filter, whose 1.5 mV drop raised the DAC's
+# current by 1.3 % (ss_hot and tt). The shunts therefore go on every node of the ring and its
+# next stages and none of the bias and DAC; 1e11 and 1e12 as rshunt did not converge.
+# The free and fine runs add KLU, which took 15 % less CPU than the default solver for the same
+# period to six digits (ss_hot). It is left out of core itself, which .noise decks also use.
+CORE_OPTIONS = "method=trap noopiter"
+NODE_SHUNT = 1e9
+QUIET_CELLS = ("bias", "coarse_dac")
+SUPPLIES = ("0", "vdda", "vddd")
+
+
+def subcircuits(*paths):
+    """{name: (ports, element lines)} of every subcircuit in the netlists, all in lower case."""
+    found = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text().lower())
+        for name, header, body in re.findall(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text, re.M | re.S):
+            ports = [word for word in header.split() if "=" not in word]
+            lines = [re.sub(r"\s[$;].*", "", line) for line in body.splitlines()]
+            found[name] = (ports, [line for line in lines if line.strip() and line[0] not in "*.$"])
+    return found
+
+
+def element_nodes(line, where):
+    """Nodes of an element line, and the subcircuit that an instance calls (None for a device)."""
+    words = [word for word in line.split() if "=" not in word]
+    kind = words[0][0]
+    if kind == "x":
+        return words[1:-1], words[-1]
+    if kind == "m":
+        return words[1:5], None
+    if kind in "rcldvi":
+        return words[1:3], None
+    raise RuntimeError(f"element {words[0]} of {where} is not read for its nodes")
+
+
+def node_shunts(netlists, instances):
+    """A NODE_SHUNT resistor to ground from every node of the instance lines, their insides included.
+
+    netlists is the path of the subcircuits' netlist, or a list of them. The bias and the DAC
+    (QUIET_CELLS), the nets that reach them and the supplies get none.
+    """
+    circuits = subcircuits(*([netlists] if isinstance(netlists, (str, Path)) else netlists))
+    shunted, quiet = set(), set(SUPPLIES)
+
+    def walk(cell, prefix, nets):
+        ports, lines = circuits[cell]
+        for line in lines:
+            connected, child = element_nodes(line, cell)
+            flat = [nets.get(node, node if node == "0" else prefix + node) for node in connected]
+            if child in QUIET_CELLS:
+                quiet.update(flat)
+                continue
+            shunted.update(flat)
+            if child in circuits:
+                walk(child, f"{prefix}{line.split()[0].lower()}.", dict(zip(circuits[child][0], flat)))
+
+    for line in instances:
+        connected, cell = element_nodes(line.lower(), "the deck")
+        if cell in QUIET_CELLS:
+            quiet.update(connected)
+            continue
+        shunted.update(connected)
+        walk(cell, f"{line.split()[0].lower()}.", dict(zip(circuits[cell][0], connected)))
+    return "".join(f"rshunt{index} {node} 0 {NODE_SHUNT:g}\n"
+                   for index, node in enumerate(sorted(shunted - quiet)))
+
+
+def core(setup, band, fine, nsel=2, fine_steps=None, band_steps=None):
     """Ring core at held codes with every next stage, injection off; the ring starts at RELEASE.
 
     The bias is on from the operating point, so a run does not wait for its start-up. The ring's
     enable is held low until RELEASE so that every run starts from the same stopped state.
-    fine_steps, a list of (time, code), steps the fine code instead of holding it.
+    fine_steps and band_steps, lists of (time, code), step the fine and band codes instead of
+    holding them.
     """
     vdd = setup.vdd
     cells = setup.cells
-    nsel1, nsel0 = bits(nsel, 2)
     fine_levels = (held_levels('f', fine, FINE_BITS, vdd) if fine_steps is None
                    else stepped_levels('f', fine_steps, FINE_BITS, vdd))
+    band_levels = (held_levels('b', band, BAND_BITS, vdd) if band_steps is None
+                   else stepped_levels('b', band_steps, BAND_BITS, vdd))
+    core_cells = [instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'}),
+                  instance(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0', 'B5': 'b5', 'B4': 'b4', 'B3': 'b3',
+                                                         'B2': 'b2', 'B1': 'b1', 'B0': 'b0'})]
+    ring = [instance(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'}),
+            instance(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})]
+    stages = [instance(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0',
+                                                    'REF_LOST': 'ref_lost'}),
+              instance(cells, 'xdivider', 'divider', {'VDD': 'vdda', 'VSS': '0', 'CLK': 'p1', 'NSEL1': 'nsel1',
+                                                      'NSEL0': 'nsel0'}),
+              instance(cells, 'xsampler', 'sampler', sampler_nets()),
+              instance(cells, 'xbuffer', 'out_buffer', {'VDD': 'vdda', 'VSS': '0', 'IN': 'p1', 'OUT': 'clk_out'})]
     return f""".include {setup.header}
 .include {cells}
 .include {setup.kit}
 .param vdd={vdd}
-.option method=trap noopiter
+.option {CORE_OPTIONS}
 
 * supplies: analog blocks, and the kit cells that stand for the logic and the serializer
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 
 * codes, divide ratio and controls through kit buffers
-{held_levels('b', band, BAND_BITS, vdd)}{fine_levels}{held_levels('nsel', nsel, 2, vdd)}{held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd}
+{band_levels}{fine_levels}{held_levels('nsel', nsel, 2, vdd)}{held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd}
 
 * One INJ pulse before the release closes the window latch, which can settle either way in
 * the operating point.
@@ -226,17 +322,15 @@ ven_in en_in 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd})
 xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 
 * ring core
-{instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
-{instance(cells, 'xdac', 'coarse_dac', {'VDD': 'vdda', 'VSS': '0', 'B5': 'b5', 'B4': 'b4', 'B3': 'b3', 'B2': 'b2', 'B1': 'b1', 'B0': 'b0'})}
-{instance(cells, 'xring', 'ring', {'VDD': 'vdda', 'VSS': '0', 'EN': 'ring_en'})}
-{RING_ROUTES}{instance(cells, 'xfine', 'fine_loads', {'VDD': 'vdda', 'VSS': '0'})}
+{chr(10).join(core_cells)}
+{ring[0]}
+{RING_ROUTES}{ring[1]}
 
 * next stages: window with injection off, divider, sampler and out_buffer into the serializer
-{instance(cells, 'xwindow', 'window', {'VDD': 'vdda', 'VSS': '0', 'INJ_EN': 'ctl1', 'LOSS_CLR': 'ctl0', 'REF_LOST': 'ref_lost'})}
-{instance(cells, 'xdivider', 'divider', {'VDD': 'vdda', 'VSS': '0', 'CLK': 'p1', 'NSEL1': 'nsel1', 'NSEL0': 'nsel0'})}
-{instance(cells, 'xsampler', 'sampler', sampler_nets())}
-{instance(cells, 'xbuffer', 'out_buffer', {'VDD': 'vdda', 'VSS': '0', 'IN': 'p1', 'OUT': 'clk_out'})}
-{serializer_load('clk_out')}"""
+{chr(10).join(stages)}
+{serializer_load('clk_out')}
+* node shunts for the operating point
+{node_shunts(cells, core_cells + ring + stages)}"""
 
 
 def sampler_nets():
@@ -244,37 +338,208 @@ def sampler_nets():
     return {"VDD": "vdda", "VSS": "0"}
 
 
-def free_run_deck(setup, band, fine, settle):
-    stop = RELEASE + settle + (PERIODS + 2) / 0.5e9
+def run_length(frequency, settle):
+    """Stop time of a free run that holds PERIODS + 2 periods at frequency after settle."""
+    return RELEASE + settle + (PERIODS + 2) / frequency
+
+
+def free_run_deck(setup, band, fine, settle, stop):
     half = setup.vdd / 2
+    after = RELEASE + settle
     return f"""grove-edge ring core free running at band {band}, fine {fine}
-{core(setup, band, fine)}
+{core(setup, band, fine)}.options klu
 .control
 set num_threads=1
 tran 5p {stop:g} 0 {MAX_STEP:g}
-meas tran first when v(p1)={half:g} fall=1 td={RELEASE + settle:g}
-meas tran last when v(p1)={half:g} fall={PERIODS + 1} td={RELEASE + settle:g}
+meas tran top max v(p1) from={after:g} to={stop:g}
+meas tran bottom min v(p1) from={after:g} to={stop:g}
+meas tran first when v(p1)={half:g} fall=1 td={after:g}
+meas tran last when v(p1)={half:g} fall={PERIODS + 1} td={after:g}
+echo "p1 swing = $&top $&bottom"
 echo "period = $&last $&first"
 .endc
 .end
 """
 
 
-def free_frequency(setup, band, fine, settle=SETTLE_LONG):
-    """Free-running frequency in Hz at held codes, 0 where the ring does not oscillate."""
-    deck = setup.folder / f"core_b{band}_f{fine}_s{settle * 1e9:.0f}.sp"
-    deck.write_text(free_run_deck(setup, band, fine, settle))
-    log = spice.run(deck, setup.folder, timeout=RUN_TIMEOUT, may_fail=["first", "last"])
-    if re.search(r"measure\s+(first|last)\s+when.*(out of interval|failed)", log, re.I) or \
-            re.search(r"^period = \$&", log, re.M):
+class SlowRing(RuntimeError):
+    """The ring ran, but gave too few falls of P1 in the run to be timed."""
+
+
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def free_run_result(log, vdd, where):
+    """Frequency in Hz from a free run's log, 0 where P1 stays at a rail after the release.
+
+    A ring that runs but gives too few falls raises SlowRing, and a log without P1's swing or
+    with a garbled one raises RuntimeError.
+    """
+    swing = re.findall(rf"^p1 swing = {NUMBER} {NUMBER}\s*$", log, re.M)
+    if not swing:
+        raise RuntimeError(f"no swing of P1 in the run at {where}")
+    top, bottom = map(float, swing[-1])
+    if top < 0.1 * vdd or bottom > 0.9 * vdd:
         return 0.0
-    found = re.findall(r"^period = ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", log, re.M)
-    if not found:
-        raise RuntimeError(f"no ring period at band {band}, fine {fine} (log {deck.with_suffix('.log')})")
+    found = re.findall(rf"^period = {NUMBER} {NUMBER}\s*$", log, re.M)
+    failed = re.search(r"measure\s+(first|last)\s.*(out of interval|failed)", log, re.I)
+    if failed or not found:
+        if top - bottom > 0.5 * vdd:
+            raise SlowRing(f"P1 swings {bottom:.2f} to {top:.2f} V at {where}, but the run holds fewer "
+                           f"than {PERIODS + 1} falls after the settling time")
+        raise RuntimeError(f"the ring neither runs nor stops at {where}: P1 from {bottom:.2f} to {top:.2f} V "
+                           "and no period measured")
     last, first = map(float, found[-1])
     if last <= first:
-        raise RuntimeError(f"ring period at band {band}, fine {fine} is not positive")
+        raise RuntimeError(f"ring period at {where} is not positive")
     return PERIODS / (last - first)
+
+
+def free_frequency(setup, band, fine, settle=SETTLE_LONG, expected=None):
+    """Free-running frequency in Hz at held codes, 0 where the ring stops (P1 at a rail).
+
+    expected, a guess of the frequency, sets the run's length; a ring slower than that guess is
+    run once more at the length for SLOWEST_HZ. A run that can't be timed raises.
+    """
+    deck = setup.folder / f"core_b{band}_f{fine}_s{settle * 1e9:.0f}.sp"
+    where = f"band {band}, fine {fine} (log {deck.with_suffix('.log')})"
+    lengths = [run_length(SLOWEST_HZ, settle)]
+    if expected is not None and run_length(expected / GUESS_MARGIN, settle) < lengths[0]:
+        lengths.insert(0, run_length(expected / GUESS_MARGIN, settle))
+    for stop in lengths:
+        deck.write_text(free_run_deck(setup, band, fine, settle, stop))
+        log = spice.run(deck, setup.folder, timeout=RUN_TIMEOUT, may_fail=["first", "last"], stepped_op=True)
+        try:
+            return free_run_result(log, setup.vdd, where)
+        except SlowRing:
+            if stop == lengths[-1]:
+                raise
+
+
+# DAC current at every band code
+
+def dac_deck(setup, temp=None, vdd=None):
+    """One bias and 64 DAC copies, each at its own code and on its own supply source."""
+    vdd = setup.vdd if vdd is None else vdd
+    cells = setup.cells
+    copies = []
+    for code in range(BANDS):
+        nets = {"VDD": f"vdac{code}_net", "VSS": "0", "VSN": f"vsn{code}", "VSP": f"vsp{code}",
+                "VSNE": f"vsne{code}", "VSPE": f"vspe{code}"}
+        for bit, level in zip(reversed(range(BAND_BITS)), bits(code, BAND_BITS)):
+            nets[f"B{bit}"] = "code_high" if level else "code_low"
+        copies.append(f"vdac{code} vdac{code}_net 0 {vdd:g}")
+        copies.append(instance(cells, f"xdac{code}", "coarse_dac", nets))
+    prints = "\n".join(f"print i(vdac{code})" for code in range(BANDS))
+    temperature = "" if temp is None else f".temp {temp:g}\n"
+    return f"""grove-edge coarse DAC current at every code
+.include {setup.header}
+.include {cells}
+.include {setup.kit}
+{temperature}.param vdd={vdd:g}
+.option noopiter
+
+vdda vdda 0 {vdd:g}
+vddd vddd 0 {vdd:g}
+vbias_en bias_en 0 {vdd:g}
+
+* code levels from kit buffers; no current flows at the operating point
+vcode_high code_high_in 0 {vdd:g}
+xcode_high code_high_in 0 0 vddd vddd code_high sky130_fd_sc_hd__buf_1
+vcode_low code_low_in 0 0
+xcode_low code_low_in 0 0 vddd vddd code_low sky130_fd_sc_hd__buf_1
+
+{instance(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'})}
+{chr(10).join(copies)}
+
+.control
+set num_threads=1
+op
+{prints}
+.endc
+.end
+"""
+
+
+def read_currents(log, count=BANDS):
+    """Supply current of each DAC copy from the operating point's printout, in A."""
+    found = dict(re.findall(r"^i\(vdac(\d+)\)\s*=\s*(\S+)\s*$", log, re.M | re.I))
+    currents = []
+    for code in range(count):
+        if str(code) not in found:
+            raise RuntimeError(f"no current for DAC code {code}")
+        try:
+            value = -float(found[str(code)])
+        except ValueError:
+            raise RuntimeError(f"DAC code {code} draws {found[str(code)]!r}") from None
+        if not value > 0:
+            raise RuntimeError(f"DAC code {code} draws {value:g} A")
+        currents.append(value)
+    return np.array(currents)
+
+
+def dac_currents(setup):
+    """DAC supply current at every band code, in A, from one operating point at the corner."""
+    deck = setup.folder / "dac_currents.sp"
+    deck.write_text(dac_deck(setup))
+    return read_currents(spice.run(deck, setup.folder, timeout=RUN_TIMEOUT, stepped_op=True))
+
+
+def current_line(currents):
+    """The straight line through the DAC's current at every code, in A.
+
+    Each of the table's 64 DAC copies draws its own mismatch in a sample, so its currents can
+    cross from one code to the next while the ring's own DAC stays monotonic. The searches use
+    the line, whose slope is the LSB current.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (BANDS,) or not np.all(np.isfinite(currents)):
+        raise ValueError(f"{BANDS} finite DAC currents needed")
+    codes = np.arange(BANDS)
+    slope, offset = np.polyfit(codes, currents, 1)
+    if not (slope > 0 and offset > 0):
+        raise ValueError(f"DAC currents do not rise from a positive offset ({offset:g} A + {slope:g} A a code)")
+    return offset + slope * codes
+
+
+def deck_temperature(header):
+    """Temperature in C that a header sets, from its last .temp line."""
+    found = re.findall(r"^\s*\.temp\s+([-+0-9.eE]+)\s*$", Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise RuntimeError(f"{header} sets no temperature")
+    return float(found[-1])
+
+
+def seed_frequencies(currents, temp):
+    """Guessed mid-code frequency of every band in Hz, from the DAC currents and temperature in C."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (BANDS,) or not np.all(np.isfinite(currents)) or not np.all(currents > 0):
+        raise ValueError(f"{BANDS} positive DAC currents needed")
+    kelvin = temp + 273.15
+    if not kelvin > 0:
+        raise ValueError(f"{temp} C is below absolute zero")
+    return SEED_HZ * (currents / (SEED_AMPS_PER_KELVIN * kelvin)) ** BAND_EXPONENT
+
+
+def seed_choice(guesses, f_target):
+    """Band whose guessed frequency is nearest f_target in log terms, and that guess."""
+    band = int(np.argmin(np.abs(np.log(np.asarray(guesses) / f_target))))
+    return band, float(guesses[band])
+
+
+def seed_band(setup, f_target, report=print, currents=None):
+    """Band to start a search for f_target at the setup's corner, and its guessed frequency in Hz.
+
+    The guess comes from the DAC's current at every code (one operating point, or currents in A
+    where the caller has them) and the corner's temperature.
+    """
+    if currents is None:
+        currents = dac_currents(setup)
+    guesses = seed_frequencies(currents, deck_temperature(setup.header))
+    band, guess = seed_choice(guesses, f_target)
+    report(f"seed for {f_target / 1e9:g} GHz: band {band} at {currents[band] * 1e6:.2f} uA, "
+           f"guessed {guess / 1e9:.4f} GHz at fine {FINE_MID}")
+    return band, guess
 
 
 def fine_run_deck(setup, band, codes, period):
@@ -292,7 +557,7 @@ def fine_run_deck(setup, band, codes, period):
         spans.append((at + settle, at + settle + window))
         at += settle + window
     deck = f"""grove-edge ring core at band {band}, fine codes {' '.join(str(code) for code in codes)}
-{core(setup, band, codes[0], fine_steps=steps)}
+{core(setup, band, codes[0], fine_steps=steps)}.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -323,26 +588,27 @@ def settled_frequencies(setup, band, codes, frequency):
     deck_text, spans = fine_run_deck(setup, band, codes, SLOW_MARGIN / frequency)
     deck = setup.folder / f"fine_b{band}.sp"
     deck.write_text(deck_text)
-    spice.run(deck, setup.folder, timeout=RUN_TIMEOUT)
+    spice.run(deck, setup.folder, timeout=RUN_TIMEOUT, stepped_op=True)
     w = waves.read_wrdata(setup.folder / f"fine_b{band}.txt", ["v(p1)"])
     return span_frequencies(w["time"], w["v(p1)"], setup.vdd / 2, spans)
 
 
-def band_search(frequency, f_target, tolerance=None):
+def band_search(frequency, f_target, tolerance=None, first=FIRST_BAND, currents=None):
     """Highest band at or below f_target, or the one above where that is closer, from frequency(band).
 
-    Each guess interpolates log frequency against the log of the DAC's current between the
-    measured bands nearest the target (with BAND_EXPONENT where only one has run) and stays
-    strictly inside the bracket found so far, so the search ends. A ring that does not run reads 0.
-    With a tolerance, the first band within that share of f_target ends the search instead.
-    Returns the band and the frequencies measured {band: Hz}.
+    The search starts at band first. Each guess interpolates log frequency against the log of
+    the DAC's current (currents in A at every code, or DAC_OFFSET + band units where none are
+    given) between the measured bands nearest the target (with BAND_EXPONENT where only one has
+    run) and stays strictly inside the bracket found so far, so the search ends. A ring that
+    stops reads 0. With a tolerance, the first band within that share of f_target ends the
+    search instead. Returns the band and the frequencies measured {band: Hz}.
     """
     measured = {}
 
     def position(band):
-        return math.log(band + DAC_OFFSET)
+        return math.log(band + DAC_OFFSET if currents is None else currents[band])
 
-    band = FIRST_BAND
+    band = first
     while True:
         measured[band] = frequency(band)
         order = sorted(measured)
@@ -372,7 +638,11 @@ def band_search(frequency, f_target, tolerance=None):
         if not slope > 0:
             band = (low + high) // 2
             continue
-        guess = math.exp(position(nearest) + math.log(f_target / measured[nearest]) / slope) - DAC_OFFSET
+        aim = position(nearest) + math.log(f_target / measured[nearest]) / slope
+        if currents is None:
+            guess = math.exp(aim) - DAC_OFFSET
+        else:
+            guess = float(np.interp(aim, np.log(currents), np.arange(len(currents))))
         band = min(max(int(round(guess)), low + 1), high - 1)
 
     if low < 0:
@@ -382,21 +652,37 @@ def band_search(frequency, f_target, tolerance=None):
     return (high if abs(measured[high] - f_target) < abs(measured[low] - f_target) else low), measured
 
 
+def band_guess(guesses, measured, band):
+    """Frequency expected at band: the seed's guess, scaled by how the nearest run band met its own."""
+    running = [b for b, hz in measured.items() if hz > 0]
+    if not running:
+        return float(guesses[band])
+    nearest = min(running, key=lambda b: abs(b - band))
+    return float(guesses[band] * measured[nearest] / guesses[nearest])
+
+
 def find_codes(setup, f_target, report=print):
     """Band and fine code whose free-running frequency is nearest f_target, in few core runs.
 
-    The band comes from short runs at mid fine code (band_search). The fine code comes from one
-    settled run at that band through fine codes 64, 0 and 127, with the period quadratic in the
-    code (the fine loads add capacitance, so it is nearly linear).
-    Returns band, fine and the frequencies measured {(band, fine): Hz}, settled ones at the band
-    chosen and short ones elsewhere.
+    The band comes from short runs at mid fine code (band_search), seeded at the corner's own
+    band from the DAC's current at every code, each run as long as its guessed frequency needs.
+    The fine code comes from one settled run at that band through fine codes 64, 0 and 127,
+    with the period quadratic in the code (the fine loads add capacitance, so it is nearly
+    linear). Returns band, fine and the frequencies measured {(band, fine): Hz}, settled ones at
+    the band chosen and short ones elsewhere.
     """
+    currents = current_line(dac_currents(setup))
+    guesses = seed_frequencies(currents, deck_temperature(setup.header))
+    first, _ = seed_band(setup, f_target, report, currents)
+    ran = {}
+
     def short(band):
-        hz = free_frequency(setup, band, FINE_MID, SETTLE_SHORT)
+        hz = free_frequency(setup, band, FINE_MID, SETTLE_SHORT, band_guess(guesses, ran, band))
+        ran[band] = hz
         report(f"ring core at band {band}, fine {FINE_MID}, {SETTLE_SHORT * 1e9:.0f} ns settled: {hz / 1e9:.4f} GHz")
         return hz
 
-    band, at_mid = band_search(short, f_target)
+    band, at_mid = band_search(short, f_target, first=first, currents=currents)
     if not at_mid[band] > 0:
         raise RuntimeError(f"the ring does not run at band {band}, fine {FINE_MID}")
     settled = settled_frequencies(setup, band, FINE_CODES, at_mid[band])

@@ -233,7 +233,7 @@ def main(argv=None):
                              reference_points(schedule.reference, vdd),
                              control_points(schedule.enable, vdd),
                              control_points(schedule.clear, vdd), schedule.stop, "handover.txt"))
-    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT)
+    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT, stepped_op=True)
     w = waves.read_wrdata(setup.folder / "handover.txt", WAVES)
     worst, overlaps, closes = handover_figures(w, vdd, schedule, ring_period, report)
     if not closes.any() or closes.all():

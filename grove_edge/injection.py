@@ -4,7 +4,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from grove_edge import blocks, loop, waves
+from grove_edge import decks, waves
+from grove_edge.decks import handover_onwards
 from grove_edge.measure import edge_lists
 from grove_edge.waves import crossings
 
@@ -42,9 +43,6 @@ RESOLUTION_PS = 10.0
 TAIL_PERIODS = 6.5
 # the sampler decides within a few ring periods of the injection
 DECIDE_WAIT = 4e-9
-# an ordinary window is open for about half a ring period, a waiting one for nanoseconds
-WAITING = 1.5e-9
-
 WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(xge.xsampler.ck)", "v(early)", "v(ref_lost)"]
 
 
@@ -68,6 +66,10 @@ class Flip(NamedTuple):
     polarity: int  # +1 when EARLY = 1 above the offset (ring fast), -1 when below
     below_ps: float  # largest error on the lower side
     above_ps: float  # smallest error on the upper side
+
+    @property
+    def bracket_ps(self):
+        return self.above_ps - self.below_ps
 
 
 # measurement
@@ -243,18 +245,13 @@ def aimed_edges(targets_ps, edges, cycles, strength):
 
 
 def held_codes(band, fine, vdd):
-    lines = [f"v{name} {name} 0 {level * vdd:g}"
-             for prefix, value, width in (("B", band, blocks.BAND_BITS), ("F", fine, blocks.FINE_BITS),
-                                          ("NSEL", N - 8, 2))
-             for name, level in zip((f"{prefix}{bit}" for bit in reversed(range(width))), blocks.bits(value, width))]
-    lines += [f"vbias_en BIAS_EN 0 {vdd}", f"vinj_en INJ_EN 0 {vdd}"]
-    return "\n".join(lines) + "\n"
+    return decks.held_codes(band, fine, vdd, n=N)
 
 
 def deck(setup, band, fine, edges, stop, name, shunt=False):
     vdd = setup.vdd
     clear_on, clear_off = LOSS_CLR
-    common = loop.deck_common(setup, edges, shunt).split("\n", 1)[1]
+    common = decks.deck_common(setup, edges, shunt).split("\n", 1)[1]
     return f"""grove-edge injection strength and sampler offset: {name}
 {common}
 * codes held, N = {N}, injection on, waiting mode set by a LOSS_CLR pulse
@@ -272,35 +269,13 @@ wrdata {name}.txt {' '.join(WAVES)}
 """
 
 
-def handover_onwards(t, inj, sel, vdd, least_wait=WAITING):
-    """INJ rises in windows from the hand-over on.
-
-    The hand-over is the last window that held the ring for least_wait or longer. The window
-    latch can also start open from the operating point, which parks the ring until the first
-    reference edge, so more than one such window can come before the ordinary ones.
-    """
-    spans = loop.measure.windows(t, sel, vdd)
-    rises = crossings(t, inj, vdd / 2, "rise")
-    chosen, handover = [], None
-    for start, stop in spans:
-        inside = rises[(rises >= start) & (rises <= stop)]
-        if inside.size == 0:
-            continue
-        if stop - start >= least_wait:
-            chosen, handover = [], start
-        chosen.append(inside[0])
-    if handover is None:
-        raise ValueError("no waiting window, so no hand-over")
-    return np.array(chosen)
-
-
 def run(setup, band, fine, edges, count, name, report, shunt=False):
     """One deck with the given reference edges; returns its cycles and the decision after each injection."""
     period = (edges[-1] - edges[1]) / max(edges.size - 2, 1) / N
     # two more edges only draw the last one's half period
     drawn = np.concatenate((edges, edges[-1] + N * period * np.arange(1, 3)))
     stop = edges[-1] + TAIL_PERIODS * period
-    loop.ngspice(deck(setup, band, fine, drawn, stop, name, shunt), setup.folder, name)
+    decks.ngspice(deck(setup, band, fine, drawn, stop, name, shunt), setup.folder, name)
     w = waves.read_wrdata(setup.folder / f"{name}.txt", WAVES)
     t, vdd = w["time"], setup.vdd
     if np.any(w["v(ref_lost)"][t > LOSS_CLR[1] + 1e-9] > vdd / 2):
@@ -316,7 +291,8 @@ def run(setup, band, fine, edges, count, name, report, shunt=False):
 
 
 def measure(setup, band, fine, period, report, shunt=False):
-    """Strength and flip from up to MAX_DECKS decks at the held codes.
+    """Strength and flip from up to MAX_DECKS decks at the held codes; a flip that they leave
+    bracketed wider than RESOLUTION_PS raises.
 
     Each deck takes a hand-over and then ordinary injections at chosen offsets from the ring's
     own edge. The strength is the slope of the phase that an injection moves the ring by against
@@ -343,7 +319,7 @@ def measure(setup, band, fine, period, report, shunt=False):
             targets = outward_targets(errors, room=room)
         else:
             flip = find_flip(errors, decisions_so_far)
-            if flip.above_ps - flip.below_ps <= RESOLUTION_PS:
+            if flip.bracket_ps <= RESOLUTION_PS:
                 return strength, flip
             targets = fine_targets(flip)
         if deck > MAX_DECKS:
@@ -353,5 +329,6 @@ def measure(setup, band, fine, period, report, shunt=False):
         offsets = np.concatenate((offsets, cycles.offset_ps))
         moved = np.concatenate((moved, cycles.moved_ps))
         decisions_so_far = np.concatenate((decisions_so_far, early))
-    # the last deck still left the flip unbracketed or wide; the bracket found is what we have
-    return strength, find_flip(errors, decisions_so_far)
+    flip = find_flip(errors, decisions_so_far)
+    raise ValueError(f"the sampler's flip is bracketed only to {flip.bracket_ps:.1f} ps ({flip.below_ps:+.1f} to "
+                     f"{flip.above_ps:+.1f} ps) after {MAX_DECKS} decks, {RESOLUTION_PS:g} ps needed")

@@ -3,9 +3,9 @@
 The whole transistor loop with the logic (`--whole`, the run of `make loop`) takes over 30 CPU
 minutes a corner on a loaded machine, so the bench runs the specification's two runs in its place:
 a settling run of the behavioural deck with its ring fitted to this corner's ring core runs, and
-a run of the whole analog deck on transistors with the codes held at the 1.0 GHz code, started
-in lock, which steps the reference phase by 100 ps after 20 locked cycles. Each figure names
-its run.
+a held run of the whole analog deck on transistors, started in lock, whose fine code follows the
+codes that the model holds in lock at this corner and which steps the reference phase by 100 ps
+after ten cycles in lock. Each figure names its run.
 
 Run by signoff as bench loop (with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set),
 or at one corner with the kit's models and the project's circuits.
@@ -14,7 +14,6 @@ import argparse
 import dataclasses
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -22,23 +21,16 @@ from pathlib import Path
 
 import numpy as np
 
-from grove_edge import blocks, measure, spice, waves
-from grove_edge.blocks import bits
+from grove_edge import behavioural, blocks, decks, injection, measure, model, spice, waves
+from grove_edge.decks import F_REF, F_TARGET, MAX_STEP, N, REF_START, RTL, child_cpu, deck_common, ngspice
 
 ROOT = spice.ROOT
-RTL = ["rtl/grove_edge_logic.sv", "rtl/sequencer.sv", "rtl/track_filter.sv", "rtl/lock_monitor.sv",
-       "rtl/register_port.sv", "rtl/div_monitor.sv"]
 
-N = 10
-F_REF = 100e6
-F_TARGET = N * F_REF
 PRESET_FAST_LSB = 8
 PHASE_ERROR = 60e-12
 
 # reference and run timing: the frequency step while the code is still acquiring, then lock held for the
 # last HOLD with the phase step in it
-REF_START = 5e-9
-REF_EDGE = 100e-12
 RESET_RELEASE = 20e-9
 # Shorter than the RTL's 100 cycles, so that the whole loop tracks within its 2.2 us. The
 # compensated bias is then still rising (within 1 % only after 1.0 to 1.7 us).
@@ -50,18 +42,30 @@ FREQUENCY_STEP_EDGE = 60
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
-MAX_STEP = 20e-12
 COMPARED_EDGES = 8
 UPDATE_SETTLE = 3e-9  # the logic's outputs settle within this after CLK50 rises
 
-# held run: handed over through the waiting window within about 50 ns, then 20 locked cycles
-# before the phase step and COMPARED_EDGES after it
-HELD_STEP_EDGE = 26
-HELD_SPAN = 200e-9
+# held run: handed over through the waiting window, about 50 ns to settle, then the ten cycles
+# in lock before the phase step that the specification asks for, and COMPARED_EDGES after it; it
+# ends once the last window has closed
+HELD_STEP_EDGE = 16
+HELD_LOCKED = 10
+HELD_SPAN = HELD_LOCKED / F_REF
+HELD_TAIL = 1.5e-9
 HELD_WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(early)", "v(ref_lost)", "i(vdda)"]
 DECISION_DELAY = 5e-9  # EARLY is read half a reference period after the injection it judged
-LOCATE_CYCLES = 8  # corrections averaged by the short run that finds the balance code
+LOCK_PS = 30.0  # a correction in lock is smaller than this
+# The model runs from the held run's code until well past its lock (about 60 cycles from there
+# at tt), and the held run takes its fine codes from the HELD_STEP_EDGE cycles before its step.
+MODEL_STEP_CYCLE = 400
+# The locating run's corrections settle within about 6 cycles of the hand-over (0.6 ps off their
+# end at tt), so it averages the 4 after those; a spread wider than LOCATE_SPREAD_PS among them
+# means the ring had not settled.
+LOCATE_CYCLES = 4
+LOCATE_SETTLE = 6
+LOCATE_SPREAD_PS = 3.0
 FIT_TOLERANCE = 0.002  # the behavioural ring's free run against its fit, about 2 fine LSB
+CALIBRATION_LIMIT = 0.02  # the fitted ring's first free run may be off its fit by this much at most
 CALIBRATION_START = 60e-9  # the behavioural ring's free run is timed from here
 CALIBRATION_STOP = 300e-9  # to here, before the logic enables injection
 # The settling run is cheap, so its frequency step comes after lock, as the specification has it,
@@ -84,50 +88,6 @@ def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, freque
         time_now += period
         edge += 1
     return np.array(edges)
-
-
-def reference_pwl(vdd, edges):
-    """Reference with 100 ps edges, high for half of each period."""
-    points = [(0.0, 0.0)]
-    for rise, next_rise in zip(edges[:-1], edges[1:]):
-        fall = rise + (next_rise - rise) / 2
-        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
-    return " ".join(f"{t:.10e} {v:g}" for t, v in points)
-
-
-# With the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on the
-# window's node tob, and the transient operating point crawled for over 15 minutes (and for 39
-# at band 21, fine 51). A 1 GOhm shunt on every node lets it converge. It can leave the window
-# latch open at the start, which parks the ring until the first edge, so cycles are counted from
-# the hand-over on.
-SHUNT = " rshunt=1e9"
-
-
-def deck_common(setup, edges, shunt=False):
-    vdd = setup.vdd
-    return f"""grove-edge loop bench
-.include {setup.header}
-.include {setup.cells}
-.include {ROOT / 'circuits' / 'grove_edge.sp'}
-.include {setup.kit}
-.param vdd={vdd}
-* noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
-* xhigh_po resistor model (an error line, though gmin stepping then converged)
-.option method=trap klu noopiter{SHUNT if shunt else ""}
-
-* supplies: analog blocks, and the kit cells of the logic interface
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-
-* reference from a kit buffer
-vref ref_source 0 pwl({reference_pwl(vdd, edges)})
-xref ref_source 0 0 vddd vddd REF_IN sky130_fd_sc_hd__buf_4
-cw_ref REF_IN 0 20f
-
-xge vdda vddd 0 REF_IN CLK_OUT B5 B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 NSEL1 NSEL0
-+ INJ_EN LOSS_CLR BIAS_EN EARLY DIV CLK50 REF_LOST grove_edge
-
-{blocks.serializer_load('CLK_OUT')}"""
 
 
 LOGIC_INPUTS = ["CLK50", "RST_N", "EARLY", "DIV", "REF_LOST", "SCK", "CS_N", "SDI"]
@@ -170,16 +130,6 @@ wrdata loop.txt v(xge.p1) v(xge.p3) v(xge.inj) v(xge.sel) v(CLK_OUT) v(LOCK) v(E
 """
 
 
-# no run of the bench may time out before the bench's own minutes in the signoff configuration
-RUN_TIMEOUT = 3 * 3600
-
-
-def ngspice(deck_text, folder, name, may_fail=()):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    return spice.run(deck, folder, timeout=RUN_TIMEOUT, may_fail=may_fail)
-
-
 def compile_logic(folder, band, fine, nsel):
     """The logic for d_cosim, its registers reset to the preset codes so that it starts in TRACK."""
     vvp = folder / "grove_edge_logic.vvp"
@@ -212,49 +162,52 @@ def lock_spans(t, lock, vdd):
     return list(zip(starts, stops))
 
 
+def outside(spans, start, stop, least=5 / F_TARGET):
+    """Parts of the (start, stop) spans that lie outside start to stop, each longer than least."""
+    parts = []
+    for first, last in spans:
+        parts += [(first, min(last, start)), (max(first, stop), last)]
+    return [(first, last) for first, last in parts if last - first > least]
+
+
 def figures(w, vdd, edges):
-    """Loop figures. Lock is judged over the last HOLD, which follows the frequency step and holds
-    the phase step; the shortest pulse over every cycle with LOCK high, both steps included.
+    """Whole loop figures. Lock is judged over the last HOLD, which follows the frequency step and
+    holds the phase step. The shortest pulse is taken over every span with LOCK high but the
+    phase step's cycles, which go into step_min_pulse_pct.
 
     A loop that never reached 20 windows is not locked and has no residual.
     """
     t = w["time"]
-    hold_end = t[-1]
-    held = t <= hold_end
-    held_waves = {name: values[held] for name, values in w.items()}
-    th = held_waves["time"]
     result = {}
-    try:
-        corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
-    except ValueError as error:
-        print(f"# no corrections: {error}")
-        corrections = measure.Corrections(np.array([]), np.array([]))
-    before = corrections.ps[corrections.time <= hold_end]
-    valid = before[np.isfinite(before)]
-    freq = measure.mean_frequency(th, held_waves["v(clk_out)"], 200e-9)
+    corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, N, 1 / F_REF)
+    valid = corrections.ps[np.isfinite(corrections.ps)]
+    freq = measure.mean_frequency(t, w["v(clk_out)"], 200e-9)
     f_ref = 1 / np.mean(np.diff(edges[-20:]))
     ppm = measure.frequency_error_ppm(freq, N, f_ref)
-    result["locked"] = measure.locked(th, held_waves["v(lock)"], before, ppm, vdd, hold=HOLD)
-    lock_rise = measure.lock_time(th, held_waves["v(lock)"], vdd)
+    result["locked"] = measure.locked(t, w["v(lock)"], corrections.ps, ppm, vdd, hold=HOLD)
+    lock_rise = measure.lock_time(t, w["v(lock)"], vdd)
     # A reference spur, a power and pulses in lock mean nothing for a loop that is not locked.
     if result["locked"]:
-        result["spur_dbc"] = measure.spur_dbc(th, held_waves["v(clk_out)"], f0=N * f_ref, fref=f_ref)
-        result["power_mw"] = measure.power_mw(th, held_waves["i(vdda)"], vdd, hold_end - HOLD, hold_end)
+        result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=N * f_ref, fref=f_ref)
+        result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
+        step_start = edges[PHASE_STEP_EDGE] - 0.5 / F_REF
+        step_stop = edges[min(PHASE_STEP_EDGE + COMPARED_EDGES, edges.size - 1)]
+        spans = outside(lock_spans(t, w["v(lock)"], vdd), step_start, step_stop)
         result["min_pulse_pct"] = min(measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start, stop)
-                                      for start, stop in lock_spans(t, w["v(lock)"], vdd)
-                                      if stop - start > 5 / F_TARGET)
+                                      for start, stop in spans)
+        result["step_min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, step_start, step_stop)
     else:
         print("# not locked, so no spur_dbc, power_mw or min_pulse_pct in lock")
-    if before.size >= 20:
-        residual = measure.residual_ps(before)
+    if corrections.ps.size >= 20:
+        residual = measure.residual_ps(corrections.ps)
         result["residual_ps"] = residual.mean_ps
         result["advanced"] = residual.advanced
         result["retarded"] = residual.retarded
     else:
-        print(f"# {before.size} windows in the run, 20 needed for the residual")
+        print(f"# {corrections.ps.size} windows in the run, 20 needed for the residual")
     result["advanced_all"] = int(np.sum(valid < 0))
     result["retarded_all"] = int(np.sum(valid > 0))
-    result["windows"] = int(before.size)
+    result["windows"] = int(corrections.ps.size)
     result["freq_error_ppm"] = ppm
     if np.isfinite(lock_rise):
         result["lock_us"] = lock_rise * 1e6
@@ -262,22 +215,31 @@ def figures(w, vdd, edges):
 
 
 def fine_gain_of(measured, band):
-    """Relative frequency change a fine LSB at the band, from mid code and the farthest code run."""
-    ends = [(fine, hz) for (b, fine), hz in measured.items() if b == band and fine != blocks.FINE_MID and hz > 0]
-    if not ends:
+    """Relative frequency change a fine LSB at the band, from mid code and the farthest code run.
+
+    A code that read 0 Hz (a stopped ring or a failed measure) raises.
+    """
+    codes = {fine: hz for (b, fine), hz in measured.items() if b == band}
+    stopped = sorted(fine for fine, hz in codes.items() if not hz > 0)
+    if stopped:
+        raise RuntimeError(f"the ring core at band {band} gave no frequency at fine {stopped}")
+    ends = [(fine, hz) for fine, hz in codes.items() if fine != blocks.FINE_MID]
+    if blocks.FINE_MID not in codes or not ends:
         raise RuntimeError(f"no second fine code measured at band {band}")
     fine, hz = max(ends, key=lambda item: abs(item[0] - blocks.FINE_MID))
-    return (hz / measured[band, blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
+    return (hz / codes[blocks.FINE_MID] - 1) / (fine - blocks.FINE_MID)
 
 
 def model_params(setup, measured, band, strength, flip):
     """Model parameters from this bench's own ring core runs at its corner.
 
-    The loop runs at one temperature and supply, so their coefficients do not enter.
+    The loop runs at one temperature and supply, so their coefficients do not enter. A band that
+    read 0 Hz at mid code would leave a hole in the band table, so it raises.
     """
-    from grove_edge import model
-
-    at_mid = sorted((b, hz) for (b, fine), hz in measured.items() if fine == blocks.FINE_MID and hz > 0)
+    at_mid = sorted((b, hz) for (b, fine), hz in measured.items() if fine == blocks.FINE_MID)
+    stopped = [b for b, hz in at_mid if not hz > 0]
+    if stopped or not at_mid:
+        raise RuntimeError(f"the ring core gave no frequency at mid code in band {stopped or 'any'}")
     bands, hz = zip(*at_mid)
     band_hz = np.interp(np.arange(64), bands, hz)
     corner = spice.CORNERS[setup.corner]
@@ -315,36 +277,35 @@ def updates(w, vdd):
     return rises[keep], code[index[keep]].astype(float)
 
 
-def phase_step_agreement(w, vdd, edges, params, band, fine, step_edge, folder, held=False):
-    """step_agreement_pct of a transistor run against the model over the edges after the phase step.
-
-    With held, the model's filter gains are zero, as the codes of a held run are.
-    """
-    from grove_edge import model
-
+def phase_step_agreement(w, vdd, edges, params, band, fine, step_edge, folder):
+    """step_agreement_pct of a whole loop run against the model over the edges after the phase step."""
     correction, phase = transistor_responses(w, vdd, edges)
     scenario = model.Scenario(n=N, start="track", band=band, fine=fine, cycles=edges.size,
-                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=step_edge,
-                              logic_parameters={"RESET_INTEGRAL_GAIN": 0, "RESET_PROPORTIONAL_GAIN": 0} if held else {})
+                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=step_edge)
     trace = model.simulate(params, scenario, folder)
     return step_agreement(phase, correction, trace, edges.size, step_edge)
 
 
-def step_agreement(phase, correction, trace, count, step_edge):
+def step_agreement(phase, correction, trace, count, step_edge, first=0):
+    """step_agreement_pct of per-edge transistor responses against the model's trace, whose cycle
+    first meets the run's edge 0."""
     # The model's phase_ps is taken against the nominal period, so both sides are taken against
     # their own level before the step.
     before = slice(step_edge - COMPARED_EDGES, step_edge)
     after = slice(step_edge, step_edge + COMPARED_EDGES)
+    if len(trace.phase_ps) < first + step_edge + COMPARED_EDGES:
+        raise ValueError(f"the model's trace of {len(trace.phase_ps)} cycles ends before the compared edges")
     cycle = np.arange(len(trace.phase_ps))
     nominal_ps = 1e12 / F_REF
     model_phase = (np.asarray(trace.phase_ps, dtype=float)
-                   - (np.asarray(trace.time_s) * 1e12 - (cycle + 1.5) * nominal_ps))
+                   - (np.asarray(trace.time_s) * 1e12 - (cycle + 1.5) * nominal_ps))[first:first + count]
+    model_correction = np.asarray(trace.correction_ps, dtype=float)[first:first + count]
     stepped = PHASE_STEP * 1e12 * (np.arange(count) >= step_edge)
     phase = phase + stepped
     model_phase = model_phase + stepped[:model_phase.size]
     return measure.step_agreement_pct(phase[after] - np.mean(phase[before]), correction[after],
                                       model_phase[after] - np.mean(model_phase[before]),
-                                      np.asarray(trace.correction_ps, dtype=float)[after], PHASE_STEP * 1e12)
+                                      model_correction[after], PHASE_STEP * 1e12)
 
 
 def frequency_step_agreement(w, vdd, edges, params, band, preset, folder, bias_cycles,
@@ -352,8 +313,6 @@ def frequency_step_agreement(w, vdd, edges, params, band, preset, folder, bias_c
     """fstep_agreement_pct of a loop run (with its logic) against the model, None where no
     settling time is found, so that the row fails. The model's logic waits as many cycles in
     BIAS as the run's, so that both meet the step at the same point of acquisition."""
-    from grove_edge import model
-
     scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
                               phase_step_ps=phase_step * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
                               freq_step=FREQUENCY_STEP, freq_step_cycle=step_edge,
@@ -380,12 +339,13 @@ def report_line(line):
 
 
 def measured_terms(setup, band, fine):
-    """Injection strength and the sampler's flip from short decks of the top cell at the codes."""
-    from grove_edge import injection
+    """Injection strength and the sampler's flip from short decks of the top cell at the codes.
 
+    injection.measure raises where the flip stays bracketed wider than injection.RESOLUTION_PS.
+    """
     strength, flip = injection.measure(setup, band, fine, 1 / F_TARGET, report_line, shunt=True)
-    report_line(f"injection strength {strength.strength:.3f}; sampler flips at {flip.offset_ps:+.2f} ps, "
-                f"polarity {flip.polarity:+d}")
+    report_line(f"injection decks: strength {strength.strength:.3f}; sampler flips at {flip.offset_ps:+.2f} ps, "
+                f"polarity {flip.polarity:+d}, between {flip.below_ps:+.2f} and {flip.above_ps:+.2f} ps")
     return strength.strength, flip
 
 
@@ -416,62 +376,101 @@ def whole_loop(setup, band, fine, measured, preset, stop, plot):
 
 
 def held_figures(w, vdd, edges, step_edge):
-    """Figures of the held run: in lock before the phase step, the count of every cycle and the
-    sign of the correction and of EARLY at the step."""
+    """Figures of the held run: the count of every cycle from the hand-over on, the last
+    HELD_LOCKED corrections before the phase step in lock, and EARLY at the step.
+
+    Spur and power come from the HELD_SPAN before the step, the frequency from the cycles in lock,
+    and the shortest pulse in lock from the injection that starts the first of those cycles to
+    halfway into the step's reference cycle; the step's own cycles to the end of the run give
+    step_min_pulse_pct.
+    """
     t = w["time"]
-    falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
-    injected = measure.injections(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
-    corrections = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
-    step_time = edges[step_edge]
-    at_step = int(np.argmin(np.abs(corrections.time - step_time)))
-    if abs(corrections.time[at_step] - step_time) > 2e-9:
-        raise RuntimeError(f"no injection within 2 ns of the phase step at {step_time * 1e9:.1f} ns")
-    before = corrections.ps[:at_step]
-    valid = before[np.isfinite(before)]
     if np.any(w["v(ref_lost)"][t > 5e-9] > vdd / 2):
         raise RuntimeError("REF_LOST rose in the held run")
 
     # Counted from the hand-over on: the window latch can settle open in the operating point and
     # park the ring before the waiting window, which the node shunt made it do at tt.
-    from grove_edge import injection
+    falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
+    injected = decks.handover_onwards(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
+    corrections = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
+    step_time = edges[step_edge]
+    at_step = int(np.argmin(np.abs(corrections.time - step_time)))
+    if abs(corrections.time[at_step] - step_time) > 2e-9:
+        raise RuntimeError(f"no injection within 2 ns of the phase step at {step_time * 1e9:.1f} ns")
+    if at_step < HELD_LOCKED:
+        raise RuntimeError(f"{at_step} cycles from the hand-over to the phase step, {HELD_LOCKED} needed")
+    locked = corrections.ps[at_step - HELD_LOCKED:at_step]
 
     result = {}
-    counts = measure.falls_per_cycle(falls, injection.handover_onwards(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd))
+    counts = measure.falls_per_cycle(falls, injected)
     result["held_count_ok"] = int(bool(np.all(counts == N)))
-    early = measure.levels_at(t, w["v(early)"], [corrections.time[at_step] + DECISION_DELAY], vdd)[0]
+    early = decks.logic_level(t, w["v(early)"], corrections.time[at_step] + DECISION_DELAY, vdd, "EARLY")
     result["held_step_correction_ps"] = float(corrections.ps[at_step])
-    result["held_step_early"] = int(early)
-    result["held_sign_ok"] = int(corrections.ps[at_step] > PHASE_STEP * 1e12 / 2 and early == 1)
+    result["held_step_early"] = early
+    # the phase step itself sets the correction's sign, so only EARLY's is checked
+    result["held_sign_ok"] = int(early == 1)
 
     span = (t >= step_time - HELD_SPAN) & (t <= step_time)
     ts = t[span]
-    freq = measure.mean_frequency(ts, w["v(clk_out)"][span], HELD_SPAN * 0.95)
+    freq = whole_cycles_frequency(t, w["v(clk_out)"], vdd, injected[at_step - HELD_LOCKED], injected[at_step])
     ppm = measure.frequency_error_ppm(freq, N, F_REF)
     result["held_freq_error_ppm"] = ppm
-    result["held_in_lock"] = int(valid.size >= 20 and bool(np.all(np.abs(valid[-20:]) < 30)) and abs(ppm) < 100)
-    if valid.size >= 20:
-        residual = measure.residual_ps(valid)
+    finite = bool(np.all(np.isfinite(locked)))
+    result["held_in_lock"] = int(finite and bool(np.all(np.abs(locked) < LOCK_PS)) and abs(ppm) < 100)
+    if finite:
+        residual = measure.residual_ps(locked, last=HELD_LOCKED)
         result["residual_ps"] = residual.mean_ps
         result["advanced"] = residual.advanced
         result["retarded"] = residual.retarded
+    else:
+        report_line(f"held run: {int(np.sum(~np.isfinite(locked)))} of the {HELD_LOCKED} cycles before the "
+                    "phase step had no window, so there is no residual")
     result["spur_dbc"] = measure.spur_dbc(ts, w["v(clk_out)"][span], f0=F_TARGET, fref=F_REF, span=HELD_SPAN * 0.999)
     result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, step_time - HELD_SPAN, step_time)
-    result["min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, injected[1], t[-1])
+    split = step_time - 0.5 / F_REF
+    result["min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, injected[at_step - HELD_LOCKED], split)
+    result["step_min_pulse_pct"] = measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, split, t[-1])
     return result, corrections
 
 
-def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True):
-    """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge."""
-    from grove_edge import window_run
+def whole_cycles_frequency(t, clk, vdd, start, stop):
+    """Mean frequency of clk from its first rise after start to its first rise after stop.
 
+    start and stop are injections, so both rises come at the same point of a reference cycle and
+    the corrections in between do not bias the figure, as they would over a span of any length.
+    """
+    rises = waves.crossings(t, clk, vdd / 2, "rise")
+    first, last = rises[rises > start], rises[rises > stop]
+    if first.size == 0 or last.size == 0 or not stop > start:
+        raise ValueError(f"no rise of the clock after {start * 1e9:.3f} or after {stop * 1e9:.3f} ns")
+    count = np.count_nonzero((rises >= first[0]) & (rises < last[0]))
+    if count < 2:
+        raise ValueError(f"{count} rises of the clock from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    return count / (last[0] - first[0])
+
+
+def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True):
+    """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge.
+
+    fine is a code, or a sequence of codes with one for each reference edge from the first,
+    each taking over at the falling reference edge before its own rising one. The run ends
+    HELD_TAIL after the rising edge `cycles`.
+    """
     folder = setup.folder / name
     folder.mkdir(exist_ok=True)
-    stop = REF_START + (cycles + 0.5) / F_REF
     # edges past the stop, because the reference's last edge is drawn only with one after it
     count = cycles + 3
     edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= step_edge)
-    ngspice(window_run.window_deck(setup._replace(folder=folder), band, fine, stop, edges=edges,
-                                   saved=HELD_WAVES, name=name, shunt=shunt), folder, name)
+    stop = edges[cycles] + HELD_TAIL
+    steps = None
+    if not np.isscalar(fine):
+        codes = [int(code) for code in fine]
+        if len(codes) < cycles + 1:
+            raise ValueError(f"{len(codes)} fine codes for a held run of {cycles + 1} reference edges")
+        steps = decks.code_steps(edges, codes[:count])
+        fine = codes[0]
+    ngspice(decks.held_deck(setup._replace(folder=folder), band, int(fine), stop, edges, HELD_WAVES, name, shunt,
+                            fine_steps=steps), folder, name)
     w = waves.read_wrdata(folder / f"{name}.txt", HELD_WAVES)
     return w, edges[edges <= w["time"][-1]], folder
 
@@ -495,23 +494,34 @@ def locate(setup, band, fine, fine_gain, shunt=True):
 
     At ff_cold the whole deck ran 1.6 % faster than the core runs at their code, and its windows
     waited so long that the timeout set REF_LOST after two corrections. A run that ends with too
-    few corrections is run once more at the code that its first corrections point to.
+    few corrections is run once more at the code that its first corrections point to. The last
+    LOCATE_CYCLES corrections must have settled, within LOCATE_SPREAD_PS of each other.
     """
     located = locate_run(setup, band, fine, "locate", shunt)
     last = located.ps[-LOCATE_CYCLES:]
-    if last.size == LOCATE_CYCLES and np.all(np.isfinite(last)):
-        return located, fine
-    first = located.ps[np.isfinite(located.ps)][:LOCATE_CYCLES]
-    if first.size == 0:
-        raise RuntimeError(f"the whole deck at band {band}, fine {fine} gave no correction")
-    moved = balance_code(fine, first, fine_gain, least=1)
-    report_line(f"whole deck at fine {fine}: {located.ps.size} corrections, {np.mean(first):+.1f} ps in the "
-                f"first {first.size}, so it is located again at fine {moved}")
-    return locate_run(setup, band, moved, "locate_again", shunt), moved
+    if not (last.size == LOCATE_CYCLES and np.all(np.isfinite(last))):
+        first = located.ps[np.isfinite(located.ps)][:LOCATE_CYCLES]
+        if first.size == 0:
+            raise RuntimeError(f"the whole deck at band {band}, fine {fine} gave no correction")
+        moved = balance_code(fine, first, fine_gain, least=1)
+        report_line(f"whole deck at fine {fine}: {located.ps.size} corrections, {np.mean(first):+.1f} ps in the "
+                    f"first {first.size}, so it is located again at fine {moved}")
+        located, fine = locate_run(setup, band, moved, "locate_again", shunt), moved
+        last = located.ps[-LOCATE_CYCLES:]
+        if not (last.size == LOCATE_CYCLES and np.all(np.isfinite(last))):
+            raise RuntimeError(f"the whole deck at band {band}, fine {fine} gave {located.ps.size} corrections "
+                               f"ending in {np.round(last, 1)} ps, {LOCATE_CYCLES} whole ones needed")
+    spread = float(np.ptp(last))
+    if spread > LOCATE_SPREAD_PS:
+        raise RuntimeError(f"the whole deck at band {band}, fine {fine} had not settled: its last {LOCATE_CYCLES} "
+                           f"corrections spread over {spread:.1f} ps ({np.round(last, 1)} ps), "
+                           f"{LOCATE_SPREAD_PS:g} ps allowed")
+    return located, fine
 
 
 def locate_run(setup, band, fine, name, shunt):
-    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + 10, LOCATE_CYCLES + 6, name, shunt)
+    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + LOCATE_SETTLE + 10, LOCATE_CYCLES + LOCATE_SETTLE,
+                            name, shunt)
     return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
 
 
@@ -523,56 +533,96 @@ def deck_frequency(corrections_ps):
     return N / (1 / F_REF - float(np.mean(last)) * 1e-12)
 
 
-def held_run(setup, band, fine, measured):
-    """Whole analog deck on transistors with the codes held, started in lock: a short run at the
-    core runs' code finds the code where the sampler flips, which the ring core runs miss by
-    several LSB, and the held run proper sits there for 20 cycles before the phase step.
+def model_locked(params, band, fine, folder):
+    """The model from the held run's codes, past its lock, with the phase step at MODEL_STEP_CYCLE.
 
-    Where the sampler's flip can't be measured, the held run sits at zero correction instead,
-    prints what it measured there, and locked and the comparisons with the model are left out.
+    Returns its trace and the cycle that meets the held run's first reference edge. The model
+    must hold lock and its band over the HELD_STEP_EDGE cycles before the step.
     """
-    from grove_edge import model
+    first = MODEL_STEP_CYCLE - HELD_STEP_EDGE
+    cycles = MODEL_STEP_CYCLE + COMPARED_EDGES + 4
+    scenario = model.Scenario(n=N, start="track", band=band, fine=fine, cycles=cycles,
+                              phase_step_ps=PHASE_STEP * 1e12, phase_step_cycle=MODEL_STEP_CYCLE)
+    trace = model.simulate(params, scenario, folder)
+    if len(trace.fine) < cycles:
+        raise RuntimeError(f"the model's trace has {len(trace.fine)} cycles, {cycles} expected")
+    lock = np.asarray(trace.lock)[first:MODEL_STEP_CYCLE]
+    bands = np.asarray(trace.band)[first:]
+    if not np.all(lock == 1):
+        raise RuntimeError(f"the model did not hold lock from its cycle {first} to its phase step at {MODEL_STEP_CYCLE}")
+    if not np.all(bands == band):
+        raise RuntimeError(f"the model left band {band} after its cycle {first}")
+    return trace, first
 
+
+def held_run(setup, band, fine, measured, started):
+    """Whole analog deck on transistors started in lock, its fine code following the model's
+    locked codes at this corner.
+
+    A short run at the core runs' code finds the whole deck's frequency, which the core runs miss
+    by several LSB, and the code where the sampler flips. The model, scaled to that frequency,
+    runs from there until past its lock, and the held run proper replays its fine codes over
+    HELD_LOCKED cycles in lock before the phase step and COMPARED_EDGES after it, so that its
+    spur and pulses include the limit cycle. The model's own response to the step is the one
+    that the held run is compared with. Where the sampler's flip can't be resolved or the model
+    does not hold lock, the figures measured so far are returned without params.
+    """
     gain = fine_gain_of(measured, band)
     located, fine = locate(setup, band, fine, gain)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
+    stage("locating run", started)
 
     # The sampler's flip is measured at zero correction, where the injection decks' sweep stays
     # inside the window's capture; at the core runs' code it ran up to 12 LSB off and lost edges.
     zero = balance_code(fine, located.ps, gain)
+    result = {"locate_fine_code": fine, "locate_correction_ps": mean_ps}
     try:
         strength, flip = measured_terms(setup, band, zero)
     except (RuntimeError, ValueError) as error:
-        report_line(f"no injection strength or sampler flip: {error}")
-        strength, flip = None, None
-    offset_ps = flip.offset_ps if flip is not None else 0.0
-    balance = balance_code(fine, located.ps, gain, offset_ps)
-    report_line(f"held ring at fine {fine}: mean correction {mean_ps:+.1f} ps, so the held run proper sits at "
-                f"fine {balance}, where the correction is about the sampler's flip at {offset_ps:+.1f} ps")
-
-    w, edges, folder = held_deck_run(setup, band, balance, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
-    result, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
-    result["held_fine_code"] = balance
-    if flip is None:
-        result["held_in_lock"] = 0
+        report_line(f"no injection strength or sampler flip at fine {zero}: {error}")
         return result, None
+    stage("injection decks", started)
+    result["flip_bracket_ps"] = flip.bracket_ps
+    balance = balance_code(fine, located.ps, gain, flip.offset_ps)
+    result["held_fine_code"] = balance
+    report_line(f"held ring at fine {fine}: mean correction {mean_ps:+.1f} ps, so the sampler flips at "
+                f"{flip.offset_ps:+.1f} ps of correction near fine {balance}")
 
     # The model takes the ring's frequency as the whole deck shows it, which the core runs miss.
     params = model_params(setup, measured, band, strength, flip)
     scale = deck_frequency(located.ps) / model.ring_frequency(params, band, fine)
     params = dataclasses.replace(params, band_hz=np.asarray(params.band_hz) * scale)
     report_line(f"model's bands scaled by {scale:.5f} to the whole deck's ring")
-    result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, balance,
-                                                        HELD_STEP_EDGE, folder / "model", held=True)
+    try:
+        trace, first = model_locked(params, band, balance, setup.folder / "model")
+    except RuntimeError as error:
+        report_line(f"no locked codes from the model: {error}")
+        return result, None
+    codes = np.asarray(trace.fine)[first:first + HELD_STEP_EDGE + COMPARED_EDGES + 3]
+    locked_codes = codes[:HELD_STEP_EDGE]
+    result["held_fine_low"] = int(locked_codes.min())
+    result["held_fine_high"] = int(locked_codes.max())
+    report_line(f"model locked from {model.first_lock_s(trace) * 1e6:.2f} us; the held run follows its fine codes "
+                f"from its cycle {first}: {' '.join(str(code) for code in codes)}")
+    stage("model run", started)
+
+    w, edges, _ = held_deck_run(setup, band, codes, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
+    figures_held, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+    result.update(figures_held)
+    correction, phase = transistor_responses(w, setup.vdd, edges)
+    result["step_agreement_pct"] = step_agreement(phase, correction, trace, edges.size, HELD_STEP_EDGE, first)
+    stage("held run", started)
     return result, params
+
+
+def stage(name, started):
+    report_line(f"{name} done at {time.process_time() - started + child_cpu():.0f} CPU s")
 
 
 def settling_run(setup, band, fine, preset, params, plot):
     """Behavioural deck with its ring fitted to this corner as the model has it: lock from the
     preset, and the fine code's settling after the frequency step against the model. It waits
     in BIAS as the whole loop does, so that the step meets the same point of acquisition."""
-    from grove_edge import behavioural, model
-
     folder = setup.folder / "settling"
     folder.mkdir(exist_ok=True)
     hz = model.ring_frequency(params, band, fine)
@@ -587,8 +637,11 @@ def settling_run(setup, band, fine, preset, params, plot):
     ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, CALIBRATION_STOP, RESET_RELEASE), folder, "calibration")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     free = behavioural.free_frequency(raw["time"], raw["v(p1)"], setup.vdd, CALIBRATION_START, CALIBRATION_STOP)
-    istage *= fitted / free
     report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz, stage current scaled")
+    if abs(free / fitted - 1) > CALIBRATION_LIMIT:
+        raise RuntimeError(f"the behavioural ring runs {100 * (free / fitted - 1):+.2f} % off its fit before "
+                           f"calibration, more than the {100 * CALIBRATION_LIMIT:g} % that its slew explains")
+    istage *= fitted / free
 
     ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, SETTLING_STOP, RESET_RELEASE), folder, "settling")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
@@ -596,7 +649,8 @@ def settling_run(setup, band, fine, preset, params, plot):
     w = {names.get(key, key): value for key, value in raw.items()}
     vdd = setup.vdd
     t = w["time"]
-    # the fit must hold, or the settling run's codes mean nothing
+    # The fit must hold, or the settling run's codes mean nothing. free_frequency also raises
+    # where the ring crept over the span, which the scaled current would otherwise hide.
     free = behavioural.free_frequency(t, w["v(xge.p1)"], vdd, CALIBRATION_START, CALIBRATION_STOP)
     report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz fitted")
     if abs(free / fitted - 1) > FIT_TOLERANCE:
@@ -621,7 +675,7 @@ def settling_run(setup, band, fine, preset, params, plot):
 def settling_plot(folder, vdd, path):
     """Fine code and corrections of a settling run's or a whole loop's waves in folder, with
     LOCK shaded."""
-    from grove_edge import behavioural, plots
+    from grove_edge import plots
 
     text = (Path(folder) / "loop.txt").read_text()[:2000]
     if "v(xge.p1)" in text:
@@ -658,6 +712,7 @@ def main(argv=None):
     started = time.process_time()
 
     band, fine, measured = blocks.find_codes(setup, F_TARGET, report_line)
+    stage("ring core runs", started)
     preset = fine - args.fast_lsb
     if preset < 0:
         raise RuntimeError(f"fine code {fine} leaves no room for a preset {args.fast_lsb} LSB fast")
@@ -666,15 +721,19 @@ def main(argv=None):
     if args.whole:
         result = whole_loop(setup, band, fine, measured, preset, args.stop, args.plot)
     else:
-        result, params = held_run(setup, band, fine, measured)
+        result, params = held_run(setup, band, fine, measured, started)
         if params is None:
             raise SystemExit(print_result(band, fine, preset, result, started) or 1)
-        report_line("spur_dbc, power_mw, min_pulse_pct, residual_ps and step_agreement_pct from the held "
-                    "run on transistors; lock_us and fstep_agreement_pct from the behavioural settling run")
+        report_line(f"held run on transistors, its fine code following the model's locked codes: spur_dbc, "
+                    f"power_mw and residual_ps over its {HELD_LOCKED} cycles in lock before the phase step, "
+                    f"min_pulse_pct over the same cycles, step_min_pulse_pct over the phase step's cycles, "
+                    f"step_agreement_pct over the {COMPARED_EDGES} edges after it; flip_bracket_ps from the "
+                    f"injection decks; lock_us and fstep_agreement_pct from the behavioural settling run")
         balance = result["held_fine_code"]
         preset = max(balance - args.fast_lsb, 0)
         report_line(f"settling run preset at fine {preset}, {args.fast_lsb} LSB fast of the held run's {balance}")
         result.update(settling_run(setup, band, balance, preset, params, args.plot))
+        stage("settling run", started)
         result["locked"] = int(result["settling_locked"] and result["held_in_lock"]
                                and result["held_count_ok"] and result["held_sign_ok"])
 
@@ -689,11 +748,6 @@ def print_result(band, fine, preset, result, started):
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -203,7 +203,7 @@ def main(argv=None):
                                       handover.reference_points(schedule.reference, vdd),
                                       handover.control_points(schedule.enable, vdd),
                                       handover.control_points(schedule.clear, vdd), schedule.stop, "refloss.txt"))
-    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT)
+    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT, stepped_op=True)
     w = waves.read_wrdata(setup.folder / "refloss.txt", WAVES)
     result = refloss_figures(w, vdd, schedule, report)
 

@@ -70,10 +70,20 @@ FAILURES = ("simulation(s) aborted", "Unable to open input file", "mismatched XS
             "Timestep too small")
 
 
-def run(deck, folder, timeout=3600, may_fail=()):
+# ngspice's note when gmin and source stepping have both failed
+FALLBACK = "Transient op started"
+
+
+def op_fell_back(log):
+    """The run's operating point came from ngspice's transient fallback, not from stepping."""
+    return FALLBACK in log
+
+
+def run(deck, folder, timeout=3600, may_fail=(), stepped_op=False):
     """Run one deck in batch mode in its own folder; raise on any ngspice error.
 
-    may_fail names measures whose failure the caller handles itself.
+    may_fail names measures whose failure the caller handles itself. With stepped_op the run
+    also fails where the operating point fell back to the transient op.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -98,6 +108,9 @@ def run(deck, folder, timeout=3600, may_fail=()):
            if not any(f"measure  {name} " in line or f"&{name}: no such variable" in line for name in may_fail)]
     if result.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck}: {bad[:3]} (log {log})")
+    if stepped_op and op_fell_back(text):
+        raise RuntimeError(f"the operating point of {deck} fell back to ngspice's transient op; it must "
+                           f"converge by gmin or source stepping (log {log})")
     return text
 
 

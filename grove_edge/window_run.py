@@ -15,13 +15,13 @@ from typing import NamedTuple
 
 import numpy as np
 
-from grove_edge import blocks, loop, measure, spice, waves
+from grove_edge import blocks, decks, measure, spice, waves
 from grove_edge.waves import crossings
 
 WINDOW_STOP = 0.25e-6
 SPUR_SPAN = 200e-9
 LAST_CYCLES = 10
-LOSS_CLR_PULSE = (1e-9, 3e-9)
+LOSS_CLR_PULSE = decks.LOSS_CLR_PULSE
 # Reference held at one level from the start, then at the other; each period is timed over
 # LEVEL_SPAN before the change and from LEVEL_SETTLE after it, because the decoupled starve
 # nodes settle for about 60 ns. At ss_hot the operating point with the reference high and
@@ -146,43 +146,24 @@ def flips_near_least_spur(results):
 
 def held_codes(band, fine, vdd, inj_en):
     """Band, fine code, N = 10, bias and injection enable held where the logic would drive them."""
-    lines = [f"v{name} {name} 0 {level * vdd:g}"
-             for prefix, value, width in (("B", band, blocks.BAND_BITS), ("F", fine, blocks.FINE_BITS),
-                                          ("NSEL", loop.N - 8, 2))
-             for name, level in zip((f"{prefix}{bit}" for bit in reversed(range(width))), blocks.bits(value, width))]
-    lines += [f"vbias_en BIAS_EN 0 {vdd}", f"vinj_en INJ_EN 0 {inj_en * vdd:g}"]
-    return "\n".join(lines) + "\n"
+    return decks.held_codes(band, fine, vdd, inj_en=inj_en)
 
 
 def window_deck(setup, band, fine, stop, edges=None, saved=WAVES, name="window", shunt=False):
-    vdd = setup.vdd
-    clear_on, clear_off = LOSS_CLR_PULSE
     # edges past the stop, because the reference's last edge is drawn only with one after it
     if edges is None:
-        edges = loop.reference_edges(stop + 2 / loop.F_REF, phase_error=0.0, phase_step=0.0, frequency_step=0.0)
-    return loop.deck_common(setup, edges, shunt) + f"""
-* codes held, injection on, waiting mode set by a LOSS_CLR pulse
-{held_codes(band, fine, vdd, 1)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {stop:g} 0 {loop.MAX_STEP:g}
-wrdata {name}.txt {' '.join(saved)}
-.endc
-.end
-"""
+        edges = decks.reference_grid(stop + 2 / decks.F_REF)
+    return decks.held_deck(setup, band, fine, stop, edges, saved, name, shunt)
 
 
 def level_deck(setup, band, fine, first_high=False):
     """Injection off, REF_IN held at one level and then at the other, through the same kit buffer."""
     vdd = setup.vdd
     stop = LEVEL_FIRST + LEVEL_SECOND
-    deck = loop.deck_common(setup, loop.reference_edges(stop))
+    deck = decks.deck_common(setup, decks.reference_grid(stop))
     first, second = (vdd, 0) if first_high else (0, vdd)
     held = (f"vref ref_source 0 pwl(0 {first:g} {LEVEL_FIRST:g} {first:g} "
-            f"{LEVEL_FIRST + loop.REF_EDGE:g} {second:g})")
+            f"{LEVEL_FIRST + decks.REF_EDGE:g} {second:g})")
     deck = "\n".join(held if line.startswith("vref ref_source") else line for line in deck.splitlines()) + "\n"
     return deck + f"""
 {held_codes(band, fine, vdd, 0)}vloss_clr LOSS_CLR 0 0
@@ -191,7 +172,7 @@ def level_deck(setup, band, fine, first_high=False):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:g} 0 {loop.MAX_STEP:g}
+tran 5p {stop:g} 0 {decks.MAX_STEP:g}
 wrdata level.txt v(xge.p1)
 .endc
 .end
@@ -210,7 +191,7 @@ def mean_period(t, p1, vdd, start, stop):
 def reference_level(setup, band, fine, report, first_high=False):
     folder = setup.folder / "level"
     folder.mkdir(exist_ok=True)
-    loop.ngspice(level_deck(setup._replace(folder=folder), band, fine, first_high), folder, "level")
+    decks.ngspice(level_deck(setup._replace(folder=folder), band, fine, first_high), folder, "level")
     w = waves.read_wrdata(folder / "level.txt", ["v(xge.p1)"])
     first = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_FIRST - LEVEL_SPAN, LEVEL_FIRST)
     second = mean_period(w["time"], w["v(xge.p1)"], setup.vdd, LEVEL_FIRST + LEVEL_SETTLE,
@@ -227,13 +208,13 @@ def run_code(setup, band, fine, stop, reread=False):
     folder = setup.folder / f"fine{fine}"
     folder.mkdir(exist_ok=True)
     if not reread:
-        loop.ngspice(window_deck(setup._replace(folder=folder), band, fine, stop), folder, "window")
+        decks.ngspice(window_deck(setup._replace(folder=folder), band, fine, stop), folder, "window")
     return code_result(waves.read_wrdata(folder / "window.txt", WAVES), setup.vdd, fine)
 
 
 def code_result(w, vdd, fine):
     t = w["time"]
-    corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, loop.N, 1 / loop.F_REF).ps
+    corrections = measure.corrections(t, w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], vdd, decks.N, 1 / decks.F_REF).ps
     early = early_at_openings(t, w["v(early)"], w["v(xge.sel)"], vdd)
 
     # Skews over the last SPUR_SPAN only: the first cycles after the operating point and the
@@ -257,11 +238,13 @@ def code_result(w, vdd, fine):
     last = min(LAST_CYCLES, corrections.size, early.size)
     if last < LAST_CYCLES:
         raise RuntimeError(f"only {last} reference cycles at fine {fine}, {LAST_CYCLES} needed")
+    if not np.all(np.isfinite(corrections[-last:])):
+        raise RuntimeError(f"a window did not open in the last {last} reference cycles at fine {fine}")
     return CodeResult(
         fine=fine,
         early=[int(value) for value in early[-last:]],
         correction_ps=float(np.mean(corrections[-last:])),
-        spur_dbc=measure.spur_dbc(t, w["v(clk_out)"], f0=loop.F_TARGET, fref=loop.F_REF, span=SPUR_SPAN),
+        spur_dbc=measure.spur_dbc(t, w["v(clk_out)"], f0=decks.F_TARGET, fref=decks.F_REF, span=SPUR_SPAN),
         injected_fall_ps=float(np.mean(fall[-last:]) - fall_free),
         window_skew_ps=float(np.mean(rise[-last:]) - rise_free),
         least_input_ps=float(skews[closest]),
@@ -315,7 +298,7 @@ def main(argv=None):
         print(f"# {line}", flush=True)
 
     if args.band is None or args.fine is None:
-        band, fine, _ = blocks.find_codes(setup, loop.F_TARGET, report)
+        band, fine, _ = blocks.find_codes(setup, decks.F_TARGET, report)
     else:
         band, fine = args.band, args.fine
     report(f"corner {corner}, band {band}, free-running 1.0 GHz fine code {fine}")
@@ -347,7 +330,7 @@ def main(argv=None):
     print(f"flip = {flip[0]}..{flip[1]}" if flip else "flip = none")
     ok = flips_near_least_spur(results)
     print(f"flips_near_least_spur = {int(ok)}")
-    print(f"cpu_s = {time.process_time() - started + loop.child_cpu():.1f}")
+    print(f"cpu_s = {time.process_time() - started + decks.child_cpu():.1f}")
     return 0 if ok else 1
 
 

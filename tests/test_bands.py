@@ -148,17 +148,6 @@ def test_interpolation_beyond_its_knots_follows_the_end_segments():
     assert table[0] == pytest.approx(known[5] * (currents[0] / currents[5]) ** slope, rel=1e-9)
 
 
-def test_read_currents_of_every_code_and_a_missing_one():
-    log = "\n".join(f"i(vdac{code}) = {-(50 + code) * 1e-6:e}" for code in range(64))
-    currents = bands.read_currents(log)
-    assert currents[0] == pytest.approx(50e-6)
-    assert currents[63] == pytest.approx(113e-6)
-    with pytest.raises(RuntimeError):
-        bands.read_currents(log.replace("i(vdac17) =", "i(vdac17) :"))
-    with pytest.raises(RuntimeError):
-        bands.read_currents(log.replace(f"i(vdac5) = {-55e-6:e}", f"i(vdac5) = {55e-6:e}"))
-
-
 def test_tables_from_a_bench_log_and_a_log_without_currents():
     currents = " ".join(f"{50 + code:.2f}" for code in range(64))
     log = (f"# DAC supply current, uA: {currents}\n"
@@ -210,7 +199,7 @@ def test_range_error_runs_again_from_each_start_in_turn(tmp_path):
     period, = bench.periods("held", 9, [56], 1e9, 1.5, 125, 1.89)
     assert period == pytest.approx(1e-9, rel=1e-3)
     assert [option_line(deck) for deck in bench.decks] == [
-        ".option method=trap klu rshunt=1e9 noopiter", ".option method=trap klu rshunt=1e9", ".option method=trap klu rshunt=1e9 noopiter gminsteps=0"]
+        ".option method=trap klu noopiter", ".option method=trap klu", ".option method=trap klu noopiter gminsteps=0"]
 
 
 def test_range_error_from_every_start_fails(tmp_path):
@@ -243,6 +232,9 @@ class LawBench:
     def currents(self):
         return self.values
 
+    def seed_guesses(self, currents):
+        return 1.25 * np.array([self.frequency(band, 64) for band in range(64)])
+
     def frequency(self, band, code):
         return self.scale * self.values[band] ** 0.6 * (1 - 0.1 * code / 127)
 
@@ -251,6 +243,9 @@ class LawBench:
 
     def periods(self, name, band, codes, frequency, spread=None, temp=None, vdd=None):
         return [1 / self.frequency(band, code[0] if isinstance(code, tuple) else code) for code in codes]
+
+    def drift_periods(self, name, band, fine, frequency, spread, points):
+        return [1 / self.frequency(band, fine) for _ in points]
 
 
 def test_measure_gives_every_figure_where_a_band_holds_1_ghz():
@@ -267,3 +262,93 @@ def test_measure_shows_a_gap_at_1_ghz_in_the_overlap():
     assert figures["overlap_pct"] < 0 and figures["overlap_band"] == 31
     assert "held_drift_pct" not in figures and "band_code" not in figures
     assert figures["fmin_ghz"] == pytest.approx(1e9 / 10.3 * 8 ** 0.6 * 0.9 / 1e9)
+
+
+DRIFT_POINTS = [(temp, vdd) for vdd in bands.DRIFT_SUPPLIES for temp in bands.DRIFT_TEMPS]
+
+
+def test_drift_deck_writes_every_level_as_the_supply_parameter(tmp_path):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    deck = bands.drift_deck(setup, "held", 41, 63, 1e9, bands.DRIFT_SPREAD, DRIFT_POINTS)
+    assert ".temp -40\n.param vdd=1.71\n" in deck
+    assert ".ic v(p1)={vdd/2} v(p2)={vdd/2} v(p3)={vdd/2}" in deck
+    assert "vdda vdda 0 {vdd}" in deck and "vb5_in b5_in 0 {vdd}" in deck and "vb4_in b4_in 0 0" in deck
+    assert "1.71 " not in deck.split(".param vdd=1.71")[1].split(".control")[0]
+    control = deck.split(".control")[1].splitlines()
+    runs = [line for line in control if line.startswith(("tran", "wrdata", "option", "alterparam", "reset"))]
+    tran = runs[0]
+    assert runs == [tran, "wrdata held_0.txt v(p1)", "option temp=125", tran, "wrdata held_1.txt v(p1)",
+                    "alterparam vdd=1.89", "reset", "option temp=-40", tran, "wrdata held_2.txt v(p1)",
+                    "option temp=125", tran, "wrdata held_3.txt v(p1)"]
+    # the same schedule and step as a run of each point alone
+    alone = bands.ring_deck(setup, "held", 41, [63], 1e9, bands.DRIFT_SPREAD, 125, 1.89)
+    assert tran in alone
+    # node shunts as in a run alone, none on the bias or DAC
+    shunts = [line for line in deck.splitlines() if line.startswith("rshunt")]
+    assert shunts == [line for line in alone.splitlines() if line.startswith("rshunt")]
+    assert "rshunt=" not in deck and not any(" vsn " in line or "xbias." in line for line in shunts)
+
+
+class DriftBench(bands.Bench):
+    """Bench whose one drift run gives each point's ring at frequencies[i]; periods() is recorded."""
+
+    def __init__(self, setup, frequencies):
+        super().__init__(setup, report=lambda line: None)
+        self.frequencies = frequencies
+        self.alone = []
+
+    def ngspice(self, name, text):
+        assert text.count("tran 5p") == len(self.frequencies)
+        segments = bands.schedule([63], bands.DRIFT_SPREAD / 1e9)
+        for index, ((temp, vdd), hz) in enumerate(zip(DRIFT_POINTS, self.frequencies)):
+            t = np.arange(0, segments[-1].stop, 1 / hz / 200)
+            wave = vdd / 2 + vdd / 2 * np.sin(2 * np.pi * hz * t)
+            np.savetxt(self.setup.folder / f"{name}_{index}.txt", np.column_stack([t, wave]), header="time v(p1)",
+                       comments="")
+        return ""
+
+    def periods(self, name, band, codes, frequency, spread=None, temp=None, vdd=None):
+        self.alone.append((temp, vdd))
+        return [1 / 1.25e9]
+
+
+def test_drift_periods_of_each_point_in_their_order(tmp_path):
+    from grove_edge import blocks
+
+    frequencies = [1.02e9, 0.97e9, 1.21e9, 1.11e9]
+    bench = DriftBench(blocks.setup(tmp_path), frequencies)
+    found = bench.drift_periods("held", 41, 63, 1e9, bands.DRIFT_SPREAD, DRIFT_POINTS)
+    assert [1 / period for period in found] == pytest.approx(frequencies, rel=1e-4)
+    assert bench.alone == []
+
+
+def test_drift_point_outside_the_spread_runs_alone(tmp_path):
+    from grove_edge import blocks
+
+    bench = DriftBench(blocks.setup(tmp_path), [1.02e9, 0.97e9, 1.6e9, 1.11e9])
+    found = bench.drift_periods("held", 41, 63, 1e9, bands.DRIFT_SPREAD, DRIFT_POINTS)
+    assert bench.alone == [DRIFT_POINTS[2]]
+    assert 1 / found[2] == pytest.approx(1.25e9)
+    assert 1 / found[3] == pytest.approx(1.11e9, rel=1e-4)
+
+
+def test_top_band_starts_from_the_seed_law():
+    calls = []
+    bench = LawBench(8.0 + np.arange(64), 1e9 / 30 ** 0.6 / 0.95)
+    band_ends = bench.band_ends
+    bench.band_ends = lambda band, frequency, spread=None: (calls.append((band, frequency)), band_ends(band, frequency))[1]
+    bands.measure(bench)
+    assert calls[0] == (63, pytest.approx(1.25 * bench.frequency(63, 64)))
+
+
+def test_seed_guesses_at_the_header_temperature(tmp_path):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    currents = blocks.SEED_AMPS_PER_KELVIN * (27 + 273.15) * np.ones(64)
+    (tmp_path / "hot.spice").write_text(".temp 125\n")
+    assert bands.Bench(setup._replace(header=tmp_path / "hot.spice")).seed_guesses(currents)[63] < 1e9
+    (tmp_path / "typical.spice").write_text(".temp 27\n")
+    assert bands.Bench(setup._replace(header=tmp_path / "typical.spice")).seed_guesses(currents)[63] == pytest.approx(1e9)

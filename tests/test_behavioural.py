@@ -37,3 +37,18 @@ def test_free_frequency_between_times():
         behavioural.free_frequency(t, p1, 1.8, 60e-9, 65e-9)
     with pytest.raises(ValueError):
         behavioural.free_frequency(t, np.zeros_like(t), 1.8, 0, 300e-9)
+
+
+def test_free_frequency_fails_on_a_ring_that_crept():
+    import numpy as np
+    t = np.arange(0, 300e-9, 5e-12)
+    # 1.0 GHz at 60 ns rising to 1.03 GHz at 300 ns
+    frequency = 1e9 * (1 + 0.03 * np.clip((t - 60e-9) / 240e-9, 0, 1))
+    phase = 2 * np.pi * np.cumsum(frequency) * 5e-12
+    crept = 0.9 + 0.9 * np.sin(phase)
+    with pytest.raises(ValueError, match="crept"):
+        behavioural.free_frequency(t, crept, 1.8, 60e-9, 300e-9)
+    # a ring that crept only before the span is settled in it
+    settling = 1e9 * (1 + 0.03 * np.clip((t - 20e-9) / 40e-9, 0, 1))
+    settled = 0.9 + 0.9 * np.sin(2 * np.pi * np.cumsum(settling) * 5e-12)
+    assert behavioural.free_frequency(t, settled, 1.8, 60e-9, 300e-9) == pytest.approx(1.03e9, rel=1e-5)

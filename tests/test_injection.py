@@ -301,3 +301,25 @@ def test_measure_fails_where_the_second_sweep_loses_windows_too(monkeypatch):
     monkeypatch.setattr(injection, "run", losing)
     with pytest.raises(RuntimeError, match="inject_1_again"):
         injection.measure(None, 13, 109, 1.0 * NS, print)
+
+
+def test_flip_bracket_is_the_gap_between_its_two_sides():
+    assert injection.Flip(3.5, 1, 2.0, 5.0).bracket_ps == pytest.approx(3.0)
+    assert injection.find_flip([48, -48, 24, -24, -12.0, -10.0], [0, 1, 0, 1, 1, 0]).bracket_ps == pytest.approx(2.0)
+
+
+def test_measure_fails_where_the_flip_stays_wide(monkeypatch):
+    # one deck after the coarse sweep, aimed nowhere near the flip, leaves it bracketed to 40 ps
+    fake_decks(monkeypatch, 4.0, 1)
+    monkeypatch.setattr(injection, "MAX_DECKS", 2)
+    monkeypatch.setattr(injection, "fine_targets", lambda flip: [-45.0, -30.0, 30.0, 45.0])
+    with pytest.raises(ValueError, match="bracketed only to"):
+        injection.measure(None, 13, 109, 1.0 * NS, print)
+
+
+def test_measure_fails_after_the_coarse_sweep_alone(monkeypatch):
+    # the fake ring meets the coarse errors from about -73 to -15 ps, 20 ps or more apart
+    fake_decks(monkeypatch, -30.0, 1)
+    monkeypatch.setattr(injection, "MAX_DECKS", 1)
+    with pytest.raises(ValueError, match="bracketed only to"):
+        injection.measure(None, 13, 109, 1.0 * NS, print)

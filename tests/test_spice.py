@@ -67,3 +67,30 @@ def test_failed_measure_only_where_allowed(tmp_path):
     with pytest.raises(RuntimeError):
         spice.run(deck, tmp_path / "strict")
     assert "out of interval" in spice.run(deck, tmp_path / "lenient", may_fail=["period"])
+
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def test_transient_fallback_is_told_from_stepping():
+    assert spice.op_fell_back((CASES / "op_fallback.log").read_text())
+    assert not spice.op_fell_back((CASES / "op_stepped.log").read_text())
+
+
+def test_a_run_that_falls_back_fails_where_stepping_is_asked(tmp_path, monkeypatch):
+    deck = tmp_path / "good.sp"
+    deck.write_text(GOOD)
+    assert "i(v1)" in spice.run(deck, tmp_path / "plain", stepped_op=True)
+
+    # the same deck, its log then carrying ngspice's note of the fallback
+    real = spice.subprocess.run
+
+    def with_fallback(*args, **kwargs):
+        result = real(*args, **kwargs)
+        kwargs["stdout"].write(spice.FALLBACK + "\n")
+        return result
+
+    monkeypatch.setattr(spice.subprocess, "run", with_fallback)
+    assert spice.FALLBACK in spice.run(deck, tmp_path / "lenient")
+    with pytest.raises(RuntimeError, match="transient op"):
+        spice.run(deck, tmp_path / "strict", stepped_op=True)

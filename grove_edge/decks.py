@@ -1,0 +1,195 @@
+"""Decks of the whole analog cell with its logic inputs held or stepped, and the hand-over in them."""
+import os
+
+import numpy as np
+
+from grove_edge import blocks, measure, spice
+from grove_edge.waves import crossings
+
+ROOT = spice.ROOT
+RTL = ["rtl/grove_edge_logic.sv", "rtl/sequencer.sv", "rtl/track_filter.sv", "rtl/lock_monitor.sv",
+       "rtl/register_port.sv", "rtl/div_monitor.sv"]
+
+N = 10
+F_REF = 100e6
+F_TARGET = N * F_REF
+REF_START = 5e-9
+REF_EDGE = 100e-12
+MAX_STEP = 20e-12
+LOSS_CLR_PULSE = (1e-9, 3e-9)
+# an ordinary window is open for about half a ring period, a waiting one for nanoseconds
+WAITING = 1.5e-9
+# Stepped codes change this long after the falling reference edge, about where the logic's
+# outputs land after the CLK50 edge that the same reference edge makes.
+CODE_DELAY = 0.5e-9
+CODE_EDGE = 50e-12
+
+# no run of a bench may time out before the bench's own minutes in the signoff configuration
+RUN_TIMEOUT = 3 * 3600
+
+# With the codes held at band 20, fine 108 (ss_hot) gmin and source stepping failed on the
+# window's node tob, and the transient operating point crawled for over 15 minutes (and for 39
+# at band 21, fine 51). A 1 GOhm shunt on every node lets it converge. It can leave the window
+# latch open at the start, which parks the ring until the first edge, so cycles are counted from
+# the hand-over on.
+SHUNT = " rshunt=1e9"
+
+
+def reference_grid(stop, start=REF_START, period=1 / F_REF):
+    """Evenly spaced rising reference edges from start up to stop."""
+    return start + period * np.arange(int(np.floor((stop - start) / period + 1e-9)) + 1)
+
+
+def reference_pwl(vdd, edges):
+    """Reference with 100 ps edges, high for half of each period."""
+    points = [(0.0, 0.0)]
+    for rise, next_rise in zip(edges[:-1], edges[1:]):
+        fall = rise + (next_rise - rise) / 2
+        points += [(rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)]
+    return " ".join(f"{t:.10e} {v:g}" for t, v in points)
+
+
+def reference_falls(edges):
+    """Falling reference edges as reference_pwl draws them, one after each rise but the last."""
+    edges = np.asarray(edges, dtype=float)
+    return edges[:-1] + np.diff(edges) / 2
+
+
+def deck_common(setup, edges, shunt=False):
+    vdd = setup.vdd
+    return f"""grove-edge loop bench
+.include {setup.header}
+.include {setup.cells}
+.include {ROOT / 'circuits' / 'grove_edge.sp'}
+.include {setup.kit}
+.param vdd={vdd}
+* noopiter: at ss_hot the first plain Newton step of the operating point overflowed the kit's
+* xhigh_po resistor model (an error line, though gmin stepping then converged)
+.option method=trap klu noopiter{SHUNT if shunt else ""}
+
+* supplies: analog blocks, and the kit cells of the logic interface
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* reference from a kit buffer
+vref ref_source 0 pwl({reference_pwl(vdd, edges)})
+xref ref_source 0 0 vddd vddd REF_IN sky130_fd_sc_hd__buf_4
+cw_ref REF_IN 0 20f
+
+xge vdda vddd 0 REF_IN CLK_OUT B5 B4 B3 B2 B1 B0 F6 F5 F4 F3 F2 F1 F0 NSEL1 NSEL0
++ INJ_EN LOSS_CLR BIAS_EN EARLY DIV CLK50 REF_LOST grove_edge
+
+{blocks.serializer_load('CLK_OUT')}"""
+
+
+def stepped_sources(prefix, steps, width, vdd, edge=CODE_EDGE):
+    """Sources on the top cell's code inputs (its own kit buffers follow) taking each (time, code) in turn."""
+    if not steps or steps[0][0] != 0:
+        raise ValueError("stepped codes must start at time 0")
+    if any(later <= earlier for (earlier, _), (later, _) in zip(steps[:-1], steps[1:])):
+        raise ValueError("stepped codes must come at rising times")
+    lines = []
+    for bit in reversed(range(width)):
+        level = blocks.bits(int(steps[0][1]), width)[width - 1 - bit]
+        points = [f"0 {level * vdd:g}"]
+        for at, code in steps[1:]:
+            value = blocks.bits(int(code), width)[width - 1 - bit]
+            if value != level:
+                points.append(f"{at:.10e} {level * vdd:g} {at + edge:.10e} {value * vdd:g}")
+            level = value
+        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines) + "\n"
+
+
+def code_steps(edges, codes, delay=CODE_DELAY):
+    """(time, code) for a fine code that changes once a reference cycle, as the logic drives it.
+
+    codes[j] holds from the falling reference edge before rising edge j, so the first code holds
+    from the start; the model's fine code of a cycle is the one sampled at that falling edge.
+    """
+    codes = [int(code) for code in codes]
+    if len(codes) > len(edges):
+        raise ValueError(f"{len(codes)} codes for {len(edges)} reference edges")
+    falls = reference_falls(edges)
+    return [(0.0, codes[0])] + [(falls[index - 1] + delay, code) for index, code in enumerate(codes) if index > 0]
+
+
+def held_codes(band, fine, vdd, n=N, inj_en=1, fine_steps=None):
+    """Band, fine code, divide ratio, bias and injection enable held where the logic would drive them.
+
+    With fine_steps, a list of (time, code), the fine code follows it instead.
+    """
+    lines = [f"v{name} {name} 0 {level * vdd:g}"
+             for prefix, value, width in (("B", band, blocks.BAND_BITS), ("F", fine, blocks.FINE_BITS),
+                                          ("NSEL", n - 8, 2))
+             if not (prefix == "F" and fine_steps is not None)
+             for name, level in zip((f"{prefix}{bit}" for bit in reversed(range(width))), blocks.bits(value, width))]
+    lines += [f"vbias_en BIAS_EN 0 {vdd}", f"vinj_en INJ_EN 0 {inj_en * vdd:g}"]
+    text = "\n".join(lines) + "\n"
+    if fine_steps is not None:
+        text += stepped_sources("F", fine_steps, blocks.FINE_BITS, vdd)
+    return text
+
+
+def held_deck(setup, band, fine, stop, edges, saved, name, shunt=False, fine_steps=None):
+    """Whole analog deck, codes held (or the fine code stepped), injection on, waiting mode set by a LOSS_CLR pulse."""
+    vdd = setup.vdd
+    clear_on, clear_off = LOSS_CLR_PULSE
+    return deck_common(setup, edges, shunt) + f"""
+* codes held, injection on, waiting mode set by a LOSS_CLR pulse
+{held_codes(band, fine, vdd, fine_steps=fine_steps)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:g} 0 {MAX_STEP:g}
+wrdata {name}.txt {' '.join(saved)}
+.endc
+.end
+"""
+
+
+def ngspice(deck_text, folder, name, may_fail=()):
+    """Run one deck; an operating point that fell back to ngspice's transient op fails it."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    return spice.run(deck, folder, timeout=RUN_TIMEOUT, may_fail=may_fail, stepped_op=True)
+
+
+def handover_onwards(t, inj, sel, vdd, least_wait=WAITING):
+    """INJ rises in windows from the hand-over on.
+
+    The hand-over is the last window that held the ring for least_wait or longer. The window
+    latch can also start open from the operating point, which parks the ring until the first
+    reference edge, so more than one such window can come before the ordinary ones.
+    """
+    spans = measure.windows(t, sel, vdd)
+    rises = crossings(t, inj, vdd / 2, "rise")
+    chosen, handover = [], None
+    for start, stop in spans:
+        inside = rises[(rises >= start) & (rises <= stop)]
+        if inside.size == 0:
+            continue
+        if stop - start >= least_wait:
+            chosen, handover = [], start
+        chosen.append(inside[0])
+    if handover is None:
+        raise ValueError("no waiting window, so no hand-over")
+    return np.array(chosen)
+
+
+def logic_level(t, v, at, vdd, name):
+    """0 or 1 of a logic output at time at; a level between 20 and 80 % of the supply raises."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= at <= t[-1]:
+        raise ValueError(f"{name} read at {at * 1e9:.3f} ns, outside the run")
+    level = float(np.interp(at, t, np.asarray(v, dtype=float)))
+    if vdd * 0.2 < level < vdd * 0.8:
+        raise ValueError(f"{name} at {level:.2f} V at {at * 1e9:.3f} ns, neither low nor high")
+    return int(level > vdd / 2)
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
