@@ -461,8 +461,17 @@ def measure(bench):
         hi[band], lo[band] = bench.band_ends(band, math.sqrt(predicted[0] * predicted[1]), GOOD_SPREAD)
         errors += [100 * (predicted[0] / hi[band] - 1), 100 * (predicted[1] / lo[band] - 1)]
 
-    # 1.0 GHz band: fine steps, then the predicted 1.0 GHz code with the reference held low and high
+    # A gap between measured neighbours decides band_overlap, so the runs at the 1.0 GHz band,
+    # which only the other figures need, are left out.
     f_hi, f_lo = table()
+    gap, pair = least_overlap(f_hi, f_lo)
+    if gap < 0 and pair in hi and pair + 1 in hi:
+        report(f"bands {pair} and {pair + 1} leave a gap, so the fine steps, the held code and its drift are not measured")
+        check_interpolation(figures, errors)
+        band_figures(figures, hi, lo, f_hi, f_lo)
+        return figures, (f_hi, f_lo, hi, lo)
+
+    # 1.0 GHz band: fine steps, then the predicted 1.0 GHz code with the reference held low and high
     try:
         band, held = code_for(f_hi, f_lo, F_TARGET)
     except RuntimeError as error:

@@ -264,6 +264,29 @@ def test_measure_shows_a_gap_at_1_ghz_in_the_overlap():
     assert figures["fmin_ghz"] == pytest.approx(1e9 / 10.3 * 8 ** 0.6 * 0.9 / 1e9)
 
 
+class CountingBench(LawBench):
+    def periods(self, *args, **kwargs):
+        self.runs += 1
+        return super().periods(*args, **kwargs)
+
+    def drift_periods(self, *args, **kwargs):
+        self.runs += 1
+        return super().drift_periods(*args, **kwargs)
+
+
+def test_measure_stops_at_a_gap_between_measured_bands():
+    # the top bit at double weight, with 1.0 GHz inside band 20, far from the gap at 31 and 32
+    currents = 8.0 + np.arange(64) + 32.0 * (np.arange(64) >= 32)
+    bench = CountingBench(currents, 1e9 / 28 ** 0.6 / 0.95)
+    figures, _ = bands.measure(bench)
+    assert figures["overlap_pct"] < 0 and figures["overlap_band"] == 31
+    assert bench.runs == 0 and "held_drift_pct" not in figures
+    # the same law without the fault goes on to every figure
+    bench = CountingBench(8.0 + np.arange(64), 1e9 / 28 ** 0.6 / 0.95)
+    figures, _ = bands.measure(bench)
+    assert figures["overlap_pct"] > 10 and bench.runs == 2 and "held_drift_pct" in figures
+
+
 DRIFT_POINTS = [(temp, vdd) for vdd in bands.DRIFT_SUPPLIES for temp in bands.DRIFT_TEMPS]
 
 
