@@ -71,11 +71,14 @@ which the specification allows it (doc/failures.md, "Loop bench in two runs"). A
 it finds the band and fine code for 1.0 GHz from short runs of the ring core, measures the
 injection strength and the sampler's flip on short decks of the top cell, and then runs:
 
-- the held run: the whole analog deck on transistors with the codes held where the sampler
-  flips, started through a waiting window, 20 reference cycles in lock and then a 100 ps phase
-  step. It gives spur_dbc, power_mw, min_pulse_pct, residual_ps and step_agreement_pct, and
-  shows that every reference cycle holds exactly N ring cycles and that the step's correction
-  and EARLY have the right sign;
+- the held run: the whole analog deck on transistors, started through a waiting window, with the
+  fine code stepped through the sequence that the model holds in lock at that corner, ten reference
+  cycles in lock and then a 100 ps phase step with eight cycles after it. It gives spur_dbc,
+  power_mw, min_pulse_pct (over the cycles in lock before the step), residual_ps and
+  step_agreement_pct, prints the step's own cycles apart as step_min_pulse_pct, and shows that
+  every reference cycle holds exactly N ring cycles and that EARLY has the right sign at the step.
+  The sampler's flip, where the held codes come from, must be resolved within 10 ps
+  (flip_bracket_ps) or the bench fails;
 - the settling run: the development deck with a behavioural ring fitted to this corner's
   measurements and the logic in d_cosim, from a preset 8 LSB fast with a 60 ps phase error to
   lock, then a 0.5 % frequency step after lock. It gives lock_us and fstep_agreement_pct.

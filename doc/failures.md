@@ -498,6 +498,52 @@ of 13 hand-overs about 250 s. Its minutes in the signoff configuration are now 4
 s, against 300 s, with the same figures. The deck's two free spans of 100 cycles after the stop are
 the least that shows the settled state. Its minutes are now 45.
 
+**Ring core runs by the transient operating point.** The ring-core decks reached their
+operating point only by ngspice's transient fallback at ss_hot and ff_cold (79 CPU s for a short
+run, against 15 to 26 s by gmin stepping), and every code search started at band 12 (five short
+runs at ss_hot). The decks now shunt every node but the bias's and the DAC's, a run that falls back
+fails, and each search starts at the corner's own band from the DAC's operating point. At ss_hot
+(runs outside CI, extracted ring, paired with the starting code) handover went from 573 to 363 CPU
+s and refloss from 943 to 555 s with every figure unchanged, and the bands bench from 422 to 373 s.
+
+**Node shunt moved the bias.** `.option rshunt=1e9` puts about 1 nA through the PBIAS filter of
+the bias, which raised every DAC current by 1.3 % (ss_hot and tt) and made a shunted ring run 0.4 to
+0.9 % fast. With the shunts kept off the bias and the DAC, the bands bench at ss_hot moved fmin from
+0.4000 to 0.3948 GHz, fmax from 1.1307 to 1.1280 GHz and the overlap from 35.09 to 34.90 %. The
+whole-deck decks still use the option (open, listed in signoff/pending). In the drawn ring's own
+bench the option moved fmax at ss_hot from 1.1261 to 1.1291 GHz, and shunts on the window's nodes
+wrc and tob alone did not let stepping converge, so that deck still falls back (open).
+
+**Duty band stepped in one deck.** One deck a sample that stepped the band through the seed and
+its neighbours needed 20 to 25 ns of settling after each step and took 142 CPU s at tt against 75 s
+for separate short runs, and at ss_hot it stopped ngspice with "Timestep too small" at a band step
+unless the step was cut to 10 ps (runs outside CI). Once the operating points converged by stepping,
+the transient dominated, so the duty bench keeps separate 18 ns runs, now seeded along a straight
+line through the DAC table. Under mismatch each of the table's 64 DAC copies draws its own mismatch
+and the raw table seeded samples 5 to 10 bands off. Nominal and two samples at tt took 212 CPU s
+against 312 s (`signoff sim`), with the duty within 0.06 % of a period of the old figures.
+
+**Duty frequency and duty over different cycles.** The duty run took its frequency over ten
+cycles and its duty over every whole cycle after the settling time, and read 0 with fewer than
+three rises. Frequency, duty and power now come from the same ten cycles, a run that swings but
+gives too few edges fails, and the bench fails when no run comes within 2 % of 1.0 GHz (R41).
+
+**Model bench ran noise before the model.** The planted sampler fault reran the whole model bench,
+ISF and .noise included, at three corners, and did not finish within a fault's 60 minutes on a
+slower machine. The model now runs right after the injection decks, and where it never locks the
+bench prints lock_us = inf with what it measured and stops. With the fault applied to a copy, the
+bench at tt stopped after 300 CPU s, against 710 to 800 s for the whole bench (outside CI).
+
+**Bands bench under the DAC fault.** The planted DAC fault reran the whole bands bench at three
+corners. A gap between measured neighbours decides band_overlap, so the bench now prints the band
+figures and leaves out the fine steps, the held code and its drift.
+
+**Loop bench's whole-deck runs.** The held run now replays the model's locked codes for ten cycles
+in lock and eight after its 100 ps step, 24 reference cycles instead of 34, and the locating run
+averages 4 settled corrections, 10 cycles instead of 14. At tt the bench took 848 CPU s against 879,
+and at ff_cold 888 against 1182 (outside CI). CPU per waveform row varied 16 to 24 ms between runs
+on the shared machine, and the ring core stage still takes about 250 s.
+
 ## Loop bench in two runs
 
 **Whole loop over 30 CPU minutes a corner.** The whole transistor loop at tt took 3012 CPU s on a
@@ -579,6 +625,35 @@ noise, so a mixed span of up to 5 ps now gives the flip at its middle.
 bands benches hit their time-outs at ss_hot or ff_cold, because stepping failed at the window's node
 tob. A 1 GOhm shunt from every node to ground (`rshunt=1e9`, about 2 nA a node) gives such nodes a
 path.
+
+**Held run at one code (R39).** The held run sat at one fine code, so its spur and shortest
+pulse left out the limit cycle, and a flip bracketed to 40 ps was used without notice. It now
+replays the model's locked codes at the corner, and the flip must be resolved within 10 ps
+(flip_bracket_ps 7.85 ps at tt, 7.01 ps at ff_cold, 4.90 ps at ss_hot). The spur moved to -41.74
+dBc at tt and -37.05 dBc at ff_cold, where the codes sat about 1 LSB slow, and to -26.52 dBc at
+ss_hot (loop bench outside CI, extracted ring).
+
+**Lock pulse across the phase step (R50).** lock_pulse was judged across the bench's own 100 ps
+step. It is now judged over the cycles in lock before the step (46.28 % at tt, 49.02 % at ss_hot,
+44.09 % at ff_cold), and the step's cycles are printed apart as step_min_pulse_pct. ff_cold still
+misses 45 % (open).
+
+**Settling fit taken as settled (R41).** The calibration and settling runs covered the same span
+with the stage current scaled to its mean, so a behavioural ring that crept 3 % passed the fit
+check. A creep over 0.05 % between the halves of the span, or a first free run over 2 % off its
+fit, now fails the bench.
+
+**Failed measurements read as a stopped ring (R41).** A short ring-core run with a failed .meas,
+such as a slow band 0 at ss_hot that needs over 20 ns, read as 0 GHz and the band search took it
+for a stopped ring. A ring now reads 0 only when P1 stays at a rail after the release; too few falls
+gets one longer run and then fails.
+
+**Jitter through a full reset (R38).** The model passed the ring's noise through a full reset,
+ran .noise at one point a decade and counted the fine code's dither as device noise. The noise now
+passes the injection at its measured strength, .noise runs at ten points a decade, and the random
+part (an estimate from device noise) and the dither from the noiseless model are printed apart. At
+tt (model bench outside CI, strength 1.205) the random part went from 2.59 to 1.83 ps, the dither
+from 1.91 to 1.06 ps and jitter_ps from 3.22 to 2.12 ps.
 
 ## Layout
 
