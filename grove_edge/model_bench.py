@@ -31,6 +31,7 @@ BAND_POINTS = (0, 12, 31)
 # the sequencer's band search aims 1.3 % fast (BAND_AIM_PPM)
 BAND_AIM = 0.013
 N_LOWEST = 8
+MIN_FALLS = 8
 # largest creep over a free run that is taken without a settling fit
 CREEP = 0.03
 
@@ -90,7 +91,7 @@ def frequency_run(setup, name, points):
     """Settled free-running frequency of each point, in one ngspice run.
 
     points: dicts with band, fine, run (s after the release) and optionally vdd or temp.
-    Returns the frequencies in Hz, 0 where the ring did not run.
+    Returns the frequencies in Hz, 0 where the ring stopped.
     """
     vdd = setup.vdd
     first = points[0]
@@ -112,16 +113,42 @@ def frequency_run(setup, name, points):
 
     result = []
     for index, point in enumerate(points):
-        supply = point.get("vdd", vdd)
-        w = waves.read_wrdata(setup.folder / f"{name}{index}.txt", ["p1"])
-        falls = waves.crossings(w["time"], w["p1"], supply / 2, "fall")
-        falls = falls[falls > blocks.RELEASE]
-        if falls.size < 8:
-            report(f"ring did not run at band {point['band']}, fine {point['fine']} ({name}, {falls.size} falls)")
+        where = f"band {point['band']}, fine {point['fine']} ({name})"
+        falls = free_run_falls(setup.folder / f"{name}{index}.txt", point.get("vdd", vdd),
+                               blocks.RELEASE + point["run"], where)
+        if falls is None:
+            report(f"ring stopped at {where}")
             result.append(0.0)
             continue
-        result.append(1 / free_period(falls, f"band {point['band']}, fine {point['fine']} ({name})"))
+        result.append(1 / free_period(falls, where))
     return result
+
+
+def free_run_falls(path, supply, end, where):
+    """P1's falls after the release in a free run, or None where the ring stopped.
+
+    A ring has stopped when P1 has not crossed mid-supply for a quarter of the run and for
+    twice its longest swing before that. Fewer than MIN_FALLS falls from a ring that still runs
+    are a failed measurement (a run too short for a slow ring), which raises.
+    """
+    w = waves.read_wrdata(path, ["p1"])
+    t, p1 = w["time"], w["p1"]
+    if t[-1] < end * (1 - 1e-6):
+        raise RuntimeError(f"{where}: the record ends at {t[-1]:.4g} s, before the run's end at {end:.4g} s")
+    falls = waves.crossings(t, p1, supply / 2, "fall")
+    falls = falls[falls > blocks.RELEASE]
+    if falls.size >= MIN_FALLS:
+        return falls
+
+    rises = waves.crossings(t, p1, supply / 2, "rise")
+    edges = np.sort(np.concatenate([falls, rises[rises > blocks.RELEASE]]))
+    if edges.size == 0:
+        return None
+    swings = np.diff(np.concatenate([[blocks.RELEASE], edges]))
+    quiet = end - edges[-1]
+    if quiet > max(2 * swings.max(), (end - blocks.RELEASE) / 4):
+        return None
+    raise RuntimeError(f"{where}: the ring still runs but gave {falls.size} falls, {MIN_FALLS} needed")
 
 
 def free_period(falls, where):

@@ -563,3 +563,59 @@ def test_model_runs_fail_without_the_model(monkeypatch):
     monkeypatch.delattr(grove_edge, "model", raising=False)
     with pytest.raises(ImportError):
         model_bench.lock_times(model_bench.model_params(MEASURED), None)
+
+
+def free_run_record(path, frequency, run, stop_after=None, level=0.0, step=20e-12, vdd=1.8):
+    """wrdata file of P1 released at RELEASE, optionally stopping at a level after stop_after s."""
+    release = model_bench.blocks.RELEASE
+    t = np.arange(0, release + run + step / 2, step)
+    p1 = vdd / 2 * (1 + np.cos(2 * np.pi * frequency * (t - release)))
+    p1[t < release] = vdd
+    if stop_after is not None:
+        p1[t > release + stop_after] = level
+    np.savetxt(path, np.column_stack([t, p1]), header="time v(p1)", comments="")
+    return path
+
+
+def test_free_run_falls_of_a_running_ring(tmp_path):
+    path = free_run_record(tmp_path / "run.txt", 0.5e9, 32 * NS)
+    falls = model_bench.free_run_falls(path, 1.8, model_bench.blocks.RELEASE + 32 * NS, "test")
+    assert falls.size == 16
+    assert 1 / model_bench.free_period(falls, "test") == pytest.approx(0.5e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("stop_after, level", [(5 * NS, 0.0), (5 * NS, 1.8), (0.0, 1.8)])
+def test_free_run_falls_of_a_stopped_ring(tmp_path, stop_after, level):
+    path = free_run_record(tmp_path / "stopped.txt", 0.5e9, 32 * NS, stop_after, level)
+    assert model_bench.free_run_falls(path, 1.8, model_bench.blocks.RELEASE + 32 * NS, "test") is None
+
+
+def test_free_run_falls_fail_for_a_slow_ring_or_a_bad_record(tmp_path):
+    end = model_bench.blocks.RELEASE + 14 * NS
+    slow = free_run_record(tmp_path / "slow.txt", 0.4e9, 14 * NS)
+    with pytest.raises(RuntimeError, match="still runs"):
+        model_bench.free_run_falls(slow, 1.8, end, "test")
+    short = free_run_record(tmp_path / "short.txt", 1.0e9, 10 * NS)
+    with pytest.raises(RuntimeError, match="before the run's end"):
+        model_bench.free_run_falls(short, 1.8, end, "test")
+    with pytest.raises(ValueError):
+        model_bench.free_run_falls(CASES / "model_free_run_garbled.txt", 1.8, end, "test")
+
+
+def test_frequency_run_tells_a_stopped_ring_from_a_failed_run(monkeypatch, tmp_path, capsys):
+    setup = types.SimpleNamespace(folder=tmp_path, vdd=1.8, corner="tt")
+    records = {"run0.txt": dict(frequency=1.0e9), "run1.txt": dict(frequency=0.8e9, stop_after=4 * NS)}
+
+    def fake_run(setup, name, text, may_fail=()):
+        for file, shape in records.items():
+            free_run_record(tmp_path / file, run=14 * NS, **shape)
+
+    monkeypatch.setattr(model_bench, "core_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    points = [{"band": 18, "fine": 64, "run": 14 * NS}, {"band": 0, "fine": 64, "run": 14 * NS}]
+    hz = model_bench.frequency_run(setup, "run", points)
+    assert hz[0] == pytest.approx(1.0e9, rel=1e-4) and hz[1] == 0.0
+    assert "ring stopped at band 0" in capsys.readouterr().out
+    records["run1.txt"] = dict(frequency=0.4e9)
+    with pytest.raises(RuntimeError, match="still runs"):
+        model_bench.frequency_run(setup, "run", points)

@@ -107,7 +107,7 @@ machine (ngspice 45 with XSPICE, Icarus Verilog, the signoff command):
 | Command | What it does |
 |---|---|
 | `make loop` | runs the whole transistor loop with the logic at tt and writes doc/plots/lock_tt.png |
-| `make test` | runs the tests of the measurement code and the logic, then `signoff run` on every configuration in signoff/, and prints signoff/pending, the wall time and the CPU time |
+| `make test` | runs the tests of the measurement code and the logic, then `signoff run` on every configuration in signoff/, and prints signoff/pending, each command bench's CPU at each corner, sample and fault (`make bench-cpu`), and the sign-off's wall and CPU time |
 
 `make venv` builds the Python environment (pinned numpy, scipy, matplotlib, pytest and cocotb),
 and `make tables` regenerates the device tables in tables/. Other targets run work outside CI
