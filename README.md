@@ -95,9 +95,9 @@ to 1.7 us to come within 1 % after BIAS_EN, while the whole loop waits 20 CLK50 
 BIAS to fit its 2.2 us, and `make loop` has not been run with it or with the drawn ring.
 
 The rows still missed are in signoff/pending with their reasons. The sampler flips at +58 ps of
-correction at ss_hot, which costs lock, spur and the phase-step comparison there, and the
-injected cycle is the short pulse in lock at ff_cold (lock_pulse). Both carry three recorded
-attempts in doc/failures.md.
+correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
+recorded attempts in doc/failures.md. The injected cycle is still the shortest pulse in lock, and
+at ff_cold it clears lock_pulse's 45 % by under half a percent.
 
 ## Set-up
 

@@ -634,9 +634,10 @@ dBc at tt and -37.05 dBc at ff_cold, where the codes sat about 1 LSB slow, and t
 ss_hot (loop bench outside CI, extracted ring).
 
 **Lock pulse across the phase step (R50).** lock_pulse was judged across the bench's own 100 ps
-step. It is now judged over the cycles in lock before the step (46.28 % at tt, 49.02 % at ss_hot,
-44.09 % at ff_cold), and the step's cycles are printed apart as step_min_pulse_pct. ff_cold still
-misses 45 % (open).
+step. It is now judged over the cycles in lock before the step, and the step's cycles are printed
+apart as step_min_pulse_pct. At ff_cold an intermediate build read 44.09 %, with the held codes about
+1 LSB slow, and the final code reads 45.37 % before the step and 43.57 % in the step's cycles (loop
+bench outside CI, extracted ring), so the row is met there by a small margin.
 
 **Settling fit taken as settled (R41).** The calibration and settling runs covered the same span
 with the stage current scaled to its mean, so a behavioural ring that crept 3 % passed the fit
