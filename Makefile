@@ -93,9 +93,9 @@ test: models rtl extract
 # CPU seconds that each command bench printed at each corner, sample and fault of the last sign-off
 bench-cpu:
 	@echo "bench CPU (cpu_s as each bench printed it), by run folder:"; \
-	find build/signoff -name run.log -path '*/spec/*' | sort | \
+	find build/signoff -path '*/spec/*' \( -name command.log -o -name run.log \) | sort | \
 	  awk '{ line = ""; while ((getline line < $$0) > 0) if (line ~ /^cpu_s = /) { split(line, word, " "); \
-	    path = $$0; sub(/^build\/signoff\//, "", path); sub(/\/run\.log$$/, "", path); \
+	    path = $$0; sub(/^build\/signoff\//, "", path); sub(/\/(command|run)\.log$$/, "", path); \
 	    printf "  %-60s %8.1f s\n", path, word[3]; total += word[3] } close($$0) } \
 	    END { printf "  %-60s %8.1f s (%.1f min)\n", "all command benches", total, total / 60 }'
 

@@ -256,7 +256,9 @@ A row whose run has not been made yet says so.
        a decade or more, and the bench prints the random part (device noise) and the
        deterministic part (dither) apart, each labelled. The row judges their sum.
      - model bench figures jitter_random_ps, jitter_dither_ps and jitter_ps at tt, ss_hot and
-       ff_cold, with tests in tests/test_noise.py. Pending its run.
+       ff_cold, with tests in tests/test_noise.py. In the clean-clone CI run of 63a1fe9: 1.79,
+       1.93 and 2.01 ps random (an estimate from device noise), 1.06, 1.99 and 0.85 ps of dither,
+       2.08, 2.77 and 2.18 ps in all.
    * - R39
      - The loop bench's held run holds one fine code, so its spur and shortest pulse leave out
        the limit cycle. Half of its sign check could not fail, because the bench itself delays
@@ -267,7 +269,8 @@ A row whose run has not been made yet says so.
        resolved to 10 ps or the bench fails, and only EARLY's sign is checked.
      - loop bench's held run following the model's locked fine code sequence, with
        flip_bracket_ps within 10 ps or the bench fails, and its spur_dbc and min_pulse_pct. Tests
-       in tests/test_loop.py and tests/test_injection.py. Pending its run.
+       in tests/test_loop.py and tests/test_injection.py. In the clean-clone CI run of 63a1fe9
+       the flip was bracketed to 7.85, 4.90 and 9.41 ps at tt, ss_hot and ff_cold.
    * - R40
      - The clean-clone CI run took 97 minutes and 389 CPU minutes on a fast machine, against 30
        and 180. The ring core decks reached their operating point by ngspice's transient fallback
@@ -281,7 +284,8 @@ A row whose run has not been made yet says so.
        sample is one band-stepped deck, the model runs before the noise runs, and a bench stops
        once a planted fault has decided its row.
      - CI's printed CPU and wall time, and each bench's cpu_s at each corner, with CI under
-       150 CPU minutes (R49). Pending its run (``ci-cpu-time``, ``bench-cpu-time``).
+       150 CPU minutes (R49). The clean-clone CI run of 63a1fe9 took 189 CPU minutes, so the row
+       stays open (``ci-cpu-time``, ``bench-cpu-time``).
    * - R41
      - Failed measurements became values. A settling fit that failed took a ring that crept 3 %
        as settled, a band run with too few falls read 0 and dropped out of the band fit, a failed
@@ -291,7 +295,7 @@ A row whose run has not been made yet says so.
      - A failed measurement fails the run with a message, and the duty bench fails when its band
        is not within 2 % of 1.0 GHz.
      - unit tests with a failed run of each kind in tests/test_blocks.py, tests/test_bands.py,
-       tests/test_duty.py and tests/test_loop.py. Pending its run.
+       tests/test_duty.py, tests/test_loop.py, tests/test_behavioural.py and tests/test_noise.py.
    * - R49
      - The CI budget of 180 CPU minutes left out the plan's own machine factor. The Benches table
        at three corners with the faults comes to about 165 to 180 CPU minutes, and to 250 to 270
@@ -301,7 +305,8 @@ A row whose run has not been made yet says so.
        crossings, the arming sweep and the sampler's mismatch run are make targets outside CI,
        and their results are recorded.
      - CI's printed CPU and wall time, and each bench's cpu_s at each corner, under 150 CPU
-       minutes in all. Pending its run (``ci-cpu-time``).
+       minutes in all. The clean-clone CI run of 63a1fe9 took 189 CPU minutes and 41 minutes of
+       wall time on eight cores, so the row stays open (``ci-cpu-time``).
    * - R50
      - The loop bench judged lock_pulse from the first injection to the end of the held run,
        across its own 100 ps reference phase step. Read from the clean-clone held runs, the
@@ -314,7 +319,8 @@ A row whose run has not been made yet says so.
      - lock_pulse is judged over the cycles in lock before the phase step, and the step's cycles
        are printed apart as step_min_pulse_pct. The limit stays at 45 %.
      - loop bench figures min_pulse_pct (cycles in lock before the phase step) and
-       step_min_pulse_pct at tt, ss_hot and ff_cold. Pending its run.
+       step_min_pulse_pct at tt, ss_hot and ff_cold: 46.3, 49.0 and 45.4 % before the step and
+       45.0, 48.8 and 43.6 % in its cycles in the clean-clone CI run of 63a1fe9.
    * - C1
      - The band is held after calibration. A beta multiplier's current rises about 1.7 times
        from -40 to 125 C, and a starved ring follows its current, so a die that warms after

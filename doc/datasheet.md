@@ -107,7 +107,7 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   BIAS state waits 2.0 us (100 CLK50 cycles).
 - Temperature: the band is found once at start-up and never steps in lock. The bias current
   falls with temperature to cancel most of the ring's own coefficient, so a held code moves by
-  6.2 to 18.4 % over -40 to 125 C and 1.71 to 1.89 V (bands bench, drawn ring), most of it with
+  6.0 to 18.3 % over -40 to 125 C and 1.71 to 1.89 V (bands bench, drawn ring), most of it with
   the supply. A temperature ramp over the whole range at a fixed supply is followed by the fine
   code in the logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
   fit in half the fine span at any corner (see Open items).
@@ -227,56 +227,62 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-The figures are from the signoff runs of .ci/run on a clean clone of the commit that brought in
-the drawn ring. Every bench simulates the ring's extraction (capacitance only) with the other
-blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison are
-the held run's, on transistors, and the frequency-step comparison is the settling run's, with
-the behavioural ring fitted to the corner. Jitter, lock time and bandwidth come from the model
-bench, whose blocks are measured on the extracted ring, and the jitter is an estimate from device
-noise. The ring bench of the drawn ring's own configuration (`signoff run signoff/ring.toml`)
-gives its top band.
+The figures are from the signoff runs of .ci/run on a clean clone of commit 63a1fe9, the commit
+that cut CI's CPU time. Every bench simulates the ring's extraction (capacitance only) with the
+other blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison
+are the held run's, on transistors, with the fine code stepped through the model's locked
+sequence at that corner, and the frequency-step comparison is the settling run's, with the
+behavioural ring fitted to the corner. Jitter, lock time and bandwidth come from the model bench,
+whose blocks are measured on the extracted ring. The random part of the jitter is an estimate from
+device noise, and the dither is the fine code's deterministic part from the noiseless model. The
+ring bench of the drawn ring's own configuration (`signoff run signoff/ring.toml`) gives its top
+band.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 17, 47 | 42, 60 | 9, 53 |
-| Fine code where the held run sits (sampler's flip) | 57 | 58 | 70 |
+| Fine codes of the held run (model's locked sequence) | 57 to 58 | 59 to 60 | 69 to 70 |
 | Sampler's flip (injection decks), ps of correction | +2.22 | +58.20 | +6.69 |
+| Bracket of the sampler's flip, ps | 7.85 | 4.90 | 9.41 |
 | Injection strength | 1.20 | 0.76 | 1.39 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | +9.3 | +56.7 | +2.7 |
-| Reference spur, dBc | -39.01 | -24.51 | -39.78 |
+| Mean correction in lock, ps | +5.4 | +43.9 | +8.5 |
+| Reference spur, dBc | -40.89 | -26.52 | -37.30 |
 | Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
-| Shortest CLK_OUT pulse in lock, % of period | 45.1 | 49.2 | 42.6 |
-| Phase-step agreement with the model, % of step | 7.8 | 38.7 | 11.1 |
+| Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.3 | 49.0 | 45.4 |
+| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 45.0 | 48.8 | 43.6 |
+| Phase-step agreement with the model, % of step | 10.4 | 37.1 | 10.2 |
 | Frequency-step agreement with the model, % of settling time | 2.63 | 9.87 | 2.63 |
 | Top band of the ring alone (ring bench, fine 0), GHz | 1.456 | 1.126 | 1.933 |
-| Lowest band, GHz | 0.461 | 0.400 | 0.553 |
-| Highest band, GHz | 1.465 | 1.131 | 1.949 |
-| Least band overlap, % | 25.5 | 35.1 | 17.3 |
+| Lowest band, GHz | 0.455 | 0.395 | 0.547 |
+| Highest band, GHz | 1.461 | 1.128 | 1.944 |
+| Least band overlap, % | 25.3 | 34.9 | 16.5 |
 | Fine span at the 1.0 GHz band, % | 10.9 | 11.1 | 11.3 |
 | Fine LSB, % of f | 0.085 | 0.087 | 0.088 |
-| Held-code drift over temperature and supply, % | 8.34 | 18.37 | 6.17 |
-| Period change, reference held high against low, % | 0.072 | 0.007 | 0.104 |
-| Duty cycle into the serializer load, % | 48.96 | 49.61 | 49.45 |
-| Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
+| Held-code drift over temperature and supply, % | 8.29 | 18.31 | 6.04 |
+| Period change, reference held high against low, % | 0.066 | 0.004 | 0.104 |
+| Duty cycle into the serializer load, % | 48.96 | 49.60 | 49.44 |
+| Duty cycle, 20 mismatch samples, % | 47.09 to 50.09 |  |  |
 | Shortest pulse at hand-over (12 phases), % | 48.2 | 48.3 | 48.0 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
 | Shortest pulse around a missing edge, % | 48.5 | 47.5 | 48.7 |
 | Frequency deviation over 1000 cycles without reference, % | 1.33 | 1.73 | 1.18 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 3.22 | 2.26 | 4.09 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.66 | 13.66 | 13.66 |
-| Tracking bandwidth (model), MHz | 0.67 | 0.76 | 0.75 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.93 | 2.01 |
+| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.06 | 1.99 | 0.85 |
+| Jitter, random and dither in power, ps rms | 2.08 | 2.77 | 2.18 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.97 | 13.66 | 13.97 |
+| Tracking bandwidth (model), MHz | 0.66 | 0.75 | 0.75 |
 
 The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
 figures, at no corner. In the clean-clone signoff run all 21 of its cases passed, the
 temperature ramp among them, and no output was unknown after reset. The model bench feeds the
 model with each corner's measured ring and measured injection at the code where the whole deck
 needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit cycle of
-±0.5 LSB. In the same run the sampler and dead-zone faults failed their rows, and the layout
-fault (SEL left off one branch of the gate) failed LVS in the ring's own run. The DAC fault (top
-bit at double weight) put 1.0 GHz into the gap it makes at ss_hot, where the 1.0 GHz band now
-lies in the upper half, and the bands bench stopped there instead of failing band_overlap. The
-bench now gives the band figures in that case (Design failures, "Layout").
+±0.5 LSB. In the same run the dead-zone fault failed the logic bench, the sampler fault left the
+model unlocked (lock_us = inf, and the bench stopped before its noise runs), the DAC fault (top
+bit at double weight) opened a gap between bands 31 and 32 (overlap -50.7, -18.4 and -76.8 % at
+tt, ss_hot and ff_cold, and the bench stopped before its runs at the 1.0 GHz band), and the
+layout fault (SEL left off one branch of the gate) failed LVS in the ring's own run.
 
 ## Plots
 
@@ -314,9 +320,12 @@ The ring's layout is in the Layout section.
   injection strength is measured, which misses the phase-step comparison. The shadow's wire was
   trimmed for tt and ff_cold, where the flip is within 7 ps of zero correction. Three changes to
   the gate were tried on the schematic (Design failures).
-- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 42.6 % at
-  ff_cold against 45 %, after three attempts. It is met at tt and ss_hot on the drawn ring.
-- Held code over temperature and supply (R20). The held code drifts 6.2 to 18.4 % over -40 to
+- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 45.4 % at
+  ff_cold before the phase step, which meets the 45 % row by under half a percent.
+- Node shunt in the whole-deck decks. The loop, model, hand-over and loss-of-reference benches
+  find the whole deck's operating point with a 1 GΩ shunt on every node, which also loads the
+  bias filter and runs that deck 0.4 to 0.9 % fast against the ring core runs.
+- Held code over temperature and supply (R20). The held code drifts 6.0 to 18.3 % over -40 to
   125 °C and 1.71 to 1.89 V on the drawn ring, most of it with the supply, against 4.2 to 5.2 % of
   room in the 7-bit fine code. A temperature ramp at a fixed supply is followed. An eighth fine
   bit was built on the schematic and gave a span of 17 % instead of 24 %, and was not kept.

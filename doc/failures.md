@@ -544,6 +544,13 @@ averages 4 settled corrections, 10 cycles instead of 14. At tt the bench took 84
 and at ff_cold 888 against 1182 (outside CI). CPU per waveform row varied 16 to 24 ms between runs
 on the shared machine, and the ring core stage still takes about 250 s.
 
+**CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes and
+41 minutes of wall time on eight cores, against 389 and 97 before the cuts above. The command
+benches printed 181 minutes of it: loop 2246 s over three corners, model 1871 s, refloss 1777 s,
+handover 1340 s, bands 1060 s, duty 1234 s with its 20 samples, and the sampler and DAC faults 955
+and 433 s. Each remaining part was measured and kept because a shorter run moved its figure (the
+ISF kicks, the 60 ns settled fine run, the low-band runs), so the next cuts are structural.
+
 ## Loop bench in two runs
 
 **Whole loop over 30 CPU minutes a corner.** The whole transistor loop at tt took 3012 CPU s on a
