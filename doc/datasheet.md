@@ -274,7 +274,7 @@ band.
 | Tracking bandwidth (model), MHz | 0.66 | 0.75 | 0.75 |
 
 The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
-figures, at no corner. In the clean-clone signoff run all 21 of its cases passed, the
+figures, at no corner. In the clean-clone CI run of 63a1fe9 all 21 of its cases passed, the
 temperature ramp among them, and no output was unknown after reset. The model bench feeds the
 model with each corner's measured ring and measured injection at the code where the whole deck
 needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit cycle of
@@ -286,7 +286,7 @@ layout fault (SEL left off one branch of the gate) failed LVS in the ring's own 
 
 ## Plots
 
-The tuning curves of the bands bench at tt, on the extracted ring (clean-clone signoff run):
+The tuning curves of the bands bench at tt, on the extracted ring (clean-clone CI run of 63a1fe9):
 
 ![Tuning curves](plots/bands.png)
 
@@ -297,7 +297,7 @@ and the 100 ps phase step at 1.7 us in lock:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
-The settling runs of the loop bench at each corner (clean-clone signoff run, the runs of the
+The settling runs of the loop bench at each corner (clean-clone CI run of 63a1fe9, the runs of the
 results table), with the behavioural ring fitted to that corner's extracted ring (LOCK shaded).
 Each meets the 0.5 % frequency step after lock:
 
@@ -306,7 +306,7 @@ Each meets the 0.5 % frequency step after lock:
 ![Settling run at ff_cold](plots/settling_ff_cold.png)
 
 Phase noise by source at tt, an estimate from device noise (the model bench at tt in the
-clean-clone signoff run, on the extracted ring, which draws it in its run folder):
+clean-clone CI run of 63a1fe9, on the extracted ring, which draws it in its run folder):
 
 ![Phase noise by source](plots/phase_noise.png)
 
