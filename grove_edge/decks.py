@@ -131,14 +131,22 @@ def held_codes(band, fine, vdd, n=N, inj_en=1, fine_steps=None):
     return text
 
 
-def held_deck(setup, band, fine, stop, edges, saved, name, shunt=False, fine_steps=None):
-    """Whole analog deck, codes held (or the fine code stepped), injection on, waiting mode set by a LOSS_CLR pulse."""
-    vdd = setup.vdd
-    clear_on, clear_off = LOSS_CLR_PULSE
-    return deck_common(setup, edges, shunt) + f"""
-* codes held, injection on, waiting mode set by a LOSS_CLR pulse
-{held_codes(band, fine, vdd, fine_steps=fine_steps)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+def held_deck(setup, band, fine, stop, edges, saved, name, shunt=False, fine_steps=None, clear=LOSS_CLR_PULSE,
+              title=None, initial="", n=N):
+    """Whole analog deck, codes held (or the fine code stepped), injection on, waiting mode set by a LOSS_CLR pulse.
 
+    clear is the pulse's (rise, fall), title replaces the deck's title line, initial is put in
+    after the held codes (an .ic line) and n is the divide ratio.
+    """
+    vdd = setup.vdd
+    clear_on, clear_off = clear
+    common = deck_common(setup, edges, shunt)
+    if title is not None:
+        common = f"{title}\n" + common.split("\n", 1)[1]
+    return common + f"""
+* codes held, injection on, waiting mode set by a LOSS_CLR pulse
+{held_codes(band, fine, vdd, n=n, fine_steps=fine_steps)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+{initial}
 .control
 set num_threads=1
 set wr_singlescale

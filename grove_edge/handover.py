@@ -18,13 +18,10 @@ from pathlib import Path
 import numpy as np
 
 from grove_edge import blocks, pulses, spice, waves
+from grove_edge.decks import F_REF, F_TARGET, MAX_STEP, N
 from grove_edge.waves import crossings
 
 ROOT = spice.ROOT
-N = 10
-F_REF = 100e6
-F_TARGET = N * F_REF
-MAX_STEP = 20e-12
 EDGE = 100e-12
 
 # schedule, from each injection that ends a hand-over

@@ -244,29 +244,10 @@ def aimed_edges(targets_ps, edges, cycles, strength):
     return np.array(aimed)
 
 
-def held_codes(band, fine, vdd):
-    return decks.held_codes(band, fine, vdd, n=N)
-
-
 def deck(setup, band, fine, edges, stop, name, shunt=False):
-    vdd = setup.vdd
-    clear_on, clear_off = LOSS_CLR
-    common = decks.deck_common(setup, edges, shunt).split("\n", 1)[1]
-    return f"""grove-edge injection strength and sampler offset: {name}
-{common}
-* codes held, N = {N}, injection on, waiting mode set by a LOSS_CLR pulse
-{held_codes(band, fine, vdd)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
-.ic v(xge.p1)=0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p {stop:g} 0 {MAX_STEP:g}
-wrdata {name}.txt {' '.join(WAVES)}
-.endc
-.end
-"""
+    return decks.held_deck(setup, band, fine, stop, edges, WAVES, name, shunt, clear=LOSS_CLR,
+                           title=f"grove-edge injection strength and sampler offset: {name}",
+                           initial=".ic v(xge.p1)=0\n", n=N)
 
 
 def run(setup, band, fine, edges, count, name, report, shunt=False):
