@@ -100,7 +100,7 @@ recorded attempts in doc/failures.md. The injected cycle is still the shortest p
 at ff_cold it clears lock_pulse's 45 % by under half a percent.
 
 The clean-clone .ci/run of 63a1fe9 took 41 minutes of wall time and 189 CPU minutes on eight
-cores, against the 150 that would let it finish within 120 minutes on a 2-core machine, so
+cores (a later clean-clone run of 0c0f005 gave the same figures in 45 and 200 minutes), against the 150 that would let it finish within 120 minutes on a 2-core machine, so
 ci-cpu-time stays in signoff/pending. `make test` prints each command bench's CPU at each corner,
 sample and fault, and .ci/run prints its own wall and CPU time at the end.
 
