@@ -275,11 +275,12 @@ def node_shunts(netlists, instances):
                    for index, node in enumerate(sorted(shunted - quiet)))
 
 
-def core(setup, band, fine, nsel=2, fine_steps=None, band_steps=None):
+def core(setup, band, fine, nsel=2, fine_steps=None, band_steps=None, running=False):
     """Ring core at held codes with every next stage, injection off; the ring starts at RELEASE.
 
     The bias is on from the operating point, so a run does not wait for its start-up. The ring's
-    enable is held low until RELEASE so that every run starts from the same stopped state.
+    enable is held low until RELEASE so that every run starts from the same stopped state, or
+    with running high from the operating point, which starts the ring from its balanced point.
     fine_steps and band_steps, lists of (time, code), step the fine and band codes instead of
     holding them.
     """
@@ -318,7 +319,7 @@ vddd vddd 0 {vdd}
 vinj_in inj_in 0 pwl(0 0 {RELEASE / 10:g} 0 {RELEASE / 10 + 100e-12:g} {vdd} {RELEASE / 2:g} {vdd} {RELEASE / 2 + 100e-12:g} 0)
 xinj inj_in 0 0 vddd vddd inj sky130_fd_sc_hd__buf_4
 cw_inj inj 0 5f
-ven_in en_in 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd})
+{f"ven_in en_in 0 {vdd}" if running else f"ven_in en_in 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 100e-12:g} {vdd})"}
 xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 
 * ring core
