@@ -28,8 +28,8 @@ FINE_TOP = 127
 BANDS = 64
 
 # free-running run: the ring is released at RELEASE and timed over PERIODS after a settling time.
-# The decoupled starve nodes take about 60 ns to settle once the ring runs, which moves its
-# frequency by about 2 %; band steps are chosen from short runs, the fine code from settled ones.
+# The release kicks the decoupled starve nodes, which then take about 60 ns to settle and move
+# the frequency by about 2 %. Band steps are chosen from short runs, the fine code from settled ones.
 RELEASE = 2e-9
 SETTLE_SHORT = 3e-9
 SETTLE_LONG = 60e-9
@@ -37,8 +37,11 @@ PERIODS = 8
 MAX_STEP = 20e-12
 RUN_TIMEOUT = 3 * 3600  # s, longer than the minutes of every bench that makes these runs
 
-# fine run: after the first code has settled for SETTLE_LONG, each further code is held for
-# CODE_SETTLE before its periods are timed
+# Fine run. The ring runs from the operating point, which spares it the release's kick. Its
+# start still moves the frequency by up to 0.5 %, and after FINE_SETTLE the first code read
+# within 0.01 % of its value after 60 ns at tt, ss_hot and ff_cold (tt needed 46.7 ns). Each
+# further code is held for CODE_SETTLE before its periods are timed.
+FINE_SETTLE = 48e-9
 CODE_SETTLE = 3e-9
 FINE_CODES = (FINE_MID, 0, FINE_TOP)
 
@@ -279,8 +282,9 @@ def core(setup, band, fine, nsel=2, fine_steps=None, band_steps=None, running=Fa
     """Ring core at held codes with every next stage, injection off; the ring starts at RELEASE.
 
     The bias is on from the operating point, so a run does not wait for its start-up. The ring's
-    enable is held low until RELEASE so that every run starts from the same stopped state, or
-    with running high from the operating point, which starts the ring from its balanced point.
+    enable is held low until RELEASE so that every run starts from the same stopped state. With
+    running it is high from the operating point instead, whose ring nodes are held at mid-supply
+    and let go at the start.
     fine_steps and band_steps, lists of (time, code), step the fine and band codes instead of
     holding them.
     """
@@ -331,7 +335,14 @@ xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 {chr(10).join(stages)}
 {serializer_load('clk_out')}
 * node shunts for the operating point
-{node_shunts(cells, core_cells + ring + stages)}"""
+{node_shunts(cells, core_cells + ring + stages)}{ring_start(vdd) if running else ""}"""
+
+
+def ring_start(vdd):
+    """Ring nodes held at mid-supply for the operating point of a running ring, let go at the start."""
+    return ("* The running ring's operating point failed gmin and source stepping at ss_hot (band 42),\n"
+            "* and with its nodes held at mid-supply true gmin stepping converged.\n"
+            f".ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}\n")
 
 
 def sampler_nets():
@@ -543,22 +554,22 @@ def seed_band(setup, f_target, report=print, currents=None):
     return band, guess
 
 
-def fine_run_deck(setup, band, codes, period):
-    """Ring core at one band stepping through fine codes, with v(p1) written out.
+def fine_run_deck(setup, band, codes, period, settle=FINE_SETTLE):
+    """Ring core at one band stepping through fine codes, running from the operating point, with v(p1) written out.
 
-    period is the longest period expected. Returns the deck and the (start, stop) of the span
-    timed at each code.
+    period is the longest period expected, settle the first code's time before its span.
+    Returns the deck and the (start, stop) of the span timed at each code.
     """
     window = (PERIODS + 2) * period
     steps, spans = [], []
     at = 0.0
     for index, code in enumerate(codes):
-        settle = RELEASE + SETTLE_LONG if index == 0 else CODE_SETTLE
+        hold = settle if index == 0 else CODE_SETTLE
         steps.append((at, code))
-        spans.append((at + settle, at + settle + window))
-        at += settle + window
+        spans.append((at + hold, at + hold + window))
+        at += hold + window
     deck = f"""grove-edge ring core at band {band}, fine codes {' '.join(str(code) for code in codes)}
-{core(setup, band, codes[0], fine_steps=steps)}.options klu
+{core(setup, band, codes[0], fine_steps=steps, running=True)}.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,5 +1,7 @@
-"""Decks of the whole analog cell with its logic inputs held or stepped, and the hand-over in them."""
+"""Decks of the whole analog cell with its logic inputs held or stepped, the hand-over in them, and snapshots."""
+import math
 import os
+import re
 
 import numpy as np
 
@@ -132,20 +134,28 @@ def held_codes(band, fine, vdd, n=N, inj_en=1, fine_steps=None):
 
 
 def held_deck(setup, band, fine, stop, edges, saved, name, shunt=False, fine_steps=None, clear=LOSS_CLR_PULSE,
-              title=None, initial="", n=N):
+              title=None, initial="", n=N, snapshot_at=None):
     """Whole analog deck, codes held (or the fine code stepped), injection on, waiting mode set by a LOSS_CLR pulse.
 
-    clear is the pulse's (rise, fall), title replaces the deck's title line, initial is put in
-    after the held codes (an .ic line) and n is the divide ratio.
+    clear is the pulse's (rise, fall), or None to hold LOSS_CLR low, title replaces the deck's
+    title line, initial is put in after the held codes (.ic lines) and n is the divide ratio.
+    With snapshot_at the run also measures every node at that time (read_snapshot).
     """
     vdd = setup.vdd
-    clear_on, clear_off = clear
     common = deck_common(setup, edges, shunt)
     if title is not None:
         common = f"{title}\n" + common.split("\n", 1)[1]
-    return common + f"""
-* codes held, injection on, waiting mode set by a LOSS_CLR pulse
-{held_codes(band, fine, vdd, n=n, fine_steps=fine_steps)}vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} {clear_off + 100e-12:g} 0)
+    if clear is None:
+        loss_clr = "vloss_clr LOSS_CLR 0 0"
+        heading = "* codes held, injection on, LOSS_CLR low"
+    else:
+        clear_on, clear_off = clear
+        loss_clr = (f"vloss_clr LOSS_CLR 0 pwl(0 0 {clear_on:g} 0 {clear_on + 100e-12:g} {vdd} {clear_off:g} {vdd} "
+                    f"{clear_off + 100e-12:g} 0)")
+        heading = "* codes held, injection on, waiting mode set by a LOSS_CLR pulse"
+    text = common + f"""
+{heading}
+{held_codes(band, fine, vdd, n=n, fine_steps=fine_steps)}{loss_clr}
 {initial}
 .control
 set num_threads=1
@@ -156,6 +166,86 @@ wrdata {name}.txt {' '.join(saved)}
 .endc
 .end
 """
+    if snapshot_at is not None:
+        nodes = deck_nodes(text, [setup.cells, ROOT / "circuits" / "grove_edge.sp", setup.kit])
+        text = text.replace("\n.endc\n", "\n" + snapshot_measures(nodes, snapshot_at) + ".endc\n")
+    return text
+
+
+# snapshots of a run
+
+def deck_nodes(deck_text, netlists):
+    """Every node that the deck's element lines reach, insides of the netlists' subcircuits
+    included, named as ngspice flattens them.
+
+    Ground and the nodes of voltage sources are left out, and so are the internal nodes of
+    devices and of the kit's primitive subcircuits, which the operating point sets.
+    """
+    circuits = blocks.subcircuits(*netlists)
+    body = re.sub(r"\n\+", " ", deck_text.lower().split("\n.control", 1)[0])
+    lines = [re.sub(r"\s[$;].*", "", line) for line in body.splitlines()[1:]]
+    found, driven = set(), {"0"}
+
+    def walk(cell, prefix, nets):
+        for line in circuits[cell][1]:
+            connected, child = blocks.element_nodes(line, cell)
+            flat = [nets.get(node, node if node == "0" else prefix + node) for node in connected]
+            found.update(flat)
+            if child in circuits:
+                walk(child, f"{prefix}{line.split()[0]}.", dict(zip(circuits[child][0], flat)))
+
+    for line in lines:
+        if not line.strip() or line[0] in "*.":
+            continue
+        connected, cell = blocks.element_nodes(line, "the deck")
+        (driven if line[0] == "v" else found).update(connected)
+        if cell is not None:
+            if cell not in circuits:
+                raise RuntimeError(f"subcircuit {cell} of the deck is in none of the netlists")
+            walk(cell, f"{line.split()[0]}.", dict(zip(circuits[cell][0], connected)))
+    return sorted(found - driven)
+
+
+def snapshot_measures(nodes, at):
+    """Control lines that measure each node at time at, as snap0, snap1 and so on."""
+    return "".join(f"meas tran snap{index} find v({node}) at={at:.10e}\n" for index, node in enumerate(nodes))
+
+
+def read_snapshot(deck_text, log_text):
+    """{node: volts} from the snapshot measures of a deck and its run's log.
+
+    A deck with no snapshot measures, and a measure that is missing from the log or not a
+    number, raise.
+    """
+    nodes = dict(re.findall(r"^meas tran (snap\d+) find v\((\S+)\) at=", deck_text, re.M))
+    if not nodes:
+        raise ValueError("the deck measures no snapshot")
+    values = dict(re.findall(r"^(snap\d+)\s*=\s*(\S+)", log_text, re.M))
+    missing = [name for name in nodes if name not in values]
+    if missing:
+        raise ValueError(f"{len(missing)} of the {len(nodes)} snapshot measures are not in the log "
+                         f"({', '.join(nodes[name] for name in missing[:3])})")
+    snapshot = {}
+    for name, node in nodes.items():
+        try:
+            volts = float(values[name])
+        except ValueError:
+            raise ValueError(f"snapshot of {node} reads {values[name]!r}, not a number") from None
+        if not math.isfinite(volts):
+            raise ValueError(f"snapshot of {node} reads {values[name]}")
+        snapshot[node] = volts
+    return snapshot
+
+
+def initial_conditions(snapshot):
+    """.ic lines that start a deck from a snapshot.
+
+    ngspice ignores an .ic line on a node that does not exist, without a word, so the snapshot
+    should come from read_snapshot, whose measures fail on such a node.
+    """
+    if not snapshot:
+        raise ValueError("an empty snapshot")
+    return "".join(f".ic v({node})={volts:.7g}\n" for node, volts in snapshot.items())
 
 
 def ngspice(deck_text, folder, name, may_fail=()):

@@ -45,11 +45,15 @@ HOLD = 1e-6
 COMPARED_EDGES = 8
 UPDATE_SETTLE = 3e-9  # the logic's outputs settle within this after CLK50 rises
 
-# held run: handed over through the waiting window, about 50 ns to settle, then the ten cycles
-# in lock before the phase step that the specification asks for, and COMPARED_EDGES after it; it
-# ends once the last window has closed
-HELD_STEP_EDGE = 16
+# The held run starts from a snapshot of the locating run taken SNAPSHOT_LEAD before its reference
+# edge SNAPSHOT_EDGE, so its own first edge comes SNAPSHOT_LEAD after its start. It drops
+# HELD_SETTLE cycles while the ring takes up the model's codes, then has the ten cycles in lock
+# before the phase step and COMPARED_EDGES after it, and ends once the last window has closed.
+SNAPSHOT_LEAD = 2e-9
+HELD_SETTLE = 2
 HELD_LOCKED = 10
+# the cycle that ends at the step's edge carries the step
+HELD_STEP_EDGE = HELD_SETTLE + HELD_LOCKED + 1
 HELD_SPAN = HELD_LOCKED / F_REF
 HELD_TAIL = 1.5e-9
 HELD_WAVES = ["v(xge.p1)", "v(xge.inj)", "v(xge.sel)", "v(clk_out)", "v(early)", "v(ref_lost)", "i(vdda)"]
@@ -64,6 +68,7 @@ MODEL_STEP_CYCLE = 400
 LOCATE_CYCLES = 4
 LOCATE_SETTLE = 6
 LOCATE_SPREAD_PS = 3.0
+SNAPSHOT_EDGE = LOCATE_CYCLES + LOCATE_SETTLE
 FIT_TOLERANCE = 0.002  # the behavioural ring's free run against its fit, about 2 fine LSB
 CALIBRATION_LIMIT = 0.02  # the fitted ring's first free run may be off its fit by this much at most
 CALIBRATION_START = 60e-9  # the behavioural ring's free run is timed from here
@@ -72,6 +77,8 @@ CALIBRATION_STOP = 300e-9  # to here, before the logic enables injection
 # and lock must then hold for the last HOLD again.
 SETTLING_STEP_EDGE = 130
 SETTLING_STOP = 3.8e-6
+# 100 steps a cycle: lock_us and fstep_agreement_pct held to 1e-5 against 5 ps at tt, 20 ps moved the latter
+SETTLING_MAX_STEP = 10e-12
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP,
@@ -376,8 +383,8 @@ def whole_loop(setup, band, fine, measured, preset, stop, plot):
 
 
 def held_figures(w, vdd, edges, step_edge):
-    """Figures of the held run: the count of every cycle from the hand-over on, the last
-    HELD_LOCKED corrections before the phase step in lock, and EARLY at the step.
+    """Figures of the held run: the count of every cycle, the last HELD_LOCKED corrections before
+    the phase step in lock, and EARLY at the step.
 
     Spur and power come from the HELD_SPAN before the step, the frequency from the cycles in lock,
     and the shortest pulse in lock from the injection that starts the first of those cycles to
@@ -385,20 +392,18 @@ def held_figures(w, vdd, edges, step_edge):
     step_min_pulse_pct.
     """
     t = w["time"]
-    if np.any(w["v(ref_lost)"][t > 5e-9] > vdd / 2):
+    if np.any(w["v(ref_lost)"] > vdd / 2):
         raise RuntimeError("REF_LOST rose in the held run")
 
-    # Counted from the hand-over on: the window latch can settle open in the operating point and
-    # park the ring before the waiting window, which the node shunt made it do at tt.
     falls = waves.crossings(t, w["v(xge.p1)"], vdd / 2, "fall")
-    injected = decks.handover_onwards(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
+    injected = measure.injections(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
     corrections = measure.cycle_corrections(falls, injected, N, 1 / F_REF)
     step_time = edges[step_edge]
     at_step = int(np.argmin(np.abs(corrections.time - step_time)))
     if abs(corrections.time[at_step] - step_time) > 2e-9:
         raise RuntimeError(f"no injection within 2 ns of the phase step at {step_time * 1e9:.1f} ns")
     if at_step < HELD_LOCKED:
-        raise RuntimeError(f"{at_step} cycles from the hand-over to the phase step, {HELD_LOCKED} needed")
+        raise RuntimeError(f"{at_step} cycles from the start to the phase step, {HELD_LOCKED} needed")
     locked = corrections.ps[at_step - HELD_LOCKED:at_step]
 
     result = {}
@@ -449,18 +454,21 @@ def whole_cycles_frequency(t, clk, vdd, start, stop):
     return count / (last[0] - first[0])
 
 
-def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True):
+def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True, snapshot_edge=None, snapshot=None):
     """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge.
 
     fine is a code, or a sequence of codes with one for each reference edge from the first,
     each taking over at the falling reference edge before its own rising one. The run ends
-    HELD_TAIL after the rising edge `cycles`.
+    HELD_TAIL after the rising edge `cycles`. With snapshot_edge it measures every node
+    SNAPSHOT_LEAD before that edge. With snapshot, {node: volts}, it starts from those
+    voltages with LOSS_CLR low and its first edge SNAPSHOT_LEAD after its start.
     """
     folder = setup.folder / name
     folder.mkdir(exist_ok=True)
     # edges past the stop, because the reference's last edge is drawn only with one after it
     count = cycles + 3
-    edges = REF_START + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= step_edge)
+    first = REF_START if snapshot is None else SNAPSHOT_LEAD
+    edges = first + np.arange(count) / F_REF + PHASE_STEP * (np.arange(count) >= step_edge)
     stop = edges[cycles] + HELD_TAIL
     steps = None
     if not np.isscalar(fine):
@@ -469,8 +477,10 @@ def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True):
             raise ValueError(f"{len(codes)} fine codes for a held run of {cycles + 1} reference edges")
         steps = decks.code_steps(edges, codes[:count])
         fine = codes[0]
+    start = {} if snapshot is None else {"clear": None, "initial": decks.initial_conditions(snapshot)}
+    at = None if snapshot_edge is None else edges[snapshot_edge] - SNAPSHOT_LEAD
     ngspice(decks.held_deck(setup._replace(folder=folder), band, int(fine), stop, edges, HELD_WAVES, name, shunt,
-                            fine_steps=steps), folder, name)
+                            fine_steps=steps, snapshot_at=at, **start), folder, name)
     w = waves.read_wrdata(folder / f"{name}.txt", HELD_WAVES)
     return w, edges[edges <= w["time"][-1]], folder
 
@@ -490,14 +500,21 @@ def balance_code(fine, corrections_ps, fine_gain, offset_ps=0.0, least=LOCATE_CY
 
 def locate(setup, band, fine, fine_gain, shunt=True):
     """Corrections of a short run of the whole analog deck with the codes held, no phase step,
-    and the code that it held.
+    and the code that it held."""
+    located, fine, _ = locate_named(setup, band, fine, fine_gain, shunt)
+    return located, fine
+
+
+def locate_named(setup, band, fine, fine_gain, shunt=True, snapshot=False):
+    """locate, and the name of the run that it kept. With snapshot its runs also measure the
+    snapshot that the held run starts from.
 
     At ff_cold the whole deck ran 1.6 % faster than the core runs at their code, and its windows
     waited so long that the timeout set REF_LOST after two corrections. A run that ends with too
     few corrections is run once more at the code that its first corrections point to. The last
     LOCATE_CYCLES corrections must have settled, within LOCATE_SPREAD_PS of each other.
     """
-    located = locate_run(setup, band, fine, "locate", shunt)
+    located, name = locate_run(setup, band, fine, "locate", shunt, snapshot), "locate"
     last = located.ps[-LOCATE_CYCLES:]
     if not (last.size == LOCATE_CYCLES and np.all(np.isfinite(last))):
         first = located.ps[np.isfinite(located.ps)][:LOCATE_CYCLES]
@@ -506,7 +523,7 @@ def locate(setup, band, fine, fine_gain, shunt=True):
         moved = balance_code(fine, first, fine_gain, least=1)
         report_line(f"whole deck at fine {fine}: {located.ps.size} corrections, {np.mean(first):+.1f} ps in the "
                     f"first {first.size}, so it is located again at fine {moved}")
-        located, fine = locate_run(setup, band, moved, "locate_again", shunt), moved
+        located, fine, name = locate_run(setup, band, moved, "locate_again", shunt, snapshot), moved, "locate_again"
         last = located.ps[-LOCATE_CYCLES:]
         if not (last.size == LOCATE_CYCLES and np.all(np.isfinite(last))):
             raise RuntimeError(f"the whole deck at band {band}, fine {fine} gave {located.ps.size} corrections "
@@ -516,12 +533,12 @@ def locate(setup, band, fine, fine_gain, shunt=True):
         raise RuntimeError(f"the whole deck at band {band}, fine {fine} had not settled: its last {LOCATE_CYCLES} "
                            f"corrections spread over {spread:.1f} ps ({np.round(last, 1)} ps), "
                            f"{LOCATE_SPREAD_PS:g} ps allowed")
-    return located, fine
+    return located, fine, name
 
 
-def locate_run(setup, band, fine, name, shunt):
-    w, _, _ = held_deck_run(setup, band, fine, LOCATE_CYCLES + LOCATE_SETTLE + 10, LOCATE_CYCLES + LOCATE_SETTLE,
-                            name, shunt)
+def locate_run(setup, band, fine, name, shunt, snapshot=False):
+    w, _, _ = held_deck_run(setup, band, fine, SNAPSHOT_EDGE + 10, SNAPSHOT_EDGE, name, shunt,
+                            snapshot_edge=SNAPSHOT_EDGE if snapshot else None)
     return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
 
 
@@ -561,14 +578,17 @@ def held_run(setup, band, fine, measured, started):
 
     A short run at the core runs' code finds the whole deck's frequency, which the core runs miss
     by several LSB, and the code where the sampler flips. The model, scaled to that frequency,
-    runs from there until past its lock, and the held run proper replays its fine codes over
-    HELD_LOCKED cycles in lock before the phase step and COMPARED_EDGES after it, so that its
-    spur and pulses include the limit cycle. The model's own response to the step is the one
-    that the held run is compared with. Where the sampler's flip can't be resolved or the model
-    does not hold lock, the figures measured so far are returned without params.
+    runs from there until past its lock. The held run proper starts from the short run's
+    snapshot and replays the model's fine codes over HELD_LOCKED cycles in lock before the phase
+    step and COMPARED_EDGES after it, so that its spur and pulses include the limit cycle. The
+    model's own response to the step is the one that the held run is compared with. Where the
+    sampler's flip can't be resolved or the model does not hold lock, the figures measured so far
+    are returned without params.
     """
     gain = fine_gain_of(measured, band)
-    located, fine = locate(setup, band, fine, gain)
+    located, fine, name = locate_named(setup, band, fine, gain, snapshot=True)
+    snapshot = decks.read_snapshot((setup.folder / name / f"{name}.sp").read_text(),
+                                   (setup.folder / name / f"{name}.log").read_text())
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
     stage("locating run", started)
 
@@ -606,8 +626,12 @@ def held_run(setup, band, fine, measured, started):
                 f"from its cycle {first}: {' '.join(str(code) for code in codes)}")
     stage("model run", started)
 
-    w, edges, _ = held_deck_run(setup, band, codes, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held")
-    figures_held, _ = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+    w, edges, _ = held_deck_run(setup, band, codes, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held",
+                                snapshot=snapshot)
+    figures_held, corrections = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
+    report_line(f"held run from the snapshot of {name} at fine {fine}: corrections "
+                f"{' '.join(f'{value:+.1f}' for value in corrections.ps[:HELD_STEP_EDGE - 1])} ps before the phase "
+                f"step, the first {HELD_SETTLE} dropped")
     result.update(figures_held)
     correction, phase = transistor_responses(w, setup.vdd, edges)
     result["step_agreement_pct"] = step_agreement(phase, correction, trace, edges.size, HELD_STEP_EDGE, first)
@@ -643,7 +667,8 @@ def settling_run(setup, band, fine, preset, params, plot):
                            f"calibration, more than the {100 * CALIBRATION_LIMIT:g} % that its slew explains")
     istage *= fitted / free
 
-    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, SETTLING_STOP, RESET_RELEASE), folder, "settling")
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, SETTLING_STOP, RESET_RELEASE, SETTLING_MAX_STEP),
+            folder, "settling")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     names = {"v(p1)": "v(xge.p1)", "v(p3)": "v(xge.p3)", "v(inj)": "v(xge.inj)", "v(sel)": "v(xge.sel)"}
     w = {names.get(key, key): value for key, value in raw.items()}

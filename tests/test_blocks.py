@@ -176,12 +176,33 @@ def test_fine_run_deck_spans_follow_the_codes(tmp_path):
     setup = blocks.Setup(tmp_path, tmp_path / "header.spice", cells, tmp_path / "kit.spice", 1.8, "tt")
     deck, spans = blocks.fine_run_deck(setup, 12, [64, 0, 127], 1.25e-9)
     assert len(spans) == 3
-    assert spans[0][0] == pytest.approx(blocks.RELEASE + blocks.SETTLE_LONG)
+    assert spans[0][0] == pytest.approx(blocks.FINE_SETTLE)
     # each later code is stepped in CODE_SETTLE before its span
     for (_, stop), (start, _) in zip(spans, spans[1:]):
         assert start - stop == pytest.approx(blocks.CODE_SETTLE)
+    for start, stop in spans:
+        assert stop - start == pytest.approx(10 * 1.25e-9)
+    assert float(re.search(r"^tran 5p (\S+)", deck, re.M).group(1)) == pytest.approx(spans[-1][1], rel=1e-5)
     assert "vf6_in f6_in 0 pwl(0 1.8 " in deck
     assert "vb3_in b3_in 0 1.8" in deck and "vb2_in b2_in 0 1.8" in deck
+
+
+def test_fine_run_starts_running_and_free_runs_from_a_release(tmp_path):
+    _, cells = blocks.netlists(tmp_path, "tt")
+    setup = blocks.Setup(tmp_path, tmp_path / "header.spice", cells, tmp_path / "kit.spice", 1.8, "tt")
+    deck, spans = blocks.fine_run_deck(setup, 12, [64, 0, 127], 1.25e-9)
+    # EN high and the ring nodes held for the operating point
+    assert re.search(r"^ven_in en_in 0 1\.8$", deck, re.M)
+    assert re.search(r"^\.ic v\(p1\)=0\.9 v\(p2\)=0\.9 v\(p3\)=0\.9$", deck, re.M)
+    assert blocks.CODE_SETTLE < blocks.FINE_SETTLE < blocks.SETTLE_LONG
+    longer, spans_longer = blocks.fine_run_deck(setup, 12, [64, 0, 127], 1.25e-9, settle=blocks.SETTLE_LONG)
+    assert spans_longer[0][0] == pytest.approx(blocks.SETTLE_LONG)
+    assert spans_longer[2][1] - spans[2][1] == pytest.approx(blocks.SETTLE_LONG - blocks.FINE_SETTLE)
+    # the short runs that pick the band still release a stopped ring
+    free = blocks.free_run_deck(setup, 12, 64, blocks.SETTLE_SHORT, 20e-9)
+    assert f"ven_in en_in 0 pwl(0 0 {blocks.RELEASE:g} 0 " in free
+    assert f"td={blocks.RELEASE + blocks.SETTLE_SHORT:g}" in free
+    assert ".ic " not in free
 
 
 def test_cells_take_the_drawn_ring_from_its_extraction(tmp_path, monkeypatch):

@@ -97,8 +97,8 @@ def corrections_of(values):
 def test_locate_runs_again_where_the_first_run_lost_its_windows(monkeypatch):
     runs = []
 
-    def run(setup, band, fine, name, shunt):
-        runs.append((fine, name))
+    def run(setup, band, fine, name, shunt, snapshot=False):
+        runs.append((fine, name, snapshot))
         # the first run keeps two corrections of +160 ps before REF_LOST, the second all of them
         return corrections_of([160.0, 160.0] if len(runs) == 1 else [5.0] * 12)
 
@@ -107,16 +107,21 @@ def test_locate_runs_again_where_the_first_run_lost_its_windows(monkeypatch):
     located, fine = loop.locate(None, 9, 12, -0.00087)
     # 0.087 % a fine LSB is 8.7 ps a reference cycle, so +160 ps is 18 LSB fast
     assert fine == 30
-    assert runs == [(12, "locate"), (30, "locate_again")]
+    assert runs == [(12, "locate", False), (30, "locate_again", False)]
     assert located.ps[-1] == 5.0
+    # the snapshot for the held run is the kept run's
+    runs.clear()
+    assert loop.locate_named(None, 9, 12, -0.00087, snapshot=True)[1:] == (30, "locate_again")
+    assert runs == [(12, "locate", True), (30, "locate_again", True)]
 
 
 def test_locate_keeps_a_whole_first_run_and_fails_with_no_correction(monkeypatch):
     monkeypatch.setattr(loop, "report_line", lambda line: None)
-    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of([-20.0] * 12))
+    monkeypatch.setattr(loop, "locate_run", lambda *run: corrections_of([-20.0] * 12))
     located, fine = loop.locate(None, 9, 12, -0.00087)
     assert fine == 12 and located.ps.size == 12
-    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of([math.nan] * 3))
+    assert loop.locate_named(None, 9, 12, -0.00087)[2] == "locate"
+    monkeypatch.setattr(loop, "locate_run", lambda *run: corrections_of([math.nan] * 3))
     with pytest.raises(RuntimeError, match="no correction"):
         loop.locate(None, 9, 12, -0.00087)
 
@@ -130,18 +135,18 @@ def test_balance_code_from_fewer_corrections_where_allowed():
 def test_locate_fails_where_the_deck_has_not_settled(monkeypatch):
     monkeypatch.setattr(loop, "report_line", lambda line: None)
     creeping = [120.0, 110.0, 100.0, 96.0, 94.0, 92.0, 90.0, 88.0, 86.0, 84.0]
-    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of(creeping))
+    monkeypatch.setattr(loop, "locate_run", lambda *run: corrections_of(creeping))
     with pytest.raises(RuntimeError, match="had not settled"):
         loop.locate(None, 9, 12, -0.00087)
     settled = [120.0, 110.0, 100.0, 96.0, 94.6, 94.3, 94.2, 94.1, 94.1, 94.1]
-    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of(settled))
+    monkeypatch.setattr(loop, "locate_run", lambda *run: corrections_of(settled))
     located, fine = loop.locate(None, 9, 12, -0.00087)
     assert fine == 12 and loop.deck_frequency(located.ps) == pytest.approx(10 / (10e-9 - 94.125e-12), rel=1e-9)
 
 
 def test_locate_fails_where_the_second_run_loses_windows_too(monkeypatch):
     monkeypatch.setattr(loop, "report_line", lambda line: None)
-    monkeypatch.setattr(loop, "locate_run", lambda setup, band, fine, name, shunt: corrections_of([160.0, 160.0]))
+    monkeypatch.setattr(loop, "locate_run", lambda *run: corrections_of([160.0, 160.0]))
     with pytest.raises(RuntimeError, match="whole ones needed"):
         loop.locate(None, 9, 12, -0.00087)
 
@@ -240,15 +245,15 @@ def held_waves(corrections_ps=None, early_after=VDD, short=(), ref_lost_at=None)
     rise's index to a high time, in ps, that replaces its own.
     """
     step, cycles = loop.HELD_STEP_EDGE, loop.HELD_STEP_EDGE + loop.COMPARED_EDGES
-    edges = loop.REF_START + np.arange(cycles + 3) / loop.F_REF + loop.PHASE_STEP * (np.arange(cycles + 3) >= step)
+    edges = loop.SNAPSHOT_LEAD + np.arange(cycles + 3) / loop.F_REF + loop.PHASE_STEP * (np.arange(cycles + 3) >= step)
     edges = edges[: cycles + 1]
     t = np.arange(0, edges[-1] + loop.HELD_TAIL, 5 * STEP)
     corrections_ps = list(corrections_ps or [5.0] * cycles)
 
-    # INJ from the hand-over at edge 1, SEL low in a waiting window then short ordinary ones
-    injected = edges[1:]
+    # started in lock, so INJ at every edge in short windows
+    injected = edges
     inj = VDD * (ramps(t, injected) - ramps(t, injected + 5e-9))
-    opens = np.concatenate(([injected[0] - 2e-9], injected[1:] - 0.2e-9))
+    opens = injected - 0.2e-9
     sel = VDD * (1 - ramps(t, opens) + ramps(t, injected + 0.2e-9))
 
     falls = []
@@ -330,19 +335,22 @@ def test_held_run_with_a_failed_reading_raises():
     with pytest.raises(RuntimeError, match="REF_LOST"):
         loop.held_figures(w, VDD, edges, loop.HELD_STEP_EDGE)
     w, edges, _ = held_waves()
-    with pytest.raises(RuntimeError, match="cycles from the hand-over"):
+    with pytest.raises(RuntimeError, match="cycles from the start"):
         loop.held_figures(w, VDD, edges, loop.HELD_LOCKED - 2)
 
 
 def test_whole_cycles_frequency_is_blind_to_the_corrections():
     w, edges, _ = held_waves([30.0] * (loop.HELD_STEP_EDGE + loop.COMPARED_EDGES))
     t, clk = w["time"], w["v(clk_out)"]
-    frequency = loop.whole_cycles_frequency(t, clk, VDD, edges[4] + 0.5e-9, edges[14] + 0.5e-9)
+    # ten cycles that end before the phase step
+    last = loop.HELD_STEP_EDGE - 2
+    first = last - 10
+    frequency = loop.whole_cycles_frequency(t, clk, VDD, edges[first] + 0.5e-9, edges[last] + 0.5e-9)
     assert frequency == pytest.approx(1e9, rel=1e-6)
     with pytest.raises(ValueError):
-        loop.whole_cycles_frequency(t, clk, VDD, edges[14], edges[4])
+        loop.whole_cycles_frequency(t, clk, VDD, edges[last], edges[first])
     with pytest.raises(ValueError):
-        loop.whole_cycles_frequency(t, np.zeros_like(t), VDD, edges[4], edges[14])
+        loop.whole_cycles_frequency(t, np.zeros_like(t), VDD, edges[first], edges[last])
 
 
 def trace_of(phase_ps, correction_ps, first=0):

@@ -316,14 +316,14 @@ second set branch opens it at 225 ps, and handover_pulse at ss_hot went from 44.
 each bench. It now interpolates log frequency against log DAC current and takes the fine code from
 one settled run.
 
-**Duty bench over its CPU time (open).** Duty runs now double as the band search, which cut tt from
-678.6 to 32.0 CPU s against 30 s, and a 20 ps step moved the duty at tt from 50.23 to 50.17 %. A
-first band more than 2 % off needs more runs, so CI's 23 duty runs take about 35 CPU minutes.
+**Duty bench over its CPU time.** Duty runs double as the band search, which cut tt from 678.6 to
+32.0 CPU s, and a 20 ps step moved the duty at tt from 50.23 to 50.17 %. A first band more than 2 %
+off still needed more runs, so CI's 23 duty runs took about 20 CPU minutes (clean-clone run of
+0c0f005).
 
 **Hand-over and loss-of-reference benches over their CPU time (open).** At tt the hand-over bench
 went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s with the same figures, against
-300 s. The 13 hand-overs take about 250 s, refloss needs its two free spans of 100 cycles, and their
-signoff minutes are now 45.
+300 s. The 13 hand-overs and refloss's two free spans of 100 cycles take most of it.
 
 **Ring core runs by the transient operating point.** At ss_hot and ff_cold every ring-core deck fell
 back to the transient op (79 CPU s a short run, KLU three times slower). The decks shunt every node
@@ -336,9 +336,19 @@ moved the bands bench's fmin at ss_hot from 0.4000 to 0.3948 GHz. The whole-deck
 ring's own bench still use the option (open).
 
 **Duty band stepped in one deck.** Stepping the band in one deck took 142 CPU s at tt against 75 s
-for separate runs and stopped at ss_hot on "Timestep too small". The bench keeps 18 ns runs, seeded
-along a line through the DAC table, and nominal and two samples at tt took 212 CPU s against 312 s
-(`signoff sim`).
+for separate runs and stopped at ss_hot on "Timestep too small", so it was not kept.
+
+**Duty runs in one ngspice session.** Each case now keeps one ngspice process in pipe mode and
+changes only the band bits between runs, seeds from DAC copies at four codes, and aims with a short
+probe run (its second CLK_OUT cycle, scaled by 0.9965) at the band predicted nearest 1.0 GHz. On the
+extracted ring tt took 16.6 against 38.7 CPU s and samples 1, 4, 9 and 12 took 14 to 19 against 19
+to 53 s (paired runs outside CI). Where the band is the same, every figure held to its printed digit.
+Samples 4, 9 and 12 moved one band nearer 1.0 GHz, and ss_hot from band 42 to 43.
+
+**Duty edge times over other cycles.** rise_ps and fall_ps averaged every CLK_OUT edge from 6 ns to
+the end of the run, so they followed the run's length. They now use the ten cycles of duty_pct, which
+moved them at tt from 72.64 / 60.26 to 72.56 / 60.06 ps on the same waveform. A duty run paused and
+resumed moved duty_pct by 0.007 %, so duty runs are never paused, only probes.
 
 **Duty frequency and duty over different cycles.** The duty run took frequency and duty over
 different cycles and read 0 below three rises. Both now come from the same ten cycles, too few edges
@@ -348,14 +358,46 @@ fail, and no run within 2 % of 1.0 GHz fails the bench (R41).
 overran its 60 minutes on a slower machine. The model now runs right after the injection decks, and
 a model that never locks stops the bench at 300 CPU s against 710 to 800 s (tt, outside CI).
 
-**Bands bench under the DAC fault.** The planted DAC fault reran the whole bands bench at three
-corners, and on the drawn ring it stopped the bench at ss_hot, so signoff saw an error (clean-clone
-.ci/run). The bench now gives the band ends and overlap and leaves out the fine steps, held code and
-drift.
+**Bands bench under the DAC fault.** Under the planted DAC fault the whole bands bench stopped at
+ss_hot with an error (clean-clone .ci/run). It now stops at the first measured gap.
 
-**Loop bench's whole-deck runs.** The held run now replays 24 reference cycles instead of 34 and the
-locating run 10 instead of 14. At ff_cold the bench took 888 CPU s against 1182 (outside CI), and
-the ring core stage still takes about 250 s.
+**Loop bench's whole-deck runs.** The held run replayed 24 reference cycles instead of 34 and the
+locating run 10 instead of 14. At ff_cold the bench took 888 CPU s against 1182 (outside CI).
+
+**Held run started in lock.** The held run now starts from a snapshot of the locating run (every
+node 2 ns before its tenth reference edge, as .ic lines) and drops two cycles while the ring takes up
+the model's codes, so it simulates 213.5 ns instead of 246.6 ns. Back to back at tt the held deck
+took 141 and 147 CPU s against 139 and 168 s, because the stretch cut was mostly the parked ring. The
+run from the hand-over had judged its ten cycles while the starve nodes still recovered (+2.9, -0.6,
++7.6 ps where the settled cycles repeat +1.4, -1.2, +7.4 ps), so residual_ps moved from 5.42 to
+5.20 ps at tt. Every other figure moved less than its resolution (loop bench, extracted ring).
+
+**Behavioural settling run at 10 ps.** The settling run takes a 10 ps maximum step, 100 a cycle. At
+tt it took 33 CPU s against 62 s with lock_us and fstep_agreement_pct within 1e-5 of the 5 ps run.
+At 20 ps fstep_agreement_pct moved from 2.63 to 3.62 %, so 20 ps was not kept.
+
+**Settled fine run from a running ring.** The code search's settled fine run starts the ring running
+from the operating point, with P1 to P3 set at mid-supply by .ic (the plain running operating point
+fell back to the transient op at ss_hot), and times fine 64 from 48 ns instead of 62 ns. Band, fine
+code and the handover bench's figures at tt were unchanged and the settled frequencies moved at most
+0.005 % at three corners. It saves about 7 CPU s a run, because the running ring's own start still
+moves it by up to 0.5 % and takes 35 to 47 ns to settle within 0.01 %.
+
+**Shorter runs tried and not kept.** Each moved figures by more than their resolution, in paired runs
+on the extracted ring outside CI. A running start and shorter runs in the bands bench (296 to 238
+CPU s at tt) moved fine_dnl_lsb from 0.74 to 0.09 and the held code from 71 to 68. Running starts in
+the model bench's block and ISF runs (656 to 455 s at tt) moved its fine code from 81 to 71 and
+jitter_random_ps from 1.794 to 1.817. One paused deck for the injection decks halved their CPU at tt
+and ss_hot with the flip moved 0.2 ps, but at ff_cold the flip moved from +6.69 to -3.08 ps, the held
+code from 70 to 71 and min_pulse_pct to 44.84 %.
+
+**Readings before the starve nodes settle (open).** Every start of the ring moves the starve nodes,
+which settle over 30 to 60 ns, and several figures are read inside that time. In the bands bench at
+tt band 18 reads 0.44 % fast at fine 0 against a 40 ns settled run, fine_dnl_lsb reads 0.74 against
+-0.10 settled and reference_shift_pct 0.066 against 0.044 %. The model bench's 14 ns fine runs read
+about 1 % fast, so its core fine code is 81 where the settled ring gives 71. At ff_cold the sampler
+decided EARLY = 1 from +10.5 to +14.5 ps late in a run where a fresh injection deck read +12.22 ps
+as 0. Fixing these costs CPU unless runs start from settled snapshots.
 
 **CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against
 389 before the cuts above, the loop bench 2246 s of it. Every part left moved its figure when
@@ -364,35 +406,22 @@ shortened, so the next cuts are structural.
 ## Loop bench in two runs
 
 **Whole loop over 30 CPU minutes a corner.** The whole transistor loop at tt took 3012 CPU s, so the
-bench runs a behavioural settling run and the whole deck on transistors started in lock (1141 to
-1163 CPU s at tt).
+bench runs a behavioural settling run and the whole deck on transistors started in lock.
 
-**Last reference edge not drawn.** The reference's PWL ended at the stop, so its last edge was never
-drawn and the tt run read as not locked. Cut at the last drawn edge it locked with -34.9 dBc of
-spur. The reference now runs two periods past the stop.
+**Last reference edge not drawn.** The reference's PWL ended at the stop, so the tt run read as not
+locked. The reference now runs two periods past the stop.
 
 **Ring core codes miss the whole deck's balance.** At the core runs' code the held deck corrected by
 +112 ps a cycle at ff_cold, and in the clean-clone CI run refloss_frequency read 2.15 % there. The
 bench now moves the code by a locating run's mean correction, which gave 1.43 %.
 
-**Behavioural ring off its fit.** The development deck's ring ran about 0.9 % fast of its fit at tt,
-so the settling run locked 10 codes from the model. A 240 ns free run now scales the stage current
-first.
+**Behavioural ring off its fit.** The development deck's ring ran about 0.9 % fast of its fit at tt.
+A 240 ns free run now scales the stage current first, and the frequency step comes after lock.
 
-**Frequency step during acquisition.** Stepped while the code still acquired, the settling run's
-averaged code never left its final band. The step now comes after lock and the run lasts 3.8 us.
-
-**Second operating point was the filter's memory.** The compensated bias's false state was no second
-DC solution. Where stepping failed, ngspice's 10 µs transient fallback moved XPC's gate, behind
-13 MΩ, by only a sixth of its error. The filter is now about 220 kΩ.
-
-**Start-up held the bias near zero current.** From some starts bias and DAC rested with XN1 at 2 to
-260 nA. The kick is now NOR(enb, G) and lifts D through an nfet follower (XSK).
-
-**Compensated bias with one operating point.** In the clean-clone CI run the compensated bias
-started the ring core at 1.578 GHz at ff_cold, and it was taken out until the two faults above were
-mended. Eleven starts now reach one state within 0.12 % (Corner crossings, "Bias check"),
-BIAS_CYCLES is 100, and the bands bench held 6.42 to 11.37 % of drift.
+**Compensated bias with two states.** In the clean-clone CI run the compensated bias started the
+ring core at 1.578 GHz at ff_cold. Its false state was the filter's memory behind 13 MΩ (now about
+220 kΩ), and some starts rested at 2 to 260 nA (the kick is now NOR(enb, G) through a follower,
+XSK). Eleven starts now reach one state within 0.12 % (Corner crossings, "Bias check").
 
 **Eighth fine bit gave 17 %, not 24 % (tried, not kept).** This was the third attempt at the
 held-code drift. Bit 7's 128 units load their node even when off, so the span rose only to about
@@ -413,9 +442,8 @@ could be pushed the wrong way.
 3.2 ps of error and the flip search stopped. Near the flip the latch decides on noise, so a mixed
 span of up to 5 ps gives the flip at its middle.
 
-**Operating point hung at ss_hot and ff_cold.** In the clean-clone CI run the held run spent
-39 minutes in the transient op at ss_hot, and three benches timed out, because stepping failed at
-the window's nodes. A 1 GOhm shunt on every node gives them a path.
+**Operating point hung at ss_hot.** In a clean-clone CI run the held run spent 39 minutes in the
+transient op and three benches timed out. A 1 GOhm shunt on every node gives stepping a path.
 
 **Held run at one code (R39).** The held run sat at one fine code and left out the limit cycle. It
 now replays the model's locked codes and needs the flip within 10 ps, and the spur moved to
@@ -429,9 +457,8 @@ it (loop bench outside CI, extracted ring).
 ring that crept 3 % passed. A creep over 0.05 % between its halves, or a first run 2 % off its fit,
 now fails.
 
-**Failed measurements read as a stopped ring (R41).** A failed .meas, such as a slow band 0 at
-ss_hot, read as 0 GHz in the band search. A ring reads 0 only when P1 stays at a rail, and too few
-falls fail after one longer run.
+**Failed measurements read as a stopped ring (R41).** A failed .meas read as 0 GHz in the band
+search. A ring now reads 0 only when P1 stays at a rail.
 
 **Jitter through a full reset (R38).** The model passed the ring's noise through a full reset and
 counted the fine code's dither as noise. The noise now passes the injection at its measured
