@@ -7,10 +7,10 @@ ring, fine_loads, with edge_gen, window, divider, sampler and out_buffer into th
 on its nodes) is run in transient at four knot bands with fine codes 0 and 127, and the band
 ends in between are interpolated against the DAC's current (monotone cubic in log-log). Further
 transient runs measure the band ends of the neighbouring pair with the least predicted overlap,
-the fine steps at the 1.0 GHz band, the ring's period at the 1.0 GHz code with the reference held
-high and held low, and the drift of that code over -40 to 125 C and 1.71 to 1.89 V (four runs in
-one ngspice). A failed run, a ring that does not oscillate or an interpolation that misses a
-measured band by over 1 % stops the bench.
+the settled fine steps at the 1.0 GHz band and the ring's settled period at the 1.0 GHz code with
+the reference held low and held high (one run), and the drift of that code over -40 to 125 C
+and 1.71 to 1.89 V (four runs in one ngspice). A failed run, a ring that does not oscillate or
+an interpolation that misses a measured band by over 1 % stops the bench.
 """
 import argparse
 import math
@@ -50,6 +50,16 @@ DRIFT_SPREAD = 1.5
 MIN_PERIODS = 3
 RUN_TIMEOUT = 3600  # s, not shorter than the bench's own minutes in the signoff configuration
 
+# The fine run times differences under 1 ps, so its ring runs from the operating point and is
+# first timed after FINE_SETTLE, once the starve nodes have recovered from the start. Read 7 to
+# 48 ns after a kicked start, fine_dnl_lsb was 0.74 against about -0.1 settled (tt, band 18).
+# Code 64 is read before and after 63 to cancel the drift that is left.
+# A step of the reference level kicks VSN and VSP by 0.1 to 0.2 mV. At tt the period's shift
+# fell from 0.5 ps just after the step to about 0.22 ps over 35 ns, so a change of level
+# settles for REFERENCE_SETTLE.
+FINE_SETTLE = blocks.FINE_SETTLE
+REFERENCE_SETTLE = 40e-9
+
 # Gmin stepping can drive the voltage coefficient of the kit's xhigh_po model out of range (seen
 # at 125 C, 1.89 V), and so can a plain Newton step (seen at ss_hot). A run that prints the
 # overflow is run again from the next start; source stepping converged clean where both others
@@ -72,12 +82,14 @@ class FineSteps(NamedTuple):
 
 # measurement
 
-def schedule(codes, period):
+def schedule(codes, period, running=False):
     """Segments of a run that holds each fine code (or fine code and reference level) in turn.
 
-    The ring starts at KICK. period is the longest period expected, which sets the settling and
-    measuring times. The reference is held low unless a code says otherwise.
+    The ring starts at KICK, or at the operating point if running. period is the longest period
+    expected, which sets the settling and measuring times. The reference is held low unless a
+    code says otherwise. A change of the reference level settles for REFERENCE_SETTLE.
     """
+    first = FINE_SETTLE if running else KICK + FIRST_SETTLE
     segments = []
     start = 0.0
     for index, code in enumerate(codes):
@@ -86,7 +98,12 @@ def schedule(codes, period):
             raise ValueError(f"fine code {fine} out of range")
         if reference not in ("high", "low"):
             raise ValueError(f"reference level must be 'high' or 'low', not {reference!r}")
-        settle = KICK + FIRST_SETTLE if index == 0 else SETTLE_PERIODS * period
+        if index == 0:
+            settle = first
+        elif reference != segments[-1].reference:
+            settle = REFERENCE_SETTLE
+        else:
+            settle = SETTLE_PERIODS * period
         length = settle + (WINDOW_PERIODS + 0.5) * period
         segments.append(Segment(int(fine), reference, start, start + length))
         start += length
@@ -144,6 +161,22 @@ def fine_steps(t0, t127, t63, t64):
         raise ValueError("fine code 127 is not slower than code 0")
     lsb = (t127 - t0) / FINE_TOP
     return FineSteps(100 * lsb / t64, 100 * (1 / t0 - 1 / t127) * t64, (t64 - t63) / lsb - 1)
+
+
+def fine_order(held):
+    """Codes of the fine run: 0, 127, 64, 63, 64 again, then the held code with the reference low and high."""
+    return [0, FINE_TOP, FINE_MID, FINE_MID - 1, FINE_MID, (held, "low"), (held, "high")]
+
+
+def fine_periods(found):
+    """t0, t127, t63, t64 and the held code's periods with the reference low and high, from a run in fine_order.
+
+    The two readings of code 64 are averaged.
+    """
+    if len(found) != len(fine_order(0)):
+        raise ValueError(f"{len(found)} periods from a fine run of {len(fine_order(0))} codes")
+    t0, t127, mid, below, mid_again, low, high = found
+    return t0, t127, below, (mid + mid_again) / 2, low, high
 
 
 def drift_pct(frequencies, nominal):
@@ -229,21 +262,25 @@ def temperature(temp):
     return "" if temp is None else f".temp {temp:g}\n"
 
 
-def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None, start="gmin"):
+def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None, start="gmin",
+              running=False):
     """Ring core with edge_gen and every next stage at a held band, holding each fine code in turn.
 
     The operating point holds the ring's nodes at mid-supply, so that its starve devices already
     carry about their running current, and EN pulses low once to start it. Released from a stopped
     ring, the starve nodes took over 20 ns to settle to 0.1 % of the period. Without the held
-    nodes the operating point of the running ring did not converge in 10 minutes.
+    nodes the operating point of the running ring did not converge in 10 minutes. With running,
+    EN stays high and the ring starts from the held nodes alone, with a smaller kick.
 
     start names how the operating point begins, one of OP_STARTS (see RANGE_ERROR). The node
     shunts are those of blocks.core, on every node but the bias's and DAC's.
     """
     vdd = setup.vdd if vdd is None else vdd
     cells = setup.cells
-    segments = schedule(codes, spread / frequency)
+    segments = schedule(codes, spread / frequency, running)
     options = OP_STARTS[start]
+    enable = (f"{vdd:g}" if running else
+              f"pwl(0 {vdd:g} {KICK:g} {vdd:g} {KICK + 50e-12:g} 0 {KICK + 200e-12:g} 0 {KICK + 250e-12:g} {vdd:g})")
     step = 1 / (spread * frequency * STEPS_A_PERIOD)
     inst = blocks.instance
     core_cells = [inst(cells, 'xbias', 'bias', {'VDD': 'vdda', 'VSS': '0', 'EN': 'bias_en'}),
@@ -269,7 +306,7 @@ vddd vddd 0 {vdd:g}
 
 * codes and controls through kit buffers
 {blocks.held_levels('b', band, blocks.BAND_BITS, vdd)}{fine_sources(segments, vdd)}{blocks.held_levels('nsel', 2, 2, vdd)}{blocks.held_levels('ctl', 0, 2, vdd)}vbias_en bias_en 0 {vdd:g}
-ven_in en_in 0 pwl(0 {vdd:g} {KICK:g} {vdd:g} {KICK + 50e-12:g} 0 {KICK + 200e-12:g} 0 {KICK + 250e-12:g} {vdd:g})
+ven_in en_in 0 {enable}
 xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 {reference_source(segments, vdd)}
 * ring core, and edge_gen on the DAC's second starve pair
@@ -351,7 +388,7 @@ class Bench:
         """
         return blocks.seed_frequencies(currents, blocks.deck_temperature(self.setup.header))
 
-    def periods(self, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None):
+    def periods(self, name, band, codes, frequency, spread=GUESS_SPREAD, temp=None, vdd=None, running=False):
         """Period at each code of schedule() in turn, in s, for a ring expected within spread of frequency.
 
         A run whose ring comes out beyond that spread, which its step or its settling time would
@@ -361,7 +398,8 @@ class Bench:
         for attempt in range(2):
             for start in OP_STARTS:
                 try:
-                    self.ngspice(name, ring_deck(self.setup, name, band, codes, frequency, spread, temp, vdd, start))
+                    self.ngspice(name, ring_deck(self.setup, name, band, codes, frequency, spread, temp, vdd, start,
+                                                 running))
                     break
                 except RuntimeError as error:
                     if RANGE_ERROR not in str(error) or start == list(OP_STARTS)[-1]:
@@ -371,7 +409,7 @@ class Bench:
             wave = waves.read_wrdata(self.setup.folder / f"{name}.txt", ["v(p1)"])
             period = spread / frequency
             try:
-                found = segment_periods(wave["time"], wave["v(p1)"], level, schedule(codes, period),
+                found = segment_periods(wave["time"], wave["v(p1)"], level, schedule(codes, period, running),
                                         WINDOW_PERIODS * period)
             except RuntimeError as error:
                 if attempt:
@@ -471,7 +509,7 @@ def measure(bench):
         band_figures(figures, hi, lo, f_hi, f_lo)
         return figures, (f_hi, f_lo, hi, lo)
 
-    # 1.0 GHz band: fine steps, then the predicted 1.0 GHz code with the reference held low and high
+    # 1.0 GHz band, settled: fine steps, and the predicted 1.0 GHz code with the reference held low and high
     try:
         band, held = code_for(f_hi, f_lo, F_TARGET)
     except RuntimeError as error:
@@ -482,9 +520,8 @@ def measure(bench):
         band_figures(figures, hi, lo, f_hi, f_lo)
         return figures, (f_hi, f_lo, hi, lo)
     predicted = f_hi[band], f_lo[band]
-    t0, t127, t63, t64, low, high = bench.periods(
-        f"fine{band}", band, [0, FINE_TOP, FINE_MID - 1, FINE_MID, (held, "low"), (held, "high")],
-        math.sqrt(predicted[0] * predicted[1]), GOOD_SPREAD)
+    t0, t127, t63, t64, low, high = fine_periods(bench.periods(
+        f"fine{band}", band, fine_order(held), math.sqrt(predicted[0] * predicted[1]), GOOD_SPREAD, running=True))
     report(f"band {band}: periods {t0 * 1e12:.2f}, {t127 * 1e12:.2f}, {t63 * 1e12:.2f}, {t64 * 1e12:.2f} ps "
            f"at fine 0, {FINE_TOP}, {FINE_MID - 1}, {FINE_MID}")
     if band not in hi:

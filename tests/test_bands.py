@@ -85,6 +85,73 @@ def test_garbled_fine_periods_fail(periods):
         bands.fine_steps(*periods)
 
 
+def fine_run(held, t0=900e-12, lsb=0.8e-12, shift=0.5e-12, drift=0.0, period=1.12e-9):
+    """Periods of a fine run in fine_order on a linear array, the reference held high adding shift,
+    and each reading drift (s a s) times the end of its window long."""
+    segments = bands.schedule(bands.fine_order(held), period, running=True)
+    found = []
+    for code, segment in zip(bands.fine_order(held), segments):
+        fine, reference = code if isinstance(code, tuple) else (code, "low")
+        found.append(t0 + lsb * fine + shift * (reference == "high") + drift * segment.stop)
+    return found
+
+
+def test_fine_run_gives_each_code_and_reference_level():
+    t0, t127, t63, t64, low, high = bands.fine_periods(fine_run(71))
+    assert (t0, t127, t63, t64) == pytest.approx(periods_of([0, 127, 63, 64]), rel=1e-12)
+    assert low == pytest.approx(900e-12 + 71 * 0.8e-12, rel=1e-12)
+    assert high - low == pytest.approx(0.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("drift", [0.08e-3, -0.08e-3])
+def test_fine_run_cancels_a_linear_drift_at_the_major_carry(drift):
+    # 0.08 ps a ns moves a reading by about 0.7 LSB between neighbouring windows
+    t0, t127, t63, t64, low, high = bands.fine_periods(fine_run(71, drift=drift))
+    assert bands.fine_steps(t0, t127, t63, t64).dnl_lsb == pytest.approx(0.0, abs=0.01)
+    # read in the order 64, 63 the same drift shows as a DNL of over half an LSB
+    found = fine_run(71, drift=drift)
+    assert abs(bands.fine_steps(t0, t127, found[3], found[2]).dnl_lsb) > 0.5
+
+
+def test_fine_run_holds_the_reference_level_until_it_settles():
+    codes = bands.fine_order(71)
+    segments = bands.schedule(codes, 1.12e-9, running=True)
+    assert [segment.reference for segment in segments] == ["low"] * (len(codes) - 1) + ["high"]
+    lengths = [segment.stop - segment.start for segment in segments]
+    window = (bands.WINDOW_PERIODS + 0.5) * 1.12e-9
+    assert lengths[-1] == pytest.approx(bands.REFERENCE_SETTLE + window)
+    assert lengths[1:-1] == pytest.approx([bands.SETTLE_PERIODS * 1.12e-9 + window] * (len(codes) - 2))
+    # and back low after a high segment
+    back = bands.schedule([(71, "low"), (71, "high"), (71, "low"), (71, "low")], 1.12e-9, running=True)
+    assert [segment.stop - segment.start for segment in back[1:]] == pytest.approx(
+        [bands.REFERENCE_SETTLE + window, bands.REFERENCE_SETTLE + window, bands.SETTLE_PERIODS * 1.12e-9 + window])
+
+
+@pytest.mark.parametrize("count", [0, 6, 9])
+def test_fine_run_of_the_wrong_length_fails(count):
+    with pytest.raises(ValueError):
+        bands.fine_periods(fine_run(71)[:count] if count < 8 else fine_run(71) + [1e-9])
+
+
+def test_running_fine_run_settles_first_and_keeps_the_enable_high(tmp_path):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    codes = bands.fine_order(71)
+    running = bands.schedule(codes, 1.12e-9, running=True)
+    kicked = bands.schedule(codes, 1.12e-9)
+    assert running[0].stop - running[0].start == pytest.approx(bands.FINE_SETTLE + 4.5 * 1.12e-9)
+    assert kicked[0].stop - kicked[0].start == pytest.approx(bands.KICK + bands.FIRST_SETTLE + 4.5 * 1.12e-9)
+    assert [segment.stop - segment.start for segment in running[1:]] == pytest.approx(
+        [segment.stop - segment.start for segment in kicked[1:]])
+    # band ends and held-code drift keep the reference low and the short settling
+    assert all(segment.reference == "low" for segment in bands.schedule([0, 127], 1.12e-9))
+    deck = bands.ring_deck(setup, "fine18", 18, codes, 1e9, 1.12, running=True)
+    assert "ven_in en_in 0 1.8\n" in deck and ".ic v(p1)=0.9 v(p2)=0.9 v(p3)=0.9" in deck
+    assert f"tran 5p {running[-1].stop:g} " in deck
+    assert "ven_in en_in 0 pwl(" in bands.ring_deck(setup, "band18", 18, [0, 127], 1e9, 1.12)
+
+
 def test_segment_periods_of_a_known_clock():
     period = 1e-9
     t = np.arange(0, 40e-9, 2e-12)
@@ -241,7 +308,7 @@ class LawBench:
     def band_ends(self, band, frequency, spread=None):
         return self.frequency(band, 0), self.frequency(band, 127)
 
-    def periods(self, name, band, codes, frequency, spread=None, temp=None, vdd=None):
+    def periods(self, name, band, codes, frequency, spread=None, temp=None, vdd=None, running=False):
         return [1 / self.frequency(band, code[0] if isinstance(code, tuple) else code) for code in codes]
 
     def drift_periods(self, name, band, fine, frequency, spread, points):
@@ -253,6 +320,32 @@ def test_measure_gives_every_figure_where_a_band_holds_1_ghz():
     figures, _ = bands.measure(LawBench(currents, 1e9 / 30 ** 0.6 / 0.95))
     assert figures["overlap_pct"] > 10
     assert 0 < figures["band_code"] < 63 and "held_drift_pct" in figures
+
+
+class FineRunBench(LawBench):
+    """LawBench whose reference held high slows the ring by 0.1 %, with every run recorded."""
+
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.calls = []
+
+    def periods(self, name, band, codes, frequency, spread=None, temp=None, vdd=None, running=False):
+        self.calls.append((name, list(codes), running))
+        found = super().periods(name, band, codes, frequency, spread, temp, vdd, running)
+        return [value * (1.001 if isinstance(code, tuple) and code[1] == "high" else 1)
+                for code, value in zip(codes, found)]
+
+
+def test_measure_times_the_fine_steps_and_reference_on_a_running_ring():
+    bench = FineRunBench(8.0 + np.arange(64), 1e9 / 30 ** 0.6 / 0.95)
+    figures, _ = bands.measure(bench)
+    (name, codes, running), = bench.calls
+    held = figures["held_fine_code"]
+    assert running and name == f"fine{figures['band_code']}" and codes == bands.fine_order(held)
+    assert figures["reference_shift_pct"] == pytest.approx(100 * 0.001 / 1.0005, rel=1e-6)
+    assert figures["period_ref_high_ps"] > figures["period_ref_low_ps"]
+    assert figures["fine_dnl_lsb"] == pytest.approx(0.0, abs=0.05)
+    assert figures["period_ref_low_ps"] == pytest.approx(1e12 / bench.frequency(figures["band_code"], held))
 
 
 def test_measure_shows_a_gap_at_1_ghz_in_the_overlap():

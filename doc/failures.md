@@ -372,9 +372,11 @@ run from the hand-over had judged its ten cycles while the starve nodes still re
 +7.6 ps where the settled cycles repeat +1.4, -1.2, +7.4 ps), so residual_ps moved from 5.42 to
 5.20 ps at tt. Every other figure moved less than its resolution (loop bench, extracted ring).
 
-**Behavioural settling run at 10 ps.** The settling run takes a 10 ps maximum step, 100 a cycle. At
-tt it took 33 CPU s against 62 s with lock_us and fstep_agreement_pct within 1e-5 of the 5 ps run.
-At 20 ps fstep_agreement_pct moved from 2.63 to 3.62 %, so 20 ps was not kept.
+**Behavioural runs at 10 ps.** The calibration and settling runs take a 10 ps maximum step, 100 a
+cycle, and at tt lock_us and fstep_agreement_pct stayed within 1e-5 of the 5 ps runs. With the
+settling run alone at 10 ps the behavioural ring ran 0.09 % slower than its 5 ps calibration and
+fstep_agreement_pct read 4.72 % against 2.63 % (loop bench, tt), so both runs take the same step. At
+20 ps fstep_agreement_pct moved to 3.62 %, so 20 ps was not kept.
 
 **Settled fine run from a running ring.** The code search's settled fine run starts the ring running
 from the operating point, with P1 to P3 set at mid-supply by .ic (the plain running operating point
@@ -395,9 +397,14 @@ code from 70 to 71 and min_pulse_pct to 44.84 %.
 which settle over 30 to 60 ns, and several figures are read inside that time. In the bands bench at
 tt band 18 reads 0.44 % fast at fine 0 against a 40 ns settled run, fine_dnl_lsb reads 0.74 against
 -0.10 settled and reference_shift_pct 0.066 against 0.044 %. The model bench's 14 ns fine runs read
-about 1 % fast, so its core fine code is 81 where the settled ring gives 71. At ff_cold the sampler
-decided EARLY = 1 from +10.5 to +14.5 ps late in a run where a fresh injection deck read +12.22 ps
-as 0. Fixing these costs CPU unless runs start from settled snapshots.
+about 1 % fast, so its core fine code is 81 where the settled ring gives 71. Fixing these costs CPU unless
+runs start from settled snapshots.
+
+**Sampler repeats its last decision near the flip (open).** The paused injection deck read the flip
+at ff_cold 9.8 ps from the two decks' because its points there followed EARLY = 1 decisions. Late in
+a settled deck +11.98 ps read 1 after a 1 and +11.77 ps read 0 after a 0 at ff_cold, a band of up to
+about 11 ps (2 to 8 ps at tt). The injection decks read the flip from the EARLY = 0 side, and the
+model takes the sampler as a sign detector with one flip (injection decks, extracted ring).
 
 **CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against
 389 before the cuts above, the loop bench 2246 s of it. Every part left moved its figure when
