@@ -58,9 +58,14 @@ def control_points(spans, vdd):
 
 
 def top_deck(setup, band, fine, title, reference, inj_en, loss_clr, stop, waves_file, initial="v(xge.p1)=0",
-             probes=WAVES, max_step=MAX_STEP):
-    """The top cell with the reference through a kit buffer and the logic's outputs held."""
+             probes=WAVES, max_step=MAX_STEP, conditions=None):
+    """The top cell with the reference through a kit buffer and the logic's outputs held.
+
+    conditions, whole .ic lines (a snapshot's), replace the kick that initial sets.
+    """
     vdd = setup.vdd
+    if conditions is None:
+        conditions = f"* The ring is enabled from the operating point, so it is started from a kick.\n.ic {initial}\n"
     levels = "".join(f"vb{bit} B{bit} 0 {level * vdd:g}\n"
                      for bit, level in zip(reversed(range(blocks.BAND_BITS)), blocks.bits(band, blocks.BAND_BITS)))
     levels += "".join(f"vf{bit} F{bit} 0 {level * vdd:g}\n"
@@ -101,9 +106,7 @@ cw_ref_lost REF_LOST 0 5f
 
 * serializer load
 {blocks.serializer_load('CLK_OUT')}
-* The ring is enabled from the operating point, so it is started from a kick.
-.ic {initial}
-
+{conditions}
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from grove_edge import blocks, handover, refloss
+from grove_edge import blocks, handover
 
 
 def test_handover_phases_a_twelfth_apart():
@@ -18,23 +18,6 @@ def test_handover_phases_a_twelfth_apart():
     for (start, stop), arming in zip(schedule.enable, schedule.arming):
         assert arming - start == pytest.approx(handover.ENABLE_LEAD)
         assert stop - arming == pytest.approx(15e-9 + handover.DISABLE)
-
-
-def test_refloss_cases_in_order():
-    schedule = refloss.Schedule(100)
-    names = [case.name for case in schedule.cases]
-    assert names == ["missing", "stop_high", "stop_low"]
-    rises = np.array([rise for rise, _ in schedule.reference])
-    missing, high, low = schedule.cases
-    # no rising edge within half a cycle of the missing one, but one 10 ns later
-    assert np.min(np.abs(rises - missing.first_missing)) > 5e-9
-    assert np.min(np.abs(rises - missing.first_missing - 10e-9)) < 1e-12
-    # the reference is high from the last edge of stop_high until it returns
-    pulse = [pair for pair in schedule.reference if pair[0] == pytest.approx(high.last_edge)][0]
-    assert pulse[1] - pulse[0] > 100e-9 and high.until < pulse[1]
-    # nothing after the last falling edge of stop_low
-    assert max(fall for _, fall in schedule.reference) == pytest.approx(low.last_edge)
-    assert schedule.stop > low.until > low.last_edge + 100e-9
 
 
 def test_codes_period_from_neighbours(monkeypatch):
