@@ -316,99 +316,90 @@ second set branch opens it at 225 ps, and handover_pulse at ss_hot went from 44.
 each bench. It now interpolates log frequency against log DAC current and takes the fine code from
 one settled run.
 
-**Duty bench over its CPU time.** Duty runs double as the band search, which cut tt from 678.6 to
-32.0 CPU s, and a 20 ps step moved the duty at tt from 50.23 to 50.17 %. A first band more than 2 %
-off still needed more runs, so CI's 23 duty runs took about 20 CPU minutes (clean-clone run of
-0c0f005).
+**Duty bench over its CPU time.** Duty runs double as the band search (tt 678.6 to 32.0 CPU s), and
+a 20 ps step moved the duty at tt from 50.23 to 50.17 %.
 
 **Hand-over and loss-of-reference benches over their CPU time (open).** At tt the hand-over bench
-went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s with the same figures, against
-300 s. The 13 hand-overs and refloss's two free spans of 100 cycles take most of it.
+went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s with the same figures, against 300.
 
 **Ring core runs by the transient operating point.** At ss_hot and ff_cold every ring-core deck fell
-back to the transient op (79 CPU s a short run, KLU three times slower). The decks shunt every node
-but the bias's and the DAC's, a fallback fails, and searches start at the corner's band, so at
-ss_hot (outside CI, extracted ring) handover went from 573 to 363 CPU s, every figure unchanged.
+back to the transient op. The decks shunt every node but the bias's and the DAC's and a fallback
+fails, so handover at ss_hot went from 573 to 363 CPU s, figures unchanged (outside CI).
 
 **Node shunt moved the bias.** `.option rshunt=1e9` put about 1 nA through the PBIAS filter, which
 raised every DAC current by 1.3 % and sped a shunted ring by 0.4 to 0.9 %. Unshunting bias and DAC
 moved the bands bench's fmin at ss_hot from 0.4000 to 0.3948 GHz. The whole-deck decks and the drawn
 ring's own bench still use the option (open).
 
-**Duty band stepped in one deck.** Stepping the band in one deck took 142 CPU s at tt against 75 s
-for separate runs and stopped at ss_hot on "Timestep too small", so it was not kept.
+**Duty band stepped in one deck.** It took 142 CPU s at tt against 75 s and stopped at ss_hot on
+"Timestep too small", so it was not kept.
 
-**Duty runs in one ngspice session.** Each case now keeps one ngspice process in pipe mode and
-changes only the band bits between runs, seeds from DAC copies at four codes, and aims with a short
-probe run (its second CLK_OUT cycle, scaled by 0.9965) at the band predicted nearest 1.0 GHz. On the
-extracted ring tt took 16.6 against 38.7 CPU s and samples 1, 4, 9 and 12 took 14 to 19 against 19
-to 53 s (paired runs outside CI). Where the band is the same, every figure held to its printed digit.
-Samples 4, 9 and 12 moved one band nearer 1.0 GHz, and ss_hot from band 42 to 43.
+**Duty runs in one ngspice session.** Each case keeps one ngspice process in pipe mode, seeds from
+four DAC copies and aims with a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6
+against 38.7 CPU s and samples 1, 4, 9 and 12 took 14 to 19 against 19 to 53 s (paired runs outside
+CI, extracted ring), every figure unchanged where the band was, and three samples moved one band.
 
-**Duty edge times over other cycles.** rise_ps and fall_ps averaged every CLK_OUT edge from 6 ns to
-the end of the run, so they followed the run's length. They now use the ten cycles of duty_pct, which
-moved them at tt from 72.64 / 60.26 to 72.56 / 60.06 ps on the same waveform. A duty run paused and
-resumed moved duty_pct by 0.007 %, so duty runs are never paused, only probes.
+**Duty edge times over other cycles.** rise_ps and fall_ps averaged every edge to the run's end.
+They now use the ten cycles of duty_pct (tt: 72.64 / 60.26 to 72.56 / 60.06 ps, same waveform).
 
 **Duty frequency and duty over different cycles.** The duty run took frequency and duty over
 different cycles and read 0 below three rises. Both now come from the same ten cycles, too few edges
 fail, and no run within 2 % of 1.0 GHz fails the bench (R41).
 
 **Model bench ran noise before the model.** The planted sampler fault ran the whole model bench and
-overran its 60 minutes on a slower machine. The model now runs right after the injection decks, and
-a model that never locks stops the bench at 300 CPU s against 710 to 800 s (tt, outside CI).
+overran its 60 minutes. The model now runs before the noise runs, and a model that never locks stops
+the bench (300 against 710 to 800 CPU s at tt, outside CI).
 
 **Bands bench under the DAC fault.** Under the planted DAC fault the whole bands bench stopped at
 ss_hot with an error (clean-clone .ci/run). It now stops at the first measured gap.
 
-**Loop bench's whole-deck runs.** The held run replayed 24 reference cycles instead of 34 and the
-locating run 10 instead of 14. At ff_cold the bench took 888 CPU s against 1182 (outside CI).
+**Loop bench's whole-deck runs.** The held run replayed 24 cycles instead of 34 and the locating
+run 10 instead of 14 (ff_cold: 888 against 1182 CPU s, outside CI).
 
-**Held run started in lock.** The held run now starts from a snapshot of the locating run (every
-node 2 ns before its tenth reference edge, as .ic lines) and drops two cycles while the ring takes up
-the model's codes, so it simulates 213.5 ns instead of 246.6 ns. Back to back at tt the held deck
-took 141 and 147 CPU s against 139 and 168 s, because the stretch cut was mostly the parked ring. The
-run from the hand-over had judged its ten cycles while the starve nodes still recovered (+2.9, -0.6,
-+7.6 ps where the settled cycles repeat +1.4, -1.2, +7.4 ps), so residual_ps moved from 5.42 to
-5.20 ps at tt. Every other figure moved less than its resolution (loop bench, extracted ring).
+**Held run started in lock.** The held run starts from a snapshot of the locating run (every node
+as .ic lines) and drops two cycles, 213.5 ns instead of 246.6 ns, about 9 CPU s less at tt. The run
+from the hand-over had judged its cycles while the starve nodes recovered (+2.9, -0.6, +7.6 ps where
+settled cycles repeat +1.4, -1.2, +7.4 ps), so residual_ps moved from 5.42 to 5.20 ps at tt.
 
-**Behavioural runs at 10 ps.** The calibration and settling runs take a 10 ps maximum step, 100 a
-cycle, and at tt lock_us and fstep_agreement_pct stayed within 1e-5 of the 5 ps runs. With the
-settling run alone at 10 ps the behavioural ring ran 0.09 % slower than its 5 ps calibration and
-fstep_agreement_pct read 4.72 % against 2.63 % (loop bench, tt), so both runs take the same step. At
-20 ps fstep_agreement_pct moved to 3.62 %, so 20 ps was not kept.
+**Behavioural runs at 10 ps.** The calibration and settling runs take a 10 ps step, and lock_us and
+fstep_agreement_pct stayed within 1e-5 of 5 ps at tt. The settling run alone at 10 ps ran 0.09 %
+slow of its calibration and read 4.72 % against 2.63 %, so both take the same step. 20 ps read 3.62 %.
 
-**Settled fine run from a running ring.** The code search's settled fine run starts the ring running
-from the operating point, with P1 to P3 set at mid-supply by .ic (the plain running operating point
-fell back to the transient op at ss_hot), and times fine 64 from 48 ns instead of 62 ns. Band, fine
-code and the handover bench's figures at tt were unchanged and the settled frequencies moved at most
-0.005 % at three corners. It saves about 7 CPU s a run, because the running ring's own start still
-moves it by up to 0.5 % and takes 35 to 47 ns to settle within 0.01 %.
+**Settled fine run from a running ring.** The code search's fine run starts the ring running, with
+P1 to P3 at mid-supply by .ic (the plain running op fell back at ss_hot), and times fine 64 from
+48 ns instead of 62 ns, about 7 CPU s a run. Codes and the handover figures at tt were unchanged. A
+running start still moves the ring by up to 0.5 % and takes 35 to 47 ns to settle within 0.01 %.
 
-**Shorter runs tried and not kept.** Each moved figures by more than their resolution, in paired runs
-on the extracted ring outside CI. A running start and shorter runs in the bands bench (296 to 238
-CPU s at tt) moved fine_dnl_lsb from 0.74 to 0.09 and the held code from 71 to 68. Running starts in
-the model bench's block and ISF runs (656 to 455 s at tt) moved its fine code from 81 to 71 and
-jitter_random_ps from 1.794 to 1.817. One paused deck for the injection decks halved their CPU at tt
-and ss_hot with the flip moved 0.2 ps, but at ff_cold the flip moved from +6.69 to -3.08 ps, the held
-code from 70 to 71 and min_pulse_pct to 44.84 %.
+**Shorter runs tried and not kept.** Shorter running-start runs in the bands bench (296 to 238 CPU s
+at tt) and the model bench's block and ISF runs (656 to 455 s) moved figures. One paused deck for
+the injection decks halved their CPU but moved the flip at ff_cold from +6.69 to -3.08 ps (next note).
 
-**Readings before the starve nodes settle (open).** Every start of the ring moves the starve nodes,
-which settle over 30 to 60 ns, and several figures are read inside that time. In the bands bench at
-tt band 18 reads 0.44 % fast at fine 0 against a 40 ns settled run, fine_dnl_lsb reads 0.74 against
--0.10 settled and reference_shift_pct 0.066 against 0.044 %. The model bench's 14 ns fine runs read
-about 1 % fast, so its core fine code is 81 where the settled ring gives 71. Fixing these costs CPU unless
-runs start from settled snapshots.
+**Readings before the starve nodes settle.** Every start of the ring and every park in a waiting
+window moves the starve nodes, which settle over 30 to 60 ns, and several figures were read inside
+that time (extracted ring, paired runs outside CI against settled runs of the same decks):
+- Bands bench: fine_dnl_lsb read 0.74 at tt and 0.77 at ff_cold against -0.10 and -0.23 settled, and
+  reference_shift_pct 0.066, 0.004 and 0.104 % against 0.022, 0.009 and 0.033 % (a reference step
+  kicks the starve nodes too). Both now come from one settled run, about 90 CPU s more a corner.
+- Loss of reference: each case began two cycles after a hand-over. Started in lock from snapshots of
+  the locating run, min_pulse_pct is 46.33 % at tt and 45.05 % at ff_cold against 48.54 and 48.67 %,
+  the same injected cycle that the loop bench reads in lock, and freq_dev_pct 1.34 against 1.33 % at
+  tt. stop_low's first block is slow because the window opened for the missing edge parks the ring
+  for one 1.65 ns cycle, not because of a settling tail.
+- Hand-over bench (open): hand-overs 1 to 12 met a free ring 0.15 to 0.37 % fast. From a settled
+  snapshot min_pulse_pct moved only at ss_hot (48.268 to 48.219 %) for 74 to 94 CPU s more a corner,
+  so the bench was left as it is.
+- Model bench (open): its 14 ns fine runs read 0.9 % fast at tt and 1.5 % at ff_cold, so fine_code
+  reads 81 and 72 where the settled core gives 70 and 54, and its band runs read -0.9 to +1.9 %. A
+  settled fine run moved the locating run 11 LSB from balance, and at ss_hot the injection decks then
+  bracketed the flip only to 19.1 ps, so it was not kept.
 
-**Sampler repeats its last decision near the flip (open).** The paused injection deck read the flip
-at ff_cold 9.8 ps from the two decks' because its points there followed EARLY = 1 decisions. Late in
-a settled deck +11.98 ps read 1 after a 1 and +11.77 ps read 0 after a 0 at ff_cold, a band of up to
-about 11 ps (2 to 8 ps at tt). The injection decks read the flip from the EARLY = 0 side, and the
-model takes the sampler as a sign detector with one flip (injection decks, extracted ring).
+**Sampler repeats its last decision near the flip (open).** The paused deck's points at ff_cold
+followed EARLY = 1 decisions. Late in a settled deck +11.98 ps read 1 after a 1 and +11.77 ps read 0
+after a 0, a band of up to 11 ps (2 to 8 ps at tt). The decks read the flip from the EARLY = 0 side,
+and the model takes the sampler as one flip (injection decks, extracted ring).
 
 **CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against
-389 before the cuts above, the loop bench 2246 s of it. Every part left moved its figure when
-shortened, so the next cuts are structural.
+389 before the cuts above. Every part left moved its figure when shortened.
 
 ## Loop bench in two runs
 
