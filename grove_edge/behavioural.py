@@ -71,9 +71,9 @@ def free_frequency(t, p1, vdd, start, stop, creep=CREEP):
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
-def fitted_deck(istage, kfine, vdd, edges, stop, release, step=5e-12):
-    """The development deck with its ring fitted, and the loop bench's reference, reset release,
-    run length and maximum step."""
+def fitted_deck(istage, kfine, vdd, edges, stop, release):
+    """The development deck with its ring fitted, and the loop bench's reference, reset release
+    and run length."""
     lines = []
     for line in DECK.read_text().splitlines():
         if line.startswith(".param vdd="):
@@ -87,7 +87,7 @@ def fitted_deck(istage, kfine, vdd, edges, stop, release, step=5e-12):
         elif line.startswith("vrst "):
             line = f"vrst rst 0 pwl(0 0 {release:g} 0 {release + 100e-12:g} {vdd:g})"
         elif line.startswith("tran "):
-            line = f"tran 5p {stop:g} 0 {step:g}"
+            line = f"tran 5p {stop:g} 0 5p"
         elif line.startswith("wrdata "):
             line = f"wrdata loop.txt {' '.join(SAVED)}"
         lines.append(line)

@@ -77,10 +77,6 @@ CALIBRATION_STOP = 300e-9  # to here, before the logic enables injection
 # and lock must then hold for the last HOLD again.
 SETTLING_STEP_EDGE = 130
 SETTLING_STOP = 3.8e-6
-# Behavioural runs take 100 steps a cycle, in the calibration as in the settling run, since the
-# ring's free frequency moves with the step. lock_us and fstep_agreement_pct held to 1e-5 against
-# 5 ps at tt, and 20 ps moved the latter.
-BEHAVIOURAL_MAX_STEP = 10e-12
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP,
@@ -660,8 +656,7 @@ def settling_run(setup, band, fine, preset, params, plot):
 
     # The deck's ring departs from its ideal slew by a fraction of a percent at the supply
     # extremes, so a free run before the logic acts sets its stage current first.
-    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, CALIBRATION_STOP, RESET_RELEASE, BEHAVIOURAL_MAX_STEP),
-            folder, "calibration")
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, CALIBRATION_STOP, RESET_RELEASE), folder, "calibration")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     free = behavioural.free_frequency(raw["time"], raw["v(p1)"], setup.vdd, CALIBRATION_START, CALIBRATION_STOP)
     report_line(f"behavioural ring free at fine {preset}: {free / 1e9:.4f} GHz against {fitted / 1e9:.4f} GHz, stage current scaled")
@@ -670,8 +665,7 @@ def settling_run(setup, band, fine, preset, params, plot):
                            f"calibration, more than the {100 * CALIBRATION_LIMIT:g} % that its slew explains")
     istage *= fitted / free
 
-    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, SETTLING_STOP, RESET_RELEASE, BEHAVIOURAL_MAX_STEP),
-            folder, "settling")
+    ngspice(behavioural.fitted_deck(istage, kfine, setup.vdd, edges, SETTLING_STOP, RESET_RELEASE), folder, "settling")
     raw = waves.read_wrdata(folder / "loop.txt", behavioural.SAVED)
     names = {"v(p1)": "v(xge.p1)", "v(p3)": "v(xge.p3)", "v(inj)": "v(xge.inj)", "v(sel)": "v(xge.sel)"}
     w = {names.get(key, key): value for key, value in raw.items()}

@@ -71,9 +71,10 @@ which the specification allows it (doc/failures.md, "Loop bench in two runs"). A
 it finds the band and fine code for 1.0 GHz from short runs of the ring core, measures the
 injection strength and the sampler's flip on short decks of the top cell, and then runs:
 
-- the held run: the whole analog deck on transistors, started through a waiting window, with the
-  fine code stepped through the sequence that the model holds in lock at that corner, ten reference
-  cycles in lock and then a 100 ps phase step with eight cycles after it. It gives spur_dbc,
+- the held run: the whole analog deck on transistors, started in lock from a snapshot of every node
+  of the locating run, with the fine code stepped through the sequence that the model holds in lock
+  at that corner, two cycles to take up those codes, ten reference cycles in lock and then a 100 ps
+  phase step with eight cycles after it. It gives spur_dbc,
   power_mw, min_pulse_pct (over the cycles in lock before the step), residual_ps and
   step_agreement_pct, prints the step's own cycles apart as step_min_pulse_pct, and shows that
   every reference cycle holds exactly N ring cycles and that EARLY has the right sign at the step.

@@ -331,8 +331,7 @@ raised every DAC current by 1.3 % and sped a shunted ring by 0.4 to 0.9 %. Unshu
 moved the bands bench's fmin at ss_hot from 0.4000 to 0.3948 GHz. The whole-deck decks and the drawn
 ring's own bench still use the option (open).
 
-**Duty band stepped in one deck.** It took 142 CPU s at tt against 75 s and stopped at ss_hot on
-"Timestep too small", so it was not kept.
+**Duty band stepped in one deck.** It took 142 CPU s at tt against 75 s, so it was not kept.
 
 **Duty runs in one ngspice session.** Each case keeps one ngspice process in pipe mode, seeds from
 four DAC copies and aims with a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6
@@ -361,9 +360,10 @@ as .ic lines) and drops two cycles, 213.5 ns instead of 246.6 ns, about 9 CPU s 
 from the hand-over had judged its cycles while the starve nodes recovered (+2.9, -0.6, +7.6 ps where
 settled cycles repeat +1.4, -1.2, +7.4 ps), so residual_ps moved from 5.42 to 5.20 ps at tt.
 
-**Behavioural runs at 10 ps.** The calibration and settling runs take a 10 ps step, and lock_us and
-fstep_agreement_pct stayed within 1e-5 of 5 ps at tt. The settling run alone at 10 ps ran 0.09 %
-slow of its calibration and read 4.72 % against 2.63 %, so both take the same step. 20 ps read 3.62 %.
+**Behavioural runs at 10 ps (tried, not kept).** With a 10 ps step in the calibration and settling
+runs, lock_us and fstep_agreement_pct held within 1e-5 of 5 ps at tt, but at ff_cold the ring ran
+0.6 % slow of its fit and fstep_agreement_pct read 41.1 % against 2.63 % (clean-clone CI run of
+0918cf0, stopped there). Both runs keep 5 ps.
 
 **Settled fine run from a running ring.** The code search's fine run starts the ring running, with
 P1 to P3 at mid-supply by .ic (the plain running op fell back at ss_hot), and times fine 64 from
