@@ -242,8 +242,9 @@ A row whose run has not been made yet says so.
      - edge_gen's matched stages take their own starve diodes from the coarse DAC, and VSN and
        VSP carry decoupling.
      - bands bench prints the period with the reference held high and held low; window run
-       at tt (doc/window_runs.md). On the drawn ring it moves 0.104 % at ff_cold, against
-       0.1 % (``reference-coupling``).
+       at tt (doc/window_runs.md). On the drawn ring, read settled, it moves 0.022, 0.009 and
+       0.033 % at tt, ss_hot and ff_cold (clean-clone CI run of 92ae690). Read 7 to 48 ns after
+       the ring's start it had shown 0.104 % at ff_cold.
    * - R38
      - The model's jitter passed the ring's noise through a full reset at every injection, while
        the injection decks measure a strength of 0.76 at ss_hot (which makes the white FM term
@@ -284,8 +285,9 @@ A row whose run has not been made yet says so.
        sample is one band-stepped deck, the model runs before the noise runs, and a bench stops
        once a planted fault has decided its row.
      - CI's printed CPU and wall time, and each bench's cpu_s at each corner, with CI under
-       150 CPU minutes (R49). The clean-clone CI run of 63a1fe9 took 189 CPU minutes, so the row
-       stays open (``ci-cpu-time``, ``bench-cpu-time``).
+       150 CPU minutes (R49). A duty case runs its band search in one ngspice process rather than
+       one band-stepped deck, which took twice the CPU. The clean-clone CI run of 92ae690 took 145
+       CPU minutes. The benches' own shares of the plan stay open (``bench-cpu-time``).
    * - R41
      - Failed measurements became values. A settling fit that failed took a ring that crept 3 %
        as settled, a band run with too few falls read 0 and dropped out of the band fit, a failed
@@ -305,8 +307,8 @@ A row whose run has not been made yet says so.
        crossings, the arming sweep and the sampler's mismatch run are make targets outside CI,
        and their results are recorded.
      - CI's printed CPU and wall time, and each bench's cpu_s at each corner, under 150 CPU
-       minutes in all. The clean-clone CI run of 63a1fe9 took 189 CPU minutes and 41 minutes of
-       wall time on eight cores, so the row stays open (``ci-cpu-time``).
+       minutes in all. The clean-clone CI run of 92ae690 took 145 CPU minutes and 30 minutes of
+       wall time on eight cores (189 and 41 for 63a1fe9).
    * - R50
      - The loop bench judged lock_pulse from the first injection to the end of the held run,
        across its own 100 ps reference phase step. Read from the clean-clone held runs, the

@@ -30,7 +30,7 @@ Every row of the specification, as signoff/grove_edge.limits.toml carries it, an
 ring's own row from signoff/ring.limits.toml. The ring with its injection gate is drawn
 (layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
 schematics of the other blocks, so each figure below names that source. The figures are from the
-signoff runs of .ci/run on a clean clone of commit 63a1fe9, at the corners that each row
+signoff runs of .ci/run on a clean clone of commit 92ae690, at the corners that each row
 names. doc/datasheet.md gives them corner by corner.
 
 | Row | Limit | Figure | Source | Run | Status |
@@ -40,18 +40,18 @@ names. doc/datasheet.md gives them corner by corner.
 | band_overlap | ≥ 10 % of band | 25.33 at tt, 34.9 at ss_hot, 16.51 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | lock_typical | ≥ 1 (tt) | 1 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur | ≤ -30 dBc | -40.89 at tt, -26.52 at ss_hot, -37.3 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | -40.89 at tt, -26.52 at ss_hot, -37.3 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
+| ref_spur | ≤ -30 dBc | -40.91 at tt, -26.53 at ss_hot, -37.31 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -40.91 at tt, -26.53 at ss_hot, -37.31 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
 | power | ≤ 14 mW (tt) | 2.157 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| model_agreement | ≤ 20 % of step | 10.4 at tt, 37.12 at ss_hot, 10.21 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
+| model_agreement | ≤ 20 % of step | 10.41 at tt, 37.12 at ss_hot, 10.21 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
 | model_agreement_frequency | ≤ 20 % of settling time | 2.633 at tt, 9.868 at ss_hot, 2.634 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.27 at ss_hot, 48.04 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | lock_pulse | ≥ 45 % of period | 46.28 at tt, 49.02 at ss_hot, 45.37 at ff_cold (cycles in lock before the phase step) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_pulse | ≥ 45 % of period | 48.54 at tt, 47.53 at ss_hot, 48.67 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_frequency | ≤ 2 % | 1.327 at tt, 1.734 at ss_hot, 1.182 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| duty_cycle | 45 to 55 % | 48.96 at tt, 49.6 at ss_hot, 49.44 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.09 to 50.09 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_pulse | ≥ 45 % of period | 46.33 at tt, 47.54 at ss_hot, 45.05 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_frequency | ≤ 2 % | 1.343 at tt, 1.738 at ss_hot, 1.204 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.44 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | jitter | ≤ 6 ps rms (estimate) | 2.082 at tt, 2.772 at ss_hot, 2.177 at ff_cold (random part 1.79, 1.93, 2.01, an estimate from device noise; dither 1.06, 1.99, 0.85) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
 | jitter_stretch | ≤ 4 ps rms (stretch) | 2.082 at tt, 2.772 at ss_hot, 2.177 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
 | lock_time | ≤ 20 us | 13.97 at tt, 13.66 at ss_hot, 13.97 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
@@ -98,12 +98,14 @@ BIAS to fit its 2.2 us, and `make loop` has not been run with it or with the dra
 The rows still missed are in signoff/pending with their reasons. The sampler flips at +58 ps of
 correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
 recorded attempts in doc/failures.md. The injected cycle is still the shortest pulse in lock, and
-at ff_cold it clears lock_pulse's 45 % by under half a percent.
+at ff_cold it clears lock_pulse's 45 % by under half a percent and refloss_pulse's, read in
+settled lock, by 0.05 %.
 
-The clean-clone .ci/run of 63a1fe9 took 41 minutes of wall time and 189 CPU minutes on eight
-cores (a later clean-clone run of 0c0f005 gave the same figures in 45 and 200 minutes), against the 150 that would let it finish within 120 minutes on a 2-core machine, so
-ci-cpu-time stays in signoff/pending. `make test` prints each command bench's CPU at each corner,
-sample and fault, and .ci/run prints its own wall and CPU time at the end.
+The clean-clone .ci/run of 92ae690 took 30 minutes of wall time and 145 CPU minutes on eight
+cores, under the 150 that let it finish within 120 minutes on a 2-core machine 1.5 times slower
+(389 and then 189 CPU minutes before the cuts in doc/failures.md, "Bench CPU time"). `make test`
+prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own wall
+and CPU time at the end.
 
 ## Set-up
 

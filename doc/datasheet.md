@@ -227,8 +227,7 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-The figures are from the signoff runs of .ci/run on a clean clone of commit 63a1fe9, the commit
-that cut CI's CPU time. Every bench simulates the ring's extraction (capacitance only) with the
+The figures are from the signoff runs of .ci/run on a clean clone of commit 92ae690. Every bench simulates the ring's extraction (capacitance only) with the
 other blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison
 are the held run's, on transistors, with the fine code stepped through the model's locked
 sequence at that corner, and the frequency-step comparison is the settling run's, with the
@@ -246,8 +245,8 @@ band.
 | Bracket of the sampler's flip, ps | 7.85 | 4.90 | 9.41 |
 | Injection strength | 1.20 | 0.76 | 1.39 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | +5.4 | +43.9 | +8.5 |
-| Reference spur, dBc | -40.89 | -26.52 | -37.30 |
+| Mean correction in lock, ps | +5.2 | +43.7 | +8.3 |
+| Reference spur, dBc | -40.91 | -26.53 | -37.31 |
 | Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
 | Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.3 | 49.0 | 45.4 |
 | Shortest CLK_OUT pulse in the phase step's cycles, % of period | 45.0 | 48.8 | 43.6 |
@@ -257,16 +256,16 @@ band.
 | Lowest band, GHz | 0.455 | 0.395 | 0.547 |
 | Highest band, GHz | 1.461 | 1.128 | 1.944 |
 | Least band overlap, % | 25.3 | 34.9 | 16.5 |
-| Fine span at the 1.0 GHz band, % | 10.9 | 11.1 | 11.3 |
-| Fine LSB, % of f | 0.085 | 0.087 | 0.088 |
-| Held-code drift over temperature and supply, % | 8.29 | 18.31 | 6.04 |
-| Period change, reference held high against low, % | 0.066 | 0.004 | 0.104 |
-| Duty cycle into the serializer load, % | 48.96 | 49.60 | 49.44 |
-| Duty cycle, 20 mismatch samples, % | 47.09 to 50.09 |  |  |
+| Fine span at the 1.0 GHz band, settled, % | 10.7 | 11.1 | 11.1 |
+| Fine LSB, % of f | 0.084 | 0.087 | 0.087 |
+| Held-code drift over temperature and supply, % | 8.30 | 18.33 | 6.05 |
+| Period change, reference held high against low, settled, % | 0.022 | 0.009 | 0.033 |
+| Duty cycle into the serializer load, % | 48.96 | 49.61 | 49.44 |
+| Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
 | Shortest pulse at hand-over (12 phases), % | 48.2 | 48.3 | 48.0 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
-| Shortest pulse around a missing edge, % | 48.5 | 47.5 | 48.7 |
-| Frequency deviation over 1000 cycles without reference, % | 1.33 | 1.73 | 1.18 |
+| Shortest pulse in lock before a loss of reference, % | 46.3 | 47.5 | 45.1 |
+| Frequency deviation over 1000 cycles without reference, % | 1.34 | 1.74 | 1.20 |
 | Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.93 | 2.01 |
 | Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.06 | 1.99 | 0.85 |
 | Jitter, random and dither in power, ps rms | 2.08 | 2.77 | 2.18 |
@@ -274,7 +273,7 @@ band.
 | Tracking bandwidth (model), MHz | 0.66 | 0.75 | 0.75 |
 
 The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
-figures, at no corner. In the clean-clone CI run of 63a1fe9 all 21 of its cases passed, the
+figures, at no corner. In the clean-clone CI run of 92ae690 all 21 of its cases passed, the
 temperature ramp among them, and no output was unknown after reset. The model bench feeds the
 model with each corner's measured ring and measured injection at the code where the whole deck
 needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit cycle of
@@ -297,7 +296,7 @@ and the 100 ps phase step at 1.7 us in lock:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
-The settling runs of the loop bench at each corner (clean-clone CI run of 63a1fe9, the runs of the
+The settling runs of the loop bench at each corner (clean-clone CI run of 92ae690, the runs of the
 results table), with the behavioural ring fitted to that corner's extracted ring (LOCK shaded).
 Each meets the 0.5 % frequency step after lock:
 
@@ -306,7 +305,7 @@ Each meets the 0.5 % frequency step after lock:
 ![Settling run at ff_cold](plots/settling_ff_cold.png)
 
 Phase noise by source at tt, an estimate from device noise (the model bench at tt in the
-clean-clone CI run of 63a1fe9, on the extracted ring, which draws it in its run folder):
+clean-clone CI runs of 63a1fe9 and 92ae690, which drew the same plot, on the extracted ring):
 
 ![Phase noise by source](plots/phase_noise.png)
 
@@ -326,11 +325,14 @@ The ring's layout is in the Layout section.
   find the whole deck's operating point with a 1 GΩ shunt on every node, which also loads the
   bias filter and runs that deck 0.4 to 0.9 % fast against the ring core runs.
 - Held code over temperature and supply (R20). The held code drifts 6.0 to 18.3 % over -40 to
-  125 °C and 1.71 to 1.89 V on the drawn ring, most of it with the supply, against 4.2 to 5.2 % of
+  125 °C and 1.71 to 1.89 V on the drawn ring, most of it with the supply, against 4.5 to 5.4 % of
   room in the 7-bit fine code. A temperature ramp at a fixed supply is followed. An eighth fine
   bit was built on the schematic and gave a span of 17 % instead of 24 %, and was not kept.
-- Reference coupling (R28). The ring's period moves 0.104 % between the reference held high and
-  held low at ff_cold on the drawn ring, against 0.1 %.
-- Fine span (R7). The span is 10.9 to 11.3 % on the drawn ring against the plan's 12 %, with a
-  band overlap of at least 17 %.
+- Fine span (R7). The settled span is 10.7 to 11.1 % on the drawn ring against the plan's 12 %,
+  with a band overlap of at least 17 %.
+- Sampler hysteresis. Near its flip the sampler repeats its previous decision over a band of up to
+  11 ps at ff_cold (2 to 8 ps at tt), which the model does not represent yet.
+- Settling of the starve nodes. Some bench readings (the band ends, the held-code drift, the model
+  bench's block runs and hand-overs after the first) still fall within the 30 to 60 ns in which the
+  starve nodes settle after a start or a park of the ring (doc/failures.md).
 - The OpenROAD flow and the total power goal are not built.

@@ -398,8 +398,8 @@ followed EARLY = 1 decisions. Late in a settled deck +11.98 ps read 1 after a 1 
 after a 0, a band of up to 11 ps (2 to 8 ps at tt). The decks read the flip from the EARLY = 0 side,
 and the model takes the sampler as one flip (injection decks, extracted ring).
 
-**CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against
-389 before the cuts above. Every part left moved its figure when shortened.
+**CI over 150 CPU minutes.** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against 389
+before the cuts above, and that of 92ae690 took 145 in 30 minutes of wall time.
 
 ## Loop bench in two runs
 
