@@ -67,7 +67,7 @@ SEED_CODES = (0, 21, 42, 63)
 
 # ngspice's prompt in pipe mode, and what voids a run besides spice.FAILURES
 PROMPT = re.compile(r"^ngspice \d+ -> ")
-SESSION_FAILURES = spice.FAILURES + ("No such file or directory",)
+PIPE_FAILURES = spice.FAILURES + ("No such file or directory",)
 
 
 class Duty(NamedTuple):
@@ -253,10 +253,10 @@ def resume_commands(pause, name):
 
 def failures(lines):
     return [line for line in lines
-            if line.lower().startswith(("error", "fatal")) or any(sign in line for sign in SESSION_FAILURES)]
+            if line.lower().startswith(("error", "fatal")) or any(sign in line for sign in PIPE_FAILURES)]
 
 
-class Session:
+class Pipe:
     """ngspice in pipe mode on one deck, so that every run of the search pays its set-up once.
 
     Each command ends with an echo of a marker, and its output up to the marker is checked as
@@ -313,7 +313,7 @@ class Session:
     def command(self, text):
         """Run ngspice commands and return their output; raise on any error or a fallen-back op."""
         self.count += 1
-        marker = f"duty-session-{self.count}"
+        marker = f"duty-pipe-{self.count}"
         try:
             self.process.stdin.write(f"{text}\necho {marker}\n".encode())
             self.process.stdin.flush()
@@ -353,7 +353,7 @@ class Session:
 
     def close(self):
         try:
-            rest = self.process.communicate(b"quit\n", timeout=60)[0]
+            rest = self.process.communicate(b"quit\n", timeout=self.timeout)[0]
         except subprocess.TimeoutExpired:
             raise self.fail("ngspice did not quit") from None
         self.log.write((self.pending + rest).decode(errors="replace"))
@@ -557,24 +557,24 @@ def main():
     deck.write_text(duty_deck(setup, seed, fine))
     runs = []
 
-    with Session(deck, setup.folder) as session:
+    with Pipe(deck, setup.folder) as pipe:
         def probe(band):
             where, name = f"band {band}, fine {fine}", f"probe_b{band}"
             pause = min(PROBE_RELEASE + PROBE_PERIODS / guess, PROBE_LIMIT)
-            session.command(probe_commands(band, setup.vdd, pause, name))
+            pipe.command(probe_commands(band, setup.vdd, pause, name))
             runs.append(name)
             while True:
                 hz = probe_result(setup.folder / f"{name}.txt", setup.vdd, pause >= PROBE_LIMIT, where)
                 if hz is not None:
                     break
                 pause = min(pause + PROBE_STEP, PROBE_LIMIT)
-                session.command(resume_commands(pause if pause < PROBE_LIMIT else None, name))
+                pipe.command(resume_commands(pause if pause < PROBE_LIMIT else None, name))
             report(f"probe run at {where}: CLK_OUT at {hz / 1e9:.4f} GHz in its second cycle, by {pause * 1e9:.2f} ns")
             return hz
 
         def duty_run(band):
             name = f"duty_b{band}"
-            session.command(duty_commands(band, setup.vdd, name))
+            pipe.command(duty_commands(band, setup.vdd, name))
             runs.append(name)
             hz, figures = run_result(setup.folder / f"{name}.txt", setup.vdd, f"band {band}, fine {fine}")
             timed = f"{CYCLES} cycles" if figures is not None else "too slow for the duty cycles"

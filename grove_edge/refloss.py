@@ -4,7 +4,7 @@ Run by signoff as bench refloss, or by `python -m grove_edge.refloss --corner tt
 The codes come from short ring-core runs (blocks.find_codes), and a short locating run of the
 whole deck (loop.locate) finds the fine code where the deck needs no correction, which is then
 held. Each case runs in lock from a snapshot, the missing case in a deck of its own and the
-stop cases in one more deck, one after the other in the same ngspice session:
+stop cases in one more deck, one after the other in the same ngspice process:
 
 | Case | Reference | Started from |
 |---|---|---|

@@ -522,14 +522,14 @@ set wr_vecnames
 """
 
 
-def session(tmp_path, timeout=60):
+def pipe(tmp_path, timeout=60):
     deck = tmp_path / "rc.sp"
     deck.write_text(RC)
-    return duty.Session(deck, tmp_path / "run", timeout=timeout)
+    return duty.Pipe(deck, tmp_path / "run", timeout=timeout)
 
 
-def test_session_runs_several_transients(tmp_path):
-    with session(tmp_path) as rc:
+def test_pipe_runs_several_transients(tmp_path):
+    with pipe(tmp_path) as rc:
         rc.command("tran 10p 20n 0 20p\nwrdata first.txt v(b)\ndestroy all")
         rc.command("alter r1 = 2k\ntran 10p 20n 0 20p\nwrdata second.txt v(b)")
         assert re.search(r"^y\s+=\s+[0-9.]+e-01$", rc.command("meas tran y find v(b) at=3n"), re.M)
@@ -540,11 +540,11 @@ def test_session_runs_several_transients(tmp_path):
     for wave, tau in ((first, 1), (second, 2)):
         expected = 1 - tau * (np.exp(-2 / tau) - np.exp(-3 / tau))
         assert np.interp(3e-9, wave["time"], wave["b"]) == pytest.approx(expected, abs=0.005)
-    assert "duty-session-3" in (tmp_path / "run" / "rc.log").read_text()
+    assert "duty-pipe-3" in (tmp_path / "run" / "rc.log").read_text()
 
 
-def test_session_pauses_and_resumes(tmp_path):
-    with session(tmp_path) as rc:
+def test_pipe_pauses_and_resumes(tmp_path):
+    with pipe(tmp_path) as rc:
         rc.command("stop when time > 4n\ntran 10p 20n 0 20p\nwrdata part.txt v(b)")
         part = duty.waves.read_wrdata(tmp_path / "run" / "part.txt")["time"][-1]
         rc.command("delete all\nresume\nwrdata whole.txt v(b)")
@@ -555,41 +555,41 @@ def test_session_pauses_and_resumes(tmp_path):
 
 @pytest.mark.parametrize("text, sign", [("alter r9 = 1k", "no such device"), ("echo Transient op started", "fell back"),
                                         ("echo tran simulation(s) aborted", "aborted")])
-def test_session_fails_on_errors(tmp_path, text, sign):
+def test_pipe_fails_on_errors(tmp_path, text, sign):
     with pytest.raises(RuntimeError, match=sign):
-        with session(tmp_path) as rc:
+        with pipe(tmp_path) as rc:
             rc.command(text)
     assert rc.process.poll() is not None
 
 
-def test_session_fails_when_ngspice_ends(tmp_path):
+def test_pipe_fails_when_ngspice_ends(tmp_path):
     with pytest.raises(RuntimeError, match="ngspice ended during 'quit'"):
-        with session(tmp_path) as rc:
+        with pipe(tmp_path) as rc:
             rc.command("quit")
 
 
-def test_session_times_out(tmp_path):
+def test_pipe_times_out(tmp_path):
     with pytest.raises(RuntimeError, match="did not finish 'tran 1p 1m' in 1 s"):
-        with session(tmp_path, timeout=1) as rc:
+        with pipe(tmp_path, timeout=1) as rc:
             rc.command("tran 1p 1m")
     assert rc.process.poll() is not None
 
 
-def test_session_fails_on_a_missing_deck(tmp_path):
+def test_pipe_fails_on_a_missing_deck(tmp_path):
     with pytest.raises(RuntimeError, match="none.sp is missing"):
-        duty.Session(tmp_path / "none.sp", tmp_path)
+        duty.Pipe(tmp_path / "none.sp", tmp_path)
 
 
-def test_session_fails_on_a_deck_it_cannot_read(tmp_path):
+def test_pipe_fails_on_a_deck_it_cannot_read(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("rc\n.include no_such_file.spice\nr1 a 0 1k\n.end\n")
     with pytest.raises(RuntimeError, match="no_such_file"):
-        duty.Session(deck, tmp_path / "run")
+        duty.Pipe(deck, tmp_path / "run")
 
 
 # Bench runs on written waves: each run is answered by a wave file for its band.
 
-class FakeSession:
+class FakePipe:
     """Answers the bench's ngspice commands with waves of hz(band) Hz and a duty of 30 + band %."""
 
     def __init__(self, hz, folder):
@@ -635,11 +635,11 @@ class FakeSession:
 
 
 def stub_bench(monkeypatch, tmp_path, hz=ring, seed=17, currents=None, guess=1e9, wave=None):
-    """Run the bench on FakeSession; returns it, with each run's (kind, band) in runs."""
+    """Run the bench on FakePipe; returns it, with each run's (kind, band) in runs."""
     setup = setup_at(tmp_path)
     if currents is None:
         currents = LINE
-    fake = FakeSession(hz, tmp_path)
+    fake = FakePipe(hz, tmp_path)
     if wave is not None:
         fake.write = lambda path, stop: wave(fake.band(), path) if not fake.probing else probe_wave(
             path, hz(fake.band()) / duty.PROBE_FAST, stop)
@@ -651,7 +651,7 @@ def stub_bench(monkeypatch, tmp_path, hz=ring, seed=17, currents=None, guess=1e9
     monkeypatch.setattr(blocks, "setup", lambda folder=None: setup)
     monkeypatch.setattr(duty, "seed_currents", lambda setup: currents)
     monkeypatch.setattr(blocks, "seed_band", seed_band)
-    monkeypatch.setattr(duty, "Session", lambda deck, folder: fake)
+    monkeypatch.setattr(duty, "Pipe", lambda deck, folder: fake)
     return fake
 
 

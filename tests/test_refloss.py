@@ -64,7 +64,7 @@ def test_case_deck_starts_in_lock_from_the_snapshot(tmp_path, monkeypatch):
         "meas tran snap1 find v(xge.vsn) at=4.0000000000e-08") < control.index(".endc")
     assert "alter" not in control
 
-    # both stop cases in one session, the second with its own reference, neither with a snapshot
+    # both stop cases in one ngspice process, the second with its own reference, neither with a snapshot
     text = refloss.case_deck(setup, 17, 58, [high, low], snapshot)
     assert "meas tran snap" not in text
     control = text.split(".control", 1)[1]

@@ -333,7 +333,7 @@ ring's own bench still use the option (open).
 
 **Duty band stepped in one deck.** It took 142 CPU s at tt against 75 s, so it was not kept.
 
-**Duty runs in one ngspice session.** Each case keeps one ngspice process in pipe mode, seeds from
+**Duty runs in one ngspice process.** Each case keeps one ngspice process in pipe mode, seeds from
 four DAC copies and aims with a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6
 against 38.7 CPU s and samples 1, 4, 9 and 12 took 14 to 19 against 19 to 53 s (paired runs outside
 CI, extracted ring), every figure unchanged where the band was, and three samples moved one band.
