@@ -307,8 +307,8 @@ A row whose run has not been made yet says so.
        crossings, the arming sweep and the sampler's mismatch run are make targets outside CI,
        and their results are recorded.
      - CI's printed CPU and wall time, and each bench's cpu_s at each corner, under 150 CPU
-       minutes in all. The clean-clone CI run of 92ae690 took 145 CPU minutes and 30 minutes of
-       wall time on eight cores (189 and 41 for 63a1fe9).
+       minutes in all. The clean-clone CI runs of 92ae690 and 92dab79 took 145 and 120 CPU minutes
+       and 30 and 25 minutes of wall time on eight cores (189 and 41 for 63a1fe9).
    * - R50
      - The loop bench judged lock_pulse from the first injection to the end of the held run,
        across its own 100 ps reference phase step. Read from the clean-clone held runs, the

@@ -102,8 +102,10 @@ at ff_cold it clears lock_pulse's 45 % by under half a percent and refloss_pulse
 settled lock, by 0.05 %.
 
 The clean-clone .ci/run of 92ae690 took 30 minutes of wall time and 145 CPU minutes on eight
-cores, under the 150 that let it finish within 120 minutes on a 2-core machine 1.5 times slower
-(389 and then 189 CPU minutes before the cuts in doc/failures.md, "Bench CPU time"). `make test`
+cores, and that of 92dab79, with the same figures, 25 and 120, under the 150 that let it finish
+within 120 minutes on a 2-core machine 1.5 times slower (389 and then 189 CPU minutes before the
+cuts in doc/failures.md, "Bench CPU time"). The same code took 145 and 120 CPU minutes on this
+machine, so the margin is smaller than either figure suggests. `make test`
 prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own wall
 and CPU time at the end.
 
