@@ -105,7 +105,7 @@ The clean-clone .ci/run of 92ae690 took 30 minutes of wall time and 145 CPU minu
 cores, and that of 92dab79, with the same figures, 25 and 120, under the 150 that let it finish
 within 120 minutes on a 2-core machine 1.5 times slower (389 and then 189 CPU minutes before the
 cuts in doc/failures.md, "Bench CPU time"). The same code took 145 and 120 CPU minutes on this
-machine, so the margin is smaller than either figure suggests. `make test`
+machine, so the figure varies by about a fifth from run to run. `make test`
 prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own wall
 and CPU time at the end.
 
