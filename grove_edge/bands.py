@@ -298,8 +298,7 @@ def ring_deck(setup, name, band, codes, frequency, spread=GUESS_SPREAD, temp=Non
 .include {setup.kit}
 {temperature(temp)}.param vdd={vdd:g}
 .option method=trap klu{options}
-.ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}
-
+{blocks.ring_start(vdd)}
 * supplies
 vdda vdda 0 {vdd:g}
 vddd vddd 0 {vdd:g}

@@ -339,10 +339,12 @@ xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 
 
 def ring_start(vdd):
-    """Ring nodes held at mid-supply for the operating point of a running ring, let go at the start."""
-    return ("* The running ring's operating point failed gmin and source stepping at ss_hot (band 42),\n"
-            "* and with its nodes held at mid-supply true gmin stepping converged.\n"
-            f".ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}\n")
+    """Ring nodes held at mid-supply for the operating point of a running ring, let go at the start.
+
+    The running ring's operating point failed gmin and source stepping at ss_hot (band 42), and
+    with its nodes held true gmin stepping converged.
+    """
+    return f".ic v(p1)={vdd / 2:g} v(p2)={vdd / 2:g} v(p3)={vdd / 2:g}\n"
 
 
 def sampler_nets():

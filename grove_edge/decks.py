@@ -167,8 +167,7 @@ wrdata {name}.txt {' '.join(saved)}
 .end
 """
     if snapshot_at is not None:
-        nodes = deck_nodes(text, [setup.cells, ROOT / "circuits" / "grove_edge.sp", setup.kit])
-        text = text.replace("\n.endc\n", "\n" + snapshot_measures(nodes, snapshot_at) + ".endc\n")
+        text = with_snapshot(text, setup, snapshot_at)
     return text
 
 
@@ -206,6 +205,13 @@ def deck_nodes(deck_text, netlists):
     return sorted(found - driven)
 
 
+def with_snapshot(deck_text, setup, at, extra=""):
+    """A deck of the top cell that also measures every node at time at, after its first run
+    and before the control lines in extra."""
+    nodes = deck_nodes(deck_text, [setup.cells, ROOT / "circuits" / "grove_edge.sp", setup.kit])
+    return deck_text.replace("\n.endc\n", "\n" + snapshot_measures(nodes, at) + extra + ".endc\n")
+
+
 def snapshot_measures(nodes, at):
     """Control lines that measure each node at time at, as snap0, snap1 and so on."""
     return "".join(f"meas tran snap{index} find v({node}) at={at:.10e}\n" for index, node in enumerate(nodes))
@@ -235,6 +241,15 @@ def read_snapshot(deck_text, log_text):
             raise ValueError(f"snapshot of {node} reads {values[name]}")
         snapshot[node] = volts
     return snapshot
+
+
+def run_snapshot(folder, name):
+    """The snapshot that run name measured in folder; a missing deck or log raises."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise RuntimeError(f"no snapshot: {path} is missing")
+    return read_snapshot(deck.read_text(), log.read_text(errors="replace"))
 
 
 def initial_conditions(snapshot):

@@ -585,8 +585,7 @@ def held_run(setup, band, fine, measured, started):
     """
     gain = fine_gain_of(measured, band)
     located, fine, name = locate_named(setup, band, fine, gain, snapshot=True)
-    snapshot = decks.read_snapshot((setup.folder / name / f"{name}.sp").read_text(),
-                                   (setup.folder / name / f"{name}.log").read_text())
+    snapshot = decks.run_snapshot(setup.folder / name, name)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
     stage("locating run", started)
 

@@ -196,22 +196,12 @@ def case_deck(setup, band, fine, cases, snapshot, snapshot_at=None):
                              [(0.0, 0.0), (stop, 0.0)], first.stop, f"refloss_{first.name}.txt",
                              conditions=decks.initial_conditions(snapshot))
     added = ""
-    if snapshot_at is not None:
-        nodes = decks.deck_nodes(text, [setup.cells, ROOT / "circuits" / "grove_edge.sp", setup.kit])
-        added += decks.snapshot_measures(nodes, snapshot_at)
     for case in cases[1:]:
         added += (f"destroy all\nalter @vref[pwl] = [ {handover.pwl(handover.reference_points(case.reference, vdd))} ]\n"
                   f"tran 5p {case.stop:g} 0 {decks.MAX_STEP:g}\nwrdata refloss_{case.name}.txt {' '.join(WAVES)}\n")
+    if snapshot_at is not None:
+        return decks.with_snapshot(text, setup, snapshot_at, added)
     return text.replace("\n.endc\n", "\n" + added + ".endc\n")
-
-
-def run_snapshot(folder, name):
-    """The snapshot that run name measured in folder; a missing deck or log raises."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    for path in (deck, log):
-        if not path.is_file():
-            raise RuntimeError(f"no snapshot: {path} is missing")
-    return decks.read_snapshot(deck.read_text(), log.read_text(errors="replace"))
 
 
 def main(argv=None):
@@ -245,7 +235,7 @@ def main(argv=None):
         fine = loop.balance_code(located_fine, located.ps, gain)
         report(f"whole deck at band {band}, fine {located_fine}: mean correction "
                f"{np.mean(located.ps[-loop.LOCATE_CYCLES:]):+.1f} ps, so the codes are held at fine {fine}")
-    snapshot = run_snapshot(setup.folder / name, name)
+    snapshot = decks.run_snapshot(setup.folder / name, name)
 
     # The missing deck takes up the held code and measures the snapshot that the stop decks start from.
     schedule = Schedule(args.free_cycles)
@@ -265,7 +255,7 @@ def main(argv=None):
             if deviation is not None:
                 result["freq_dev_pct"] = max(result["freq_dev_pct"], deviation)
         if snapshot_at is not None:
-            snapshot = run_snapshot(setup.folder, deck_name)
+            snapshot = decks.run_snapshot(setup.folder, deck_name)
 
     print(f"band_code = {band}")
     print(f"fine_code = {fine}")

@@ -83,20 +83,20 @@ def test_case_deck_starts_in_lock_from_the_snapshot(tmp_path, monkeypatch):
 def test_snapshot_read_from_its_run(tmp_path):
     for suffix in ("sp", "log"):
         (tmp_path / f"refloss_missing.{suffix}").write_text((CASES / f"refloss_snapshot.{suffix}").read_text())
-    assert refloss.run_snapshot(tmp_path, "refloss_missing") == {
+    assert decks.run_snapshot(tmp_path, "refloss_missing") == {
         "clk_out": 1.799872, "xge.p1": 0.02315904, "xge.vsn": 0.6120733}
 
 
 def test_missing_or_garbled_snapshot_fails(tmp_path):
     (tmp_path / "refloss_missing.sp").write_text((CASES / "refloss_snapshot.sp").read_text())
     with pytest.raises(RuntimeError, match="refloss_missing.log is missing"):
-        refloss.run_snapshot(tmp_path, "refloss_missing")
+        decks.run_snapshot(tmp_path, "refloss_missing")
     (tmp_path / "refloss_missing.log").write_text((CASES / "refloss_snapshot_garbled.log").read_text())
     with pytest.raises(ValueError, match="xge.p1 reads '2.3159#4e-02', not a number"):
-        refloss.run_snapshot(tmp_path, "refloss_missing")
+        decks.run_snapshot(tmp_path, "refloss_missing")
     (tmp_path / "refloss_missing.log").write_text("No. of Data Rows : 5702\n")
     with pytest.raises(ValueError, match="3 of the 3 snapshot measures"):
-        refloss.run_snapshot(tmp_path, "refloss_missing")
+        decks.run_snapshot(tmp_path, "refloss_missing")
 
 
 def wave(transitions, start_level, grid):
