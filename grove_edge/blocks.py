@@ -432,21 +432,21 @@ def free_frequency(setup, band, fine, settle=SETTLE_LONG, expected=None):
 
 # DAC current at every band code
 
-def dac_deck(setup, temp=None, vdd=None):
-    """One bias and 64 DAC copies, each at its own code and on its own supply source."""
+def dac_deck(setup, temp=None, vdd=None, codes=range(BANDS)):
+    """One bias and a DAC copy at each of codes (every code unless given), each on its own supply source."""
     vdd = setup.vdd if vdd is None else vdd
     cells = setup.cells
     copies = []
-    for code in range(BANDS):
+    for code in codes:
         nets = {"VDD": f"vdac{code}_net", "VSS": "0", "VSN": f"vsn{code}", "VSP": f"vsp{code}",
                 "VSNE": f"vsne{code}", "VSPE": f"vspe{code}"}
         for bit, level in zip(reversed(range(BAND_BITS)), bits(code, BAND_BITS)):
             nets[f"B{bit}"] = "code_high" if level else "code_low"
         copies.append(f"vdac{code} vdac{code}_net 0 {vdd:g}")
         copies.append(instance(cells, f"xdac{code}", "coarse_dac", nets))
-    prints = "\n".join(f"print i(vdac{code})" for code in range(BANDS))
+    prints = "\n".join(f"print i(vdac{code})" for code in codes)
     temperature = "" if temp is None else f".temp {temp:g}\n"
-    return f"""grove-edge coarse DAC current at every code
+    return f"""grove-edge coarse DAC current at each code
 .include {setup.header}
 .include {cells}
 .include {setup.kit}
@@ -475,11 +475,11 @@ op
 """
 
 
-def read_currents(log, count=BANDS):
-    """Supply current of each DAC copy from the operating point's printout, in A."""
+def read_currents(log, codes=range(BANDS)):
+    """Supply current of the DAC copy at each of codes from the operating point's printout, in A."""
     found = dict(re.findall(r"^i\(vdac(\d+)\)\s*=\s*(\S+)\s*$", log, re.M | re.I))
     currents = []
-    for code in range(count):
+    for code in codes:
         if str(code) not in found:
             raise RuntimeError(f"no current for DAC code {code}")
         try:
@@ -499,21 +499,21 @@ def dac_currents(setup):
     return read_currents(spice.run(deck, setup.folder, timeout=RUN_TIMEOUT, stepped_op=True))
 
 
-def current_line(currents):
-    """The straight line through the DAC's current at every code, in A.
+def current_line(currents, codes=range(BANDS)):
+    """The straight line through the DAC's current at codes (every code unless given), at every code, in A.
 
-    Each of the table's 64 DAC copies draws its own mismatch in a sample, so its currents can
+    Each of the table's DAC copies draws its own mismatch in a sample, so its currents can
     cross from one code to the next while the ring's own DAC stays monotonic. The searches use
     the line, whose slope is the LSB current.
     """
     currents = np.asarray(currents, dtype=float)
-    if currents.shape != (BANDS,) or not np.all(np.isfinite(currents)):
-        raise ValueError(f"{BANDS} finite DAC currents needed")
-    codes = np.arange(BANDS)
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 2 or currents.shape != codes.shape or not np.all(np.isfinite(currents)):
+        raise ValueError(f"{codes.size} finite DAC currents needed")
     slope, offset = np.polyfit(codes, currents, 1)
     if not (slope > 0 and offset > 0):
         raise ValueError(f"DAC currents do not rise from a positive offset ({offset:g} A + {slope:g} A a code)")
-    return offset + slope * codes
+    return offset + slope * np.arange(BANDS)
 
 
 def deck_temperature(header):

@@ -179,41 +179,12 @@ set wr_vecnames
 """
 
 
-def seed_deck(setup):
-    """blocks.dac_deck with the DAC copies at SEED_CODES alone."""
-    kept, codes = [], []
-    for line in blocks.dac_deck(setup).splitlines():
-        copy = re.match(r"(?:vdac|xdac|print i\(vdac)(\d+)\b", line)
-        if copy:
-            codes.append(int(copy.group(1)))
-            if codes[-1] not in SEED_CODES:
-                continue
-        kept.append(line)
-    if sorted(codes) != sorted(3 * list(range(blocks.BANDS))):
-        raise RuntimeError("the DAC deck does not hold a source, a copy and a print at every code")
-    return "\n".join(kept) + "\n"
-
-
-def seed_line(log):
-    """The straight line through the DAC's supply current at SEED_CODES, at every band code, in A."""
-    found = dict(re.findall(r"^i\(vdac(\d+)\)\s*=\s*(\S+)\s*$", log, re.M | re.I))
-    currents = []
-    for code in SEED_CODES:
-        try:
-            currents.append(-float(found[str(code)]))
-        except (KeyError, ValueError):
-            raise RuntimeError(f"no current for DAC code {code} (read {found.get(str(code))!r})") from None
-    slope, offset = np.polyfit(SEED_CODES, currents, 1)
-    if not (min(currents) > 0 and slope > 0 and offset > 0):
-        raise RuntimeError(f"DAC currents {', '.join(f'{amps * 1e6:.2f}' for amps in currents)} uA at codes "
-                           f"{', '.join(map(str, SEED_CODES))} do not rise from a positive offset")
-    return offset + slope * np.arange(blocks.BANDS)
-
-
 def seed_currents(setup):
+    """The straight line through the DAC's current at SEED_CODES, at every band code, in A."""
     deck = setup.folder / "dac_seed.sp"
-    deck.write_text(seed_deck(setup))
-    return seed_line(spice.run(deck, setup.folder, timeout=TIMEOUT, stepped_op=True))
+    deck.write_text(blocks.dac_deck(setup, codes=SEED_CODES))
+    log = spice.run(deck, setup.folder, timeout=TIMEOUT, stepped_op=True)
+    return blocks.current_line(blocks.read_currents(log, SEED_CODES), SEED_CODES)
 
 
 def band_commands(band, vdd, release):

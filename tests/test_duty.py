@@ -351,7 +351,7 @@ def test_garbled_probe_fails():
 # Seed
 
 def test_seed_deck_keeps_the_seed_codes(tmp_path):
-    deck = duty.seed_deck(setup_at(tmp_path))
+    deck = blocks.dac_deck(setup_at(tmp_path), codes=duty.SEED_CODES)
     assert re.findall(r"^xdac(\d+) ", deck, re.M) == [str(code) for code in duty.SEED_CODES]
     assert re.findall(r"^vdac(\d+) ", deck, re.M) == [str(code) for code in duty.SEED_CODES]
     assert re.findall(r"^print i\(vdac(\d+)\)$", deck, re.M) == [str(code) for code in duty.SEED_CODES]
@@ -361,32 +361,29 @@ def test_seed_deck_keeps_the_seed_codes(tmp_path):
     assert "code_high" not in re.search(r"^xdac0 .*$", deck, re.M).group(0)
 
 
-def test_seed_deck_fails_on_a_deck_it_does_not_know(tmp_path, monkeypatch):
-    real = blocks.dac_deck
-    monkeypatch.setattr(blocks, "dac_deck", lambda setup: real(setup).replace("print i(vdac5)\n", ""))
-    with pytest.raises(RuntimeError, match="every code"):
-        duty.seed_deck(setup_at(tmp_path))
-
-
 def seed_log(amps):
     return "".join(f"i(vdac{code}) = {-value:.6e}\n" for code, value in zip(duty.SEED_CODES, amps))
 
 
+def seed_line(log):
+    return blocks.current_line(blocks.read_currents(log, duty.SEED_CODES), duty.SEED_CODES)
+
+
 def test_seed_line_goes_through_the_codes():
-    line = duty.seed_line(seed_log([40e-6, 61e-6, 82e-6, 103e-6]))
+    line = seed_line(seed_log([40e-6, 61e-6, 82e-6, 103e-6]))
     assert line.shape == (blocks.BANDS,)
     assert line[0] == pytest.approx(40e-6) and line[17] == pytest.approx(57e-6) and line[63] == pytest.approx(103e-6)
 
 
-@pytest.mark.parametrize("log, sign", [
-    (seed_log([40e-6, 61e-6, 82e-6]), "no current for DAC code 63"),
-    (seed_log([40e-6, 61e-6, 82e-6, 103e-6]).replace("-8.2", "x8.2"), "code 42 .*x8.2"),
-    (seed_log([103e-6, 82e-6, 61e-6, 40e-6]), "do not rise"),
-    (seed_log([-4e-6, 20e-6, 44e-6, 68e-6]), "do not rise"),
+@pytest.mark.parametrize("log, kind, sign", [
+    (seed_log([40e-6, 61e-6, 82e-6]), RuntimeError, "no current for DAC code 63"),
+    (seed_log([40e-6, 61e-6, 82e-6, 103e-6]).replace("-8.2", "x8.2"), RuntimeError, "code 42 .*x8.2"),
+    (seed_log([103e-6, 82e-6, 61e-6, 40e-6]), ValueError, "do not rise"),
+    (seed_log([-4e-6, 20e-6, 44e-6, 68e-6]), RuntimeError, "code 0 draws"),
 ])
-def test_seed_line_fails_on_a_bad_log(log, sign):
-    with pytest.raises(RuntimeError, match=sign):
-        duty.seed_line(log)
+def test_seed_line_fails_on_a_bad_log(log, kind, sign):
+    with pytest.raises(kind, match=sign):
+        seed_line(log)
 
 
 # Band choice and search
