@@ -6,11 +6,8 @@ with `python -m grove_edge.duty` at the corner that SIGNOFF_CORNER names.
 import math
 import os
 import re
-import select
-import subprocess
 import sys
 import time
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -64,11 +61,6 @@ SLOPE = 0.5
 # alone. Every copy adds about 60 ms of set-up, so blocks.dac_currents with all 64 (4.2 CPU s)
 # would take about a fifth of the bench's time at tt.
 SEED_CODES = (0, 21, 42, 63)
-
-# ngspice's prompt in pipe mode, and what voids a run besides spice.FAILURES
-PROMPT = re.compile(r"^ngspice \d+ -> ")
-PIPE_FAILURES = spice.FAILURES + ("No such file or directory",)
-
 
 class Duty(NamedTuple):
     mean_pct: float  # total high time over total time of the cycles
@@ -220,124 +212,6 @@ def resume_commands(pause, name):
     """ngspice commands that carry a paused probe on, to the next pause or, with None, to its end."""
     stop = [] if pause is None else [f"stop when time > {pause:g}"]
     return "\n".join(["delete all", *stop, "resume", record(name)])
-
-
-def failures(lines):
-    return [line for line in lines
-            if line.lower().startswith(("error", "fatal")) or any(sign in line for sign in PIPE_FAILURES)]
-
-
-class Pipe:
-    """ngspice in pipe mode on one deck, so that every run of the search pays its set-up once.
-
-    Each command ends with an echo of a marker, and its output up to the marker is checked as
-    spice.run checks a log. The whole output goes to the deck's log.
-    """
-
-    def __init__(self, deck, folder, timeout=TIMEOUT):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.deck = Path(deck)
-        self.timeout = timeout
-        self.log_path = self.folder / f"{self.deck.stem}.log"
-        self.count = 0
-        self.pending = b""
-        if not self.deck.is_file():
-            raise RuntimeError(f"{self.deck} is missing")
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        self.process = subprocess.Popen(["ngspice", "-p", str(self.deck.resolve())], cwd=self.folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.log = open(self.log_path, "w")
-        try:
-            loaded = self.command("echo loaded")
-        except BaseException:
-            self.stop()
-            raise
-        if "Circuit: " not in loaded:
-            raise self.fail("ngspice loaded no circuit")
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, value, trace):
-        if kind is None:
-            self.close()
-        else:
-            self.stop()
-
-    def ended(self, when, lines):
-        """The error for an ngspice that has ended, with the errors it gave, or else its last line."""
-        while select.select([self.process.stdout], [], [], 5)[0]:
-            chunk = os.read(self.process.stdout.fileno(), 1 << 16)
-            if not chunk:
-                break
-            self.pending += chunk
-        rest = self.pending.decode(errors="replace").splitlines()
-        self.log.write("\n".join(rest) + "\n")
-        said = failures(lines + rest) or (lines + rest)[-1:]
-        return self.fail(f"ngspice ended {when}: {said[:3]}")
-
-    def fail(self, message):
-        self.stop()
-        return RuntimeError(f"{message} ({self.deck.name}, log {self.log_path})")
-
-    def command(self, text):
-        """Run ngspice commands and return their output; raise on any error or a fallen-back op."""
-        self.count += 1
-        marker = f"duty-pipe-{self.count}"
-        try:
-            self.process.stdin.write(f"{text}\necho {marker}\n".encode())
-            self.process.stdin.flush()
-        except (BrokenPipeError, ValueError):
-            raise self.ended(f"before {text.splitlines()[-1]!r}", []) from None
-
-        deadline = time.monotonic() + self.timeout
-        lines = []
-        while True:
-            if b"\n" in self.pending:
-                raw, self.pending = self.pending.split(b"\n", 1)
-                line = PROMPT.sub("", raw.decode(errors="replace").rstrip("\r"))
-                self.log.write(line + "\n")
-                if line.strip() == marker:
-                    break
-                lines.append(line)
-                continue
-            left = deadline - time.monotonic()
-            if left <= 0:
-                raise self.fail(f"ngspice did not finish {text.splitlines()[-1]!r} in {self.timeout} s")
-            ready, _, _ = select.select([self.process.stdout], [], [], left)
-            if ready:
-                chunk = os.read(self.process.stdout.fileno(), 1 << 16)
-                if not chunk:
-                    raise self.ended(f"during {text.splitlines()[-1]!r}", lines)
-                self.pending += chunk
-        self.log.flush()
-
-        bad = failures(lines)
-        if bad:
-            raise self.fail(f"ngspice failed: {bad[:3]}")
-        output = "\n".join(lines)
-        if spice.op_fell_back(output):
-            raise self.fail("an operating point fell back to ngspice's transient op; it must converge by gmin "
-                            "or source stepping")
-        return output
-
-    def close(self):
-        try:
-            rest = self.process.communicate(b"quit\n", timeout=self.timeout)[0]
-        except subprocess.TimeoutExpired:
-            raise self.fail("ngspice did not quit") from None
-        self.log.write((self.pending + rest).decode(errors="replace"))
-        self.log.close()
-        if self.process.returncode != 0:
-            raise RuntimeError(f"ngspice ended with code {self.process.returncode} (log {self.log_path})")
-
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
-        if not self.log.closed:
-            self.log.close()
 
 
 def measure(data, vdd):
@@ -528,7 +402,7 @@ def main():
     deck.write_text(duty_deck(setup, seed, fine))
     runs = []
 
-    with Pipe(deck, setup.folder) as pipe:
+    with spice.Pipe(deck, setup.folder, TIMEOUT) as pipe:
         def probe(band):
             where, name = f"band {band}, fine {fine}", f"probe_b{band}"
             pause = min(PROBE_RELEASE + PROBE_PERIODS / guess, PROBE_LIMIT)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from grove_edge import blocks, duty
+from grove_edge import blocks, duty, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -505,85 +505,6 @@ def test_search_end_fails_at_the_last_band():
         duty.search_end({62: 0.91e9, 63: 0.92e9}, 63, 1e9)
 
 
-# ngspice in pipe mode
-
-RC = """rc
-v1 a 0 pulse(0 1 0 1n 1n 5n 10n)
-r1 a b 1k
-c1 b 0 1p
-.control
-set wr_singlescale
-set wr_vecnames
-.endc
-.end
-"""
-
-
-def pipe(tmp_path, timeout=60):
-    deck = tmp_path / "rc.sp"
-    deck.write_text(RC)
-    return duty.Pipe(deck, tmp_path / "run", timeout=timeout)
-
-
-def test_pipe_runs_several_transients(tmp_path):
-    with pipe(tmp_path) as rc:
-        rc.command("tran 10p 20n 0 20p\nwrdata first.txt v(b)\ndestroy all")
-        rc.command("alter r1 = 2k\ntran 10p 20n 0 20p\nwrdata second.txt v(b)")
-        assert re.search(r"^y\s+=\s+[0-9.]+e-01$", rc.command("meas tran y find v(b) at=3n"), re.M)
-    first = duty.waves.read_wrdata(tmp_path / "run" / "first.txt", ["b"])
-    second = duty.waves.read_wrdata(tmp_path / "run" / "second.txt", ["b"])
-
-    # a 1 ns ramp to 1 V into 1 ns and then 2 ns, read at 3 ns
-    for wave, tau in ((first, 1), (second, 2)):
-        expected = 1 - tau * (np.exp(-2 / tau) - np.exp(-3 / tau))
-        assert np.interp(3e-9, wave["time"], wave["b"]) == pytest.approx(expected, abs=0.005)
-    assert "duty-pipe-3" in (tmp_path / "run" / "rc.log").read_text()
-
-
-def test_pipe_pauses_and_resumes(tmp_path):
-    with pipe(tmp_path) as rc:
-        rc.command("stop when time > 4n\ntran 10p 20n 0 20p\nwrdata part.txt v(b)")
-        part = duty.waves.read_wrdata(tmp_path / "run" / "part.txt")["time"][-1]
-        rc.command("delete all\nresume\nwrdata whole.txt v(b)")
-        whole = duty.waves.read_wrdata(tmp_path / "run" / "whole.txt")["time"][-1]
-    assert 4e-9 < part < 4.1e-9
-    assert whole == pytest.approx(20e-9)
-
-
-@pytest.mark.parametrize("text, sign", [("alter r9 = 1k", "no such device"), ("echo Transient op started", "fell back"),
-                                        ("echo tran simulation(s) aborted", "aborted")])
-def test_pipe_fails_on_errors(tmp_path, text, sign):
-    with pytest.raises(RuntimeError, match=sign):
-        with pipe(tmp_path) as rc:
-            rc.command(text)
-    assert rc.process.poll() is not None
-
-
-def test_pipe_fails_when_ngspice_ends(tmp_path):
-    with pytest.raises(RuntimeError, match="ngspice ended during 'quit'"):
-        with pipe(tmp_path) as rc:
-            rc.command("quit")
-
-
-def test_pipe_times_out(tmp_path):
-    with pytest.raises(RuntimeError, match="did not finish 'tran 1p 1m' in 1 s"):
-        with pipe(tmp_path, timeout=1) as rc:
-            rc.command("tran 1p 1m")
-    assert rc.process.poll() is not None
-
-
-def test_pipe_fails_on_a_missing_deck(tmp_path):
-    with pytest.raises(RuntimeError, match="none.sp is missing"):
-        duty.Pipe(tmp_path / "none.sp", tmp_path)
-
-
-def test_pipe_fails_on_a_deck_it_cannot_read(tmp_path):
-    deck = tmp_path / "rc.sp"
-    deck.write_text("rc\n.include no_such_file.spice\nr1 a 0 1k\n.end\n")
-    with pytest.raises(RuntimeError, match="no_such_file"):
-        duty.Pipe(deck, tmp_path / "run")
-
-
 # Bench runs on written waves: each run is answered by a wave file for its band.
 
 class FakePipe:
@@ -648,7 +569,7 @@ def stub_bench(monkeypatch, tmp_path, hz=ring, seed=17, currents=None, guess=1e9
     monkeypatch.setattr(blocks, "setup", lambda folder=None: setup)
     monkeypatch.setattr(duty, "seed_currents", lambda setup: currents)
     monkeypatch.setattr(blocks, "seed_band", seed_band)
-    monkeypatch.setattr(duty, "Pipe", lambda deck, folder: fake)
+    monkeypatch.setattr(spice, "Pipe", lambda deck, folder, timeout: fake)
     return fake
 
 
