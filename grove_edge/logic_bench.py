@@ -11,29 +11,37 @@ from grove_edge import model
 
 F_REF = 100e6
 
-# Bands follow the plan's coarse DAC law, I = I0 + k Ilsb with I0 = 24 Ilsb and the top band at
-# 1.37 GHz (the schematic's floor at ss_hot). No band table of the present ring has been measured,
-# so these are the plan's figures, not a run's.
-BAND_HZ = 1.37e9 * (24 + np.arange(64)) / (24 + 63)
+# Ring figures of the present design, from the clean-clone CI run of b4ed51f on the extracted ring.
+# Bands at fine 64, GHz (model bench at tt)
+BAND_HZ = 1e9 * np.array([
+    0.4880, 0.5281, 0.5658, 0.6019, 0.6358, 0.6689, 0.7006, 0.7314, 0.7612, 0.7901, 0.8176, 0.8441,
+    0.8694, 0.8954, 0.9214, 0.9469, 0.9717, 0.9941, 1.0140, 1.0323, 1.0496, 1.0665, 1.0824, 1.0976,
+    1.1120, 1.1256, 1.1384, 1.1504, 1.1615, 1.1720, 1.1817, 1.1907, 1.2030, 1.2147, 1.2262, 1.2375,
+    1.2485, 1.2594, 1.2702, 1.2808, 1.2912, 1.3015, 1.3116, 1.3216, 1.3313, 1.3410, 1.3505, 1.3599,
+    1.3692, 1.3783, 1.3873, 1.3962, 1.4048, 1.4134, 1.4219, 1.4303, 1.4385, 1.4467, 1.4547, 1.4626,
+    1.4704, 1.4781, 1.4857, 1.4932])
 
-# Fine LSB of the plan, a span of 12 % over 128 codes (also not a run's figure).
-FINE_GAIN = -0.12 / 128
+# Fine LSB, fraction of the frequency (model bench at tt)
+FINE_GAIN = -0.0800914e-2
 
-# Held-code temperature sensitivity of the present ring: the largest slope of a held 1.0 GHz
-# code over -40 to 125 C in the bands bench's drift runs at the three corners (ss_hot at 1.89 V,
-# schematic, signoff sim with the compensated bias), taken as temperature alone.
-TEMP_COEFF = 3.1e-4
+# Held code against temperature at a fixed supply: band 18, fine 71 ran at 1.0427 GHz at -40 C and
+# 0.9857 GHz at 125 C, both at 1.89 V (bands bench at tt), the larger of the two supplies' slopes.
+HELD_RATIO = 0.9857 / 1.0427
+TEMP_COEFF = (HELD_RATIO - 1.0) / ((125.0 - 27.0) - (-40.0 - 27.0) * HELD_RATIO)
 
-# Sampler zero of P3 against INJ, +1.8 ps, from the sampler sweep at tt on benches/edge_sampler.sp.
-SAMPLER_OFFSET_PS = 1.8
-
-# Not measured: the first loop's unstarved injected edge settled each correction within two
-# cycles, and 0.8 leaves a share of the error in the ring so that the bench sees carried phase.
-INJECTION_STRENGTH = 0.8
+# Sampler zero and injection strength (model bench at tt, injection decks)
+SAMPLER_OFFSET_PS = 6.423
+INJECTION_STRENGTH = 1.209
 
 LOCK_LIMIT_S = 20e-6
-CONTROL, COMMAND, STATUS = 0, 7, 8
-BIAS, TRACK, LOCKED = 1, 4, 5
+CONTROL, DEAD_ZONE, COMMAND, STATUS = 0, 4, 7, 8
+BIAS, BAND, FINE, TRACK, LOCKED = 1, 2, 3, 4, 5
+FINE_HIGH = 96
+# the sequencer's fine counts: 100 CLK50 cycles of DIV at f_ref, aimed 0.8 % fast
+FINE_COUNT_EDGES = 200
+FINE_AIM = 0.008
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+LISTED_PREFIX = "logic-"
 
 
 def params(n=10, band_scale=1.0, temp_coeff=TEMP_COEFF):
@@ -157,11 +165,82 @@ def reference_loss(gap):
         restarts = restarts_after(trace, start)
         case.check(len(restarts) == 1, f"{len(restarts)} restarts after the return")
         case.check(np.any(trace.loss_clr[start + gap:start + gap + 20]), "no loss_clr pulse after the return")
+        band_entry = np.flatnonzero(trace.state[start:] == BAND)
+        if case.check(band_entry.size > 0, "no calibration after the return"):
+            running = slice(start, start + int(band_entry[0]))
+            case.check(np.all(trace.bias_en[running] == 1), "bias_en fell before BAND")
+            drift = ring_drift_pct(trace, running)
+            case.check(drift <= 2.0, f"ring moved {drift:.2f} % before BAND")
         first = check_lock(case, trace, after=start + gap, origin_s=trace.time_s[start + gap])
         if not restarts or first is None:
             return ""
         return f"restart at cycle {restarts[0]}, LOCK {(trace.time_s[first] - trace.time_s[start + gap]) * 1e6:.2f} us after the return"
     return run
+
+
+def ring_drift_pct(trace, cycles):
+    """Largest move of the model's ring over `cycles` from its frequency at their start, in %."""
+    p = params()
+    rate = np.array([model.ring_frequency(p, band, fine) if bias else 0.0
+                     for band, fine, bias in zip(trace.band[cycles], trace.fine[cycles], trace.bias_en[cycles])])
+    return float(np.max(np.abs(rate / rate[0] - 1.0)) * 100)
+
+
+def calibrated_fine(trace):
+    """Fine code that calibration hands to TRACK, or None."""
+    entry = np.flatnonzero((trace.state[:-1] == FINE) & (trace.state[1:] == TRACK))
+    if entry.size == 0:
+        return None
+    on = np.flatnonzero(trace.inj_en[entry[0]:] == 1)
+    return None if on.size == 0 else int(trace.fine[entry[0] + on[0]])
+
+
+def gap_in_fine(gap):
+    # a gap in the middle of the second FINE count, whose code is FINE_HIGH
+    def run(case, folder):
+        clean = model.simulate(params(), model.Scenario(n=10, cycles=1600), Path(folder) / "clean")
+        counting = np.flatnonzero((clean.state == FINE) & (clean.fine == FINE_HIGH))
+        if not case.check(counting.size > 0, "no second FINE count in the clean run"):
+            return ""
+        start = int(counting[counting.size // 2])
+        trace = model.simulate(params(), model.Scenario(n=10, cycles=2800,
+                                                         missing_edges=tuple(range(start, start + gap))), folder)
+        case.check(trace.state[start - 1] == FINE and trace.fine[start - 1] == FINE_HIGH,
+                   "not in the second FINE count when the reference stopped")
+        restarts = restarts_after(trace, start)
+        case.check(not restarts, f"{len(restarts)} restarts after the gap")
+        clean_code = calibrated_fine(clean)
+        found = calibrated_fine(trace)
+        if not case.check(clean_code is not None and found is not None, "calibration never reached TRACK"):
+            return ""
+        p = params()
+        band = int(trace.band[-1])
+        aim = 64 + ((1 + FINE_AIM) * p.n * p.f_ref / p.band_hz[band] - 1) / p.fine_gain
+        # one DIV edge in a count moves the code this far, so a count taken again may land anywhere
+        # within it, while a gap that went into the count moves the code by one step a missing cycle
+        resolution = 1 / (FINE_COUNT_EDGES * abs(p.fine_gain))
+        case.check(abs(found - aim) <= resolution,
+                   f"fine code {found} against {aim:.1f} aimed (within {resolution:.1f} LSB)")
+        check_lock(case, trace, after=start + gap, origin_s=0.0)
+        return (f"gap at cycle {start}, fine code {found} against {aim:.1f} aimed "
+                f"and {clean_code} without the gap")
+    return run
+
+
+def waiting_sign_discarded(case, folder):
+    # With no dead zone and every injection's sign 0, the code may only fall. The waiting window's
+    # sign is 1 in the model, so counting it would lift the code at the first update.
+    band, fine = model.balance_codes(params())
+    scenario = model.Scenario(n=10, start="track", band=band, fine=fine, cycles=200, sign_pattern="0",
+                              logic_parameters={"RESET_DEAD_ZONE": 0})
+    trace = model.simulate(params(), scenario, folder)
+    on = np.flatnonzero(trace.inj_en == 1)
+    if not case.check(on.size > 0, "injection never enabled"):
+        return ""
+    highest = int(trace.fine[on[0]:].max())
+    case.check(highest <= fine, f"code rose to {highest} from {fine}")
+    case.check(trace.fine[-1] < fine, "code did not fall on signs of 0")
+    return f"code {fine} to {trace.fine[-1]}, never above {highest}"
 
 
 def gap_in_calibration(case, folder):
@@ -201,23 +280,37 @@ def write_n_locked(case, folder):
             f"LOCK {(trace.time_s[first] - trace.time_s[applied]) * 1e6:.2f} us later")
 
 
-def write_n_refused(case, folder):
-    restart_at = 2900
-    scenario = model.Scenario(n=10, cycles=restart_at + 2000,
-                              writes=((1700, CONTROL, control_word(11)), (restart_at, COMMAND, 1)),
-                              reads=((2100, CONTROL), (2500, STATUS)))
+def write_refused(case, folder):
+    # each refused write, then CONTROL and STATUS read back and the error bit cleared
+    refused = ((CONTROL, control_word(11)), (CONTROL, control_word(7)), (CONTROL, control_word(0)),
+               (CONTROL, control_word(15)), (DEAD_ZONE, 2), (DEAD_ZONE, 3))
+    frame = 400
+    first = 1700
+    writes, reads = [], []
+    for index, (address, value) in enumerate(refused):
+        at = first + 4 * frame * index
+        writes += [(at, address, value), (at + 3 * frame, COMMAND, 2)]
+        reads += [(at + frame, address), (at + 2 * frame, STATUS)]
+    restart_at = first + 4 * frame * len(refused)
+    writes.append((restart_at, COMMAND, 1))
+    scenario = model.Scenario(n=10, cycles=restart_at + 2000, writes=tuple(writes), reads=tuple(reads))
     trace = model.simulate(params(), scenario, folder)
-    restarts = restarts_after(trace, 1700)
+    if not case.check(len(trace.reads) == len(reads), f"{len(trace.reads)} of {len(reads)} reads returned"):
+        return ""
+    for index, (address, value) in enumerate(refused):
+        (_, _, kept), (_, _, status) = trace.reads[2 * index:2 * index + 2]
+        expected = 10 if address == CONTROL else 1
+        case.check((kept & 0xF if address == CONTROL else kept) == expected,
+                   f"register {address} reads {kept} after a write of {value}")
+        case.check(status & 0x40, f"error bit not set by a write of {value} to register {address}")
+    restarts = restarts_after(trace, first)
     if not case.check(len(restarts) == 1, f"{len(restarts)} restarts after the writes"):
         return ""
     applied = restarts[0]
-    reads = {address: value for _, address, value in trace.reads}
-    case.check(reads.get(CONTROL, 0) & 0xF == 10, f"CONTROL reads {reads.get(CONTROL)} after the refused write")
-    case.check(reads.get(STATUS, 0) & 0x40, f"error bit not set (STATUS {reads.get(STATUS)})")
     case.check(np.all(trace.nsel == 2), "N changed")
     case.check(np.all(trace.lock[1500:applied] == 1), "LOCK fell before the restart")
     check_lock(case, trace, after=applied + 20, origin_s=trace.time_s[applied])
-    return f"CONTROL {reads.get(CONTROL)}, STATUS {reads.get(STATUS)}, restart at cycle {applied}"
+    return f"{len(refused)} writes refused, restart at cycle {applied}"
 
 
 def reference_late(case, folder):
@@ -233,7 +326,8 @@ def reference_late(case, folder):
 
 def alternating_signs(case, folder):
     start = 400
-    scenario = model.Scenario(n=10, start="track", band=40, fine=72, cycles=1200, sign_pattern="10",
+    band, fine = model.balance_codes(params())
+    scenario = model.Scenario(n=10, start="track", band=band, fine=fine, cycles=1200, sign_pattern="10",
                               sign_from=start)
     trace = model.simulate(params(), scenario, folder)
     held = trace.fine[start + 10:]
@@ -281,7 +375,8 @@ def small_step_held(case, folder):
     # a reference step of one fine LSB must not drop LOCK, and the code must follow it
     at = 700
     p = params()
-    scenario = model.Scenario(n=10, start="track", band=40, fine=72, cycles=at + 700,
+    band, fine = model.balance_codes(p)
+    scenario = model.Scenario(n=10, start="track", band=band, fine=fine, cycles=at + 700,
                               freq_step=abs(p.fine_gain), freq_step_cycle=at)
     trace = model.simulate(p, scenario, folder)
     case.check(np.all(trace.lock[at - 100:] == 1), "LOCK fell")
@@ -293,8 +388,9 @@ def small_step_held(case, folder):
 
 def acquisition_from_preset(case, folder):
     # the loop bench's start: TRACK from a fine code 8 LSB fast of balance
-    balance = 72
-    trace = model.simulate(params(), model.Scenario(n=10, start="track", band=40, fine=balance - 8, cycles=600), folder)
+    band, balance = model.balance_codes(params())
+    trace = model.simulate(params(), model.Scenario(n=10, start="track", band=band, fine=balance - 8, cycles=600),
+                           folder)
     on = np.flatnonzero(trace.inj_en == 1)
     if not case.check(on.size > 0, "injection never enabled"):
         return ""
@@ -319,7 +415,8 @@ def relock_after_frequency_step(step):
     # must bring it back well inside the bench's 2.2 us
     def run(case, folder):
         at = 700
-        scenario = model.Scenario(n=10, start="track", band=40, fine=72, cycles=at + 700, freq_step=step,
+        band, fine = model.balance_codes(params())
+        scenario = model.Scenario(n=10, start="track", band=band, fine=fine, cycles=at + 700, freq_step=step,
                                   freq_step_cycle=at)
         trace = model.simulate(params(), scenario, folder)
         case.check(np.all(trace.lock[at - 100:at] == 1), "not locked before the step")
@@ -349,10 +446,14 @@ CASES = [
     ("reference_loss_and_return", reference_loss(300)),
     ("single_missing_edge", reference_loss(1)),
     ("gap_during_calibration", gap_in_calibration),
+    ("gap_2_in_fine", gap_in_fine(2)),
+    ("gap_4_in_fine", gap_in_fine(4)),
+    ("gap_6_in_fine", gap_in_fine(6)),
     ("write_n_while_locked", write_n_locked),
-    ("write_n_out_of_range", write_n_refused),
+    ("write_n_out_of_range", write_refused),
     ("reference_absent_at_reset", reference_late),
     ("alternating_signs", alternating_signs),
+    ("waiting_sign_discarded", waiting_sign_discarded),
     ("injection_off", injection_off),
     ("temperature_ramp", temperature_ramp),
     ("frequency_step", frequency_step),
@@ -363,6 +464,33 @@ CASES = [
 ]
 
 
+def listed_cases(path=PENDING):
+    """Cases that signoff/pending lists as known misses, under keys logic-NAME."""
+    listed = {}
+    for line in Path(path).read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key.startswith(LISTED_PREFIX):
+            if not reason.strip():
+                raise ValueError(f"{key} in {path} gives no reason")
+            listed[key[len(LISTED_PREFIX):]] = reason.strip()
+    unknown = set(listed) - {name for name, _ in CASES}
+    if unknown:
+        raise ValueError(f"{path} lists cases that the bench does not have: {', '.join(sorted(unknown))}")
+    return listed
+
+
+def verdict(name, misses, listed):
+    """Line to print and whether the case counts as a failure. A listed case that misses is printed
+    but does not count; one that passes counts, because its listing must then go."""
+    if name in listed:
+        if misses:
+            return f"MISS (listed) {name}: {'; '.join(misses)}", False
+        return f"pass {name}, listed in signoff/pending as a miss", True
+    if misses:
+        return f"MISS {name}: {'; '.join(misses)}", True
+    return None, False
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
@@ -370,7 +498,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.dir).resolve()
 
+    listed = listed_cases()
     failures = 0
+    listed_misses = 0
     cases = 0
     unknown = 0
     crashed = False
@@ -388,11 +518,13 @@ def main(argv=None):
             note = ""
         for trace_file in (folder / name).rglob("trace.json"):
             unknown += model.read_trace(trace_file).unknown_outputs
-        verdict = "MISS" if case.misses else "pass"
-        failures += bool(case.misses)
-        print(f"{verdict} {name}: {'; '.join(case.misses) or note}", flush=True)
+        line, failed = verdict(name, case.misses, listed)
+        failures += failed
+        listed_misses += bool(case.misses) and not failed
+        print(line or f"pass {name}: {note}", flush=True)
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed_misses}")
     print(f"cases = {cases}")
     print(f"unknown_outputs = {unknown}")
     return 1 if crashed else 0

@@ -32,8 +32,8 @@ PHASE_ERROR = 60e-12
 # reference and run timing: the frequency step while the code is still acquiring, then lock held for the
 # last HOLD with the phase step in it
 RESET_RELEASE = 20e-9
-# Shorter than the RTL's 100 cycles, so that the whole loop tracks within its 2.2 us. The
-# compensated bias is then still rising (within 1 % only after 1.0 to 1.7 us).
+# Shorter than the RTL's 100 cycles, so that the settling run tracks within its 2.2 us; its ring
+# is behavioural. The compensated bias is then still rising (within 1 % only after 1.0 to 1.7 us).
 BIAS_CYCLES = 20
 STEP_EDGE = 50  # first reference edge with the phase error, after the hand-over
 PHASE_STEP_EDGE = 170
@@ -42,6 +42,11 @@ FREQUENCY_STEP_EDGE = 60
 FREQUENCY_STEP = 0.005
 LOOP_STOP = 2.2e-6
 HOLD = 1e-6
+# The whole loop runs the bias from reset, so it keeps the RTL's own 2 us in BIAS, and its
+# reference steps and stop come WHOLE_SHIFT edges later than the settling run's.
+WHOLE_BIAS_CYCLES = 100
+WHOLE_SHIFT = 2 * (WHOLE_BIAS_CYCLES - BIAS_CYCLES)
+WHOLE_STOP = LOOP_STOP + WHOLE_SHIFT / F_REF
 COMPARED_EDGES = 8
 UPDATE_SETTLE = 3e-9  # the logic's outputs settle within this after CLK50 rises
 
@@ -80,14 +85,15 @@ SETTLING_STOP = 3.8e-6
 
 
 def reference_edges(stop, phase_error=PHASE_ERROR, phase_step=PHASE_STEP, frequency_step=FREQUENCY_STEP,
-                    phase_step_edge=PHASE_STEP_EDGE, frequency_step_edge=FREQUENCY_STEP_EDGE):
-    """Rising reference edges up to stop: the phase error from STEP_EDGE, the phase step from
+                    phase_step_edge=PHASE_STEP_EDGE, frequency_step_edge=FREQUENCY_STEP_EDGE,
+                    error_edge=STEP_EDGE):
+    """Rising reference edges up to stop: the phase error from error_edge, the phase step from
     phase_step_edge, and the frequency step from frequency_step_edge on."""
     edges = []
     time_now = REF_START
     edge = 0
     while time_now <= stop:
-        offset = (phase_error if edge >= STEP_EDGE else 0.0) + (phase_step if edge >= phase_step_edge else 0.0)
+        offset = (phase_error if edge >= error_edge else 0.0) + (phase_step if edge >= phase_step_edge else 0.0)
         edges.append(time_now + offset)
         period = 1 / F_REF / (1 + frequency_step) if edge >= frequency_step_edge else 1 / F_REF
         time_now += period
@@ -135,11 +141,11 @@ wrdata loop.txt v(xge.p1) v(xge.p3) v(xge.inj) v(xge.sel) v(CLK_OUT) v(LOCK) v(E
 """
 
 
-def compile_logic(folder, band, fine, nsel):
+def compile_logic(folder, band, fine, nsel, bias_cycles):
     """The logic for d_cosim, its registers reset to the preset codes so that it starts in TRACK."""
     vvp = folder / "grove_edge_logic.vvp"
     settings = {"RESET_OVERRIDE": 1, "RESET_BAND": band, "RESET_FINE": fine, "RESET_N_SEL": nsel,
-                "BIAS_CYCLES": BIAS_CYCLES}
+                "BIAS_CYCLES": bias_cycles}
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "grove_edge_logic"]
                    + [f"-Pgrove_edge_logic.{name}={value}" for name, value in settings.items()]
                    + [str(ROOT / name) for name in RTL], check=True)
@@ -175,7 +181,7 @@ def outside(spans, start, stop, least=5 / F_TARGET):
     return [(first, last) for first, last in parts if last - first > least]
 
 
-def figures(w, vdd, edges):
+def figures(w, vdd, edges, phase_step_edge=PHASE_STEP_EDGE):
     """Whole loop figures. Lock is judged over the last HOLD, which follows the frequency step and
     holds the phase step. The shortest pulse is taken over every span with LOCK high but the
     phase step's cycles, which go into step_min_pulse_pct.
@@ -195,8 +201,8 @@ def figures(w, vdd, edges):
     if result["locked"]:
         result["spur_dbc"] = measure.spur_dbc(t, w["v(clk_out)"], f0=N * f_ref, fref=f_ref)
         result["power_mw"] = measure.power_mw(t, w["i(vdda)"], vdd, t[-1] - HOLD, t[-1])
-        step_start = edges[PHASE_STEP_EDGE] - 0.5 / F_REF
-        step_stop = edges[min(PHASE_STEP_EDGE + COMPARED_EDGES, edges.size - 1)]
+        step_start = edges[phase_step_edge] - 0.5 / F_REF
+        step_stop = edges[min(phase_step_edge + COMPARED_EDGES, edges.size - 1)]
         spans = outside(lock_spans(t, w["v(lock)"], vdd), step_start, step_stop)
         result["min_pulse_pct"] = min(measure.min_pulse_pct(t, w["v(clk_out)"], vdd / 2, start, stop)
                                       for start, stop in spans)
@@ -314,12 +320,12 @@ def step_agreement(phase, correction, trace, count, step_edge, first=0):
 
 
 def frequency_step_agreement(w, vdd, edges, params, band, preset, folder, bias_cycles,
-                             step_edge=FREQUENCY_STEP_EDGE, phase_step=PHASE_STEP):
+                             step_edge=FREQUENCY_STEP_EDGE, phase_step=PHASE_STEP, phase_step_edge=PHASE_STEP_EDGE):
     """fstep_agreement_pct of a loop run (with its logic) against the model, None where no
     settling time is found, so that the row fails. The model's logic waits as many cycles in
     BIAS as the run's, so that both meet the step at the same point of acquisition."""
     scenario = model.Scenario(n=N, start="track", band=band, fine=preset, cycles=edges.size,
-                              phase_step_ps=phase_step * 1e12, phase_step_cycle=PHASE_STEP_EDGE,
+                              phase_step_ps=phase_step * 1e12, phase_step_cycle=phase_step_edge,
                               freq_step=FREQUENCY_STEP, freq_step_cycle=step_edge,
                               logic_parameters={"BIAS_CYCLES": bias_cycles})
     trace = model.simulate(params, scenario, folder)
@@ -356,19 +362,22 @@ def measured_terms(setup, band, fine):
 
 def whole_loop(setup, band, fine, measured, preset, stop, plot):
     """The whole transistor deck with the logic in d_cosim."""
-    vvp = compile_logic(setup.folder, band, preset, N - 8)
+    vvp = compile_logic(setup.folder, band, preset, N - 8, WHOLE_BIAS_CYCLES)
     # edges past the stop, because the reference's last edge is drawn only with one after it
-    edges = reference_edges(stop + 2 / F_REF)
+    phase_step_edge = PHASE_STEP_EDGE + WHOLE_SHIFT
+    frequency_step_edge = FREQUENCY_STEP_EDGE + WHOLE_SHIFT
+    edges = reference_edges(stop + 2 / F_REF, phase_step_edge=phase_step_edge, frequency_step_edge=frequency_step_edge,
+                            error_edge=STEP_EDGE + WHOLE_SHIFT)
     ngspice(loop_deck(setup, vvp, edges, stop), setup.folder, "loop")
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
     edges = edges[edges <= w["time"][-1]]
-    result, corrections = figures(w, setup.vdd, edges)
+    result, corrections = figures(w, setup.vdd, edges, phase_step_edge)
     if result["locked"]:
         params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
         result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, preset,
-                                                            PHASE_STEP_EDGE, setup.folder / "model")
+                                                            phase_step_edge, setup.folder / "model")
         fstep, _ = frequency_step_agreement(w, setup.vdd, edges, params, band, preset, setup.folder / "model",
-                                            BIAS_CYCLES)
+                                            WHOLE_BIAS_CYCLES, frequency_step_edge, PHASE_STEP, phase_step_edge)
         if fstep is not None:
             result["fstep_agreement_pct"] = fstep
     else:
@@ -718,7 +727,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG of the fine code and corrections")
     parser.add_argument("--whole", action="store_true", help="the whole transistor loop with the logic")
     parser.add_argument("--replot", help="plot the settling run or whole loop kept in this folder and stop")
-    parser.add_argument("--stop", type=float, default=LOOP_STOP, help="whole loop run length in s")
+    parser.add_argument("--stop", type=float, default=WHOLE_STOP, help="whole loop run length in s")
     parser.add_argument("--fast-lsb", type=int, default=PRESET_FAST_LSB,
                         help="preset this many fine LSB fast of the 1.0 GHz code (the bench's own is 8)")
     args = parser.parse_args(argv)

@@ -111,11 +111,14 @@ module grove_edge_logic #(
     logic [6:0] fine_override;
     logic [3:0] integral_gain;
     logic [3:0] proportional_gain;
-    logic [1:0] dead_zone;
+    logic dead_zone;
     logic [5:0] lock_reversals;
     logic [6:0] loss_run;
     logic [2:0] state;
     logic lock_state;
+    logic lock_status;
+
+    assign lock_status = lock_state && !ref_lost_sync[1];
 
     register_port #(
         .RESET_N_SEL(RESET_N_SEL),
@@ -137,7 +140,7 @@ module grove_edge_logic #(
         .sdo(sdo),
         .apply(apply),
         .state(state),
-        .lock(lock),
+        .lock(lock_status),
         .cal_fail(cal_fail),
         .ref_lost(ref_lost_sync[1]),
         .band(band),

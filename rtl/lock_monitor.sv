@@ -1,11 +1,15 @@
 `timescale 1ns / 1ps
 
 // Lock judgement on the signs of reference cycles that had a window. Valid signs
-// are counted in blocks of BLOCK, and a block with at least `reversals` sign
-// reversals and the code off its rails gains lock. A run of `loss_run` equal
-// signs or a rail reports a loss, which the sequencer acts on.
+// are counted in blocks of BLOCK, and lock is gained once a block holds at least
+// `reversals` sign reversals in at least half its length, with the code off its
+// rails. A block starts again while a run of equal signs shows the code still
+// slewing, so that the first block after an acquisition holds only its limit cycle.
+// A run of `loss_run` equal signs or a rail reports a loss, which the sequencer
+// acts on.
 module lock_monitor #(
-    parameter int BLOCK = 32
+    parameter int BLOCK = 32,
+    parameter int SLEW_RUN = 16
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -71,7 +75,7 @@ module lock_monitor #(
 
     assign rail = enable && (fine == 7'd0 || fine == 7'd127);
     assign run_loss = enable && (run_next >= loss_run) && (loss_run != 7'd0);
-    assign gain = enable && !rail && (count_next >= BLOCK_WIDTH'(BLOCK)) && (reversals_next >= reversals);
+    assign gain = enable && !rail && (count_next >= BLOCK_WIDTH'(BLOCK / 2)) && (reversals_next >= reversals);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -89,7 +93,7 @@ module lock_monitor #(
             run <= run_next;
             previous <= previous_next;
             have_previous <= have_next;
-            if (count_next >= BLOCK_WIDTH'(BLOCK)) begin
+            if (count_next >= BLOCK_WIDTH'(BLOCK) || run_next >= 7'(SLEW_RUN)) begin
                 count <= '0;
                 reversal_count <= '0;
             end else begin

@@ -40,7 +40,7 @@ module register_port #(
     output logic [6:0] fine_override,
     output logic [3:0] integral_gain,
     output logic [3:0] proportional_gain,
-    output logic [1:0] dead_zone,
+    output logic       dead_zone,
     output logic [5:0] lock_reversals,
     output logic [6:0] loss_run
 );
@@ -78,7 +78,7 @@ module register_port #(
     logic [6:0] shadow_fine;
     logic [3:0] shadow_integral;
     logic [3:0] shadow_proportional;
-    logic [1:0] shadow_dead_zone;
+    logic       shadow_dead_zone;
     logic [5:0] shadow_reversals;
     logic [6:0] shadow_loss_run;
     logic       write_error;
@@ -100,7 +100,7 @@ module register_port #(
             4'd1: read_data = {2'b00, shadow_band};
             4'd2: read_data = {1'b0, shadow_fine};
             4'd3: read_data = {shadow_proportional, shadow_integral};
-            4'd4: read_data = {6'd0, shadow_dead_zone};
+            4'd4: read_data = {7'd0, shadow_dead_zone};
             4'd5: read_data = {2'b00, shadow_reversals};
             4'd6: read_data = {1'b0, shadow_loss_run};
             4'd8: read_data = {1'b0, write_error, ref_lost, cal_fail, lock, state};
@@ -154,7 +154,7 @@ module register_port #(
             shadow_fine <= 7'(RESET_FINE);
             shadow_integral <= 4'(RESET_INTEGRAL_GAIN);
             shadow_proportional <= 4'(RESET_PROPORTIONAL_GAIN);
-            shadow_dead_zone <= 2'(RESET_DEAD_ZONE);
+            shadow_dead_zone <= 1'(RESET_DEAD_ZONE);
             shadow_reversals <= 6'(RESET_LOCK_REVERSALS);
             shadow_loss_run <= 7'(RESET_LOSS_RUN);
             write_error <= 1'b0;
@@ -175,7 +175,11 @@ module register_port #(
                     4'd1: shadow_band <= write_data[5:0];
                     4'd2: shadow_fine <= write_data[6:0];
                     4'd3: {shadow_proportional, shadow_integral} <= write_data;
-                    4'd4: shadow_dead_zone <= write_data[1:0];
+                    // a two-sign sum never exceeds 2, so a dead zone over 1 would freeze the filter
+                    4'd4: begin
+                        if (write_data <= 8'd1) shadow_dead_zone <= write_data[0];
+                        else write_error <= 1'b1;
+                    end
                     4'd5: shadow_reversals <= write_data[5:0];
                     4'd6: shadow_loss_run <= write_data[6:0];
                     4'd7: begin
@@ -198,7 +202,7 @@ module register_port #(
             fine_override <= 7'(RESET_FINE);
             integral_gain <= 4'(RESET_INTEGRAL_GAIN);
             proportional_gain <= 4'(RESET_PROPORTIONAL_GAIN);
-            dead_zone <= 2'(RESET_DEAD_ZONE);
+            dead_zone <= 1'(RESET_DEAD_ZONE);
             lock_reversals <= 6'(RESET_LOCK_REVERSALS);
             loss_run <= 7'(RESET_LOSS_RUN);
         end else if (apply) begin

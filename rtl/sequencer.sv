@@ -5,7 +5,9 @@
 // sets the fine code from the slope between two 2 us counts, aimed FINE_AIM_PPM
 // fast, and hands over to TRACK with injection on; CAL_FAIL ends a calibration
 // that cannot succeed. Every restart passes through BIAS with the window closed,
-// where loss_clr is pulsed and the shadow registers are applied.
+// where loss_clr is pulsed and the shadow registers are applied, while the bias and
+// the ring keep running on the held codes. A count that a reference gap may have
+// stretched is taken again.
 module sequencer #(
     parameter int BIAS_CYCLES = 100,
     parameter int SETTLE_CYCLES = 2,
@@ -81,6 +83,25 @@ module sequencer #(
         count_end = (timer == TIMER_WIDTH'(SETTLE_CYCLES + measure_cycles));
     end
 
+    // Reference gaps in a count
+    // A missing reference edge stretches one CLK50 cycle, and from two missing edges on, with the
+    // ring near its aim, that cycle holds at least two DIV edges more than the fewest of the
+    // count, which a count of silent DIV edges does not tell reliably from a ring 7 % fast. Such
+    // a count is taken again.
+    logic [COUNT_WIDTH-1:0] previous_count;
+    logic [COUNT_WIDTH-1:0] step_wide;
+    logic [3:0] step;
+    logic [3:0] step_min;
+    logic [3:0] step_max;
+    logic stretched;
+
+    always_comb begin
+        step_wide = div_count - previous_count;
+        step = (step_wide > COUNT_WIDTH'(15)) ? 4'd15 : 4'(step_wide);
+        stretched = ({1'b0, step_max} > {1'b0, step_min} + 5'd1) || ({1'b0, step} > {1'b0, step_min} + 5'd1)
+                    || ({1'b0, step} + 5'd1 < {1'b0, step_max});
+    end
+
     // Band decision
     int band_error;
     logic band_fast;
@@ -146,6 +167,23 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
+            previous_count <= '0;
+            step_min <= 4'd15;
+            step_max <= 4'd0;
+        end else begin
+            previous_count <= div_count;
+            if (count_begin) begin
+                step_min <= 4'd15;
+                step_max <= 4'd0;
+            end else begin
+                if (step < step_min) step_min <= step;
+                if (step > step_max) step_max <= step;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state <= BIAS;
             timer <= '0;
             bit_index <= '0;
@@ -199,8 +237,8 @@ module sequencer #(
                     BAND: begin
                         timer <= timer + 1'b1;
                         if (count_begin) count_start <= div_count;
-                        if (count_end) begin
-                            timer <= '0;
+                        if (count_end) timer <= '0;
+                        if (count_end && !stretched) begin
                             if (band_fast) begin
                                 fast_error <= band_error;
                                 fast_valid <= 1'b1;
@@ -232,8 +270,8 @@ module sequencer #(
                             2'd0: begin
                                 timer <= timer + 1'b1;
                                 if (count_begin) count_start <= div_count;
-                                if (count_end) begin
-                                    timer <= '0;
+                                if (count_end) timer <= '0;
+                                if (count_end && !stretched) begin
                                     count_low <= count;
                                     fine_phase <= 2'd1;
                                     fine_preset <= 7'(FINE_HIGH);
@@ -243,8 +281,8 @@ module sequencer #(
                             2'd1: begin
                                 timer <= timer + 1'b1;
                                 if (count_begin) count_start <= div_count;
-                                if (count_end) begin
-                                    timer <= '0;
+                                if (count_end) timer <= '0;
+                                if (count_end && !stretched) begin
                                     count_high <= count;
                                     if ($signed({1'b0, count_low}) <= $signed({1'b0, count})) begin
                                         state <= FAIL;
@@ -287,7 +325,7 @@ module sequencer #(
             lock <= 1'b0;
             cal_fail <= 1'b0;
         end else begin
-            bias_en <= !restart && state != IDLE;
+            bias_en <= state != IDLE;
             inj_en <= !restart && (state == TRACK || state == LOCKED);
             loss_clr <= restart || (state == BIAS && timer < TIMER_WIDTH'(LOSS_CLEAR_CYCLES));
             lock <= !restart && state == LOCKED;

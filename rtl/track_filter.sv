@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
-// Tracking filter for the fine code. Both CLK50 edges fall on falling reference
-// edges, so EARLY is captured on each and every update sums the signs of the last
-// two reference cycles, less the first three after inj_en rises (the stale one, the
+// Tracking filter for the fine code. EARLY lands between CLK50 edges with no fixed phase to
+// them, so it is registered on both edges before any use, and every update sums the two signs
+// registered since the last one, less the first three after inj_en rises (the stale one, the
 // waiting window's and the one after it). The sum goes through a dead zone into a
-// proportional-integral path in 1/16 LSB, whose integral steps 2^ACQUISITION_SHIFT
-// times larger while `acquire` is high. EARLY = 1, a ring that ran fast, raises the
-// code, which slows the ring.
+// proportional-integral path in 1/16 LSB, whose integral steps 2^ACQUISITION_SHIFT times larger
+// while `acquire` is high. EARLY = 1, a ring that ran fast, raises the code, which slows the ring.
 module track_filter #(
     parameter int FRACTION = 4,
     parameter int ACQUISITION_SHIFT = 4,
@@ -22,7 +21,7 @@ module track_filter #(
     input  logic       ref_lost,
     input  logic [3:0] integral_gain,
     input  logic [3:0] proportional_gain,
-    input  logic [1:0] dead_zone,
+    input  logic       dead_zone,
     output logic [6:0] fine,
     output logic       first_valid,
     output logic       first_sign,
@@ -33,8 +32,14 @@ module track_filter #(
     localparam int WIDTH = 7 + FRACTION;
     localparam int TOP = (128 << FRACTION) - 1;
 
-    // Sign capture on the falling edge
+    // Sign capture on both edges
+    logic early_rising;
     logic early_falling;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) early_rising <= 1'b0;
+        else early_rising <= early;
+    end
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) early_falling <= 1'b0;
@@ -53,8 +58,8 @@ module track_filter #(
     always_comb begin
         first_valid = enable && !ref_lost && (updates >= 2'd2);
         second_valid = enable && !ref_lost && (updates >= 2'd1);
-        first_sign = early_falling;
-        second_sign = early;
+        first_sign = early_rising;
+        second_sign = early_falling;
     end
 
     // Sign sum and dead zone

@@ -184,6 +184,7 @@ module tb_grove_edge_logic;
         bit monotonic;
         bit moved;
         bit restarted;
+        bit bias_low;
         int count;
 
         // Reset with no clock
@@ -299,12 +300,15 @@ module tb_grove_edge_logic;
         expect_true(lock === 1'b0, "LOCK high while REF_LOST is high");
         #500;
         restarted = 1'b0;
+        bias_low = 1'b0;
         clock_on = 1'b1;
         repeat (10) begin
             @(posedge clk50);
             if (dut.state == 3'd1) restarted = 1'b1;
+            if (bias_en !== 1'b1) bias_low = 1'b1;
         end
         expect_true(restarted, "no restart at BIAS after the reference returned");
+        expect_true(!bias_low, "bias_en fell in the restart");
         expect_true(ref_lost === 1'b0, "loss_clr did not clear REF_LOST");
         wait_for(UNTIL_INJECTION, 40);
         end_case();
@@ -351,6 +355,20 @@ module tb_grove_edge_logic;
         read_register(4'd8, value);
         expect_true(value[6] === 1'b0, "error bit not cleared");
         expect_true(nsel === 2'd1, "N moved");
+        end_case();
+
+        begin_case("a dead zone over 1 is refused with the error bit");
+        write_register(4'd4, 8'd2);
+        read_register(4'd4, value);
+        expect_true(value === 8'd1, $sformatf("DEAD_ZONE reads %0d after the refused write", value));
+        read_register(4'd8, value);
+        expect_true(value[6] === 1'b1, "error bit not set");
+        write_register(4'd7, 8'h02);
+        write_register(4'd4, 8'd0);
+        read_register(4'd4, value);
+        expect_true(value === 8'd0, $sformatf("DEAD_ZONE reads %0d after a write of 0", value));
+        read_register(4'd8, value);
+        expect_true(value[6] === 1'b0, "error bit set by a write of 0");
         end_case();
 
         begin_case("no unknown output after reset");
