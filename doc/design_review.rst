@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the requi
 the plan, and who worked concrete cases through it. A second review of the plan added cases
 C1 to C5. This table keeps each finding with its fix and the test or run that covers it. A
 finding whose test does not exist yet stays in ``signoff/pending`` under the key named here.
-R15 to R28 come from the first transistor loop and from a later reading of the plan, and R38
-to R41, R49 and R50 from a reading of the drawn ring, its clean-clone CI run and its held runs.
+R15 to R28 come from the first transistor loop and from a later reading of the plan, and R35
+to R41, R43, R44, R49 and R50 from a reading of the drawn ring, its RTL, its clean-clone CI run
+and its held runs.
 A row whose run has not been made yet says so.
 
 .. list-table::
@@ -298,6 +299,69 @@ A row whose run has not been made yet says so.
        is not within 2 % of 1.0 GHz.
      - unit tests with a failed run of each kind in tests/test_blocks.py, tests/test_bands.py,
        tests/test_duty.py, tests/test_loop.py, tests/test_behavioural.py and tests/test_noise.py.
+   * - R35
+     - EARLY entered the tracking filter's sign sum, integrator, fine register and the lock
+       monitor unregistered, landing about 6 ns after a CLK50 edge. An unplaced timing run on
+       the kit's slow Liberty gave -9.8 ns of slack at fine[0], -6.5 ns at the integrator and
+       -2.7 ns at the state register, and REF_LOST reached the status read path raw. Zero-delay
+       simulation cannot show it.
+     - serious
+     - EARLY is registered on both CLK50 edges and every update sums the two registered signs,
+       which adds one reference cycle of latency. REF_LOST reaches the status register only
+       through its synchroniser, and LOCK's gate with the raw REF_LOST stays outside every
+       register. The extra latency doubled the acquisition gear's runs of equal signs, so a lock
+       block that began on the slew missed its reversals. A block now starts again while a run
+       of 16 equal signs shows the code slewing, and lock is judged once half a block holds the
+       reversals.
+     - flow bench figures slack_slow_ns and slack_fast_ns with EARLY's and REF_LOST's input
+       delays in the constraints. Logic bench, with the added latency: limit cycle ±0.5 LSB at
+       N = 8, 9 and 10, tracking bandwidth 0.80 MHz, relock 0.94 and 0.96 µs after a 0.5 %
+       step (run of a2ded64 outside CI, model).
+   * - R36
+     - Every restart drove bias_en low for one CLK50 cycle, which stops the ring and the bias.
+       After a single missing edge the DAC current took 1.0 to 1.7 µs to recover, far outside
+       2 % for 1000 cycles.
+     - serious
+     - bias_en falls only in IDLE, so a restart leaves the bias and the ring running on the
+       held codes until BAND.
+     - logic bench cases single_missing_edge and reference_loss_and_return (bias_en high and the
+       model's ring within 2 % from the loss until BAND), and the Icarus testbench.
+   * - R37
+     - A reference gap of 1 to 6 cycles during BAND or FINE never restarted the sequencer. A
+       gap of 5 cycles in the second FINE count put the fine code 22 LSB off.
+     - serious
+     - A missing reference edge stretches one CLK50 cycle, which then holds more DIV edges than
+       the others. The sequencer tracks the fewest and most DIV edges a CLK50 cycle over each
+       count, and takes the count again when they differ by two or more, which every gap of two
+       cycles or more gives with the ring near its aim. A count of silent DIV edges was tried
+       first: in a short simulation of the detector it caught a gap of two cycles at 94 MHz of
+       DIV only four times in five while a ring 7 % fast already tripped it, and a heartbeat on
+       both CLK50 edges aliased at low bands.
+     - logic bench cases gap_2_in_fine, gap_4_in_fine and gap_6_in_fine: the code lands within
+       one count's resolution (6.2 LSB) of its aim, where a copy without the repeat gave 83 and
+       100 against 71.4 and no calibration at all for 6 cycles (runs of a2ded64 outside CI,
+       model).
+   * - R43
+     - Dead-zone values 2 and 3 froze the filter, since a two-sign sum never exceeds 2, and the
+       discard of the waiting window's sign had no case that would fail without it.
+     - moderate
+     - The dead zone is one bit, and a write above 1 is refused with the error bit, as N is.
+     - Icarus testbench case "a dead zone over 1 is refused with the error bit", logic bench
+       cases write_n_out_of_range (N = 11, 7, 0 and 15 and dead zones 2 and 3, each refused)
+       and waiting_sign_discarded, which failed on a copy that counted the waiting window's
+       sign (code 57 to 58) and passes on the design.
+   * - R44
+     - The logic bench's band table and fine gain were the plan's figures, its sampler offset
+       (1.8 ps) came from a bench that was removed, and its temperature slope from an earlier
+       schematic.
+     - moderate
+     - The bench takes its bands, fine gain, sampler offset and injection strength from the
+       model bench at tt and its temperature slope from the bands bench's held code at tt and
+       1.89 V, all in the clean-clone CI run of b4ed51f on the extracted ring, each named in the
+       code.
+     - reading of the bench. With these figures temperature_ramp and gap_during_calibration
+       miss and are listed in ``signoff/pending`` (``logic-temperature_ramp``,
+       ``logic-gap_during_calibration``).
    * - R49
      - The CI budget of 180 CPU minutes left out the plan's own machine factor. The Benches table
        at three corners with the faults comes to about 165 to 180 CPU minutes, and to 250 to 270
@@ -352,8 +416,8 @@ A row whose run has not been made yet says so.
      - serious
      - After REF_LOST, band and fine hold with injection off for at least 1000 output cycles
        before BAND starts.
-     - The sequencer restarts at BIAS, which holds band and fine with injection off for
-       55 CLK50 cycles (1.1 us, 1100 output cycles) before BAND. Logic bench case
+     - The sequencer restarts at BIAS, which holds band and fine with injection off and the bias
+       on (R36) for 100 CLK50 cycles (2 µs, 2000 output cycles) before BAND. Logic bench case
        single_missing_edge; refloss bench row refloss_frequency.
    * - C4
      - A reference that stops high never starts a timeout, so REF_LOST stays low, and its return
@@ -371,4 +435,5 @@ A row whose run has not been made yet says so.
      - serious
      - A detector timed by DIV watches the reference in every state, and calibration restarts
        after any gap.
-     - logic bench case gap_during_calibration.
+     - logic bench case gap_during_calibration (a listed miss, see R44), and for short gaps
+       R37's cases.

@@ -81,9 +81,18 @@ brings.
 
 If a reference edge is missing, the window's timeout closes the window and raises REF_LOST at
 once, so injection stops and the ring runs free on its held codes. LOCK falls with REF_LOST. When
-the reference returns, the sequencer pulses loss_clr and starts again at BIAS. Calibration that
+the reference returns, the sequencer pulses loss_clr and starts again at BIAS. A restart keeps the
+bias and the ring running on the held codes (BIAS_EN falls only when ENABLE is cleared), so the
+ring stays within 2 % of its frequency until the band search begins 2 µs later. Calibration that
 ends with the fine code on a rail (a ring too fast or too slow at every band) raises CAL_FAIL, and
 a fine code that reaches a rail while tracking starts a restart.
+
+The reference also times the calibration counts, so a gap during BAND or FINE would stretch a
+count. A missing reference edge stretches one CLK50 cycle, and with the ring near its aim a gap of
+two cycles or more puts at least two DIV edges more into that cycle than into the fewest of the
+count. The sequencer then takes the count again. A gap of one cycle can move the fine code by
+about one count's worth (6 LSB at tt), which tracking removes, and a gap longer than about eight
+DIV edges restarts the sequencer from BIAS.
 
 Note that the band never steps while locked, because a band step measured by the counts is known
 only to about 5 fine LSB. The held code must therefore cover the drift of temperature and supply
@@ -104,13 +113,14 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   tracking filter's latency is part of its limit cycle.
 - Start-up: from reset the loop locks within 20 us (model, worst of N = 8, 9 and 10). The bias
   brings the DAC's current within 1 % of its final value 1.0 to 1.7 us after BIAS_EN, and the
-  BIAS state waits 2.0 us (100 CLK50 cycles).
+  BIAS state waits 2.0 us (100 CLK50 cycles). BIAS_EN then stays high through every restart.
 - Temperature: the band is found once at start-up and never steps in lock. The bias current
   falls with temperature to cancel most of the ring's own coefficient, so a held code moves by
   6.0 to 18.3 % over -40 to 125 C and 1.71 to 1.89 V (bands bench, drawn ring), most of it with
-  the supply. A temperature ramp over the whole range at a fixed supply is followed by the fine
-  code in the logic bench. The full drift with the supply step, half a band step and 1 % of margin does not
-  fit in half the fine span at any corner (see Open items).
+  the supply. At 1.89 V alone the held code at tt moves 5.5 % from -40 to 125 C, more than the
+  fine code's room, so the logic bench's temperature ramp with that slope loses lock near 85 C
+  (a listed miss). The full drift with the supply step, half a band step and 1 % of margin does
+  not fit in half the fine span at any corner (see Open items).
 
 ## Layout
 
@@ -171,8 +181,9 @@ reference and a fine code on its rail. As an example, to move a locked loop from
 we write 0x19 to CONTROL (the loop stays locked at N = 10), then 0x01 to COMMAND: injection stops,
 N changes, and the sequencer calibrates and locks again at 0.9 GHz.
 
-A write to CONTROL with N outside 8 to 10 is refused as a whole. The old value is kept and the
-ERROR bit in STATUS is set until a write of 1 to CLEAR_ERROR.
+A write to CONTROL with N outside 8 to 10, or to DEAD_ZONE with a value over 1, is refused as a
+whole. The old value is kept and the ERROR bit in STATUS is set until a write of 1 to
+CLEAR_ERROR.
 
 | Address | Name | Bits | Access | Reset | Description |
 |---|---|---|---|---|---|
@@ -183,8 +194,8 @@ ERROR bit in STATUS is set until a write of 1 to CLEAR_ERROR.
 | 2 | FINE_OVERRIDE | 6:0 | shadow | 64 | fine code used with OVERRIDE |
 | 3 | GAINS | 3:0 INTEGRAL | shadow | 1 | integral step in LOCKED, in 1/16 LSB for each unit of the filter's error (TRACK uses 16 times this) |
 | | | 7:4 PROPORTIONAL | shadow | 0 | proportional step in 1/16 LSB for each unit of the filter's error |
-| 4 | DEAD_ZONE | 1:0 | shadow | 1 | the sum of two signs must exceed this before the filter moves |
-| 5 | LOCK_REVERSALS | 5:0 | shadow | 4 | sign reversals needed in a block of 32 valid signs to raise LOCK |
+| 4 | DEAD_ZONE | 0 | shadow | 1 | the sum of two signs must exceed this before the filter moves (0 or 1) |
+| 5 | LOCK_REVERSALS | 5:0 | shadow | 4 | sign reversals needed within a block of 32 valid signs, judged from its 16th, to raise LOCK |
 | 6 | LOSS_RUN | 6:0 | shadow | 64 | equal signs in a row that drop LOCK (0 turns this test off) |
 | 7 | COMMAND | 0 RESTART, 1 CLEAR_ERROR | write | 0 | self-clearing |
 | 8 | STATUS | 2:0 STATE, 3 LOCK, 4 CAL_FAIL, 5 REF_LOST, 6 ERROR | read | | live status |
@@ -205,13 +216,19 @@ when inj_en is high, the first three signs after inj_en rose are past (the held 
 window's and the one after it) and the synchronised REF_LOST is low. Only those signs reach the
 filter and the lock judgement.
 
-The tracking filter sums the two signs of each CLK50 cycle (+1 for EARLY, −1 otherwise) and takes
-the dead zone off the sum. It has two gears. While LOCK is high, the integral moves by INTEGRAL/16
+EARLY lands about 6 ns after each CLK50 edge, so the filter registers it on both edges, and each
+update sums the two signs registered since the last one (+1 for EARLY, −1 otherwise) and takes
+the dead zone off the sum. The register adds one reference cycle to the loop's latency. It has two gears. While LOCK is high, the integral moves by INTEGRAL/16
 LSB times the result. While LOCK is low in TRACK, both before LOCK first rises and after a loss of
 lock, it moves by 16 times that. With the reset values the code therefore moves 1 LSB in an update
 where both signs agree in TRACK and 1/16 LSB in LOCKED, and holds when they differ. The fast gear
 crosses the calibration's offset of about 8 LSB in about 10 updates, and the slow gear sets the
 tracking bandwidth. One write of GAINS sets both gears.
+
+A block of the lock judgement starts again while 16 equal signs in a row show the code still
+slewing, so the first block after an acquisition holds only its limit cycle, and LOCK can rise
+once half a block holds LOCK_REVERSALS reversals. After a 0.5 % reference step the model relocks
+within 1 µs (logic bench, relock_after_step_up and relock_after_step_down).
 
 LOSS_RUN must let the slow gear cross at least one code without dropping LOCK. At 1/16 LSB that
 takes 16 updates (32 signs) whatever the size of the disturbance, so the reset value of 64 leaves
