@@ -54,6 +54,12 @@ window-run: models extract
 bias-check: models extract
 	$(PYTHON) -m grove_edge.bias_check --jobs 2
 
+# each analog block's power in lock, from the loop bench's held run with an ammeter on each block's
+# supply, outside CI (CORNER=tt by default)
+.PHONY: power-split
+power-split: models extract
+	$(PYTHON) -m grove_edge.power_split --corner $(or $(CORNER),tt) --dir build/power_split/$(or $(CORNER),tt)
+
 # the waiting window's arming edge in 1 ps steps across the arming flop's aperture, outside CI
 .PHONY: arming-sweep
 arming-sweep: models extract
