@@ -63,35 +63,42 @@ module track_filter #(
     end
 
     // Sign sum and dead zone
-    logic signed [2:0] sum;
-    logic signed [2:0] error;
+    // The falling-edge sign is registered only half a CLK50 period before the update, so the
+    // arithmetic is formed for both of its values from the rest over the whole cycle, and the
+    // sign only selects the outcome.
+    logic signed [2:0] sum [2];
+    logic signed [2:0] error [2];
 
     always_comb begin
-        sum = 3'sd0;
-        if (first_valid) sum = first_sign ? sum + 3'sd1 : sum - 3'sd1;
-        if (second_valid) sum = second_sign ? sum + 3'sd1 : sum - 3'sd1;
+        for (int second = 0; second < 2; second++) begin
+            sum[second] = 3'sd0;
+            if (first_valid) sum[second] = first_sign ? sum[second] + 3'sd1 : sum[second] - 3'sd1;
+            if (second_valid) sum[second] = second ? sum[second] + 3'sd1 : sum[second] - 3'sd1;
 
-        if (sum > $signed({1'b0, dead_zone})) error = sum - $signed({1'b0, dead_zone});
-        else if (sum < -$signed({1'b0, dead_zone})) error = sum + $signed({1'b0, dead_zone});
-        else error = 3'sd0;
+            if (sum[second] > $signed({1'b0, dead_zone})) error[second] = sum[second] - $signed({1'b0, dead_zone});
+            else if (sum[second] < -$signed({1'b0, dead_zone})) error[second] = sum[second] + $signed({1'b0, dead_zone});
+            else error[second] = 3'sd0;
+        end
     end
 
     // Integral and proportional paths
     logic [WIDTH-1:0] integral;
-    int integral_step;
-    int integral_next;
-    int code_next;
+    int integral_step [2];
+    int integral_next [2];
+    int code_next [2];
 
     always_comb begin
-        integral_step = int'(error) * int'(integral_gain);
-        if (acquire) integral_step = integral_step * (1 << ACQUISITION_SHIFT);
-        integral_next = int'(integral) + integral_step;
-        if (integral_next < 0) integral_next = 0;
-        if (integral_next > TOP) integral_next = TOP;
+        for (int second = 0; second < 2; second++) begin
+            integral_step[second] = int'(error[second]) * int'(integral_gain);
+            if (acquire) integral_step[second] = integral_step[second] * (1 << ACQUISITION_SHIFT);
+            integral_next[second] = int'(integral) + integral_step[second];
+            if (integral_next[second] < 0) integral_next[second] = 0;
+            if (integral_next[second] > TOP) integral_next[second] = TOP;
 
-        code_next = (integral_next + int'(error) * int'(proportional_gain)) >>> FRACTION;
-        if (code_next < 0) code_next = 0;
-        if (code_next > 127) code_next = 127;
+            code_next[second] = (integral_next[second] + int'(error[second]) * int'(proportional_gain)) >>> FRACTION;
+            if (code_next[second] < 0) code_next[second] = 0;
+            if (code_next[second] > 127) code_next[second] = 127;
+        end
     end
 
     // The preset loads on a clock edge because an asynchronous load of a variable
@@ -104,8 +111,8 @@ module track_filter #(
             integral <= (WIDTH'(preset) << FRACTION) | WIDTH'((1 << (FRACTION - 1)));
             fine <= preset;
         end else if (enable) begin
-            integral <= WIDTH'(integral_next);
-            fine <= 7'(code_next);
+            integral <= WIDTH'(integral_next[second_sign]);
+            fine <= 7'(code_next[second_sign]);
         end
     end
 
