@@ -32,6 +32,11 @@ build/rtl/grove_edge_logic.vvp: $(RTL)
 loop: models extract
 	$(PYTHON) -m grove_edge.loop --whole --corner tt --dir build/loop/tt --plot doc/plots/lock_tt.png
 
+# the logic through the stock OpenROAD flow on sky130hd, slow and fast Liberty, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 # lock transients of the loop bench's settling runs at each corner, from a signoff run's folders
 RUNS ?= build/signoff/grove_edge/spec/loop
 lock-plots: venv
