@@ -9,7 +9,8 @@ ends in between are interpolated against the DAC's current (monotone cubic in lo
 transient runs measure the band ends of the neighbouring pair with the least predicted overlap,
 the settled fine steps at the 1.0 GHz band and the ring's settled period at the 1.0 GHz code with
 the reference held low and held high (one run), and the drift of that code over -40 to 125 C
-and 1.71 to 1.89 V (four runs in one ngspice). A failed run, a ring that does not oscillate or
+and 1.71 to 1.89 V (four runs in one ngspice). The band-end and fine runs share one ngspice in
+pipe mode, which loads the circuit once. A failed run, a ring that does not oscillate or
 an interpolation that misses a measured band by over 1 % stops the bench.
 """
 import argparse
@@ -323,6 +324,7 @@ xen en_in 0 0 vddd vddd ring_en sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(p1)
 tran 5p {segments[-1].stop:g} 0 {step:g}
 wrdata {name}.txt v(p1)
 .endc
@@ -354,8 +356,9 @@ def drift_deck(setup, name, band, fine, frequency, spread, points, start="gmin")
         raise RuntimeError("ring deck has no transient run to repeat")
     runs = []
     for index, (temp, supply) in enumerate(points):
+        # reset drops the list of saved vectors, so it is given again
         if index and supply != points[index - 1][1]:
-            runs += [f"alterparam vdd={supply:g}", "reset"]
+            runs += [f"alterparam vdd={supply:g}", "reset", "save v(p1)"]
         if index:
             runs.append(f"option temp={temp:g}")
         runs += [found.group(1), f"wrdata {name}_{index}.txt v(p1)"]
@@ -364,17 +367,99 @@ def drift_deck(setup, name, band, fine, frequency, spread, points, start="gmin")
 
 # runs
 
+# sources that a session sets by alter: code bits, REF_IN and the ring's enable
+SOURCE = re.compile(r"^(v(?:[bf]\d+|ref|en)_in) (\S+) 0 (.+)$")
+
+
+def deck_parts(text):
+    """Circuit lines, {source: value} of the SOURCE lines and the tran and wrdata lines of a deck.
+
+    None for a deck that is not one transient run written out, such as the drift deck.
+    """
+    circuit, sources, runs = [], {}, []
+    for line in text.splitlines()[1:]:
+        found = SOURCE.match(line)
+        if found:
+            sources[found.group(1)] = found.group(3)
+            circuit.append(f"{found.group(1)} {found.group(2)} 0")
+        elif line.startswith(("tran ", "wrdata ")):
+            runs.append(line)
+        else:
+            circuit.append(line)
+    if [line.split()[0] for line in runs] != ["tran", "wrdata"]:
+        return None
+    return circuit, sources, runs
+
+
+class Session:
+    """ngspice in pipe mode on a ring deck, which runs each later deck of the same circuit by alter.
+
+    Such decks differ only in the values of their SOURCE lines, so each pays the circuit's set-up
+    once. A source that has held a PWL keeps it in the transient whatever its dc value, so a DC
+    value is then written as a flat PWL.
+    """
+
+    def __init__(self, folder, name, text, timeout=RUN_TIMEOUT):
+        self.circuit, self.values, runs = deck_parts(text)
+        self.pwl = {source: value.startswith("pwl(") for source, value in self.values.items()}
+        deck = Path(folder) / f"{name}_session.sp"
+        deck.write_text("\n".join(line for line in text.splitlines() if line not in runs) + "\n")
+        self.pipe = spice.Pipe(deck, folder, timeout)
+        self.count = 0
+
+    def holds(self, parts):
+        return parts is not None and parts[0] == self.circuit
+
+    def run(self, parts):
+        _, sources, runs = parts
+        commands = ["destroy all"] if self.count else []
+        for source, value in sources.items():
+            if value == self.values[source]:
+                continue
+            if value.startswith("pwl("):
+                commands.append(f"alter @{source}[pwl] = [ {value[4:-1]} ]")
+                self.pwl[source] = True
+            elif self.pwl[source]:
+                commands.append(f"alter @{source}[pwl] = [ 0 {value} ]")
+            else:
+                commands.append(f"alter {source} dc={value}")
+            self.values[source] = value
+        self.count += 1
+        return self.pipe.command("\n".join(commands + runs))
+
+
 class Bench:
     def __init__(self, setup, report=print):
         self.setup = setup
         self.report = report
         self.runs = 0
+        self.session = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        session, self.session = self.session, None
+        if session is not None:
+            session.pipe.__exit__(kind, value, trace)
 
     def ngspice(self, name, text):
         deck = self.setup.folder / f"{name}.sp"
         deck.write_text(text)
         self.runs += 1
-        return spice.run(deck, self.setup.folder, timeout=RUN_TIMEOUT, stepped_op=True)
+        parts = deck_parts(text)
+        if self.session is not None and not self.session.holds(parts):
+            self.__exit__(None, None, None)
+        if parts is None:
+            return spice.run(deck, self.setup.folder, timeout=RUN_TIMEOUT, stepped_op=True)
+        if self.session is None:
+            self.session = Session(self.setup.folder, name, text)
+        try:
+            return self.session.run(parts)
+        except RuntimeError:
+            # the pipe has stopped its ngspice
+            self.session = None
+            raise
 
     def currents(self):
         return blocks.read_currents(self.ngspice("dac_currents", blocks.dac_deck(self.setup)))
@@ -652,8 +737,8 @@ def main(argv=None):
     def report(line):
         print(f"# {line}", flush=True)
 
-    bench = Bench(setup, report)
-    figures, (f_hi, f_lo, hi, lo) = measure(bench)
+    with Bench(setup, report) as bench:
+        figures, (f_hi, f_lo, hi, lo) = measure(bench)
     if args.plot:
         tuning_plot(f_hi, f_lo, hi, lo, setup.corner, args.plot)
     for name, value in figures.items():

@@ -468,3 +468,124 @@ def test_seed_guesses_at_the_header_temperature(tmp_path):
     assert bands.Bench(setup._replace(header=tmp_path / "hot.spice")).seed_guesses(currents)[63] < 1e9
     (tmp_path / "typical.spice").write_text(".temp 27\n")
     assert bands.Bench(setup._replace(header=tmp_path / "typical.spice")).seed_guesses(currents)[63] == pytest.approx(1e9)
+
+
+class RecordingPipe:
+    """Stands in for spice.Pipe: records each command and how it was left."""
+
+    def __init__(self, deck, folder, timeout=None, fail=None):
+        self.deck = deck
+        self.commands = []
+        self.ended = None
+        self.fail = fail
+
+    def command(self, text):
+        self.commands.append(text)
+        if self.fail and self.fail in text:
+            raise RuntimeError(f"ngspice failed: ['{self.fail}']")
+        return ""
+
+    def __exit__(self, kind, value, trace):
+        self.ended = "quit" if kind is None else "stopped"
+
+
+@pytest.fixture
+def pipes(monkeypatch):
+    started = []
+
+    def pipe(deck, folder, timeout=None):
+        started.append(RecordingPipe(deck, folder, timeout, fail="tran 5p 9e-08"))
+        return started[-1]
+
+    monkeypatch.setattr(bands.spice, "Pipe", pipe)
+    return started
+
+
+def test_deck_parts_of_a_ring_deck_and_of_the_drift_deck(tmp_path):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    circuit, sources, runs = bands.deck_parts(bands.ring_deck(setup, "band9", 9, [0, 127], 1e9))
+    assert [line.split()[0] for line in runs] == ["tran", "wrdata"]
+    assert sorted(sources) == sorted([f"vb{bit}_in" for bit in range(6)] + [f"vf{bit}_in" for bit in range(7)]
+                                     + ["vref_in", "ven_in"])
+    assert sources["vb0_in"] == "1.8" and sources["vb1_in"] == "0" and sources["ven_in"].startswith("pwl(")
+    assert "save v(p1)" in circuit and "vnsel1_in nsel1_in 0 1.8" in circuit
+    assert bands.deck_parts(bands.drift_deck(setup, "held", 9, 63, 1e9, bands.DRIFT_SPREAD, DRIFT_POINTS)) is None
+    assert bands.deck_parts(blocks.dac_deck(setup)) is None
+
+
+def test_session_alters_only_the_changed_sources(tmp_path, pipes):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    first = bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9)
+    session = bands.Session(tmp_path, "band63", first)
+    assert "tran 5p" not in (tmp_path / "band63_session.sp").read_text()
+    session.run(bands.deck_parts(first))
+    assert pipes[0].commands[0].splitlines() == bands.deck_parts(first)[2]
+
+    # band 0 with the same codes: the band bits and the fine steps' times
+    second = bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9))
+    assert session.holds(second)
+    session.run(second)
+    lines = pipes[0].commands[1].splitlines()
+    assert lines[0] == "destroy all" and lines[-2:] == second[2]
+    assert [line for line in lines if line.startswith("alter vb")] == [f"alter vb{bit}_in dc=0" for bit in range(5, -1, -1)]
+    assert f"alter @vf6_in[pwl] = [ {second[1]['vf6_in'][4:-1]} ]" in lines
+    assert not any("vref_in" in line or "ven_in" in line for line in lines)
+
+    # a running ring: the enable's PWL is flattened, and a kicked run gives it back
+    running = bands.deck_parts(bands.ring_deck(setup, "fine0", 0, [0, 127], 0.5e9, running=True))
+    session.run(running)
+    assert "alter @ven_in[pwl] = [ 0 1.8 ]" in pipes[0].commands[2].splitlines()
+    session.run(second)
+    assert f"alter @ven_in[pwl] = [ {second[1]['ven_in'][4:-1]} ]" in pipes[0].commands[3].splitlines()
+
+
+def test_session_holds_no_deck_of_another_circuit(tmp_path, pipes):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    session = bands.Session(tmp_path, "band63", bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9))
+    assert not session.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, temp=125)))
+    assert not session.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, start="newton")))
+    assert not session.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, vdd=1.89)))
+
+
+def test_bench_starts_a_session_again_after_a_failed_run(tmp_path, pipes, monkeypatch):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    batch = []
+    monkeypatch.setattr(bands.spice, "run", lambda deck, *args, **kwargs: batch.append(deck.name) or "")
+    with bands.Bench(setup, report=lambda line: None) as bench:
+        bench.ngspice("band63", bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9))
+        bench.ngspice("band0", bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9))
+        assert len(pipes) == 1
+        # another circuit ends the session and starts its own
+        bench.ngspice("hot", bands.ring_deck(setup, "hot", 0, [0, 127], 0.5e9, temp=125))
+        assert len(pipes) == 2 and pipes[0].ended == "quit"
+        # a run that fails leaves no session behind
+        failing = bands.ring_deck(setup, "hot", 0, [0, 127], 0.5e9, temp=125)
+        failing = failing.replace(bands.deck_parts(failing)[2][0], "tran 5p 9e-08 0 1e-11")
+        with pytest.raises(RuntimeError, match="9e-08"):
+            bench.ngspice("hot", failing)
+        assert bench.session is None
+        bench.ngspice("band0", bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9))
+        assert len(pipes) == 3 and bench.runs == 5
+        # a deck of several runs goes to batch ngspice, after the session has quit
+        bench.ngspice("held", bands.drift_deck(setup, "held", 0, 63, 0.5e9, bands.DRIFT_SPREAD, DRIFT_POINTS))
+        assert pipes[2].ended == "quit" and bench.session is None
+        assert batch == ["held.sp"]
+
+
+def test_bench_stops_its_session_on_an_error(tmp_path, pipes):
+    from grove_edge import blocks
+
+    setup = blocks.setup(tmp_path)
+    with pytest.raises(KeyError):
+        with bands.Bench(setup, report=lambda line: None) as bench:
+            bench.ngspice("band63", bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9))
+            raise KeyError("band")
+    assert pipes[0].ended == "stopped"
