@@ -361,31 +361,46 @@ def measured_terms(setup, band, fine):
 
 
 def whole_loop(setup, band, fine, measured, preset, stop, plot):
-    """The whole transistor deck with the logic in d_cosim."""
+    """The whole transistor deck with the logic in d_cosim.
+
+    Once it has locked, its phase and frequency steps are compared with the model, whose injection
+    strength and sampler flip come from the injection decks at the code where a short run of the
+    whole deck needs no correction, as in the held run, and whose bands are scaled so that its
+    ring balances at the loop's own mean code over the last HOLD, after the frequency step.
+    """
     vvp = compile_logic(setup.folder, band, preset, N - 8, WHOLE_BIAS_CYCLES)
-    # edges past the stop, because the reference's last edge is drawn only with one after it
     phase_step_edge = PHASE_STEP_EDGE + WHOLE_SHIFT
     frequency_step_edge = FREQUENCY_STEP_EDGE + WHOLE_SHIFT
+    # edges past the stop, because the reference's last edge is drawn only with one after it
     edges = reference_edges(stop + 2 / F_REF, phase_step_edge=phase_step_edge, frequency_step_edge=frequency_step_edge,
                             error_edge=STEP_EDGE + WHOLE_SHIFT)
     ngspice(loop_deck(setup, vvp, edges, stop), setup.folder, "loop")
     w = waves.read_wrdata(setup.folder / "loop.txt", WAVES)
     edges = edges[edges <= w["time"][-1]]
     result, corrections = figures(w, setup.vdd, edges, phase_step_edge)
-    if result["locked"]:
-        params = model_params(setup, measured, band, *measured_terms(setup, band, fine))
-        result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, preset,
-                                                            phase_step_edge, setup.folder / "model")
-        fstep, _ = frequency_step_agreement(w, setup.vdd, edges, params, band, preset, setup.folder / "model",
-                                            WHOLE_BIAS_CYCLES, frequency_step_edge, PHASE_STEP, phase_step_edge)
-        if fstep is not None:
-            result["fstep_agreement_pct"] = fstep
-    else:
-        report_line("not locked, so no comparison with the model")
     if plot:
         from grove_edge import plots
         code = fine_code(w, setup.vdd)[np.searchsorted(w["time"], corrections.time) - 1]
         plots.lock_plot(corrections.time * 1e6, code, corrections.ps, result.get("lock_us", math.nan), plot)
+    if not result["locked"]:
+        report_line("not locked, so no comparison with the model")
+        return result
+
+    gain = fine_gain_of(measured, band)
+    located, located_fine, _ = locate_named(setup, band, fine, gain)
+    params = model_params(setup, measured, band, *measured_terms(setup, band, balance_code(located_fine, located.ps, gain)))
+    t = w["time"]
+    held = float(np.mean(fine_code(w, setup.vdd)[t >= t[-1] - HOLD]))
+    scale = N * F_REF * (1 + FREQUENCY_STEP) / model.ring_frequency(params, band, held)
+    params = dataclasses.replace(params, band_hz=np.asarray(params.band_hz) * scale)
+    report_line(f"whole loop's mean code over its last {HOLD * 1e6:g} us: {held:.2f}, so the model's bands are "
+                f"scaled by {scale:.5f}")
+    result["step_agreement_pct"] = phase_step_agreement(w, setup.vdd, edges, params, band, preset,
+                                                        phase_step_edge, setup.folder / "model")
+    fstep, _ = frequency_step_agreement(w, setup.vdd, edges, params, band, preset, setup.folder / "model",
+                                        WHOLE_BIAS_CYCLES, frequency_step_edge, PHASE_STEP, phase_step_edge)
+    if fstep is not None:
+        result["fstep_agreement_pct"] = fstep
     return result
 
 
