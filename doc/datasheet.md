@@ -157,6 +157,31 @@ specification row, ring_top_band, runs the extracted ring with the schematic bia
 DAC at code 63 and the fine loads at code 0 (benches/ring.sp), and must reach 1.05 GHz at every
 corner (see Results).
 
+## Logic implementation
+
+`make flow` takes the logic through the stock OpenROAD flow (OpenROAD-flow-scripts on the
+sky130hd platform, SystemVerilog read by Yosys's read_slang) with the kit's slow
+(ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty in one session, from flow/config.mk
+and flow/grove_edge_logic.sdc. The constraints are those a chip team must keep when it places
+the logic:
+
+| Constraint | Value | Reason |
+|---|---|---|
+| clk50 | 20 ns, both edges used | CLK50 from the halved reference |
+| div | 4.1 ns | the top band at ff_cold (1.944 GHz) divided by 8 |
+| EARLY, REF_LOST input delay | 5 to 7 ns after either CLK50 edge | the sampler decides about 1 ns after the rising reference edge |
+| SCK, CS_N, SDI input delay | up to 10 ns, no hold check | oversampled through two-flop synchronisers |
+| outputs | settled 3 ns after CLK50 rises (17 ns output delay) | the codes must settle before the next window |
+| REF_LOST to LOCK | 3 ns through the gate | LOCK falls with REF_LOST with no register, because CLK50 stops with the reference |
+| clk50 and div crossings | one DIV period, no hold check | every crossing enters a two-flop synchroniser, and the Gray bus has one bit in flight |
+| derate | 0.95 early, 1.05 late | |
+
+The run of 6381711 (flow bench outside CI, `build/flow`) routed with no violation, with
+0.073 ns of worst slack at the slow corner (the fine code's output path against its 3 ns) and
+0.130 ns at the fast corner (hold). Synthesis gave 3207 cells and 26,678 µm² of cell area, placed
+at 30 % utilisation. The flow's power at the fast corner, with DIV clocked at its fastest
+243 MHz, is 2.67 mW, an upper bound on the logic's power in lock, where DIV runs at 100 MHz.
+
 ## Registers
 
 The logic holds its settings in a small register block behind a four-wire serial port (SCK, CS_N,
@@ -299,6 +324,30 @@ model unlocked (lock_us = inf, and the bench stopped before its noise runs), the
 bit at double weight) opened a gap between bands 31 and 32 (overlap -50.7, -18.4 and -76.8 % at
 tt, ss_hot and ff_cold, and the bench stopped before its runs at the 1.0 GHz band), and the
 layout fault (SEL left off one branch of the gate) failed LVS in the ring's own run.
+
+### Power by block
+
+`make power-split` runs the loop bench's held run again with a 0 V ammeter in series with each
+block's VDDA pin, and takes each block's mean power over the ten reference cycles in lock before
+the phase step. A block's figure includes the charge that it delivers into the inputs it drives,
+so the ring's includes the gate charge of the fine loads and the sampler's inputs. The run at tt
+(outside CI, the code of 3d70f0b, extracted ring with the other blocks' schematics) gave:
+
+| Block | Power at tt, mW |
+|---|---|
+| ring | 1.055 |
+| out_buffer | 0.256 |
+| sampler | 0.233 |
+| coarse_dac | 0.179 |
+| window | 0.150 |
+| divider | 0.125 |
+| edge_gen | 0.081 |
+| bias | 0.078 |
+| fine_loads | 0.001 |
+| Analog in all (i(vdda)) | 2.157 |
+
+The blocks' sum agrees with the total from i(vdda) to 0.0002 %, and the total with the held run's
+own power_mw to 0.0014 %.
 
 ## Plots
 

@@ -10,8 +10,7 @@ so each stage crossed mid-supply early and the ring's state carried over each wi
 alternated by about ±150 ps). Each stage is now a calibrated current-limited slew.
 
 **Behavioural sampler decided on the wrong side of small corrections.** adc_bridge samples only at
-analog time points, so with a 20 ps step the code stuck one LSB off. The deck's step is now at most
-5 ps.
+analog time points, so with a 20 ps step the code stuck one LSB off; the step is now 5 ps at most.
 
 ## Transistor blocks in the loop
 
@@ -103,9 +102,8 @@ so a case listed in signoff/pending (logic-NAME) is printed as a miss and left o
 band low (17 against 18), since the aim lies 0.1 % from band 18 and a band count resolves 0.9 %.
 The TRACK cases' band 40 ran 28 % fast, so they now start at the model's balance.
 
-**cocotb runner and PYTHONPATH.** Because the runner builds PYTHONPATH from sys.path, the simulator
-could not import grove_edge.model. simulate() now puts the project's root in sys.path and passes an
-absolute results file.
+**cocotb runner and PYTHONPATH.** The runner builds PYTHONPATH from sys.path, so simulate() puts the
+project's root there and passes an absolute results file, or grove_edge.model was not found.
 
 **Reset test needs an edge.** In the Icarus testbench a variable initialised low makes no edge, so
 the resets never fired. RST_N now starts high and falls at 1 ns.
@@ -124,6 +122,13 @@ two-cycle gap at 94 MHz of DIV four times in five while a ring 7 % fast tripped 
 simulation of the detector), and a heartbeat on both CLK50 edges aliased at low bands. A count is
 now taken again when one CLK50 cycle held two DIV edges more than the fewest of the count.
 
+**Flow: falling-edge sign late.** The falling-edge sign reached the fine code through the filter's
+arithmetic in half a period, -1.5 ns at the slow corner (-7.8 ns with the kit's adders, so ABC maps
+them). The filter forms both outcomes and the sign only selects: +0.073 ns (flow bench, 6381711).
+
+**Flow: REF_LOST to LOCK and congestion.** LOCK's gate with the raw REF_LOST gave -14.8 ns against
+CLK50, so it has its own 3 ns bound. Routing failed at 40 % utilisation (GRT-0116), so 30 %.
+
 ## Gear shifting
 
 **Acquisition too slow at one gain.** With one integral step of 1/8 LSB the development deck never
@@ -141,8 +146,7 @@ peak lost LOCK near 0.5 MHz and half an LSB measured the quantiser, and one LSB 
 used (0.72 MHz, logic bench at tt).
 
 **Planted fault with the new measure.** With tests/faults/deadzone_sign.patch frequency_step gave
-2.19 MHz against 1.40 MHz, and acquisition_from_preset saw a 3 LSB step. With the new measure the
-patched copy printed failures = 3 against 1 on the clean copy.
+2.19 MHz against 1.40 MHz and acquisition_from_preset a 3 LSB step (failures = 3 against 1).
 
 ## Model bench
 
@@ -229,8 +233,7 @@ select on RELEASE made the free ring slow (-53.84 ps at tt, REF_LOST at ss_hot),
 RELEASE fell too late. A faster release was not tried.
 
 **Injected P1 fall still late at balance (open).** The injected P1 fall lands 27 ps late at tt and
-47 ps at ff_cold against 20 ps, because its steeper edge turns stage 2 on sooner. A 4 µm pull-down
-instead of 8 µm only reached about 30 ps and let the skew alternate by ±12 ps.
+47 ps at ff_cold against 20 ps. A 4 µm pull-down instead of 8 µm reached 30 ps, alternating ±12 ps.
 
 ## Band plan
 
@@ -270,9 +273,9 @@ an xhigh_po error line, while source stepping converged. The bench now tries eac
 top cell's free ring ran about 1.4 % slower with the reference high. The likely path is the gate's
 idle INJ branch, joined to the starved top node while INJ is low.
 
-**Bench over its CPU time (open).** The bands bench took 236 to 402 CPU s a corner against
-3 minutes, in 11 or 12 ring core runs. KLU cut tt from 419.2 to 369.5 s, and its signoff minutes are
-now 35.
+**Bench over its CPU time (open).** The bands bench took 236 to 402 CPU s a corner against 3 minutes.
+KLU, a search from the corner's own code and one ngspice process for its band-end and fine runs with
+only P1 saved (waves byte-identical) brought tt to 173 to 176 against 198 to 203 s (outside CI).
 
 ## Output buffer and duty bench
 
@@ -288,8 +291,7 @@ after the release, so the codes came out about 1 % fast. The duty moved only fro
 and the bench prints its run's frequency.
 
 **Slow and cold.** With a 1.6 µm pfet in the first stage the duty was 45.67 % at ss, 1.71 V and
--40 °C, where P1 is no longer a triangle. A 1.4 µm pfet gave 46.88 % there (Corner crossings, "Duty
-bench at two crossings").
+-40 °C, where P1 is no longer a triangle, and 46.88 % with 1.4 µm (Corner crossings).
 
 ## Window, hand-over and loss of reference
 
@@ -329,7 +331,7 @@ one settled run.
 a 20 ps step moved the duty at tt from 50.23 to 50.17 %.
 
 **Hand-over and loss-of-reference benches over their CPU time (open).** At tt the hand-over bench
-went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s with the same figures, against 300.
+went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s, same figures, against 300.
 
 **Ring core runs by the transient operating point.** At ss_hot and ff_cold every ring-core deck fell
 back to the transient op. The decks shunt every node but the bias's and the DAC's and a fallback
@@ -427,10 +429,8 @@ held-code drift. Bit 7's 128 units load their node even when off, so the span ro
 (attempt)").
 
 **Short injected cycle in lock (open).** The injected cycle's pulse is the shortest in lock, 40.6 %
-at ff_cold in the clean-clone held runs against 45 %. A first stage at mid-swing ("CLK_OUT high 40 %
-of a cycle"), a weaker pull-down ("Injected P1 fall still late at balance") and the shadow trims
-("Shadow trim lost with the new injection pull-up") all fell short. It needs an injected edge that
-drives stage 2 no sooner than the ring's own.
+at ff_cold in the clean-clone held runs against 45 %. A first stage at mid-swing, a weaker pull-down
+and the shadow trims all fell short; it needs an injected edge no sooner into stage 2 than the ring's.
 
 **Sampler wrong far on the slow side (open).** The sampler read EARLY = 1 for a ring 99.7 ps slow
 (injection decks, tt), so the flip is judged within 90 ps of zero, and a loop that starts slower
