@@ -26,9 +26,8 @@ so P1 dipped to 1.1 V in the waiting window. The latch is now two NAND gates tha
 SELB, set by a skewed NAND on P1.
 
 **RELOAD covered the first P1 edge.** The close replica took 546 ps, so RELOAD held the divider past
-the next P1 rise, and with a MOS load on each node the close came 4.3 d after INJ. The load device
-was removed, and RELOAD, which first began after the P1 fall that loads the divider, now covers the
-whole waiting window.
+the next P1 rise, and a MOS load on each node put the close 4.3 d after INJ. The load is gone, and
+RELOAD covers the whole waiting window.
 
 **Arming while injection was off.** A falling INJ edge could arm the waiting window before INJ_EN
 rose, so a window opened as INJ_EN came, whatever the reference phase. The arming is now held clear
@@ -42,10 +41,9 @@ run folder gets a .spiceinit with hsa.
 and 0.75 V for P3, so at the sampler's zero every injection still advanced the ring by about 40 ps.
 Each input now has its own pull-up branch.
 
-**Waiting mode never cleared.** The close replica first reset the hand-over latch only 100 ps after
-INJ set it, and then a 190 ps clear pulse stopped flipping it, which parked the ring for 4.5 ns of
-every reference cycle (run at tt). The clear now lasts until w has fallen and reset the arming
-flops.
+**Waiting mode never cleared.** The close replica reset the hand-over latch only 100 ps after INJ set
+it, and a 190 ps clear then failed to flip it, parking the ring 4.5 ns a cycle (run at tt). The
+clear now lasts until w has fallen and reset the arming flops.
 
 **Guard looked at the wrong edge.** The first guard compared INJ with TC's rise, half a ring cycle
 early, and its pulse then reached the flag latch for only 50 ps, so a reference held high left
@@ -79,14 +77,13 @@ branch now pulls P1 straight to VSS, but P1 falls about 90 ps early.
 slower than the free-running code, so LOCK rose only at 1.75 us in a 2.0 us run at tt. The run now
 lasts 3.0 us.
 
-**Loop run over its CPU time.** KLU, a band search in seven runs and a loop cut to 2.0 us left the
-loop bench at 1739 CPU s at tt; the two runs that stand in for it now take 484 to 702 s a corner.
+**Loop run over its CPU time.** KLU, seven-run band search and a 2.0 us loop left it at 1739 CPU s
+at tt; the two runs that stand in for it now take 484 to 702 s a corner.
 
 ## Logic and model
 
-**Model hung on a DIV edge.** The first model rounded the ring's phase over N, which sometimes gave
-the same DIV edge again at zero delay, so vvp spun. The model now counts DIV half cycles as an
-integer.
+**Model hung on a DIV edge.** Rounding the ring's phase over N sometimes gave the same DIV edge again
+at zero delay, so vvp spun. The model now counts DIV half cycles as an integer.
 
 **Model dropped ring phase.** The waits to each CLK50 edge moved time without moving the ring's
 phase, which lost 1 ps a reference cycle. Every wait now advances the ring, and a 100 ps step gives
@@ -190,8 +187,10 @@ it keeps the band below the aim, because the nearer band lost LOCK at 97 °C in 
 ngspice's transient op for over ten minutes. The noise deck sets rshunt=1e9, and the jitter at tt
 moved from 6.223 to 6.218 ps.
 
-**CPU time (open).** The bench took 1005.8 to 1241.1 CPU s a corner against 300 s (load average 10
-to 13). ISF transients at a 10 ps step and fewer .noise points moved the jitter and were not taken.
+**CPU time (open).** The bench took 1005.8 to 1241.1 CPU s a corner against 300 s, and 341 to 402
+now, of which ISF 115 to 133, whole-deck runs 120 to 140 and block runs 70 to 92 (outside CI). ISF
+at 10 ps and fewer .noise points moved the jitter; one ngspice process for the core runs kept every
+record bit-identical but saved about 2 %, within the machine's spread, and was not kept.
 
 ## Sampler, injection branch and edge_gen
 
@@ -275,7 +274,8 @@ idle INJ branch, joined to the starved top node while INJ is low.
 
 **Bench over its CPU time (open).** The bands bench took 236 to 402 CPU s a corner against 3 minutes.
 KLU, a search from the corner's own code and one ngspice process for its band-end and fine runs with
-only P1 saved (waves byte-identical) brought tt to 173 to 176 against 198 to 203 s (outside CI).
+only P1 saved (waves byte-identical) brought tt to 173 to 176 against 198 to 203 s (outside CI). A
+17.7 ps step instead of 13.3 ps moved a drift point by -0.037 %, so the steps stay.
 
 ## Output buffer and duty bench
 
@@ -316,10 +316,9 @@ runs, "Block runs and the balance code").
 SEL's fall at ss_hot from 277 to 202 ps, but the shortest pulse dropped from 44.842 to 42.775 %,
 because INJ then timed the steeper injected fall (Corner crossings, "Hand-over at ss_cold").
 
-**Waiting window opened on the ring's own fall.** In the handover run at ss_hot the window opened
-after INJ in all 13 hand-overs, and the go path opened the waiting window 393 ps after P1's rise. A
-second set branch opens it at 225 ps, and handover_pulse at ss_hot went from 44.842 to 45.024 %
-(signoff sim, schematic).
+**Waiting window opened on the ring's own fall.** At ss_hot the go path opened the waiting window
+393 ps after P1's rise, after INJ in all 13 hand-overs. A second set branch opens it at 225 ps, and
+handover_pulse went from 44.842 to 45.024 % (signoff sim, schematic).
 
 ## Bench CPU time
 
@@ -331,7 +330,9 @@ one settled run.
 a 20 ps step moved the duty at tt from 50.23 to 50.17 %.
 
 **Hand-over and loss-of-reference benches over their CPU time (open).** At tt the hand-over bench
-went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s, same figures, against 300.
+went from 929.8 to 447.8 CPU s and refloss from 1070.6 to 468.3 s, same figures, against 300. At
+ff_cold refloss's code search and locating runs take about 210 of 390 s. Its stop cases from a later
+snapshot saved 10 % but moved freq_dev_pct to 1.3429 from 1.3427 % at tt, so not kept (outside CI).
 
 **Ring core runs by the transient operating point.** At ss_hot and ff_cold every ring-core deck fell
 back to the transient op. The decks shunt every node but the bias's and the DAC's and a fallback
@@ -459,9 +460,8 @@ now fails.
 search. A ring now reads 0 only when P1 stays at a rail.
 
 **Jitter through a full reset (R38).** The model passed the ring's noise through a full reset and
-counted the fine code's dither as noise. The noise now passes the injection at its measured
-strength, and the random estimate and the dither print apart, so jitter_ps at tt went from 3.22 to
-2.12 ps (model bench outside CI).
+counted the dither as noise. With the measured strength and the two parts apart, jitter_ps at tt went
+from 3.22 to 2.12 ps (model bench outside CI).
 
 ## Layout
 
