@@ -401,4 +401,10 @@ The ring's layout is in the Layout section.
 - Settling of the starve nodes. Some bench readings (the band ends, the held-code drift, the model
   bench's block runs and hand-overs after the first) still fall within the 30 to 60 ns in which the
   starve nodes settle after a start or a park of the ring (doc/failures.md).
-- The OpenROAD flow and the total power goal are not built.
+- Logic bench cases listed as misses in signoff/pending. With the present ring's figures the
+  temperature ramp at 1.89 V loses lock near 85 °C (R20, the band does not move in lock yet), and
+  the calibration restarted after a 60-cycle gap ends one band below a run without it, because
+  the aim lies 0.1 % from band 18 while a band count resolves 0.9 % (it still locks).
+- Per-bench CPU. The model, loss-of-reference, hand-over and bands benches take more CPU a corner
+  than the plan gives each (doc/failures.md, "Bench CPU time"), while CI as a whole stays within
+  its 150 CPU minutes.
