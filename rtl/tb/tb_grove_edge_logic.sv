@@ -176,6 +176,19 @@ module tb_grove_edge_logic;
         frame(1'b0, address, 8'd0, data);
     endtask
 
+    // A refused write keeps the old value and sets the error bit until it is cleared
+    task automatic write_refused(input logic [3:0] address, input logic [7:0] data, input logic [7:0] kept);
+        logic [7:0] value;
+        write_register(address, data);
+        read_register(address, value);
+        expect_true(value === kept, $sformatf("register %0d reads %h after a refused write of %h", address, value, data));
+        read_register(4'd8, value);
+        expect_true(value[6] === 1'b1, "error bit not set");
+        write_register(4'd7, 8'h02);
+        read_register(4'd8, value);
+        expect_true(value[6] === 1'b0, "error bit not cleared");
+    endtask
+
     initial begin
         logic [6:0] previous;
         logic [6:0] locked_from;
@@ -346,24 +359,12 @@ module tb_grove_edge_logic;
         end_case();
 
         begin_case("a write of N = 11 is refused with the error bit");
-        write_register(4'd0, 8'h3B);
-        read_register(4'd0, value);
-        expect_true(value === 8'h39, $sformatf("CONTROL reads %h after the refused write", value));
-        read_register(4'd8, value);
-        expect_true(value[6] === 1'b1, "error bit not set");
-        write_register(4'd7, 8'h02);
-        read_register(4'd8, value);
-        expect_true(value[6] === 1'b0, "error bit not cleared");
+        write_refused(4'd0, 8'h3B, 8'h39);
         expect_true(nsel === 2'd1, "N moved");
         end_case();
 
         begin_case("a dead zone over 1 is refused with the error bit");
-        write_register(4'd4, 8'd2);
-        read_register(4'd4, value);
-        expect_true(value === 8'd1, $sformatf("DEAD_ZONE reads %0d after the refused write", value));
-        read_register(4'd8, value);
-        expect_true(value[6] === 1'b1, "error bit not set");
-        write_register(4'd7, 8'h02);
+        write_refused(4'd4, 8'd2, 8'd1);
         write_register(4'd4, 8'd0);
         read_register(4'd4, value);
         expect_true(value === 8'd0, $sformatf("DEAD_ZONE reads %0d after a write of 0", value));
