@@ -367,7 +367,7 @@ def drift_deck(setup, name, band, fine, frequency, spread, points, start="gmin")
 
 # runs
 
-# sources that a session sets by alter: code bits, REF_IN and the ring's enable
+# sources that the shared process sets by alter: code bits, REF_IN and the ring's enable
 SOURCE = re.compile(r"^(v(?:[bf]\d+|ref|en)_in) (\S+) 0 (.+)$")
 
 
@@ -391,7 +391,7 @@ def deck_parts(text):
     return circuit, sources, runs
 
 
-class Session:
+class SharedProcess:
     """ngspice in pipe mode on a ring deck, which runs each later deck of the same circuit by alter.
 
     Such decks differ only in the values of their SOURCE lines, so each pays the circuit's set-up
@@ -402,7 +402,7 @@ class Session:
     def __init__(self, folder, name, text, timeout=RUN_TIMEOUT):
         self.circuit, self.values, runs = deck_parts(text)
         self.pwl = {source: value.startswith("pwl(") for source, value in self.values.items()}
-        deck = Path(folder) / f"{name}_session.sp"
+        deck = Path(folder) / f"{name}_shared.sp"
         deck.write_text("\n".join(line for line in text.splitlines() if line not in runs) + "\n")
         self.pipe = spice.Pipe(deck, folder, timeout)
         self.count = 0
@@ -433,32 +433,32 @@ class Bench:
         self.setup = setup
         self.report = report
         self.runs = 0
-        self.session = None
+        self.shared = None
 
     def __enter__(self):
         return self
 
     def __exit__(self, kind, value, trace):
-        session, self.session = self.session, None
-        if session is not None:
-            session.pipe.__exit__(kind, value, trace)
+        shared, self.shared = self.shared, None
+        if shared is not None:
+            shared.pipe.__exit__(kind, value, trace)
 
     def ngspice(self, name, text):
         deck = self.setup.folder / f"{name}.sp"
         deck.write_text(text)
         self.runs += 1
         parts = deck_parts(text)
-        if self.session is not None and not self.session.holds(parts):
+        if self.shared is not None and not self.shared.holds(parts):
             self.__exit__(None, None, None)
         if parts is None:
             return spice.run(deck, self.setup.folder, timeout=RUN_TIMEOUT, stepped_op=True)
-        if self.session is None:
-            self.session = Session(self.setup.folder, name, text)
+        if self.shared is None:
+            self.shared = SharedProcess(self.setup.folder, name, text)
         try:
-            return self.session.run(parts)
+            return self.shared.run(parts)
         except RuntimeError:
             # the pipe has stopped its ngspice
-            self.session = None
+            self.shared = None
             raise
 
     def currents(self):

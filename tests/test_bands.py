@@ -515,20 +515,20 @@ def test_deck_parts_of_a_ring_deck_and_of_the_drift_deck(tmp_path):
     assert bands.deck_parts(blocks.dac_deck(setup)) is None
 
 
-def test_session_alters_only_the_changed_sources(tmp_path, pipes):
+def test_shared_process_alters_only_the_changed_sources(tmp_path, pipes):
     from grove_edge import blocks
 
     setup = blocks.setup(tmp_path)
     first = bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9)
-    session = bands.Session(tmp_path, "band63", first)
-    assert "tran 5p" not in (tmp_path / "band63_session.sp").read_text()
-    session.run(bands.deck_parts(first))
+    shared = bands.SharedProcess(tmp_path, "band63", first)
+    assert "tran 5p" not in (tmp_path / "band63_shared.sp").read_text()
+    shared.run(bands.deck_parts(first))
     assert pipes[0].commands[0].splitlines() == bands.deck_parts(first)[2]
 
     # band 0 with the same codes: the band bits and the fine steps' times
     second = bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9))
-    assert session.holds(second)
-    session.run(second)
+    assert shared.holds(second)
+    shared.run(second)
     lines = pipes[0].commands[1].splitlines()
     assert lines[0] == "destroy all" and lines[-2:] == second[2]
     assert [line for line in lines if line.startswith("alter vb")] == [f"alter vb{bit}_in dc=0" for bit in range(5, -1, -1)]
@@ -537,23 +537,23 @@ def test_session_alters_only_the_changed_sources(tmp_path, pipes):
 
     # a running ring: the enable's PWL is flattened, and a kicked run gives it back
     running = bands.deck_parts(bands.ring_deck(setup, "fine0", 0, [0, 127], 0.5e9, running=True))
-    session.run(running)
+    shared.run(running)
     assert "alter @ven_in[pwl] = [ 0 1.8 ]" in pipes[0].commands[2].splitlines()
-    session.run(second)
+    shared.run(second)
     assert f"alter @ven_in[pwl] = [ {second[1]['ven_in'][4:-1]} ]" in pipes[0].commands[3].splitlines()
 
 
-def test_session_holds_no_deck_of_another_circuit(tmp_path, pipes):
+def test_shared_process_holds_no_deck_of_another_circuit(tmp_path, pipes):
     from grove_edge import blocks
 
     setup = blocks.setup(tmp_path)
-    session = bands.Session(tmp_path, "band63", bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9))
-    assert not session.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, temp=125)))
-    assert not session.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, start="newton")))
-    assert not session.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, vdd=1.89)))
+    shared = bands.SharedProcess(tmp_path, "band63", bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9))
+    assert not shared.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, temp=125)))
+    assert not shared.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, start="newton")))
+    assert not shared.holds(bands.deck_parts(bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9, vdd=1.89)))
 
 
-def test_bench_starts_a_session_again_after_a_failed_run(tmp_path, pipes, monkeypatch):
+def test_bench_starts_a_shared_process_again_after_a_failed_run(tmp_path, pipes, monkeypatch):
     from grove_edge import blocks
 
     setup = blocks.setup(tmp_path)
@@ -563,24 +563,24 @@ def test_bench_starts_a_session_again_after_a_failed_run(tmp_path, pipes, monkey
         bench.ngspice("band63", bands.ring_deck(setup, "band63", 63, [0, 127], 1.4e9))
         bench.ngspice("band0", bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9))
         assert len(pipes) == 1
-        # another circuit ends the session and starts its own
+        # another circuit ends the shared process and starts its own
         bench.ngspice("hot", bands.ring_deck(setup, "hot", 0, [0, 127], 0.5e9, temp=125))
         assert len(pipes) == 2 and pipes[0].ended == "quit"
-        # a run that fails leaves no session behind
+        # a run that fails leaves no shared process behind
         failing = bands.ring_deck(setup, "hot", 0, [0, 127], 0.5e9, temp=125)
         failing = failing.replace(bands.deck_parts(failing)[2][0], "tran 5p 9e-08 0 1e-11")
         with pytest.raises(RuntimeError, match="9e-08"):
             bench.ngspice("hot", failing)
-        assert bench.session is None
+        assert bench.shared is None
         bench.ngspice("band0", bands.ring_deck(setup, "band0", 0, [0, 127], 0.5e9))
         assert len(pipes) == 3 and bench.runs == 5
-        # a deck of several runs goes to batch ngspice, after the session has quit
+        # a deck of several runs goes to batch ngspice, after the shared process has quit
         bench.ngspice("held", bands.drift_deck(setup, "held", 0, 63, 0.5e9, bands.DRIFT_SPREAD, DRIFT_POINTS))
-        assert pipes[2].ended == "quit" and bench.session is None
+        assert pipes[2].ended == "quit" and bench.shared is None
         assert batch == ["held.sp"]
 
 
-def test_bench_stops_its_session_on_an_error(tmp_path, pipes):
+def test_bench_stops_its_shared_process_on_an_error(tmp_path, pipes):
     from grove_edge import blocks
 
     setup = blocks.setup(tmp_path)

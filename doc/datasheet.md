@@ -161,7 +161,7 @@ corner (see Results).
 
 `make flow` takes the logic through the stock OpenROAD flow (OpenROAD-flow-scripts on the
 sky130hd platform, SystemVerilog read by Yosys's read_slang) with the kit's slow
-(ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty in one session, from flow/config.mk
+(ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty loaded together, from flow/config.mk
 and flow/grove_edge_logic.sdc. The constraints are those a chip team must keep when it places
 the logic:
 
