@@ -61,6 +61,7 @@ module sequencer #(
     localparam int FINE_TARGET = 128 * FINE_CYCLES + (128 * FINE_CYCLES / 100) * FINE_AIM_PPM / 10000;
     localparam int TOLERANCE = 64 * BAND_TOLERANCE;
     localparam int TIMER_WIDTH = 8;
+    localparam int ERROR_WIDTH = COUNT_WIDTH + 8;
 
     logic [TIMER_WIDTH-1:0] timer;
     logic [2:0] bit_index;
@@ -103,21 +104,21 @@ module sequencer #(
     end
 
     // Band decision
-    int band_error;
+    logic signed [ERROR_WIDTH-1:0] band_error;
     logic band_fast;
-    int kept_error;
+    logic signed [ERROR_WIDTH-1:0] kept_error;
     logic kept_valid;
-    int fast_error;
+    logic signed [ERROR_WIDTH-1:0] fast_error;
     logic fast_valid;
-    int below_error;
+    logic signed [ERROR_WIDTH-1:0] below_error;
     logic below_valid;
-    int above_error;
+    logic signed [ERROR_WIDTH-1:0] above_error;
     logic above_valid;
     logic take_above;
     logic band_fail;
 
     always_comb begin
-        band_error = 64 * int'(count) - BAND_TARGET;
+        band_error = ERROR_WIDTH'(64 * int'(count) - BAND_TARGET);
         band_fast = band_error > 0;
     end
 
@@ -191,9 +192,9 @@ module sequencer #(
             count_start <= '0;
             count_low <= '0;
             count_high <= '0;
-            kept_error <= 0;
+            kept_error <= '0;
             kept_valid <= 1'b0;
-            fast_error <= 0;
+            fast_error <= '0;
             fast_valid <= 1'b0;
             band <= 6'(RESET_BAND);
             fine_load <= 1'b0;

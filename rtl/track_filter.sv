@@ -82,22 +82,24 @@ module track_filter #(
     end
 
     // Integral and proportional paths
+    // STEP_WIDTH holds the integral with its largest step, 2 x 15 x 2^ACQUISITION_SHIFT in 1/16 LSB.
+    localparam int STEP_WIDTH = WIDTH + 3;
     logic [WIDTH-1:0] integral;
-    int integral_step [2];
-    int integral_next [2];
-    int code_next [2];
+    logic signed [STEP_WIDTH-1:0] integral_step [2];
+    logic signed [STEP_WIDTH-1:0] integral_next [2];
+    logic signed [STEP_WIDTH-1:0] code_next [2];
 
     always_comb begin
         for (int second = 0; second < 2; second++) begin
-            integral_step[second] = int'(error[second]) * int'(integral_gain);
-            if (acquire) integral_step[second] = integral_step[second] * (1 << ACQUISITION_SHIFT);
-            integral_next[second] = int'(integral) + integral_step[second];
-            if (integral_next[second] < 0) integral_next[second] = 0;
-            if (integral_next[second] > TOP) integral_next[second] = TOP;
+            integral_step[second] = error[second] * $signed({1'b0, integral_gain});
+            if (acquire) integral_step[second] = integral_step[second] <<< ACQUISITION_SHIFT;
+            integral_next[second] = $signed({3'b000, integral}) + integral_step[second];
+            if (integral_next[second] < 0) integral_next[second] = '0;
+            if (integral_next[second] > TOP) integral_next[second] = STEP_WIDTH'(TOP);
 
-            code_next[second] = (integral_next[second] + int'(error[second]) * int'(proportional_gain)) >>> FRACTION;
-            if (code_next[second] < 0) code_next[second] = 0;
-            if (code_next[second] > 127) code_next[second] = 127;
+            code_next[second] = (integral_next[second] + error[second] * $signed({1'b0, proportional_gain})) >>> FRACTION;
+            if (code_next[second] < 0) code_next[second] = '0;
+            if (code_next[second] > 127) code_next[second] = STEP_WIDTH'(127);
         end
     end
 
