@@ -269,7 +269,7 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-The figures are from the signoff runs of .ci/run on a clean clone of commit 92ae690. Every bench simulates the ring's extraction (capacitance only) with the
+The figures are from the signoff runs of .ci/run on a clean clone of commit 7fa4674. Every bench simulates the ring's extraction (capacitance only) with the
 other blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison
 are the held run's, on transistors, with the fine code stepped through the model's locked
 sequence at that corner, and the frequency-step comparison is the settling run's, with the
@@ -287,13 +287,13 @@ band.
 | Bracket of the sampler's flip, ps | 7.85 | 4.90 | 9.41 |
 | Injection strength | 1.20 | 0.76 | 1.39 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | +5.2 | +43.7 | +8.3 |
-| Reference spur, dBc | -40.91 | -26.53 | -37.31 |
+| Mean correction in lock, ps | +5.1 | +44.3 | +10.3 |
+| Reference spur, dBc | -39.67 | -26.48 | -37.99 |
 | Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
 | Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.3 | 49.0 | 45.4 |
-| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 45.0 | 48.8 | 43.6 |
-| Phase-step agreement with the model, % of step | 10.4 | 37.1 | 10.2 |
-| Frequency-step agreement with the model, % of settling time | 2.63 | 9.87 | 2.63 |
+| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 44.1 | 48.8 | 42.5 |
+| Phase-step agreement with the model, % of step | 11.8 | 40.3 | 14.3 |
+| Frequency-step agreement with the model, % of settling time | 1.47 | 1.53 | 4.82 |
 | Top band of the ring alone (ring bench, fine 0), GHz | 1.456 | 1.126 | 1.933 |
 | Lowest band, GHz | 0.455 | 0.395 | 0.547 |
 | Highest band, GHz | 1.461 | 1.128 | 1.944 |
@@ -309,21 +309,24 @@ band.
 | Shortest pulse in lock before a loss of reference, % | 46.3 | 47.5 | 45.1 |
 | Frequency deviation over 1000 cycles without reference, % | 1.34 | 1.74 | 1.20 |
 | Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.93 | 2.01 |
-| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.06 | 1.99 | 0.85 |
-| Jitter, random and dither in power, ps rms | 2.08 | 2.77 | 2.18 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.97 | 13.66 | 13.97 |
-| Tracking bandwidth (model), MHz | 0.66 | 0.75 | 0.75 |
+| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.10 | 2.49 | 0.79 |
+| Jitter, random and dither in power, ps rms | 2.10 | 3.15 | 2.16 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.77 | 13.86 | 13.75 |
+| Tracking bandwidth (model), MHz | 0.67 | 0.75 | 0.77 |
 
-The logic bench closes the RTL in cocotb around the z-domain model with the plan's ring
-figures, at no corner. In the clean-clone CI run of 92ae690 all 21 of its cases passed, the
-temperature ramp among them, and no output was unknown after reset. The model bench feeds the
-model with each corner's measured ring and measured injection at the code where the whole deck
-needs no correction, and locked at N = 8, 9 and 10 at every corner with a limit cycle of
-±0.5 LSB. In the same run the dead-zone fault failed the logic bench, the sampler fault left the
-model unlocked (lock_us = inf, and the bench stopped before its noise runs), the DAC fault (top
-bit at double weight) opened a gap between bands 31 and 32 (overlap -50.7, -18.4 and -76.8 % at
-tt, ss_hot and ff_cold, and the bench stopped before its runs at the 1.0 GHz band), and the
-layout fault (SEL left off one branch of the gate) failed LVS in the ring's own run.
+The logic bench closes the RTL in cocotb around the z-domain model, with the ring's bands, fine
+gain, sampler offset and injection strength from the model bench at tt and its temperature slope
+from the bands bench at tt and 1.89 V (clean-clone CI run of b4ed51f), at no corner. In the
+clean-clone CI run of 7fa4674 23 of its 25 cases passed and the other two are misses listed in
+signoff/pending (temperature_ramp and gap_during_calibration, see Open items), and no output was
+unknown after reset. The model bench feeds the model with each corner's measured ring and
+measured injection at the code where the whole deck needs no correction, and locked at N = 8, 9
+and 10 at every corner with a limit cycle of ±0.5 LSB. In the same run the dead-zone fault failed
+the logic bench, the sampler fault left the model unlocked (lock_us = inf, and the bench stopped
+before its noise runs), the DAC fault (top bit at double weight) opened a gap between bands 31
+and 32 (overlap -50.7, -18.4 and -76.8 % at tt, ss_hot and ff_cold, and the bench stopped before
+its runs at the 1.0 GHz band), and the layout fault (SEL left off one branch of the gate) failed
+LVS in the ring's own run.
 
 ### Power by block
 
@@ -355,14 +358,15 @@ The tuning curves of the bands bench at tt, on the extracted ring (clean-clone C
 
 ![Tuning curves](plots/bands.png)
 
-The whole transistor loop at tt with the logic in d_cosim (`make loop`), on the schematic ring
-with its estimated wire and the earlier bias, before the ring was drawn. The code starts 8 LSB
-fast with a 60 ps phase error, meets the 0.5 % frequency step at 0.6 us while still acquiring,
-and the 100 ps phase step at 1.7 us in lock:
+The whole transistor loop at tt with the logic in d_cosim (`make loop` on a clean clone of
+e1b0c52), on the drawn ring's extraction with the other blocks' schematics. After 2 µs in BIAS the
+code starts 8 LSB fast of the ring core runs' code with a 60 ps phase error, LOCK rises at
+2.45 µs, the loop meets the 0.5 % frequency step at 2.2 µs while still acquiring and the 100 ps
+phase step at 3.3 µs in lock, and its spur is -40.86 dBc:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
-The settling runs of the loop bench at each corner (clean-clone CI run of 92ae690, the runs of the
+The settling runs of the loop bench at each corner (clean-clone CI run of 7fa4674, the runs of the
 results table), with the behavioural ring fitted to that corner's extracted ring (LOCK shaded).
 Each meets the 0.5 % frequency step after lock:
 
