@@ -314,7 +314,7 @@ A row whose run has not been made yet says so.
        of 16 equal signs shows the code slewing, and lock is judged once half a block holds the
        reversals.
      - flow bench figures slack_slow_ns and slack_fast_ns with EARLY's and REF_LOST's input
-       delays in the constraints: 0.073 and 0.130 ns (run of 6381711 outside CI). The first run
+       delays in the constraints: 0.077 and 0.087 ns (clean-clone CI run of d42c058). The first run
        of the repaired logic missed by 1.5 ns at the slow corner on the half-cycle path from the
        falling-edge sign, so the filter forms both of its outcomes and the sign only selects. Logic bench, with the added latency: limit cycle ±0.5 LSB at
        N = 8, 9 and 10, tracking bandwidth 0.80 MHz, relock 0.94 and 0.96 µs after a 0.5 %

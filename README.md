@@ -30,7 +30,7 @@ Every row of the specification, as signoff/grove_edge.limits.toml carries it, an
 ring's own row from signoff/ring.limits.toml. The ring with its injection gate is drawn
 (layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
 schematics of the other blocks, so each figure below names that source. The figures are from the
-signoff runs of .ci/run on a clean clone of commit 7fa4674, at the corners that each row
+signoff runs of .ci/run on a clean clone of commit d42c058, at the corners that each row
 names. doc/datasheet.md gives them corner by corner.
 
 | Row | Limit | Figure | Source | Run | Status |
@@ -61,10 +61,10 @@ names. doc/datasheet.md gives them corner by corner.
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | ring_top_band (ring.toml) | ≥ 1.05 GHz | 1.456 at tt, 1.126 at ss_hot, 1.933 at ff_cold | extracted layout | `signoff run signoff/ring.toml` in .ci/run, clean clone | met |
 | flow_routing | ≤ 0 violations | 0 | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
-| flow_slack_slow | ≥ 0 ns | 0.073 (ss, 100 °C, 1.60 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
-| flow_slack_fast | ≥ 0 ns | 0.130 (ff, -40 °C, 1.95 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
-| logic_power | ≤ 14 mW (stretch) | 2.67 (fast corner, DIV at its fastest 243 MHz, an upper bound) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | stretch, met |
-| total_power_mw (goal) | ≤ 14 mW | 4.83 (2.157 analog at tt and 2.67 logic) | loop bench and flow bench | `signoff run` in .ci/run, clean clone | met |
+| flow_slack_slow | ≥ 0 ns | 0.077 (ss, 100 °C, 1.60 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
+| flow_slack_fast | ≥ 0 ns | 0.087 (ff, -40 °C, 1.95 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
+| logic_power | ≤ 14 mW (stretch) | 2.49 (fast corner, DIV at its fastest 243 MHz, an upper bound) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | stretch, met |
+| total_power_mw (goal) | ≤ 14 mW | 4.65 (2.157 analog at tt and 2.49 logic) | loop bench and flow bench | `signoff run` in .ci/run, clean clone | met |
 
 The loop bench runs the specification's two runs in place of the whole transistor loop, because
 that loop took 3012 CPU seconds at tt on a loaded machine, over the 30 minutes a corner after
@@ -121,11 +121,11 @@ recorded attempts in doc/failures.md. The injected cycle is still the shortest p
 at ff_cold it clears lock_pulse's 45 % by under half a percent and refloss_pulse's, read in
 settled lock, by 0.05 %.
 
-The clean-clone .ci/run of 92ae690 took 30 minutes of wall time and 145 CPU minutes on eight
-cores, and that of 92dab79, with the same figures, 25 and 120, under the 150 that let it finish
-within 120 minutes on a 2-core machine 1.5 times slower (389 and then 189 CPU minutes before the
-cuts in doc/failures.md, "Bench CPU time"). The same code took 145 and 120 CPU minutes on this
-machine, so the figure varies by about a fifth from run to run. `make test`
+The clean-clone .ci/run of d42c058 took 29 minutes of wall time (1728 s) and 144 CPU minutes
+(8645 s) on eight cores, under the 150 that let it finish within 120 minutes on a 2-core machine
+1.5 times slower; 30 of them are the flow bench, which signoff runs once for each corner because
+the row logic_power names none (signoff/pending, limits-logic-power-corners). The run of 7fa4674
+took 149, so the figure varies by a few percent from run to run on this machine. `make test`
 prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own wall
 and CPU time at the end.
 

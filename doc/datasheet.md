@@ -176,11 +176,11 @@ the logic:
 | clk50 and div crossings | one DIV period, no hold check | every crossing enters a two-flop synchroniser, and the Gray bus has one bit in flight |
 | derate | 0.95 early, 1.05 late | |
 
-The run of 6381711 (flow bench outside CI, `build/flow`) routed with no violation, with
-0.073 ns of worst slack at the slow corner (the fine code's output path against its 3 ns) and
-0.130 ns at the fast corner (hold). Synthesis gave 3207 cells and 26,678 µm² of cell area, placed
+The flow bench in the clean-clone CI run of d42c058 routed with no violation, with 0.077 ns of
+worst slack at the slow corner (a code output's path against its 3 ns) and 0.087 ns at the fast
+corner (hold). Synthesis gave 2964 cells and 24,863 µm² of cell area, placed
 at 30 % utilisation. The flow's power at the fast corner, with DIV clocked at its fastest
-243 MHz, is 2.67 mW, an upper bound on the logic's power in lock, where DIV runs at 100 MHz.
+243 MHz, is 2.49 mW, an upper bound on the logic's power in lock, where DIV runs at 100 MHz.
 
 ## Registers
 
