@@ -439,3 +439,9 @@ A row whose run has not been made yet says so.
        after any gap.
      - logic bench case gap_during_calibration (a listed miss, see R44), and for short gaps
        R37's cases.
+   * - T1
+     - Each logic-interface kit buffer drove its input port's name in lower case, which ngspice
+       folds into one node, so a buf_1 of the logic held BIAS_EN at 0.13 VDDD.
+     - serious
+     - Nets renamed apart from ports.
+     - row port_levels, netlist test

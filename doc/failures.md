@@ -466,35 +466,35 @@ from 3.22 to 2.12 ps (model bench outside CI).
 ## Layout
 
 **Ring wire twice the estimate.** The drawn ring has 18.2 to 23.7 fF on P1 to P3, against 10 fF a
-node in the schematic. Its top band at ss_hot is still 1.20 GHz against 1.05, and the blocks around
-the ring paid for it.
+node in the schematic; its top band at ss_hot is still 1.20 GHz, and the blocks around it paid.
 
 **Injection pin against the pull-up bus.** XNI's gate metal1 ended 0.03 um from XPI and XPT's drain
 bus (Magic, met1.2). The p rows moved up by 0.3 um and the channel lines by 0.15 um.
 
-**Ring bench ran twice and lost its figure.** A .tran line as well as a control block made ngspice
-run the transient twice, and fmax_ghz had no value in the second pass. The transient now runs in the
-control block only.
+**Ring bench ran twice.** A .tran line beside the control block ran the transient twice, and the
+second pass lost fmax_ghz. The transient now runs in the control block only.
 
-**Starve mirrors in wider fingers than their diodes.** The 32-finger starve devices behave like wide
-fingers, not 32 diode copies, and the drawn ones carry 27.6 to 37.0 diode currents, close to the
-schematic's, on which the bands were sized.
+**Starve mirrors in wider fingers than their diodes.** The drawn 32-finger starve devices carry
+27.6 to 37.0 diode currents, like wide fingers, close to the schematic on which the bands were sized.
 
 **Band overlap lost at ff_cold.** The extra node capacitance cut the two lowest bands' overlap at
-ff_cold from 21.7 to 0.9 % (bands bench, extracted ring). The varactor unit went from 0.55 to
-0.68 um.
+ff_cold from 21.7 to 0.9 % (bands bench, extracted ring). The varactor unit went from 0.55 to 0.68 um.
 
 **Sampler shadow light against the drawn ring.** On the extracted ring EARLY flipped at about -55 ps
-at tt. The shadow's wire went to 1.9 fF on S1 and 2.8 fF on S2, an eighth of what P1 and P2 gained,
-and the flip moved to +2.2 ps.
+at tt. S1 and S2 now carry 1.9 and 2.8 fF, an eighth of P1 and P2's gain; the flip is at +2.2 ps.
 
 **Select lines the length of the cell.** SEL, SELB and INJ ran the whole channel with up to 13.1 fF
 of wire, against the 5 fF the SEL drivers were sized for. They now end at the gate slice.
 
-**Injection sweep before the window at ss_hot.** The first injection deck at ss_hot found 3 of 5
-injections, and at ff_cold the locating run timed out after two corrections, both because the ring
-ran off its aim. Each now runs again, 60 ps later or at the code the corrections point to.
+**Injection sweep before the window at ss_hot.** With the ring off its aim, the injection deck found 3
+of 5 injections at ss_hot and the ff_cold locating run timed out; each reruns 60 ps later or re-aimed.
 
-**Model bench's band curve on the drawn ring.** The band curve's cubic turned over above band 31 at
-tt and the bench stopped, so beyond the measured bands it runs straight. The low-band runs last
-32 ns, so that a creeping run holds 8 periods.
+**Model bench's band curve on the drawn ring.** Its cubic turned over above band 31 at tt and the bench
+stopped, so beyond the measured bands it runs straight; low-band runs last 32 ns, 8 creeping periods.
+
+## Top cell
+
+**Kit buffers holding their own inputs.** Each logic-interface buffer drove a net named as its input
+port in lower case, which ngspice folds onto the port, so a buf_1 of the logic held BIAS_EN at 0.13,
+0.17 and 0.10 of VDDD at tt, ss_hot and ff_cold (ports bench, 5abbc28); every deck drove the ports
+from sources that overpower the latch. The nets behind the buffers now end in _buf.
