@@ -334,20 +334,20 @@ LVS in the ring's own run.
 block's VDDA pin, and takes each block's mean power over the ten reference cycles in lock before
 the phase step. A block's figure includes the charge that it delivers into the inputs it drives,
 so the ring's includes the gate charge of the fine loads and the sampler's inputs. The run at tt
-(outside CI, the code of 3d70f0b, extracted ring with the other blocks' schematics) gave:
+(outside CI, the code of 1982648, extracted ring with the other blocks' schematics) gave:
 
 | Block | Power at tt, mW |
 |---|---|
-| ring | 1.055 |
+| ring | 1.053 |
 | out_buffer | 0.256 |
 | sampler | 0.233 |
 | coarse_dac | 0.179 |
 | window | 0.150 |
 | divider | 0.125 |
-| edge_gen | 0.081 |
+| edge_gen | 0.080 |
 | bias | 0.078 |
 | fine_loads | 0.001 |
-| Analog in all (i(vdda)) | 2.157 |
+| Analog in all (i(vdda)) | 2.155 |
 
 The blocks' sum agrees with the total from i(vdda) to 0.0002 %, and the total with the held run's
 own power_mw to 0.0014 %.

@@ -343,19 +343,15 @@ raised every DAC current by 1.3 % and sped a shunted ring by 0.4 to 0.9 %. Unshu
 moved the bands bench's fmin at ss_hot from 0.4000 to 0.3948 GHz. The whole-deck decks and the drawn
 ring's own bench still use the option (open).
 
-**Duty band stepped in one deck.** It took 142 CPU s at tt against 75 s, so it was not kept.
-
-**Duty runs in one ngspice process.** Each case keeps one ngspice process in pipe mode, seeds from
-four DAC copies and aims with a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6
-against 38.7 CPU s and samples 1, 4, 9 and 12 took 14 to 19 against 19 to 53 s (paired runs outside
-CI, extracted ring), every figure unchanged where the band was, and three samples moved one band.
+**Duty runs in one ngspice process.** Each case keeps one ngspice process in pipe mode and aims with
+a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6 against 38.7 CPU s and four
+samples 14 to 19 against 19 to 53 s (outside CI). A band stepped in one deck took 142 s (not kept).
 
 **Duty edge times over other cycles.** rise_ps and fall_ps averaged every edge to the run's end.
 They now use the ten cycles of duty_pct (tt: 72.64 / 60.26 to 72.56 / 60.06 ps, same waveform).
 
-**Duty frequency and duty over different cycles.** The duty run took frequency and duty over
-different cycles and read 0 below three rises. Both now come from the same ten cycles, too few edges
-fail, and no run within 2 % of 1.0 GHz fails the bench (R41).
+**Duty frequency and duty over different cycles.** They were read over different cycles, and 0 below
+three rises. Both now come from the same ten cycles; too few edges, or no run near 1.0 GHz, fail (R41).
 
 **Model bench ran noise before the model.** The planted sampler fault ran the whole model bench and
 overran its 60 minutes. The model now runs before the noise runs, and a model that never locks stops
@@ -367,10 +363,9 @@ ss_hot with an error (clean-clone .ci/run). It now stops at the first measured g
 **Loop bench's whole-deck runs.** The held run replayed 24 cycles instead of 34 and the locating
 run 10 instead of 14 (ff_cold: 888 against 1182 CPU s, outside CI).
 
-**Held run started in lock.** The held run starts from a snapshot of the locating run (every node
-as .ic lines) and drops two cycles, 213.5 ns instead of 246.6 ns, about 9 CPU s less at tt. The run
-from the hand-over had judged its cycles while the starve nodes recovered (+2.9, -0.6, +7.6 ps where
-settled cycles repeat +1.4, -1.2, +7.4 ps), so residual_ps moved from 5.42 to 5.20 ps at tt.
+**Held run started in lock.** The held run starts from a snapshot of the locating run and drops two
+cycles (213.5 against 246.6 ns). Run from the hand-over it had judged cycles while the starve nodes
+recovered (+2.9, -0.6, +7.6 ps against settled +1.4, -1.2, +7.4 ps); residual_ps went 5.42 to 5.20.
 
 **Behavioural runs at 10 ps (tried, not kept).** With a 10 ps step in the calibration and settling
 runs, lock_us and fstep_agreement_pct held within 1e-5 of 5 ps at tt, but at ff_cold the ring ran
@@ -498,3 +493,8 @@ stopped, so beyond the measured bands it runs straight; low-band runs last 32 ns
 port in lower case, which ngspice folds onto the port, so a buf_1 of the logic held BIAS_EN at 0.13,
 0.17 and 0.10 of VDDD at tt, ss_hot and ff_cold (ports bench, 5abbc28); every deck drove the ports
 from sources that overpower the latch. The nets behind the buffers now end in _buf.
+
+**Ring's EN bounced behind its buffer.** Once renamed, the ring's EN came from a buf_1 instead of a
+source, and each stage kicked it through its 16 um EN device. The whole deck ran 0.5 % slower at
+ff_cold (free runs outside CI), the held codes moved 5 LSB, and lock_pulse fell to 44.75 % there (CI
+of b145657). 2 pF of MOS decoupling behind a buf_8 brings the ring within 0.02 % of a stiff EN.
