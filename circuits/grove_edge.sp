@@ -24,7 +24,7 @@ xbn0 NSEL0 VSS VSS VDDD VDDD nsel0_buf sky130_fd_sc_hd__buf_1
 xbie INJ_EN VSS VSS VDDD VDDD inj_en_buf sky130_fd_sc_hd__buf_1
 xblc LOSS_CLR VSS VSS VDDD VDDD loss_clr_buf sky130_fd_sc_hd__buf_1
 * BIAS_EN carries the ring's enable devices and their decoupling, charged within 10 ns at ss_hot
-xbbe BIAS_EN VSS VSS VDDD VDDD bias_en_buf sky130_fd_sc_hd__buf_8
+xbbe BIAS_EN VSS VSS VDDD VDDD bias_en_buf sky130_fd_sc_hd__buf_16
 
 * control wires, about 50 um each
 cw_b5 b5_buf VSS 5f
@@ -46,9 +46,10 @@ cw_inj_en inj_en_buf VSS 5f
 cw_loss_clr loss_clr_buf VSS 5f
 cw_bias_en bias_en_buf VSS 5f
 
-* Each switching ring stage kicks EN through its 16 um EN device. Behind a buffer alone EN
-* bounced, and the ring ran 0.5 % slower at ff_cold than with a stiff EN; 2 pF holds that to 0.02 %.
-XCEN VSS bias_en_buf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=10
+* Each switching ring stage kicks EN through its 16 um EN device. With EN behind a buffer alone the
+* ring ran 0.5 % slower at ff_cold than with a stiff EN, and the held codes and shortest pulse moved.
+* 5 pF brings them back (loop bench at ff_cold), 2 pF did not.
+XCEN VSS bias_en_buf VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 m=25
 
 * bias and bands
 xbias VDDA VSS bias_en_buf nbias pbias bias

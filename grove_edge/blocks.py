@@ -16,7 +16,7 @@ from grove_edge import spice, waves
 
 ROOT = spice.ROOT
 CELLS = ["bias", "coarse_dac", "ring", "fine_loads", "edge_gen", "window", "divider", "sampler", "out_buffer"]
-KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_8",
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__buf_16",
              "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__mux2_1"]
 STANDARD_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                   / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

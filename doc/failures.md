@@ -494,7 +494,7 @@ port in lower case, which ngspice folds onto the port, so a buf_1 of the logic h
 0.17 and 0.10 of VDDD at tt, ss_hot and ff_cold (ports bench, 5abbc28); every deck drove the ports
 from sources that overpower the latch. The nets behind the buffers now end in _buf.
 
-**Ring's EN bounced behind its buffer.** Once renamed, the ring's EN came from a buf_1 instead of a
-source, and each stage kicked it through its 16 um EN device. The whole deck ran 0.5 % slower at
-ff_cold (free runs outside CI), the held codes moved 5 LSB, and lock_pulse fell to 44.75 % there (CI
-of b145657). 2 pF of MOS decoupling behind a buf_8 brings the ring within 0.02 % of a stiff EN.
+**Ring's EN bounced behind its buffer.** Once renamed, the ring's EN came from a buf_1, and each stage
+kicked it through its 16 um EN device. The whole deck ran 0.5 % slower at ff_cold (free runs) and
+lock_pulse fell to 44.75 % there (CI of b145657). With MOS decoupling on EN the loop bench at ff_cold
+gave 44.74 % for 2 pF, 45.22 % for 5 pF and 45.25 % for 10 pF, so EN has 5 pF behind a buf_16.
