@@ -440,8 +440,8 @@ A row whose run has not been made yet says so.
      - logic bench case gap_during_calibration (a listed miss, see R44), and for short gaps
        R37's cases.
    * - T1
-     - Each logic-interface kit buffer drove its input port's name in lower case, which ngspice
-       folds into one node, so a buf_1 of the logic held BIAS_EN at 0.13 VDDD.
+     - Each logic-interface kit buffer drove its input's own name in lower case, one node in
+       ngspice, so a logic buf_1 held BIAS_EN at 0.13 VDDD.
      - serious
-     - Nets renamed apart from ports.
+     - Nets renamed apart from ports, ring's EN decoupled.
      - row port_levels, netlist test

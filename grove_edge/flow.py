@@ -1,5 +1,7 @@
 """Flow bench: the logic through the stock OpenROAD flow, judged from the flow's own reports."""
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -12,6 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("sky130hd", "grove_edge_logic", "base")
 CORNERS = ("slow", "fast")
+
+# everything that the flow reads from the project
+INPUTS = [ROOT / "flow" / name for name in ("run.sh", "config.mk", "grove_edge_logic.sdc", "corner_slack.tcl")] + [
+    ROOT / "rtl" / name for name in ("grove_edge_logic.sv", "sequencer.sv", "track_filter.sv", "lock_monitor.sv",
+                                     "register_port.sv", "div_monitor.sv")]
 
 # worst_slack gives this when a corner has no constrained path
 UNCONSTRAINED = 1e29
@@ -97,6 +104,43 @@ def run_flow(work, log):
         raise FlowError(f"flow exited with {status}, see {log}")
 
 
+def inputs_key(paths=None):
+    """Digest of the flow's inputs and of the kit and flow it runs on."""
+    digest = hashlib.sha256()
+    for path in INPUTS if paths is None else paths:
+        digest.update(str(Path(path).name).encode() + b"\0" + read_bytes(path) + b"\0")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        digest.update(os.environ.get(name, "").encode() + b"\0")
+    return digest.hexdigest()[:16]
+
+
+def read_bytes(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing flow input {path}")
+    return path.read_bytes()
+
+
+def shared_run(folder, key, report=print):
+    """The work folder of the one flow run for these inputs in folder, run now if no earlier run finished.
+
+    Runs that share the folder wait for each other, so the flow runs once however many ask.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    work = folder / key
+    done = work / "finished"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if done.is_file():
+            report(f"# read the reports of the flow run in {work}, on the same inputs (key {key})")
+        else:
+            work.mkdir(exist_ok=True)
+            run_flow(work, work / "flow.log")
+            done.write_text(key + "\n")
+    return work
+
+
 def figures(work):
     results = work / "results" / DESIGN
     reports = work / "reports" / DESIGN
@@ -123,12 +167,16 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/flow"))
     parser.add_argument("--reports", action="store_true",
                         help="read the reports of an earlier run in --dir, without running the flow")
+    parser.add_argument("--shared", action="store_true",
+                        help="run the flow once beside --dir for every run on the same inputs")
     args = parser.parse_args(argv)
     work = Path(args.dir).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     try:
-        if not args.reports:
+        if args.shared:
+            work = shared_run(work.parent / "shared", inputs_key())
+        elif not args.reports:
             run_flow(work, work / "flow.log")
         values, slacks, highest = figures(work)
     except (FlowError, OSError, ValueError) as error:

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -143,3 +144,71 @@ def test_failed_flow_fails_the_bench(tmp_path, monkeypatch, capsys):
     run_folder(tmp_path / "work")
     assert flow.main(["--dir", str(tmp_path / "work")]) == 1
     assert "exited with 2" in capsys.readouterr().err
+
+
+# One flow run shared by the corners' runs
+def fake_flow(tmp_path, runs):
+    """A flow script that counts its runs in the file runs and leaves the case reports."""
+    script = tmp_path / "fake_run.sh"
+    script.write_text(f"""#!/bin/sh
+echo run >> {runs}
+work=$1
+mkdir -p $work/results/{flow.DESIGN} $work/reports/{flow.DESIGN} $work/logs/{flow.DESIGN}
+echo odb > $work/results/{flow.DESIGN}/6_final.odb
+echo gds > $work/results/{flow.DESIGN}/6_final.gds
+cp {CASES / 'flow_route.json'} $work/logs/{flow.DESIGN}/5_2_route.json
+cp {CASES / 'flow_finish.rpt'} $work/reports/{flow.DESIGN}/6_finish.rpt
+cp {CASES / 'flow_corner_slack.rpt'} $work/reports/{flow.DESIGN}/6_corner_slack.rpt
+""")
+    script.chmod(0o755)
+    return script
+
+
+def test_corners_share_one_run(tmp_path, monkeypatch, capsys):
+    runs = tmp_path / "runs"
+    monkeypatch.setattr(flow, "SCRIPT", fake_flow(tmp_path, runs))
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert flow.main(["--dir", str(tmp_path / "spec" / corner), "--shared"]) == 0
+    assert runs.read_text().count("run") == 1
+    out = capsys.readouterr().out
+    assert out.count("read the reports of the flow run") == 2
+    assert out.count("slack_fast_ns = 0.040") == 3
+
+
+def test_changed_input_runs_again(tmp_path, monkeypatch):
+    runs = tmp_path / "runs"
+    monkeypatch.setattr(flow, "SCRIPT", fake_flow(tmp_path, runs))
+    source = tmp_path / "logic.sv"
+    source.write_text("module a; endmodule\n")
+    first = flow.shared_run(tmp_path / "shared", flow.inputs_key([source]), report=lambda line: None)
+    source.write_text("module b; endmodule\n")
+    second = flow.shared_run(tmp_path / "shared", flow.inputs_key([source]), report=lambda line: None)
+    assert first != second
+    assert runs.read_text().count("run") == 2
+
+
+def test_failed_shared_run_is_not_reused(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\necho stage failed\nexit 2\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(flow, "SCRIPT", script)
+    for corner in ("tt", "ss_hot"):
+        assert flow.main(["--dir", str(tmp_path / "spec" / corner), "--shared"]) == 1
+    assert not list((tmp_path / "spec" / "shared").glob("*/finished"))
+
+
+def test_missing_input_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing flow input"):
+        flow.inputs_key([tmp_path / "absent.sv"])
+
+
+def test_key_covers_the_project_inputs():
+    assert flow.inputs_key() == flow.inputs_key()
+    assert all(path.is_file() for path in flow.INPUTS)
+
+
+def test_key_covers_every_file_of_the_config():
+    config = (flow.ROOT / "flow" / "config.mk").read_text()
+    named = set(re.findall(r"[\w]+\.(?:sv|sdc|tcl)\b", config))
+    assert named <= {path.name for path in flow.INPUTS}
+    assert {path.name for path in (flow.ROOT / "flow").iterdir()} <= {path.name for path in flow.INPUTS}
