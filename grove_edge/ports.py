@@ -115,11 +115,6 @@ def level_pct(levels, vdd):
     return worst
 
 
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="corner when run outside signoff (default tt)")
@@ -142,7 +137,7 @@ def main(argv=None):
     pct, port, which = level_pct(levels, setup.vdd)
     print(f"# nearest its limit: {port} {which}")
     print(f"level_pct = {pct:.2f}")
-    print(f"cpu_s = {time.process_time() - started + child_cpu():.1f}")
+    print(f"cpu_s = {time.process_time() - started + decks.child_cpu():.1f}")
     return 0
 
 

@@ -26,11 +26,12 @@ each corner.
 
 ## Results
 
-Every row of the specification, as signoff/grove_edge.limits.toml carries it, and the drawn
-ring's own row from signoff/ring.limits.toml. The ring with its injection gate is drawn
+Every row of the specification, as signoff/grove_edge.limits.toml carries it, the project's own
+row port_levels from signoff/grove_edge.toml, and the drawn ring's own row from
+signoff/ring.limits.toml. The ring with its injection gate is drawn
 (layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
 schematics of the other blocks, so each figure below names that source. The figures are from the
-signoff runs of .ci/run on a clean clone of commit d42c058, at the corners that each row
+signoff runs of .ci/run on a clean clone of commit 20b7a20, at the corners that each row
 names. doc/datasheet.md gives them corner by corner.
 
 | Row | Limit | Figure | Source | Run | Status |
@@ -40,25 +41,26 @@ names. doc/datasheet.md gives them corner by corner.
 | band_overlap | ≥ 10 % of band | 25.33 at tt, 34.9 at ss_hot, 16.51 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | lock_typical | ≥ 1 (tt) | 1 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur | ≤ -30 dBc | -39.67 at tt, -26.48 at ss_hot, -37.99 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | -39.67 at tt, -26.48 at ss_hot, -37.99 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
+| ref_spur | ≤ -30 dBc | -39.85 at tt, -26.53 at ss_hot, -37.01 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -39.85 at tt, -26.53 at ss_hot, -37.01 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
 | power | ≤ 14 mW (tt) | 2.157 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| model_agreement | ≤ 20 % of step | 11.78 at tt, 40.32 at ss_hot, 14.27 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
-| model_agreement_frequency | ≤ 20 % of settling time | 1.472 at tt, 1.534 at ss_hot, 4.818 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.27 at ss_hot, 48.04 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| lock_pulse | ≥ 45 % of period | 46.28 at tt, 49.02 at ss_hot, 45.36 at ff_cold (cycles in lock before the phase step) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| model_agreement | ≤ 20 % of step | 11.82 at tt, 37.57 at ss_hot, 14.16 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
+| model_agreement_frequency | ≤ 20 % of settling time | 3.472 at tt, 0.573 at ss_hot, 4.818 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.33 at ss_hot, 48.04 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| lock_pulse | ≥ 45 % of period | 46.22 at tt, 49.07 at ss_hot, 45.22 at ff_cold (cycles in lock before the phase step) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_pulse | ≥ 45 % of period | 46.33 at tt, 47.54 at ss_hot, 45.05 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_frequency | ≤ 2 % | 1.343 at tt, 1.738 at ss_hot, 1.204 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_pulse | ≥ 45 % of period | 47.08 at tt, 47.61 at ss_hot, 45.39 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_frequency | ≤ 2 % | 1.251 at tt, 1.741 at ss_hot, 1.143 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.44 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | 2.103 at tt, 3.151 at ss_hot, 2.155 at ff_cold (random part 1.79, 1.93, 2.01, an estimate from device noise; dither 1.10, 2.49, 0.79) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| jitter_stretch | ≤ 4 ps rms (stretch) | 2.103 at tt, 3.151 at ss_hot, 2.155 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
-| lock_time | ≤ 20 us | 13.77 at tt, 13.86 at ss_hot, 13.75 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| track_bandwidth | ≤ 1.0 MHz | 0.668 at tt, 0.755 at ss_hot, 0.772 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter | ≤ 6 ps rms (estimate) | 2.098 at tt, 3.186 at ss_hot, 2.153 at ff_cold (random part 1.80, 1.95, 2.00, an estimate from device noise; dither 1.08, 2.52, 0.79) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 2.098 at tt, 3.186 at ss_hot, 2.153 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
+| lock_time | ≤ 20 us | 13.79 at tt, 13.86 at ss_hot, 13.75 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| track_bandwidth | ≤ 1.0 MHz | 0.804 at tt, 0.732 at ss_hot, 0.772 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
 | logic_bench | ≤ 0 failed cases | 0 at tt, with 2 listed misses (temperature_ramp, gap_during_calibration) | model (RTL in cocotb) with the ring's figures from the model and bands benches | `signoff run` in .ci/run, clean clone | met; the two misses are listed in signoff/pending |
 | logic_cases | ≥ 6 cases | 25 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
+| port_levels (grove_edge.toml) | ≥ 90 % of VDDD | 99.77 at tt, 99.2 at ss_hot, 99.89 at ff_cold (least level of the nets behind the top cell's kit buffers, each input driven by a buf_1) | extracted ring, other blocks schematic, kit cells | `signoff run` in .ci/run, clean clone | met |
 | ring_top_band (ring.toml) | ≥ 1.05 GHz | 1.456 at tt, 1.126 at ss_hot, 1.933 at ff_cold | extracted layout | `signoff run signoff/ring.toml` in .ci/run, clean clone | met |
 | flow_routing | ≤ 0 violations | 0 | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
 | flow_slack_slow | ≥ 0 ns | 0.077 (ss, 100 °C, 1.60 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
@@ -115,19 +117,20 @@ loop about 0.1 µs after its first correction, while the free ring still crept w
 waves). The model's ring does not creep, which we take to be why that comparison lies so far from
 the settling run's, from which the specification's row is judged.
 
-The rows still missed are in signoff/pending with their reasons. The sampler flips at +58 ps of
+The rows still missed are in signoff/pending with their reasons. The sampler flips at +53 ps of
 correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
 recorded attempts in doc/failures.md. The injected cycle is still the shortest pulse in lock, and
-at ff_cold it clears lock_pulse's 45 % by under half a percent and refloss_pulse's, read in
-settled lock, by 0.05 %.
+at ff_cold it clears lock_pulse's 45 % by 0.22 % and refloss_pulse's, read in settled lock, by
+0.39 %.
 
-The clean-clone .ci/run of d42c058 took 29 minutes of wall time (1728 s) and 144 CPU minutes
-(8645 s) on eight cores, under the 150 that let it finish within 120 minutes on a 2-core machine
-1.5 times slower; 30 of them are the flow bench, which signoff runs once for each corner because
-the row logic_power names none (signoff/pending, limits-logic-power-corners). The run of 7fa4674
-took 149, so the figure varies by a few percent from run to run on this machine. `make test`
-prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own wall
-and CPU time at the end.
+The clean-clone .ci/run of 20b7a20 took 34 minutes of wall time (2043 s) and 147 CPU minutes
+(8838 s) on eight cores, under the 150 that let it finish within 120 minutes on a 2-core machine
+1.5 times slower. signoff runs the flow bench once for each corner because the row logic_power
+names none (signoff/pending, limits-logic-power-corners), and those runs share one flow run of 11
+CPU minutes. The simulation benches, on the same circuits, took from 6 % less to 24 % more CPU
+each than in the run of 0fc7519 just before it, 9 % more in all, so the figure varies by several
+percent from run to run on this machine. `make test` prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own
+wall and CPU time at the end.
 
 ## Set-up
 

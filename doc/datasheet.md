@@ -110,7 +110,11 @@ only to about 5 fine LSB. The held code must therefore cover the drift of temper
   larger load needs a further buffer stage.
 - Logic: grove_edge_logic runs on CLK50 from the analog cell and is reset by rst_n. Its outputs
   must reach the analog cell's code and control inputs directly, without retiming, because the
-  tracking filter's latency is part of its limit cycle.
+  tracking filter's latency is part of its limit cycle. Each input is the input of one kit buffer
+  in the analog cell, so an ordinary output cell can drive it. BIAS_EN's buffer is a
+  sky130_fd_sc_hd__buf_16, because it drives the ring's enable devices and 5 pF of decoupling
+  that keep the ring's own switching off EN. Driven from a sky130_fd_sc_hd__buf_1, every net
+  behind these buffers reaches within 1 % of each rail within 10 ns (ports bench).
 - Start-up: from reset the loop locks within 20 us (model, worst of N = 8, 9 and 10). The bias
   brings the DAC's current within 1 % of its final value 1.0 to 1.7 us after BIAS_EN, and the
   BIAS state waits 2.0 us (100 CLK50 cycles). BIAS_EN then stays high through every restart.
@@ -176,7 +180,7 @@ the logic:
 | clk50 and div crossings | one DIV period, no hold check | every crossing enters a two-flop synchroniser, and the Gray bus has one bit in flight |
 | derate | 0.95 early, 1.05 late | |
 
-The flow bench in the clean-clone CI run of d42c058 routed with no violation, with 0.077 ns of
+The flow bench in the clean-clone CI run of 20b7a20 routed with no violation, with 0.077 ns of
 worst slack at the slow corner (a code output's path against its 3 ns) and 0.087 ns at the fast
 corner (hold). Synthesis gave 2964 cells and 24,863 µm² of cell area, placed
 at 30 % utilisation. The flow's power at the fast corner, with DIV clocked at its fastest
@@ -269,7 +273,7 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-The figures are from the signoff runs of .ci/run on a clean clone of commit 7fa4674. Every bench simulates the ring's extraction (capacitance only) with the
+The figures are from the signoff runs of .ci/run on a clean clone of commit 20b7a20. Every bench simulates the ring's extraction (capacitance only) with the
 other blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison
 are the held run's, on transistors, with the fine code stepped through the model's locked
 sequence at that corner, and the frequency-step comparison is the settling run's, with the
@@ -283,17 +287,17 @@ band.
 |---|---|---|---|
 | Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 17, 47 | 42, 60 | 9, 53 |
 | Fine codes of the held run (model's locked sequence) | 57 to 58 | 59 to 60 | 69 to 70 |
-| Sampler's flip (injection decks), ps of correction | +2.22 | +58.20 | +6.69 |
-| Bracket of the sampler's flip, ps | 7.85 | 4.90 | 9.41 |
-| Injection strength | 1.20 | 0.76 | 1.39 |
+| Sampler's flip (injection decks), ps of correction | +1.94 | +53.17 | +3.44 |
+| Bracket of the sampler's flip, ps | 8.13 | 6.24 | 6.60 |
+| Injection strength | 1.19 | 0.75 | 1.37 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | +5.1 | +44.3 | +10.3 |
-| Reference spur, dBc | -39.67 | -26.48 | -37.99 |
+| Mean correction in lock, ps | +4.8 | +43.1 | +7.0 |
+| Reference spur, dBc | -39.85 | -26.53 | -37.01 |
 | Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
-| Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.3 | 49.0 | 45.4 |
-| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 44.1 | 48.8 | 42.5 |
-| Phase-step agreement with the model, % of step | 11.8 | 40.3 | 14.3 |
-| Frequency-step agreement with the model, % of settling time | 1.47 | 1.53 | 4.82 |
+| Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.2 | 49.1 | 45.2 |
+| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 44.1 | 48.9 | 42.5 |
+| Phase-step agreement with the model, % of step | 11.8 | 37.6 | 14.2 |
+| Frequency-step agreement with the model, % of settling time | 3.47 | 0.57 | 4.82 |
 | Top band of the ring alone (ring bench, fine 0), GHz | 1.456 | 1.126 | 1.933 |
 | Lowest band, GHz | 0.455 | 0.395 | 0.547 |
 | Highest band, GHz | 1.461 | 1.128 | 1.944 |
@@ -306,18 +310,19 @@ band.
 | Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
 | Shortest pulse at hand-over (12 phases), % | 48.2 | 48.3 | 48.0 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
-| Shortest pulse in lock before a loss of reference, % | 46.3 | 47.5 | 45.1 |
-| Frequency deviation over 1000 cycles without reference, % | 1.34 | 1.74 | 1.20 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.93 | 2.01 |
-| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.10 | 2.49 | 0.79 |
-| Jitter, random and dither in power, ps rms | 2.10 | 3.15 | 2.16 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.77 | 13.86 | 13.75 |
-| Tracking bandwidth (model), MHz | 0.67 | 0.75 | 0.77 |
+| Shortest pulse in lock before a loss of reference, % | 47.1 | 47.6 | 45.4 |
+| Frequency deviation over 1000 cycles without reference, % | 1.25 | 1.74 | 1.14 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.80 | 1.95 | 2.00 |
+| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.08 | 2.52 | 0.79 |
+| Jitter, random and dither in power, ps rms | 2.10 | 3.19 | 2.15 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.79 | 13.86 | 13.75 |
+| Tracking bandwidth (model), MHz | 0.80 | 0.73 | 0.77 |
+| Least level of the code and control nets behind the kit buffers, driven by a buf_1 (ports bench), % of VDDD | 99.77 | 99.20 | 99.89 |
 
 The logic bench closes the RTL in cocotb around the z-domain model, with the ring's bands, fine
 gain, sampler offset and injection strength from the model bench at tt and its temperature slope
 from the bands bench at tt and 1.89 V (clean-clone CI run of b4ed51f), at no corner. In the
-clean-clone CI run of 7fa4674 23 of its 25 cases passed and the other two are misses listed in
+clean-clone CI run of 20b7a20 23 of its 25 cases passed and the other two are misses listed in
 signoff/pending (temperature_ramp and gap_during_calibration, see Open items), and no output was
 unknown after reset. The model bench feeds the model with each corner's measured ring and
 measured injection at the code where the whole deck needs no correction, and locked at N = 8, 9
@@ -366,7 +371,7 @@ phase step at 3.3 µs in lock, and its spur is -40.86 dBc:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
-The settling runs of the loop bench at each corner (clean-clone CI run of 7fa4674, the runs of the
+The settling runs of the loop bench at each corner (clean-clone CI run of 20b7a20, the runs of the
 results table), with the behavioural ring fitted to that corner's extracted ring (LOCK shaded).
 Each meets the 0.5 % frequency step after lock:
 
@@ -375,7 +380,7 @@ Each meets the 0.5 % frequency step after lock:
 ![Settling run at ff_cold](plots/settling_ff_cold.png)
 
 Phase noise by source at tt, an estimate from device noise (the model bench at tt in the
-clean-clone CI runs of 63a1fe9 and 92ae690, which drew the same plot, on the extracted ring):
+clean-clone CI run of 20b7a20, on the extracted ring):
 
 ![Phase noise by source](plots/phase_noise.png)
 
@@ -383,14 +388,14 @@ The ring's layout is in the Layout section.
 
 ## Open items
 
-- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +58 ps of correction at ss_hot,
-  so the loop sits there with corrections over 30 ps and a spur near -25 dBc, which miss the
+- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +53 ps of correction at ss_hot,
+  so the loop sits there with corrections over 30 ps and a spur near -27 dBc, which miss the
   spur and lock rows, and the held run's phase step then leaves the range over which the model's
   injection strength is measured, which misses the phase-step comparison. The shadow's wire was
-  trimmed for tt and ff_cold, where the flip is within 7 ps of zero correction. Three changes to
+  trimmed for tt and ff_cold, where the flip is within 4 ps of zero correction. Three changes to
   the gate were tried on the schematic (Design failures).
-- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 45.4 % at
-  ff_cold before the phase step, which meets the 45 % row by under half a percent.
+- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 45.2 % at
+  ff_cold before the phase step, which meets the 45 % row by 0.2 %.
 - Node shunt in the whole-deck decks. The loop, model, hand-over and loss-of-reference benches
   find the whole deck's operating point with a 1 GΩ shunt on every node, which also loads the
   bias filter and runs that deck 0.4 to 0.9 % fast against the ring core runs.

@@ -347,8 +347,7 @@ ring's own bench still use the option (open).
 a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6 against 38.7 CPU s and four
 samples 14 to 19 against 19 to 53 s (outside CI). A band stepped in one deck took 142 s (not kept).
 
-**Duty edge times over other cycles.** rise_ps and fall_ps averaged every edge to the run's end.
-They now use the ten cycles of duty_pct (tt: 72.64 / 60.26 to 72.56 / 60.06 ps, same waveform).
+**Duty edge times over other cycles.** rise_ps and fall_ps now use duty_pct's ten cycles, not all.
 
 **Duty frequency and duty over different cycles.** They were read over different cycles, and 0 below
 three rises. Both now come from the same ten cycles; too few edges, or no run near 1.0 GHz, fail (R41).
@@ -397,7 +396,8 @@ after a 0, a band of up to 11 ps (2 to 8 ps at tt). The decks read the flip from
 and the model takes the sampler as one flip (injection decks, extracted ring).
 
 **CI over 150 CPU minutes.** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against 389
-before the cuts above, and that of 92ae690 took 145 in 30 minutes of wall time.
+before the cuts above, and that of 92ae690 took 145. That of 0fc7519 took 157, 34 of them in the flow
+bench's three identical runs, which now share one flow run (147 in the run of 20b7a20).
 
 ## Loop bench in two runs
 
