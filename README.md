@@ -95,25 +95,24 @@ drawn ring's extraction and the other blocks' schematics. It starts from reset w
 2 µs in BIAS, which the bias needs (its current comes within 1 % of its final value 1.0 to 1.7 µs
 after BIAS_EN), from a fine code 8 LSB fast of the ring core runs' code with a 60 ps phase error,
 meets a 0.5 % reference frequency step at 2.2 µs while it still acquires and a 100 ps phase step
-at 3.3 µs in lock, and stops at 3.8 µs. On a clean clone of e1b0c52 it took 31 minutes and 1857
-CPU seconds in all, and printed the figures below. The later commits changed the RTL's arithmetic
-widths alone, with every case of the logic bench printing the same line as before.
+at 3.3 µs in lock, and stops at 3.8 µs. On the code of 20b7a20 it took 35 minutes and 2115 CPU
+seconds in all, and printed the figures below.
 
 | Figure | Value |
 |---|---|
 | locked (lock held over the last 1 µs, corrections under 30 ps) | 1 |
-| LOCK, from reset | 2.45 µs (the first correction at 2.09 µs) |
-| reference spur | -40.86 dBc |
+| LOCK, from reset | 2.63 µs (INJ_EN rises at 2.07 µs) |
+| reference spur | -40.76 dBc |
 | analog power in lock | 2.143 mW |
-| shortest CLK_OUT pulse in lock, outside the phase step | 46.19 % |
-| shortest pulse in the phase step's cycles | 44.22 % |
-| mean correction in lock (residual_ps) | +6.5 ps |
-| phase-step agreement with the model | 12.5 % of the step |
+| shortest CLK_OUT pulse in lock, outside the phase step | 46.21 % |
+| shortest pulse in the phase step's cycles | 44.55 % |
+| mean correction in lock (residual_ps) | +5.2 ps |
+| phase-step agreement with the model | 8.1 % of the step |
 | frequency-step agreement with the model | 53.4 % of the model's settling time |
 
 doc/plots/lock_tt.png shows its fine code and corrections. The frequency step meets the whole
-loop about 0.1 µs after its first correction, while the free ring still crept with the bias
-(1.0036 GHz at 1.4 µs and 1.0069 GHz at 1.95 µs at the preset code, read from the same run's
+loop about 0.1 µs after injection starts, while the free ring still crept with the bias
+(1.0034 GHz at 1.4 µs and 1.0068 GHz at 1.95 µs at the preset code, read from the same run's
 waves). The model's ring does not creep, which we take to be why that comparison lies so far from
 the settling run's, from which the specification's row is judged.
 

@@ -339,11 +339,11 @@ LVS in the ring's own run.
 block's VDDA pin, and takes each block's mean power over the ten reference cycles in lock before
 the phase step. A block's figure includes the charge that it delivers into the inputs it drives,
 so the ring's includes the gate charge of the fine loads and the sampler's inputs. The run at tt
-(outside CI, the code of 1982648, extracted ring with the other blocks' schematics) gave:
+(outside CI, the code of 20b7a20, extracted ring with the other blocks' schematics) gave:
 
 | Block | Power at tt, mW |
 |---|---|
-| ring | 1.053 |
+| ring | 1.055 |
 | out_buffer | 0.256 |
 | sampler | 0.233 |
 | coarse_dac | 0.179 |
@@ -351,8 +351,8 @@ so the ring's includes the gate charge of the fine loads and the sampler's input
 | divider | 0.125 |
 | edge_gen | 0.080 |
 | bias | 0.078 |
-| fine_loads | 0.001 |
-| Analog in all (i(vdda)) | 2.155 |
+| fine_loads | 0.0006 |
+| Analog in all (i(vdda)) | 2.157 |
 
 The blocks' sum agrees with the total from i(vdda) to 0.0002 %, and the total with the held run's
 own power_mw to 0.0014 %.
@@ -363,11 +363,11 @@ The tuning curves of the bands bench at tt, on the extracted ring (clean-clone C
 
 ![Tuning curves](plots/bands.png)
 
-The whole transistor loop at tt with the logic in d_cosim (`make loop` on a clean clone of
-e1b0c52), on the drawn ring's extraction with the other blocks' schematics. After 2 µs in BIAS the
-code starts 8 LSB fast of the ring core runs' code with a 60 ps phase error, LOCK rises at
-2.45 µs, the loop meets the 0.5 % frequency step at 2.2 µs while still acquiring and the 100 ps
-phase step at 3.3 µs in lock, and its spur is -40.86 dBc:
+The whole transistor loop at tt with the logic in d_cosim (`make loop` on the code of 20b7a20),
+on the drawn ring's extraction with the other blocks' schematics. After 2 µs in BIAS the code
+starts 8 LSB fast of the ring core runs' code with a 60 ps phase error, LOCK rises at 2.63 µs,
+the loop meets the 0.5 % frequency step at 2.2 µs while still acquiring and the 100 ps phase step
+at 3.3 µs in lock, and its spur is -40.76 dBc:
 
 ![Lock transient at tt, transistors](plots/lock_tt.png)
 
