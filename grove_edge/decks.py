@@ -231,16 +231,18 @@ def read_snapshot(deck_text, log_text):
     if missing:
         raise ValueError(f"{len(missing)} of the {len(nodes)} snapshot measures are not in the log "
                          f"({', '.join(nodes[name] for name in missing[:3])})")
-    snapshot = {}
-    for name, node in nodes.items():
-        try:
-            volts = float(values[name])
-        except ValueError:
-            raise ValueError(f"snapshot of {node} reads {values[name]!r}, not a number") from None
-        if not math.isfinite(volts):
-            raise ValueError(f"snapshot of {node} reads {values[name]}")
-        snapshot[node] = volts
-    return snapshot
+    return {node: finite_number(values[name], f"snapshot of {node}") for name, node in nodes.items()}
+
+
+def finite_number(text, what):
+    """The number that a measure printed; text that is not a finite number raises, naming what."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{what} reads {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} reads {text}")
+    return value
 
 
 def run_snapshot(folder, name):

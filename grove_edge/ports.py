@@ -6,7 +6,6 @@ that the top cell's own kit buffer drives inside the cell is read at the end of 
 level_pct is the least of high / VDDD and 1 - low / VDDD over all nets, in percent.
 """
 import argparse
-import math
 import os
 import re
 import sys
@@ -91,13 +90,7 @@ def read_levels(log, ports=INPUTS):
             name = f"{port.lower()}_{index}"
             if name not in values:
                 raise ValueError(f"measure {name} is not in the log")
-            try:
-                volts = float(values[name])
-            except ValueError:
-                raise ValueError(f"measure {name} reads {values[name]!r}, not a number") from None
-            if not math.isfinite(volts):
-                raise ValueError(f"measure {name} reads {values[name]}")
-            read.append(volts)
+            read.append(decks.finite_number(values[name], f"measure {name}"))
         levels[port] = tuple(read)
     return levels
 

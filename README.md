@@ -122,14 +122,14 @@ recorded attempts in doc/failures.md. The injected cycle is still the shortest p
 at ff_cold it clears lock_pulse's 45 % by 0.22 % and refloss_pulse's, read in settled lock, by
 0.39 %.
 
-The clean-clone .ci/run of 20b7a20 took 34 minutes of wall time (2043 s) and 147 CPU minutes
-(8838 s) on eight cores, under the 150 that let it finish within 120 minutes on a 2-core machine
-1.5 times slower. signoff runs the flow bench once for each corner because the row logic_power
-names none (signoff/pending, limits-logic-power-corners), and those runs share one flow run of 11
-CPU minutes. The simulation benches, on the same circuits, took from 6 % less to 24 % more CPU
-each than in the run of 0fc7519 just before it, 9 % more in all, so the figure varies by several
-percent from run to run on this machine. `make test` prints each command bench's CPU at each corner, sample and fault, and .ci/run prints its own
-wall and CPU time at the end.
+The clean-clone .ci/run of 20b7a20 took 34 minutes of wall time (2043 s) and 147 CPU minutes (8838
+s) on eight cores, under the 150 that let it finish within 120 minutes on a 2-core machine 1.5
+times slower. signoff runs the flow bench once for each corner because the row logic_power names
+none (signoff/pending, limits-logic-power-corners), and those runs share one flow run of 11 CPU
+minutes. The simulation benches, on the same circuits, took from 6 % less to 24 % more CPU each
+than in the run of 0fc7519 just before it, 9 % more in all, so the figure varies by several
+percent from run to run on this machine. `make test` prints each command bench's CPU at each
+corner, sample and fault, and .ci/run prints its own wall and CPU time at the end.
 
 ## Set-up
 
