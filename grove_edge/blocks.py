@@ -4,6 +4,9 @@ The divider, window, sampler and out_buffer with the serializer load hang on the
 the top cell, with injection off, so a run needs no logic and no reference. Benches use these runs
 to find the band and fine code for a target frequency at their corner.
 """
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -709,6 +712,48 @@ def find_codes(setup, f_target, report=print):
     measured = {(b, FINE_MID): hz for b, hz in at_mid.items()}
     measured.update({(band, code): hz for code, hz in zip(FINE_CODES, settled)})
     return band, fine, measured
+
+
+def codes_key(setup, f_target):
+    """Digest of what the code search runs on: netlists, models, kit cells, this module and the target."""
+    digest = hashlib.sha256()
+    for path in (setup.header, setup.cells, setup.kit, Path(__file__)):
+        digest.update(Path(path).read_bytes() + b"\0")
+    digest.update(f"{setup.corner} {f_target!r}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_codes(setup, f_target, report=print):
+    """find_codes, run once for all the benches of one signoff run at a corner.
+
+    Under signoff the first bench to ask runs the search in a folder beside the benches' own and
+    keeps its result, and the others wait for it and read it, with its report lines. Outside
+    signoff every bench runs its own.
+    """
+    if not os.environ.get("SIGNOFF_DIR"):
+        return find_codes(setup, f_target, report)
+    key = codes_key(setup, f_target)
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "shared" / f"codes_{setup.corner}_{key}"
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / "codes.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not result.is_file():
+            lines = []
+
+            def keep(line):
+                lines.append(line)
+                report(line)
+
+            band, fine, measured = find_codes(setup._replace(folder=folder), f_target, keep)
+            result.write_text(json.dumps({"band": band, "fine": fine, "lines": lines,
+                                          "measured": [[b, f, hz] for (b, f), hz in measured.items()]}))
+            return band, fine, measured
+    found = json.loads(result.read_text())
+    report(f"code search read from {folder}, run there by another bench on the same netlists (key {key})")
+    for line in found["lines"]:
+        report(line)
+    return found["band"], found["fine"], {(b, f): hz for b, f, hz in found["measured"]}
 
 
 def period_fit(codes, frequencies):

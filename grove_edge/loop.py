@@ -756,7 +756,7 @@ def main(argv=None):
     setup = blocks.setup(args.dir or ROOT / "build" / "loop" / os.environ.get("SIGNOFF_CORNER", "tt"))
     started = time.process_time()
 
-    band, fine, measured = blocks.find_codes(setup, F_TARGET, report_line)
+    band, fine, measured = blocks.shared_codes(setup, F_TARGET, report_line)
     stage("ring core runs", started)
     preset = fine - args.fast_lsb
     if preset < 0:

@@ -229,7 +229,7 @@ def main(argv=None):
         name = "locate"
         loop.locate_run(setup, band, fine, name, True, snapshot=True)
     else:
-        band, fine, measured = blocks.find_codes(setup, F_TARGET, report)
+        band, fine, measured = blocks.shared_codes(setup, F_TARGET, report)
         gain = loop.fine_gain_of(measured, band)
         located, located_fine, name = loop.locate_named(setup, band, fine, gain, snapshot=True)
         fine = loop.balance_code(located_fine, located.ps, gain)

@@ -452,3 +452,78 @@ def test_node_shunts_fail_on_an_unread_element(tmp_path):
     cells.write_text(".subckt odd A B\nq1 A B 0 npn\n.ends\n")
     with pytest.raises(RuntimeError, match="q1"):
         blocks.node_shunts(cells, ["xodd p1 p2 odd"])
+
+
+# code search shared by the benches of one signoff run
+
+def shared_setup(tmp_path, cells="cells"):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    files = []
+    for name, text in (("header.spice", "header"), ("cells.spice", cells), ("kit.spice", "kit")):
+        files.append(tmp_path / name)
+        files[-1].write_text(text)
+    return blocks.Setup(tmp_path, *files, 1.8, "tt")
+
+
+def test_shared_codes_run_once_for_two_benches(tmp_path, monkeypatch):
+    calls = []
+
+    def search(setup, target, report):
+        calls.append(setup.folder)
+        report("searched")
+        return 17, 47, {(17, 64): 0.9858e9, (17, 0): 1.0422e9}
+
+    monkeypatch.setattr(blocks, "find_codes", search)
+    setup = shared_setup(tmp_path)
+    results, lines = [], []
+    for bench in ("loop", "handover"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / bench / "tt"))
+        results.append(blocks.shared_codes(setup, 1e9, lines.append))
+    assert len(calls) == 1 and calls[0].parent == tmp_path / "spec" / "shared"
+    assert results[0] == results[1] == (17, 47, {(17, 64): 0.9858e9, (17, 0): 1.0422e9})
+    assert lines.count("searched") == 2
+
+
+def test_shared_codes_apart_for_other_netlists_and_outside_signoff(tmp_path, monkeypatch):
+    calls = []
+
+    def search(setup, target, report):
+        calls.append(setup.folder)
+        return 17, 47 + len(calls), {}
+
+    monkeypatch.setattr(blocks, "find_codes", search)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "loop" / "tt"))
+    first = blocks.shared_codes(shared_setup(tmp_path / "a", "cells"), 1e9, print)
+    other = blocks.shared_codes(shared_setup(tmp_path / "b", "patched cells"), 1e9, print)
+    assert (first[1], other[1]) == (48, 49)
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert blocks.shared_codes(shared_setup(tmp_path / "a"), 1e9, print)[1] == 50
+    assert calls[2] == tmp_path / "a"
+
+
+def test_shared_codes_run_again_after_a_failed_search(tmp_path, monkeypatch):
+    outcomes = [RuntimeError("the ring does not run"), (17, 47, {})]
+
+    def search(setup, target, report):
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(blocks, "find_codes", search)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "loop" / "tt"))
+    setup = shared_setup(tmp_path)
+    with pytest.raises(RuntimeError):
+        blocks.shared_codes(setup, 1e9, print)
+    assert blocks.shared_codes(setup, 1e9, print)[:2] == (17, 47)
+
+
+def test_shared_codes_garbled_result_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "find_codes", lambda setup, target, report: (17, 47, {}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "loop" / "tt"))
+    setup = shared_setup(tmp_path)
+    blocks.shared_codes(setup, 1e9, print)
+    result = next((tmp_path / "spec" / "shared").glob("codes_tt_*/codes.json"))
+    result.write_text('{"band": 17, "fine"')
+    with pytest.raises(ValueError):
+        blocks.shared_codes(setup, 1e9, print)
