@@ -4,6 +4,7 @@ The divider, window, sampler and out_buffer with the serializer load hang on the
 the top cell, with injection off, so a run needs no logic and no reference. Benches use these runs
 to find the band and fine code for a target frequency at their corner.
 """
+import contextlib
 import fcntl
 import hashlib
 import json
@@ -714,30 +715,44 @@ def find_codes(setup, f_target, report=print):
     return band, fine, measured
 
 
-def codes_key(setup, f_target):
-    """Digest of what the code search runs on: netlists, models, kit cells, this module and the target."""
+def shared_folder(setup, name):
+    """Folder beside the benches' own for a run that the benches of one signoff run share, or None
+    outside signoff.
+
+    Its name carries the corner and a digest of the netlists, models, kit cells and the benches'
+    code, so that runs on other inputs never meet.
+    """
+    if not os.environ.get("SIGNOFF_DIR"):
+        return None
     digest = hashlib.sha256()
-    for path in (setup.header, setup.cells, setup.kit, Path(__file__)):
+    for path in (setup.header, setup.cells, setup.kit, *sorted(Path(__file__).parent.glob("*.py"))):
         digest.update(Path(path).read_bytes() + b"\0")
-    digest.update(f"{setup.corner} {f_target!r}".encode())
-    return digest.hexdigest()[:16]
+    folder = (Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "shared"
+              / f"{name}_{setup.corner}_{digest.hexdigest()[:16]}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@contextlib.contextmanager
+def shared_lock(folder):
+    """Held while one bench runs or reads a shared run, so the others wait for it."""
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
 
 
 def shared_codes(setup, f_target, report=print):
     """find_codes, run once for all the benches of one signoff run at a corner.
 
-    Under signoff the first bench to ask runs the search in a folder beside the benches' own and
-    keeps its result, and the others wait for it and read it, with its report lines. Outside
-    signoff every bench runs its own.
+    Under signoff the first bench to ask runs the search in a shared folder and keeps its result,
+    and the others wait for it and read it, with its report lines. Outside signoff every bench
+    runs its own.
     """
-    if not os.environ.get("SIGNOFF_DIR"):
+    folder = shared_folder(setup, f"codes_{f_target / 1e9:g}ghz")
+    if folder is None:
         return find_codes(setup, f_target, report)
-    key = codes_key(setup, f_target)
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "shared" / f"codes_{setup.corner}_{key}"
-    folder.mkdir(parents=True, exist_ok=True)
     result = folder / "codes.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    with shared_lock(folder):
         if not result.is_file():
             lines = []
 
@@ -750,7 +765,7 @@ def shared_codes(setup, f_target, report=print):
                                           "measured": [[b, f, hz] for (b, f), hz in measured.items()]}))
             return band, fine, measured
     found = json.loads(result.read_text())
-    report(f"code search read from {folder}, run there by another bench on the same netlists (key {key})")
+    report(f"code search read from {folder}, where another bench ran it")
     for line in found["lines"]:
         report(line)
     return found["band"], found["fine"], {(b, f): hz for b, f, hz in found["measured"]}

@@ -37,8 +37,8 @@ PHASES = 12
 FIRST_ARMING = 8e-9
 
 # free runs of the whole deck, and the hand-overs at the code where it runs at 1.0 GHz
-FREE_SETTLE = 50e-9
-FREE_SPAN = 30e-9
+FREE_SETTLE = 40e-9
+FREE_SPAN = 20e-9
 FREE_CODE_SETTLE = 10e-9
 FREE_STEP = 16
 ON_FREQUENCY_PHASES = 6

@@ -476,14 +476,16 @@ def whole_cycles_frequency(t, clk, vdd, start, stop):
     return count / (last[0] - first[0])
 
 
-def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True, snapshot_edge=None, snapshot=None):
+def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True, snapshot_edge=None, snapshot=None,
+                  reuse=False):
     """Whole analog deck with the codes held, the reference stepped by PHASE_STEP at step_edge.
 
     fine is a code, or a sequence of codes with one for each reference edge from the first,
     each taking over at the falling reference edge before its own rising one. The run ends
     HELD_TAIL after the rising edge `cycles`. With snapshot_edge it measures every node
     SNAPSHOT_LEAD before that edge. With snapshot, {node: volts}, it starts from those
-    voltages with LOSS_CLR low and its first edge SNAPSHOT_LEAD after its start.
+    voltages with LOSS_CLR low and its first edge SNAPSHOT_LEAD after its start. With reuse, the
+    same deck with its waves already in the run's folder is read, not run again.
     """
     folder = setup.folder / name
     folder.mkdir(exist_ok=True)
@@ -501,8 +503,11 @@ def held_deck_run(setup, band, fine, step_edge, cycles, name, shunt=True, snapsh
         fine = codes[0]
     start = {} if snapshot is None else {"clear": None, "initial": decks.initial_conditions(snapshot)}
     at = None if snapshot_edge is None else edges[snapshot_edge] - SNAPSHOT_LEAD
-    ngspice(decks.held_deck(setup._replace(folder=folder), band, int(fine), stop, edges, HELD_WAVES, name, shunt,
-                            fine_steps=steps, snapshot_at=at, **start), folder, name)
+    text = decks.held_deck(setup._replace(folder=folder), band, int(fine), stop, edges, HELD_WAVES, name, shunt,
+                           fine_steps=steps, snapshot_at=at, **start)
+    deck = folder / f"{name}.sp"
+    if not (reuse and deck.is_file() and deck.read_text() == text and (folder / f"{name}.txt").is_file()):
+        ngspice(text, folder, name)
     w = waves.read_wrdata(folder / f"{name}.txt", HELD_WAVES)
     return w, edges[edges <= w["time"][-1]], folder
 
@@ -527,16 +532,17 @@ def locate(setup, band, fine, fine_gain, shunt=True):
     return located, fine
 
 
-def locate_named(setup, band, fine, fine_gain, shunt=True, snapshot=False):
+def locate_named(setup, band, fine, fine_gain, shunt=True, snapshot=False, reuse=False):
     """locate, and the name of the run that it kept. With snapshot its runs also measure the
-    snapshot that the held run starts from.
+    snapshot that the held run starts from. With reuse, a run whose deck and waves are already in
+    the folder is read, not run again.
 
     At ff_cold the whole deck ran 1.6 % faster than the core runs at their code, and its windows
     waited so long that the timeout set REF_LOST after two corrections. A run that ends with too
     few corrections is run once more at the code that its first corrections point to. The last
     LOCATE_CYCLES corrections must have settled, within LOCATE_SPREAD_PS of each other.
     """
-    located, name = locate_run(setup, band, fine, "locate", shunt, snapshot), "locate"
+    located, name = locate_run(setup, band, fine, "locate", shunt, snapshot, reuse), "locate"
     last = located.ps[-LOCATE_CYCLES:]
     if not (last.size == LOCATE_CYCLES and np.all(np.isfinite(last))):
         first = located.ps[np.isfinite(located.ps)][:LOCATE_CYCLES]
@@ -545,7 +551,8 @@ def locate_named(setup, band, fine, fine_gain, shunt=True, snapshot=False):
         moved = balance_code(fine, first, fine_gain, least=1)
         report_line(f"whole deck at fine {fine}: {located.ps.size} corrections, {np.mean(first):+.1f} ps in the "
                     f"first {first.size}, so it is located again at fine {moved}")
-        located, fine, name = locate_run(setup, band, moved, "locate_again", shunt, snapshot), moved, "locate_again"
+        located, fine, name = (locate_run(setup, band, moved, "locate_again", shunt, snapshot, reuse), moved,
+                               "locate_again")
         last = located.ps[-LOCATE_CYCLES:]
         if not (last.size == LOCATE_CYCLES and np.all(np.isfinite(last))):
             raise RuntimeError(f"the whole deck at band {band}, fine {fine} gave {located.ps.size} corrections "
@@ -558,10 +565,29 @@ def locate_named(setup, band, fine, fine_gain, shunt=True, snapshot=False):
     return located, fine, name
 
 
-def locate_run(setup, band, fine, name, shunt, snapshot=False):
+def locate_run(setup, band, fine, name, shunt, snapshot=False, reuse=False):
     w, _, _ = held_deck_run(setup, band, fine, SNAPSHOT_EDGE + 10, SNAPSHOT_EDGE, name, shunt,
-                            snapshot_edge=SNAPSHOT_EDGE if snapshot else None)
+                            snapshot_edge=SNAPSHOT_EDGE if snapshot else None, reuse=reuse)
     return measure.corrections(w["time"], w["v(xge.inj)"], w["v(xge.p1)"], w["v(xge.sel)"], setup.vdd, N, 1 / F_REF)
+
+
+def shared_locate(setup, band, fine, fine_gain):
+    """locate_named with its snapshot, run once for the loop and refloss benches of one signoff run
+    at a corner (blocks.shared_folder). Returns the corrections, the code and the folder of the
+    run that it kept.
+    """
+    folder = blocks.shared_folder(setup, f"locate_b{band}_f{fine}_g{fine_gain:.9g}")
+    if folder is None:
+        located, fine, name = locate_named(setup, band, fine, fine_gain, snapshot=True)
+        return located, fine, setup.folder / name
+    with blocks.shared_lock(folder):
+        finished = folder / "finished"
+        if finished.is_file():
+            report_line(f"locating run read from {folder}, where another bench ran it")
+        located, fine, name = locate_named(setup._replace(folder=folder), band, fine, fine_gain, snapshot=True,
+                                           reuse=finished.is_file())
+        finished.write_text("finished\n")
+    return located, fine, folder / name
 
 
 def deck_frequency(corrections_ps):
@@ -608,8 +634,8 @@ def held_run(setup, band, fine, measured, started):
     are returned without params.
     """
     gain = fine_gain_of(measured, band)
-    located, fine, name = locate_named(setup, band, fine, gain, snapshot=True)
-    snapshot = decks.run_snapshot(setup.folder / name, name)
+    located, fine, run = shared_locate(setup, band, fine, gain)
+    snapshot = decks.run_snapshot(run, run.name)
     mean_ps = float(np.mean(located.ps[-LOCATE_CYCLES:]))
     stage("locating run", started)
 

@@ -226,16 +226,16 @@ def main(argv=None):
     # no correction. The ring core runs miss that code by up to 2 % of f at ff_cold.
     if args.codes:
         band, fine = args.codes
-        name = "locate"
-        loop.locate_run(setup, band, fine, name, True, snapshot=True)
+        run = setup.folder / "locate"
+        loop.locate_run(setup, band, fine, run.name, True, snapshot=True)
     else:
         band, fine, measured = blocks.shared_codes(setup, F_TARGET, report)
         gain = loop.fine_gain_of(measured, band)
-        located, located_fine, name = loop.locate_named(setup, band, fine, gain, snapshot=True)
+        located, located_fine, run = loop.shared_locate(setup, band, fine, gain)
         fine = loop.balance_code(located_fine, located.ps, gain)
         report(f"whole deck at band {band}, fine {located_fine}: mean correction "
                f"{np.mean(located.ps[-loop.LOCATE_CYCLES:]):+.1f} ps, so the codes are held at fine {fine}")
-    snapshot = decks.run_snapshot(setup.folder / name, name)
+    snapshot = decks.run_snapshot(run, run.name)
 
     # The missing deck takes up the held code and measures the snapshot that the stop decks start from.
     schedule = Schedule(args.free_cycles)

@@ -523,7 +523,7 @@ def test_shared_codes_garbled_result_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "loop" / "tt"))
     setup = shared_setup(tmp_path)
     blocks.shared_codes(setup, 1e9, print)
-    result = next((tmp_path / "spec" / "shared").glob("codes_tt_*/codes.json"))
+    result = next((tmp_path / "spec" / "shared").glob("codes_1ghz_tt_*/codes.json"))
     result.write_text('{"band": 17, "fine"')
     with pytest.raises(ValueError):
         blocks.shared_codes(setup, 1e9, print)

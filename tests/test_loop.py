@@ -97,7 +97,7 @@ def corrections_of(values):
 def test_locate_runs_again_where_the_first_run_lost_its_windows(monkeypatch):
     runs = []
 
-    def run(setup, band, fine, name, shunt, snapshot=False):
+    def run(setup, band, fine, name, shunt, snapshot=False, reuse=False):
         runs.append((fine, name, snapshot))
         # the first run keeps two corrections of +160 ps before REF_LOST, the second all of them
         return corrections_of([160.0, 160.0] if len(runs) == 1 else [5.0] * 12)
@@ -432,3 +432,47 @@ def test_settling_run_fails_where_the_ring_crept(monkeypatch, tmp_path):
     setup, params = fake_settling(monkeypatch, tmp_path, creep)
     with pytest.raises(ValueError, match="crept"):
         loop.settling_run(setup, 17, 64, 56, params, None)
+
+
+def test_shared_locate_runs_once_for_two_benches(tmp_path, monkeypatch):
+    calls = []
+
+    def located(setup, band, fine, gain, snapshot=False, reuse=False):
+        calls.append((setup.folder, reuse))
+        return corrections_of([-2.0] * 12), fine + 1, "locate"
+
+    monkeypatch.setattr(loop, "locate_named", located)
+    monkeypatch.setattr(loop, "report_line", lambda line: None)
+    files = [tmp_path / name for name in ("header.spice", "cells.spice", "kit.spice")]
+    for path in files:
+        path.write_text(path.name)
+    setup = blocks.Setup(tmp_path / "own", *files, 1.8, "tt")
+    runs = []
+    for bench in ("loop", "refloss"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / bench / "tt"))
+        runs.append(loop.shared_locate(setup, 17, 52, -0.00086))
+    shared = calls[0][0]
+    assert shared.parent == tmp_path / "spec" / "shared"
+    assert calls == [(shared, False), (shared, True)]
+    assert [run[2] for run in runs] == [shared / "locate"] * 2 and runs[1][1] == 53
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert loop.shared_locate(setup, 17, 52, -0.00086)[2] == tmp_path / "own" / "locate"
+    assert calls[-1] == (tmp_path / "own", False)
+
+
+def test_held_deck_run_reads_a_reused_run_only_for_the_same_deck(tmp_path, monkeypatch):
+    texts = iter(["deck one", "deck one", "deck two"])
+    runs = []
+
+    def run(text, folder, name):
+        runs.append(text)
+        (folder / f"{name}.sp").write_text(text)
+        (folder / f"{name}.txt").write_text("waves")
+
+    monkeypatch.setattr(loop.decks, "held_deck", lambda *args, **kwargs: next(texts))
+    monkeypatch.setattr(loop, "ngspice", run)
+    monkeypatch.setattr(loop.waves, "read_wrdata", lambda path, names: {"time": np.array([0.0, 1e-6])})
+    setup = blocks.Setup(tmp_path, None, None, None, 1.8, "tt")
+    for _ in range(3):
+        loop.held_deck_run(setup, 17, 52, 30, 20, "locate", reuse=True)
+    assert runs == ["deck one", "deck two"]
