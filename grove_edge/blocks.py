@@ -720,13 +720,17 @@ def shared_folder(setup, name):
     outside signoff.
 
     Its name carries the corner and a digest of the netlists, models, kit cells and the benches'
-    code, so that runs on other inputs never meet.
+    code, so that runs on other inputs never meet. Comment lines are left out of the netlists'
+    digest, because signoff heads each bench's netlist with the bench's name.
     """
     if not os.environ.get("SIGNOFF_DIR"):
         return None
     digest = hashlib.sha256()
-    for path in (setup.header, setup.cells, setup.kit, *sorted(Path(__file__).parent.glob("*.py"))):
-        digest.update(Path(path).read_bytes() + b"\0")
+    for path in (setup.header, setup.cells, setup.kit):
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode() + b"\0")
+    for path in sorted(Path(__file__).parent.glob("*.py")):
+        digest.update(path.read_bytes() + b"\0")
     folder = (Path(os.environ["SIGNOFF_DIR"]).resolve().parent.parent / "shared"
               / f"{name}_{setup.corner}_{digest.hexdigest()[:16]}")
     folder.mkdir(parents=True, exist_ok=True)

@@ -484,6 +484,15 @@ def test_shared_codes_run_once_for_two_benches(tmp_path, monkeypatch):
     assert lines.count("searched") == 2
 
 
+def test_shared_codes_for_netlists_that_differ_in_comments(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "find_codes", lambda setup, target, report: calls.append(setup) or (17, 47, {}))
+    for bench in ("loop", "handover"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / bench / "tt"))
+        blocks.shared_codes(shared_setup(tmp_path / bench, f"* The cells of bench {bench}\nxring a b ring"), 1e9, print)
+    assert len(calls) == 1
+
+
 def test_shared_codes_apart_for_other_netlists_and_outside_signoff(tmp_path, monkeypatch):
     calls = []
 
