@@ -676,7 +676,7 @@ def held_run(setup, band, fine, measured, started):
     w, edges, _ = held_deck_run(setup, band, codes, HELD_STEP_EDGE, HELD_STEP_EDGE + COMPARED_EDGES, "held",
                                 snapshot=snapshot)
     figures_held, corrections = held_figures(w, setup.vdd, edges, HELD_STEP_EDGE)
-    report_line(f"held run from the snapshot of {name} at fine {fine}: corrections "
+    report_line(f"held run from the snapshot of {run.name} at fine {fine}: corrections "
                 f"{' '.join(f'{value:+.1f}' for value in corrections.ps[:HELD_STEP_EDGE - 1])} ps before the phase "
                 f"step, the first {HELD_SETTLE} dropped")
     result.update(figures_held)
