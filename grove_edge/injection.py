@@ -26,7 +26,7 @@ SKIP = 2
 COARSE_PS = (60.0, -60.0, 20.0, -20.0)
 RETRY_LATE_PS = 60.0
 FINE_POINTS = 5
-MAX_DECKS = 6
+MAX_DECKS = 3
 # where one decision met every error, the next deck steps out by this much on both sides
 OUTWARD_PS = 35.0
 # Offsets of the reference from the ring's own edge that the window takes. At ss_hot a reference
@@ -295,14 +295,9 @@ def measure(setup, band, fine, period, report, shunt=False):
     for deck in range(2, MAX_DECKS + 2):
         strength = strength_fit(offsets, moved)
         errors = errors_ps(offsets, strength)
-        room = tuple(np.asarray(CAPTURE_PS) + strength.intercept_ps / strength.strength)
-        near = np.abs(errors) <= SIGN_RANGE_PS
         if np.all(decisions_so_far == decisions_so_far[0]):
+            room = tuple(np.asarray(CAPTURE_PS) + strength.intercept_ps / strength.strength)
             targets = outward_targets(errors, room=room)
-        elif near.any() and np.all(decisions_so_far[near] == decisions_so_far[near][0]):
-            # The change lies beyond SIGN_RANGE_PS, where a decision is not the sampler's sign.
-            # At ss_hot the hand-over left the ring early enough that the first sweep met only that.
-            targets = outward_targets(errors[near], room=room)
         else:
             flip = find_flip(errors, decisions_so_far)
             if flip.bracket_ps <= RESOLUTION_PS:

@@ -148,19 +148,14 @@ def test_decisions_read_early_after_each_latch_clock():
         injection.decisions(t, np.full_like(t, VDD / 2), ck, injected, VDD)
 
 
-def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2, intercept_ps=5.0, handover_ps=70.0,
-               far_below=None):
-    """A ring and sampler behind injection.run, at a period the caller does not know.
-
-    handover_ps places the ring's own edge after the hand-over, and far_below, where given, is
-    the decision at errors more than SIGN_RANGE_PS below zero.
-    """
+def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2, intercept_ps=5.0):
+    """A ring and sampler behind injection.run, at a period the caller does not know."""
     calls = []
 
     def run(setup, band, fine, edges, count, name, report, shunt=False):
         calls.append(name)
         injected = edges[2:2 + count] + 150 * PS
-        own = edges[1] + 150 * PS + handover_ps * PS + injection.N * period
+        own = edges[1] + 150 * PS + 70 * PS + injection.N * period
         owns, offsets, moved = [], [], []
         for inject in injected:
             x = inject - own
@@ -171,8 +166,6 @@ def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2
         offsets = np.array(offsets)
         errors = offsets + intercept_ps / strength
         early = (polarity * (errors - offset_ps) > 0).astype(int)
-        if far_below is not None:
-            early[errors < -injection.SIGN_RANGE_PS] = far_below
         cycles = injection.Cycles(edges[1] + 150 * PS, injected, np.array(owns), offsets, np.array(moved),
                                   np.full(count, period))
         return cycles, early
@@ -189,17 +182,6 @@ def test_measure_brackets_the_flip_of_either_sign(monkeypatch, offset_ps, polari
     assert strength.strength == pytest.approx(1.2, rel=1e-6)
     assert flip.polarity == polarity
     assert flip.below_ps < offset_ps < flip.above_ps
-    assert flip.above_ps - flip.below_ps <= injection.RESOLUTION_PS
-    assert len(calls) <= injection.MAX_DECKS
-
-
-def test_measure_steps_out_where_only_a_far_decision_differs(monkeypatch):
-    # at ss_hot the hand-over left the ring early, so the first sweep met only errors below the
-    # flip and one far below it that read the other way
-    calls = fake_decks(monkeypatch, 53.0, 1, period=1.0 * NS, handover_ps=-90.0, far_below=1)
-    strength, flip = injection.measure(None, 13, 109, 1.0 * NS, print)
-    assert flip.polarity == 1
-    assert flip.below_ps < 53.0 < flip.above_ps
     assert flip.above_ps - flip.below_ps <= injection.RESOLUTION_PS
     assert len(calls) <= injection.MAX_DECKS
 
