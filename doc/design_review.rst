@@ -445,3 +445,9 @@ A row whose run has not been made yet says so.
      - serious
      - Nets renamed apart from ports, ring's EN decoupled.
      - row port_levels, netlist test
+   * - T2
+     - A ring parked in the waiting window restarts 36 to 51 ps late, so the first ordinary
+       window cuts CLK_OUT to 42.6 % with the ring on frequency.
+     - moderate
+     - Open; one attempt not kept.
+     - row handover_on_frequency

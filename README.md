@@ -27,7 +27,7 @@ each corner.
 ## Results
 
 Every row of the specification, as signoff/grove_edge.limits.toml carries it, the project's own
-row port_levels from signoff/grove_edge.toml, and the drawn ring's own row from
+rows port_levels and handover_on_frequency from signoff/grove_edge.toml, and the drawn ring's own row from
 signoff/ring.limits.toml. The ring with its injection gate is drawn
 (layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
 schematics of the other blocks, so each figure below names that source. The figures are from the
@@ -46,7 +46,8 @@ names. doc/datasheet.md gives them corner by corner.
 | power | ≤ 14 mW (tt) | 2.157 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | model_agreement | ≤ 20 % of step | 11.82 at tt, 37.57 at ss_hot, 14.16 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
 | model_agreement_frequency | ≤ 20 % of settling time | 3.472 at tt, 0.573 at ss_hot, 4.818 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.33 at ss_hot, 48.04 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.33 at ss_hot, 48.04 at ff_cold (ring core's codes, where the whole deck runs 0.4 to 1.5 % fast) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| handover_on_frequency (grove_edge.toml) | ≥ 45 % of period | 43.76 at tt, 47.33 at ss_hot, 42.64 at ff_cold (6 phases at the code where the whole deck's free ring runs at 1.0 GHz, fine 58, 65 and 70; hand-over bench of 5018ddf outside signoff, the circuits of 20b7a20) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | missed at tt and ff_cold (pending, one attempt) |
 | lock_pulse | ≥ 45 % of period | 46.22 at tt, 49.07 at ss_hot, 45.22 at ff_cold (cycles in lock before the phase step) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | refloss_pulse | ≥ 45 % of period | 47.08 at tt, 47.61 at ss_hot, 45.39 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
@@ -118,7 +119,10 @@ the settling run's, from which the specification's row is judged.
 
 The rows still missed are in signoff/pending with their reasons. The sampler flips at +53 ps of
 correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
-recorded attempts in doc/failures.md. The injected cycle is still the shortest pulse in lock, and
+recorded attempts in doc/failures.md. A ring parked in the waiting window restarts 36 to 51 ps late,
+so with the whole deck's ring on frequency the first ordinary window cuts CLK_OUT below 45 % at tt
+and ff_cold (handover_on_frequency). A faster INJ edge in the waiting window met that row but moved
+the injection decks' flip at ff_cold enough to drop lock_pulse there to 44.72 %, so it was not kept. The injected cycle is still the shortest pulse in lock, and
 at ff_cold it clears lock_pulse's 45 % by 0.22 % and refloss_pulse's, read in settled lock, by
 0.39 %.
 

@@ -308,7 +308,9 @@ band.
 | Period change, reference held high against low, settled, % | 0.022 | 0.009 | 0.033 |
 | Duty cycle into the serializer load, % | 48.96 | 49.61 | 49.44 |
 | Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
-| Shortest pulse at hand-over (12 phases), % | 48.2 | 48.3 | 48.0 |
+| Shortest pulse at hand-over (12 phases, ring core's code), % | 48.2 | 48.3 | 48.0 |
+| Fine code where the whole deck's free ring runs at 1.0 GHz (hand-over bench of 5018ddf) | 58 | 65 | 70 |
+| Shortest pulse at hand-over there (6 phases, hand-over bench of 5018ddf), % | 43.8 | 47.3 | 42.6 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
 | Shortest pulse in lock before a loss of reference, % | 47.1 | 47.6 | 45.4 |
 | Frequency deviation over 1000 cycles without reference, % | 1.25 | 1.74 | 1.14 |
@@ -394,6 +396,10 @@ The ring's layout is in the Layout section.
   injection strength is measured, which misses the phase-step comparison. The shadow's wire was
   trimmed for tt and ff_cold, where the flip is within 4 ps of zero correction. Three changes to
   the gate were tried on the schematic (Design failures).
+- Hand-over on an on-frequency ring. A ring parked in the waiting window restarts 36 to 51 ps
+  later after INJ than after an ordinary injection, so with the whole deck's ring at 1.0 GHz the
+  first ordinary window cuts CLK_OUT to 43.8 % at tt and 42.6 % at ff_cold. The hand-overs at the
+  ring core's codes, where the whole deck runs 0.4 to 1.5 % fast, stay above 48 %.
 - Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 45.2 % at
   ff_cold before the phase step, which meets the 45 % row by 0.2 %.
 - Node shunt in the whole-deck decks. The loop, model, hand-over and loss-of-reference benches

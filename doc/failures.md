@@ -65,17 +65,15 @@ and SEL moves first, and window runs at tt then kept a window in every cycle fro
 had fallen, so every cycle after an injection was 140 to 230 ps long. The close is now one starved
 stage and a buffer, and window runs at tt then balanced near fine 64.
 
-**Operating point overflowed at ss_hot.** The first plain Newton step at ss_hot drove the kit's
-xhigh_po model out of range, which fails a loop bench run. The decks now start with gmin stepping
-(`noopiter`), and the same deck ran clean.
+**Operating point overflowed at ss_hot.** The first plain Newton step drove the kit's xhigh_po model
+out of range and failed a loop run. Decks now start with gmin stepping (`noopiter`).
 
 **Soft injection kept the ring's memory.** With a starved INJ pull-down the phase after an injection
 followed the one before (slope 0.45 to 0.9, window runs at tt), which walked the code away. The INJ
 branch now pulls P1 straight to VSS, but P1 falls about 90 ps early.
 
-**Loop run too short for the hold.** With the unstarved injected edge the ring balances 16 LSB
-slower than the free-running code, so LOCK rose only at 1.75 us in a 2.0 us run at tt. The run now
-lasts 3.0 us.
+**Loop run too short for the hold.** The unstarved injected edge balances the ring 16 LSB slow of
+its free code, so LOCK rose at 1.75 us of a 2.0 us run (tt). Runs now last 3.0 us.
 
 **Loop run over its CPU time.** KLU, seven-run band search and a 2.0 us loop left it at 1739 CPU s
 at tt; the two runs that stand in for it now take 484 to 702 s a corner.
@@ -89,11 +87,10 @@ at zero delay, so vvp spun. The model now counts DIV half cycles as an integer.
 phase, which lost 1 ps a reference cycle. Every wait now advances the ring, and a 100 ps step gives
 79, 95 and 100 ps at the first three edges.
 
-**Temperature ramp lost lock (open, listed miss).** With the first ring's drift the code reached
-its rail near -21 °C, and a ramp in 60 µs outran the filter, so the ramp takes 240 µs. With the
-drawn ring's slope at 1.89 V (bands bench at tt, CI run of b4ed51f) it reaches its rail near 85 °C
-(logic bench run of a2ded64). Signoff judges a planted fault only while the row passes without it,
-so a case listed in signoff/pending (logic-NAME) is printed as a miss and left out of failures.
+**Temperature ramp lost lock (open, listed miss).** With the first ring's drift the code reached its
+rail near -21 °C and a 60 µs ramp outran the filter, so the ramp takes 240 µs. With the drawn ring's
+slope at 1.89 V (bands bench at tt, CI run of b4ed51f) the code reaches its rail near 85 °C (logic
+bench, a2ded64), a miss listed in signoff/pending.
 
 **Logic bench on plan figures (R44).** On the drawn ring's figures gap_during_calibration ends one
 band low (17 against 18), since the aim lies 0.1 % from band 18 and a band count resolves 0.9 %.
@@ -105,19 +102,17 @@ project's root there and passes an absolute results file, or grove_edge.model wa
 **Reset test needs an edge.** In the Icarus testbench a variable initialised low makes no edge, so
 the resets never fired. RST_N now starts high and falls at 1 ns.
 
-**Stale sign after the reference returns.** Through its synchroniser the filter counts the held
-EARLY for one or two CLK50 edges after the reference returns, which moved the code one LSB in the
-logic bench. We left it, because the restart calibrates again.
+**Stale sign after the reference returns.** The filter counts the held EARLY for one or two CLK50
+edges after the reference returns (one LSB in the logic bench), left as the restart calibrates again.
 
 **Registered EARLY slowed relock.** With EARLY registered (R35) the fast gear's runs grew from 3 to
-5 signs and the model relocked 1.21 and 1.23 µs after a 0.5 % step against 1 µs (logic bench
-outside CI). A lock block now restarts during 16 equal signs and is judged from its 16th: 0.96 and
-0.94 µs.
+5 signs, and the model relocked 1.21 and 1.23 µs after a 0.5 % step (logic bench outside CI). A lock
+block now restarts during 16 equal signs and is judged from its 16th (0.96 and 0.94 µs).
 
-**Silent DIV edges did not tell short gaps (tried).** For R37 a count of silent DIV edges caught a
-two-cycle gap at 94 MHz of DIV four times in five while a ring 7 % fast tripped it (a short Python
-simulation of the detector), and a heartbeat on both CLK50 edges aliased at low bands. A count is
-now taken again when one CLK50 cycle held two DIV edges more than the fewest of the count.
+**Silent DIV edges did not tell short gaps (tried).** A count of silent DIV edges (R37) caught a
+two-cycle gap at 94 MHz four times in five and tripped on a ring 7 % fast (Python simulation), and a
+heartbeat on both CLK50 edges aliased at low bands. A count is retaken when a CLK50 cycle held two
+DIV edges over the fewest.
 
 **Flow: falling-edge sign late.** The falling-edge sign reached the fine code through the filter's
 arithmetic in half a period, -1.5 ns at the slow corner (-7.8 ns with the kit's adders, so ABC maps
@@ -138,8 +133,8 @@ the rail and restarts the sequencer (inj_en high 138 cycles, not 1056), and LOCK
 ## Tracking bandwidth
 
 **Bandwidth of a sign loop.** A 0.1 % reference step in lock gave 1.40 MHz, but a sign loop slews at
-a fixed rate, so that measures the slew rate. Of three sinusoidal FM attempts in model runs, one LSB
-peak lost LOCK near 0.5 MHz and half an LSB measured the quantiser, and one LSB with LOSS_RUN = 0 is
+a fixed rate, so that measures the slew rate. Of three sinusoidal FM attempts in model runs one LSB
+peak lost LOCK near 0.5 MHz, half an LSB measured the quantiser, and one LSB with LOSS_RUN = 0 is
 used (0.72 MHz, logic bench at tt).
 
 **Planted fault with the new measure.** With tests/faults/deadzone_sign.patch frequency_step gave
@@ -159,10 +154,9 @@ crept less than 3 % now gives the mean of its last quarter and says so.
 every kick seemed to delay the ring by about 60 ps. The bench takes each shift from runs with and
 without kicks in one ngspice run.
 
-**Bias noise sets the jitter.** Bias and DAC noise added 6.9 ps at tt against the ring's own 0.5 to
-0.7 ps, and a first filter in NBIAS moved with the band code. With the filter behind PBIAS the model
-bench gave 3.73 ps at tt against 5.70 ps with the beta multiplier (device-noise estimates,
-schematic).
+**Bias noise sets the jitter.** Bias and DAC noise added 6.9 ps at tt against the ring's 0.5 to 0.7
+ps, and a filter in NBIAS moved with the band. Behind PBIAS the model bench gave 3.73 against 5.70
+ps at tt with the beta multiplier (device-noise estimates, schematic).
 
 **White bias noise first added in power.** The bias noise is filtered long before 1 GHz, so it adds
 in amplitude. The bench runs .noise up to the ring frequency at each bias point, and at ss_hot the
@@ -187,10 +181,9 @@ it keeps the band below the aim, because the nearer band lost LOCK at 97 °C in 
 ngspice's transient op for over ten minutes. The noise deck sets rshunt=1e9, and the jitter at tt
 moved from 6.223 to 6.218 ps.
 
-**CPU time (open).** The bench took 1005.8 to 1241.1 CPU s a corner against 300 s, and 341 to 402
-now, of which ISF 115 to 133, whole-deck runs 120 to 140 and block runs 70 to 92 (outside CI). ISF
-at 10 ps and fewer .noise points moved the jitter; one ngspice process for the core runs kept every
-record bit-identical but saved about 2 %, within the machine's spread, and was not kept.
+**CPU time (open).** The bench took 1005.8 to 1241.1 CPU s a corner, now 341 to 402 (ISF 115 to 133,
+whole-deck runs 120 to 140, block runs 70 to 92, outside CI). ISF at 10 ps and fewer .noise points
+moved the jitter, and one ngspice process for the core runs saved only 2 %.
 
 ## Sampler, injection branch and edge_gen
 
@@ -320,11 +313,21 @@ because INJ then timed the steeper injected fall (Corner crossings, "Hand-over a
 393 ps after P1's rise, after INJ in all 13 hand-overs. A second set branch opens it at 225 ps, and
 handover_pulse went from 44.842 to 45.024 % (signoff sim, schematic).
 
+**Hand-over late on an on-frequency ring (open).** A ring parked with its nodes at the rails
+restarts 36 to 51 ps later after INJ than after an ordinary injection, so at the whole deck's 1.0
+GHz code the first ordinary window cuts CLK_OUT to 43.76 % (tt) and 42.64 % (ff_cold) (handover
+bench, 5018ddf).
+
+**INJ sped up in the waiting window (attempt, not kept).** Two pfets in edge_gen (5 um on P2A, 10 um
+on RELOAD's inverse) gave 48.58, 48.17 and 47.50 %, but the injection decks start from a hand-over,
+now landing 45 ps earlier, and their flip at ff_cold read 4.5 ps lower within its 10 ps bracket. The
+held code moved one LSB and lock_pulse fell to 44.72 % (CI run of aaf4a8c).
+
 ## Bench CPU time
 
-**Code search made eleven runs.** blocks.find_codes walked one band at a time, about 600 CPU s of
-each bench. It now interpolates log frequency against log DAC current and takes the fine code from
-one settled run.
+**Code search made eleven runs.** blocks.find_codes walked one band at a time, about 600 CPU s a
+bench. It now interpolates log frequency on log DAC current and takes the fine code from one settled
+run.
 
 **Duty bench over its CPU time.** Duty runs double as the band search (tt 678.6 to 32.0 CPU s), and
 a 20 ps step moved the duty at tt from 50.23 to 50.17 %.
@@ -347,10 +350,8 @@ ring's own bench still use the option (open).
 a short probe run at the band predicted nearest 1.0 GHz. tt took 16.6 against 38.7 CPU s and four
 samples 14 to 19 against 19 to 53 s (outside CI). A band stepped in one deck took 142 s (not kept).
 
-**Duty edge times over other cycles.** rise_ps and fall_ps now use duty_pct's ten cycles, not all.
-
-**Duty frequency and duty over different cycles.** They were read over different cycles, and 0 below
-three rises. Both now come from the same ten cycles; too few edges, or no run near 1.0 GHz, fail (R41).
+**Duty figures over different cycles.** Frequency, rise_ps and fall_ps were read over other cycles
+than duty_pct, frequency as 0 below three rises. All now use the same ten cycles; too few fail (R41).
 
 **Model bench ran noise before the model.** The planted sampler fault ran the whole model bench and
 overran its 60 minutes. The model now runs before the noise runs, and a model that never locks stops
@@ -381,14 +382,13 @@ at tt) and the model bench's block and ISF runs (656 to 455 s) moved figures. On
 the injection decks halved their CPU but moved the flip at ff_cold from +6.69 to -3.08 ps (next note).
 
 **Readings before the starve nodes settle.** Every start of the ring and every park in a waiting
-window moves the starve nodes, which settle over 30 to 60 ns, and some figures were read inside that
-time (paired runs on the extracted ring outside CI). The bands bench's fine_dnl_lsb (0.74 against
--0.10 settled at tt) and reference_shift_pct (0.104 against 0.033 % at ff_cold) now come from one
-settled run, about 90 CPU s more a corner. Refloss cases now start in settled lock from snapshots,
-so min_pulse_pct is the injected cycle in lock (46.33 % at tt against 48.54 % two cycles after a
-hand-over). Still open: hand-overs 1 to 12 (a settled start moved only ss_hot, 48.268 to 48.219 %,
-for 74 to 94 CPU s more) and the model bench's 14 ns fine runs (fine_code 81 and 72 against 70 and
-54 settled); a settled fine run there left the injection decks' flip bracket at 19.1 ps at ss_hot.
+window moves the starve nodes, which settle over 30 to 60 ns (paired runs on the extracted ring
+outside CI). The bands bench's fine_dnl_lsb (0.74 against -0.10 settled at tt) and
+reference_shift_pct (0.104 against 0.033 % at ff_cold) now come from one settled run, and refloss
+cases start in settled lock (min_pulse_pct 46.33 % at tt against 48.54 % after a hand-over). Still
+open: hand-overs 1 to 12 (settled, ss_hot moved from 48.268 to 48.219 %) and the model bench's 14 ns
+fine runs (fine_code 81 and 72 against 70 and 54 settled, a flip bracket of 19.1 ps at ss_hot when
+settled).
 
 **Sampler repeats its last decision near the flip (open).** The paused deck's points at ff_cold
 followed EARLY = 1 decisions. Late in a settled deck +11.98 ps read 1 after a 1 and +11.77 ps read 0
