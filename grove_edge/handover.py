@@ -249,6 +249,18 @@ def handover_figures(w, vdd, schedule, ring_period, report, label="hand-over"):
     return worst, overlaps, closes
 
 
+def handover_run(setup, band, fine, schedule, ring_period, name, title, report, label="hand-over"):
+    """One deck of hand-overs on the schedule; returns handover_figures."""
+    vdd = setup.vdd
+    deck = setup.folder / f"{name}.sp"
+    deck.write_text(top_deck(setup, band, fine, title, reference_points(schedule.reference, vdd),
+                             control_points(schedule.enable, vdd), control_points(schedule.clear, vdd),
+                             schedule.stop, f"{name}.txt"))
+    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT, stepped_op=True)
+    w = waves.read_wrdata(setup.folder / f"{name}.txt", WAVES)
+    return handover_figures(w, vdd, schedule, ring_period, report, label)
+
+
 def codes(setup, given, report):
     """Band, fine code for 1.0 GHz and the ring core's period there, searched unless a design run names the codes.
 
@@ -288,16 +300,8 @@ def main(argv=None):
     band, fine, ring_period = codes(setup, args.codes, report)
     report(f"band {band}, fine {fine}: ring core at {1e-9 / ring_period:.4f} GHz")
 
-    schedule = Schedule(ring_period)
-    vdd = setup.vdd
-    deck = setup.folder / "handover.sp"
-    deck.write_text(top_deck(setup, band, fine, "grove-edge hand-over bench",
-                             reference_points(schedule.reference, vdd),
-                             control_points(schedule.enable, vdd),
-                             control_points(schedule.clear, vdd), schedule.stop, "handover.txt"))
-    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT, stepped_op=True)
-    w = waves.read_wrdata(setup.folder / "handover.txt", WAVES)
-    worst, overlaps, closes = handover_figures(w, vdd, schedule, ring_period, report)
+    worst, overlaps, closes = handover_run(setup, band, fine, Schedule(ring_period), ring_period, "handover",
+                                           "grove-edge hand-over bench", report)
     if not closes.any() or closes.all():
         raise RuntimeError("the run has no window that both opened and closed")
 
@@ -305,15 +309,9 @@ def main(argv=None):
     free_codes = (fine, fine + FREE_STEP if fine + FREE_STEP <= blocks.FINE_TOP else fine - FREE_STEP)
     on_fine, on_hz = on_frequency_code(free_codes, deck_free_frequencies(setup, band, free_codes, report))
     report(f"band {band}, fine {on_fine}: whole deck free at {on_hz / 1e9:.4f} GHz between the two runs")
-    on_schedule = Schedule(1 / on_hz, ON_FREQUENCY_PHASES)
-    deck = setup.folder / "handover_on_frequency.sp"
-    deck.write_text(top_deck(setup, band, on_fine, "grove-edge hand-over bench, whole deck's free ring on frequency",
-                             reference_points(on_schedule.reference, vdd),
-                             control_points(on_schedule.enable, vdd),
-                             control_points(on_schedule.clear, vdd), on_schedule.stop, "handover_on_frequency.txt"))
-    spice.run(deck, setup.folder, timeout=blocks.RUN_TIMEOUT, stepped_op=True)
-    w = waves.read_wrdata(setup.folder / "handover_on_frequency.txt", WAVES)
-    on_worst, _, _ = handover_figures(w, vdd, on_schedule, 1 / on_hz, report, "on frequency, hand-over")
+    on_worst, _, _ = handover_run(setup, band, on_fine, Schedule(1 / on_hz, ON_FREQUENCY_PHASES), 1 / on_hz,
+                                  "handover_on_frequency", "grove-edge hand-over bench, whole deck's free ring on frequency",
+                                  report, "on frequency, hand-over")
 
     print(f"band_code = {band}")
     print(f"fine_code = {fine}")
