@@ -119,21 +119,25 @@ the settling run's, from which the specification's row is judged.
 
 The rows still missed are in signoff/pending with their reasons. The sampler flips at +53 ps of
 correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
-recorded attempts in doc/failures.md. A ring parked in the waiting window restarts 36 to 51 ps late,
-so with the whole deck's ring on frequency the first ordinary window cuts CLK_OUT below 45 % at tt
-and ff_cold (handover_on_frequency). A faster INJ edge in the waiting window met that row but moved
-the injection decks' flip at ff_cold enough to drop lock_pulse there to 44.72 %, so it was not kept. The injected cycle is still the shortest pulse in lock, and
-at ff_cold it clears lock_pulse's 45 % by 0.22 % and refloss_pulse's, read in settled lock, by
-0.39 %.
+recorded attempts in doc/failures.md. A ring parked in the waiting window restarts 36 to 51 ps
+late, so with the whole deck's ring on frequency the first ordinary window cuts CLK_OUT below 45 %
+at tt and ff_cold (handover_on_frequency). A faster INJ edge in the waiting window met that row but
+moved the injection decks' flip at ff_cold enough to drop lock_pulse there to 44.72 %, so it was
+not kept. The injected cycle is still the shortest pulse in lock, and at ff_cold it clears
+lock_pulse's 45 % by 0.22 % and refloss_pulse's, read in settled lock, by 0.39 %.
 
-The clean-clone .ci/run of 20b7a20 took 34 minutes of wall time (2043 s) and 147 CPU minutes (8838
-s) on eight cores, under the 150 that let it finish within 120 minutes on a 2-core machine 1.5
-times slower. signoff runs the flow bench once for each corner because the row logic_power names
-none (signoff/pending, limits-logic-power-corners), and those runs share one flow run of 11 CPU
-minutes. The simulation benches, on the same circuits, took from 6 % less to 24 % more CPU each
-than in the run of 0fc7519 just before it, 9 % more in all, so the figure varies by several
-percent from run to run on this machine. `make test` prints each command bench's CPU at each
-corner, sample and fault, and .ci/run prints its own wall and CPU time at the end.
+The clean-clone .ci/run of 2e9bebe took 39 minutes of wall time (2348 s) and 180 CPU minutes (10847
+s) on eight cores, over the 150 that let it finish within 120 minutes on a 2-core machine 1.5 times
+slower (signoff/pending, bench-cpu-time). The hand-over bench, with its free runs and on-frequency
+deck, took 509 to 611 CPU s a corner against 278 to 370 s, and the benches whose decks did not
+change took 25 to 45 % more CPU than in the run of 20b7a20 (bands 328 to 346 against 225 to 273 s a
+corner, model 569 to 698 against 384 to 464 s), so the figure varies by tens of percent from run to
+run on this machine. The loop, loss-of-reference and hand-over benches share one code search a
+corner, and the loop and loss-of-reference benches one locating run, in a folder beside the
+benches' own (blocks.shared_folder). signoff runs the flow bench once for each corner because the
+row logic_power names none (signoff/pending, limits-logic-power-corners), and those runs share one
+flow run. `make test` prints each command bench's CPU at each corner, sample and fault, and .ci/run
+prints its own wall and CPU time at the end.
 
 ## Set-up
 

@@ -420,6 +420,7 @@ The ring's layout is in the Layout section.
   temperature ramp at 1.89 V loses lock near 85 °C (R20, the band does not move in lock yet), and
   the calibration restarted after a 60-cycle gap ends one band below a run without it, because
   the aim lies 0.1 % from band 18 while a band count resolves 0.9 % (it still locks).
-- Per-bench CPU. The model, loss-of-reference, hand-over and bands benches take more CPU a corner
-  than the plan gives each (doc/failures.md, "Bench CPU time"), while CI as a whole stays within
-  its 150 CPU minutes.
+- CPU time. The model, loss-of-reference, hand-over and bands benches take more CPU a corner
+  than the plan gives each (doc/failures.md, "Bench CPU time"), and the clean-clone CI run of
+  2e9bebe took 180 CPU minutes against 150, with the unchanged benches 25 to 45 % slower than in
+  the run of 20b7a20.

@@ -395,9 +395,9 @@ followed EARLY = 1 decisions. Late in a settled deck +11.98 ps read 1 after a 1 
 after a 0, a band of up to 11 ps (2 to 8 ps at tt). The decks read the flip from the EARLY = 0 side,
 and the model takes the sampler as one flip (injection decks, extracted ring).
 
-**CI over 150 CPU minutes.** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes against 389
-before the cuts above, and that of 92ae690 took 145. That of 0fc7519 took 157, 34 of them in the flow
-bench's three identical runs, which now share one flow run (147 in the run of 20b7a20).
+**CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes and
+0fc7519 157, 34 of them in three identical flow runs, now one (147 for 20b7a20). The code search and
+locating run are shared too, but 2e9bebe, with the on-frequency hand-overs, took 180.
 
 ## Loop bench in two runs
 
