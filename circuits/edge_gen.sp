@@ -19,7 +19,7 @@ XG VDD Y VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XJ Y VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as ring_drain
 .ends edge_gen_stage
 
-.subckt edge_gen VDD VSS VSN VSP REF_IN INJ CLK50
+.subckt edge_gen VDD VSS VSN VSP REF_IN RELOAD INJ CLK50
 
 * reference conditioning
 XC1N RB1 REF_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 $ 4 fF on REF_IN, 13 fF out
@@ -29,8 +29,17 @@ cw_rb1 RB1 VSS 2f $ wire, 20 um to both paths
 * INJ path
 XC6N R3 RB1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ 30 fF stage input, edge under 60 ps
 XC6P R3 RB1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1 $ 2:1 for equal edges
-XQA R3 P2A VDD VSS VSN VSP edge_gen_stage varactors=31 gates=3 $ P2 load, three dummies
-XSA P2A INJ VDD VSS VSN VSP edge_gen_stage varactors=30 gates=5 $ P3 load less the gate's INJ input (12 um pfet, 8 um nfet), rising edge as P3
+XQA R3 P2A VDD VSS VSN VSP edge_gen_stage varactors=27 gates=1 $ P2 load less XB1's gate (two dummies, four varactors)
+XSA P2A INJ VDD VSS VSN VSP edge_gen_stage varactors=30 gates=2 $ P3 load less the gate's INJ input (12 um pfet, 8 um nfet) and XB2's drain, rising edge as P3
+
+* waiting window's release
+* A ring parked with its nodes at the rails restarts 36 to 51 ps later after INJ than after an
+* ordinary injection. While RELOAD marks the waiting window, this branch speeds INJ's rise so
+* that the restart comes about 10 ps ahead of an ordinary one at tt and ff_cold.
+XBN reloadb RELOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static
+XBP reloadb RELOAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static
+XB1 boost P2A VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 $ source on VDD, so P2A sees a dummy's gate
+XB2 INJ reloadb boost VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ twice XB1, off in ordinary windows
 
 * CLK50 clock phases, CK rises on the falling reference edge
 XK1N CKB RB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, 100 MHz clock

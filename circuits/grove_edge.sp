@@ -63,7 +63,7 @@ cw_p1 p1 VSS 3f
 cw_p2 p2 VSS 3f
 cw_p3 p3 VSS 3f
 xfine VDDA VSS f6_buf f5_buf f4_buf f3_buf f2_buf f1_buf f0_buf p1 p2 p3 fine_loads
-xedge VDDA VSS vsne vspe REF_IN inj CLK50 edge_gen
+xedge VDDA VSS vsne vspe REF_IN reload inj CLK50 edge_gen
 xwindow VDDA VSS vsn vsp tc p1 inj inj_en_buf loss_clr_buf sel selb reload REF_LOST window
 xdivider VDDA VSS p1 nsel1_buf nsel0_buf reload DIV tc divider
 xsampler VDDA VSS vsn vsp p1 p2 p3 sel f6_buf f5_buf f4_buf f3_buf f2_buf f1_buf f0_buf EARLY sampler

@@ -95,7 +95,7 @@ def circuit(setup, codes, enable):
                 "P1": f"p1_{code}", "P2": f"p2_{code}", "P3": f"p3_{code}", "SEL": "0", "SELB": "vdda", "INJ": "0"}
         fine = {"VDD": "vdda", "VSS": "0", "P1": f"p1_{code}", "P2": f"p2_{code}", "P3": f"p3_{code}"}
         fine.update({f"F{bit}": "code_high" if bit == blocks.FINE_BITS - 1 else "code_low" for bit in range(blocks.FINE_BITS)})
-        edge = {"VDD": "vdda", "VSS": "0", "VSN": f"vsne{code}", "VSP": f"vspe{code}", "REF_IN": "0",
+        edge = {"VDD": "vdda", "VSS": "0", "VSN": f"vsne{code}", "VSP": f"vspe{code}", "REF_IN": "0", "RELOAD": "0",
                 "INJ": f"inj{code}", "CLK50": f"clk50_{code}"}
         copies += [f"vdac{code} vdac{code}_net 0 {vdd:g}",
                    inst(cells, f"xdac{code}", "coarse_dac", nets),
