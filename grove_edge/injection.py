@@ -21,7 +21,7 @@ SKIP = 2
 # A ring parked in the waiting window lands tens of picoseconds off an injected one. Two ordinary
 # injections at the caller's period follow the hand-over unmeasured and take most of that out, so
 # that the sweep meets the errors it aims at whatever the hand-over's landing.
-LEAD = 2
+SETTLING = 2
 
 # Errors aimed at in the first deck, ps. Its edges are placed from the caller's period, which
 # can be off the whole deck's by half a percent, some 40 ps a cycle, so the sweep is wide; a
@@ -114,9 +114,9 @@ def injection_cycles(p1_falls, injected, n=N, skip=SKIP):
                   np.array(periods[:-1]))
 
 
-def after_lead(cycles, lead=LEAD):
-    """The cycles of the aimed injections, without the first lead ones."""
-    return Cycles(cycles.handover, *(values[lead:] for values in cycles[1:]))
+def after_settling(cycles, settling=SETTLING):
+    """The cycles of the aimed injections, without the first settling ones."""
+    return Cycles(cycles.handover, *(values[settling:] for values in cycles[1:]))
 
 
 def strength_fit(offset_ps, moved_ps, least_span_ps=20.0):
@@ -224,27 +224,27 @@ def fine_targets(flip, points=FINE_POINTS, resolution=RESOLUTION_PS, most=MAX_PO
 # deck
 
 def coarse_edges(targets_ps, period):
-    """Rising reference edges: one to arm, the hand-over, LEAD at the caller's period, then one
+    """Rising reference edges: one to arm, the hand-over, SETTLING at the caller's period, then one
     for each aimed error.
 
     Each ordinary edge comes n ring periods after the one before, plus the error aimed at. The
-    first aimed edge meets what the lead injections left of the hand-over's offset as well, which
+    first aimed edge meets what the settling injections left of the hand-over's offset as well, which
     is measured like any other.
     """
     edges = [FIRST_EDGE, HANDOVER]
-    for target in (0.0,) * LEAD + tuple(targets_ps):
+    for target in (0.0,) * SETTLING + tuple(targets_ps):
         edges.append(edges[-1] + N * period + target * 1e-12)
     return np.array(edges)
 
 
 def aimed_edges(targets_ps, edges, cycles, strength):
     """Reference edges that meet the aimed errors, from a deck that shares the same hand-over and
-    lead edges.
+    settling edges.
 
-    The ring's own edge after the lead injections is the one that deck saw, and each injection
+    The ring's own edge after the settling injections is the one that deck saw, and each injection
     moves the ring by the fitted line, so the next own edge follows from it and the periods measured.
     """
-    first = 2 + LEAD
+    first = 2 + SETTLING
     delay = float(np.median(cycles.injected - edges[first:first + cycles.injected.size]))
     own = float(cycles.own[0])
     aimed = list(edges[:first])
@@ -264,7 +264,7 @@ def deck(setup, band, fine, edges, stop, name, shunt=False):
 
 def run(setup, band, fine, edges, count, name, report, shunt=False):
     """One deck with the given reference edges; returns the cycles of its count aimed injections,
-    after the lead ones, and the decision after each."""
+    after the settling ones, and the decision after each."""
     period = (edges[-1] - edges[1]) / max(edges.size - 2, 1) / N
     # two more edges only draw the last one's half period
     drawn = np.concatenate((edges, edges[-1] + N * period * np.arange(1, 3)))
@@ -275,12 +275,12 @@ def run(setup, band, fine, edges, count, name, report, shunt=False):
     if np.any(w["v(ref_lost)"][t > LOSS_CLR[1] + 1e-9] > vdd / 2):
         raise RuntimeError(f"REF_LOST rose in the {name} deck")
     injected = handover_onwards(t, w["v(xge.inj)"], w["v(xge.sel)"], vdd)
-    if injected.size != count + LEAD + 1:
-        raise RuntimeError(f"{injected.size} injections in the {name} deck, {count + LEAD + 1} expected")
+    if injected.size != count + SETTLING + 1:
+        raise RuntimeError(f"{injected.size} injections in the {name} deck, {count + SETTLING + 1} expected")
     every = injection_cycles(crossings(t, w["v(xge.p1)"], vdd / 2, "fall"), injected)
-    for offset in every.offset_ps[:LEAD]:
-        report(f"{name}: lead injection {offset:+.2f} ps from the ring's own edge")
-    cycles = after_lead(every)
+    for offset in every.offset_ps[:SETTLING]:
+        report(f"{name}: settling injection {offset:+.2f} ps from the ring's own edge")
+    cycles = after_settling(every)
     early = decisions(t, w["v(early)"], w["v(xge.xsampler.ck)"], cycles.injected, vdd)
     for offset, moved, decision in zip(cycles.offset_ps, cycles.moved_ps, early):
         report(f"{name}: reference {offset:+.2f} ps from the ring's own edge, ring moved {moved:+.2f} ps, EARLY {decision}")
@@ -291,12 +291,12 @@ def measure(setup, band, fine, period, report, shunt=False):
     """Strength and flip from up to MAX_DECKS decks at the held codes; a flip that they leave
     bracketed wider than RESOLUTION_PS raises.
 
-    Each deck takes a hand-over, LEAD ordinary injections at the caller's period and then ordinary
+    Each deck takes a hand-over, SETTLING ordinary injections at the caller's period and then ordinary
     injections at chosen offsets from the ring's own edge. The strength is the slope of the phase
     that an injection moves the ring by against the offset it met, and the sampler's offset is the
     error at which EARLY flips. period is the ring's free period at the codes from the caller's own
     runs. The first deck sweeps the error widely. Each later one is aimed with what the first
-    measured (the whole deck's periods, the ring's phase after the lead injections) and the
+    measured (the whole deck's periods, the ring's phase after the settling injections) and the
     strength line of all so far: inside the bracket of the flip, or, where every decision was the
     same, out beyond both ends.
     """

@@ -114,22 +114,22 @@ def test_fine_targets_take_enough_points_to_end_the_search():
 
 
 def test_aimed_edges_meet_their_errors():
-    lead = injection.LEAD
-    offsets = [30.0, -10.0][:lead] + [48.0, -48.0, 24.0, -24.0, 8.0, -8.0]
+    settling = injection.SETTLING
+    offsets = [30.0, -10.0][:settling] + [48.0, -48.0, 24.0, -24.0, 8.0, -8.0]
     period = 1.0 * NS
     falls, injected = ring(offsets, 0.8, drift=0.0)
-    cycles = injection.after_lead(injection.injection_cycles(falls, injected))
+    cycles = injection.after_settling(injection.injection_cycles(falls, injected))
     fit = injection.strength_fit(cycles.offset_ps, cycles.moved_ps)
     # INJ rises 150 ps after its reference edge
     edges = np.concatenate(([injected[0] - 10 * NS], injected)) - 150 * PS
     targets = [3.0, -1.0, 7.0]
     aimed = injection.aimed_edges(targets, edges, cycles, fit)
-    # the arming edge, the hand-over and the lead edges are the deck's own
-    assert aimed[:2 + lead] == pytest.approx(edges[:2 + lead], abs=1e-15)
+    # the arming edge, the hand-over and the settling edges are the deck's own
+    assert aimed[:2 + settling] == pytest.approx(edges[:2 + settling], abs=1e-15)
 
     own = cycles.own[0]
     met = []
-    for edge in aimed[2 + lead:]:
+    for edge in aimed[2 + settling:]:
         offset = edge + 150 * PS - own
         met.append(offset / PS + fit.intercept_ps / fit.strength)
         own += 0.8 * offset + 80 * PS + injection.N * period
@@ -157,8 +157,8 @@ def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2
 
     def run(setup, band, fine, edges, count, name, report, shunt=False):
         calls.append(name)
-        # the hand-over lands 70 ps late, and the lead injections are left out as in the deck
-        assert edges.size == 2 + injection.LEAD + count
+        # the hand-over lands 70 ps late, and the settling injections are left out as in the deck
+        assert edges.size == 2 + injection.SETTLING + count
         injected = edges[2:] + 150 * PS
         own = edges[1] + 150 * PS + 70 * PS + injection.N * period
         owns, offsets, moved = [], [], []
@@ -168,24 +168,24 @@ def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2
             offsets.append(x / PS)
             moved.append(strength * x / PS + intercept_ps)
             own += moved[-1] * PS + injection.N * period
-        lead = injection.LEAD
-        offsets = np.array(offsets[lead:])
+        settling = injection.SETTLING
+        offsets = np.array(offsets[settling:])
         errors = offsets + intercept_ps / strength
         early = (polarity * (errors - offset_ps) > 0).astype(int)
-        cycles = injection.Cycles(edges[1] + 150 * PS, injected[lead:], np.array(owns[lead:]), offsets,
-                                  np.array(moved[lead:]), np.full(count, period))
+        cycles = injection.Cycles(edges[1] + 150 * PS, injected[settling:], np.array(owns[settling:]), offsets,
+                                  np.array(moved[settling:]), np.full(count, period))
         return cycles, early
 
     monkeypatch.setattr(injection, "run", run)
     return calls
 
 
-def test_coarse_edges_lead_at_the_period_then_aim():
+def test_coarse_edges_settle_at_the_period_then_aim():
     period = 1.0 * NS
     edges = injection.coarse_edges((60.0, -20.0), period)
     assert edges[:2] == pytest.approx([injection.FIRST_EDGE, injection.HANDOVER])
     steps = (np.diff(edges[1:]) - injection.N * period) / PS
-    assert steps == pytest.approx([0.0] * injection.LEAD + [60.0, -20.0], abs=1e-6)
+    assert steps == pytest.approx([0.0] * injection.SETTLING + [60.0, -20.0], abs=1e-6)
 
 
 @pytest.mark.parametrize("polarity", [1, -1])
@@ -305,7 +305,7 @@ def test_measure_runs_its_first_sweep_again_later_where_it_lost_windows(monkeypa
     assert flip.below_ps < 4.0 < flip.above_ps
     assert [name for name, _ in swept[:2]] == ["inject_1", "inject_1_again"]
     later = (swept[1][1] - swept[0][1]) / PS
-    assert later == pytest.approx([0.0] * injection.LEAD + [injection.RETRY_LATE_PS] * len(injection.COARSE_PS))
+    assert later == pytest.approx([0.0] * injection.SETTLING + [injection.RETRY_LATE_PS] * len(injection.COARSE_PS))
 
 
 def test_measure_fails_where_the_second_sweep_loses_windows_too(monkeypatch):
