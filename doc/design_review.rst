@@ -446,8 +446,9 @@ A row whose run has not been made yet says so.
      - Nets renamed apart from ports, ring's EN decoupled.
      - row port_levels, netlist test
    * - T2
-     - A ring parked in the waiting window restarts 36 to 51 ps late, so the first ordinary
-       window cuts CLK_OUT to 42.6 % with the ring on frequency.
+     - A ring parked in the waiting window restarted 38 to 51 ps late, so the first ordinary
+       window cut CLK_OUT to 42.6 % with the ring on frequency.
      - moderate
-     - Open; one attempt not kept.
+     - edge_gen speeds INJ's rise while RELOAD is high; the injection decks settle with two
+       injections.
      - row handover_on_frequency

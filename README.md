@@ -31,7 +31,7 @@ rows port_levels and handover_on_frequency from signoff/grove_edge.toml, and the
 signoff/ring.limits.toml. The ring with its injection gate is drawn
 (layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
 schematics of the other blocks, so each figure below names that source. The figures are from the
-signoff runs of .ci/run on a clean clone of commit 20b7a20, at the corners that each row
+signoff runs of .ci/run on a clean clone of commit 99ed1cf, at the corners that each row
 names. doc/datasheet.md gives them corner by corner.
 
 | Row | Limit | Figure | Source | Run | Status |
@@ -41,23 +41,23 @@ names. doc/datasheet.md gives them corner by corner.
 | band_overlap | ≥ 10 % of band | 25.33 at tt, 34.9 at ss_hot, 16.51 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | lock_typical | ≥ 1 (tt) | 1 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur | ≤ -30 dBc | -39.85 at tt, -26.53 at ss_hot, -37.01 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | -39.85 at tt, -26.53 at ss_hot, -37.01 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
+| ref_spur | ≤ -30 dBc | -42.37 at tt, -26.48 at ss_hot, -39.11 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -42.37 at tt, -26.48 at ss_hot, -39.11 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
 | power | ≤ 14 mW (tt) | 2.157 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| model_agreement | ≤ 20 % of step | 11.82 at tt, 37.57 at ss_hot, 14.16 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
-| model_agreement_frequency | ≤ 20 % of settling time | 3.472 at tt, 0.573 at ss_hot, 4.818 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| handover_pulse | ≥ 45 % of period | 48.2 at tt, 48.33 at ss_hot, 48.04 at ff_cold (ring core's codes, where the whole deck runs 0.4 to 1.5 % fast) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| handover_on_frequency (grove_edge.toml) | ≥ 45 % of period | 43.76 at tt, 47.33 at ss_hot, 42.64 at ff_cold (6 phases at the code where the whole deck's free ring runs at 1.0 GHz, fine 58, 65 and 70; hand-over bench of 5018ddf outside signoff, the circuits of 20b7a20) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | missed at tt and ff_cold (pending, one attempt) |
-| lock_pulse | ≥ 45 % of period | 46.22 at tt, 49.07 at ss_hot, 45.22 at ff_cold (cycles in lock before the phase step) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| model_agreement | ≤ 20 % of step | 9.45 at tt, 37.89 at ss_hot, 15.42 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
+| model_agreement_frequency | ≤ 20 % of settling time | 3.472 at tt, 1.534 at ss_hot, 2.634 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| handover_pulse | ≥ 45 % of period | 48.2 at tt, 49.31 at ss_hot, 48.04 at ff_cold (ring core's codes, where the whole deck runs 0.4 to 1.5 % fast) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| handover_on_frequency (grove_edge.toml) | ≥ 45 % of period | 48.58 at tt, 48.17 at ss_hot, 47.5 at ff_cold (6 phases at the code where the whole deck's free ring runs at 1.0 GHz, fine 58, 65 and 70) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| lock_pulse | ≥ 45 % of period | 46.23 at tt, 49.11 at ss_hot, 44.72 at ff_cold (cycles in lock before the phase step, fine 70 and 71 at ff_cold) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ff_cold (pending) |
 | refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_pulse | ≥ 45 % of period | 47.08 at tt, 47.61 at ss_hot, 45.39 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_frequency | ≤ 2 % | 1.251 at tt, 1.741 at ss_hot, 1.143 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_pulse | ≥ 45 % of period | 47.09 at tt, 47.65 at ss_hot, 45.41 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_frequency | ≤ 2 % | 1.251 at tt, 1.742 at ss_hot, 1.143 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.44 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | 2.098 at tt, 3.186 at ss_hot, 2.153 at ff_cold (random part 1.80, 1.95, 2.00, an estimate from device noise; dither 1.08, 2.52, 0.79) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| jitter_stretch | ≤ 4 ps rms (stretch) | 2.098 at tt, 3.186 at ss_hot, 2.153 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
-| lock_time | ≤ 20 us | 13.79 at tt, 13.86 at ss_hot, 13.75 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| track_bandwidth | ≤ 1.0 MHz | 0.804 at tt, 0.732 at ss_hot, 0.772 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter | ≤ 6 ps rms (estimate) | 2.1 at tt, 3.204 at ss_hot, 2.111 at ff_cold (random part 1.79, 1.88, 1.98, an estimate from device noise; dither 1.10, 2.60, 0.73) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 2.1 at tt, 3.204 at ss_hot, 2.111 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
+| lock_time | ≤ 20 us | 13.77 at tt, 13.61 at ss_hot, 13.79 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| track_bandwidth | ≤ 1.0 MHz | 0.710 at tt, 0.782 at ss_hot, 0.728 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
 | logic_bench | ≤ 0 failed cases | 0 at tt, with 2 listed misses (temperature_ramp, gap_during_calibration) | model (RTL in cocotb) with the ring's figures from the model and bands benches | `signoff run` in .ci/run, clean clone | met; the two misses are listed in signoff/pending |
 | logic_cases | ≥ 6 cases | 25 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
@@ -117,23 +117,23 @@ loop about 0.1 µs after injection starts, while the free ring still crept with 
 waves). The model's ring does not creep, which we take to be why that comparison lies so far from
 the settling run's, from which the specification's row is judged.
 
-The rows still missed are in signoff/pending with their reasons. The sampler flips at +53 ps of
+The rows still missed are in signoff/pending with their reasons. The sampler flips at +56 ps of
 correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
-recorded attempts in doc/failures.md. A ring parked in the waiting window restarts 36 to 51 ps
-late, so with the whole deck's ring on frequency the first ordinary window cuts CLK_OUT below 45 %
-at tt and ff_cold (handover_on_frequency). A faster INJ edge in the waiting window met that row but
-moved the injection decks' flip at ff_cold enough to drop lock_pulse there to 44.72 %, so it was
-not kept. The injected cycle is still the shortest pulse in lock, and at ff_cold it clears
-lock_pulse's 45 % by 0.22 % and refloss_pulse's, read in settled lock, by 0.39 %.
+recorded attempts in doc/failures.md. The injected cycle is the shortest pulse in lock: at ff_cold
+the injection decks read the sampler's flip at -1.8 ps, inside its hysteresis band, the held run
+sits on fine 70 and 71 and that cycle gives 44.72 % (lock_pulse); on 69 and 70 it gave 45.22 %
+(clean-clone CI run of 39c2961). A ring parked in the waiting window starts from the rails, so
+edge_gen speeds INJ's rise while RELOAD is high, and with the whole deck's ring on frequency the
+hand-overs give 47.5 % or more (handover_on_frequency).
 
-The clean-clone .ci/run of 2e9bebe took 39 minutes of wall time (2348 s) and 180 CPU minutes (10847
+The clean-clone .ci/run of 99ed1cf took 74 minutes of wall time (4420 s) and 327 CPU minutes (19653
 s) on eight cores, over the 150 that let it finish within 120 minutes on a 2-core machine 1.5 times
-slower (signoff/pending, bench-cpu-time). The hand-over bench, with its free runs and on-frequency
-deck, took 509 to 611 CPU s a corner against 278 to 370 s, and the benches whose decks did not
-change took 25 to 45 % more CPU than in the run of 20b7a20 (bands 328 to 346 against 225 to 273 s a
-corner, model 569 to 698 against 384 to 464 s), so the figure varies by tens of percent from run to
-run on this machine. The loop, loss-of-reference and hand-over benches share one code search a
-corner, and the loop and loss-of-reference benches one locating run, in a folder beside the
+slower (signoff/pending, bench-cpu-time). The machine was slower than for earlier runs: the bands
+bench, whose decks did not change, took 521 to 552 CPU s a corner against 291 to 349 s in the run
+of 39c2961 (171 CPU minutes), and the hand-over bench 1.6 to 1.7 times as much as there. The model
+bench took 2.1 to 2.2 times its CPU of that run, because the injection decks now take two settling
+injections each and a third deck at ff_cold. The loop, loss-of-reference and hand-over benches
+share one code search a corner, and the loop and loss-of-reference benches one locating run, in a folder beside the
 benches' own (blocks.shared_folder). signoff runs the flow bench once for each corner because the
 row logic_power names none (signoff/pending, limits-logic-power-corners), and those runs share one
 flow run. `make test` prints each command bench's CPU at each corner, sample and fault, and .ci/run

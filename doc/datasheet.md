@@ -39,7 +39,7 @@ blocks.
 | coarse_dac | circuits/coarse_dac.sp | 6-bit current DAC (I = (8 + code) Ilsb) into the starve diodes VSN/VSP, and a second pair for edge_gen |
 | ring | circuits/ring.sp | NAND injection gate and two NAND-gated starved stages, dummies for equal tap loads |
 | fine_loads | circuits/fine_loads.sp | 7-bit switched MOS loads, split over P1 to P3 |
-| edge_gen | circuits/edge_gen.sp | INJ through a stage that copies stage 3 and its load, CLK50 toggled on the falling reference edge |
+| edge_gen | circuits/edge_gen.sp | INJ through a stage that copies stage 3 and its load, with its rise sped up while RELOAD is high; CLK50 toggled on the falling reference edge |
 | window | circuits/window.sp | window latch with waiting mode, INJ-low guard, close replica, timeout and missing-edge detector |
 | divider | circuits/divider.sp | TSPC divide by 8, 9 or 10 with terminal count and one reload |
 | sampler | circuits/sampler.sp | shadow of the gate's ring branch and stage 2, StrongARM and SR latch armed by SEL |
@@ -74,8 +74,10 @@ unless the fine code can't reach 1.0 GHz from there (near the bottom a band step
 half the fine span), and then the nearer of that band and the one above, which it has always
 counted too. It then enables injection. The first window is a
 waiting window: it is armed by a falling reference edge, opens at the next rise of P1 and parks
-the ring with P1 high until INJ rises, so the ring's phase at hand-over does not matter. From then
-on the divider's terminal count opens one window in every reference cycle, and the tracking
+the ring with P1 high until INJ rises, so the ring's phase at hand-over does not matter. A parked
+ring starts from the rails and restarts later after INJ than an injected one, so while RELOAD
+marks the waiting window edge_gen speeds INJ's rise, which puts the restart about 10 ps ahead of
+an injected one (hand-over runs outside CI). From then on the divider's terminal count opens one window in every reference cycle, and the tracking
 filter (TRACK, then LOCKED) moves the fine code on the sum of the two signs that each CLK50 cycle
 brings.
 
@@ -273,7 +275,7 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-The figures are from the signoff runs of .ci/run on a clean clone of commit 20b7a20. Every bench simulates the ring's extraction (capacitance only) with the
+The figures are from the signoff runs of .ci/run on a clean clone of commit 99ed1cf. Every bench simulates the ring's extraction (capacitance only) with the
 other blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison
 are the held run's, on transistors, with the fine code stepped through the model's locked
 sequence at that corner, and the frequency-step comparison is the settling run's, with the
@@ -286,18 +288,18 @@ band.
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 17, 47 | 42, 60 | 9, 53 |
-| Fine codes of the held run (model's locked sequence) | 57 to 58 | 59 to 60 | 69 to 70 |
-| Sampler's flip (injection decks), ps of correction | +1.94 | +53.17 | +3.44 |
-| Bracket of the sampler's flip, ps | 8.13 | 6.24 | 6.60 |
-| Injection strength | 1.19 | 0.75 | 1.37 |
+| Fine codes of the held run (model's locked sequence) | 57 to 58 | 59 to 60 | 70 to 71 |
+| Sampler's flip (injection decks), ps of correction | +4.37 | +56.20 | -1.80 |
+| Bracket of the sampler's flip, ps | 8.85 | 7.65 | 1.37 |
+| Injection strength | 1.19 | 0.78 | 1.39 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | +4.8 | +43.1 | +7.0 |
-| Reference spur, dBc | -39.85 | -26.53 | -37.01 |
+| Mean correction in lock, ps | +4.7 | +44.3 | -2.2 |
+| Reference spur, dBc | -42.37 | -26.48 | -39.11 |
 | Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
-| Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.2 | 49.1 | 45.2 |
-| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 44.1 | 48.9 | 42.5 |
-| Phase-step agreement with the model, % of step | 11.8 | 37.6 | 14.2 |
-| Frequency-step agreement with the model, % of settling time | 3.47 | 0.57 | 4.82 |
+| Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.2 | 49.1 | 44.7 |
+| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 45.0 | 48.8 | 41.7 |
+| Phase-step agreement with the model, % of step | 9.4 | 37.9 | 15.4 |
+| Frequency-step agreement with the model, % of settling time | 3.47 | 1.53 | 2.63 |
 | Top band of the ring alone (ring bench, fine 0), GHz | 1.456 | 1.126 | 1.933 |
 | Lowest band, GHz | 0.455 | 0.395 | 0.547 |
 | Highest band, GHz | 1.461 | 1.128 | 1.944 |
@@ -308,17 +310,17 @@ band.
 | Period change, reference held high against low, settled, % | 0.022 | 0.009 | 0.033 |
 | Duty cycle into the serializer load, % | 48.96 | 49.61 | 49.44 |
 | Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
-| Shortest pulse at hand-over (12 phases, ring core's code), % | 48.2 | 48.3 | 48.0 |
-| Fine code where the whole deck's free ring runs at 1.0 GHz (hand-over bench of 5018ddf) | 58 | 65 | 70 |
-| Shortest pulse at hand-over there (6 phases, hand-over bench of 5018ddf), % | 43.8 | 47.3 | 42.6 |
+| Shortest pulse at hand-over (12 phases, ring core's code), % | 48.2 | 49.3 | 48.0 |
+| Fine code where the whole deck's free ring runs at 1.0 GHz | 58 | 65 | 70 |
+| Shortest pulse at hand-over there (6 phases), % | 48.6 | 48.2 | 47.5 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
-| Shortest pulse in lock before a loss of reference, % | 47.1 | 47.6 | 45.4 |
+| Shortest pulse in lock before a loss of reference, % | 47.1 | 47.7 | 45.4 |
 | Frequency deviation over 1000 cycles without reference, % | 1.25 | 1.74 | 1.14 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.80 | 1.95 | 2.00 |
-| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.08 | 2.52 | 0.79 |
-| Jitter, random and dither in power, ps rms | 2.10 | 3.19 | 2.15 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.79 | 13.86 | 13.75 |
-| Tracking bandwidth (model), MHz | 0.80 | 0.73 | 0.77 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.88 | 1.98 |
+| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.10 | 2.60 | 0.73 |
+| Jitter, random and dither in power, ps rms | 2.10 | 3.20 | 2.11 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.77 | 13.61 | 13.79 |
+| Tracking bandwidth (model), MHz | 0.71 | 0.78 | 0.73 |
 | Least level of the code and control nets behind the kit buffers, driven by a buf_1 (ports bench), % of VDDD | 99.77 | 99.20 | 99.89 |
 
 The logic bench closes the RTL in cocotb around the z-domain model, with the ring's bands, fine
@@ -390,18 +392,16 @@ The ring's layout is in the Layout section.
 
 ## Open items
 
-- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +53 ps of correction at ss_hot,
+- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +56 ps of correction at ss_hot,
   so the loop sits there with corrections over 30 ps and a spur near -27 dBc, which miss the
   spur and lock rows, and the held run's phase step then leaves the range over which the model's
   injection strength is measured, which misses the phase-step comparison. The shadow's wire was
-  trimmed for tt and ff_cold, where the flip is within 4 ps of zero correction. Three changes to
+  trimmed for tt and ff_cold, where the flip is within 5 ps of zero correction. Three changes to
   the gate were tried on the schematic (Design failures).
-- Hand-over on an on-frequency ring. A ring parked in the waiting window restarts 36 to 51 ps
-  later after INJ than after an ordinary injection, so with the whole deck's ring at 1.0 GHz the
-  first ordinary window cuts CLK_OUT to 43.8 % at tt and 42.6 % at ff_cold. The hand-overs at the
-  ring core's codes, where the whole deck runs 0.4 to 1.5 % fast, stay above 48 %.
-- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 45.2 % at
-  ff_cold before the phase step, which meets the 45 % row by 0.2 %.
+- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 44.7 % at
+  ff_cold before the phase step, against 45 %, with the held run on fine 70 and 71. The injection
+  decks read the sampler's flip there at -1.80 ps, inside the sampler's hysteresis band; one LSB
+  faster, on 69 and 70, the same cycle gave 45.2 % (clean-clone CI run of 39c2961).
 - Node shunt in the whole-deck decks. The loop, model, hand-over and loss-of-reference benches
   find the whole deck's operating point with a 1 GΩ shunt on every node, which also loads the
   bias filter and runs that deck 0.4 to 0.9 % fast against the ring core runs.
@@ -421,6 +421,7 @@ The ring's layout is in the Layout section.
   the calibration restarted after a 60-cycle gap ends one band below a run without it, because
   the aim lies 0.1 % from band 18 while a band count resolves 0.9 % (it still locks).
 - CPU time. The model, loss-of-reference, hand-over and bands benches take more CPU a corner
-  than the plan gives each (doc/failures.md, "Bench CPU time"), and the clean-clone CI run of
-  2e9bebe took 180 CPU minutes against 150, with the unchanged benches 25 to 45 % slower than in
-  the run of 20b7a20.
+  than the plan gives each (doc/failures.md, "Bench CPU time"). The clean-clone CI run of 99ed1cf
+  took 327 CPU minutes against 150 on a machine that ran the unchanged bands bench 1.6 to 1.7
+  times slower than for 39c2961 (171 minutes); the injection decks' settling injections add to
+  the model and loop benches.

@@ -313,15 +313,15 @@ because INJ then timed the steeper injected fall (Corner crossings, "Hand-over a
 393 ps after P1's rise, after INJ in all 13 hand-overs. A second set branch opens it at 225 ps, and
 handover_pulse went from 44.842 to 45.024 % (signoff sim, schematic).
 
-**Hand-over late on an on-frequency ring (open).** A ring parked with its nodes at the rails
-restarts 36 to 51 ps later after INJ than after an ordinary injection, so at the whole deck's 1.0
-GHz code the first ordinary window cuts CLK_OUT to 43.76 % (tt) and 42.64 % (ff_cold) (handover
-bench, 5018ddf).
+**Hand-over late on an on-frequency ring.** A parked ring (P1 1.83 V, P3 at VDD, VSP +13 mV) restarted
+38 to 51 ps later than an injected one (P1 near 1.5 V, P3 rising), so the first ordinary window cut
+CLK_OUT to 43.76 % at tt and 42.64 % at ff_cold (handover bench, 5018ddf). Two pfets in edge_gen
+now speed INJ's rise while RELOAD is high: 48.58, 48.17 and 47.50 % (CI run of 99ed1cf).
 
-**INJ sped up in the waiting window (attempt, not kept).** Two pfets in edge_gen (5 um on P2A, 10 um
-on RELOAD's inverse) gave 48.58, 48.17 and 47.50 %, but the injection decks start from a hand-over,
-now landing 45 ps earlier, and their flip at ff_cold read 4.5 ps lower within its 10 ps bracket. The
-held code moved one LSB and lock_pulse fell to 44.72 % (CI run of aaf4a8c).
+**Injection decks swept from the hand-over's landing.** With that branch their first sweep moved,
+the flip at ff_cold read -2.01 instead of +3.44 ps, and lock_pulse fell to 44.72 % (CI run of
+aaf4a8c, branch not kept then). Two unmeasured injections now settle the ring: the flip reads -1.80
+and -1.65 ps with and without the branch, and lock_pulse 44.72 % on both (loop bench outside CI).
 
 ## Bench CPU time
 
@@ -395,9 +395,9 @@ followed EARLY = 1 decisions. Late in a settled deck +11.98 ps read 1 after a 1 
 after a 0, a band of up to 11 ps (2 to 8 ps at tt). The decks read the flip from the EARLY = 0 side,
 and the model takes the sampler as one flip (injection decks, extracted ring).
 
-**CI over 150 CPU minutes (open).** The clean-clone .ci/run of 63a1fe9 took 189 CPU minutes and
-0fc7519 157, 34 of them in three identical flow runs, now one (147 for 20b7a20). The code search and
-locating run are shared too, but 2e9bebe, with the on-frequency hand-overs, took 180.
+**CI over 150 CPU minutes (open).** Clean-clone .ci/run: 63a1fe9 189 CPU minutes, 0fc7519 157 (34
+in three identical flow runs, now one), 20b7a20 147, 2e9bebe 180 with the on-frequency hand-overs,
+39c2961 171, 99ed1cf 327 on a machine that ran the unchanged bands bench 1.6 to 1.7 times slower.
 
 ## Loop bench in two runs
 
