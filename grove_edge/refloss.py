@@ -27,7 +27,7 @@ checks that the last 50 cycles are periodic (the mean period of each group of N 
 STEADY_PCT of the others). Blocks 3 to 20 are not simulated, and equal block 2 by that argument.
 
 Note that in stop_low the window that opens for the missing edge parks the ring until REF_LOST
-closes it (one P1 cycle of 1.65 ns at tt), which alone makes the first block about 1.3 % slow.
+closes it (one P1 cycle of 1.67 ns at tt), which alone makes the first block about 1.3 % slow.
 """
 import argparse
 import os

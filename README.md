@@ -51,7 +51,7 @@ names. doc/datasheet.md gives them corner by corner.
 | lock_pulse | ≥ 45 % of period | 46.23 at tt, 49.11 at ss_hot, 44.72 at ff_cold (cycles in lock before the phase step, fine 70 and 71 at ff_cold) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ff_cold (pending) |
 | refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | refloss_pulse | ≥ 45 % of period | 47.09 at tt, 47.65 at ss_hot, 45.41 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_frequency | ≤ 2 % | 1.251 at tt, 1.742 at ss_hot, 1.143 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_frequency | ≤ 2 % | 1.251 at tt, 1.742 at ss_hot, 1.143 at ff_cold (frequency deviation over 1000 cycles without reference, worst mean over a block of 50 cycles; the cycle holding the missing edge is stretched, 1.67 ns at tt) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.44 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | jitter | ≤ 6 ps rms (estimate) | 2.1 at tt, 3.204 at ss_hot, 2.111 at ff_cold (random part 1.79, 1.88, 1.98, an estimate from device noise; dither 1.10, 2.60, 0.73) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |

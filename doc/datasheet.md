@@ -82,7 +82,10 @@ filter (TRACK, then LOCKED) moves the fine code on the sum of the two signs that
 brings.
 
 If a reference edge is missing, the window's timeout closes the window and raises REF_LOST at
-once, so injection stops and the ring runs free on its held codes. LOCK falls with REF_LOST. When
+once, so injection stops and the ring runs free on its held codes. The output cycle that holds
+the missing edge is stretched, to 1.67 ns at tt, 1.92 ns at ss_hot and 1.57 ns at ff_cold, because
+P1 stays high while the open window waits for INJ until the timeout closes it (CLK_OUT rise to
+rise in the loss-of-reference bench's stop_low case, clean-clone CI run of 99ed1cf). LOCK falls with REF_LOST. When
 the reference returns, the sequencer pulses loss_clr and starts again at BIAS. A restart keeps the
 bias and the ring running on the held codes (BIAS_EN falls only when ENABLE is cleared), so the
 ring stays within 2 % of its frequency until the band search begins 2 µs later. Calibration that
@@ -315,7 +318,7 @@ band.
 | Shortest pulse at hand-over there (6 phases), % | 48.6 | 48.2 | 47.5 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
 | Shortest pulse in lock before a loss of reference, % | 47.1 | 47.7 | 45.4 |
-| Frequency deviation over 1000 cycles without reference, % | 1.25 | 1.74 | 1.14 |
+| Frequency deviation over 1000 cycles without reference, worst mean over a block of 50 cycles, % | 1.25 | 1.74 | 1.14 |
 | Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.88 | 1.98 |
 | Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.10 | 2.60 | 0.73 |
 | Jitter, random and dither in power, ps rms | 2.10 | 3.20 | 2.11 |
