@@ -33,7 +33,7 @@ XQA R3 P2A VDD VSS VSN VSP edge_gen_stage varactors=27 gates=1 $ P2 load less XB
 XSA P2A INJ VDD VSS VSN VSP edge_gen_stage varactors=30 gates=2 $ P3 load less the gate's INJ input (12 um pfet, 8 um nfet) and XB2's drain, rising edge as P3
 
 * waiting window's release
-* A ring parked with its nodes at the rails restarts 36 to 51 ps later after INJ than after an
+* A ring parked with its nodes at the rails restarts 38 to 51 ps later after INJ than after an
 * ordinary injection. While RELOAD marks the waiting window, this branch speeds INJ's rise so
 * that the restart comes about 10 ps ahead of an ordinary one at tt and ff_cold.
 XBN reloadb RELOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, static

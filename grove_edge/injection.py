@@ -228,8 +228,8 @@ def coarse_edges(targets_ps, period):
     for each aimed error.
 
     Each ordinary edge comes n ring periods after the one before, plus the error aimed at. The
-    first aimed edge meets what the settling injections left of the hand-over's offset as well, which
-    is measured like any other.
+    first aimed edge meets what the settling injections left of the hand-over's offset as well,
+    which is measured like any other.
     """
     edges = [FIRST_EDGE, HANDOVER]
     for target in (0.0,) * SETTLING + tuple(targets_ps):
@@ -241,8 +241,9 @@ def aimed_edges(targets_ps, edges, cycles, strength):
     """Reference edges that meet the aimed errors, from a deck that shares the same hand-over and
     settling edges.
 
-    The ring's own edge after the settling injections is the one that deck saw, and each injection
-    moves the ring by the fitted line, so the next own edge follows from it and the periods measured.
+    The ring's own edge after the settling injections is the one that deck saw, and each
+    injection moves the ring by the fitted line, so the next own edge follows from it and the
+    periods measured.
     """
     first = 2 + SETTLING
     delay = float(np.median(cycles.injected - edges[first:first + cycles.injected.size]))
