@@ -168,12 +168,11 @@ def fake_decks(monkeypatch, offset_ps, polarity, period=1.007 * NS, strength=1.2
             offsets.append(x / PS)
             moved.append(strength * x / PS + intercept_ps)
             own += moved[-1] * PS + injection.N * period
-        settling = injection.SETTLING
-        offsets = np.array(offsets[settling:])
-        errors = offsets + intercept_ps / strength
+        every = injection.Cycles(edges[1] + 150 * PS, injected, np.array(owns), np.array(offsets), np.array(moved),
+                                 np.full(injected.size, period))
+        cycles = injection.after_settling(every)
+        errors = cycles.offset_ps + intercept_ps / strength
         early = (polarity * (errors - offset_ps) > 0).astype(int)
-        cycles = injection.Cycles(edges[1] + 150 * PS, injected[settling:], np.array(owns[settling:]), offsets,
-                                  np.array(moved[settling:]), np.full(count, period))
         return cycles, early
 
     monkeypatch.setattr(injection, "run", run)
