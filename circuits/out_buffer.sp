@@ -5,14 +5,14 @@
 * input stage
 * The starved ring swings P1 from about 0.02 to 1.5 V at every corner, nearly a triangle, so
 * P1 is above VDD/2 for only 39 to 45 % of a cycle but above its own mid-swing (about 0.75 V)
-* for half of it, whatever its two slopes. The trip point sits there: 0.84 x 6.1 uA/um at
-* VGS 0.76 V equals 1.4 x 3.6 uA/um at VSG 1.04 V (tables/nfet_01v8_l0.3.csv,
+* for half of it, whatever its two slopes. The trip point sits just below it: 0.84 x 5.2 uA/um at
+* VGS 0.75 V equals 1.1 x 4.0 uA/um at VSG 1.05 V (tables/nfet_01v8_l0.3.csv,
 * tables/pfet_01v8_l0.3.csv). P1 moves 100 mV in 5 % of a cycle, so L is 0.3 for matching.
 * Minimum devices with the same trip point spread the duty by 2.6 % rms over mismatch.
-* A 1.6 um pfet put tt at 49.9 % but slow and cold at 45.7 %, where P1 crosses 50 % at 0.63 V,
-* so the pfet is 1.4 um and every corner moves up about 1 %.
-XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ trip point at P1's mid-swing
-XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38 nf=1 $ 1.7:1 to the nfet, trip point 0.76 V
+* In lock an injected cycle's high time is about 4 % of a period shorter than a free one's, so
+* the free duty sits near 51 %, set by the pfet's slower N1 rise and the lower trip point.
+XN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 $ trip point near P1's mid-swing
+XP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78 nf=1 $ 1.3:1 to the nfet, trip point 0.75 V
 cw_n1 N1 VSS 0.5f $ wire, 5 um
 
 * taper

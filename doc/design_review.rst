@@ -446,9 +446,9 @@ A row whose run has not been made yet says so.
      - Nets renamed apart from ports, ring's EN decoupled.
      - row port_levels, netlist test
    * - T2
-     - A ring parked in the waiting window restarted 38 to 51 ps late, so the first ordinary
-       window cut CLK_OUT to 42.6 % with the ring on frequency.
+     - A parked ring restarted 38 to 51 ps late, so the first ordinary window cut CLK_OUT to
+       42.6 % on frequency.
      - moderate
-     - edge_gen speeds INJ's rise while RELOAD is high; the injection decks settle with two
-       injections.
-     - row handover_on_frequency
+     - edge_gen speeds INJ under RELOAD; decks settle with two injections; out_buffer
+       pfet 1.1 µm.
+     - rows handover_on_frequency, lock_pulse

@@ -20,25 +20,28 @@ signoff/pending.
 | ss_cold | bands (bias, coarse_dac, ring, fine_loads) | fmin_ghz | 0.352 | ≤ 0.76 | met | 435 |
 | ss_cold | bands | fmax_ghz | 1.208 | ≥ 1.05 | met | |
 | ss_cold | bands | overlap_pct | 22.8 | ≥ 10 | met | |
-| ss_cold | duty (out_buffer) | duty_pct | 46.25 | 45 to 55 | met | 80 |
+| ss_cold | duty (out_buffer) | duty_pct | 47.58 | 45 to 55 | met | 72 |
 | ss_cold | handover (edge_gen, window, divider, sampler) | min_pulse_pct | 40.35 | ≥ 45 | missed | 546 |
 | ff_hot_low | bands | fmin_ghz | 0.728 | ≤ 0.76 | met | 408 |
 | ff_hot_low | bands | fmax_ghz | 1.851 | ≥ 1.05 | met | |
 | ff_hot_low | bands | overlap_pct | 44.4 | ≥ 10 | met | |
-| ff_hot_low | duty | duty_pct | 52.20 | 45 to 55 | met | 105 |
+| ff_hot_low | duty | duty_pct | 53.30 | 45 to 55 | met | 76 |
 | ff_hot_low | handover | min_pulse_pct | 46.60 | ≥ 45 | met | 686 |
 | ss_fast_passives | bands | fmin_ghz | 0.670 | ≤ 0.76 | met | 445 |
 | ss_fast_passives | bands | fmax_ghz | 1.390 | ≥ 1.05 | met | |
 | ss_fast_passives | bands | overlap_pct | 51.9 | ≥ 10 | met | |
-| ss_fast_passives | duty | duty_pct | 50.65 | 45 to 55 | met | 137 |
+| ss_fast_passives | duty | duty_pct | 52.18 | 45 to 55 | met | 41 |
 | ss_fast_passives | handover | min_pulse_pct | 47.15 | ≥ 45 | met | 467 |
 | ff_slow_passives | bands | fmin_ghz | 0.421 | ≤ 0.76 | met | 507 |
 | ff_slow_passives | bands | fmax_ghz | 1.943 | ≥ 1.05 | met | |
 | ff_slow_passives | bands | overlap_pct | 17.8 | ≥ 10 | met | |
-| ff_slow_passives | duty | duty_pct | 49.83 | 45 to 55 | met | 222 |
+| ff_slow_passives | duty | duty_pct | 50.99 | 45 to 55 | met | 56 |
 | ff_slow_passives | handover | min_pulse_pct | 47.75 | ≥ 45 | met | 553 |
 
-The ff_hot_low rows of the bands bench come from a later run of that crossing alone with the
+The duty rows come from a run of the duty bench alone after out_buffer's first-stage pfet went
+from 1.4 to 1.1 µm (`python -m grove_edge.crossings --benches duty --jobs 1`); with 1.4 µm they
+read 46.25, 52.20, 50.65 and 49.83 %. The other rows were run before that change, and the
+hand-over rows also before edge_gen's waiting-window branch. The ff_hot_low rows of the bands bench come from a later run of that crossing alone with the
 compensated bias (`python -m grove_edge.crossings --corners ff_hot_low --benches bands`); the
 first run had failed there. It printed a fine LSB of 0.102 % of f, just over the plan's 0.1 %,
 and a held-code drift of 6.5 %. The ss_cold row of the hand-over bench comes from a later run of that crossing alone, after the

@@ -192,8 +192,7 @@ moved the jitter, and one ngspice process for the core runs saved only 2 %.
 and S2 rose 47 ps after P2 until they were trimmed to within 5 ps.
 
 **Arming cleared on the next rise of P1 never cleared.** The clear pulse reached only 0.16 V,
-because the first latch was cleared by P1 high while C was high. A flop on C's falling edge now
-clears it.
+because the first latch was cleared by P1 high while C was high. A flop on C's fall now clears it.
 
 **Ring period followed INJ through the gate's top node.** With edge_gen on its own starve pair the
 whole deck still ran 1.9 % slower with the reference held high (tt), because INJ low joined the idle
@@ -424,9 +423,10 @@ held-code drift. Bit 7's 128 units load their node even when off, so the span ro
 17 % (bands bench, schematic), which fitted the drift at no corner (Window runs, "Eighth fine bit
 (attempt)").
 
-**Short injected cycle in lock (open).** The injected cycle's pulse is the shortest in lock, 40.6 %
-at ff_cold in the clean-clone held runs against 45 %. A first stage at mid-swing, a weaker pull-down
-and the shadow trims all fell short; it needs an injected edge no sooner into stage 2 than the ring's.
+**Short injected cycle in lock.** An injected cycle's high time is about 4 % of a period shorter than
+a free one's. A mid-swing first stage, a weaker pull-down and shadow trims did not move that edge,
+and lock_pulse read 44.72 % at ff_cold (CI run of 99ed1cf). The first stage's pfet went from 1.4 to
+1.1 µm, for a free duty near 51 % and 46.10 % (1.2 µm gave 45.38 %; loop bench outside CI).
 
 **Sampler wrong far on the slow side (open).** The sampler read EARLY = 1 for a ring 99.7 ps slow
 (injection decks, tt), so the flip is judged within 90 ps of zero, and a loop that starts slower
