@@ -234,7 +234,8 @@ A row whose run has not been made yet says so.
      - In lock CLK_OUT was high 41 % of a free cycle and 26 % of the injected one.
      - serious
      - The duty bench drives out_buffer from the ring itself, the buffer's first stage trips
-       at P1's own crossing, and the loop bench prints the shortest pulse in lock.
+       just below P1's own mid-swing, so that a free cycle is high about 51 % of the period
+       and the injected one over 45 %, and the loop bench prints the shortest pulse in lock.
      - rows duty_cycle, duty_cycle_mismatch and lock_pulse.
    * - R28
      - The ring's period followed the reference level by 1.4 % through the starve nodes that

@@ -31,38 +31,38 @@ rows port_levels and handover_on_frequency from signoff/grove_edge.toml, and the
 signoff/ring.limits.toml. The ring with its injection gate is drawn
 (layout/ring.tcl), and every bench simulates its extraction (capacitance only) together with the
 schematics of the other blocks, so each figure below names that source. The figures are from the
-signoff runs of .ci/run on a clean clone of commit 99ed1cf, at the corners that each row
+signoff runs of .ci/run on a clean clone of commit 465f9f8, at the corners that each row
 names. doc/datasheet.md gives them corner by corner.
 
 | Row | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| band_low | ≤ 0.76 GHz | 0.455 at tt, 0.395 at ss_hot, 0.547 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| band_high | ≥ 1.05 GHz | 1.461 at tt, 1.128 at ss_hot, 1.944 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| band_overlap | ≥ 10 % of band | 25.33 at tt, 34.9 at ss_hot, 16.51 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| band_low | ≤ 0.76 GHz | 0.456 at tt, 0.396 at ss_hot, 0.548 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| band_high | ≥ 1.05 GHz | 1.464 at tt, 1.130 at ss_hot, 1.948 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| band_overlap | ≥ 10 % of band | 25.49 at tt, 35.04 at ss_hot, 16.67 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
 | lock_typical | ≥ 1 (tt) | 1 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | lock_corners | ≥ 1 | 1 at tt, 0 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur | ≤ -30 dBc | -42.37 at tt, -26.48 at ss_hot, -39.11 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
-| ref_spur_stretch | ≤ -35 dBc (stretch) | -42.37 at tt, -26.48 at ss_hot, -39.11 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
+| ref_spur | ≤ -30 dBc | -41.10 at tt, -26.78 at ss_hot, -39.03 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, three attempts) |
+| ref_spur_stretch | ≤ -35 dBc (stretch) | -41.10 at tt, -26.78 at ss_hot, -39.03 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | stretch, met at tt and ff_cold |
 | power | ≤ 14 mW (tt) | 2.157 at tt | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| model_agreement | ≤ 20 % of step | 9.45 at tt, 37.89 at ss_hot, 15.42 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
-| model_agreement_frequency | ≤ 20 % of settling time | 3.472 at tt, 1.534 at ss_hot, 2.634 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
-| handover_pulse | ≥ 45 % of period | 48.2 at tt, 49.31 at ss_hot, 48.04 at ff_cold (ring core's codes, where the whole deck runs 0.4 to 1.5 % fast) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| handover_on_frequency (grove_edge.toml) | ≥ 45 % of period | 48.58 at tt, 48.17 at ss_hot, 47.5 at ff_cold (6 phases at the code where the whole deck's free ring runs at 1.0 GHz, fine 58, 65 and 70) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| lock_pulse | ≥ 45 % of period | 46.23 at tt, 49.11 at ss_hot, 44.72 at ff_cold (cycles in lock before the phase step, fine 70 and 71 at ff_cold) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ff_cold (pending) |
+| model_agreement | ≤ 20 % of step | 8.90 at tt, 40.42 at ss_hot, 17.08 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | missed at ss_hot (pending, the cause of lock_corners) |
+| model_agreement_frequency | ≤ 20 % of settling time | 0.528 at tt, 3.544 at ss_hot, 9.285 at ff_cold | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
+| handover_pulse | ≥ 45 % of period | 48.32 at tt, 47.58 at ss_hot, 47.82 at ff_cold (ring core's codes, where the whole deck runs 0.4 to 1.5 % fast) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| handover_on_frequency (grove_edge.toml) | ≥ 45 % of period | 48.74 at tt, 47.75 at ss_hot, 48.45 at ff_cold (6 phases at the code where the whole deck's free ring runs at 1.0 GHz, fine 60, 67 and 72) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| lock_pulse | ≥ 45 % of period | 47.76 at tt, 47.54 at ss_hot, 46.10 at ff_cold (cycles in lock before the phase step, fine 72 and 73 at ff_cold) | extracted ring, other blocks schematic (held run on transistors; settling run behavioural, fitted) | `signoff run` in .ci/run, clean clone | met |
 | refloss_stop | ≤ 2 reference cycles | 1 at tt, 1 at ss_hot, 1 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_pulse | ≥ 45 % of period | 47.09 at tt, 47.65 at ss_hot, 45.41 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| refloss_frequency | ≤ 2 % | 1.251 at tt, 1.742 at ss_hot, 1.143 at ff_cold (frequency deviation over 1000 cycles without reference, worst mean over a block of 50 cycles; the cycle holding the missing edge is stretched, 1.67 ns at tt) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| duty_cycle | 45 to 55 % | 48.96 at tt, 49.61 at ss_hot, 49.44 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 47.07 to 50.19 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
-| jitter | ≤ 6 ps rms (estimate) | 2.1 at tt, 3.204 at ss_hot, 2.111 at ff_cold (random part 1.79, 1.88, 1.98, an estimate from device noise; dither 1.10, 2.60, 0.73) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| jitter_stretch | ≤ 4 ps rms (stretch) | 2.1 at tt, 3.204 at ss_hot, 2.111 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
-| lock_time | ≤ 20 us | 13.77 at tt, 13.61 at ss_hot, 13.79 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
-| track_bandwidth | ≤ 1.0 MHz | 0.710 at tt, 0.782 at ss_hot, 0.728 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| refloss_pulse | ≥ 45 % of period | 47.84 at tt, 47.08 at ss_hot, 46.58 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| refloss_frequency | ≤ 2 % | 1.312 at tt, 1.809 at ss_hot, 1.153 at ff_cold (frequency deviation over 1000 cycles without reference, worst mean over a block of 50 cycles; the cycle holding the missing edge is stretched, 1.67 ns at tt) | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle | 45 to 55 % | 50.95 at tt, 52.16 at ss_hot, 50.99 at ff_cold | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| duty_cycle_mismatch | 45 to 55 % (20 samples, tt) | 49.0 to 52.15 % over the samples | extracted ring, other blocks schematic | `signoff run` in .ci/run, clean clone | met |
+| jitter | ≤ 6 ps rms (estimate) | 2.102 at tt, 3.23 at ss_hot, 2.111 at ff_cold (random part 1.80, 1.97, 1.98, an estimate from device noise; dither 1.09, 2.56, 0.73) | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| jitter_stretch | ≤ 4 ps rms (stretch) | 2.102 at tt, 3.23 at ss_hot, 2.111 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | stretch, met at every corner |
+| lock_time | ≤ 20 us | 13.68 at tt, 13.70 at ss_hot, 13.81 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
+| track_bandwidth | ≤ 1.0 MHz | 0.782 at tt, 0.727 at ss_hot, 0.676 at ff_cold | model, with blocks measured on the extracted ring | `signoff run` in .ci/run, clean clone | met |
 | logic_bench | ≤ 0 failed cases | 0 at tt, with 2 listed misses (temperature_ramp, gap_during_calibration) | model (RTL in cocotb) with the ring's figures from the model and bands benches | `signoff run` in .ci/run, clean clone | met; the two misses are listed in signoff/pending |
 | logic_cases | ≥ 6 cases | 25 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | logic_reset | ≤ 0 outputs | 0 at tt | model (RTL in cocotb) | `signoff run` in .ci/run, clean clone | met |
 | port_levels (grove_edge.toml) | ≥ 90 % of VDDD | 99.77 at tt, 99.2 at ss_hot, 99.89 at ff_cold (least level of the nets behind the top cell's kit buffers, each input driven by a buf_1) | extracted ring, other blocks schematic, kit cells | `signoff run` in .ci/run, clean clone | met |
-| ring_top_band (ring.toml) | ≥ 1.05 GHz | 1.456 at tt, 1.126 at ss_hot, 1.933 at ff_cold | extracted layout | `signoff run signoff/ring.toml` in .ci/run, clean clone | met |
+| ring_top_band (ring.toml) | ≥ 1.05 GHz | 1.459 at tt, 1.128 at ss_hot, 1.936 at ff_cold | extracted layout | `signoff run signoff/ring.toml` in .ci/run, clean clone | met |
 | flow_routing | ≤ 0 violations | 0 | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
 | flow_slack_slow | ≥ 0 ns | 0.077 (ss, 100 °C, 1.60 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
 | flow_slack_fast | ≥ 0 ns | 0.087 (ff, -40 °C, 1.95 V, 5 % derate) | stock OpenROAD flow, sky130hd | flow bench in .ci/run, clean clone | met |
@@ -117,27 +117,28 @@ loop about 0.1 µs after injection starts, while the free ring still crept with 
 waves). The model's ring does not creep, which we take to be why that comparison lies so far from
 the settling run's, from which the specification's row is judged.
 
-The rows still missed are in signoff/pending with their reasons. The sampler flips at +56 ps of
+The rows still missed are in signoff/pending with their reasons. The sampler flips at +58 ps of
 correction at ss_hot, which costs lock, spur and the phase-step comparison there, with three
-recorded attempts in doc/failures.md. The injected cycle is the shortest pulse in lock: at ff_cold
-the injection decks read the sampler's flip at -1.8 ps, inside its hysteresis band, the held run
-sits on fine 70 and 71 and that cycle gives 44.72 % (lock_pulse); on 69 and 70 it gave 45.22 %
-(clean-clone CI run of 39c2961). A ring parked in the waiting window starts from the rails, so
-edge_gen speeds INJ's rise while RELOAD is high, and with the whole deck's ring on frequency the
-hand-overs give 47.5 % or more (handover_on_frequency).
+recorded attempts in doc/failures.md. The injected cycle is the shortest pulse in lock, its high
+time about 4 % of a period shorter than a free cycle's, so out_buffer's first stage trips just
+below P1's mid-swing and a free cycle is high 51.0 to 52.2 % of the period (duty_cycle); the
+injected cycle then gives 46.10 % or more (lock_pulse). A ring parked in the waiting window starts
+from the rails, so edge_gen speeds INJ's rise while RELOAD is high, and with the whole deck's ring
+on frequency the hand-overs give 47.75 % or more (handover_on_frequency).
 
-The clean-clone .ci/run of 99ed1cf took 74 minutes of wall time (4420 s) and 327 CPU minutes (19653
+The clean-clone .ci/run of 465f9f8 took 67 minutes of wall time (4000 s) and 304 CPU minutes (18278
 s) on eight cores, over the 150 that let it finish within 120 minutes on a 2-core machine 1.5 times
 slower (signoff/pending, bench-cpu-time). The machine was slower than for earlier runs: the bands
-bench, whose decks did not change, took 521 to 552 CPU s a corner against 291 to 349 s in the run
-of 39c2961 (171 CPU minutes), and the hand-over bench 1.6 to 1.7 times as much as there. The model
-bench took 2.1 to 2.2 times its CPU of that run, because the injection decks now take two settling
-injections each and a third deck at ff_cold. The loop, loss-of-reference and hand-over benches
-share one code search a corner, and the loop and loss-of-reference benches one locating run, in a folder beside the
-benches' own (blocks.shared_folder). signoff runs the flow bench once for each corner because the
-row logic_power names none (signoff/pending, limits-logic-power-corners), and those runs share one
-flow run. `make test` prints each command bench's CPU at each corner, sample and fault, and .ci/run
-prints its own wall and CPU time at the end.
+bench, whose decks changed only in out_buffer's first stage, took 516 to 553 CPU s a corner against
+291 to 349 s in the run of 39c2961 (171 CPU minutes), and the hand-over bench 890 to 997 s against
+548 to 593 s. The model bench took 897 to 1173 s against 492 to 638 s there, because the injection
+decks now take two settling injections each and a third deck at ff_cold. The loop, loss-of-reference
+and hand-over benches share one code search a corner, and the loop and loss-of-reference benches one
+locating run, in a folder beside the benches' own (blocks.shared_folder). signoff runs the flow
+bench once for each corner because the row logic_power names none (signoff/pending,
+limits-logic-power-corners), and those runs share one flow run. `make test` prints each command
+bench's CPU at each corner, sample and fault, and .ci/run prints its own wall and CPU time at the
+end.
 
 ## Set-up
 

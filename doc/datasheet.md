@@ -79,13 +79,16 @@ ring starts from the rails and restarts later after INJ than an injected one, so
 marks the waiting window edge_gen speeds INJ's rise, which puts the restart about 10 ps ahead of
 an injected one (hand-over runs outside CI). From then on the divider's terminal count opens one window in every reference cycle, and the tracking
 filter (TRACK, then LOCKED) moves the fine code on the sum of the two signs that each CLK50 cycle
-brings.
+brings. In lock the injected cycle's high time is about 4 % of a period shorter than a free
+cycle's; out_buffer's first stage trips just below P1's mid-swing, so a free cycle is high 51.0 to
+52.2 % of the period and the injected one 46.1 % or more (duty and loop benches, clean-clone CI
+run of 465f9f8).
 
 If a reference edge is missing, the window's timeout closes the window and raises REF_LOST at
 once, so injection stops and the ring runs free on its held codes. The output cycle that holds
 the missing edge is stretched, to 1.67 ns at tt, 1.92 ns at ss_hot and 1.57 ns at ff_cold, because
 P1 stays high while the open window waits for INJ until the timeout closes it (CLK_OUT rise to
-rise in the loss-of-reference bench's stop_low case, clean-clone CI run of 99ed1cf). LOCK falls with REF_LOST. When
+rise in the loss-of-reference bench's stop_low case, clean-clone CI run of 465f9f8). LOCK falls with REF_LOST. When
 the reference returns, the sequencer pulses loss_clr and starts again at BIAS. A restart keeps the
 bias and the ring running on the held codes (BIAS_EN falls only when ENABLE is cleared), so the
 ring stays within 2 % of its frequency until the band search begins 2 µs later. Calibration that
@@ -278,7 +281,7 @@ the sweep (LOSS_RUN = 0), because near the corner the code slews for up to half 
 
 ## Results
 
-The figures are from the signoff runs of .ci/run on a clean clone of commit 99ed1cf. Every bench simulates the ring's extraction (capacitance only) with the
+The figures are from the signoff runs of .ci/run on a clean clone of commit 465f9f8. Every bench simulates the ring's extraction (capacitance only) with the
 other blocks' schematics. The loop's lock, spur, power, pulse, residual and phase-step comparison
 are the held run's, on transistors, with the fine code stepped through the model's locked
 sequence at that corner, and the frequency-step comparison is the settling run's, with the
@@ -290,40 +293,40 @@ band.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 17, 47 | 42, 60 | 9, 53 |
-| Fine codes of the held run (model's locked sequence) | 57 to 58 | 59 to 60 | 70 to 71 |
-| Sampler's flip (injection decks), ps of correction | +4.37 | +56.20 | -1.80 |
-| Bracket of the sampler's flip, ps | 8.85 | 7.65 | 1.37 |
-| Injection strength | 1.19 | 0.78 | 1.39 |
+| Band for 1.0 GHz, fine code of the ring core runs (loop bench) | 17, 49 | 42, 63 | 9, 55 |
+| Fine codes of the held run (model's locked sequence) | 60 to 61 | 61 to 62 | 72 to 73 |
+| Sampler's flip (injection decks), ps of correction | -0.20 | +57.68 | -2.34 |
+| Bracket of the sampler's flip, ps | 8.26 | 7.47 | 2.05 |
+| Injection strength | 1.20 | 0.75 | 1.40 |
 | locked (both runs) | 1 | 0 | 1 |
-| Mean correction in lock, ps | +4.7 | +44.3 | -2.2 |
-| Reference spur, dBc | -42.37 | -26.48 | -39.11 |
+| Mean correction in lock, ps | -1.1 | +44.4 | -1.9 |
+| Reference spur, dBc | -41.10 | -26.78 | -39.03 |
 | Analog power in lock, mW | 2.16 | 2.07 | 2.36 |
-| Shortest CLK_OUT pulse in lock before the phase step, % of period | 46.2 | 49.1 | 44.7 |
-| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 45.0 | 48.8 | 41.7 |
-| Phase-step agreement with the model, % of step | 9.4 | 37.9 | 15.4 |
-| Frequency-step agreement with the model, % of settling time | 3.47 | 1.53 | 2.63 |
-| Top band of the ring alone (ring bench, fine 0), GHz | 1.456 | 1.126 | 1.933 |
-| Lowest band, GHz | 0.455 | 0.395 | 0.547 |
-| Highest band, GHz | 1.461 | 1.128 | 1.944 |
-| Least band overlap, % | 25.3 | 34.9 | 16.5 |
-| Fine span at the 1.0 GHz band, settled, % | 10.7 | 11.1 | 11.1 |
+| Shortest CLK_OUT pulse in lock before the phase step, % of period | 47.8 | 47.5 | 46.1 |
+| Shortest CLK_OUT pulse in the phase step's cycles, % of period | 46.2 | 47.5 | 42.9 |
+| Phase-step agreement with the model, % of step | 8.9 | 40.4 | 17.1 |
+| Frequency-step agreement with the model, % of settling time | 0.53 | 3.54 | 9.29 |
+| Top band of the ring alone (ring bench, fine 0), GHz | 1.459 | 1.128 | 1.936 |
+| Lowest band, GHz | 0.456 | 0.396 | 0.548 |
+| Highest band, GHz | 1.464 | 1.130 | 1.948 |
+| Least band overlap, % | 25.5 | 35.0 | 16.7 |
+| Fine span at the 1.0 GHz band, settled, % | 10.8 | 11.1 | 11.1 |
 | Fine LSB, % of f | 0.084 | 0.087 | 0.087 |
-| Held-code drift over temperature and supply, % | 8.30 | 18.33 | 6.05 |
-| Period change, reference held high against low, settled, % | 0.022 | 0.009 | 0.033 |
-| Duty cycle into the serializer load, % | 48.96 | 49.61 | 49.44 |
-| Duty cycle, 20 mismatch samples, % | 47.07 to 50.19 |  |  |
-| Shortest pulse at hand-over (12 phases, ring core's code), % | 48.2 | 49.3 | 48.0 |
-| Fine code where the whole deck's free ring runs at 1.0 GHz | 58 | 65 | 70 |
-| Shortest pulse at hand-over there (6 phases), % | 48.6 | 48.2 | 47.5 |
+| Held-code drift over temperature and supply, % | 8.27 | 18.36 | 6.07 |
+| Period change, reference held high against low, settled, % | 0.022 | 0.010 | 0.035 |
+| Duty cycle into the serializer load, % | 50.95 | 52.16 | 50.99 |
+| Duty cycle, 20 mismatch samples, % | 49.0 to 52.15 |  |  |
+| Shortest pulse at hand-over (12 phases, ring core's code), % | 48.3 | 47.6 | 47.8 |
+| Fine code where the whole deck's free ring runs at 1.0 GHz | 60 | 67 | 72 |
+| Shortest pulse at hand-over there (6 phases), % | 48.7 | 47.8 | 48.4 |
 | Reference cycles to stop injection after a missing edge | 1 | 1 | 1 |
-| Shortest pulse in lock before a loss of reference, % | 47.1 | 47.7 | 45.4 |
-| Frequency deviation over 1000 cycles without reference, worst mean over a block of 50 cycles, % | 1.25 | 1.74 | 1.14 |
-| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.79 | 1.88 | 1.98 |
-| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.10 | 2.60 | 0.73 |
-| Jitter, random and dither in power, ps rms | 2.10 | 3.20 | 2.11 |
-| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.77 | 13.61 | 13.79 |
-| Tracking bandwidth (model), MHz | 0.71 | 0.78 | 0.73 |
+| Shortest pulse in lock before a loss of reference, % | 47.8 | 47.1 | 46.6 |
+| Frequency deviation over 1000 cycles without reference, worst mean over a block of 50 cycles, % | 1.31 | 1.81 | 1.15 |
+| Random jitter 100 kHz to 50 MHz, ps rms (estimate from device noise) | 1.80 | 1.97 | 1.98 |
+| Dither of the fine code 100 kHz to 50 MHz (model), ps rms | 1.09 | 2.56 | 0.73 |
+| Jitter, random and dither in power, ps rms | 2.10 | 3.23 | 2.11 |
+| Lock time from reset, worst of N = 8, 9, 10 (model), us | 13.68 | 13.70 | 13.81 |
+| Tracking bandwidth (model), MHz | 0.78 | 0.73 | 0.68 |
 | Least level of the code and control nets behind the kit buffers, driven by a buf_1 (ports bench), % of VDDD | 99.77 | 99.20 | 99.89 |
 
 The logic bench closes the RTL in cocotb around the z-domain model, with the ring's bands, fine
@@ -395,16 +398,12 @@ The ring's layout is in the Layout section.
 
 ## Open items
 
-- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +56 ps of correction at ss_hot,
+- Sampler at ss_hot (R15). On the drawn ring the sampler flips at +58 ps of correction at ss_hot,
   so the loop sits there with corrections over 30 ps and a spur near -27 dBc, which miss the
   spur and lock rows, and the held run's phase step then leaves the range over which the model's
   injection strength is measured, which misses the phase-step comparison. The shadow's wire was
   trimmed for tt and ff_cold, where the flip is within 5 ps of zero correction. Three changes to
   the gate were tried on the schematic (Design failures).
-- Injected cycle (R27). The shortest CLK_OUT pulse in lock is the injected cycle's, 44.7 % at
-  ff_cold before the phase step, against 45 %, with the held run on fine 70 and 71. The injection
-  decks read the sampler's flip there at -1.80 ps, inside the sampler's hysteresis band; one LSB
-  faster, on 69 and 70, the same cycle gave 45.2 % (clean-clone CI run of 39c2961).
 - Node shunt in the whole-deck decks. The loop, model, hand-over and loss-of-reference benches
   find the whole deck's operating point with a 1 GΩ shunt on every node, which also loads the
   bias filter and runs that deck 0.4 to 0.9 % fast against the ring core runs.
@@ -423,8 +422,8 @@ The ring's layout is in the Layout section.
   temperature ramp at 1.89 V loses lock near 85 °C (R20, the band does not move in lock yet), and
   the calibration restarted after a 60-cycle gap ends one band below a run without it, because
   the aim lies 0.1 % from band 18 while a band count resolves 0.9 % (it still locks).
-- CPU time. The model, loss-of-reference, hand-over and bands benches take more CPU a corner
-  than the plan gives each (doc/failures.md, "Bench CPU time"). The clean-clone CI run of 99ed1cf
-  took 327 CPU minutes against 150 on a machine that ran the unchanged bands bench 1.6 to 1.7
-  times slower than for 39c2961 (171 minutes); the injection decks' settling injections add to
-  the model and loop benches.
+- CPU time. The model, loss-of-reference, hand-over and bands benches take more CPU a corner than
+  the plan gives each (doc/failures.md, "Bench CPU time"). The clean-clone CI run of 465f9f8
+  took 304 CPU minutes against 150 on a machine that ran the bands bench, changed only in
+  out_buffer, in 516 to 553 CPU s a corner against 291 to 349 s for 39c2961 (171 minutes); the
+  injection decks' settling injections add to the model and loop benches.

@@ -396,7 +396,7 @@ and the model takes the sampler as one flip (injection decks, extracted ring).
 
 **CI over 150 CPU minutes (open).** Clean-clone .ci/run: 63a1fe9 189 CPU minutes, 0fc7519 157 (34
 in three identical flow runs, now one), 20b7a20 147, 2e9bebe 180 with the on-frequency hand-overs,
-39c2961 171, 99ed1cf 327 on a machine that ran the unchanged bands bench 1.6 to 1.7 times slower.
+39c2961 171, then 99ed1cf 327 and 465f9f8 304 on a machine that ran the bands bench 1.5 to 1.9x slower.
 
 ## Loop bench in two runs
 
