@@ -38,19 +38,20 @@ signoff/pending.
 | ff_slow_passives | duty | duty_pct | 50.99 | 45 to 55 | met | 56 |
 | ff_slow_passives | handover | min_pulse_pct | 47.75 | ≥ 45 | met | 553 |
 
-The duty rows come from a run of the duty bench alone after out_buffer's first-stage pfet went
-from 1.4 to 1.1 µm (`python -m grove_edge.crossings --benches duty --jobs 1`); with 1.4 µm they
-read 46.25, 52.20, 50.65 and 49.83 %. The other rows were run before that change, and the
-hand-over rows also before edge_gen's waiting-window branch. The ff_hot_low rows of the bands bench come from a later run of that crossing alone with the
-compensated bias (`python -m grove_edge.crossings --corners ff_hot_low --benches bands`); the
-first run had failed there. It printed a fine LSB of 0.102 % of f, just over the plan's 0.1 %,
-and a held-code drift of 6.5 %. The ss_cold row of the hand-over bench comes from a later run of that crossing alone, after the
-waiting window got its own set branch (`python -m grove_edge.crossings --corners ss_cold
---benches handover`). The first run had read 40.04 % in 544 CPU s. The hand-over rows of the two passive
-crossings come from a run of those crossings alone with the node shunt, the compensated bias and
-that branch (`python -m grove_edge.crossings --corners ss_fast_passives,ff_slow_passives
---benches handover`), whose decks had hung in their operating point in the first run. The
-ff_hot_low hand-over row is from the first run, before these changes.
+The duty rows come from a run of the duty bench alone after out_buffer's first-stage pfet went from
+1.4 to 1.1 µm (`python -m grove_edge.crossings --benches duty --jobs 1`); with 1.4 µm they read
+46.25, 52.20, 50.65 and 49.83 %. The other rows were run before that change, and the hand-over rows
+also before edge_gen's waiting-window branch. The ff_hot_low rows of the bands bench come from a
+later run of that crossing alone with the compensated bias (`python -m grove_edge.crossings
+--corners ff_hot_low --benches bands`); the first run had failed there. It printed a fine LSB of
+0.102 % of f, just over the plan's 0.1 %, and a held-code drift of 6.5 %. The ss_cold row of the
+hand-over bench comes from a later run of that crossing alone, after the waiting window got its own
+set branch (`python -m grove_edge.crossings --corners ss_cold --benches handover`). The first run
+had read 40.04 % in 544 CPU s. The hand-over rows of the two passive crossings come from a run of
+those crossings alone with the node shunt, the compensated bias and that branch (`python -m
+grove_edge.crossings --corners ss_fast_passives,ff_slow_passives --benches handover`), whose decks
+had hung in their operating point in the first run. The ff_hot_low hand-over row is from the first
+run, before these changes.
 
 The held-code drift printed by the bands bench was 36.4 % at ss_cold, 38.7 % at ss_fast_passives
 and 45.6 % at ff_slow_passives, and the ring's period moved 0.02 to 0.07 % between the reference
